@@ -1,0 +1,60 @@
+# latchmargin: two commands do all the set-up on a fresh machine:
+#   make signoff   the main job: sign-off of the twin register file, reports in reports/
+#   make test      the tests (CI runs exactly this)
+SHELL := /bin/bash
+VENV  := .venv
+PY    := $(VENV)/bin/python
+LM    := $(PY) -m latchmargin
+STAMP := $(VENV)/.installed
+
+.PHONY: all venv tools test signoff check hand dc tran corners mc mc1000 bench-mc layout clean
+
+all: signoff
+
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $(STAMP)
+
+venv: $(STAMP)
+
+# Tools come from PATH and PDK_ROOT; fail at once naming any that is missing.
+tools: venv
+	$(LM) tools
+
+test: tools
+	$(PY) -m pytest -q -ra --durations=15 tests
+
+signoff: tools
+	$(LM) signoff
+
+check: venv
+	$(LM) check
+
+hand: tools
+	$(LM) hand
+
+dc: tools
+	$(LM) dc
+
+tran: tools
+	$(LM) tran
+
+corners: tools
+	$(LM) corners
+
+mc: tools
+	$(LM) mc --samples 40
+
+mc1000: tools
+	$(LM) mc --samples 1000
+
+bench-mc: tools
+	$(LM) bench-mc
+
+layout: tools
+	$(LM) layout
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+from latchmargin.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,1 @@
+"""Benches: one module per bench, each beside its SPICE template (<name>.spice.j2)."""

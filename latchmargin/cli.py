@@ -1,0 +1,74 @@
+"""Command line: `python -m latchmargin <step>`; each sign-off step is a subcommand."""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+import time
+
+# step -> (module:function, help). Each function takes the parsed args and returns True on success.
+STEPS = {
+    "hand":     ("latchmargin.hand:main", "hand analysis (eq. 4.3, read-disturb divider) -> reports/hand_analysis.md"),
+    "dc":       ("latchmargin.benches.dc:main", "DC benches of the 8T and twin cells at tt 27 C"),
+    "tran":     ("latchmargin.benches.tran:main", "transient benches: read on 16 rows, transfer, write"),
+    "corners":  ("latchmargin.corners:main", "every bench over tt/ss/ff/sf/fs at -40/27/125 C"),
+    "mc":       ("latchmargin.montecarlo:main", "Monte Carlo of the margin figures at the worst corners"),
+    "bench-mc": ("latchmargin.montecarlo:bench", "cost per Monte Carlo sample against a bare solve"),
+    "layout":   ("latchmargin.layout.signoff:main", "cell layouts: DRC, LVS, extraction, area"),
+    "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
+}
+SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "report"]
+
+
+def _call(step: str, args) -> bool:
+    mod, fn = STEPS[step][0].split(":")
+    try:
+        m = importlib.import_module(mod)
+    except ModuleNotFoundError as e:
+        if e.name and e.name.startswith("latchmargin"):
+            print(f"[{step}] not built yet ({e.name}): FAIL")
+            return False
+        raise
+    t0 = time.time()
+    ok = bool(getattr(m, fn)(args))
+    print(f"[{step}] {'done' if ok else 'FAILED'} in {time.time() - t0:.0f} s")
+    return ok
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="latchmargin", description=__doc__)
+    sub = p.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("tools", help="check that ngspice, magic, netgen, klayout and sky130A are present")
+    c = sub.add_parser("check", help="print every figure beside its limit; non-zero exit on FAIL or missing")
+    c.add_argument("--complete", action="store_true", help="require every corner a spec row names")
+    for name, (_, h) in STEPS.items():
+        s = sub.add_parser(name, help=h)
+        s.add_argument("--full", action="store_true", help="full form (more points, corners or samples)")
+        if name == "mc":
+            s.add_argument("--samples", type=int, default=40)
+            s.add_argument("--executor", default="", help="dask://HOST:PORT hands samples to a dask scheduler")
+    s = sub.add_parser("signoff", help="the whole sign-off: " + ", ".join(SIGNOFF) + ", then check")
+    s.add_argument("--full", action="store_true")
+    args = p.parse_args(argv)
+
+    if args.cmd == "tools":
+        from latchmargin import tech
+        try:
+            tech.require("ngspice", "magic", "netgen", "klayout")
+        except tech.ToolMissing as e:
+            print(f"latchmargin: {e}", file=sys.stderr)
+            return 2
+        print(f"tools: ngspice magic netgen klayout found; models {tech.MODEL_LIB}")
+        return 0
+    if args.cmd == "check":
+        from latchmargin import results
+        return 0 if results.check(complete=args.complete) else 1
+    if args.cmd == "signoff":
+        ok = True
+        for step in SIGNOFF:
+            args.samples, args.executor = 40, ""
+            ok = _call(step, args) and ok
+        from latchmargin import results
+        ok = results.check() and ok
+        return 0 if ok else 1
+    return 0 if _call(args.cmd, args) else 1

@@ -1,0 +1,203 @@
+"""The one ngspice runner.
+
+Renders a Jinja2 bench template (readable SPICE under latchmargin/benches and latchmargin/cells), runs
+`ngspice -b` on it, and parses the lines the bench prints:
+
+    LM_SAMPLE k          start of Monte Carlo sample k (seed k)
+    LM name=value        one measured figure
+
+A run that crashes or does not converge, or a figure that a bench promised and did not print, raises
+SimError naming the bench, corner, temperature, sample and log. Nothing is ever defaulted to zero.
+
+Monte Carlo: the deck loads the `<corner>_mm` library section; before each sample the control script does
+`setseed k` then `reset`, which re-parses the deck so every device instance draws new mismatch while the
+library text stays in memory (see shared/notes/TOOLCHAIN.md: `.options seed` would freeze the draw).
+Sample k always gets seed k, so any sample re-runs alone and gives the same figure.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import Executor, ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from latchmargin import BUILD, PKG, cells, tech
+
+_env = jinja2.Environment(
+    loader=jinja2.FileSystemLoader([str(PKG / "benches"), str(PKG / "cells")]),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+# Messages after which ngspice's numbers cannot be trusted.
+FATAL = [r"simulation\(s\) aborted", r"[Tt]imestep too small", r"DC solution failed",
+         r"no simulations run", r"[Uu]nknown (subckt|model)", r"Could not find", r"singular matrix",
+         r"Error on line", r"unable to find definition"]
+_fatal_re = re.compile("|".join(FATAL))
+_lm_re = re.compile(r"^LM (\w+)=(\S*)\s*$")
+_sample_re = re.compile(r"^LM_SAMPLE (\d+)\s*$")
+
+
+def add_template_dir(path) -> None:
+    """Let templates outside the package (tests/cases) be rendered too."""
+    if str(path) not in _env.loader.searchpath:
+        _env.loader.searchpath.append(str(path))
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    bench: str                    # name used in errors and the build folder
+    template: str                 # e.g. "hold_snm.spice.j2"
+    params: dict = field(default_factory=dict)
+    corner: str = "tt"
+    temp: float = 27
+    vdd: float = 1.8
+    samples: list[int] | None = None   # None: no mismatch; list: Monte Carlo seeds
+    expect: list[str] = field(default_factory=list)   # figures that must be printed (per sample)
+    tag: str = ""                 # distinguishes jobs of one bench at one corner
+    timeout: float = 1200
+
+    @property
+    def name(self) -> str:
+        t = f"{self.temp:g}".replace("-", "m")
+        s = f"_mc{self.samples[0]}-{self.samples[-1]}" if self.samples else ""
+        return f"{self.corner}_{t}C{('_' + self.tag) if self.tag else ''}{s}"
+
+    def where(self, sample=None) -> str:
+        s = f" sample {sample}" if sample is not None else ""
+        return f"bench {self.bench}, corner {self.corner}, {self.temp:g} C{s}"
+
+
+@dataclass
+class Result:
+    job: Job
+    measures: dict            # sample (None for nominal) -> {figure: float}
+    workdir: Path
+    seconds: float
+
+    @property
+    def nominal(self) -> dict:
+        return self.measures[None]
+
+
+def render(job: Job, workdir: Path) -> str:
+    ctx = dict(job.params)
+    ctx.update(model_lib=str(tech.MODEL_LIB), lib_section=job.corner + ("_mm" if job.samples else ""),
+               corner=job.corner, temp=job.temp, vdd=job.vdd, samples=job.samples or [None],
+               out=str(workdir), nfet=tech.NFET, pfet=tech.PFET, bench=job.bench)
+    ctx.setdefault("sizes", cells.nominal())
+    return _env.get_template(job.template).render(**ctx)
+
+
+def parse(job: Job, text: str, log: Path) -> dict:
+    measures: dict = {}
+    current = None
+    if not job.samples:
+        measures[None] = {}
+    for line in text.splitlines():
+        m = _sample_re.match(line)
+        if m:
+            current = int(m.group(1))
+            measures[current] = {}
+            continue
+        m = _lm_re.match(line)
+        if m:
+            if current is None and job.samples:
+                raise SimError(f"{job.where()}: figure printed outside a sample; log {log}")
+            try:
+                measures[current][m.group(1)] = float(m.group(2))
+            except ValueError:
+                measures[current][m.group(1)] = math.nan   # printed but empty: measure failed
+    for s in (job.samples or [None]):
+        got = measures.get(s)
+        if got is None:
+            raise SimError(f"{job.where(s)}: sample never ran; log {log}")
+        missing = [e for e in job.expect if e not in got or got[e] != got[e]]
+        if missing:
+            raise SimError(f"{job.where(s)}: missing figure(s) {', '.join(missing)}; log {log}")
+    return measures
+
+
+def run_job(job: Job) -> Result:
+    """Render, simulate and parse one job in its own ngspice process."""
+    workdir = BUILD / "runs" / job.bench / job.name
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / "deck.spice"
+    log = workdir / "ngspice.log"
+    deck.write_text(render(job, workdir))
+    t0 = time.time()
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
+                           timeout=job.timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{job.where()}: ngspice timed out after {job.timeout} s; deck {deck}")
+    text = p.stdout + "\n" + p.stderr
+    log.write_text(text)
+    bad = _fatal_re.search(text)
+    if p.returncode != 0 or bad:
+        why = bad.group(0) if bad else f"exit code {p.returncode}"
+        # name the sample that was running when it broke
+        sample = None
+        for m in _sample_re.finditer(text[: bad.start()] if bad else text):
+            sample = int(m.group(1))
+        raise SimError(f"{job.where(sample)}: ngspice failed ({why}); log {log}")
+    return Result(job, parse(job, text, log), workdir, time.time() - t0)
+
+
+def workers() -> int:
+    return os.cpu_count() or 1
+
+
+def _split(job: Job, n: int) -> list[Job]:
+    """Split a Monte Carlo job into n batches; each keeps seed k for sample k."""
+    if not job.samples or n <= 1 or len(job.samples) == 1:
+        return [job]
+    size = math.ceil(len(job.samples) / n)
+    parts = []
+    for i in range(0, len(job.samples), size):
+        parts.append(Job(**{**job.__dict__, "samples": job.samples[i:i + size]}))
+    return parts
+
+
+def run(jobs: list[Job], executor: Executor | None = None, progress=None) -> list[Result]:
+    """Run jobs in parallel (over os.cpu_count() by default, or any concurrent.futures Executor).
+
+    Monte Carlo jobs are split in batches across the workers; their results are merged back, one Result
+    per job, in the order given."""
+    own = executor is None
+    ex = executor or ThreadPoolExecutor(max_workers=workers())
+    try:
+        per_job = max(1, workers() // max(1, len(jobs)))
+        futures = [[ex.submit(run_job, part) for part in _split(j, per_job)] for j in jobs]
+        results = []
+        done = 0
+        total = sum(len(f) for f in futures)
+        for job, fs in zip(jobs, futures):
+            merged: dict = {}
+            secs = 0.0
+            wd = None
+            for f in fs:
+                r = f.result()
+                merged.update(r.measures)
+                secs += r.seconds
+                wd = wd or r.workdir
+                done += 1
+                if progress:
+                    progress(done, total)
+            results.append(Result(job, merged, wd, secs))
+        return results
+    finally:
+        if own:
+            ex.shutdown(wait=True, cancel_futures=True)
+
+
+def run_one(job: Job) -> Result:
+    return run([job])[0]
