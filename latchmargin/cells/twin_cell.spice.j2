@@ -1,30 +1,27 @@
-{# Twin register-file cell: two 8T halves (file A, file B) and a transfer pair.
-   Each half: INVa (input D, output Q), INVb (input Q, output QB), feedback nfet fb (QB -> D, gate VDD),
-   write access on Q/QB, read stack gated by Q.  Transfer A->B: xfer nfet from A.QB to B.D, gate TA2B;
-   it overpowers B's fb, B's INVa flips Q_B to A's Q, INVb follows, and fb agrees again when TA2B falls.
-   A only sees a load on its strongly driven QB node, so it stays undisturbed.
+{# Twin register-file cell: two 8T cells (file A, file B) and two transfer stacks.
 
-     A:  D_A -[INVa]- Q_A -[INVb]- QB_A -+-[fb]- D_A
-                                         |
-                                      [xfer TA2B]            (and mirror: QB_B -[xfer TB2A]- D_A)
-                                         |
-     B:  D_B -[INVa]- Q_B -[INVb]- QB_B -[fb]- D_B  #}
-{% set s = sizes.cell8t %}{% set t = sizes.twin %}
-.subckt twin_half WBL WBLB RBL WWL RWL D QB VDD VSS
-Xpua Q  D  VDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}}
-Xpda Q  D  VSS VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}}
-Xpub QB Q  VDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}}
-Xpdb QB Q  VSS VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}}
-Xfb  QB VDD D VSS {{nfet}} w={{t.fb.w}} l={{t.fb.l}}
-Xacc1 WBL  WWL Q  VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}}
-Xacc2 WBLB WWL QB VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}}
-Xrd RS  Q   VSS VSS {{nfet}} w={{s.rd.w}} l={{s.rd.l}}
-Xra RBL RWL RS  VSS {{nfet}} w={{s.ra.w}} l={{s.ra.l}}
-.ends twin_half
-
+   A->B (TA2B high): B is written from A's storage nodes, like a write whose "bitlines" are pull-down
+   stacks gated by A's data, so A only ever sees gate load and cannot be disturbed:
+        Q_B  --[ta_d1, gate QB_A]--+
+                                   XA2B --[ta_en, gate TA2B]-- VSS
+        QB_B --[ta_d2, gate Q_A ]--+
+   If Q_A = 1 the stack pulls QB_B low (B becomes 1); if Q_A = 0 it pulls Q_B low (B becomes 0).
+   B->A is the mirror (tb_*, TB2A). Each copy is a ratioed fight of a 2-device nfet stack against B's
+   pull-up pfet: at minimum width the stack loses at slow-n corners and the copy fails (a planted fault
+   of the brief); at the nominal width it wins with margin. #}
+{% from "cell8t_devices.j2" import cell8t_devices %}
+{% set t = sizes.twin %}
 .subckt twin_cell WBL_A WBLB_A RBL_A WWL_A RWL_A WBL_B WBLB_B RBL_B WWL_B RWL_B TA2B TB2A VDD VSS
-XA WBL_A WBLB_A RBL_A WWL_A RWL_A D_A QB_A VDD VSS twin_half
-XB WBL_B WBLB_B RBL_B WWL_B RWL_B D_B QB_B VDD VSS twin_half
-Xa2b QB_A TA2B D_B VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
-Xb2a QB_B TB2A D_A VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
+* file A
+{{ cell8t_devices(sizes.cell8t, "_A") }}
+* file B
+{{ cell8t_devices(sizes.cell8t, "_B") }}
+* transfer A->B
+Xta_d1 Q_B  QB_A XA2B VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
+Xta_d2 QB_B Q_A  XA2B VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
+Xta_en XA2B TA2B VSS  VSS {{nfet}} w={{t.xfer_en.w}} l={{t.xfer_en.l}}
+* transfer B->A
+Xtb_d1 Q_A  QB_B XB2A VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
+Xtb_d2 QB_A Q_B  XB2A VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
+Xtb_en XB2A TB2A VSS  VSS {{nfet}} w={{t.xfer_en.w}} l={{t.xfer_en.l}}
 .ends twin_cell

@@ -35,15 +35,14 @@ Generated data (GDS, extraction, waveforms, logs) goes to `build/`, never into g
 
 ## The twin cell
 
-Each half is an 8T cell (6T core written through two nfets on WWL, plus a read stack on RBL) whose loop
-closes through an always-on feedback nfet `fb`; the transfer nfet of the other half overpowers `fb`:
+Two 8T cells (file A, file B; each a 6T core written through two nfets on WWL plus a read stack on RBL)
+joined by two transfer stacks, one per direction (`latchmargin/cells/twin_cell.spice.j2`):
 
-     A:  D_A -[INVa]- Q_A -[INVb]- QB_A -+-[fb]- D_A
-                                         |
-                                  [xfer, gate TA2B]      (mirror: QB_B -[xfer, gate TB2A]- D_A)
-                                         |
-     B:  D_B -[INVa]- Q_B -[INVb]- QB_B -+-[fb]- D_B
+      Q_B  --[ta_d1, gate QB_A]--+
+                                 XA2B --[ta_en, gate TA2B]-- VSS        (B->A: the mirror, TB2A)
+      QB_B --[ta_d2, gate Q_A ]--+
 
-Raising TA2B copies A into B in one phase; A only sees a load on its driven node QB_A. The copy is a
-ratioed fight of `xfer` against `fb`, so the transfer time depends on the transfer width: at minimum width
-(equal to `fb`) the copy fails, which the benches keep as a planted fault.
+Raising TA2B copies A into B in one phase: the stack pulls down whichever node of B must become 0, like a
+write whose bitlines are gated by A's data. A sees only gate load, so it cannot be disturbed. The copy is
+a ratioed fight of a 2-high nfet stack against B's pull-up, so the transfer time depends on the transfer
+width; at minimum width the copy fails at slow-n corners, a planted fault the benches keep.
