@@ -7,7 +7,7 @@
   WBL -[acc1 / WWL]- Q               |
   WBLB -[acc2 / WWL]- QB            VSS
   Q=1 discharges RBL, so the sense inverter on RBL outputs Q. #}
-{% from "cell8t_devices.j2" import cell8t_devices %}
+{% from "cell8t_devices.j2" import cell8t_devices with context %}
 .subckt cell8t WBL WBLB RBL WWL RWL VDD VSS
 {{ cell8t_devices(sizes.cell8t) }}
 .ends cell8t

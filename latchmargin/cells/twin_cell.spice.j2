@@ -9,7 +9,7 @@
    B->A is the mirror (tb_*, TB2A). Each copy is a ratioed fight of a 2-device nfet stack against B's
    pull-up pfet: at minimum width the stack loses at slow-n corners and the copy fails (a planted fault
    of the brief); at the nominal width it wins with margin. #}
-{% from "cell8t_devices.j2" import cell8t_devices %}
+{% from "cell8t_devices.j2" import cell8t_devices with context %}
 {% set t = sizes.twin %}
 .subckt twin_cell WBL_A WBLB_A RBL_A WWL_A RWL_A WBL_B WBLB_B RBL_B WWL_B RWL_B TA2B TB2A VDD VSS
 * file A
