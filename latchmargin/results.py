@@ -26,6 +26,19 @@ class Figure:
     samples: int = 1
 
 
+@dataclass
+class Measured:
+    """One figure of one bench run, as a bench's reduce() returns it (sample None: no mismatch)."""
+    block: str        # cell8t, twin_a, twin_b, col16, row8, ...
+    figure: str       # a spec row name (hold_snm, write_trip, ...) or an informative name
+    unit: str
+    value: float
+    sample: int | None = None
+    corner: str = "tt"
+    temp_c: float = 27
+    netlist: str = "schematic"
+
+
 def _row(f: Figure, rows: dict) -> dict:
     d = asdict(f)
     r = rows.get(f.figure)
