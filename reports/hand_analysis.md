@@ -8,31 +8,33 @@ section, style ngspice, typical variant; minimum widths from its `drc` section).
 
     Trd = ln2 (Rwdr + Rwl)(b Cg_ra + Cwl) + ln2 (R_ra + R_rd + Rbl)(n Cd_ra + Cbl)
 
-Assumptions: wordline driver pull-up pfet W = 1.68 um; RWL on met2 over 8 twin
-cells (8 x 7.0 um; 0.893 ohm/um, 78.0 aF/um at minimum width), RBL on met1 over
-16 rows (16 x 2.72 um; 0.893 ohm/um, 84.7 aF/um); one read-access gate per bit on RWL
+Assumptions: wordline driver pull-up pfet W = 1.68 um; RWL on met1 over 8 8T
+cells (8 x 3.2 um; 0.893 ohm/um, 84.7 aF/um at minimum width), RBL on met2 over
+16 rows (16 x 2.72 um; 0.893 ohm/um, 78.0 aF/um); one read-access gate per bit on RWL
 (the thesis's 2b counts two access gates); the bitline pull-down is the read stack (read-access + read-drive
 in series, switching resistances); every row's read-access drain on RBL (n, not the thesis's n/2 with
 shared contacts); drain diffusion 0.29 um long. Lumped RC to 50 % (ln 2); sense inverter
-not included. Cell pitch is the pre-layout estimate of `wires.CELL_PITCH_UM`.
+not included, nor the earlier stages of the wordline driver chain: the transient bench measures from the
+driver chain's input to the sense output, so it should come out above this figure. Cell pitch is the
+pre-layout estimate of `wires.CELL_PITCH_UM` (cell8t, as the transient bench).
 
 | term | ss 125 C | tt 27 C | ff -40 C |
 |---|---|---|---|
 | R_wdr | 5011 ohm | 4743 | 4685 |
-| R_wl | 50 ohm | 50 | 50 |
+| R_wl | 22.86 ohm | 22.86 | 22.86 |
 | C_g_ra | 1.048 fF | 1.058 | 1.073 |
-| C_wl | 4.366 fF | 4.366 | 4.366 |
+| C_wl | 2.17 fF | 2.17 | 2.17 |
 | R_ra | 4769 ohm | 3563 | 2793 |
 | R_rd | 4769 ohm | 3563 | 2793 |
 | R_bl | 38.86 ohm | 38.86 | 38.86 |
 | C_d_ra | 0.6887 fF | 0.6237 | 0.5568 |
-| C_bl | 3.688 fF | 3.688 | 3.688 |
-| T_wordline | 44.74 ps | 42.62 | 42.49 |
-| T_bitline | 97.63 ps | 67.88 | 49.12 |
-| T_read | 142.4 ps | 110.5 | 91.61 |
+| C_bl | 3.393 fF | 3.393 | 3.393 |
+| T_wordline | 36.83 ps | 35.12 | 35.08 |
+| T_bitline | 95.67 ps | 66.42 | 47.97 |
+| T_read | 132.5 ps | 101.5 | 83.05 |
 
-Read delay by eq. 4.3 at ss 125 C: **0.142 ns** against the 2 ns limit, a factor
-14 below it: what eq. 4.3 leaves out (sense inverter, the driver's own input, wire coupling) would
+Read delay by eq. 4.3 at ss 125 C: **0.133 ns** against the 2 ns limit, a factor
+15 below it: what eq. 4.3 leaves out (sense inverter, the driver's own input, wire coupling) would
 have to multiply it by that factor to reach the limit, so the limit is confirmed.
 Transient bench (read_access, ss 125 C, schematic): not run yet.
 
@@ -67,7 +69,7 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: 15% or
 |---|---|---|---|---|
 | hold_snm | >= 400 mV | 400 mV | - | confirmed |
 | write_trip | >= 300 mV | 300 mV | - | confirmed |
-| read_access | <= 2 ns | 2 ns | 0.142 ns (eq. 4.3, ss 125 C); transient: not run yet | confirmed |
+| read_access | <= 2 ns | 2 ns | 0.133 ns (eq. 4.3, ss 125 C); transient: not run yet | confirmed |
 | transfer_time | <= 2 ns | 2 ns | - | confirmed |
 | retention_voltage | <= 600 mV | 600 mV | - | confirmed |
 | cell_leakage | <= 100 pA | 100 pA | - | confirmed |
