@@ -1,0 +1,225 @@
+"""`latchmargin layout`: build each cell, DRC it with two tools, LVS it, tile it 2x2, extract it, report.
+
+Rows go to build/results/layout.csv (area_8t / area_twin against the spec; DRC/LVS as info rows) and the
+evidence to reports/layout.md. faults() plants each layout fault and runs the check that must catch it.
+"""
+from __future__ import annotations
+
+import importlib
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from latchmargin import BUILD, REPORTS, results, runner, spec
+from latchmargin.layout import drc, extract, lvs, peers
+
+CELLS = {"cell8t": "area_8t", "twin_cell": "area_twin"}
+OUT = BUILD / "layout"
+
+# fault -> checks that must all fail on it: (check, rule pattern its evidence must show, or None)
+EXPECT = {
+    "poly_spacing": [("magic", r"^poly\."), ("klayout", r"^poly\.")],
+    "no_well_tap": [("magic", r"^(LU|nwell)\."), ("lvs", None)],
+    "read_gate_open": [("lvs", None)],
+    "missized": [("lvs", r"property error|Property errors")],
+    "short": [("lvs", None)],
+    "open": [("lvs", None)],
+}
+
+
+def generator(cell: str):
+    """The cell's build(out_dir, sizes=None, fault=None) function, or None if not written yet."""
+    try:
+        return importlib.import_module(f"latchmargin.layout.{cell}").build
+    except ModuleNotFoundError as e:
+        if e.name == f"latchmargin.layout.{cell}":
+            return None
+        raise
+
+
+@dataclass
+class CellSignoff:
+    cell: str
+    layout: object
+    magic: drc.DrcResult
+    klayout: drc.DrcResult
+    lvs: lvs.LvsResult
+    tile_magic: drc.DrcResult | None
+    tile_klayout: drc.DrcResult | None
+    pex: Path | None
+    idd_pex: float
+    seconds: float
+    pex_note: str = ""
+
+    @property
+    def ok(self) -> bool:
+        tiles = (self.tile_magic, self.tile_klayout)
+        return (self.magic.ok and self.klayout.ok and self.lvs.ok and all(t is not None and t.ok for t in tiles)
+                and self.pex is not None)
+
+
+def signoff_cell(cell: str, build, out: Path) -> CellSignoff:
+    t0 = time.time()
+    layout = build(out / "cell")
+    schem = lvs.schematic(cell, out / "schematic")
+    with ThreadPoolExecutor(max_workers=runner.workers()) as ex:   # three independent tools
+        f_magic = ex.submit(drc.magic_drc, layout)
+        f_kl = ex.submit(drc.klayout_drc, layout)
+        f_lvs = ex.submit(lvs.lvs, layout, schem, cell)
+        f_tile = ex.submit(_tile_drc, layout, out / "tile2x2")
+        pins = extract.subckt_pins(schem.read_text(), cell)
+        pex, idd, pex_note = None, math.nan, ""
+        try:   # a layout that does not extract/simulate still gets its DRC and LVS evidence reported
+            pex = extract.extract(layout, "c", pins=pins)
+            idd = extract.simulate(pex, cell, pins)
+        except drc.ToolError as e:
+            pex, pex_note = None, str(e)
+        tile_m, tile_k = f_tile.result()
+        return CellSignoff(cell, layout, f_magic.result(), f_kl.result(), f_lvs.result(), tile_m, tile_k,
+                           pex, idd, time.time() - t0, pex_note)
+
+
+def _tile_drc(layout, out: Path):
+    try:
+        tiling = importlib.import_module("latchmargin.layout.tiling")
+    except ModuleNotFoundError:
+        return None, None
+    tiled = tiling.tile(layout, 2, 2, out)
+    return drc.magic_drc(tiled), drc.klayout_drc(tiled)
+
+
+# ---- planted layout faults ------------------------------------------------------------------------
+
+@dataclass
+class FaultRow:
+    cell: str
+    fault: str
+    expected: str
+    caught: bool
+    evidence: str
+
+
+def check_fault(build, fault: str, schematic_spice: Path, cell: str, out: Path) -> FaultRow:
+    """Build the layout with `fault` planted and run every check EXPECT names; caught only if all fail."""
+    expected = " and ".join(c for c, _ in EXPECT[fault])
+    try:
+        layout = build(out, fault=fault)
+    except Exception as e:   # a fault the generator cannot plant is not caught
+        return FaultRow(cell, fault, expected, False, f"fault not built: {e}")
+    caught, evidence = True, []
+    for check, pattern in EXPECT[fault]:
+        if check == "lvs":
+            r = lvs.lvs(layout, schematic_spice, cell)
+            failed, text = not r.ok, "LVS: " + r.line
+        else:
+            r = drc.magic_drc(layout) if check == "magic" else drc.klayout_drc(layout)
+            failed, text = not r.ok, r.evidence
+            if pattern:   # the right rule must fire, not just any
+                failed = failed and any(re.search(pattern, rule) for rule in r.errors)
+                pattern = None
+        if pattern and not re.search(pattern, text):
+            failed = False
+        caught = caught and failed
+        evidence.append(text)
+    return FaultRow(cell, fault, expected, caught, " | ".join(evidence))
+
+
+def faults(cells=tuple(CELLS), out: Path = OUT / "faults") -> list[FaultRow]:
+    jobs = []
+    for cell in cells:
+        build = generator(cell)
+        if build is None:
+            jobs += [(None, f, None, cell, None) for f in EXPECT]
+            continue
+        schem = lvs.schematic(cell, out / cell / "schematic")
+        jobs += [(build, f, schem, cell, out / cell / f) for f in EXPECT]
+    with ThreadPoolExecutor(max_workers=runner.workers()) as ex:
+        futs = [ex.submit(check_fault, *j) if j[0] else None for j in jobs]
+        return [f.result() if f else FaultRow(j[3], j[1], " and ".join(c for c, _ in EXPECT[j[1]]), False,
+                                              f"generator latchmargin.layout.{j[3]} missing")
+                for j, f in zip(jobs, futs)]
+
+
+# ---- results and report ---------------------------------------------------------------------------
+
+def _errors(r: drc.DrcResult | None) -> float:
+    return float(r.total) if r is not None and r.categories_run > 0 else math.nan
+
+
+def figures(done: list[CellSignoff]) -> list[results.Figure]:
+    rows = []
+    for s in done:
+        def fig(name, value, unit=""):
+            rows.append(results.Figure(s.cell, name, "layout", 27, value, unit, netlist="layout"))
+        fig(CELLS[s.cell], s.layout.pitch_um[0] * s.layout.pitch_um[1], "um2")
+        fig("drc_magic_errors", _errors(s.magic))
+        fig("drc_klayout_errors", _errors(s.klayout))
+        fig("drc_tile2x2_magic_errors", _errors(s.tile_magic))
+        fig("drc_tile2x2_klayout_errors", _errors(s.tile_klayout))
+        fig("lvs_ok", 1.0 if s.lvs.ok else 0.0)
+    return rows
+
+
+def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], path: Path) -> None:
+    rows = spec.load()
+    L = ["# Layout sign-off", "", "Generated by `python -m latchmargin layout`; every number below was "
+         "measured by this run (Magic, KLayout, netgen, ngspice).", "", "## Area per bit", "",
+         "| cell / peer | pitch x by y (um) | area per cell (um2) | limit (brief) | source |", "|---|---|---|---|---|"]
+    for s in done:
+        r = rows[CELLS[s.cell]]
+        a = s.layout.pitch_um[0] * s.layout.pitch_um[1]
+        L.append(f"| {s.cell} (ours, logic rules) | {s.layout.pitch_um[0]:.3f} x {s.layout.pitch_um[1]:.3f} | "
+                 f"{a:.2f} | {r.op} {r.limit} ({r.brief_limit}) | layout tile pitch |")
+    for cell, why in failed.items():
+        L.append(f"| {cell} (ours) | - | MISSING | | {why} |")
+    for p in peers.peers():
+        L.append(f"| {p.macro} ({p.what}) | {p.x_um:.3f} x {p.y_um:.3f} | {p.area_per_bit:.2f} | | "
+                 f"`{p.lef}` |")
+    L += ["", "## DRC and LVS", "", "| cell | check | result | evidence |", "|---|---|---|---|"]
+    for s in done:
+        for what, r in [("Magic drc(full)", s.magic), ("KLayout sky130A_mr feol+beol", s.klayout),
+                        ("2x2 tiling, Magic", s.tile_magic), ("2x2 tiling, KLayout", s.tile_klayout)]:
+            L.append(f"| {s.cell} | {what} | {'PASS' if r and r.ok else 'FAIL'} | "
+                     f"{r.evidence if r else 'tiling generator missing'} |")
+        L.append(f"| {s.cell} | LVS netgen (properties checked) | {'PASS' if s.lvs.ok else 'FAIL'} | "
+                 f"{s.lvs.line} |")
+        L.append(f"| {s.cell} | C extraction simulates (op, ngspice) | {'PASS' if s.pex else 'FAIL'} | "
+                 + (f"`{s.pex}`; I(VDD) {s.idd_pex * 1e12:.3g} pA |" if s.pex else f"{s.pex_note} |"))
+    L += ["", "## Planted layout faults", "", "| cell | fault | check expected | caught | evidence |",
+          "|---|---|---|---|---|"]
+    for f in fault_rows:
+        L.append(f"| {f.cell} | {f.fault} | {f.expected} | {'yes' if f.caught else 'NO'} | "
+                 f"{f.evidence.replace('|', '/')} |")
+    L += ["", "A removed well tap is caught by Magic drc(full) (LU.* / nwell.4 rules) and by LVS (the device "
+          "body loses its supply); KLayout's sky130A_mr deck has no tap rules and is not expected to.", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L))
+
+
+def main(args=None) -> bool:
+    done, failed = [], {}
+    for cell in CELLS:
+        build = generator(cell)
+        if build is None:
+            failed[cell] = f"generator latchmargin.layout.{cell} not written yet"
+            print(f"[layout] {cell}: {failed[cell]}: FAIL")
+            continue
+        try:
+            s = signoff_cell(cell, build, OUT / cell)
+        except Exception as e:   # name the step and the log; the row stays missing (never zero)
+            failed[cell] = f"{type(e).__name__}: {e}"
+            print(f"[layout] {cell}: {failed[cell]}: FAIL")
+            continue
+        done.append(s)
+        print(f"[layout] {cell}: area {s.layout.pitch_um[0] * s.layout.pitch_um[1]:.3f} um2; "
+              f"{s.magic.evidence}; {s.klayout.evidence}; LVS {s.lvs.line}; "
+              f"tile {s.tile_magic.evidence if s.tile_magic else 'n/a'}; {s.seconds:.0f} s")
+    results.write("layout", figures(done))
+    fault_rows = faults()
+    for f in fault_rows:
+        print(f"[layout] fault {f.cell}/{f.fault}: {'caught' if f.caught else 'NOT CAUGHT'}: {f.evidence}")
+    report(done, failed, fault_rows, REPORTS / "layout.md")
+    return not failed and all(s.ok for s in done) and all(f.caught for f in fault_rows)

@@ -1,0 +1,116 @@
+"""Layout sign-off tools (DRC x2, LVS, extraction, peers) on our Tcl inverter, then on the real cells.
+
+Every planted fault goes through signoff.check_fault, the same code `latchmargin layout` runs."""
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from latchmargin import BUILD
+from latchmargin.layout import drc, extract, lvs, peers, signoff
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import inverter_layout as inv  # noqa: E402
+
+OUT = BUILD / "test_layout"
+PINS = ["A", "Y", "VDD", "VSS"]
+
+
+@pytest.fixture(scope="module")
+def clean():
+    return inv.build(OUT / "inv_clean")
+
+
+@pytest.fixture(scope="module")
+def inv_schematic():
+    return inv.schematic(OUT)
+
+
+def test_clean_inverter_passes_both_drcs_and_lvs(clean, inv_schematic):
+    m, k = drc.magic_drc(clean), drc.klayout_drc(clean)
+    assert m.ok and m.total == 0, m.evidence
+    assert k.ok and k.categories_run > 100, k.evidence
+    r = lvs.lvs(clean, inv_schematic, "inv")
+    assert r.ok, r.line
+
+
+def test_klayout_with_feol_beol_off_is_a_failure(clean):
+    k = drc.klayout_drc(clean, workdir=OUT / "inv_clean" / "drc_off", feol=False, beol=False)
+    assert k.categories_run == 0 and k.total == 0
+    assert not k.ok and "0 rule categories" in k.evidence
+
+
+@pytest.mark.parametrize("fault", list(signoff.EXPECT))
+def test_inverter_fault_is_caught(fault, inv_schematic):
+    row = signoff.check_fault(inv.build, fault, inv_schematic, "inv", OUT / f"inv_{fault}")
+    assert row.caught, row.evidence
+    want = {"poly_spacing": ["magic drc(full): ", "poly.2", "klayout sky130A_mr: "],
+            "no_well_tap": ["LVS: ", "nwell.4"], "missized": ["property error", '"0.55"'],
+            "short": ["pins differ"], "open": ["nets 5 (layout) vs 4"], "read_gate_open": ["badnets"]}[fault]
+    for w in want:
+        assert w in row.evidence, row.evidence
+
+
+def test_poly_spacing_is_not_an_lvs_error(inv_schematic):
+    # LVS must judge connectivity, not flag everything: a stray poly changes no net
+    lay = inv.build(OUT / "inv_poly_lvs", fault="poly_spacing")
+    assert lvs.lvs(lay, inv_schematic, "inv").ok
+
+
+def test_netgen_unique_match_with_property_difference_fails():
+    text = "Final result: Circuits match uniquely.\n"
+    clean = [{"name": ["c", "c"], "devices": [[["n", 1]], [["n", 1]]], "nets": [4, 4], "badnets": [],
+              "badelements": [], "properties": [], "pins": [["A", "B"], ["B", "A"]]}]
+    assert lvs.verdict(text, clean).ok
+    prop = [dict(clean[0], properties=[[["n:1", [["w", "0.5"]]], ["n:1", [["w", "0.42"]]]]])]
+    assert not lvs.verdict(text, prop).ok
+    assert not lvs.verdict(text + "Property errors were found.\n", clean).ok
+    assert not lvs.verdict("Final result: Netlists do not match.\n", clean).ok
+    assert not lvs.verdict(text, [dict(clean[0], nets=[5, 4])]).ok
+
+
+@pytest.mark.parametrize("mode", ["c", "rc"])
+def test_extracted_inverter_simulates(clean, mode):
+    path = extract.extract(clean, mode, pins=["Y", "A", "VSS", "VDD"])   # re-ordered to these pins
+    text = path.read_text()
+    assert extract.subckt_pins(text, "inv") == ["Y", "A", "VSS", "VDD"]
+    assert any(line.startswith("C") for line in text.splitlines())
+    if mode == "rc":
+        assert any(line.startswith("R") for line in text.splitlines())
+    idd = extract.simulate(path, "inv", ["Y", "A", "VSS", "VDD"])
+    assert math.isfinite(idd) and idd > 1e-6   # A=0, Y held at 0: the pfet conducts
+
+
+def test_peers_read_from_pdk_lef():
+    got = {p.macro: p for p in peers.peers()}
+    assert set(got) == set(peers.PEERS)
+    assert got["sky130_fd_sc_hd__dfxtp_1"].y_um == pytest.approx(2.72)
+    assert all(p.lef.exists() and p.area_per_bit > 1 for p in got.values())
+
+
+# ---- the real cells, once their generators exist ---------------------------------------------------
+
+def _cell8t():
+    build = signoff.generator("cell8t")
+    if build is None:
+        pytest.skip("latchmargin.layout.cell8t (the cell generator) is not written yet")
+    return build
+
+
+def test_cell8t_signoff_clean():
+    s = signoff.signoff_cell("cell8t", _cell8t(), OUT / "cell8t")
+    assert s.magic.ok, s.magic.evidence
+    assert s.klayout.ok, s.klayout.evidence
+    assert s.lvs.ok, s.lvs.line
+    assert s.tile_magic is None or s.tile_magic.ok, s.tile_magic.evidence
+    assert s.tile_klayout is None or s.tile_klayout.ok, s.tile_klayout.evidence
+    assert s.pex is not None, s.pex_note
+
+
+@pytest.mark.parametrize("fault", list(signoff.EXPECT))
+def test_cell8t_fault_is_caught(fault):
+    build = _cell8t()
+    schem = lvs.schematic("cell8t", OUT / "cell8t_faults")
+    row = signoff.check_fault(build, fault, schem, "cell8t", OUT / "cell8t_faults" / fault)
+    assert row.caught, row.evidence
