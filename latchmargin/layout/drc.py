@@ -72,7 +72,7 @@ class DrcResult:
         return f"{self.tool}: {self.total} errors ({rules}){ran}"
 
 
-_rule_re = re.compile(r"\(([A-Za-z0-9_.]+)\)\s*$")
+_rule_re = re.compile(r"\(([^()]+)\)\s*$")
 
 
 def magic_drc(layout, workdir: Path | None = None) -> DrcResult:
