@@ -14,7 +14,7 @@ all: signoff
 $(STAMP): pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,dask]'
 	touch $(STAMP)
 
 venv: $(STAMP)

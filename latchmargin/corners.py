@@ -1,0 +1,65 @@
+"""Every bench over tt/ss/ff/sf/fs at -40/27/125 C, with a corner table per figure (worst in bold)."""
+from __future__ import annotations
+
+import time
+from collections import defaultdict
+
+from latchmargin import REPORTS, results, spec, sweep, tech
+from latchmargin.results import Figure
+
+ALL_POINTS = [(c, t) for c in tech.CORNERS for t in tech.TEMPS]
+# The short form (CI): typical plus the extremes the full sweep shows worst for these cells.
+SHORT_POINTS = [("tt", 27), ("ss", 125), ("ff", -40), ("sf", -40), ("fs", 125)]
+
+
+def worst(values, sense):
+    vals = [v for v in values if v == v]
+    if not vals:
+        return float("nan")
+    return min(vals) if sense == "min" else max(vals)
+
+
+def table(ms, rows) -> list[str]:
+    """Markdown: one table per (block, figure), rows corners, columns temperatures, worst in bold."""
+    by = defaultdict(dict)
+    units = {}
+    for m in ms:
+        key = (m.block, m.figure)
+        prev = by[key].get((m.corner, m.temp_c))
+        sense = rows[m.figure].sense if m.figure in rows else "min"
+        by[key][(m.corner, m.temp_c)] = m.value if prev is None else worst([prev, m.value], sense)
+        units[key] = m.unit
+    out = []
+    for (block, fig), cells in sorted(by.items()):
+        r = rows.get(fig)
+        sense = r.sense if r else "min"
+        w = worst(cells.values(), sense)
+        head = f"**{block} {fig}**" + (f" (limit {r.op} {results.fmt(r.limit, r.unit)}, brief "
+                                        f"{results.fmt(r.brief_limit, r.unit)}; applies at "
+                                        f"{'/'.join(r.corners)} {'/'.join(map(str, r.temps))} C)" if r else "")
+        out += ["", head, "", "| corner | " + " | ".join(f"{t} C" for t in tech.TEMPS) + " |",
+                "|---|" + "---|" * len(tech.TEMPS)]
+        for c in tech.CORNERS:
+            cols = []
+            for t in tech.TEMPS:
+                v = cells.get((c, t))
+                s = "-" if v is None else results.fmt(v, units[(block, fig)])
+                cols.append(f"**{s}**" if v is not None and v == w else s)
+            out.append(f"| {c} | " + " | ".join(cols) + " |")
+    return out
+
+
+def main(args) -> bool:
+    rows = spec.load()
+    points = ALL_POINTS   # the sign-off always covers every corner; SHORT_POINTS is the CI subset
+    t0 = time.time()
+    ms = sweep.run(sweep.DC + sweep.TRAN, points)
+    wall = time.time() - t0
+    results.write("corners", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit) for m in ms], rows)
+    lines = [f"# Corner sweep: {len(points)} points, {len(ms)} figures, {wall:.0f} s", "",
+             "Worst value of each figure in bold. Schematic netlists, nominal sizes, no mismatch."]
+    lines += table(ms, rows)
+    REPORTS.mkdir(exist_ok=True)
+    (REPORTS / "corners.md").write_text("\n".join(lines) + "\n")
+    print(f"corners: {len(ms)} figures over {len(points)} points in {wall:.0f} s -> reports/corners.md")
+    return True

@@ -1,0 +1,181 @@
+"""Monte Carlo of the margin figures, done so that mismatch really varies.
+
+Each sample k re-parses the deck after `setseed k` (runner.py), so every device instance draws its own
+threshold shift from the combined library's `<corner>_mm` section; sample k gives the same figure
+whichever batch or worker runs it. CI runs 40 samples; `make mc1000` runs 1000 at the worst corners.
+"""
+from __future__ import annotations
+
+import math
+import sys
+import time
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from latchmargin import REPORTS, results, runner, spec, sweep
+from latchmargin.results import Figure, Measured
+
+# Points every run covers: typical, slow-hot, fast-cold, and the skewed corners where a ratioed fight
+# (write: access nfet vs pull-up pfet; transfer: nfet stack vs pull-up) is hardest.
+CI_POINTS = [("tt", 27), ("ss", 125), ("ff", -40), ("sf", -40), ("fs", 125)]
+K_SIGMA = 3.0
+FUNCTIONAL_MIN = {"half_select_snm": 0.0}   # must stay above: the cell must not flip
+
+
+def sample_fails(m: Measured, rows: dict) -> bool:
+    """A sample fails if a spec figure misses its limit, a cell flips, or a functional check reads 0."""
+    if m.figure in rows and rows[m.figure].unit != "count":
+        return not rows[m.figure].passes(m.value)
+    if m.figure in FUNCTIONAL_MIN:
+        return not (m.value > FUNCTIONAL_MIN[m.figure])
+    if m.figure.endswith("_ok"):
+        return m.value != 1
+    return False
+
+
+def executor_from(url: str):
+    """'' -> local processes; 'dask://HOST:PORT' -> an existing dask.distributed scheduler."""
+    if not url:
+        return None
+    if url.startswith("dask://"):
+        from distributed import Client
+        return Client(url.replace("dask://", "tcp://")).get_executor()
+    raise ValueError(f"unknown executor {url!r} (use dask://HOST:PORT)")
+
+
+def run_mc(n: int, points=CI_POINTS, benches=sweep.MARGIN_BENCHES, executor=None, progress=None,
+           seed_base: int = 1) -> list[Measured]:
+    seeds = list(range(seed_base, seed_base + n))
+    return sweep.run(benches, points, samples=seeds, executor=executor, progress=progress)
+
+
+def statistics(ms: list[Measured], rows: dict) -> list[dict]:
+    groups = defaultdict(list)
+    for m in ms:
+        groups[(m.block, m.figure, m.corner, m.temp_c, m.unit)].append(m)
+    stats = []
+    for (block, fig, corner, temp, unit), g in sorted(groups.items(), key=lambda kv: str(kv[0])):
+        v = np.array([m.value for m in g], dtype=float)
+        finite = v[np.isfinite(v)]
+        sense = rows[fig].sense if fig in rows else "min"
+        worst_i = int(np.nanargmin(v) if sense == "min" else np.nanargmax(np.where(np.isfinite(v), v, np.inf)))
+        mu = float(finite.mean()) if finite.size else math.nan
+        sd = float(finite.std(ddof=1)) if finite.size > 1 else math.nan
+        stats.append(dict(block=block, figure=fig, corner=corner, temp=temp, unit=unit, n=len(v), mean=mu,
+                          sigma=sd, min=float(np.nanmin(v)), max=float(np.nanmax(v)),
+                          worst=float(v[worst_i]), worst_seed=g[worst_i].sample,
+                          k_sigma=mu - K_SIGMA * sd if sense == "min" else mu + K_SIGMA * sd,
+                          failures=sum(sample_fails(m, rows) for m in g), values=v))
+    return stats
+
+
+def _plots(stats, tag):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    out = REPORTS / "plots"
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    by_fig = defaultdict(list)
+    for s in stats:
+        by_fig[(s["block"], s["figure"])].append(s)
+    for (block, fig), ss in by_fig.items():
+        if fig.endswith("_ok") or fig not in ("hold_snm", "half_select_snm", "write_trip", "read_access",
+                                              "transfer_time", "retention_voltage"):
+            continue
+        fig_, ax = plt.subplots(figsize=(4.2, 2.8), dpi=80)
+        for s in ss:
+            v = s["values"][np.isfinite(s["values"])]
+            scale = 1e9 if s["unit"] == "s" else 1e3 if s["unit"] == "V" else 1
+            ax.hist(v * scale, bins=20, alpha=0.5, label=f"{s['corner']} {s['temp']:g}C")
+        ax.set_xlabel(f"{fig} [{'ns' if ss[0]['unit'] == 's' else 'mV' if ss[0]['unit'] == 'V' else ss[0]['unit']}]")
+        ax.set_title(f"{block} {fig}, {ss[0]['n']} samples", fontsize=9)
+        ax.legend(fontsize=7)
+        fig_.tight_layout()
+        p = out / f"mc{tag}_{block}_{fig}.png"
+        fig_.savefig(p)
+        plt.close(fig_)
+        paths.append(p)
+    return paths
+
+
+def report(stats, rows, n, wall, path: Path, plots):
+    fmt = results.fmt
+    lines = [f"# Monte Carlo: {n} samples per point (seeds 1..{n}, sample k = seed k)", "",
+             f"Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed k; reset). "
+             f"Wall time {wall:.0f} s, {n * len({(s['corner'], s['temp']) for s in stats}) / max(wall, 1e-9):.2f} "
+             f"point-samples per second on {runner.workers()} workers.", "",
+             f"| block | figure | corner | temp | N | mean | sigma | min | max | worst (seed) | "
+             f"mean -/+ {K_SIGMA:g} sigma | limit (brief) | failures |", "|" + "---|" * 13]
+    for s in stats:
+        r = rows.get(s["figure"])
+        lim = f"{r.op} {fmt(r.limit, r.unit)} ({fmt(r.brief_limit, r.unit)})" if r else \
+            ("> 0 (cell keeps data)" if s["figure"] in FUNCTIONAL_MIN else "= 1" if s["figure"].endswith("_ok") else "-")
+        u = s["unit"]
+        lines.append(f"| {s['block']} | {s['figure']} | {s['corner']} | {s['temp']:g} | {s['n']} | "
+                     f"{fmt(s['mean'], u)} | {fmt(s['sigma'], u)} | {fmt(s['min'], u)} | {fmt(s['max'], u)} | "
+                     f"{fmt(s['worst'], u)} ({s['worst_seed']}) | {fmt(s['k_sigma'], u)} | {lim} | {s['failures']} |")
+    total = sum(s["failures"] for s in stats)
+    lines += ["", f"Margin failures: {total} (limit {rows['mc_margin_failures'].limit:g}, brief "
+              f"{rows['mc_margin_failures'].brief_limit:g}).", ""]
+    lines += [f"![{p.stem}](plots/{p.name})" for p in plots]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _progress(done, total, t0=[None]):
+    t0[0] = t0[0] or time.time()
+    el = time.time() - t0[0]
+    sys.stderr.write(f"\r  Monte Carlo batches {done}/{total}  {el:.0f} s elapsed")
+    if done == total:
+        sys.stderr.write("\n")
+    sys.stderr.flush()
+
+
+def main(args) -> bool:
+    n = getattr(args, "samples", 40)
+    rows = spec.load()
+    t0 = time.time()
+    ms = run_mc(n, executor=executor_from(getattr(args, "executor", "")), progress=_progress)
+    wall = time.time() - t0
+    stats = statistics(ms, rows)
+    tag = "" if n <= 40 else str(n)
+    plots = _plots(stats, tag)
+    REPORTS.mkdir(exist_ok=True)
+    report(stats, rows, n, wall, REPORTS / (f"montecarlo{tag}.md"), plots)
+    figs = [Figure(s["block"], s["figure"], s["corner"], s["temp"], s["worst"], s["unit"], samples=s["n"])
+            for s in stats]
+    failures = sum(s["failures"] for s in stats)
+    figs.append(Figure("twin_rf", "mc_margin_failures", "mc", 27, failures, "count", samples=n))
+    results.write(f"montecarlo{tag}", figs, rows)
+    print(f"Monte Carlo: {n} samples x {len(CI_POINTS)} points in {wall:.0f} s; margin failures {failures}")
+    return True
+
+
+def bench(args) -> bool:
+    """Cost of a Monte Carlo sample against a bare solve and the library load; speed-up over workers."""
+    from latchmargin.benches import hold_snm
+    n = 20
+    t = {}
+    def timed(jobs, workers=None):
+        t0 = time.time()
+        if workers == 1:
+            [runner.run_job(j) for j in jobs]
+        else:
+            runner.run(jobs)
+        return time.time() - t0
+    load = timed([runner.Job("bench_load", "library_load.spice.j2")], 1)
+    one = timed(hold_snm.jobs(), 1)
+    mc1 = timed(hold_snm.jobs(samples=[1]), 1)
+    mcn = timed(hold_snm.jobs(samples=list(range(1, n + 1))), 1)
+    per_sample = (mcn - mc1) / (n - 1)
+    bare = max(one - load, 1e-3)
+    par = timed(hold_snm.jobs(samples=list(range(1, 4 * runner.workers() + 1))))
+    ser_est = mc1 + per_sample * (4 * runner.workers() - 1)
+    print(f"library load            {load:6.2f} s")
+    print(f"one bare solve (hold)   {bare:6.2f} s  (process {one:.2f} s minus load)")
+    print(f"cost per MC sample      {per_sample:6.2f} s  = {per_sample / bare:.2f} x bare solve (target <= 1.3)")
+    print(f"speed-up on {runner.workers()} workers  {ser_est / par:6.2f} x")
+    t.update(load=load, bare=bare, per_sample=per_sample)
+    return True

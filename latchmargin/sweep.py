@@ -1,0 +1,43 @@
+"""Run any set of benches over any set of (corner, temperature) points in one parallel batch.
+
+Used by the corner sweep and the Monte Carlo: every bench's jobs for every point go to the runner at once
+(so all cores stay busy), then each bench reduces its own results."""
+from __future__ import annotations
+
+import importlib
+from concurrent.futures import Executor
+
+from latchmargin import runner
+from latchmargin.results import Measured
+
+# The benches by the step that owns them. A module that is missing is reported, never skipped silently.
+DC = ["hold_snm", "write_trip", "ncurve", "leakage", "retention"]
+TRAN = ["read_access", "transfer", "write_time"]
+# The figures that Monte Carlo holds to a limit (spec rows, plus the half-select SNM that must stay > 0).
+MARGIN_BENCHES = ["hold_snm", "write_trip", "retention", "read_access", "transfer"]
+
+
+def bench(name: str):
+    return importlib.import_module(f"latchmargin.benches.{name}")
+
+
+def run(benches: list[str], points: list[tuple[str, float]], samples=None, sizes=None, full=False,
+        netlist="schematic", executor: Executor | None = None, progress=None, params=None) -> list[Measured]:
+    plan = []
+    for name in benches:
+        mod = bench(name)
+        for corner, temp in points:
+            kw = dict(corner=corner, temp=temp, samples=samples, sizes=sizes, full=full, netlist=netlist)
+            js = mod.jobs(**kw)
+            for j in js:
+                if params:
+                    j.params.update(params)
+            plan.append((mod, js))
+    flat = [j for _, js in plan for j in js]
+    results = runner.run(flat, executor=executor, progress=progress)
+    out: list[Measured] = []
+    i = 0
+    for mod, js in plan:
+        out.extend(mod.reduce(results[i:i + len(js)]))
+        i += len(js)
+    return out
