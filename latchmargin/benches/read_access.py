@@ -1,0 +1,56 @@
+"""Read access on 16 rows (block col16): wordline-driver input 50% to sense output 50%, and the "1"
+read (bitline held high against 15 leaking cells) checked at the sample time."""
+from __future__ import annotations
+
+from latchmargin import cells, runner, spec, wires
+from latchmargin.benches import tran
+from latchmargin.results import Measured
+
+TEMPLATE = "read_access.spice.j2"
+BLOCK = "col16"
+ROWS, ROW_BITS = 16, 8
+SENSE = tran.inverter(0.42, p_ratio=3.0)            # high-skewed: trips early on a falling bitline
+PRECHARGE = {"w": 1.0, "driver": tran.inverter(0.42)}
+T_PC, T_WL, T_EDGE = 0.3e-9, 0.5e-9, 50e-12
+
+
+def t_sample() -> float:
+    """The sense output is read at the latest the read-access limit allows after the wordline input."""
+    return spec.load()["read_access"].limit
+
+
+def deck_params(sizes: dict) -> dict:
+    pitch_x, pitch_y = wires.CELL_PITCH_UM["cell8t"]
+    rwl = tran.wire("met1", ROW_BITS * pitch_x, ROW_BITS)     # wordlines run along rows on met1
+    rbl = tran.wire("met2", ROWS * pitch_y, ROWS)             # bitlines run along columns on met2
+    c_rwl = ROW_BITS * sizes["cell8t"]["ra"]["w"] * tran.GATE_C_PER_UM + rwl["c_total"]
+    return {"wl_stages": tran.le_chain(c_rwl), "rwl": rwl, "rbl": rbl, "sen": SENSE, "pre": PRECHARGE,
+            "t_pc": T_PC, "t_wl": T_WL, "t_edge": T_EDGE, "t_sample": t_sample(),
+            "t_stop": T_WL + t_sample() + 1e-9}
+
+
+def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic",
+         extracted=None, wave=False):
+    sizes = sizes or cells.nominal()
+    base = {**deck_params(sizes), **tran.cell_netlist_params(netlist, extracted), "sizes": sizes,
+            "wave": wave}
+    return [runner.Job("read_access", TEMPLATE, {**base, "case": "discharge"}, corner, temp,
+                       samples=samples, expect=["read_access", "v_sout", "v_rbl", "v_rbl0"], tag="discharge"),
+            runner.Job("read_access", TEMPLATE, {**base, "case": "hold"}, corner, temp,
+                       samples=samples, expect=["v_sout", "v_rbl", "v_rbl0"], tag="hold")]
+
+
+def reduce(results):
+    out = []
+    for r in results:
+        j = r.job
+        for s, m in r.measures.items():
+            def fig(name, unit, value):
+                out.append(Measured(BLOCK, name, unit, value, s, j.corner, j.temp,
+                                    j.params["netlist"]))
+            if j.params["case"] == "discharge":
+                fig("read_access", "s", m["read_access"])
+            else:
+                fig("read1_ok", "bool", 1.0 if m["v_sout"] < j.vdd / 2 else 0.0)
+                fig("read1_rbl_droop", "V", m["v_rbl0"] - m["v_rbl"])   # over the read window
+    return out
