@@ -1,0 +1,75 @@
+"""Cell layouts: each cell builds from the nominal sizes, has the schematic's pins and a positive pitch,
+is clean in Magic drc(full) alone and as a mirrored 2x2 tile, and the DRC-visible faults show up."""
+import shutil
+
+import pytest
+
+from latchmargin import BUILD
+from latchmargin.layout import cell8t, magic, tiling
+
+pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
+
+CELLS = {"cell8t": (cell8t, ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"], 9.0)}
+try:
+    from latchmargin.layout import twin_cell
+    CELLS["twin_cell"] = (twin_cell, ["WBL_A", "WBLB_A", "RBL_A", "WWL_A", "RWL_A", "WBL_B", "WBLB_B",
+                                      "RBL_B", "WWL_B", "RWL_B", "TA2B", "TB2A", "VDD", "VSS"], 20.0)
+except ImportError:          # twin layout not written yet
+    pass
+
+
+def out(*parts):
+    return BUILD / "test_layout" / "_".join(parts)
+
+
+@pytest.fixture(scope="module", params=sorted(CELLS))
+def built(request):
+    mod, pins, _ = CELLS[request.param]
+    d = out(request.param)
+    return mod.build(d), pins, d
+
+
+def test_cell_builds_with_pins_and_pitch(built):
+    lay, pins, _ = built
+    assert lay.mag.exists() and lay.gds.exists()
+    assert lay.pins == pins
+    assert lay.pitch_um[0] > 0 and lay.pitch_um[1] > 0
+    # the saved cell has exactly these port labels, numbered in the subckt's pin order
+    lines = lay.mag.read_text().splitlines()
+    ports = [(int(lines[k + 1].split()[1]), l.split()[-1]) for k, l in enumerate(lines)
+             if l.startswith(("rlabel", "flabel")) and lines[k + 1].startswith("port ")]
+    assert [name for _, name in sorted(ports)] == pins
+
+
+def test_power_ports_have_their_use(built):
+    lay, _, _ = built
+    lines = lay.mag.read_text().splitlines()
+    # `rlabel ... VDD` is followed by `port N nsew power bidirectional`
+    for net, use in (("VDD", "power"), ("VSS", "ground")):
+        i = next(k for k, l in enumerate(lines) if l.startswith(("rlabel", "flabel")) and l.split()[-1] == net)
+        assert use in lines[i + 1], lines[i + 1]
+
+
+def test_cell_magic_drc_full_clean(built):
+    lay, _, d = built
+    assert magic.drc_count(d, lay.name) == {}
+
+
+def test_2x2_tile_magic_drc_full_clean(built):
+    lay, _, d = built
+    t = tiling.tile(lay, 2, 2, d)
+    assert t.pitch_um == pytest.approx((2 * lay.pitch_um[0], 2 * lay.pitch_um[1]))
+    assert magic.drc_count(d, t.name) == {}
+
+
+@pytest.mark.parametrize("fault, rule", [("poly_spacing", "poly.2"), ("no_well_tap", "nwell.4")])
+def test_drc_faults_caught_by_magic_full(fault, rule):
+    d = out("cell8t", fault)
+    lay = cell8t.build(d, fault=fault)
+    counts = magic.drc_count(d, lay.name)
+    assert any(rule in why for why in counts), counts
+
+
+def test_unknown_fault_is_an_error(tmp_path):
+    with pytest.raises(ValueError):
+        cell8t.build(tmp_path, fault="no_such_fault")
