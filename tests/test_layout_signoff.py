@@ -41,9 +41,22 @@ def test_klayout_with_feol_beol_off_is_a_failure(clean):
     assert not k.ok and "0 rule categories" in k.evidence
 
 
+@pytest.fixture(scope="module")
+def inv_baseline(inv_schematic):
+    return signoff.baseline(inv.build, inv_schematic, "inv", OUT / "inv_baseline")
+
+
+def test_fault_on_a_dirty_design_is_not_caught(inv_schematic):
+    # if the clean design already fails LVS, an LVS "catch" proves nothing
+    row = signoff.check_fault(inv.build, "short", inv_schematic, "inv", OUT / "inv_short_dirty",
+                              clean={"magic": True, "klayout": True, "lvs": False})
+    assert not row.caught and "already fails lvs" in row.evidence
+
+
 @pytest.mark.parametrize("fault", list(signoff.EXPECT))
-def test_inverter_fault_is_caught(fault, inv_schematic):
-    row = signoff.check_fault(inv.build, fault, inv_schematic, "inv", OUT / f"inv_{fault}")
+def test_inverter_fault_is_caught(fault, inv_schematic, inv_baseline):
+    assert all(inv_baseline.values()), inv_baseline
+    row = signoff.check_fault(inv.build, fault, inv_schematic, "inv", OUT / f"inv_{fault}", inv_baseline)
     assert row.caught, row.evidence
     want = {"poly_spacing": ["magic drc(full): ", "poly.2", "klayout sky130A_mr: "],
             "no_well_tap": ["LVS: ", "nwell.4"], "missized": ["property error", '"0.55"'],
@@ -108,9 +121,15 @@ def test_cell8t_signoff_clean():
     assert s.pex is not None, s.pex_note
 
 
-@pytest.mark.parametrize("fault", list(signoff.EXPECT))
-def test_cell8t_fault_is_caught(fault):
+@pytest.fixture(scope="module")
+def cell8t_clean():
     build = _cell8t()
     schem = lvs.schematic("cell8t", OUT / "cell8t_faults")
-    row = signoff.check_fault(build, fault, schem, "cell8t", OUT / "cell8t_faults" / fault)
+    return build, schem, signoff.baseline(build, schem, "cell8t", OUT / "cell8t_faults" / "clean")
+
+
+@pytest.mark.parametrize("fault", list(signoff.EXPECT))
+def test_cell8t_fault_is_caught(fault, cell8t_clean):
+    build, schem, clean = cell8t_clean
+    row = signoff.check_fault(build, fault, schem, "cell8t", OUT / "cell8t_faults" / fault, clean)
     assert row.caught, row.evidence

@@ -102,9 +102,23 @@ class FaultRow:
     evidence: str
 
 
-def check_fault(build, fault: str, schematic_spice: Path, cell: str, out: Path) -> FaultRow:
-    """Build the layout with `fault` planted and run every check EXPECT names; caught only if all fail."""
+def baseline(build, schematic_spice: Path, cell: str, out: Path) -> dict:
+    """Which checks the clean layout passes: a check that fails the clean design catches nothing."""
+    layout = build(out)
+    return {"magic": drc.magic_drc(layout).ok, "klayout": drc.klayout_drc(layout).ok,
+            "lvs": lvs.lvs(layout, schematic_spice, cell).ok}
+
+
+def check_fault(build, fault: str, schematic_spice: Path, cell: str, out: Path,
+                clean: dict | None = None) -> FaultRow:
+    """Build the layout with `fault` planted and run every check EXPECT names; caught only if all fail
+    and (given `clean`, from baseline()) the clean layout passes each of them."""
     expected = " and ".join(c for c, _ in EXPECT[fault])
+    if clean is not None:
+        dirty = [c for c, _ in EXPECT[fault] if not clean[c]]
+        if dirty:
+            return FaultRow(cell, fault, expected, False,
+                            f"the clean {cell} already fails {', '.join(dirty)}: the fault cannot be told apart")
     try:
         layout = build(out, fault=fault)
     except Exception as e:   # a fault the generator cannot plant is not caught
@@ -132,10 +146,11 @@ def faults(cells=tuple(CELLS), out: Path = OUT / "faults") -> list[FaultRow]:
     for cell in cells:
         build = generator(cell)
         if build is None:
-            jobs += [(None, f, None, cell, None) for f in EXPECT]
+            jobs += [(None, f, None, cell, None, None) for f in EXPECT]
             continue
         schem = lvs.schematic(cell, out / cell / "schematic")
-        jobs += [(build, f, schem, cell, out / cell / f) for f in EXPECT]
+        clean = baseline(build, schem, cell, out / cell / "clean")
+        jobs += [(build, f, schem, cell, out / cell / f, clean) for f in EXPECT]
     with ThreadPoolExecutor(max_workers=runner.workers()) as ex:
         futs = [ex.submit(check_fault, *j) if j[0] else None for j in jobs]
         return [f.result() if f else FaultRow(j[3], j[1], " and ".join(c for c, _ in EXPECT[j[1]]), False,
