@@ -31,10 +31,8 @@ VIA = 0.26         # via1 as drawn in Magic (cut plus its borders)
 RAIL = 0.30        # rail / tap band height inside the cell
 
 
-def draw(s: dict, ox: float = 0.0, oy: float = 0.0, sfx: str = "", mirror_x: bool = False) -> tuple[Drawing, float, float]:
-    """Paint one 8T cell. s: sizes['cell8t']. Returns (drawing, width, height).
-
-    ox/oy offset it, sfx suffixes net names in tags (twin), mirror_x flips it left-right in its box."""
+def draw(s: dict) -> tuple[Drawing, float, float]:
+    """Paint one 8T cell with its lower-left at the origin. s: sizes['cell8t']. Returns (drawing, W, H)."""
     d = Drawing()
     L = s["pd"]["l"]
     hp = CT / 2 + 0.055 + L / 2 + 0.005          # contact-to-gate half pitch (licon.11: 0.055)
