@@ -46,6 +46,7 @@ class Port:
 class Drawing:
     rects: list[Rect] = field(default_factory=list)
     ports: list[Port] = field(default_factory=list)
+    meta: dict = field(default_factory=dict)     # generator coordinates, for planting faults
 
     def box(self, layer, x1, y1, x2, y2, tag=""):
         self.rects.append(Rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), tag))
