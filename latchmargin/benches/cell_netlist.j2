@@ -1,0 +1,40 @@
+{# The device under test, shared by the benches.
+
+   cell_netlist(cell): the subckt definition of "cell8t" or "twin_cell": the schematic template, or, when
+   the job params carry extracted={"cell8t": path, "twin_cell": path}, an .include of the extracted netlist
+   (same subckt name and pins).
+   dut(block, inst): one instance wired as a bench sees it: the block's ports on nodes
+   wbl wblb rbl wwl rwl (each + sfx), supply on vdd (+ sfx). For twin_a / twin_b the other half idles
+   (word lines off, bitlines at vdd) and both transfer enables are low.
+   node(block, inst, n): hierarchical name of internal node n ("q" / "qb") of the block's storage core;
+   other(...): the same node in the idle half of a twin cell.
+
+   Usage:  {% from "cell_netlist.j2" import cell_netlist, dut, node with context %}
+           {{ cell_netlist("cell8t") }}
+           {{ dut("cell8t", "c") }}          ... Vq {{ node("cell8t", "c", "q") }} 0 ... #}
+{% macro cell_netlist(cell) %}
+{% if extracted is defined %}
+.include {{ extracted[cell] }}
+{% else %}
+{% include cell ~ ".spice.j2" %}
+{% endif %}
+{% endmacro %}
+
+{% macro subckt_of(block) %}{{ "cell8t" if block == "cell8t" else "twin_cell" }}{% endmacro %}
+
+{% macro dut(block, inst, sfx="") %}
+{% set p = "wbl%s wblb%s rbl%s wwl%s rwl%s" | format(sfx, sfx, sfx, sfx, sfx) %}
+{% set idle = "vdd%s vdd%s vdd%s 0 0" | format(sfx, sfx, sfx) %}
+{% if block == "cell8t" %}
+X{{inst}} {{p}} vdd{{sfx}} 0 cell8t
+{% elif block == "twin_a" %}
+X{{inst}} {{p}} {{idle}} 0 0 vdd{{sfx}} 0 twin_cell
+{% elif block == "twin_b" %}
+X{{inst}} {{idle}} {{p}} 0 0 vdd{{sfx}} 0 twin_cell
+{% else %}
+{{ raise_unknown_block[block] }}
+{% endif %}
+{% endmacro %}
+
+{% macro node(block, inst, n) %}x{{inst}}.{{n}}{{ {"cell8t": "", "twin_a": "_a", "twin_b": "_b"}[block] }}{% endmacro %}
+{% macro other(block, inst, n) %}x{{inst}}.{{n}}{{ {"twin_a": "_b", "twin_b": "_a"}[block] }}{% endmacro %}

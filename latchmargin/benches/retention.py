@@ -1,0 +1,42 @@
+"""Retention voltage: the lowest supply at which the cell still holds both states (hold SNM > 0).
+
+One ngspice process per block traces the hold butterfly at every supply of a 5 mV grid (the hold_snm
+deck's VDD loop, one data file per sample), and the SNM is evaluated here. Retention = the lowest grid
+supply from which every higher grid supply has both lobes > 0. If even the top of the grid fails, the
+figure is +inf (a FAIL, and a sign that the grid must grow), never a grid value.
+Figure: `retention_voltage` (spec row <= 0.6 V).
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from latchmargin.benches import dc, hold_snm
+
+STEP = 0.005
+GRID = [round(v, 3) for v in np.arange(0.05, 0.80 + STEP / 2, STEP)]
+
+
+def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
+         blocks=dc.BLOCKS, **_):
+    return hold_snm.jobs(corner, temp, samples, sizes, full, netlist, extracted, blocks,
+                         bench="retention", vdds=GRID)
+
+
+def retention(snm_by_vdd: dict) -> float:
+    vr = math.inf
+    for v in sorted(snm_by_vdd, reverse=True):
+        q0, q1, _ = snm_by_vdd[v]
+        if min(q0, q1) <= 0:
+            break
+        vr = v
+    return vr
+
+
+def reduce(results):
+    out = []
+    for r in results:
+        for k in dc.samples_of(r.job):
+            out.append(dc.measured(r.job, "retention_voltage", "V", retention(hold_snm.snm(r.job, k)), k))
+    return out
