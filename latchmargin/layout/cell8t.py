@@ -35,6 +35,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     """Paint one 8T cell with its lower-left at the origin. s: sizes['cell8t']. Returns (drawing, W, H)."""
     d = Drawing()
     L = s["pd"]["l"]
+    Lp = s["pu"]["l"]
     hp = CT / 2 + 0.055 + L / 2 + 0.005          # contact-to-gate half pitch (licon.11: 0.055)
     hq = hp + 0.025      # beside Q/QB: room for the notch of the diff (0.08 from acc gate, 0.25 from pd's)
     wide = 0.315         # beside VSS/VDD: room for the two cross-couple poly pads
@@ -55,7 +56,8 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     y_wwl = y_n + wd + 0.19                      # WWL poly contact bottom
     y_qa = y_ntop + 0.19                         # Q poly contact (on pd2/pu2/rd gate)
     y_qb = y_qa + CT + 0.05 + 0.21 + 0.05        # QB poly contact: pads 0.21 apart
-    y_p = y_qb + CT + 0.235                      # licon.9 to p-diffusion
+    # licon.9 to p-diffusion; a longer pu gate is widened 0.13 below the diff: poly.2 to the QB pad
+    y_p = y_qb + CT + (0.235 if Lp == L else 0.05 + 0.21 + 0.13)
     y_ptop = y_p + wu
     H = magic.snap(y_ptop + 0.27 + RAIL)         # diff spacing to the n-tap
     yc_n = y_n + wd / 2                          # contact row of the N row (inside the narrow acc part)
@@ -142,6 +144,8 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     # --- gates through the core: pd1/pu1 (QB) and pd2/pu2/rd (Q)
     gate(x["g2"], y_n - 0.13, y_ptop + 0.13, "qb_gate")
     gate(x["g3"], y_read - 0.13, y_ptop + 0.13, "q_gate")
+    for g in ("g2", "g3"):                       # pu may be longer than pd: widen the gate over the P row
+        d.box("poly", x[g] - Lp / 2, y_p - 0.13, x[g] + Lp / 2, y_ptop + 0.13)
 
     # --- P row: Q | pu1 | VDD | pu2 | QB
     d.box("pdiff", x["c1"] - dext, y_p, x["c3"] + dext, y_p + wu, "p_diff")
