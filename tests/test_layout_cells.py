@@ -62,14 +62,16 @@ def test_2x2_tile_magic_drc_full_clean(built):
     assert magic.drc_count(d, t.name) == {}
 
 
+@pytest.mark.parametrize("cell", sorted(CELLS))
 @pytest.mark.parametrize("fault, rule", [("poly_spacing", "poly.2"), ("no_well_tap", "nwell.4")])
-def test_drc_faults_caught_by_magic_full(fault, rule):
-    d = out("cell8t", fault)
-    lay = cell8t.build(d, fault=fault)
+def test_drc_faults_caught_by_magic_full(cell, fault, rule):
+    d = out(cell, fault)
+    lay = CELLS[cell][0].build(d, fault=fault)
     counts = magic.drc_count(d, lay.name)
     assert any(rule in why for why in counts), counts
 
 
-def test_unknown_fault_is_an_error(tmp_path):
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_unknown_fault_is_an_error(cell, tmp_path):
     with pytest.raises(ValueError):
-        cell8t.build(tmp_path, fault="no_such_fault")
+        CELLS[cell][0].build(tmp_path, fault="no_such_fault")
