@@ -9,12 +9,9 @@
    Sense output = Q of the selected cell. #}
 {% extends "bench_base.spice.j2" %}
 {% from "periphery.spice.j2" import chain, precharge, sense, rc_wire with context %}
+{% from "cell_netlist.j2" import cell_netlist with context %}
 {% block netlist %}
-{% if netlist == "extracted" %}
-.include {{ extracted }}
-{% else %}
-{% include "cell8t.spice.j2" %}
-{% endif %}
+{{ cell_netlist("cell8t") }}
 {{ chain("wl_driver", wl_stages) }}
 {{ precharge(pre) }}
 {{ sense(sen) }}

@@ -8,12 +8,9 @@
 {% from "periphery.spice.j2" import chain, rc_wire with context %}
 {% set src = "a" if direction == "a2b" else "b" %}
 {% set dst = "b" if direction == "a2b" else "a" %}
+{% from "cell_netlist.j2" import cell_netlist with context %}
 {% block netlist %}
-{% if netlist == "extracted" %}
-.include {{ extracted }}
-{% else %}
-{% include "twin_cell.spice.j2" %}
-{% endif %}
+{{ cell_netlist("twin_cell") }}
 {{ chain("xfer_driver", xfer_stages) }}
 
 Vvdd VDD 0 {{ vdd }}

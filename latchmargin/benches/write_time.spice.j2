@@ -8,12 +8,9 @@
    there its own feedback completes the write). write_ok: the new value is held at the end. #}
 {% extends "bench_base.spice.j2" %}
 {% from "periphery.spice.j2" import chain, rc_wire with context %}
+{% from "cell_netlist.j2" import cell_netlist with context %}
 {% block netlist %}
-{% if netlist == "extracted" %}
-.include {{ extracted }}
-{% else %}
-{% include "cell8t.spice.j2" %}
-{% endif %}
+{{ cell_netlist("cell8t") }}
 {{ chain("wwl_driver", wwl_stages) }}
 {{ chain("write_driver", wd_stages) }}
 
