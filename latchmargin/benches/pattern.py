@@ -1,0 +1,185 @@
+"""Pattern test of the twin register file block (transistor level): checkerboard, inverse checkerboard
+and walking-one words written into file A and file B, read back, copied A->B and B->A (all rows in one
+phase), read back; every sampled bit of every cycle checked against latchmargin.regfile_model.
+
+Forms: short (CI) = 4 rows x 4 bits at the given corner; full = 16 rows x 8 bits. The block netlist is
+latchmargin/cells/twin_rf.spice.j2; params: extracted (twin_cell swap, see cell_netlist.j2), faults
+({"read_gate_open": (row, col, file)}), rows/cols (override the form), t_phase.
+
+    python -m latchmargin.benches.pattern [--full] [--corner ss --temp 125]   -> reports/pattern.md
+"""
+from __future__ import annotations
+
+import math
+
+from latchmargin import cells, regfile_model, runner, wires
+from latchmargin.benches import read_access, tran
+from latchmargin.results import Measured
+
+TEMPLATE = "pattern.spice.j2"
+BLOCK = "twin_rf"
+SHORT = (4, 4)
+FULL = (16, 8)
+T_PHASE = 3e-9      # one phase; a cycle is P1 (precharge, transfer) + P2 (read, write)
+T_GAP = 0.4e-9      # non-overlap: a phase's controls rise T_GAP after it starts and fall T_GAP before it ends
+T_EDGE = 0.1e-9
+NAND = {"wn": 0.84, "wp": 0.84}   # 2-high nfet stack at twice the minimum width: as strong as the 0.42 inverter
+
+
+def block_params(rows: int, cols: int, sizes: dict | None = None, wires_on: bool = True) -> dict:
+    """Driver stages (logical effort, as the transient benches size them) and line wires of the block.
+    Also what a layout/LVS step needs to render cells/twin_rf.spice.j2 (wires_on=False for LVS)."""
+    sizes = sizes or cells.nominal()
+    px, py = wires.CELL_PITCH_UM["twin_cell"]
+    g = tran.GATE_C_PER_UM
+    c8 = sizes["cell8t"]
+    rwl = tran.wire("met1", cols * px, cols)
+    wwl = tran.wire("met1", cols * px, cols)
+    xline = tran.wire("met1", cols * px, cols)
+    rbl = tran.wire("met2", rows * py, rows)
+    wbl = tran.wire("met2", rows * py, rows)
+    blk = {
+        "rwl_stages": tran.le_chain(cols * c8["ra"]["w"] * g + rwl["c_total"]),
+        "wwl_stages": tran.le_chain(2 * cols * c8["acc"]["w"] * g + wwl["c_total"]),
+        "xfer_stages": tran.le_chain(cols * sizes["twin"]["xfer_en"]["w"] * g + xline["c_total"]),
+        # access nfets' drain junctions estimated like gate load (as benches/write_time.py)
+        "wd_stages": tran.le_chain(rows * c8["acc"]["w"] * g + wbl["c_total"]),
+        "pre": read_access.PRECHARGE, "sen": read_access.SENSE, "nand": NAND,
+        "din_inv": tran.inverter(0.42),
+        "rwl": rwl, "wwl": wwl, "xline": xline, "rbl": rbl, "wbl": wbl,
+    }
+    return {"rows": rows, "cols": cols, "sizes": sizes, "blk": blk, "wires": wires_on}
+
+
+def pins(rows: int, cols: int) -> list[str]:
+    """The block's pins in subckt order (views/twin_rf16x8_pins.md)."""
+    f = ("A", "B")
+    return (["PC", "TA2B", "TB2A"] + [f"RWL_{x}{r}" for x in f for r in range(rows)]
+            + [f"WWL_{x}{r}" for x in f for r in range(rows)] + ["WE_A", "WE_B"]
+            + [f"DIN_{x}{c}" for x in f for c in range(cols)]
+            + [f"DOUT_{x}{c}" for x in f for c in range(cols)] + ["VDD", "VSS"])
+
+
+def _pwl(levels: list[tuple[float, float, bool]], vdd: float) -> list[tuple[float, float]]:
+    """PWL points from (start, end, high) intervals that tile time: edges of T_EDGE at each change."""
+    pts = [(0.0, vdd if levels[0][2] else 0.0)]
+    for (t0, _, hi), (_, _, prev) in zip(levels[1:], levels[:-1]):
+        if hi != prev:
+            pts += [(t0, vdd if prev else 0.0), (t0 + T_EDGE, vdd if hi else 0.0)]
+    return pts
+
+
+def stimulus(vectors, rows, cols, vdd, t_phase=T_PHASE):
+    """[(pin, pwl points)] of every input pin, and the sample time of each cycle.
+
+    Cycle k starts at 2 k t_phase. P1: PC high (and TA2B/TB2A if asked) in [T_GAP, t_phase - T_GAP];
+    P2: the read and write word lines and WE in [t_phase + T_GAP, 2 t_phase - T_GAP]; DIN changes at the
+    cycle start. Read data is sampled as the P2 controls start to fall."""
+    n = len(vectors)
+    cyc = 2 * t_phase
+    p1 = lambda k: (k * cyc + T_GAP, k * cyc + t_phase - T_GAP)
+    p2 = lambda k: (k * cyc + t_phase + T_GAP, (k + 1) * cyc - T_GAP)
+
+    def windows(active, win):   # intervals tiling [0, end) from the cycles where active(k)
+        out, t = [], 0.0
+        for k in range(n):
+            a, b = win(k)
+            out += [(t, a, False), (a, b, bool(active(k)))]
+            t = b
+        return out + [(t, n * cyc, False)]
+
+    def levels(value_of):       # per-cycle data levels changing at cycle starts
+        return [(k * cyc, (k + 1) * cyc, bool(value_of(k))) for k in range(n)]
+
+    stim = {"PC": windows(lambda k: True, p1),
+            "TA2B": windows(lambda k: vectors[k].ta2b, p1),
+            "TB2A": windows(lambda k: vectors[k].tb2a, p1)}
+    for f in ("a", "b"):
+        F = f.upper()
+        for r in range(rows):
+            stim[f"RWL_{F}{r}"] = windows(lambda k: getattr(vectors[k], f"read_{f}") == r, p2)
+            stim[f"WWL_{F}{r}"] = windows(lambda k: getattr(vectors[k], f"write_{f}") == r, p2)
+        stim[f"WE_{F}"] = windows(lambda k: getattr(vectors[k], f"write_{f}") is not None, p2)
+        for c in range(cols):
+            stim[f"DIN_{F}{c}"] = levels(lambda k: getattr(vectors[k], f"din_{f}") >> c & 1)
+    points = [(p, _pwl(lv, vdd)) for p, lv in stim.items()]
+    return points, [p2(k)[1] for k in range(n)], n * cyc
+
+
+def sample_name(f: str, cycle: int, bit: int) -> str:
+    return f"rd_{f}_c{cycle}_b{bit}"
+
+
+def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
+         rows=None, cols=None, faults=None, t_phase=None, tag=""):
+    rows = rows or (FULL if full else SHORT)[0]
+    cols = cols or (FULL if full else SHORT)[1]
+    t_phase = t_phase or T_PHASE
+    vectors = regfile_model.pattern_vectors(rows, cols)
+    vdd = 1.8
+    points, t_samples, t_stop = stimulus(vectors, rows, cols, vdd, t_phase)
+    samples_at = []
+    for k, v in enumerate(vectors):
+        for f in ("a", "b"):
+            if getattr(v, f"read_{f}") is not None:
+                samples_at += [(sample_name(f, k, c), f"dout_{f}{c}", t_samples[k]) for c in range(cols)]
+    params = {**block_params(rows, cols, sizes), **tran.cell_netlist_params(netlist, extracted),
+              "faults": faults or {}, "stimulus": points, "pins": pins(rows, cols),
+              "samples_at": samples_at, "t_stop": t_stop, "t_step": 100e-12, "t_phase": t_phase,
+              "vectors": vectors}
+    return [runner.Job("pattern", TEMPLATE, params, corner, temp, vdd=vdd, samples=samples,
+                       expect=[s[0] for s in samples_at], tag=f"{tag}{rows}x{cols}", timeout=3600)]
+
+
+def check(result) -> dict:
+    """Compare every sampled bit with the model. Returns {"mismatches": [(cycle, file, row, bit, want,
+    got volts)], "bits": n checked, "worst_margin": smallest |V - VDD/2| over all samples (V)}."""
+    p = result.job.params
+    rows, cols, vdd = p["rows"], p["cols"], result.job.vdd
+    expect = regfile_model.expected_reads(rows, cols, p["vectors"])
+    out = {"mismatches": [], "bits": 0, "worst_margin": math.inf}
+    for s, m in result.measures.items():
+        for k, (v, want) in enumerate(zip(p["vectors"], expect)):
+            for f, word in zip(("a", "b"), want):
+                if word is None:
+                    continue
+                row = getattr(v, f"read_{f}")
+                for c in range(cols):
+                    volts = m[sample_name(f, k, c)]
+                    got = int(volts > vdd / 2)
+                    out["bits"] += 1
+                    out["worst_margin"] = min(out["worst_margin"], abs(volts - vdd / 2))
+                    if got != (word >> c & 1):
+                        out["mismatches"].append((k, f.upper(), row, c, word >> c & 1, volts))
+    return out
+
+
+def print_cycles(result, out=print) -> None:
+    """Each cycle: what it did and its mismatches (or ok)."""
+    p = result.job.params
+    bad = {}
+    for mm in check(result)["mismatches"]:
+        bad.setdefault(mm[0], []).append(mm)
+    for k, v in enumerate(p["vectors"]):
+        what = ", ".join(x for x in [
+            "TA2B" if v.ta2b else "", "TB2A" if v.tb2a else "",
+            f"read A{v.read_a}" if v.read_a is not None else "", f"read B{v.read_b}" if v.read_b is not None else "",
+            f"write A{v.write_a}={v.din_a:0{p['cols']}b}" if v.write_a is not None else "",
+            f"write B{v.write_b}={v.din_b:0{p['cols']}b}" if v.write_b is not None else ""] if x)
+        errs = "; ".join(f"{f}{row} bit {c}: want {w} got {g:.2f} V" for _, f, row, c, w, g in bad.get(k, []))
+        out(f"cycle {k:3d} {what:<52} {'MISMATCH ' + errs if errs else 'ok'}")
+
+
+def reduce(results):
+    out = []
+    for r in results:
+        j = r.job
+        c = check(r)
+        for s in r.measures:
+            out.append(Measured(BLOCK, "pattern_errors", "bits", float(len(c["mismatches"])), s, j.corner,
+                                j.temp, j.params["netlist"]))
+            out.append(Measured(BLOCK, "pattern_bits_checked", "bits", float(c["bits"]), s, j.corner, j.temp,
+                                j.params["netlist"]))
+            out.append(Measured(BLOCK, "pattern_worst_margin", "V", c["worst_margin"], s, j.corner, j.temp,
+                                j.params["netlist"]))
+    return out

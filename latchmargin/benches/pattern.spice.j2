@@ -1,0 +1,35 @@
+{# Pattern test of the twin register file block (cells/twin_rf.spice.j2), rows x cols.
+   Every pin of the block is driven by a piece-wise linear source built in benches/pattern.py from the
+   cycle list of latchmargin.regfile_model.pattern_vectors (timing: views/twin_rf16x8_pins.md).
+   At the end of the access phase of every cycle that reads, each read port's DOUT is sampled:
+   rd_<file>_c<cycle>_b<bit> (volts). Storage starts at 0 (schematic); the test never reads a word it
+   has not written. #}
+{% extends "bench_base.spice.j2" %}
+{% block netlist %}
+{% include "twin_rf.spice.j2" %}
+
+Vvdd VDD 0 {{ vdd }}
+Vvss VSS 0 0
+* stimulus at the block's pins only
+{% for pin, points in stimulus %}
+V{{ pin }} {{ pin | lower }} 0 pwl(
+{% for chunk in points | batch(6) %}
++ {% for t, v in chunk %}{{ "%.4g" % t }} {{ "%.4g" % v }} {% endfor %}
+
+{% endfor %}
++ )
+{% endfor %}
+Xrf {{ pins | map("lower") | join(" ") }} twin_rf
+{% if extracted is not defined %}
+{% for r in range(rows) %}{% for c in range(cols) %}
+.ic v(xrf.xc{{r}}_{{c}}.q_a)=0 v(xrf.xc{{r}}_{{c}}.qb_a)={{ vdd }} v(xrf.xc{{r}}_{{c}}.q_b)=0 v(xrf.xc{{r}}_{{c}}.qb_b)={{ vdd }}
+{% endfor %}{% endfor %}
+{% endif %}
+{% endblock %}
+{% block measure %}
+tran {{ t_step }} {{ t_stop }}
+{% for name, node, t in samples_at %}
+meas tran {{ name }} find v({{ node }}) at={{ "%.5g" % t }}
+echo "LM {{ name }}=$&{{ name }}"
+{% endfor %}
+{% endblock %}
