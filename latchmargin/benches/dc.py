@@ -5,15 +5,19 @@ the storage nodes); `twin_cell`, the whole twin cell (leakage only: its halves s
 """
 from __future__ import annotations
 
+import hashlib
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 
-from latchmargin import BUILD, cells, runner
-from latchmargin.results import Measured
+from latchmargin import BUILD, REPORTS, cells, results, runner, spec
+from latchmargin.results import fmt
+from latchmargin.results import Figure, Measured
 
 BLOCKS = ("cell8t", "twin_a", "twin_b")
+PLOTS = REPORTS / "plots"
 
 
 def extracted_netlists() -> dict:
@@ -25,8 +29,11 @@ def make_job(bench: str, template: str, block: str, corner="tt", temp=27, sample
              netlist="schematic", extracted=None, expect=(), tag="", **params) -> runner.Job:
     """One job of a DC bench. Sample data files go to params["data"], one folder per (bench, corner,
     temp, tag) that every Monte Carlo batch shares, one file per sample."""
+    tag = tag or block
+    if sizes and sizes != cells.nominal():   # own folders for non-nominal sizes (planted faults)
+        tag += "_s" + hashlib.md5(json.dumps(sizes, sort_keys=True).encode()).hexdigest()[:6]
     job = runner.Job(bench, template, corner=corner, temp=temp, samples=list(samples) if samples else None,
-                     expect=list(expect), tag=tag or block)
+                     expect=list(expect), tag=tag)
     params.update(block=block, sizes=sizes or cells.nominal(), netlist=netlist)
     if netlist == "extracted":
         params["extracted"] = extracted or extracted_netlists()
@@ -96,13 +103,147 @@ def butterfly_lobes(q, qb_of_q, qb, q_of_qb):
 
 def run_benches(modules, **kw) -> list[Measured]:
     """Jobs of every module, run together in parallel, reduced per module."""
+    return [m for _, _, ms in run_with_results(modules, **kw) for m in ms]
+
+
+def run_with_results(modules, **kw):
+    """[(module, [Result], [Measured])] of every module, all jobs run in one parallel batch."""
     per = [(m, m.jobs(**kw)) for m in modules]
     res = runner.run([j for _, js in per for j in js])
     out, i = [], 0
     for m, js in per:
-        out += m.reduce(res[i:i + len(js)])
+        rs = res[i:i + len(js)]
+        out.append((m, rs, m.reduce(rs)))
         i += len(js)
     return out
+
+
+def to_figures(measured: list[Measured]) -> list[Figure]:
+    """Measured (per sample) -> results Figure rows; nominal runs only (Monte Carlo has its own step)."""
+    if any(m.sample is not None for m in measured):
+        raise ValueError("to_figures takes nominal figures; Monte Carlo is summarised by its own step")
+    return [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, netlist=m.netlist)
+            for m in measured]
+
+
+def main(args) -> bool:
+    """make dc: every DC bench at tt 27 C for cell8t, twin_a, twin_b (and twin_cell leakage)."""
+    full = bool(getattr(args, "full", False))
+    runs = run_with_results(all_benches, corner="tt", temp=27, full=full)
+    measured = [m for _, _, ms in runs for m in ms]
+    results.write("dc", to_figures(measured))
+    plots(runs)
+    report(runs, full)
+    return True
+
+
+def plots(runs) -> None:
+    """Small PNGs: hold and half-select butterflies with their squares, N-curve, write-trip curves."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    by = {m.__name__.rsplit(".", 1)[-1]: rs for m, rs, _ in runs}
+    for bench in ("hold_snm", "half_select"):
+        for r in by[bench]:
+            j = r.job
+            v = j.params["vdds"][0]
+            q, qb_q, qb, q_qb = hold_snm.curves(j, None)[v]
+            q0, q1, squares = butterfly_lobes(q, qb_q, qb, q_qb)
+            fig, ax = plt.subplots(figsize=(3.2, 3.2), dpi=100)
+            ax.plot(q, qb_q, lw=1, label="QB(Q)")
+            ax.plot(q_qb, qb, lw=1, label="Q(QB)")
+            for x, y, a in squares:
+                ax.add_patch(plt.Rectangle((x, y), a, a, fill=False, ls="--", lw=0.8, color="k"))
+            ax.set(xlabel="Q (V)", ylabel="QB (V)", aspect="equal",
+                   title=f"{bench} {j.params['block']}: {1e3 * min(q0, q1):.0f} mV")
+            ax.title.set_fontsize(8)
+            ax.legend(fontsize=6)
+            fig.tight_layout()
+            fig.savefig(PLOTS / f"butterfly_{bench}_{j.params['block']}.png")
+            plt.close(fig)
+    j = by["ncurve"][0].job
+    v, i = ncurve.curve(j, None)
+    fig, ax = plt.subplots(figsize=(3.6, 2.6), dpi=100)
+    ax.plot(v, i * 1e6, lw=1)
+    ax.axhline(0, color="k", lw=0.5)
+    ax.set(xlabel="V(Q) (V)", ylabel="current into Q (uA)", title=f"N-curve {j.params['block']}, WWL on")
+    ax.title.set_fontsize(8)
+    fig.tight_layout()
+    fig.savefig(PLOTS / f"ncurve_{j.params['block']}.png")
+    plt.close(fig)
+    j = by["write_trip"][0].job
+    d = load(Path(j.params["data"]) / "wt_nom.txt")   # columns: t, wbl, wblb, q, qb
+    t = d[:, 0]
+    fig, ax = plt.subplots(figsize=(3.6, 2.6), dpi=100)
+    first = (t > 5e-8) & (t < 1.2e-6)   # skip the uic start-up kick
+    second = (t > 1.4e-6)
+    ax.plot(d[first, 1], d[first, 3], lw=1, label="Q vs WBL (Q 1->0)")
+    ax.plot(d[second, 2], d[second, 4], lw=1, label="QB vs WBLB (Q 0->1)")
+    ax.invert_xaxis()
+    ax.set(xlabel="swept bitline (V)", ylabel="node (V)", title=f"write trip {j.params['block']}")
+    ax.title.set_fontsize(8)
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(PLOTS / f"write_trip_{j.params['block']}.png")
+    plt.close(fig)
+
+
+def report(runs, full: bool) -> None:
+    """reports/dc.md: every figure beside its limit and the brief's figure, and the sizing reasoning."""
+    rows = spec.load()
+    s = cells.nominal()["cell8t"]
+    ratio = lambda d: s[d]["w"] / s[d]["l"]   # noqa: E731
+    lines = [
+        "# DC benches of the 8T and twin cells (generated by `make dc`)", "",
+        f"Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch); "
+        f"{'full' if full else 'short'} form. Blocks: `cell8t`; `twin_a`/`twin_b` = file A / file B "
+        "half of the twin cell (transfer stacks loading the storage nodes, TA2B = TB2A = 0, the other "
+        "half holding a 1); `twin_cell` = the whole 2-bit twin cell (leakage: its halves share one supply).",
+        "", "| block | figure | value | limit | brief | result |", "|---|---|---|---|---|---|"]
+    for _, _, ms in runs:
+        for m in ms:
+            r = rows.get(m.figure)
+            if r:
+                lim, brief = f"{r.op} {fmt(r.limit, r.unit)}", fmt(r.brief_limit, r.unit)
+                res = "PASS" if r.passes(m.value) else "FAIL"
+            else:
+                lim, brief, res = "-", "-", "info"
+            val = f"{m.value * 1e6:.4g} uA" if m.unit == "A" and abs(m.value) > 1e-8 else fmt(m.value, m.unit)
+            lines.append(f"| {m.block} | {m.figure} | {val} | {lim} | {brief} | {res} |")
+    lines += [
+        "", "## What is measured, and how",
+        "- **hold_snm**: both VTCs of one cell instance (each node forced in turn through a resistor "
+        "switched between 1 mOhm and 1 POhm), word lines off; largest square per lobe by 45-degree "
+        "rotation; `_q0`/`_q1` are the lobes of the stored states, the figure is the smaller.",
+        "- **half_select_snm**: the same with the write wordline on and both write bitlines at VDD. "
+        "No 6T read butterfly is drawn: the 8T read port only gates the read-drive nfet with Q, so a read "
+        "cannot disturb the storage nodes; the write-port half-select is the disturb this cell does see.",
+        "- **write_trip**: WWL on, one write bitline ramped VDD->0 in 1 us (quasi-static), the other at "
+        "VDD; trip = bitline voltage where the node pulled low crosses VDD/2; both polarities, one "
+        "instance; the figure is the smaller.",
+        "- **N-curve**: WWL on, bitlines at VDD, Q forced and swept; SVNM/WTV from the zero crossings, "
+        "SINM/WTI the current peaks.",
+        "- **cell_leakage**: ports idle (word lines off, WBL, WBLB, RBL at VDD); current from VDD plus the "
+        "current the cell draws from the precharged bitlines; larger stored value (twin: of four).",
+        "- **retention_voltage**: hold butterfly at every VDD of a 5 mV grid in one ngspice process; the "
+        "lowest VDD from which every higher grid VDD has both lobes > 0.", "",
+        "Plots: `plots/butterfly_*.png`, `plots/ncurve_cell8t.png`, `plots/write_trip_cell8t.png`.", "",
+        "## Sizing (latchmargin/cells/sizes.yaml)",
+        f"- cell ratio (half-select disturb) pd/acc = (W/L) {ratio('pd'):.2f} / {ratio('acc'):.2f} = "
+        f"{ratio('pd') / ratio('acc'):.2f}: the access nfet pulls a stored 0 up only a fraction of the "
+        "pull-down's trip point (N-curve point A above), so the half-selected cell keeps its data.",
+        f"- pull-up ratio (write) pu/acc = {ratio('pu'):.2f} / {ratio('acc'):.2f} = "
+        f"{ratio('pu') / ratio('acc'):.2f} in W/L; with hole mobility about a third of electrons' the "
+        "pfet is roughly half as strong as the access nfet, so a bitline at a few hundred mV overpowers it "
+        "(write trip above).",
+        f"- pull-up L = {s['pu']['l']} um, W = {s['pu']['w']} um: at L = 0.15 the off pull-up pfet alone "
+        "leaks about 125 pA at tt 27 C (over the 100 pA row); at L = 0.20 short-channel leakage drops by "
+        "about 50x, and W = 0.90 keeps the on-current at or above the old 0.64/0.15 device at ss/fs 125 C, "
+        "so the transfer stack still fights a pull-up at least as strong (the transfer planted fault).",
+        "- planted fault kept as a test: write access shrunk to W 0.42 / L 0.5 um (tests/test_dc_benches.py) "
+        "drops the write trip below 300 mV and the check fails.", ""]
+    (REPORTS / "dc.md").write_text("\n".join(lines))
 
 
 from latchmargin.benches import hold_snm, half_select, write_trip, ncurve, leakage, retention  # noqa: E402

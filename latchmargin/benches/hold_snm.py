@@ -13,10 +13,12 @@ TEMPLATE = "hold_snm.spice.j2"
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
-         blocks=dc.BLOCKS, bench="hold_snm", wwl_on=False, vdds=None, pu1_extra_w=0, **_):
+         blocks=dc.BLOCKS, bench="hold_snm", wwl_on=False, vdds=None, pu1_extra_w=0, points=None, **_):
     vdds = vdds or [1.8]
+    points = points or (400 if full else 120)
     return [dc.make_job(bench, TEMPLATE, b, corner, temp, samples, sizes, netlist, extracted, ["sweeps"],
-                        vdds=vdds, points=400 if full else 120, wwl_on=wwl_on, pu1_extra_w=pu1_extra_w)
+                        tag=b + (f"_skew{pu1_extra_w}" if pu1_extra_w else ""),
+                        vdds=vdds, points=points, wwl_on=wwl_on, pu1_extra_w=pu1_extra_w)
             for b in blocks]
 
 

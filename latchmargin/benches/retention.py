@@ -21,7 +21,7 @@ GRID = [round(v, 3) for v in np.arange(0.05, 0.80 + STEP / 2, STEP)]
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
          blocks=dc.BLOCKS, **_):
     return hold_snm.jobs(corner, temp, samples, sizes, full, netlist, extracted, blocks,
-                         bench="retention", vdds=GRID)
+                         bench="retention", vdds=GRID, points=200 if full else 80)
 
 
 def retention(snm_by_vdd: dict) -> float:
@@ -31,6 +31,8 @@ def retention(snm_by_vdd: dict) -> float:
         if min(q0, q1) <= 0:
             break
         vr = v
+    if vr == min(snm_by_vdd):
+        raise ValueError(f"holds at the bottom of the grid ({vr} V): extend the grid")
     return vr
 
 
@@ -38,5 +40,9 @@ def reduce(results):
     out = []
     for r in results:
         for k in dc.samples_of(r.job):
-            out.append(dc.measured(r.job, "retention_voltage", "V", retention(hold_snm.snm(r.job, k)), k))
+            try:
+                vr = retention(hold_snm.snm(r.job, k))
+            except ValueError as e:
+                raise dc.runner.SimError(f"{r.job.where(k)}: {e}")
+            out.append(dc.measured(r.job, "retention_voltage", "V", vr, k))
     return out
