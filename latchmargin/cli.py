@@ -15,9 +15,10 @@ STEPS = {
     "mc":       ("latchmargin.montecarlo:main", "Monte Carlo of the margin figures at the worst corners"),
     "bench-mc": ("latchmargin.montecarlo:bench", "cost per Monte Carlo sample against a bare solve"),
     "layout":   ("latchmargin.layout.signoff:main", "cell layouts: DRC, LVS, extraction, area"),
+    "faults":   ("latchmargin.faults:main", "planted faults through the checks that must catch them -> reports/faults.md"),
     "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
 }
-SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "report"]
+SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "faults", "report"]
 
 
 def _call(step: str, args) -> bool:
