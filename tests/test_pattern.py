@@ -118,3 +118,11 @@ def test_vectors_cover_the_patterns():
     assert sum(c.ta2b for c in v) == 1 and sum(c.tb2a for c in v) == 1
     reads = {(f, getattr(c, f"read_{f}")) for c in v for f in "ab"}
     assert {(f, r) for f in "ab" for r in range(rows)} <= reads
+
+
+def test_lvs_form_of_the_full_block():
+    """The 16 x 8 netlist without wires (what LVS compares): devices only, the full pin list."""
+    deck = pattern.block_netlist(*pattern.FULL)
+    assert not re.findall(r"^[RCV]", deck, re.M)
+    assert _subckt(deck, "twin_rf").split("\n")[0].split()[2:] == pattern.pins(*pattern.FULL)
+    assert len(re.findall(r"^Xc\d+_\d+ ", deck, re.M)) == 16 * 8

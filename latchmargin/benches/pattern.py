@@ -51,6 +51,14 @@ def block_params(rows: int, cols: int, sizes: dict | None = None, wires_on: bool
     return {"rows": rows, "cols": cols, "sizes": sizes, "blk": blk, "wires": wires_on}
 
 
+def block_netlist(rows: int = FULL[0], cols: int = FULL[1], wires_on: bool = False, sizes: dict | None = None,
+                  faults: dict | None = None) -> str:
+    """The block's SPICE text alone (subckt twin_rf and the subckts it uses), e.g. for LVS (no wires)."""
+    from latchmargin import tech
+    return runner._env.get_template("twin_rf.spice.j2").render(
+        **block_params(rows, cols, sizes, wires_on), faults=faults or {}, nfet=tech.NFET, pfet=tech.PFET)
+
+
 def pins(rows: int, cols: int) -> list[str]:
     """The block's pins in subckt order (views/twin_rf16x8_pins.md)."""
     f = ("A", "B")
