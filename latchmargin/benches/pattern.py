@@ -220,7 +220,9 @@ def main(argv=None) -> bool:
     ap.add_argument("--full", action="store_true", help=f"also the full {FULL[0]}x{FULL[1]} array at "
                     f"{FULL_POINT[0]} {FULL_POINT[1]} C")
     ap.add_argument("--t-phase", type=float, default=T_PHASE, help="phase length (s)")
-    args = ap.parse_args(argv)
+    # also callable as a cli step: main(args) with args.full (and optionally args.t_phase)
+    args = argv if isinstance(argv, argparse.Namespace) else ap.parse_args(argv)
+    args.t_phase = getattr(args, "t_phase", T_PHASE)
     js = jobs(*CI_POINT, t_phase=args.t_phase)
     if args.full:
         js += jobs(*FULL_POINT, full=True, t_phase=args.t_phase)
