@@ -28,7 +28,7 @@ FAULTS = ["poly_spacing", "no_well_tap", "read_gate_open", "missized", "short", 
 CT = 0.17          # licon / mcon cut
 HALF = 0.085       # half a cut
 VIA = 0.26         # via1 as drawn in Magic (cut plus its borders)
-RAIL = 0.30        # rail / tap band height inside the cell
+RAIL = 0.115       # half the rail / tap band: the band is centred on the cell edge, shared by the mirror
 
 
 def draw(s: dict) -> tuple[Drawing, float, float]:
@@ -76,19 +76,18 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
         d.box("locali", xc - pad, y, xc + pad, y + CT)
 
     # --- rails and taps (bottom VSS, top VDD), shared across the mirrored edges
-    d.box("psubdiff", 0, 0, W, RAIL, "ptap")
-    d.box("locali", 0, 0, W, RAIL, "vss_li")
-    d.box("metal1", 0, 0, W, RAIL, "vss_m1")
-    d.box("nsubdiff", 0, H - RAIL, W, H, "ntap")
-    d.box("locali", 0, H - RAIL, W, H, "vdd_li")
-    d.box("metal1", 0, H - RAIL, W, H, "vdd_m1")
-    d.box("nwell", -0.19, y_p - 0.18, W + 0.19, H + 0.19, "nwell")
-    yt = 0.18                                    # tap cut centre: mcon spacing 0.19 to its mirror image
-    for xc in (x["g1"], x["c2"], x["g4"]):
-        cut("psubdiffcont", xc, yt, "ptap_c")
-        cut("viali", xc, yt)
-        cut("nsubdiffcont", xc, H - yt, "ntap_c")
-        cut("viali", xc, H - yt)
+    d.box("psubdiff", 0, -RAIL, W, RAIL, "ptap")
+    d.box("locali", 0, -RAIL, W, RAIL, "vss_li")
+    d.box("metal1", 0, -RAIL, W, RAIL, "vss_m1")
+    d.box("nsubdiff", 0, H - RAIL, W, H + RAIL, "ntap")
+    d.box("locali", 0, H - RAIL, W, H + RAIL, "vdd_li")
+    d.box("metal1", 0, H - RAIL, W, H + RAIL, "vdd_m1")
+    d.box("nwell", -0.19, y_p - 0.18, W + 0.19, H + RAIL + 0.18, "nwell")
+    for xc in (x["g1"], x["c2"], x["g4"]):       # tap cuts on the edge: one cut serves both mirrored rows
+        cut("psubdiffcont", xc, 0, "ptap_c")
+        cut("viali", xc, 0)
+        cut("nsubdiffcont", xc, H, "ntap_c")
+        cut("viali", xc, H)
 
     # --- read row: VSS | rd (gate Q) | RS | ra (gate RWL) | RBL
     d.box("ndiff", x["c2"] - dext, y_read, x["c3"], y_read + wr, "read_diff")
@@ -177,7 +176,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
         Port("VDD", "metal1", (mid - 0.1, H - RAIL, mid + 0.1, H), "inout", "power"),
         Port("VSS", "metal1", (mid - 0.1, 0, mid + 0.1, RAIL), "inout", "ground"),
     ]
-    d.meta = dict(x=x, W=W, H=H, y_read=y_read, y_n=y_n, y_rwl=y_rwl, y_qa=y_qa, y_qb=y_qb, y_p=y_p,
+    d.meta = dict(x=x, W=W, H=H, y_read=y_read, y_n=y_n, y_rwl=y_rwl, y_wwl=y_wwl, y_qa=y_qa, y_qb=y_qb, y_p=y_p,
                   L=L, wp=wp)
     return d, W, H
 

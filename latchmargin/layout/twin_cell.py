@@ -23,10 +23,17 @@ FAULTS = cell8t.FAULTS          # planted in file A's 8T, as for the 8T cell alo
 CT, HALF, PAD = cell8t.CT, cell8t.HALF, cell8t.HALF + 0.08
 VIA, VIA2 = cell8t.VIA, 0.28    # via1 / via2 as drawn in Magic (cut plus borders)
 M3 = 0.40                       # m3 track: via2 cut 0.20 + 2 x 0.065 enclosure, and some
-# m3 wordline tracks (y centres, 0.7 pitch); A's 8T m1 wordlines jog to them on m2 at x = 0.77 / 1.39
-M3_Y = {"TA2B": 0.62, "TB2A": 1.32, "RWL_A": 2.02, "RWL_B": 2.72, "WWL_A": 3.42, "WWL_B": 4.12}
-# storage-node m1 tracks (y centres), above A's / B's write wordline and below the VDD rail
-TRACK_Y = {"Q_A": 3.35, "QB_A": 3.80, "Q_B": 4.25, "QB_B": 4.70}
+WORDLINES = ["TA2B", "TB2A", "RWL_A", "RWL_B", "WWL_A", "WWL_B"]   # m3 tracks, bottom up, 0.7 pitch
+NODES = ["Q_A", "QB_A", "Q_B", "QB_B"]                            # m1 tracks, bottom up, 0.45 pitch
+# A's 8T m1 wordlines jog to their m3 tracks on m2 at x = 0.77 / 1.39
+
+
+def tracks(m: dict) -> tuple[dict, dict]:
+    """(m3 wordline y centres, storage-node m1 track y centres), from the 8T's geometry: the m3 tracks
+    start at the RWL contact row, the node tracks 0.22 um above the WWL m1 (and must end below VDD)."""
+    m3 = {wl: round(m["y_rwl"] + HALF + 0.7 * i, 3) for i, wl in enumerate(WORDLINES)}
+    node = {n: round(m["y_wwl"] + 0.535 + 0.45 * i, 3) for i, n in enumerate(NODES)}
+    return m3, node
 
 
 def _mirror(rects, axis):
@@ -38,6 +45,7 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
     a, W, H = cell8t.draw(s8)
     cell8t.plant(a, fault)
     m, x8 = a.meta, a.meta["x"]
+    M3_Y, TRACK_Y = tracks(m)
     wx, Lx = t["xfer"]["w"], t["xfer"]["l"]
     we, Le = t["xfer_en"]["w"], t["xfer_en"]["l"]
     # contact-to-gate pitch in T: licon.11, and a gate's poly pad 0.21 from the next gate (poly.2)
@@ -82,14 +90,15 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
         cut("viali", xc, yc)
 
     # --- rails across T (the n-well and its tap stay inside A and B: T holds nfets only)
-    box("psubdiff", W, 0, W + wT, cell8t.RAIL, "ptap_T")
-    box("locali", W, 0, W + wT, cell8t.RAIL)
-    box("metal1", W, 0, W + wT, cell8t.RAIL)
-    box("locali", W, H - cell8t.RAIL, W + wT, H)
-    box("metal1", W, H - cell8t.RAIL, W + wT, H)
+    R = cell8t.RAIL
+    box("psubdiff", W, -R, W + wT, R, "ptap_T")
+    box("locali", W, -R, W + wT, R)
+    box("metal1", W, -R, W + wT, R)
+    box("locali", W, H - R, W + wT, H + R)
+    box("metal1", W, H - R, W + wT, H + R)
     for k in ("X", "Y"):
-        cut("psubdiffcont", X[k], 0.18)
-        cut("viali", X[k], 0.18)
+        cut("psubdiffcont", X[k], 0)
+        cut("viali", X[k], 0)
 
     # --- wordlines: each 8T's m1 wordline -> via1 -> m2 jog -> via2 -> m3 track across the twin
     y_rwl = m["y_rwl"] + HALF
