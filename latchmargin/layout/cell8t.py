@@ -40,7 +40,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     hq = hp + 0.025      # beside Q/QB: room for the notch of the diff (0.08 from acc gate, 0.25 from pd's)
     wide = 0.315         # beside VSS/VDD: room for the two cross-couple poly pads
     x = {"c0": 0.28}
-    for name, step in (("g1", hp), ("c1", hq), ("g2", hq), ("c2", wide), ("g3", wide), ("c3", hq),
+    for name, step in (("g1", hp), ("c1", hq), ("g2", hq), ("c2", wide), ("g3", wide), ("c3", hq + (Lp - L) / 2),
                        ("g4", hq), ("c4", hp)):
         x[name] = round(list(x.values())[-1] + step, 3)
     dext = HALF + 0.06                           # diff beyond a contact centre (licon.5: 0.06 one way)
@@ -57,7 +57,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     y_qa = y_ntop + 0.19                         # Q poly contact (on pd2/pu2/rd gate)
     y_qb = y_qa + CT + 0.05 + 0.21 + 0.05        # QB poly contact: pads 0.21 apart
     # licon.9 to p-diffusion; a longer pu gate is widened 0.13 below the diff: poly.2 to the QB pad
-    y_p = y_qb + CT + (0.235 if Lp == L else 0.05 + 0.21 + 0.13)
+    y_p = y_qb + CT + 0.235
     y_ptop = y_p + wu
     H = magic.snap(y_ptop + 0.27 + RAIL)         # diff spacing to the n-tap
     yc_n = y_n + wd / 2                          # contact row of the N row (inside the narrow acc part)
@@ -143,8 +143,10 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     # --- gates through the core: pd1/pu1 (QB) and pd2/pu2/rd (Q)
     gate(x["g2"], y_n - 0.13, y_ptop + 0.13, "qb_gate")
     gate(x["g3"], y_read - 0.13, y_ptop + 0.13, "q_gate")
-    for g in ("g2", "g3"):                       # pu may be longer than pd: widen the gate over the P row
-        d.box("poly", x[g] - Lp / 2, y_p - 0.13, x[g] + Lp / 2, y_ptop + 0.13)
+    # pu may be longer than pd: widen the gate over the P row; Q's gate only to the right, away from
+    # the QB pad (poly.2), and QB's from its pad up, so the P row can sit at licon.9 above the QB pad row
+    d.box("poly", x["g2"] - Lp / 2, y_qb - 0.05, x["g2"] + Lp / 2, y_ptop + 0.13)   # from the QB pad up: no notch
+    d.box("poly", x["g3"] - L / 2, y_p - 0.13, x["g3"] - L / 2 + Lp, y_ptop + 0.13)
 
     # --- P row: Q | pu1 | VDD | pu2 | QB
     d.box("pdiff", x["c1"] - dext, y_p, x["c3"] + dext, y_p + wu, "p_diff")
