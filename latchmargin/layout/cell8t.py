@@ -38,7 +38,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     Lp = s["pu"]["l"]
     hp = CT / 2 + 0.055 + L / 2 + 0.005          # contact-to-gate half pitch (licon.11: 0.055)
     hq = hp + 0.025      # beside Q/QB: room for the notch of the diff (0.08 from acc gate, 0.25 from pd's)
-    wide = 0.315         # beside VSS/VDD: room for the two cross-couple poly pads
+    wide = 0.275         # beside VSS/VDD: room for the two cross-couple poly pads
     x = {"c0": 0.28}
     for name, step in (("g1", hp), ("c1", hq), ("g2", hq), ("c2", wide), ("g3", wide), ("c3", hq + (Lp - L) / 2),
                        ("g4", hq), ("c4", hp)):
@@ -70,10 +70,14 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     def gate(xc, y1, y2, tag):
         d.box("poly", xc - L / 2, y1, xc + L / 2, y2, tag)
 
-    def poly_contact(xc, y, tag=""):             # contact with poly and li 0.08 beyond it left and right
+    def poly_contact(xc, y, tag="", li_up=False):
+        """Contact with poly 0.08 beyond it left and right; li likewise, or (li_up) above and below."""
         d.box("poly", xc - pad, y - 0.05, xc + pad, y + CT + 0.05, tag)
         cut("polycont", xc, y + HALF)
-        d.box("locali", xc - pad, y, xc + pad, y + CT)
+        if li_up:
+            d.box("locali", xc - HALF, y - 0.08, xc + HALF, y + CT + 0.08)
+        else:
+            d.box("locali", xc - pad, y, xc + pad, y + CT)
 
     # --- rails and taps (bottom VSS, top VDD), shared across the mirrored edges
     d.box("psubdiff", 0, -RAIL, W, RAIL, "ptap")
@@ -158,12 +162,13 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     #     QB: li from c3 left to a poly pad on pd1/pu1's gate, one row higher.
     d.box("locali", x["c1"] - HALF, yc_n - pad, x["c1"] + HALF, yc_p + pad, "q_li")
     d.box("locali", x["c3"] - HALF, yc_n - pad, x["c3"] + HALF, yc_p + pad, "qb_li")
-    qx = x["c3"] - HALF - 0.17 - pad             # li spacing to QB's column
-    poly_contact(qx, y_qa, "q_pad")
+    # the pads' li encloses the cut above and below, so it can come within li spacing of the columns
+    qx = x["c3"] - HALF - 0.17 - HALF            # li spacing to QB's column
+    poly_contact(qx, y_qa, "q_pad", li_up=True)
     d.box("poly", qx, y_qa - 0.05, x["g3"] + L / 2, y_qa + CT + 0.05)
     d.box("locali", x["c1"] - HALF, y_qa, qx, y_qa + CT, "q_row")
-    bx = x["c1"] + HALF + 0.17 + pad             # li spacing to Q's column
-    poly_contact(bx, y_qb, "qb_pad")
+    bx = x["c1"] + HALF + 0.17 + HALF            # li spacing to Q's column
+    poly_contact(bx, y_qb, "qb_pad", li_up=True)
     d.box("poly", x["g2"] - L / 2, y_qb - 0.05, bx, y_qb + CT + 0.05)
     d.box("locali", bx, y_qb, x["c3"] + HALF, y_qb + CT, "qb_row")
 
@@ -178,7 +183,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
         Port("VDD", "metal1", (mid - 0.1, H - RAIL, mid + 0.1, H), "inout", "power"),
         Port("VSS", "metal1", (mid - 0.1, 0, mid + 0.1, RAIL), "inout", "ground"),
     ]
-    d.meta = dict(x=x, W=W, H=H, y_read=y_read, y_n=y_n, y_rwl=y_rwl, y_wwl=y_wwl, y_qa=y_qa, y_qb=y_qb, y_p=y_p,
+    d.meta = dict(x=x, W=W, H=H, x_wblb=x_wblb, y_read=y_read, y_n=y_n, y_rwl=y_rwl, y_wwl=y_wwl, y_qa=y_qa, y_qb=y_qb, y_p=y_p,
                   L=L, wp=wp)
     return d, W, H
 

@@ -25,7 +25,6 @@ VIA, VIA2 = cell8t.VIA, 0.28    # via1 / via2 as drawn in Magic (cut plus border
 M3 = 0.40                       # m3 track: via2 cut 0.20 + 2 x 0.065 enclosure, and some
 WORDLINES = ["TA2B", "TB2A", "RWL_A", "RWL_B", "WWL_A", "WWL_B"]   # m3 tracks, bottom up, 0.7 pitch
 NODES = ["Q_A", "QB_A", "Q_B", "QB_B"]                            # m1 tracks, bottom up, 0.45 pitch
-# A's 8T m1 wordlines jog to their m3 tracks on m2 at x = 0.77 / 1.39
 
 
 def tracks(m: dict) -> tuple[dict, dict]:
@@ -103,8 +102,10 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
     # --- wordlines: each 8T's m1 wordline -> via1 -> m2 jog -> via2 -> m3 track across the twin
     y_rwl = m["y_rwl"] + HALF
     y_wwl = a.tagged("wwl_m1")[0].y1 + 0.03 + HALF
+    # the m2 jogs sit between the WBL and WBLB bitlines, a third of the way apart
+    jog = [round(x8["c0"] + (m["x_wblb"] - x8["c0"]) * k / 3, 3) for k in (1, 2)]
     for side, xs in (("A", lambda v: v), ("B", lambda v: Wt - v)):
-        for wl, y_m1, xj in (("RWL", y_rwl, 0.77), ("WWL", y_wwl, 1.39)):
+        for wl, y_m1, xj in (("RWL", y_rwl, jog[0]), ("WWL", y_wwl, jog[1])):
             ym3 = M3_Y[f"{wl}_{side}"]
             via1(xs(xj), y_m1)
             m2_run(xs(xj), y_m1, ym3)
