@@ -49,7 +49,7 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
     we, Le = t["xfer_en"]["w"], t["xfer_en"]["l"]
     # contact-to-gate pitch in T: licon.11, and a gate's poly pad 0.21 from the next gate (poly.2)
     hp = max(HALF + 0.055 + max(Lx, Le) / 2, (PAD + 0.21 + Lx / 2) / 2) + 0.005
-    c0 = 0.32                                     # T's first contact column, 0.14 m1 from A's wordline
+    c0 = 0.30                                     # T's first contact column, 0.14 m1 from A's wordline
     ux = {"c0": c0, "gA": c0 + hp, "X": c0 + 2 * hp, "gB": c0 + 3 * hp, "c2": c0 + 4 * hp}
     brk = 0.145 * 2 + 0.27                        # diff break between the two chains
     ux.update({"c0'": ux["c2"] + brk, "gA'": ux["c2"] + brk + hp, "Y": ux["c2"] + brk + 2 * hp,
