@@ -227,7 +227,8 @@ def report(runs, full: bool) -> None:
         "- **cell_leakage**: ports idle (word lines off, WBL, WBLB, RBL at VDD); current from VDD plus the "
         "current the cell draws from the precharged bitlines; larger stored value (twin: of four).",
         "- **retention_voltage**: hold butterfly at every VDD of a 5 mV grid in one ngspice process; the "
-        "lowest VDD from which every higher grid VDD has both lobes > 0.", "",
+        "lowest VDD from which every higher grid VDD has both lobes > 0 (gmin 1e-15 S: the default 1e-12 S "
+        "rivals sub-pA device currents at low VDD and cold, and raised the figure by up to 0.1 V).", "",
         "Plots: `plots/butterfly_*.png`, `plots/ncurve_cell8t.png`, `plots/write_trip_cell8t.png`.", "",
         "## Sizing (latchmargin/cells/sizes.yaml)",
         f"- cell ratio (half-select disturb) pd/acc = (W/L) {ratio('pd'):.2f} / {ratio('acc'):.2f} = "

@@ -8,6 +8,8 @@
 {% extends "bench_base.spice.j2" %}
 {% from "cell_netlist.j2" import cell_netlist, dut, node, other, subckt_of with context %}
 {% block netlist %}
+* gmin (default 1e-12 S per node) would rival sub-pA device currents at low VDD and cold: retention
+.option gmin=1e-15
 {{ cell_netlist(subckt_of(block)) }}
 {{ dut(block, "c") }}
 Vdd vdd 0 {vdd}

@@ -15,7 +15,7 @@ import numpy as np
 from latchmargin.benches import dc, hold_snm
 
 STEP = 0.005
-GRID = [round(v, 3) for v in np.arange(0.05, 0.80 + STEP / 2, STEP)]
+GRID = [round(v, 3) for v in np.arange(0.02, 0.80 + STEP / 2, STEP)]
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,

@@ -53,9 +53,9 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 | twin_cell | leak_q01 | 36.01 pA | - | - | info |
 | twin_cell | leak_q10 | 36.01 pA | - | - | info |
 | twin_cell | leak_q11 | 27.45 pA | - | - | info |
-| cell8t | retention_voltage | 95 mV | <= 600 mV | 600 mV | PASS |
-| twin_a | retention_voltage | 95 mV | <= 600 mV | 600 mV | PASS |
-| twin_b | retention_voltage | 95 mV | <= 600 mV | 600 mV | PASS |
+| cell8t | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
+| twin_a | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
+| twin_b | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
 
 ## What is measured, and how
 - **hold_snm**: both VTCs of one cell instance (each node forced in turn through a resistor switched between 1 mOhm and 1 POhm), word lines off; largest square per lobe by 45-degree rotation; `_q0`/`_q1` are the lobes of the stored states, the figure is the smaller.
@@ -63,7 +63,7 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 - **write_trip**: WWL on, one write bitline ramped VDD->0 in 1 us (quasi-static), the other at VDD; trip = bitline voltage where the node pulled low crosses VDD/2; both polarities, one instance; the figure is the smaller.
 - **N-curve**: WWL on, bitlines at VDD, Q forced and swept; SVNM/WTV from the zero crossings, SINM/WTI the current peaks.
 - **cell_leakage**: ports idle (word lines off, WBL, WBLB, RBL at VDD); current from VDD plus the current the cell draws from the precharged bitlines; larger stored value (twin: of four).
-- **retention_voltage**: hold butterfly at every VDD of a 5 mV grid in one ngspice process; the lowest VDD from which every higher grid VDD has both lobes > 0.
+- **retention_voltage**: hold butterfly at every VDD of a 5 mV grid in one ngspice process; the lowest VDD from which every higher grid VDD has both lobes > 0 (gmin 1e-15 S: the default 1e-12 S rivals sub-pA device currents at low VDD and cold, and raised the figure by up to 0.1 V).
 
 Plots: `plots/butterfly_*.png`, `plots/ncurve_cell8t.png`, `plots/write_trip_cell8t.png`.
 
