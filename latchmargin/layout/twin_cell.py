@@ -20,11 +20,202 @@ PINS = ["WBL_A", "WBLB_A", "RBL_A", "WWL_A", "RWL_A", "WBL_B", "WBLB_B", "RBL_B"
         "TA2B", "TB2A", "VDD", "VSS"]
 FAULTS = cell8t.FAULTS          # planted in file A's 8T, as for the 8T cell alone
 
-CT, HALF, PAD = cell8t.CT, cell8t.HALF, cell8t.HALF + 0.08
-VIA, VIA2 = cell8t.VIA, 0.28    # via1 / via2 as drawn in Magic (cut plus borders)
+CT = 0.17          # licon / mcon cut
+HALF = 0.085       # half a cut
+VIA = 0.26         # via1 as drawn in Magic (cut plus its borders)
+RAIL = 0.115       # half the rail / tap band: the band is centred on the cell edge, shared by the mirror
+PAD = HALF + 0.08
+VIA2 = 0.28        # via2 as drawn in Magic (cut plus borders)
 M3 = 0.40                       # m3 track: via2 cut 0.20 + 2 x 0.065 enclosure, and some
 WORDLINES = ["TA2B", "TB2A", "RWL_A", "RWL_B", "WWL_A", "WWL_B"]   # m3 tracks, bottom up, 0.7 pitch
 NODES = ["Q_A", "QB_A", "Q_B", "QB_B"]                            # m1 tracks, bottom up, 0.45 pitch
+
+
+# ---- the 8T halves: the tall 8T floor plan (5.22 um) the transfer column and the m3 wordline tracks are
+# laid out around. The stand-alone 8T (cell8t.py) has moved to a compact row; the twin still uses this one.
+
+def _half(s: dict) -> tuple[Drawing, float, float]:
+    """One 8T half of the twin (the tall floor plan the transfer column is laid out around). Returns (drawing, W, H)."""
+    d = Drawing()
+    L = s["pd"]["l"]
+    Lp = s["pu"]["l"]
+    hp = CT / 2 + 0.055 + L / 2 + 0.005          # contact-to-gate half pitch (licon.11: 0.055)
+    hq = hp + 0.025      # beside Q/QB: room for the notch of the diff (0.08 from acc gate, 0.25 from pd's)
+    wide = 0.275         # beside VSS/VDD: room for the two cross-couple poly pads
+    x = {"c0": 0.28}
+    for name, step in (("g1", hp), ("c1", hq), ("g2", hq), ("c2", wide), ("g3", wide), ("c3", hq + (Lp - L) / 2),
+                       ("g4", hq), ("c4", hp)):
+        x[name] = round(list(x.values())[-1] + step, 3)
+    dext = HALF + 0.06                           # diff beyond a contact centre (licon.5: 0.06 one way)
+    W = magic.snap(x["c4"] + dext + 0.135)       # half the diff spacing to the edge
+    wr, wa, wp, wd, wu = (s[k]["w"] for k in ("rd", "ra", "pd", "acc", "pu"))
+    pad = HALF + 0.08                            # poly / li around a contact, 0.08 on two sides (licon.8a, li.5)
+
+    # vertical plan
+    y_rwl = RAIL + 0.235                         # RWL poly contact bottom (licon.9: 0.235 to the p-tap)
+    y_read = y_rwl + CT + 0.19                   # read row bottom (licon.14)
+    y_n = y_read + max(wr, wa) + 0.13 + 0.21 + 0.13   # poly end caps + spacing (acc2 above ra)
+    y_ntop = y_n + wp
+    y_wwl = y_n + wd + 0.19                      # WWL poly contact bottom
+    y_qa = y_ntop + 0.19                         # Q poly contact (on pd2/pu2/rd gate)
+    y_qb = y_qa + CT + 0.05 + 0.21 + 0.05        # QB poly contact: pads 0.21 apart
+    # licon.9 to p-diffusion; a longer pu gate is widened 0.13 below the diff: poly.2 to the QB pad
+    y_p = y_qb + CT + 0.235
+    y_ptop = y_p + wu
+    H = magic.snap(y_ptop + 0.27 + RAIL)         # diff spacing to the n-tap
+    yc_n = y_n + wd / 2                          # contact row of the N row (inside the narrow acc part)
+    yc_r = y_read + min(wr, wa) / 2
+    yc_p = y_p + wu / 2
+
+    def cut(layer, xc, yc, tag=""):
+        d.box(layer, xc - HALF, yc - HALF, xc + HALF, yc + HALF, tag)
+
+    def gate(xc, y1, y2, tag):
+        d.box("poly", xc - L / 2, y1, xc + L / 2, y2, tag)
+
+    def poly_contact(xc, y, tag="", li_up=False):
+        """Contact with poly 0.08 beyond it left and right; li likewise, or (li_up) above and below."""
+        d.box("poly", xc - pad, y - 0.05, xc + pad, y + CT + 0.05, tag)
+        cut("polycont", xc, y + HALF)
+        if li_up:
+            d.box("locali", xc - HALF, y - 0.08, xc + HALF, y + CT + 0.08)
+        else:
+            d.box("locali", xc - pad, y, xc + pad, y + CT)
+
+    # --- rails and taps (bottom VSS, top VDD), shared across the mirrored edges
+    d.box("psubdiff", 0, -RAIL, W, RAIL, "ptap")
+    d.box("locali", 0, -RAIL, W, RAIL, "vss_li")
+    d.box("metal1", 0, -RAIL, W, RAIL, "vss_m1")
+    d.box("nsubdiff", 0, H - RAIL, W, H + RAIL, "ntap")
+    d.box("locali", 0, H - RAIL, W, H + RAIL, "vdd_li")
+    d.box("metal1", 0, H - RAIL, W, H + RAIL, "vdd_m1")
+    d.box("nwell", -0.19, y_p - 0.18, W + 0.19, H + RAIL + 0.18, "nwell")
+    for xc in (x["g1"], x["c2"], x["g4"]):       # tap cuts on the edge: one cut serves both mirrored rows
+        cut("psubdiffcont", xc, 0, "ptap_c")
+        cut("viali", xc, 0)
+        cut("nsubdiffcont", xc, H, "ntap_c")
+        cut("viali", xc, H)
+
+    # --- read row: VSS | rd (gate Q) | RS | ra (gate RWL) | RBL
+    d.box("ndiff", x["c2"] - dext, y_read, x["c3"], y_read + wr, "read_diff")
+    d.box("ndiff", x["c3"], y_read, x["c4"] + dext, y_read + wa, "read_diff")
+    cut("ndiffc", x["c2"], yc_r)
+    cut("ndiffc", x["c4"], yc_r)
+    d.box("locali", x["c4"] - HALF, yc_r - pad, x["c4"] + HALF, yc_r + pad)
+    # RWL: ra's gate runs down to a poly contact below the read row, on m1 across the cell
+    pcx = max(x["g4"], x["g3"] + L / 2 + 0.21 + pad)
+    poly_contact(pcx, y_rwl, "rwl_pad")
+    gate(x["g4"], y_rwl + CT, y_read + wa + 0.13, "ra_gate")
+    cut("viali", pcx, y_rwl + HALF)
+    d.box("metal1", 0, y_rwl - 0.03, W, y_rwl + CT + 0.03, "rwl_m1")
+    # RBL: contact -> m1 -> via1 -> m2 bitline over column c4
+    x_rbl = x["c4"]
+    cut("viali", x_rbl, yc_r)
+    d.box("metal1", x_rbl - 0.16, yc_r - 0.16, x_rbl + 0.16, yc_r + 0.16)
+    d.box("via1", x_rbl - VIA / 2, yc_r - VIA / 2, x_rbl + VIA / 2, yc_r + VIA / 2)
+    d.box("metal2", x_rbl - 0.16, 0, x_rbl + 0.16, H, "rbl_m2")
+
+    # --- N row: WBL | acc1 | Q | pd1 | VSS | pd2 | QB | acc2 | WBLB (acc narrower than pd: notched diff)
+    jl, jr = x["g1"] + L / 2 + 0.08, x["g4"] - L / 2 - 0.08
+    d.box("ndiff", x["c0"] - dext, y_n, jl, y_n + wd, "n_diff")
+    d.box("ndiff", jl, y_n, jr, y_n + wp, "pd_diff")
+    d.box("ndiff", jr, y_n, x["c4"] + dext, y_n + wd, "n_diff")
+    for c in ("c0", "c1", "c2", "c3", "c4"):
+        cut("ndiffc", x[c], yc_n)
+    for c in ("c0", "c4"):                       # bitline contacts: li 0.08 beyond left and right
+        d.box("locali", x[c] - pad, yc_n - HALF, x[c] + pad, yc_n + HALF)
+    # VSS: li from the rail up through the read row's VSS contact to the N row's
+    d.box("locali", x["c2"] - HALF, RAIL, x["c2"] + HALF, y_read, "vss_stub")
+    d.box("locali", x["c2"] - HALF, y_read, x["c2"] + HALF, yc_n + pad)
+    # WWL: acc gates run up beside the narrow acc diff to poly contacts over the bitline columns
+    for g, side in (("g1", -1), ("g4", +1)):
+        ccx = x[g] + side * 0.125                # 0.19 from the tall pd diff (licon.14)
+        gate(x[g], y_n - 0.13, y_wwl + CT + 0.05, f"acc_gate_{g}")
+        d.box("poly", ccx - pad, y_wwl - 0.05, ccx + pad, y_wwl + CT + 0.05)
+        cut("polycont", ccx, y_wwl + HALF)
+        d.box("locali", ccx - HALF, y_wwl - 0.08, ccx + HALF, y_wwl + CT + 0.08)
+        cut("viali", ccx, y_wwl + HALF)
+    d.box("metal1", 0, y_wwl - 0.03, W, y_wwl + CT + 0.03, "wwl_m1")
+    # WBL over c0; WBLB: m1 stub from c4 to a track left of RBL
+    cut("viali", x["c0"], yc_n)
+    d.box("metal1", x["c0"] - 0.16, yc_n - 0.16, x["c0"] + 0.16, yc_n + 0.16)
+    d.box("via1", x["c0"] - VIA / 2, yc_n - VIA / 2, x["c0"] + VIA / 2, yc_n + VIA / 2)
+    d.box("metal2", x["c0"] - 0.16, 0, x["c0"] + 0.16, H, "wbl_m2")
+    x_wblb = x_rbl - 0.32 - 0.14
+    cut("viali", x["c4"], yc_n)
+    d.box("metal1", x_wblb - 0.16, yc_n - 0.16, x["c4"] + 0.16, yc_n + 0.16)
+    d.box("via1", x_wblb - VIA / 2, yc_n - VIA / 2, x_wblb + VIA / 2, yc_n + VIA / 2)
+    d.box("metal2", x_wblb - 0.16, 0, x_wblb + 0.16, H, "wblb_m2")
+
+    # --- gates through the core: pd1/pu1 (QB) and pd2/pu2/rd (Q)
+    gate(x["g2"], y_n - 0.13, y_ptop + 0.13, "qb_gate")
+    gate(x["g3"], y_read - 0.13, y_ptop + 0.13, "q_gate")
+    # pu may be longer than pd: widen the gate over the P row; Q's gate only to the right, away from
+    # the QB pad (poly.2), and QB's from its pad up, so the P row can sit at licon.9 above the QB pad row
+    d.box("poly", x["g2"] - Lp / 2, y_qb - 0.05, x["g2"] + Lp / 2, y_ptop + 0.13)   # from the QB pad up: no notch
+    d.box("poly", x["g3"] - L / 2, y_p - 0.13, x["g3"] - L / 2 + Lp, y_ptop + 0.13)
+
+    # --- P row: Q | pu1 | VDD | pu2 | QB
+    d.box("pdiff", x["c1"] - dext, y_p, x["c3"] + dext, y_p + wu, "p_diff")
+    for c in ("c1", "c2", "c3"):
+        cut("pdiffc", x[c], yc_p)
+    d.box("locali", x["c2"] - HALF, yc_p - pad, x["c2"] + HALF, H - RAIL, "vdd_stub")
+
+    # --- cross-couple. Q: li from c1 (N and P drains) right to a poly pad on pd2/pu2/rd's gate.
+    #     QB: li from c3 left to a poly pad on pd1/pu1's gate, one row higher.
+    d.box("locali", x["c1"] - HALF, yc_n - pad, x["c1"] + HALF, yc_p + pad, "q_li")
+    d.box("locali", x["c3"] - HALF, yc_n - pad, x["c3"] + HALF, yc_p + pad, "qb_li")
+    # the pads' li encloses the cut above and below, so it can come within li spacing of the columns
+    qx = x["c3"] - HALF - 0.17 - HALF            # li spacing to QB's column
+    poly_contact(qx, y_qa, "q_pad", li_up=True)
+    d.box("poly", qx, y_qa - 0.05, x["g3"] + L / 2, y_qa + CT + 0.05)
+    d.box("locali", x["c1"] - HALF, y_qa, qx, y_qa + CT, "q_row")
+    bx = x["c1"] + HALF + 0.17 + HALF            # li spacing to Q's column
+    poly_contact(bx, y_qb, "qb_pad", li_up=True)
+    d.box("poly", x["g2"] - L / 2, y_qb - 0.05, bx, y_qb + CT + 0.05)
+    d.box("locali", bx, y_qb, x["c3"] + HALF, y_qb + CT, "qb_row")
+
+    # --- ports (labels on the wires that run on into the array)
+    mid = W / 2
+    d.ports = [
+        Port("WBL", "metal2", (x["c0"] - 0.16, H / 2 - 0.1, x["c0"] + 0.16, H / 2 + 0.1)),
+        Port("WBLB", "metal2", (x_wblb - 0.16, H / 2 - 0.1, x_wblb + 0.16, H / 2 + 0.1)),
+        Port("RBL", "metal2", (x_rbl - 0.16, H / 2 - 0.1, x_rbl + 0.16, H / 2 + 0.1), "output"),
+        Port("WWL", "metal1", (mid - 0.1, y_wwl - 0.03, mid + 0.1, y_wwl + CT + 0.03), "input"),
+        Port("RWL", "metal1", (mid - 0.1, y_rwl - 0.03, mid + 0.1, y_rwl + CT + 0.03), "input"),
+        Port("VDD", "metal1", (mid - 0.1, H - RAIL, mid + 0.1, H), "inout", "power"),
+        Port("VSS", "metal1", (mid - 0.1, 0, mid + 0.1, RAIL), "inout", "ground"),
+    ]
+    d.meta = dict(x=x, W=W, H=H, x_wblb=x_wblb, y_read=y_read, y_n=y_n, y_rwl=y_rwl, y_wwl=y_wwl, y_qa=y_qa, y_qb=y_qb, y_p=y_p,
+                  L=L, wp=wp)
+    return d, W, H
+
+
+def _plant_half(d: Drawing, fault: str | None) -> None:
+    """Mutate the generated drawing with one planted fault (the rest stays as generated)."""
+    if fault is None:
+        return
+    m = d.meta
+    x, L = m["x"], m["L"]
+    if fault == "poly_spacing":     # a poly stub 0.15 um left of acc1's gate (poly.2: 0.21)
+        gl = x["g1"] - L / 2
+        d.box("poly", gl - 0.15 - 0.15, m["y_n"] - 0.6, gl - 0.15, m["y_n"] - 0.09, "fault")
+    elif fault == "no_well_tap":    # the n-well tap and its contacts removed
+        d.remove("ntap")
+        d.remove("ntap_c")
+    elif fault == "read_gate_open":  # ra's gate poly cut just above its contact pad: RWL no longer reaches it
+        g = d.tagged("ra_gate")[0]
+        g.y1 = m["y_rwl"] + CT + 0.05 + 0.06
+    elif fault == "missized":       # pd1 drawn 0.10 um wider than the schematic (layout only)
+        d.box("ndiff", x["c1"], m["y_n"] + m["wp"] - 0.01, x["c2"], m["y_n"] + m["wp"] + 0.10, "fault")
+    elif fault == "short":          # li bridge between the Q and QB cross-couple rows
+        xm = (x["g2"] + x["g3"]) / 2
+        d.box("locali", xm - HALF, m["y_qa"], xm + HALF, m["y_qb"] + CT, "fault")
+    elif fault == "open":           # VSS li cut between the rail and the read/N rows: pull-downs float
+        d.remove("vss_stub")
+    else:
+        raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
+
 
 
 def tracks(m: dict) -> tuple[dict, dict]:
@@ -41,8 +232,8 @@ def _mirror(rects, axis):
 
 def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
     s8, t = sizes["cell8t"], sizes["twin"]
-    a, W, H = cell8t.draw(s8)
-    cell8t.plant(a, fault)
+    a, W, H = _half(s8)
+    _plant_half(a, fault)
     m, x8 = a.meta, a.meta["x"]
     M3_Y, TRACK_Y = tracks(m)
     wx, Lx = t["xfer"]["w"], t["xfer"]["l"]
@@ -59,7 +250,7 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
     X = {k: round(W + v, 3) for k, v in ux.items()}
 
     d = Drawing()
-    d.rects = list(a.rects) + _mirror(cell8t.draw(s8)[0].rects, Wt)
+    d.rects = list(a.rects) + _mirror(_half(s8)[0].rects, Wt)
 
     def box(layer, x1, y1, x2, y2, tag=""):
         d.box(layer, x1, y1, x2, y2, tag)
@@ -89,7 +280,7 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
         cut("viali", xc, yc)
 
     # --- rails across T (the n-well and its tap stay inside A and B: T holds nfets only)
-    R = cell8t.RAIL
+    R = RAIL
     box("psubdiff", W, -R, W + wT, R, "ptap_T")
     box("locali", W, -R, W + wT, R)
     box("metal1", W, -R, W + wT, R)
@@ -131,7 +322,7 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
     for k in ("X", "Y"):
         cut("ndiffc", X[k], yce)
     cut("ndiffc", x_vss, yce)
-    box("locali", x_vss - HALF, cell8t.RAIL, x_vss + HALF, yce + HALF, "vss_stub_T")
+    box("locali", x_vss - HALF, RAIL, x_vss + HALF, yce + HALF, "vss_stub_T")
     y_pad = y_rwl                                 # same row as the 8T's RWL contact
     for g, wl in ((X["X"] + hp, "TA2B"), (X["Y"] - hp, "TB2A")):
         box("poly", g - Le / 2, y_pad, g + Le / 2, ye1 + 0.13, f"{wl}_gate")
@@ -171,8 +362,8 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
         xm = Wt / 2
         ports.append(Port(wl, "metal3", (xm - 0.1, y - M3 / 2, xm + 0.1, y + M3 / 2), "input"))
     xm = W + wT / 2
-    ports.append(Port("VDD", "metal1", (xm - 0.1, H - cell8t.RAIL, xm + 0.1, H), "inout", "power"))
-    ports.append(Port("VSS", "metal1", (xm - 0.1, 0, xm + 0.1, cell8t.RAIL), "inout", "ground"))
+    ports.append(Port("VDD", "metal1", (xm - 0.1, H - RAIL, xm + 0.1, H), "inout", "power"))
+    ports.append(Port("VSS", "metal1", (xm - 0.1, 0, xm + 0.1, RAIL), "inout", "ground"))
     d.ports = sorted(ports, key=lambda p: PINS.index(p.name))
     return d, Wt, H
 
