@@ -2,14 +2,15 @@
 
 Floor plan (y up; rows mirror at the top and bottom edges, columns at the left and right edges):
 
-    VDD m1 on the top edge; n-tap island on the top-left corner (no P row there)
+    VDD m1 on the top edge; tap islands on the top corners: p-tap left (no P row), n-tap right (n-well)
     P row                                 Q |pu1 QB| VDD |pu2 Q| QB
     pad row    rd's Q pad, RWL pad, WWL pad,   QB pad, Q pad,   WWL pad   (all poly contacts in one row)
     N row    [VSS |rd Q| RS |ra RWL| RBL]  [WBL |acc1 WWL| Q |pd1 QB| VSS |pd2 Q| QB |acc2 WWL| WBLB]
-    VSS tap band, li and m1 on the bottom edge
+    VSS m1 on the bottom edge (N rows of mirrored cells face each other across it)
 
-rd's VSS sits on the left edge, shared with the mirrored column. Gates are vertical poly; the pd/pu gates
-widen to pu's L above the pad row. The cross-couple is all li. Q runs in a column from its N to its P
+rd's VSS sits on the left edge, shared with the mirrored column; an li strap on that edge ties it to
+the p-tap and the VSS rail. Gates are vertical poly; the pd/pu gates widen to pu's L above the pad row.
+The cross-couple is all li. Q runs in a column from its N to its P
 drain, then along a track in the P row to a pad just left of pd2/pu2's gate, and along a track in the N
 row to rd's pad. QB runs in a column from its N to its P drain, then along a track in the N row to a pad
 just right of pd1/pu1's gate. Bitlines are vertical m2 (WBL, WBLB, RBL). WWL is m1 along the pad row,
@@ -17,7 +18,9 @@ RWL m1 along the P row (li up from ra's pad at the left, where there is no P row
 the neighbour (rails, wordlines, taps, n-well, bitlines, the edge VSS contact) are symmetric about the edge.
 """
 from __future__ import annotations
+
 from pathlib import Path
+
 from latchmargin import cells
 from latchmargin.layout import Layout, magic
 from latchmargin.layout.magic import Drawing, Port
@@ -39,7 +42,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     hpu = HALF + 0.055 + Lp / 2 + 0.005        # ... to a gate shared with a pfet
     # x plan: [VSS edge] rd | RS | ra | RBL  ~break~  WBL | acc1 | Q | pd1 | VSS | pd2 | QB | acc2 | WBLB
     x = {}
-    x["g5"] = 0.285                            # rd; its Q pad 0.21 poly from the mirrored one
+    x["g5"] = 0.385                            # rd; its Q pad's li 0.17 from the VSS strap on the edge
     x["g6"] = x["g5"] + L + 0.25               # ra: poly.7 diff overhang between the series gates
     x["c6"] = x["g6"] + hn                     # RBL
     x["c0"] = x["c6"] + 2 * (HALF + 0.06) + 0.27   # diff break (diff/tap.3)
@@ -55,7 +58,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     W = magic.snap(x["c4"] + HALF + 0.06 + 0.135)
     dext = HALF + 0.06
     # y plan
-    y_n = RAIL + 0.27                           # N row bottom (diff/tap.3 to the p-tap band)
+    y_n = 0.135                                 # N row bottom: half the diff spacing to the mirrored row
     y_nt = y_n + wn
     y_pc = y_nt + 0.19                          # pad row: polycont 0.19 above ndiff (licon.14)
     y_p = y_pc + CT + 0.235                     # licon.9 to pdiff
@@ -63,7 +66,8 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     H = magic.snap(y_pt + 0.13 + 0.105)       # pu gate end cap, half the poly spacing to the mirrored row
     yc_n = y_n + 0.06 + HALF                    # N contacts low in the row
     yc_p = y_pt - 0.06 - HALF                   # P contacts high in the row
-    y_low = yc_n + HALF + 0.08 + 0.17           # li track above the N contacts' pads
+    y_bv = RAIL + 0.14 + 0.16                   # bitline via: its m1 pad 0.14 above the VSS rail
+    y_low = y_bv + HALF + 0.17                  # li track above the bitline contacts' li
     y_high = yc_p - HALF - 0.08 - 0.17 - CT     # li track below the P contacts' pads
     y_rwl = y_high                              # RWL m1 track (left part: no P row there)
 
@@ -89,27 +93,32 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
         d.box("locali", x1 - HALF, yb, x2 + HALF, yb + CT, tag)
 
     def bitline(xc, yc, tag):
+        vli(xc, yc_n, yc + HALF)
         cut("viali", xc, yc)
         d.box("metal1", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
         d.box("via1", xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
         d.box("metal2", xc - 0.16, 0, xc + 0.16, H, tag)
 
-    # VSS: tap band, li and m1 on the bottom edge. VDD: m1 on the top edge; the n-tap is an island on the
-    # top-left corner (no P row there), so the P row runs to half a diff spacing from the edge.
-    d.box("psubdiff", 0, -RAIL, W, RAIL, "ptap")
-    d.box("locali", -HALF, -RAIL, W, RAIL, "vss_li")   # also under the shared VSS stub on the left edge
-    d.box("metal1", 0, -RAIL, W, RAIL, "vss_m1")
-    for xc in (x["c6"], x["c2"], x["c4"]):
-        cut("psubdiffcont", xc, 0, "ptap_c")
-        cut("viali", xc, 0)
-    x_nt = x["c1"] - dext - 0.27                # n-tap island ends diff spacing short of the P row
-    d.box("nsubdiff", 0, H - RAIL, x_nt, H + RAIL, "ntap")
-    d.box("locali", 0, H - RAIL, x_nt, H + RAIL, "ntap")
-    d.box("metal1", 0, H - RAIL, W, H + RAIL, "vdd_m1")
-    d.box("nwell", -0.19, y_p - 0.18, W + 0.19, H + RAIL + 0.18, "nwell")
-    for xc in (x_nt / 3, 2 * x_nt / 3):
-        cut("nsubdiffcont", xc, H, "ntap_c")
-        cut("viali", xc, H, "ntap_c")
+    # Rails: VSS m1 on the bottom edge, VDD m1 on the top edge. Taps are islands on the top corners: the
+    # n-tap top-right in the n-well beside the P row, the p-tap top-left (no P row there), tied to the
+    # read stack's VSS contact by an li strap down the left edge. Corner shapes are symmetric about both
+    # edges, so one cut serves four cells.
+    d.box("metal1", -0.2, -RAIL, W + 0.2, RAIL, "vss_m1")   # past the edges: encloses the corner cuts
+    d.box("metal1", -0.2, H - RAIL, W + 0.2, H + RAIL, "vdd_m1")
+    x_pl = x["c1"] - dext - 0.18               # n-well left edge: encloses the P row
+    x_pt = x_pl - 0.13                          # p-tap island ends 0.13 short of the n-well (diff/tap.11)
+    x_nt = x["c3"] + dext + 0.27                # n-tap island starts diff spacing beyond the P row
+    d.box("nwell", x_pl, y_p - 0.18, 2 * W - x_pl, H + RAIL + 0.18, "nwell")
+    d.box("psubdiff", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
+    d.box("locali", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
+    d.box("nsubdiff", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
+    d.box("locali", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
+    for xc in (0, x_pt / 2):
+        cut("psubdiffcont", xc, H, "ptap_c")
+    cut("nsubdiffcont", W, H, "ntap_c")
+    cut("viali", W, H, "ntap_c")
+    vli(0, -HALF, H, "vss_strap")               # p-tap down to the read stack's VSS contact and the rail
+    cut("viali", 0, 0)
 
     # N row: read stack (VSS shared on the left edge with the mirrored column), break, 6T nfets
     d.box("ndiff", -dext, y_n, x["c6"] + dext, y_n + wn, "read_diff")
@@ -118,15 +127,16 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     d.box("ndiff", jl, y_n, jr, y_n + wn, "pd_diff")
     d.box("ndiff", jr, y_n, x["c4"] + dext, y_n + wa, "n_diff")
     dcont("ndiffc", 0, yc_n)
-    vli(0, RAIL, yc_n, "vss_stub_read")
+
     for c in ("c6", "c0", "c1", "c2", "c3", "c4"):
         dcont("ndiffc", x[c], yc_n)
-    vli(x["c2"], RAIL, yc_n, "vss_stub")
+    vli(x["c2"], -HALF, yc_n, "vss_stub")
+    cut("viali", x["c2"], 0, "vss_stub")
     for g in ("g5", "g6", "g1", "g4"):         # up through the pad row: one plain poly shape with the pad
         gate(x[g], y_n - 0.13, y_pc + CT + 0.08, g)
-    bitline(x["c6"], yc_n, "rbl_m2")
-    bitline(x["c0"], yc_n, "wbl_m2")
-    bitline(x["c4"], yc_n, "wblb_m2")
+    bitline(x["c6"], y_bv, "rbl_m2")
+    bitline(x["c0"], y_bv, "wbl_m2")
+    bitline(x["c4"], y_bv, "wblb_m2")
 
     # wordlines: WWL pads on acc gates, m1 along the pad row; RWL pad on ra, li up to an m1 track
     for g, side in (("g1", -1), ("g4", 1)):      # pads pushed outward, li spacing to the Q/QB columns
