@@ -5,7 +5,9 @@ import shutil
 import pytest
 
 from latchmargin import BUILD
-from latchmargin.layout import cell8t, magic, tiling
+import re
+
+from latchmargin.layout import cell8t, extract, magic, tiling
 
 pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
 
@@ -16,6 +18,10 @@ try:
                                       "RBL_B", "WWL_B", "RWL_B", "TA2B", "TB2A", "VDD", "VSS"], 20.0)
 except ImportError:          # twin layout not written yet
     pass
+
+
+# internal nets named by non-port labels: the SPICE templates' node names
+INTERNAL = {"cell8t": ["Q", "QB", "RS"]}
 
 
 def out(*parts):
@@ -75,3 +81,14 @@ def test_drc_faults_caught_by_magic_full(cell, fault, rule):
 def test_unknown_fault_is_an_error(cell, tmp_path):
     with pytest.raises(ValueError):
         CELLS[cell][0].build(tmp_path, fault="no_such_fault")
+
+
+def test_internal_nets_keep_their_names_in_the_extracted_netlist(built):
+    lay, pins, d = built
+    text = extract.extract(lay, "c", pins=pins, workdir=d / "pex_labels").read_text()
+    nets = set()
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if line[:1] in "Xx":                 # device terminals: drain gate source body
+            nets.update(w.upper() for w in line.split()[1:5])
+    assert set(INTERNAL[lay.name]) <= nets, sorted(nets)
+    assert lay.pins == extract.subckt_pins(text, lay.name)   # labels did not become pins

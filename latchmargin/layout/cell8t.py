@@ -183,6 +183,13 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     vli(xq, y_low, y_pc + CT)
     hli(xq, x["c1"], y_low, "q_read")
 
+    # internal net names (non-port labels) so extracted netlists keep the template's node names
+    ym = (yc_n + yc_p) / 2
+    d.label("Q", "locali", x["c1"] - HALF, ym, x["c1"] + HALF, ym)
+    d.label("QB", "locali", x["c3"] - HALF, ym, x["c3"] + HALF, ym)
+    xs = (x["g5"] + x["g6"]) / 2               # read-stack midpoint: the bare diff between rd and ra
+    d.label("RS", "ndiff", xs - 0.05, y_n + 0.05, xs + 0.05, y_n + wn - 0.05)
+
     mid = x["c2"]
     d.ports = [
         Port("WBL", "metal2", (x["c0"] - 0.16, H / 2 - 0.1, x["c0"] + 0.16, H / 2 + 0.1)),

@@ -43,10 +43,22 @@ class Port:
 
 
 @dataclass
+class Label:
+    """A non-port label: names an internal net in the extracted netlist (Q, QB, ...) without adding a pin."""
+    name: str
+    layer: str
+    rect: tuple[float, float, float, float]
+
+
+@dataclass
 class Drawing:
     rects: list[Rect] = field(default_factory=list)
     ports: list[Port] = field(default_factory=list)
+    labels: list[Label] = field(default_factory=list)
     meta: dict = field(default_factory=dict)     # generator coordinates, for planting faults
+
+    def label(self, name, layer, x1, y1, x2, y2):
+        self.labels.append(Label(name, layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
 
     def box(self, layer, x1, y1, x2, y2, tag=""):
         self.rects.append(Rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), tag))
@@ -77,6 +89,9 @@ def tcl(d: Drawing, name: str) -> str:
         lines += [f"box {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}",
                   f"label {p.name} c {p.layer}", f"port make {i}",
                   f"port class {p.cls}", f"port use {p.use}"]
+    for lb in d.labels:            # no `port make`: a net name, not a pin
+        x1, y1, x2, y2 = lb.rect
+        lines += [f"box {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}", f"label {lb.name} c {lb.layer}"]
     lines += [f"save {name}", f"gds write {name}", "quit -noprompt"]
     return "\n".join(lines) + "\n"
 
