@@ -21,7 +21,8 @@ except ImportError:          # twin layout not written yet
 
 
 # internal nets named by non-port labels: the SPICE templates' node names
-INTERNAL = {"cell8t": ["Q", "QB", "RS"]}
+INTERNAL = {"cell8t": ["Q", "QB", "RS"],
+            "twin_cell": ["Q_A", "QB_A", "RS_A", "Q_B", "QB_B", "RS_B", "XA2B", "XB2A"]}
 
 
 def out(*parts):
