@@ -1,5 +1,5 @@
 """Cell layouts: each cell builds from the nominal sizes, has the schematic's pins and a positive pitch,
-is clean in Magic drc(full) alone and as a mirrored 2x2 tile, and the DRC-visible faults show up."""
+is clean in Magic drc(full) alone and as a mirrored 3x3 tile (Magic and KLayout), and the DRC-visible faults show up."""
 import shutil
 
 import pytest
@@ -7,7 +7,7 @@ import pytest
 from latchmargin import BUILD
 import re
 
-from latchmargin.layout import cell8t, extract, magic, tiling
+from latchmargin.layout import cell8t, drc, extract, magic, tiling
 
 pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
 
@@ -62,11 +62,24 @@ def test_cell_magic_drc_full_clean(built):
     assert magic.drc_count(d, lay.name) == {}
 
 
-def test_2x2_tile_magic_drc_full_clean(built):
+@pytest.fixture(scope="module")
+def tile3x3(built):
+    """3x3 mirrored tile: every seam kind appears (both mirrored edges in x, both in y)."""
     lay, _, d = built
-    t = tiling.tile(lay, 2, 2, d)
-    assert t.pitch_um == pytest.approx((2 * lay.pitch_um[0], 2 * lay.pitch_um[1]))
-    assert magic.drc_count(d, t.name) == {}
+    t = tiling.tile(lay, 3, 3, d)
+    assert t.pitch_um == pytest.approx((3 * lay.pitch_um[0], 3 * lay.pitch_um[1]))
+    return t
+
+
+def test_3x3_tile_magic_drc_full_clean(tile3x3):
+    r = drc.magic_drc(tile3x3)
+    assert r.ok, r.evidence
+
+
+@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
+def test_3x3_tile_klayout_feol_beol_clean(tile3x3):
+    r = drc.klayout_drc(tile3x3)
+    assert r.ok, r.evidence
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))

@@ -6,7 +6,7 @@ Floor plan (y up; rows mirror at the top and bottom edges, columns at the left a
     P row                                 Q |pu1 QB| VDD |pu2 Q| QB
     pad row    rd's Q pad, RWL pad, WWL pad,   QB pad, Q pad,   WWL pad   (all poly contacts in one row)
     N row    [VSS |rd Q| RS |ra RWL| RBL]  [WBL |acc1 WWL| Q |pd1 QB| VSS |pd2 Q| QB |acc2 WWL| WBLB]
-    VSS m1 on the bottom edge (N rows of mirrored cells face each other across it)
+    VSS m1 on the bottom edge (N rows of mirrored cells face each other across it: gate ends 0.105 from it)
 
 rd's VSS sits on the left edge, shared with the mirrored column; an li strap on that edge ties it to
 the p-tap and the VSS rail. Gates are vertical poly; the pd/pu gates widen to pu's L above the pad row.
@@ -58,7 +58,8 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     W = magic.snap(x["c4"] + HALF + 0.06 + 0.135)
     dext = HALF + 0.06
     # y plan
-    y_n = 0.135                                 # N row bottom: half the diff spacing to the mirrored row
+    y_n = 0.235                                 # N row bottom: gate end cap 0.13 below it, 0.105 from the
+                                                # VSS edge: half the poly spacing to the mirrored row
     y_nt = y_n + wn
     y_pc = y_nt + 0.19                          # pad row: polycont 0.19 above ndiff (licon.14)
     y_p = y_pc + CT + 0.235                     # licon.9 to pdiff
@@ -66,7 +67,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     H = magic.snap(y_pt + 0.13 + 0.105)       # pu gate end cap, half the poly spacing to the mirrored row
     yc_n = y_n + 0.06 + HALF                    # N contacts low in the row
     yc_p = y_pt - 0.06 - HALF                   # P contacts high in the row
-    y_bv = RAIL + 0.14 + 0.16                   # bitline via: its m1 pad 0.14 above the VSS rail
+    y_bv = y_n + 0.28                           # bitline via: N-row relative (li track y_low above it)
     y_low = y_bv + HALF + 0.17                  # li track above the bitline contacts' li
     y_high = yc_p - HALF - 0.08 - 0.17 - CT     # li track below the P contacts' pads
     y_rwl = y_high                              # RWL m1 track (left part: no P row there)

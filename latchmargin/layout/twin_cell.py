@@ -149,8 +149,9 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
             pad(xg, t_pb)
 
     # ---- A's nodes from below. QB_A: its column, a bar at pad level to its drain (tb_d2) and pad (ta_d1).
+    reach = a.meta["y_n"] + 0.065              # from a cell's VSS edge into its N contacts' li
     x_qb_a = W - x8["c3"]
-    vli(x_qb_a, -0.2, t_pb + CT)
+    vli(x_qb_a, -reach, t_pb + CT)
     box("locali", pos["QB_A"] - HALF, t_pb, pos["g:ta_d1"] + HALF + 0.08, t_pb + CT)
     vli(pos["QB_A"], t_pb, m)
     # Q_A: a riser from A's read-gate track (beside rd, clear of A's bitline contacts) to a bar at pad level
@@ -164,7 +165,7 @@ def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
     vli(x_q_b, t_pt, hT + b.meta["y_low"] + CT / 2)
     box("locali", pos["g:tb_d2"] - HALF - 0.08, t_pt, pos["Q_B"] + HALF, t_pt + CT)
     vli(pos["Q_B"], m, t_pt + CT)
-    vli(x8["c3"], t_pt, hT + 0.2)
+    vli(x8["c3"], t_pt, hT + reach)
     box("locali", pos["g:tb_d1"] - HALF - 0.08, t_pt, pos["QB_B"] + HALF, t_pt + CT)
     vli(pos["QB_B"], m, t_pt + CT)
 
