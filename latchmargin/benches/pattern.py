@@ -250,6 +250,9 @@ def main(argv=None) -> bool:
         lines.append(f"| {p['rows']} x {p['cols']} | {r.job.corner} {r.job.temp:g} C | {len(p['vectors'])} | "
                      f"{c['bits']} | {len(c['mismatches'])} | {c['worst_margin'] * 1e3:.0f} mV | "
                      f"{'PASS' if good else '**FAIL**'} |")
+    if not args.full:
+        lines += ["", f"The full {FULL[0]} x {FULL[1]} array at {FULL_POINT[0]} {FULL_POINT[1]} C is not in this "
+                  "report: it runs with `--full`."]
     for r in res:
         buf = io.StringIO()
         print_cycles(r, out=lambda s: buf.write(s + "\n"))
