@@ -23,8 +23,11 @@ venv: $(STAMP)
 tools: venv
 	$(LM) tools
 
+# pytest runs the unit tests and the short sign-off (tests/test_ci_signoff.py); the summary table of
+# every spec row beside the brief's figure is printed after it.
 test: tools
-	$(PY) -m pytest -q -ra --durations=15 tests
+	$(PY) -m pytest -q -ra --durations=25 tests
+	$(LM) report
 
 signoff: tools
 	$(LM) signoff

@@ -49,17 +49,23 @@ def table(ms, rows) -> list[str]:
     return out
 
 
-def main(args) -> bool:
+def run(points, name="corners") -> list:
+    """Every DC and transient bench at `points`; rows to build/results/<name>.csv, tables to reports/<name>.md."""
     rows = spec.load()
-    points = ALL_POINTS   # the sign-off always covers every corner; SHORT_POINTS is the CI subset
     t0 = time.time()
     ms = sweep.run(sweep.DC + sweep.TRAN, points)
     wall = time.time() - t0
-    results.write("corners", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit) for m in ms], rows)
+    results.write(name, [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit) for m in ms], rows)
     lines = [f"# Corner sweep: {len(points)} points, {len(ms)} figures, {wall:.0f} s", "",
              "Worst value of each figure in bold. Schematic netlists, nominal sizes, no mismatch."]
     lines += table(ms, rows)
     REPORTS.mkdir(exist_ok=True)
-    (REPORTS / "corners.md").write_text("\n".join(lines) + "\n")
-    print(f"corners: {len(ms)} figures over {len(points)} points in {wall:.0f} s -> reports/corners.md")
+    (REPORTS / f"{name}.md").write_text("\n".join(lines) + "\n")
+    print(f"{name}: {len(ms)} figures over {len(points)} points in {wall:.0f} s -> reports/{name}.md")
+    return ms
+
+
+def main(args) -> bool:
+    # the sign-off always covers every corner; SHORT_POINTS is the CI subset
+    run(ALL_POINTS)
     return True

@@ -31,14 +31,13 @@ def _sizes(change: dict) -> dict:
     return s
 
 
-def spec_fault(name: str, change: dict, bench: str, figure: str, rows: dict, blocks=None) -> Fault:
-    """Run `bench` on the mutated sizes at the corners where `figure`'s row applies (tt 27 C too) and
-    report it caught if any of those figures FAILS its limit; the clean design must pass the same points."""
+def spec_fault(name: str, change: dict, bench: str, figure: str, rows: dict, points=None, extra=None) -> Fault:
+    """Run `bench` on the mutated sizes at `points` (default: every corner where `figure`'s row applies)
+    and report it caught if any figure FAILS its limit while the clean design passes the same points."""
     r = rows[figure]
-    points = [(c, t) for c in r.corners for t in r.temps]
+    points = points or [(c, t) for c in r.corners for t in r.temps]
     def failing(sizes):
-        ms = [m for m in sweep.run([bench], points, sizes=sizes) if m.figure == figure
-              and (blocks is None or m.block in blocks)]
+        ms = [m for m in sweep.run_plan([(bench, points, extra or {})], sizes=sizes) if m.figure == figure]
         if not ms:
             raise RuntimeError(f"fault {name}: bench {bench} printed no {figure}")
         return [m for m in ms if not r.passes(m.value)], ms
@@ -54,23 +53,36 @@ def spec_fault(name: str, change: dict, bench: str, figure: str, rows: dict, blo
                  f"spec check {figure} {r.op} {fmt(r.limit, r.unit)}", caught, ev)
 
 
-def all_faults() -> list[Fault]:
+def all_faults(layout_rows=None) -> list[Fault]:
+    """layout_rows: the layout step's fault rows when it has just run them (not run twice)."""
     rows = spec.load()
+    # write trip: typical and its worst corner (fs 125 C, from the corner sweep), on the 8T
     out = [spec_fault("write access shrunk (acc 0.42/0.45)", WRITE_ACCESS_SHRUNK, "write_trip", "write_trip",
-                      rows, blocks={"cell8t"}),
+                      rows, points=[("tt", 27), ("fs", 125)], extra={"blocks": ("cell8t",)}),
            spec_fault("transfer devices at minimum width (0.42)", TRANSFER_MIN_WIDTH, "transfer",
                       "transfer_time", rows)]
     from latchmargin.layout import signoff
-    for f in signoff.faults():
+    for f in (layout_rows if layout_rows is not None else signoff.faults()):
         out.append(Fault(f.cell, f.fault, f.expected, f.caught, f.evidence))
-    try:
-        from latchmargin.benches import pattern
-    except ModuleNotFoundError:
-        out.append(Fault("twin_rf", "read_gate_open (pattern test)", "pattern test", False,
-                         "pattern bench not built"))
-    else:
-        out.extend(Fault(*f) for f in pattern.faults())
+    out.append(pattern_fault())
     return out
+
+
+def pattern_fault(cell=(1, 2, "a")) -> Fault:
+    """The read-stack gate of one cell opened in the block netlist (twin_rf.spice.j2's fault flag): the
+    transistor-level pattern test must read the wrong value at exactly that address."""
+    from latchmargin import runner
+    from latchmargin.benches import pattern
+    clean = pattern.jobs(*pattern.CI_POINT, tag="fault_clean_")[0]
+    bad = pattern.jobs(*pattern.CI_POINT, faults={"read_gate_open": cell}, tag="fault_gate_")[0]
+    rc, rb = runner.run([clean, bad])
+    mc, mb = pattern.check(rc)["mismatches"], pattern.check(rb)["mismatches"]
+    at = {(f.lower(), row, c) for _, f, row, c, _, _ in mb}
+    caught = bool(mb) and not mc and at == {(cell[2], cell[0], cell[1])}
+    ev = (f"{len(mb)} wrong reads, all at file {cell[2].upper()} row {cell[0]} bit {cell[1]}" if caught else
+          f"fault: {len(mb)} wrong reads at {sorted(at)}; clean: {len(mc)} wrong reads")
+    return Fault(f"twin_rf {rc.job.params['rows']}x{rc.job.params['cols']}", "read-stack gate opened (block "
+                 "netlist)", "pattern test", caught, ev)
 
 
 def report(faults: list[Fault]) -> str:
@@ -86,8 +98,8 @@ def report(faults: list[Fault]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main(args=None) -> bool:
-    fs = all_faults()
+def main(args=None, layout_rows=None) -> bool:
+    fs = all_faults(layout_rows)
     text = report(fs)
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "faults.md").write_text(text)

@@ -17,9 +17,24 @@ import numpy as np
 from latchmargin import REPORTS, results, runner, spec, sweep
 from latchmargin.results import Figure, Measured
 
-# Points every run covers: typical, slow-hot, fast-cold, and the skewed corners where a ratioed fight
-# (write: access nfet vs pull-up pfet; transfer: nfet stack vs pull-up) is hardest.
-CI_POINTS = [("tt", 27), ("ss", 125), ("ff", -40), ("sf", -40), ("fs", 125)]
+# Where each margin figure is sampled: typical, plus the corners the corner sweep shows worst for it
+# (reports/corners.md). The DC margins are cheap and get every extreme; the transient and retention
+# benches cost 4-17 s of CPU per sample, so CI takes their typical and worst corner only.
+DC_POINTS = [("tt", 27), ("ss", 125), ("ff", -40), ("sf", -40), ("fs", 125), ("sf", 125)]
+CI_PLAN = [
+    ("hold_snm", DC_POINTS, {}),            # worst: sf -40
+    ("half_select", DC_POINTS, {}),         # worst: sf 125
+    ("write_trip", DC_POINTS, {}),          # worst: fs 125
+    ("retention", [("tt", 27), ("sf", -40)], {"blocks": ("cell8t",)}),   # worst: sf -40
+    ("read_access", [("tt", 27), ("ss", 125)], {}),                      # worst: ss 125 (the spec corner)
+    ("transfer", [("tt", 27), ("ss", 125)], {}),                         # worst: ss 125
+]
+# make mc1000 / make signoff: the same figures, every block, and the second transfer corner.
+FULL_PLAN = CI_PLAN[:3] + [
+    ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {}),
+    ("read_access", [("tt", 27), ("ss", 125)], {}),
+    ("transfer", [("tt", 27), ("ss", 125), ("ss", -40)], {}),
+]
 K_SIGMA = 3.0
 FUNCTIONAL_MIN = {"half_select_snm": 0.0}   # must stay above: the cell must not flip
 
@@ -45,10 +60,9 @@ def executor_from(url: str):
     raise ValueError(f"unknown executor {url!r} (use dask://HOST:PORT)")
 
 
-def run_mc(n: int, points=CI_POINTS, benches=sweep.MARGIN_BENCHES, executor=None, progress=None,
-           seed_base: int = 1) -> list[Measured]:
+def run_mc(n: int, plan=CI_PLAN, executor=None, progress=None, seed_base: int = 1) -> list[Measured]:
     seeds = list(range(seed_base, seed_base + n))
-    return sweep.run(benches, points, samples=seeds, executor=executor, progress=progress)
+    return sweep.run_plan(plan, samples=seeds, executor=executor, progress=progress)
 
 
 def statistics(ms: list[Measured], rows: dict) -> list[dict]:
@@ -137,7 +151,8 @@ def main(args) -> bool:
     n = getattr(args, "samples", 40)
     rows = spec.load()
     t0 = time.time()
-    ms = run_mc(n, executor=executor_from(getattr(args, "executor", "")), progress=_progress)
+    plan = CI_PLAN if n <= 40 and not getattr(args, "full", False) else FULL_PLAN
+    ms = run_mc(n, plan, executor=executor_from(getattr(args, "executor", "")), progress=_progress)
     wall = time.time() - t0
     stats = statistics(ms, rows)
     tag = "" if n <= 40 else str(n)
@@ -149,7 +164,7 @@ def main(args) -> bool:
     failures = sum(s["failures"] for s in stats)
     figs.append(Figure("twin_rf", "mc_margin_failures", "mc", 27, failures, "count", samples=n))
     results.write(f"montecarlo{tag}", figs, rows)
-    print(f"Monte Carlo: {n} samples x {len(CI_POINTS)} points in {wall:.0f} s; margin failures {failures}")
+    print(f"Monte Carlo: {n} samples, {len(stats)} figure/point sets in {wall:.0f} s; margin failures {failures}")
     return True
 
 

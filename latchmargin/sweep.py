@@ -11,10 +11,10 @@ from latchmargin import runner
 from latchmargin.results import Measured
 
 # The benches by the step that owns them. A module that is missing is reported, never skipped silently.
-DC = ["hold_snm", "write_trip", "ncurve", "leakage", "retention"]
+DC = ["hold_snm", "half_select", "write_trip", "ncurve", "leakage", "retention"]
 TRAN = ["read_access", "transfer", "write_time"]
 # The figures that Monte Carlo holds to a limit (spec rows, plus the half-select SNM that must stay > 0).
-MARGIN_BENCHES = ["hold_snm", "write_trip", "retention", "read_access", "transfer"]
+MARGIN_BENCHES = ["hold_snm", "half_select", "write_trip", "retention", "read_access", "transfer"]
 
 
 def bench(name: str):
@@ -23,21 +23,28 @@ def bench(name: str):
 
 def run(benches: list[str], points: list[tuple[str, float]], samples=None, sizes=None, full=False,
         netlist="schematic", executor: Executor | None = None, progress=None, params=None) -> list[Measured]:
-    plan = []
-    for name in benches:
+    """Every bench at every point."""
+    return run_plan([(b, points, {}) for b in benches], samples, sizes, full, netlist, executor, progress, params)
+
+
+def run_plan(plan: list[tuple[str, list, dict]], samples=None, sizes=None, full=False, netlist="schematic",
+             executor: Executor | None = None, progress=None, params=None) -> list[Measured]:
+    """plan: (bench, points, extra jobs() keywords such as blocks=...), all run in one parallel batch."""
+    batches = []
+    for name, points, extra in plan:
         mod = bench(name)
         for corner, temp in points:
-            kw = dict(corner=corner, temp=temp, samples=samples, sizes=sizes, full=full, netlist=netlist)
-            js = mod.jobs(**kw)
+            js = mod.jobs(corner=corner, temp=temp, samples=samples, sizes=sizes, full=full, netlist=netlist,
+                          **extra)
             for j in js:
                 if params:
                     j.params.update(params)
-            plan.append((mod, js))
-    flat = [j for _, js in plan for j in js]
+            batches.append((mod, js))
+    flat = [j for _, js in batches for j in js]
     results = runner.run(flat, executor=executor, progress=progress)
     out: list[Measured] = []
     i = 0
-    for mod, js in plan:
+    for mod, js in batches:
         out.extend(mod.reduce(results[i:i + len(js)]))
         i += len(js)
     return out

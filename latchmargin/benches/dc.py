@@ -21,8 +21,13 @@ PLOTS = REPORTS / "plots"
 
 
 def extracted_netlists() -> dict:
-    """Default extracted netlists (written by the layout step) for netlist="extracted"."""
-    return {c: str(BUILD / "layout" / c / f"{c}_rc.spice") for c in ("cell8t", "twin_cell")}
+    """Default extracted netlists for netlist="extracted": the ones the layout step just wrote
+    (build/layout/extracted.json, cell -> subckt file)."""
+    import json
+    index = BUILD / "layout" / "extracted.json"
+    if not index.exists():
+        raise FileNotFoundError(f"{index} not found: run the layout step (latchmargin layout) first")
+    return json.loads(index.read_text())
 
 
 def make_job(bench: str, template: str, block: str, corner="tt", temp=27, samples=None, sizes=None,

@@ -48,7 +48,7 @@ Xsense rbl{{ rbl.n }} sout VDD VSS sense
 {% endfor %}
 {% endblock %}
 {% block measure %}
-tran 5p {{ t_stop }}
+tran 20p {{ t_stop }}
 meas tran t_in when v(wl_in)={{ vdd / 2 }} rise=1
 {% if case == "discharge" %}
 meas tran t_out when v(sout)={{ vdd / 2 }} rise=1

@@ -13,7 +13,7 @@ from latchmargin.results import Measured
 TEMPLATE = "transfer.spice.j2"
 BLOCK = "row8"
 BITS = 8
-T_X, T_EDGE, T_PHASE, T_AFTER = 0.3e-9, 50e-12, 4e-9, 2e-9   # phase long enough to see a slow copy
+T_X, T_EDGE, T_PHASE, T_AFTER = 0.3e-9, 50e-12, 2.5e-9, 1e-9   # phase > the 2 ns limit: a slower copy fails anyway
 CASES = [(d, v) for d in ("a2b", "b2a") for v in (1, 0)]
 NODES = ["q_a", "qb_a", "q_b", "qb_b"]
 

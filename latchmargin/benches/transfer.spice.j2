@@ -32,7 +32,7 @@ Xc{{ k }} VDD VDD VDD VSS VSS VDD VDD VDD VSS VSS ta{{ k }} tb{{ k }} VDD VSS tw
 {% endfor %}
 {% endblock %}
 {% block measure %}
-tran 5p {{ t_stop }}
+tran 20p {{ t_stop }}
 meas tran t_in when v({{ "ta_in" if direction == "a2b" else "tb_in" }})={{ vdd / 2 }} rise=1
 {% set far = "xc" ~ bits %}
 {% if data == 1 %}

@@ -41,7 +41,7 @@ Xr{{ k }} wbl{{ k + 1 }} wblb{{ k + 1 }} VDD VSS VSS VDD VSS cell8t
 {% endfor %}
 {% endblock %}
 {% block measure %}
-tran 5p {{ t_stop }}
+tran 20p {{ t_stop }}
 meas tran t_in when v(wl_in)={{ vdd / 2 }} rise=1
 meas tran t_flip when v(xr0.q)=v(xr0.qb) cross=1
 echo "LM t_in=$&t_in"

@@ -88,7 +88,7 @@ def _tile_drc(layout, out: Path):
         tiling = importlib.import_module("latchmargin.layout.tiling")
     except ModuleNotFoundError:
         return None, None
-    tiled = tiling.tile(layout, 2, 2, out)
+    tiled = tiling.tile(layout, 3, 3, out)
     return drc.magic_drc(tiled), drc.klayout_drc(tiled)
 
 
@@ -238,7 +238,7 @@ def main(args=None) -> bool:
     results.write("layout", figures(done))
     # the C-extracted subckts, for the benches' netlist="extracted" (params["extracted"])
     (OUT / "extracted.json").write_text(json.dumps({s.cell: str(s.pex) for s in done if s.pex}, indent=1))
-    fault_rows = faults()
+    fault_rows = main.fault_rows = faults()   # kept for the planted-fault table (latchmargin.faults)
     for f in fault_rows:
         print(f"[layout] fault {f.cell}/{f.fault}: {'caught' if f.caught else 'NOT CAUGHT'}: {f.evidence}")
     report(done, failed, fault_rows, REPORTS / "layout.md")
