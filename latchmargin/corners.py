@@ -8,8 +8,10 @@ from latchmargin import REPORTS, results, spec, sweep, tech
 from latchmargin.results import Figure
 
 ALL_POINTS = [(c, t) for c in tech.CORNERS for t in tech.TEMPS]
-# The short form (CI): typical plus the extremes the full sweep shows worst for these cells.
-SHORT_POINTS = [("tt", 27), ("ss", 125), ("ff", -40), ("sf", -40), ("fs", 125)]
+# The short form (CI): typical plus the extremes the full sweep shows worst for these cells (slow-hot for
+# timing and leakage-limited margins, sf cold for hold SNM and retention); fs 125 C, the write-trip worst,
+# is in the CI Monte Carlo.
+SHORT_POINTS = [("tt", 27), ("ss", 125), ("sf", -40)]
 
 
 def worst(values, sense):

@@ -25,13 +25,13 @@ CI_PLAN = [
     ("hold_snm", DC_POINTS, {}),            # worst: sf -40
     ("half_select", DC_POINTS, {}),         # worst: sf 125
     ("write_trip", DC_POINTS, {}),          # worst: fs 125
-    ("retention", [("tt", 27), ("sf", -40)], {"blocks": ("cell8t",)}),   # worst: sf -40
+    ("retention", [("tt", 27), ("sf", -40)], {"blocks": ("cell8t",), "top": 0.65}),   # worst: sf -40
     ("read_access", [("tt", 27), ("ss", 125)], {}),                      # worst: ss 125 (the spec corner)
-    ("transfer", [("tt", 27), ("ss", 125)], {}),                         # worst: ss 125
+    ("transfer", [("ss", 125)], {}),                                     # worst: ss 125 (a spec corner)
 ]
 # make mc1000 / make signoff: the same figures, every block, and the second transfer corner.
 FULL_PLAN = CI_PLAN[:3] + [
-    ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {}),
+    ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {"top": 0.65}),
     ("read_access", [("tt", 27), ("ss", 125)], {}),
     ("transfer", [("tt", 27), ("ss", 125), ("ss", -40)], {}),
 ]
