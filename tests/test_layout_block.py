@@ -66,3 +66,29 @@ def test_read_gate_open_in_one_cell_fails_lvs():
 def test_unknown_fault_is_an_error(tmp_path):
     with pytest.raises(ValueError):
         twin_rf.build(tmp_path, 2, 2, fault=("no_such_fault", 0, 0))
+
+
+# ---- periphery drawn by us: the block netlist's driver chains, DRC clean and LVS-matched one by one
+CHAINS = {"rwl_driver": "rwl_stages", "wwl_driver": "wwl_stages", "xfer_driver": "xfer_stages",
+          "wbl_driver": "wd_stages"}
+
+
+@pytest.fixture(scope="module")
+def block_spice():
+    from latchmargin.benches import pattern
+    d = BUILD / "test_layout_block" / "periphery"
+    d.mkdir(parents=True, exist_ok=True)
+    path = d / "twin_rf_block.spice"
+    path.write_text(pattern.block_netlist(ROWS, COLS, wires_on=False))
+    return path, pattern.block_params(ROWS, COLS, wires_on=False)["blk"]
+
+
+@pytest.mark.parametrize("name", sorted(CHAINS))
+def test_driver_chain_drc_and_lvs(name, block_spice):
+    from latchmargin.layout import lvs, periphery
+    path, blk = block_spice
+    lay = periphery.build_chain(path.parent / name, blk[CHAINS[name]], name)
+    for r in (drc.magic_drc(lay), drc.klayout_drc(lay) if shutil.which("klayout") else None):
+        assert r is None or r.ok, r.evidence
+    v = lvs.lvs(lay, path, name)
+    assert v.ok, v.line
