@@ -15,13 +15,14 @@ STEPS = {
     "mc":       ("latchmargin.montecarlo:main", "Monte Carlo of the margin figures at the worst corners"),
     "bench-mc": ("latchmargin.montecarlo:bench", "cost per Monte Carlo sample against a bare solve"),
     "extracted": ("latchmargin.extracted:main", "DC and transient benches on the extracted cells, beside schematic"),
+    "block":    ("latchmargin.layout.twin_rf:main", "16x8 twin array layout: DRC, LVS, area per bit"),
     "pattern":  ("latchmargin.benches.pattern:main", "transistor-level pattern test of the twin register file"),
     "layout":   ("latchmargin.layout.signoff:main", "cell layouts: DRC, LVS, extraction, area"),
     "faults":   ("latchmargin.faults:main", "planted faults through the checks that must catch them -> reports/faults.md"),
     "ci":       ("latchmargin.ci:main", "the short sign-off CI runs: corners, layout, 40-sample Monte Carlo, faults"),
     "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
 }
-SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "extracted", "pattern", "faults", "report"]
+SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "block", "extracted", "pattern", "faults", "report"]
 
 
 def _call(step: str, args) -> bool:
