@@ -64,6 +64,7 @@ class Job:
     expect: list[str] = field(default_factory=list)   # figures that must be printed (per sample)
     tag: str = ""                 # distinguishes jobs of one bench at one corner
     timeout: float = 1200
+    spiceinit: str = ""           # text of a .spiceinit in the run folder (ngspice reads it before the deck)
 
     @property
     def name(self) -> str:
@@ -133,6 +134,11 @@ def run_job(job: Job) -> Result:
     deck = workdir / "deck.spice"
     log = workdir / "ngspice.log"
     deck.write_text(render(job, workdir))
+    init = workdir / ".spiceinit"
+    if job.spiceinit:
+        init.write_text(job.spiceinit)
+    else:
+        init.unlink(missing_ok=True)
     t0 = time.time()
     try:
         p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,

@@ -126,3 +126,24 @@ def test_lvs_form_of_the_full_block():
     assert not re.findall(r"^[RCV]", deck, re.M)
     assert _subckt(deck, "twin_rf").split("\n")[0].split()[2:] == pattern.pins(*pattern.FULL)
     assert len(re.findall(r"^Xc\d+_\d+ ", deck, re.M)) == 16 * 8
+
+
+def test_read_access_and_transfer_are_timed(runs):
+    """Every read of a 1 and every cell a copy changes has its delay measured, each under 2 ns."""
+    d = pattern.delays(runs["clean"])
+    assert d["read"] and d["transfer"]
+    for kind, ts in d.items():
+        assert all(0 < t < 2e-9 for t in ts), (kind, ts)
+
+
+def test_supply_nets_cannot_be_taken_for_the_vdd_parameter():
+    """ngspice 45 reads a node token beyond the 99th of an X line as a .param when the names match:
+    with `.param vdd` the full block's VDD pin (token 102) floated. The bench's rails avoid that name,
+    and the run uses the PDK's init (without it the model set-up is quadratic in the device count)."""
+    job = pattern.jobs(*pattern.FULL_POINT, full=True)[0]
+    deck = runner.render(job, runner.BUILD / "runs" / "pattern_render")
+    params = {p.lower() for p in re.findall(r"^\.param (\w+)=", deck, re.M)}
+    xrf = re.search(r"^Xrf (.*) twin_rf$", deck, re.M).group(1).split()
+    assert len(xrf) == len(pattern.pins(*pattern.FULL)) > 99
+    assert xrf[-2:] == ["vdd_rail", "vss_rail"] and not params & set(xrf)
+    assert "ngbehavior=hsa" in job.spiceinit

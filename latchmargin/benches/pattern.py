@@ -134,9 +134,50 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
     params = {**block_params(rows, cols, sizes), **tran.cell_netlist_params(netlist, extracted),
               "faults": faults or {}, "stimulus": points, "pins": pins(rows, cols),
               "samples_at": samples_at, "t_stop": t_stop, "t_step": 100e-12, "t_phase": t_phase,
-              "vectors": vectors}
+              "vectors": vectors, "delays_at": delays_at(vectors, rows, cols, t_phase)}
     return [runner.Job("pattern", TEMPLATE, params, corner, temp, vdd=vdd, samples=samples,
-                       expect=[s[0] for s in samples_at], tag=f"{tag}{rows}x{cols}", timeout=3600)]
+                       expect=[s[0] for s in samples_at], tag=f"{tag}{rows}x{cols}", timeout=3600,
+                       spiceinit=SPICEINIT)]
+
+
+# The PDK's own ngspice init (libs.tech/combined/spinit). Without `ngbehavior=hsa` ngspice 45 spends
+# time quadratic in the device count expanding the sky130 model subckts (16x8 block: > 5 min of set-up
+# before the first time step; with it, 7 s). Same figures on the 4x4 block to the 6th digit.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+def delays_at(vectors, rows, cols, t_phase=T_PHASE):
+    """What the deck times besides the sampled bits (schematic storage node names only):
+    read access: [(name, dout node, t0)] for every read of a 1, DOUT rising through VDD/2 after the
+    read word-line pin rises (t0 = its mid-edge); transfer: [(name, node, t0)] for every cell a copy
+    changes, the destination node that must fall through VDD/2 after the enable pin's mid-edge."""
+    cyc = 2 * t_phase
+    model = regfile_model.TwinRegFile(rows, cols)
+    reads, xfers = [], []
+    for k, v in enumerate(vectors):
+        t_p1, t_p2 = k * cyc + T_GAP + T_EDGE / 2, k * cyc + t_phase + T_GAP + T_EDGE / 2
+        for src, dst, on in (("a", "b", v.ta2b), ("b", "a", v.tb2a)):
+            if not on:
+                continue
+            for r in range(rows):
+                ws, wd = getattr(model, src)[r] or 0, getattr(model, dst)[r] or 0   # storage starts at 0
+                for c in range(cols):
+                    bs, bd = ws >> c & 1, wd >> c & 1
+                    if bs != bd:   # destination 0 -> 1: its QB falls; 1 -> 0: its Q falls
+                        node = f"xrf.xc{r}_{c}.{'qb' if bs else 'q'}_{dst}"
+                        xfers.append((f"tx_{src}2{dst}_c{k}_r{r}_b{c}", node, t_p1))
+        got = model.cycle(v)
+        for f, word in zip(("a", "b"), got):
+            for c in range(cols):
+                if word is not None and word >> c & 1:
+                    reads.append((f"ta_{f}_c{k}_b{c}", f"dout_{f}{c}", t_p2))
+    return {"read": reads, "transfer": xfers}
+
+
+def delays(result, sample=None) -> dict:
+    """{"read": [s], "transfer": [s]} measured delays; NaN where the edge never came (a wrong bit)."""
+    m, d = result.measures[sample], result.job.params["delays_at"]
+    return {kind: [m.get(name, math.nan) - t0 for name, _, t0 in d[kind]] for kind in ("read", "transfer")}
 
 
 def check(result) -> dict:
@@ -240,16 +281,25 @@ def main(argv=None) -> bool:
              f"timing as `views/twin_rf16x8_pins.md` with a phase of {args.t_phase * 1e9:g} ns. Vectors: "
              "`latchmargin.regfile_model.pattern_vectors` (the same ones the Verilog model test runs). A bit "
              "reads 1 when DOUT > VDD/2 at the end of its access phase; margin = smallest |DOUT - VDD/2|.", "",
-             "| array | corner | cycles | bits checked | wrong bits | worst margin | result |", "|---|---|---|---|---|---|---|"]
+             "Read access: RWL pin mid-edge to DOUT rising through VDD/2, every read of a 1; transfer: TA2B/TB2A "
+             "pin mid-edge to the falling destination storage node through VDD/2, every cell a copy changes "
+             "(both must stay within 2 ns). A delay that was never reached counts as missing, never as zero.", "",
+             "| array | corner | cycles | bits checked | wrong bits | worst margin | worst read access | "
+             "worst transfer | result |", "|---|---|---|---|---|---|---|---|---|"]
     ok = True
     for r in res:
         c = check(r)
-        good = not c["mismatches"] and c["bits"] > 0
+        d = delays(r)
+        worst = {k: max(v) if v and all(map(math.isfinite, v)) else math.nan for k, v in d.items()}
+        good = (not c["mismatches"] and c["bits"] > 0
+                and all(math.isfinite(w) and w < 2e-9 for w in worst.values()))
         ok = ok and good
         p = r.job.params
+        ns = lambda k: (f"{worst[k] * 1e9:.2f} ns ({len(d[k])})" if math.isfinite(worst[k])
+                        else f"**missing** ({sum(not math.isfinite(t) for t in d[k])} of {len(d[k])})")
         lines.append(f"| {p['rows']} x {p['cols']} | {r.job.corner} {r.job.temp:g} C | {len(p['vectors'])} | "
                      f"{c['bits']} | {len(c['mismatches'])} | {c['worst_margin'] * 1e3:.0f} mV | "
-                     f"{'PASS' if good else '**FAIL**'} |")
+                     f"{ns('read')} | {ns('transfer')} | {'PASS' if good else '**FAIL**'} |")
     if not args.full:
         lines += ["", f"The full {FULL[0]} x {FULL[1]} array at {FULL_POINT[0]} {FULL_POINT[1]} C is not in this "
                   "report: it runs with `--full`."]
