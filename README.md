@@ -68,3 +68,18 @@ Raising TA2B copies A into B in one phase: the stack pulls down whichever node o
 write whose bitlines are gated by A's data. A sees only gate load, so it cannot be disturbed. The copy is
 a ratioed fight of a 2-high nfet stack against B's pull-up, so the transfer time depends on the transfer
 width; at minimum width the copy fails at slow-n corners, a planted fault the benches keep.
+
+## Traps found here (beyond shared/notes/TOOLCHAIN.md)
+
+- ngspice 45 reads a node name at token position 100 or later of an `X` line as a `.param` of the same
+  name: a 103-pin block instance whose `vdd` pin met `.param vdd` floated its supply. Bench supply nets
+  are therefore `vdd_rail`/`vss_rail` on large instances (`benches/pattern.spice.j2`).
+- Without the PDK's own `spinit` (`ngbehavior=hsa`, `ng_nomodcheck`) subcircuit expansion grows roughly
+  quadratically with the deck: 81 s at 8x8 twin cells; with it, seconds (`Job.spiceinit`).
+- Half-selected at sf -40 C the 8T's N-curve has five crossings (a third equilibrium): the N-curve bench
+  reports the count instead of assuming three.
+
+## CI time
+
+`make test` (unit tests plus the short sign-off in `tests/test_ci_signoff.py`) is parallel over
+`os.cpu_count()`; its ngspice work is about 25-70 CPU-minutes, i.e. roughly 15-35 minutes on 2 cores.
