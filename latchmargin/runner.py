@@ -158,6 +158,9 @@ def run_job(job: Job) -> Result:
     return Result(job, parse(job, text, log), workdir, time.time() - t0)
 
 
+MC_BATCH = 10
+
+
 def workers() -> int:
     return os.cpu_count() or 1
 
@@ -181,8 +184,11 @@ def run(jobs: list[Job], executor: Executor | None = None, progress=None) -> lis
     own = executor is None
     ex = executor or ThreadPoolExecutor(max_workers=workers())
     try:
+        # Monte Carlo jobs split so no batch exceeds MC_BATCH samples: the slow transient benches then
+        # spread over all workers instead of running 40 samples in one process
         per_job = max(1, workers() // max(1, len(jobs)))
-        futures = [[ex.submit(run_job, part) for part in _split(j, per_job)] for j in jobs]
+        futures = [[ex.submit(run_job, part) for part in
+                    _split(j, max(per_job, math.ceil(len(j.samples or []) / MC_BATCH)))] for j in jobs]
         results = []
         done = 0
         total = sum(len(f) for f in futures)
