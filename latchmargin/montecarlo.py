@@ -181,12 +181,13 @@ def bench(args) -> bool:
             runner.run(jobs)
         return time.time() - t0
     load = timed([runner.Job("bench_load", "library_load.spice.j2")], 1)
-    one = timed(hold_snm.jobs(), 1)
-    mc1 = timed(hold_snm.jobs(samples=[1]), 1)
-    mcn = timed(hold_snm.jobs(samples=list(range(1, n + 1))), 1)
+    one8t = dict(blocks=("cell8t",))   # one deck: the 8T's hold butterfly
+    one = timed(hold_snm.jobs(**one8t), 1)
+    mc1 = timed(hold_snm.jobs(samples=[1], **one8t), 1)
+    mcn = timed(hold_snm.jobs(samples=list(range(1, n + 1)), **one8t), 1)
     per_sample = (mcn - mc1) / (n - 1)
     bare = max(one - load, 1e-3)
-    par = timed(hold_snm.jobs(samples=list(range(1, 4 * runner.workers() + 1))))
+    par = timed(hold_snm.jobs(samples=list(range(1, 4 * runner.workers() + 1)), **one8t))
     ser_est = mc1 + per_sample * (4 * runner.workers() - 1)
     print(f"library load            {load:6.2f} s")
     print(f"one bare solve (hold)   {bare:6.2f} s  (process {one:.2f} s minus load)")
