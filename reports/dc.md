@@ -13,46 +13,49 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 | twin_b | hold_snm | 721.2 mV | >= 400 mV | 400 mV | PASS |
 | twin_b | hold_snm_q0 | 721.2 mV | - | - | info |
 | twin_b | hold_snm_q1 | 721.2 mV | - | - | info |
-| cell8t | half_select_snm | 427.1 mV | - | - | info |
-| cell8t | half_select_snm_q0 | 427.1 mV | - | - | info |
-| cell8t | half_select_snm_q1 | 427.1 mV | - | - | info |
-| twin_a | half_select_snm | 427.1 mV | - | - | info |
-| twin_a | half_select_snm_q0 | 427.1 mV | - | - | info |
-| twin_a | half_select_snm_q1 | 427.1 mV | - | - | info |
-| twin_b | half_select_snm | 427.1 mV | - | - | info |
-| twin_b | half_select_snm_q0 | 427.1 mV | - | - | info |
-| twin_b | half_select_snm_q1 | 427.1 mV | - | - | info |
-| cell8t | write_trip | 547.1 mV | >= 300 mV | 300 mV | PASS |
-| cell8t | write_trip_q1to0 | 547.5 mV | - | - | info |
-| cell8t | write_trip_q0to1 | 547.1 mV | - | - | info |
-| twin_a | write_trip | 547.1 mV | >= 300 mV | 300 mV | PASS |
-| twin_a | write_trip_q1to0 | 547.5 mV | - | - | info |
-| twin_a | write_trip_q0to1 | 547.1 mV | - | - | info |
-| twin_b | write_trip | 545.9 mV | >= 300 mV | 300 mV | PASS |
-| twin_b | write_trip_q1to0 | 545.9 mV | - | - | info |
-| twin_b | write_trip_q0to1 | 547.1 mV | - | - | info |
-| cell8t | svnm | 665.1 mV | - | - | info |
-| cell8t | sinm | 289.9 uA | - | - | info |
-| cell8t | wtv | 970.2 mV | - | - | info |
-| cell8t | wti | 48.73 uA | - | - | info |
-| twin_a | svnm | 665.1 mV | - | - | info |
-| twin_a | sinm | 289.9 uA | - | - | info |
-| twin_a | wtv | 970.2 mV | - | - | info |
-| twin_a | wti | 48.73 uA | - | - | info |
-| twin_b | svnm | 665.1 mV | - | - | info |
-| twin_b | sinm | 289.9 uA | - | - | info |
-| twin_b | wtv | 970.2 mV | - | - | info |
-| twin_b | wti | 48.73 uA | - | - | info |
-| cell8t | cell_leakage | 11.72 pA | <= 100 pA | 100 pA | PASS |
+| cell8t | half_select_snm | 344.2 mV | - | - | info |
+| cell8t | half_select_snm_q0 | 344.2 mV | - | - | info |
+| cell8t | half_select_snm_q1 | 344.2 mV | - | - | info |
+| twin_a | half_select_snm | 344.2 mV | - | - | info |
+| twin_a | half_select_snm_q0 | 344.2 mV | - | - | info |
+| twin_a | half_select_snm_q1 | 344.2 mV | - | - | info |
+| twin_b | half_select_snm | 344.2 mV | - | - | info |
+| twin_b | half_select_snm_q0 | 344.2 mV | - | - | info |
+| twin_b | half_select_snm_q1 | 344.2 mV | - | - | info |
+| cell8t | write_trip | 696.2 mV | >= 300 mV | 300 mV | PASS |
+| cell8t | write_trip_q1to0 | 696.2 mV | - | - | info |
+| cell8t | write_trip_q0to1 | 697.1 mV | - | - | info |
+| twin_a | write_trip | 696.5 mV | >= 300 mV | 300 mV | PASS |
+| twin_a | write_trip_q1to0 | 696.8 mV | - | - | info |
+| twin_a | write_trip_q0to1 | 696.5 mV | - | - | info |
+| twin_b | write_trip | 696.8 mV | >= 300 mV | 300 mV | PASS |
+| twin_b | write_trip_q1to0 | 696.8 mV | - | - | info |
+| twin_b | write_trip_q0to1 | 696.8 mV | - | - | info |
+| cell8t | svnm | 608.1 mV | - | - | info |
+| cell8t | sinm | 269.2 uA | - | - | info |
+| cell8t | wtv | 951 mV | - | - | info |
+| cell8t | wti | 37.73 uA | - | - | info |
+| cell8t | ncurve_crossings | 3 count | - | - | info |
+| twin_a | svnm | 608.1 mV | - | - | info |
+| twin_a | sinm | 269.2 uA | - | - | info |
+| twin_a | wtv | 951 mV | - | - | info |
+| twin_a | wti | 37.73 uA | - | - | info |
+| twin_a | ncurve_crossings | 3 count | - | - | info |
+| twin_b | svnm | 608.1 mV | - | - | info |
+| twin_b | sinm | 269.2 uA | - | - | info |
+| twin_b | wtv | 951 mV | - | - | info |
+| twin_b | wti | 37.73 uA | - | - | info |
+| twin_b | ncurve_crossings | 3 count | - | - | info |
+| cell8t | cell_leakage | 11.81 pA | <= 100 pA | 100 pA | PASS |
 | cell8t | leak_vdd | 6.057 pA | - | - | info |
-| cell8t | leak_q0 | 11.6 pA | - | - | info |
-| cell8t | leak_q1 | 11.72 pA | - | - | info |
-| twin_cell | cell_leakage | 36.01 pA | <= 100 pA | 100 pA | PASS |
-| twin_cell | leak_vdd | 30.46 pA | - | - | info |
-| twin_cell | leak_q00 | 27.21 pA | - | - | info |
-| twin_cell | leak_q01 | 36.01 pA | - | - | info |
-| twin_cell | leak_q10 | 36.01 pA | - | - | info |
-| twin_cell | leak_q11 | 27.45 pA | - | - | info |
+| cell8t | leak_q0 | 11.69 pA | - | - | info |
+| cell8t | leak_q1 | 11.81 pA | - | - | info |
+| twin_cell | cell_leakage | 36.19 pA | <= 100 pA | 100 pA | PASS |
+| twin_cell | leak_vdd | 30.55 pA | - | - | info |
+| twin_cell | leak_q00 | 27.39 pA | - | - | info |
+| twin_cell | leak_q01 | 36.19 pA | - | - | info |
+| twin_cell | leak_q10 | 36.19 pA | - | - | info |
+| twin_cell | leak_q11 | 27.63 pA | - | - | info |
 | cell8t | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
 | twin_a | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
 | twin_b | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
@@ -68,7 +71,7 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 Plots: `plots/butterfly_*.png`, `plots/ncurve_cell8t.png`, `plots/write_trip_cell8t.png`.
 
 ## Sizing (latchmargin/cells/sizes.yaml)
-- cell ratio (half-select disturb) pd/acc = (W/L) 5.60 / 2.80 = 2.00: the access nfet pulls a stored 0 up only a fraction of the pull-down's trip point (N-curve point A above), so the half-selected cell keeps its data.
-- pull-up ratio (write) pu/acc = 4.50 / 2.80 = 1.61 in W/L; with hole mobility about a third of electrons' the pfet is roughly half as strong as the access nfet, so a bitline at a few hundred mV overpowers it (write trip above).
+- cell ratio (half-select disturb) pd/acc = (W/L) 5.60 / 4.27 = 1.31: the access nfet pulls a stored 0 up only a fraction of the pull-down's trip point (N-curve point A above), so the half-selected cell keeps its data.
+- pull-up ratio (write) pu/acc = 4.50 / 4.27 = 1.05 in W/L; with hole mobility about a third of electrons' the pfet is roughly half as strong as the access nfet, so a bitline at a few hundred mV overpowers it (write trip above).
 - pull-up L = 0.2 um, W = 0.9 um: at L = 0.15 the off pull-up pfet alone leaks about 125 pA at tt 27 C (over the 100 pA row); at L = 0.20 short-channel leakage drops by about 50x, and W = 0.90 keeps the on-current at or above the old 0.64/0.15 device at ss/fs 125 C, so the transfer stack still fights a pull-up at least as strong (the transfer planted fault).
 - planted fault kept as a test: write access shrunk to W 0.42 / L 0.5 um (tests/test_dc_benches.py) drops the write trip below 300 mV and the check fails.

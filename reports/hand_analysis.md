@@ -36,14 +36,14 @@ pre-layout estimate of `wires.CELL_PITCH_UM` (cell8t, as the transient bench).
 Read delay by eq. 4.3 at ss 125 C: **0.133 ns** against the 2 ns limit, a factor
 15 below it: what eq. 4.3 leaves out (sense inverter, the driver's own input, wire coupling) would
 have to multiply it by that factor to reach the limit, so the limit is confirmed.
-Transient bench (read_access, ss 125 C, schematic): not run yet.
+Transient bench (read_access, ss 125 C, schematic): 0.2677 ns, 0.2855 ns, 0.2677 ns.
 
 ## Read-disturb divider (tt 27 C)
 
 For the 8T cell this divider acts on the **write port**: a half-selected cell on an active write wordline
 (WWL on, write bitlines at VDD) connects a precharged line to its "0" node through the write-access nfet.
 The decoupled read port never connects a bitline to a storage node, so reading cannot disturb the cell.
-Access W = 0.42 um fixed; pull-down W = ratio x access W.
+Access W = 0.64 um fixed; pull-down W = ratio x access W.
 
 - hand: current balance of the measured access and pull-down currents (pull-down measured at
   W = 0.84 um and scaled linearly in W), no feedback from the other inverter;
@@ -52,10 +52,10 @@ Access W = 0.42 um fixed; pull-down W = ratio x access W.
 
 | ratio | pd W (um) | hand (mV) | thesis R (mV) | sim (mV) | switching point (mV) | margin (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 0.42 | 290 | 388 | 315 | 865 | 549 |
-| 2 | 0.84 | 165 | 218 | 165 | 820 | 655 |
-| 3 | 1.26 | 115 | 151 | 109 | 791 | 682 |
-| 4 | 1.68 | 88 | 116 | 82 | 770 | 689 |
+| 1 | 0.64 | 297 | 397 | 314 | 798 | 484 |
+| 2 | 1.28 | 170 | 223 | 161 | 759 | 598 |
+| 3 | 1.92 | 118 | 155 | 110 | 735 | 625 |
+| 4 | 2.56 | 91 | 119 | 83 | 719 | 636 |
 
 Ordering (larger ratio, lower disturb voltage, monotonic over 1..4): hand yes,
 sim yes. The disturb voltage stays far below the switching point at every ratio; the
@@ -69,7 +69,7 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: 15% or
 |---|---|---|---|---|
 | hold_snm | >= 400 mV | 400 mV | - | confirmed |
 | write_trip | >= 300 mV | 300 mV | - | confirmed |
-| read_access | <= 2 ns | 2 ns | 0.133 ns (eq. 4.3, ss 125 C); transient: not run yet | confirmed |
+| read_access | <= 2 ns | 2 ns | 0.133 ns (eq. 4.3, ss 125 C); transient: 0.2677 ns, 0.2855 ns, 0.2677 ns | confirmed |
 | transfer_time | <= 2 ns | 2 ns | - | confirmed |
 | retention_voltage | <= 600 mV | 600 mV | - | confirmed |
 | cell_leakage | <= 100 pA | 100 pA | - | confirmed |
