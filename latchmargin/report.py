@@ -10,10 +10,9 @@ def summary(data: list[dict], rows: dict) -> list[dict]:
     out = []
     for name, r in rows.items():
         got = [d for d in data if d["figure"] == name and d["pass"] in ("PASS", "FAIL")]
-        for netlist in ("schematic", "extracted"):
+        netlists = sorted({d["netlist"] for d in got}) or ["schematic"]
+        for netlist in netlists:
             g = [d for d in got if d["netlist"] == netlist]
-            if not g and netlist == "extracted":
-                continue
             if not g:
                 out.append(dict(row=r, netlist=netlist, value=math.nan, where="not measured", n=0, ok=False))
                 continue
