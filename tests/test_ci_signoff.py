@@ -56,7 +56,7 @@ def test_every_planted_fault_caught(signoff):
     assert "| yes |" in text and "**NO**" not in text, text
 
 
-@pytest.mark.xfail(strict=True, reason="known miss, not waived: 8T 10.78 um2 > 9 and twin > 20 um2 under "
+@pytest.mark.xfail(strict=True, reason="known miss, not waived: 8T 11.18 um2 > 9 and twin 34 um2 > 20 um2 under "
                    "logic rules (reports/layout.md); strict, so a layout that meets the limits is noticed")
 def test_cell_areas_meet_spec(signoff):
     for row in ("area_8t", "area_twin"):
