@@ -139,3 +139,16 @@ def drc_count(out_dir: Path, name: str) -> dict[str, int]:
             n, why = line[6:].split(" ", 1)
             counts[why] = counts.get(why, 0) + int(n)
     return counts
+
+
+def save_cell(lines: list[str], out_dir: Path, name: str) -> tuple[Path, Path]:
+    """Run Tcl `lines` that built cell `name`, then save its .mag and GDS in out_dir (stale ones removed
+    first, so a Magic failure cannot leave an old view behind)."""
+    lines = lines + [f"save {name}", f"gds write {name}", "quit -noprompt"]
+    for ext in (".mag", ".gds"):
+        (out_dir / f"{name}{ext}").unlink(missing_ok=True)
+    run("\n".join(lines) + "\n", out_dir, name)
+    mag, gds = out_dir / f"{name}.mag", out_dir / f"{name}.gds"
+    if not mag.exists() or not gds.exists():
+        raise RuntimeError(f"magic wrote no {mag.name}/{gds.name} in {out_dir}")
+    return mag, gds

@@ -20,11 +20,5 @@ def tile(cell: Layout, nx: int, ny: int, out_dir: Path) -> Layout:
             orient = {(0, 0): "0", (1, 0): "h", (0, 1): "v", (1, 1): "180"}[(fx, fy)]
             px, py = (i + fx) * w, (j + fy) * h
             lines.append(f"getcell {cell.name} {orient} child 0 0 parent {magic._um(px)} {magic._um(py)}")
-    lines += [f"save {name}", f"gds write {name}", "quit -noprompt"]
-    for ext in (".mag", ".gds"):
-        (out_dir / f"{name}{ext}").unlink(missing_ok=True)
-    magic.run("\n".join(lines) + "\n", out_dir, name)
-    mag, gds = out_dir / f"{name}.mag", out_dir / f"{name}.gds"
-    if not mag.exists() or not gds.exists():
-        raise RuntimeError(f"magic wrote no {mag.name}/{gds.name} in {out_dir}")
+    mag, gds = magic.save_cell(lines, out_dir, name)
     return Layout(name, mag, gds, (w * nx, h * ny), list(cell.pins))

@@ -128,13 +128,7 @@ def build(out_dir: Path, rows: int = ROWS, cols: int = COLS, sizes: dict | None 
         use = {"VDD": "power", "VSS": "ground"}.get(pn, "signal")
         lines += [f"box {um(a)} {um(b)} {um(c)} {um(e)}", f"label {pn} c {layer}", f"port make {k}",
                   "port class inout", f"port use {use}"]
-    lines += [f"save {name}", f"gds write {name}", "quit -noprompt"]
-    for ext in (".mag", ".gds"):
-        (out_dir / f"{name}{ext}").unlink(missing_ok=True)
-    magic.run("\n".join(lines) + "\n", out_dir, name)
-    mag, gds = out_dir / f"{name}.mag", out_dir / f"{name}.gds"
-    if not mag.exists() or not gds.exists():
-        raise RuntimeError(f"magic wrote no {mag.name}/{gds.name} in {out_dir}")
+    mag, gds = magic.save_cell(lines, out_dir, name)
     return Layout(name, mag, gds, (cols * w, rows * h), order)
 
 
