@@ -162,7 +162,8 @@ MC_BATCH = 10
 
 
 def workers() -> int:
-    return os.cpu_count() or 1
+    """os.cpu_count(); LM_WORKERS caps it when several jobs share one machine."""
+    return int(os.environ.get("LM_WORKERS", "0")) or os.cpu_count() or 1
 
 
 def _split(job: Job, n: int) -> list[Job]:
