@@ -21,8 +21,9 @@ STEPS = {
     "faults":   ("latchmargin.faults:main", "planted faults through the checks that must catch them -> reports/faults.md"),
     "ci":       ("latchmargin.ci:main", "the short sign-off CI runs: corners, layout, 40-sample Monte Carlo, faults"),
     "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
+    "datasheet": ("latchmargin.datasheet:main", "write reports/datasheet.md: pins, every row at every corner, MC, area, plots"),
 }
-SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "block", "extracted", "pattern", "faults", "report"]
+SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "block", "extracted", "pattern", "faults", "report", "datasheet"]
 
 
 def _call(step: str, args) -> bool:

@@ -161,6 +161,9 @@ def main(args) -> bool:
     report(stats, rows, n, wall, REPORTS / (f"montecarlo{tag}.md"), plots)
     figs = [Figure(s["block"], s["figure"], s["corner"], s["temp"], s["worst"], s["unit"], samples=s["n"])
             for s in stats]
+    # mean and sigma as info rows, for the datasheet's statistics table
+    figs += [Figure(s["block"], f"{s['figure']}.{k}", s["corner"], s["temp"], s[k], s["unit"], samples=s["n"])
+             for s in stats for k in ("mean", "sigma")]
     failures = sum(s["failures"] for s in stats)
     figs.append(Figure("twin_rf", "mc_margin_failures", "mc", 27, failures, "count", samples=n))
     results.write(f"montecarlo{tag}", figs, rows)
