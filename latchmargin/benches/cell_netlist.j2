@@ -1,6 +1,6 @@
 {# The device under test, shared by the benches.
 
-   cell_netlist(cell): the subckt definition of "cell8t" or "twin_cell": the schematic template, or, when
+   cell_netlist(cell): the subckt definition of "cell8t", "cell6t_p3" or "twin_cell": the schematic template, or, when
    the job params carry extracted={"cell8t": path, "twin_cell": path}, an .include of the extracted netlist
    (same subckt name and pins).
    dut(block, inst): one instance wired as a bench sees it: the block's ports on nodes
@@ -20,13 +20,17 @@
 {% endif %}
 {% endmacro %}
 
-{% macro subckt_of(block) %}{{ "cell8t" if block == "cell8t" else "twin_cell" }}{% endmacro %}
+{% macro subckt_of(block) %}{{ block if block in ("cell8t", "cell6t_p3") else "twin_cell" }}{% endmacro %}
 
 {% macro dut(block, inst, sfx="") %}
 {% set p = "wbl%s wblb%s rbl%s wwl%s rwl%s" | format(sfx, sfx, sfx, sfx, sfx) %}
 {% set idle = "vdd%s vdd%s vdd%s 0 0" | format(sfx, sfx, sfx) %}
 {% if block == "cell8t" %}
 X{{inst}} {{p}} vdd{{sfx}} 0 cell8t
+{% elif block == "cell6t_p3" %}
+{# both word lines on the bench's wwl: off = hold, on with bitlines driven = write, on with bitlines at
+   VDD = both read ports at once (the read butterfly); rbl and rwl stay unconnected #}
+X{{inst}} wbl{{sfx}} wblb{{sfx}} wwl{{sfx}} wwl{{sfx}} vdd{{sfx}} 0 cell6t_p3
 {% elif block == "twin_a" %}
 X{{inst}} {{p}} {{idle}} 0 0 vdd{{sfx}} 0 twin_cell
 {% elif block == "twin_b" %}
@@ -36,5 +40,5 @@ X{{inst}} {{idle}} {{p}} 0 0 vdd{{sfx}} 0 twin_cell
 {% endif %}
 {% endmacro %}
 
-{% macro node(block, inst, n) %}x{{inst}}.{{n}}{{ {"cell8t": "", "twin_a": "_a", "twin_b": "_b"}[block] }}{% endmacro %}
+{% macro node(block, inst, n) %}x{{inst}}.{{n}}{{ {"cell8t": "", "cell6t_p3": "", "twin_a": "_a", "twin_b": "_b"}[block] }}{% endmacro %}
 {% macro other(block, inst, n) %}x{{inst}}.{{n}}{{ {"twin_a": "_b", "twin_b": "_a"}[block] }}{% endmacro %}

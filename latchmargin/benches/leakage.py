@@ -12,6 +12,7 @@ from latchmargin.benches import dc
 
 TEMPLATE = "leakage.spice.j2"
 CELL8T_STATES = [["_0", 0, 0], ["_1", 1, 0]]
+SINGLE_CELLS = ("cell8t", "cell6t_p3")   # one storage core: two stored states, the block is the cell
 TWIN_STATES = [["_00", 0, 0], ["_01", 0, 1], ["_10", 1, 0], ["_11", 1, 1]]   # sfx, Q_A, Q_B
 
 
@@ -19,9 +20,10 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
          blocks=("cell8t", "twin_cell"), **_):
     out = []
     for b in blocks:
-        states = CELL8T_STATES if b == "cell8t" else TWIN_STATES
+        single = b in SINGLE_CELLS
+        states = CELL8T_STATES if single else TWIN_STATES
         expect = [f"{f}{s[0]}" for s in states for f in ("ileak", "ivdd", "q")]
-        out.append(dc.make_job("leakage", TEMPLATE, "cell8t" if b == "cell8t" else "twin_a", corner, temp,
+        out.append(dc.make_job("leakage", TEMPLATE, b if single else "twin_a", corner, temp,
                                samples, sizes, netlist, extracted, expect, tag=b, states=states,
                                report_block=b))
     return out
