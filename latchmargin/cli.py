@@ -16,6 +16,7 @@ STEPS = {
     "bench-mc": ("latchmargin.montecarlo:bench", "cost per Monte Carlo sample against a bare solve"),
     "extracted": ("latchmargin.extracted:main", "DC and transient benches on the extracted cells, beside schematic"),
     "block":    ("latchmargin.layout.twin_rf:main", "16x8 twin array layout: DRC, LVS, area per bit"),
+    "views":    ("latchmargin.views.lef:main", "xschem symbols and LEF of the block and cells -> views/, reports/views.md"),
     "pattern":  ("latchmargin.benches.pattern:main", "transistor-level pattern test of the twin register file"),
     "layout":   ("latchmargin.layout.signoff:main", "cell layouts: DRC, LVS, extraction, area"),
     "faults":   ("latchmargin.faults:main", "planted faults through the checks that must catch them -> reports/faults.md"),
@@ -23,7 +24,7 @@ STEPS = {
     "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
     "datasheet": ("latchmargin.datasheet:main", "write reports/datasheet.md: pins, every row at every corner, MC, area, plots"),
 }
-SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "block", "extracted", "pattern", "faults", "report", "datasheet"]
+SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "block", "views", "extracted", "pattern", "faults", "report", "datasheet"]
 
 
 def _call(step: str, args) -> bool:

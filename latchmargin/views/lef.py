@@ -1,0 +1,250 @@
+"""LEF views written by Magic (`lef write`) from our built layouts, then given each pin's direction and use.
+
+cell8t, twin_cell: `-toplayer` (each pin on the highest layer it reaches, lower layers as obstructions),
+SIZE = the tile pitch (FIXED_BBOX at the origin), since the cells abut at their pitch and their wells and
+rails overhang it. The block: `-hide` (pins where their labels are, everything else one obstruction per
+layer), SIZE = the layout's bounding box. Directions come from the pins doc / symbol.direction, not from
+Magic's port classes; VDD, VSS get USE POWER / GROUND.
+
+    python -m latchmargin.views.lef     -> views/cell8t.lef, views/twin_cell.lef, views/twin_rf16x8.lef
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from latchmargin import BUILD
+from latchmargin.layout import Layout, magic
+from latchmargin.views import symbol
+
+LEF_DIRECTION = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT", "supply": "INOUT"}
+LEF_USE = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+def magic_lef(layout: Layout, out: Path, mode: str, size: tuple[float, float] | None = None) -> Path:
+    """Magic `lef write <out> <mode>` of the built layout; size=(w, h) fixes the macro box at the origin."""
+    out = Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+    mag = Path(layout.mag).resolve()
+    lines = ["snap internal", f"path search [concat {mag.parent} [path search]]", f"load {layout.name}"]
+    if size:
+        lines += [f"box 0um 0um {magic._um(size[0])} {magic._um(size[1])}", "property FIXED_BBOX [box values]"]
+    lines += [f"lef write {out} {mode}", "quit -noprompt"]
+    magic.run("\n".join(lines) + "\n", out.parent, f"{out.stem}_lef")
+    if not out.exists():
+        raise RuntimeError(f"magic wrote no {out}; log {out.parent / (out.stem + '_lef.magic.log')}")
+    return out
+
+
+def set_pins(lef: str, direction) -> str:
+    """Each PIN's DIRECTION from direction(pin) (in/out/inout/supply) and USE from LEF_USE; the obsolete
+    NOWIREEXTENSIONATPIN line (LEF 5.6+) dropped."""
+    out, pin = [], None
+    for line in lef.splitlines():
+        m = re.match(r"^\s*PIN\s+(\S+)", line)
+        if m:
+            pin = m.group(1)
+        elif re.match(r"^\s*END\s+", line):
+            pin = None if pin and line.split()[1] == pin else pin
+        if "NOWIREEXTENSIONATPIN" in line:
+            continue
+        if pin and re.match(r"^\s*DIRECTION\s", line):
+            line = f"    DIRECTION {LEF_DIRECTION[direction(pin)]} ;"
+        elif pin and re.match(r"^\s*USE\s", line):
+            line = f"    USE {LEF_USE.get(pin, 'SIGNAL')} ;"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+@dataclass
+class Macro:
+    """What a LEF says about one macro: name, SIZE (um), pins {name: (direction, use, [(layer, rect)])}."""
+    name: str
+    size: tuple[float, float]
+    pins: dict
+    obstruction_layers: list[str]
+
+
+def write_view(layout: Layout, view: symbol.View, out: Path, mode: str, size=None) -> Path:
+    work = BUILD / "views" / "lef"
+    raw = magic_lef(layout, work / f"{view.stem}_magic.lef", mode, size)
+    out = Path(out)
+    out.write_text(set_pins(raw.read_text(), lambda p: symbol.direction(view, p)))
+    return out
+
+
+def block_layout(out_dir: Path, rows: int, cols: int) -> Layout:
+    """The whole block (latchmargin.layout.block: periphery placed, cell twin_rf)."""
+    import importlib
+    block = importlib.import_module("latchmargin.layout.block")
+    return block.build(out_dir, rows=rows, cols=cols)
+
+
+def block_view(rows: int, cols: int) -> symbol.View:
+    from latchmargin.benches import pattern
+    return symbol.View(f"twin_rf{rows}x{cols}", pattern.BLOCK, "latchmargin/cells/twin_rf.spice.j2",
+                       pattern.pins(rows, cols))
+
+
+def write_cells(out_dir: Path = symbol.VIEWS) -> list[tuple[Path, Layout]]:
+    """LEFs of cell8t and twin_cell, built fresh in build/views/."""
+    from latchmargin.layout import cell8t, twin_cell
+    done = []
+    for v in symbol.views():
+        mod = {"cell8t": cell8t, "twin_cell": twin_cell}.get(v.subckt)
+        if mod is None:
+            continue
+        lay = mod.build(BUILD / "views" / v.stem)
+        done.append((write_view(lay, v, Path(out_dir) / f"{v.stem}.lef", "-toplayer", lay.pitch_um), lay))
+    return done
+
+
+def write_block(out_dir: Path = symbol.VIEWS, rows: int = symbol.BLOCK[0], cols: int = symbol.BLOCK[1],
+                layout: Layout | None = None) -> tuple[Path, Layout]:
+    lay = layout or block_layout(BUILD / "views" / f"block_{rows}x{cols}", rows, cols)
+    v = block_view(rows, cols)
+    return write_view(lay, v, Path(out_dir) / f"{v.stem}.lef", "-hide"), lay
+
+
+OPENROAD_DUMP = """
+foreach lib [[ord::get_db] getLibs] {
+  set dbu [$lib getDbUnitsPerMicron]
+  foreach m [$lib getMasters] {
+    puts "LM_MACRO [$m getName] [expr {[$m getWidth] / double($dbu)}] [expr {[$m getHeight] / double($dbu)}]"
+    foreach t [$m getMTerms] {
+      foreach mp [$t getMPins] { foreach b [$mp getGeometry] {
+        puts "LM_PIN [$t getName] [$t getIoType] [$t getSigType] [[$b getTechLayer] getName]"
+      } }
+    }
+    foreach b [$m getObstructions] { puts "LM_OBS [[$b getTechLayer] getName]" }
+  }
+}
+"""
+
+
+def tech_lef() -> Path:
+    import os
+    return (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref"
+            / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef")
+
+
+def read_openroad(lefs: list[Path], workdir: Path) -> dict[str, Macro]:
+    """Read the LEFs with OpenROAD (`read_lef` after the kit's tech LEF) and return what it understood.
+    Raises on any OpenROAD error or warning about our files."""
+    import subprocess
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    script = workdir / "read_lef.tcl"
+    script.write_text("\n".join([f"read_lef {tech_lef()}"] + [f"read_lef {Path(p).resolve()}" for p in lefs])
+                      + OPENROAD_DUMP + "exit\n")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True, timeout=300, cwd=workdir)
+    log = p.stdout + p.stderr
+    (workdir / "read_lef.log").write_text(log)
+    ours = [ln for ln in log.splitlines() if ("ERROR" in ln or "WARNING" in ln) and "tlef" not in ln]
+    if p.returncode != 0 or ours:
+        raise RuntimeError(f"openroad read_lef failed (exit {p.returncode}): {'; '.join(ours)[:2000]}")
+    macros: dict[str, Macro] = {}
+    cur = None
+    for ln in log.splitlines():
+        f = ln.split()
+        if ln.startswith("LM_MACRO "):
+            cur = macros[f[1]] = Macro(f[1], (float(f[2]), float(f[3])), {}, [])
+        elif ln.startswith("LM_PIN "):
+            d, u, layers = cur.pins.setdefault(f[1], (f[2], f[3], []))
+            layers.append(f[4])
+        elif ln.startswith("LM_OBS "):
+            cur.obstruction_layers.append(f[1])
+    return macros
+
+
+def gds_bbox(gds: Path) -> tuple[float, float, float, float]:
+    """Bounding box (um) of the top cell of a GDS, read by KLayout (not by Magic, who wrote the LEF)."""
+    import subprocess
+    import tempfile
+    code = ("import pya\nly = pya.Layout()\nly.read(gds)\nb = ly.top_cell().dbbox()\n"
+            "print('LM_BBOX', b.left, b.bottom, b.right, b.top)\n")
+    with tempfile.NamedTemporaryFile("w", suffix=".py", delete=False) as f:
+        f.write(code)
+    p = subprocess.run(["klayout", "-b", "-rd", f"gds={Path(gds).resolve()}", "-r", f.name],
+                       capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    Path(f.name).unlink()
+    m = re.search(r"LM_BBOX (\S+) (\S+) (\S+) (\S+)", p.stdout)
+    if not m:
+        raise RuntimeError(f"klayout read no bbox of {gds}: {p.stdout}{p.stderr}")
+    return tuple(round(float(x), 3) for x in m.groups())
+
+
+def compare(macro: Macro, name: str, pins: list[str], size: tuple[float, float], direction) -> list[str]:
+    """Differences between a macro as read back and what the layout and the pins doc say (empty: match)."""
+    bad = []
+    if macro.name != name:
+        bad.append(f"macro {macro.name}, expected {name}")
+    if any(abs(a - b) > 0.0025 for a, b in zip(macro.size, size)):
+        bad.append(f"{name}: SIZE {macro.size[0]:.3f} x {macro.size[1]:.3f}, layout {size[0]:.3f} x {size[1]:.3f}")
+    missing = [p for p in pins if p not in macro.pins]
+    extra = [p for p in macro.pins if p not in pins]
+    if missing or extra:
+        bad.append(f"{name}: pins missing {missing}, extra {extra}")
+    for p, (d, use, layers) in macro.pins.items():
+        if p not in pins:
+            continue
+        if not layers:
+            bad.append(f"{name}: pin {p} has no shape")
+        if d != LEF_DIRECTION[direction(p)] or use != LEF_USE.get(p, "SIGNAL"):
+            bad.append(f"{name}: pin {p} is {d}/{use}")
+    if not macro.obstruction_layers:
+        bad.append(f"{name}: no obstructions")
+    return bad
+
+
+def main(argv=None) -> bool:
+    """The `views` step: xschem symbols (checked by netlisting them with xschem) and LEFs (checked by reading
+    them back with OpenROAD against the layouts) -> views/, reports/views.md."""
+    from latchmargin import ROOT
+    work = BUILD / "views"
+    syms = symbol.write()
+    vs = symbol.views()
+    sym_bad = symbol.check(syms, [(v.subckt, v.pins) for v in vs], work / "xschem")
+    checks = [(p.name, len(v.pins), "; ".join(b for b in sym_bad if p.name in b) or "match")
+              for p, v in zip(syms, vs)]
+    lefs = write_cells()
+    want = {Path(p).stem: (lay.name, lay.pins, lay.pitch_um, v) for (p, lay), v in
+            zip(lefs, [v for v in vs if v.subckt in ("cell8t", "twin_cell")])}
+    block_missing = ""
+    try:
+        path, lay = write_block()
+        x1, y1, x2, y2 = gds_bbox(lay.gds)
+        v = block_view(*symbol.BLOCK)
+        lefs.append((path, lay))
+        want[path.stem] = (lay.name, v.pins, (round(x2 - x1, 3), round(y2 - y1, 3)), v)
+    except ModuleNotFoundError as e:
+        block_missing = f"block layout not built yet ({e.name}): no {block_view(*symbol.BLOCK).stem}.lef"
+    macros = read_openroad([p for p, _ in lefs], work / "openroad")
+    rows, ok = [], not sym_bad and not block_missing
+    for p, lay in lefs:
+        name, pins, size, v = want[Path(p).stem]
+        m = macros.get(name)
+        bad = compare(m, name, pins, size, lambda q: symbol.direction(v, q)) if m else [f"{name} not read"]
+        ok &= not bad
+        rows.append(f"| {Path(p).name} | {name} | {m.size[0]:.3f} x {m.size[1]:.3f} | {size[0]:.3f} x {size[1]:.3f} "
+                    f"| {len(m.pins)} | {'; '.join(bad) or 'match'} |" if m else f"| {Path(p).name} | {name} | - | - | - | FAIL |")
+    text = ["# Views: symbols and LEF (generated by `python -m latchmargin views`)", "",
+            "## xschem symbols, netlisted by `xschem -n -s -q -x`, against the templates' subckt pins", "",
+            "| symbol | pins | netlisted instance vs subckt |", "|---|---|---|",
+            *[f"| {n} | {k} | {r} |" for n, k, r in checks], "",
+            "## LEF (Magic `lef write`), read back by OpenROAD `read_lef`", "",
+            "Cells: SIZE = tile pitch; block: SIZE = bounding box of its GDS (read by KLayout).", "",
+            "| LEF | macro | SIZE read (um) | layout (um) | pins | vs layout and pins doc |",
+            "|---|---|---|---|---|---|", *rows, ""]
+    if block_missing:
+        text += [f"FAIL: {block_missing}", ""]
+    (ROOT / "reports" / "views.md").write_text("\n".join(text))
+    print(ROOT / "reports" / "views.md", "PASS" if ok else "FAIL")
+    return ok
+
+
+if __name__ == "__main__":
+    raise SystemExit(0 if main() else 1)
