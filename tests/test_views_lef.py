@@ -76,8 +76,7 @@ def test_array_lef_4x4_matches_gds(tmp_path):
 
 @pytest.mark.skipif(not HAVE_BLOCK, reason="latchmargin.layout.block not landed yet")
 def test_block_lef_4x4_matches_layout(tmp_path):
-    path, lay = lef.write_block(tmp_path, 4, 4, lef.block_layout(tmp_path / "blk", 4, 4))
-    v = lef.block_view(4, 4)
+    path, lay, v = lef.write_block(tmp_path, 4, 4, lef.block_layout(tmp_path / "blk", 4, 4))
     x1, y1, x2, y2 = lef.gds_bbox(lay.gds)
     m = lef.read_openroad([path], tmp_path / "or")[lay.name]
     assert lef.compare(m, pattern.BLOCK, pattern.pins(4, 4), (x2 - x1, y2 - y1),

@@ -12,9 +12,9 @@
 
 Cells: SIZE = tile pitch; block: SIZE = bounding box of its GDS (read by KLayout).
 
-| LEF | macro | SIZE read (um) | layout (um) | pins | vs layout and pins doc |
+| LEF | macro | SIZE read (um) | pins | layout (um) | vs layout and pins doc |
 |---|---|---|---|---|---|
-| cell8t.lef | cell8t | 3.985 x 2.805 | 3.985 x 2.805 | 7 | match |
-| twin_cell.lef | twin_cell | 4.320 x 7.870 | 4.320 x 7.870 | 14 | match |
+| cell8t.lef | cell8t | 3.985 x 2.805 | 7 | 3.985 x 2.805 | match |
+| twin_cell.lef | twin_cell | 4.320 x 7.870 | 14 | 4.320 x 7.870 | match |
 
 FAIL: block layout not built yet (latchmargin.layout.block): no twin_rf16x8.lef
