@@ -16,15 +16,20 @@ STEPS = {
     "bench-mc": ("latchmargin.montecarlo:bench", "cost per Monte Carlo sample against a bare solve"),
     "extracted": ("latchmargin.extracted:main", "DC and transient benches on the extracted cells, beside schematic"),
     "block":    ("latchmargin.layout.twin_rf:main", "16x8 twin array layout: DRC, LVS, area per bit"),
+    "block-extracted": ("latchmargin.benches.block_timing:main",
+                        "read access, transfer, write on the extracted 16x8 block beside schematic -> reports/block_extracted.md"),
     "views":    ("latchmargin.views.lef:main", "xschem symbols and LEF of the block and cells -> views/, reports/views.md"),
-    "pattern":  ("latchmargin.benches.pattern:main", "transistor-level pattern test of the twin register file"),
+    "pattern":  ("latchmargin.benches.pattern:main",
+                 "transistor-level pattern test of the twin register file, schematic and extracted block"),
     "layout":   ("latchmargin.layout.signoff:main", "cell layouts: DRC, LVS, extraction, area"),
+    "cell6t":   ("latchmargin.cell6t:main", "pseudo three-port 6T cell: read/hold SNM, write, read access, leakage, retention at the worst corners, layout -> reports/cell6t_p3.md"),
+    "compare":  ("latchmargin.compare:main", "6T pseudo-3-port vs 8T (vs 10T) from the results -> reports/cell_compare.md"),
     "faults":   ("latchmargin.faults:main", "planted faults through the checks that must catch them -> reports/faults.md"),
     "ci":       ("latchmargin.ci:main", "the short sign-off CI runs: corners, layout, 40-sample Monte Carlo, faults"),
     "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
     "datasheet": ("latchmargin.datasheet:main", "write reports/datasheet.md: pins, every row at every corner, MC, area, plots"),
 }
-SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "block", "views", "extracted", "pattern", "faults", "report", "datasheet"]
+SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "block", "views", "block-extracted", "extracted", "pattern", "cell6t", "compare", "faults", "report", "datasheet"]
 
 
 def _call(step: str, args) -> bool:
@@ -48,12 +53,17 @@ def main(argv=None) -> int:
     sub.add_parser("tools", help="check that ngspice, magic, netgen, klayout and sky130A are present")
     c = sub.add_parser("check", help="print every figure beside its limit; non-zero exit on FAIL or missing")
     c.add_argument("--complete", action="store_true", help="require every corner a spec row names")
+    c.add_argument("--spec", default="", help="spec file, e.g. spec/twin_rf_1v2.yaml: that supply's results "
+                   "against its limits, beside the 1.8 V figures")
     for name, (_, h) in STEPS.items():
         s = sub.add_parser(name, help=h)
         s.add_argument("--full", action="store_true", help="full form (more points, corners or samples)")
         if name == "mc":
             s.add_argument("--samples", type=int, default=40)
             s.add_argument("--executor", default="", help="dask://HOST:PORT hands samples to a dask scheduler")
+        if name in ("dc", "tran", "corners", "mc"):
+            s.add_argument("--vdd", type=float, default=None,
+                           help="supply (V) of every deck, e.g. 1.2 (limits from the spec file of that vdd)")
     s = sub.add_parser("signoff", help="the whole sign-off: " + ", ".join(SIGNOFF) + ", then check")
     s.add_argument("--full", action="store_true")
     args = p.parse_args(argv)
@@ -69,7 +79,7 @@ def main(argv=None) -> int:
         return 0
     if args.cmd == "check":
         from latchmargin import results
-        return 0 if results.check(complete=args.complete) else 1
+        return 0 if results.check(complete=args.complete, spec_path=args.spec or None) else 1
     if args.cmd == "signoff":
         ok = True
         for step in SIGNOFF:

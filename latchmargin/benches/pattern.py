@@ -11,6 +11,8 @@ latchmargin/cells/twin_rf.spice.j2; params: extracted (twin_cell swap, see cell_
 from __future__ import annotations
 
 import math
+import re
+from pathlib import Path
 
 from latchmargin import cells, regfile_model, runner, wires
 from latchmargin.benches import read_access, tran
@@ -118,12 +120,65 @@ def sample_name(f: str, cycle: int, bit: int) -> str:
     return f"rd_{f}_c{cycle}_b{bit}"
 
 
+def schematic_node(r: int, c: int, node: str) -> str:
+    """Storage node ("q_a", "qb_a", "q_b", "qb_b") of cell (r, c) in the schematic block (instance Xrf)."""
+    return f"xrf.xc{r}_{c}.{node}"
+
+
+def standin_block(rows: int, cols: int, fault=None, out_dir=None) -> Path:
+    """The schematic block rendered to a file with the extracted block's subckt and pins (no wires): what
+    the extracted-block decks were developed against, and a check that `block=` changes nothing else.
+    fault: ("read_gate_open", row, col) opens file A's read gate there, as the layout fault does."""
+    faults = {"read_gate_open": (fault[1], fault[2], "A")} if fault else None
+    out = Path(out_dir or runner.BUILD / "pattern_standin")
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"twin_rf{rows}x{cols}{'_' + '_'.join(map(str, fault)) if fault else ''}.spice"
+    path.write_text(block_netlist(rows, cols, wires_on=False, faults=faults))
+    return path
+
+
+def extracted_block(rows: int, cols: int, mode: str = "rc", fault=None) -> Path:
+    """The extracted block from the layout (latchmargin.layout.block.extracted)."""
+    from latchmargin.layout import block
+    return Path(block.extracted(rows=rows, cols=cols, mode=mode, fault=fault))
+
+
+def extracted_nodes(path: Path, rows: int, cols: int):
+    """node(r, c, name) -> the storage node's name in the deck for an extracted block file, or None when
+    the file does not show them. Magic keeps the twin cells as subckts (labels Q_A, QB_A, Q_B, QB_B) under
+    instance names we find by the cell's position in the array; a flat file keeps them as
+    `<instance>/<label>` nets."""
+    text = Path(path).read_text()
+    top = re.search(r"^\.subckt\s+twin_rf\b.*?^\.ends", re.sub(r"\n\+", " ", text), re.S | re.M | re.I)
+    if not top:
+        return None
+    body = top.group(0)
+    # hierarchical: cell instances X<name> ... twin_cell, in the order the layout placed them
+    inst = {}
+    for m in re.finditer(r"^X(\S*?c(\d+)_(\d+)\S*)\s.*\btwin_cell\s*$", body, re.M | re.I):
+        inst[int(m.group(2)), int(m.group(3))] = m.group(1).lower()
+    sub = re.search(r"^\.subckt\s+twin_cell\s+(.*)$", text, re.M | re.I)
+    if len(inst) == rows * cols and sub and re.search(r"\bq_b\b", text, re.I):
+        return lambda r, c, n: f"xrf.x{inst[r, c]}.{n}"
+    # flat: nets named <instance>/<label>
+    flat = {}
+    for m in re.finditer(r"\b(\S*?c(\d+)_(\d+)\S*?)/(q_a|qb_a|q_b|qb_b)\b", body, re.I):
+        flat[int(m.group(2)), int(m.group(3)), m.group(4).lower()] = f"{m.group(1)}/{m.group(4)}"
+    if len(flat) == 4 * rows * cols:
+        return lambda r, c, n: f"xrf.{flat[r, c, n]}"
+    return None
+
+
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
-         rows=None, cols=None, faults=None, t_phase=None, tag=""):
+         rows=None, cols=None, faults=None, t_phase=None, tag="", block=None, vectors=None,
+         template=TEMPLATE, bench="pattern"):
+    """block: a SPICE file defining `.subckt twin_rf` with pins(rows, cols) (the extracted block); the deck
+    .includes it instead of rendering cells/twin_rf.spice.j2, and names storage nodes only where
+    extracted_nodes finds them (else transfers are not timed, reads are timed from pins)."""
     rows = rows or (FULL if full else SHORT)[0]
     cols = cols or (FULL if full else SHORT)[1]
     t_phase = t_phase or T_PHASE
-    vectors = regfile_model.pattern_vectors(rows, cols)
+    vectors = vectors or regfile_model.pattern_vectors(rows, cols)
     vdd = 1.8
     points, t_samples, t_stop = stimulus(vectors, rows, cols, vdd, t_phase)
     samples_at = []
@@ -131,11 +186,21 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
         for f in ("a", "b"):
             if getattr(v, f"read_{f}") is not None:
                 samples_at += [(sample_name(f, k, c), f"dout_{f}{c}", t_samples[k]) for c in range(cols)]
-    params = {**block_params(rows, cols, sizes), **tran.cell_netlist_params(netlist, extracted),
-              "faults": faults or {}, "stimulus": points, "pins": pins(rows, cols),
+    if block is not None:
+        node = extracted_nodes(block, rows, cols)
+        cell = {"netlist": netlist}
+    else:
+        node = schematic_node if netlist == "schematic" else None
+        cell = tran.cell_netlist_params(netlist, extracted)
+    # schematic storage starts at 0; an extracted block starts where its operating point puts it (every
+    # word is written before it is read or copied)
+    ic = [(node(r, c, n), 0 if n.startswith("q_") else vdd) for r in range(rows) for c in range(cols)
+          for n in ("q_a", "qb_a", "q_b", "qb_b")] if node and block is None else []
+    params = {**block_params(rows, cols, sizes), **cell, "block": str(block or ""),
+              "faults": faults or {}, "stimulus": points, "pins": pins(rows, cols), "ic": ic,
               "samples_at": samples_at, "t_stop": t_stop, "t_step": 100e-12, "t_phase": t_phase,
-              "vectors": vectors, "delays_at": delays_at(vectors, rows, cols, t_phase)}
-    return [runner.Job("pattern", TEMPLATE, params, corner, temp, vdd=vdd, samples=samples,
+              "vectors": vectors, "delays_at": delays_at(vectors, rows, cols, t_phase, node)}
+    return [runner.Job(bench, template, params, corner, temp, vdd=vdd, samples=samples,
                        expect=[s[0] for s in samples_at], tag=f"{tag}{rows}x{cols}", timeout=3600,
                        spiceinit=SPICEINIT)]
 
@@ -146,26 +211,27 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
-def delays_at(vectors, rows, cols, t_phase=T_PHASE):
-    """What the deck times besides the sampled bits (schematic storage node names only):
+def delays_at(vectors, rows, cols, t_phase=T_PHASE, node=schematic_node):
+    """What the deck times besides the sampled bits:
     read access: [(name, dout node, t0)] for every read of a 1, DOUT rising through VDD/2 after the
     read word-line pin rises (t0 = its mid-edge); transfer: [(name, node, t0)] for every cell a copy
-    changes, the destination node that must fall through VDD/2 after the enable pin's mid-edge."""
+    changes, the destination node that must fall through VDD/2 after the enable pin's mid-edge
+    (node(r, c, name) names it; None: no storage node known, transfers untimed)."""
     cyc = 2 * t_phase
     model = regfile_model.TwinRegFile(rows, cols)
     reads, xfers = [], []
     for k, v in enumerate(vectors):
         t_p1, t_p2 = k * cyc + T_GAP + T_EDGE / 2, k * cyc + t_phase + T_GAP + T_EDGE / 2
         for src, dst, on in (("a", "b", v.ta2b), ("b", "a", v.tb2a)):
-            if not on:
+            if not on or node is None:
                 continue
             for r in range(rows):
                 ws, wd = getattr(model, src)[r] or 0, getattr(model, dst)[r] or 0   # storage starts at 0
                 for c in range(cols):
                     bs, bd = ws >> c & 1, wd >> c & 1
                     if bs != bd:   # destination 0 -> 1: its QB falls; 1 -> 0: its Q falls
-                        node = f"xrf.xc{r}_{c}.{'qb' if bs else 'q'}_{dst}"
-                        xfers.append((f"tx_{src}2{dst}_c{k}_r{r}_b{c}", node, t_p1))
+                        xfers.append((f"tx_{src}2{dst}_c{k}_r{r}_b{c}", node(r, c, f"{'qb' if bs else 'q'}_{dst}"),
+                                      t_p1))
         got = model.cycle(v)
         for f, word in zip(("a", "b"), got):
             for c in range(cols):
@@ -247,6 +313,17 @@ def reduce(results):
 
 CI_POINT = ("tt", 27)
 FULL_POINT = ("ss", 125)
+EXTRACTED_POINTS = [("ss", 125), ("tt", 27)]   # the full extracted block, in every run of the step
+
+
+def extracted_jobs(t_phase=T_PHASE, mode="rc") -> list:
+    """The pattern test on the extracted block: 4x4 at the CI point, the full 16x8 at EXTRACTED_POINTS."""
+    js = jobs(*CI_POINT, block=extracted_block(*SHORT, mode), netlist="extracted", t_phase=t_phase,
+              tag=f"ext_{mode}_")
+    full = extracted_block(*FULL, mode)
+    for corner, temp in EXTRACTED_POINTS:
+        js += jobs(corner, temp, full=True, block=full, netlist="extracted", t_phase=t_phase, tag=f"ext_{mode}_")
+    return js
 
 
 def main(argv=None) -> bool:
@@ -258,7 +335,7 @@ def main(argv=None) -> bool:
     from latchmargin.results import Figure
 
     ap = argparse.ArgumentParser(prog="python -m latchmargin.benches.pattern", description=__doc__.split("\n")[0])
-    ap.add_argument("--full", action="store_true", help=f"also the full {FULL[0]}x{FULL[1]} array at "
+    ap.add_argument("--full", action="store_true", help=f"also the full {FULL[0]}x{FULL[1]} schematic array at "
                     f"{FULL_POINT[0]} {FULL_POINT[1]} C")
     ap.add_argument("--t-phase", type=float, default=T_PHASE, help="phase length (s)")
     # also callable as a cli step: main(args) with args.full (and optionally args.t_phase)
@@ -267,6 +344,11 @@ def main(argv=None) -> bool:
     js = jobs(*CI_POINT, t_phase=args.t_phase)
     if args.full:
         js += jobs(*FULL_POINT, full=True, t_phase=args.t_phase)
+    missing = ""
+    try:
+        js += extracted_jobs(args.t_phase)
+    except ImportError as e:     # the block layout not built: the extracted rows are missing, a FAIL
+        missing = f"extracted block not available ({e})"
     t0 = time.time()
     res = runner.run(js)
     wall = time.time() - t0
@@ -276,39 +358,53 @@ def main(argv=None) -> bool:
     lines = ["# Pattern test of the twin register file block", "",
              f"Generated by `python -m latchmargin.benches.pattern{' --full' if args.full else ''}` in {wall:.0f} s "
              f"wall ({', '.join(f'{r.job.name}: {r.seconds:.0f} s' for r in res)}) on {runner.workers()} cores. "
-             "Transistor-level block `latchmargin/cells/twin_rf.spice.j2` (schematic twin cells, drivers, "
-             "precharge, sense, write drivers, RC word/bit/transfer lines), stimulus only at the block's pins, "
+             "Schematic: the transistor-level block `latchmargin/cells/twin_rf.spice.j2` (schematic twin cells, "
+             "drivers, precharge, sense, write drivers, RC word/bit/transfer lines). Extracted: the block's "
+             "layout extracted with R+C (`latchmargin.layout.block.extracted(mode=\"rc\")`), `.include`d in "
+             "place of the template; CI form trimmed to 4 rows x 4 bits at tt 27 C, the full 16 x 8 at ss 125 C "
+             "and tt 27 C. Stimulus only at the block's pins, "
              f"timing as `views/twin_rf16x8_pins.md` with a phase of {args.t_phase * 1e9:g} ns. Vectors: "
              "`latchmargin.regfile_model.pattern_vectors` (the same ones the Verilog model test runs). A bit "
-             "reads 1 when DOUT > VDD/2 at the end of its access phase; margin = smallest |DOUT - VDD/2|.", "",
+             "reads 1 when DOUT > VDD/2 at the end of its access phase; margin = smallest |DOUT - VDD/2|; a "
+             "single wrong bit fails.", "",
              "Read access: RWL pin mid-edge to DOUT rising through VDD/2, every read of a 1; transfer: TA2B/TB2A "
              "pin mid-edge to the falling destination storage node through VDD/2, every cell a copy changes "
-             "(both must stay within 2 ns). A delay that was never reached counts as missing, never as zero.", "",
-             "| array | corner | cycles | bits checked | wrong bits | worst margin | worst read access | "
-             "worst transfer | result |", "|---|---|---|---|---|---|---|---|---|"]
-    ok = True
+             "(both must stay within 2 ns; on the extracted block the storage nodes are found by "
+             "`pattern.extracted_nodes`, else the transfer is proved by the read-back only). A delay that was "
+             "never reached counts as missing, never as zero. Spec-table timing: `reports/block_extracted.md`.", "",
+             "| array | netlist | corner | cycles | bits checked | wrong bits | worst margin | worst read access | "
+             "worst transfer | result |", "|---|---|---|---|---|---|---|---|---|---|"]
+    ok = not missing
     for r in res:
         c = check(r)
         d = delays(r)
         worst = {k: max(v) if v and all(map(math.isfinite, v)) else math.nan for k, v in d.items()}
-        good = (not c["mismatches"] and c["bits"] > 0
-                and all(math.isfinite(w) and w < 2e-9 for w in worst.values()))
+        timed = [k for k in d if d[k]]
+        good = (not c["mismatches"] and c["bits"] > 0 and "read" in timed
+                and all(math.isfinite(worst[k]) and worst[k] < 2e-9 for k in timed))
         ok = ok and good
         p = r.job.params
-        ns = lambda k: (f"{worst[k] * 1e9:.2f} ns ({len(d[k])})" if math.isfinite(worst[k])
-                        else f"**missing** ({sum(not math.isfinite(t) for t in d[k])} of {len(d[k])})")
-        lines.append(f"| {p['rows']} x {p['cols']} | {r.job.corner} {r.job.temp:g} C | {len(p['vectors'])} | "
-                     f"{c['bits']} | {len(c['mismatches'])} | {c['worst_margin'] * 1e3:.0f} mV | "
+
+        def ns(k):
+            if not d[k]:
+                return "not timed (no storage-node names)"
+            if math.isfinite(worst[k]):
+                return f"{worst[k] * 1e9:.2f} ns ({len(d[k])})"
+            return f"**missing** ({sum(not math.isfinite(t) for t in d[k])} of {len(d[k])})"
+        lines.append(f"| {p['rows']} x {p['cols']} | {p['netlist']} | {r.job.corner} {r.job.temp:g} C | "
+                     f"{len(p['vectors'])} | {c['bits']} | {len(c['mismatches'])} | {c['worst_margin'] * 1e3:.0f} mV | "
                      f"{ns('read')} | {ns('transfer')} | {'PASS' if good else '**FAIL**'} |")
+    if missing:
+        lines.append(f"| 4 x 4, {FULL[0]} x {FULL[1]} | extracted | - | - | - | - | - | - | - | **FAIL**: {missing} |")
     if not args.full:
-        lines += ["", f"The full {FULL[0]} x {FULL[1]} array at {FULL_POINT[0]} {FULL_POINT[1]} C is not in this "
-                  "report: it runs with `--full`."]
+        lines += ["", f"The full {FULL[0]} x {FULL[1]} schematic array at {FULL_POINT[0]} {FULL_POINT[1]} C is not "
+                  "in this report: it runs with `--full`."]
     for r in res:
         buf = io.StringIO()
         print_cycles(r, out=lambda s: buf.write(s + "\n"))
         p = r.job.params
-        lines += ["", f"## {p['rows']} x {p['cols']}, {r.job.corner} {r.job.temp:g} C: every cycle", "", "```",
-                  buf.getvalue().rstrip(), "```"]
+        lines += ["", f"## {p['rows']} x {p['cols']} {p['netlist']}, {r.job.corner} {r.job.temp:g} C: every cycle",
+                  "", "```", buf.getvalue().rstrip(), "```"]
     path = REPORTS / "pattern.md"
     path.write_text("\n".join(lines) + "\n")
     print(path.read_text())
