@@ -12,6 +12,7 @@ from latchmargin import REPORTS, cells, spec, sweep
 # Spec-check faults: (name, sizes mutation, bench, figure, points)
 WRITE_ACCESS_SHRUNK = {"cell8t": {"acc": {"l": 0.45}}}   # acc W/L cut to a third
 TRANSFER_MIN_WIDTH = {"twin": {"xfer": {"w": 0.42}, "xfer_en": {"w": 0.42}}}
+ACCESS_UPSIZED_6T = {"cell6t_p3": {"acc": {"w": 1.26}}}   # pseudo-3-port 6T cell ratio 2 -> 0.67
 
 
 @dataclass
@@ -64,8 +65,19 @@ def all_faults(layout_rows=None) -> list[Fault]:
     from latchmargin.layout import signoff
     for f in (layout_rows if layout_rows is not None else signoff.faults()):
         out.append(Fault(f.cell, f.fault, f.expected, f.caught, f.evidence))
+    out.append(read_snm_fault_6t())
     out.append(pattern_fault())
     return out
+
+
+def read_snm_fault_6t() -> Fault:
+    """The 6T's access nfets widened 3x: both read ports on pull each stored 0 past the trip, so the read
+    SNM row (spec/cell6t_p3.yaml) must fail at typical and its worst corner (sf -40 C)."""
+    import dataclasses
+    from latchmargin import cell6t
+    f = spec_fault("access nfets upsized (acc W 0.42 -> 1.26, cell ratio 2 -> 0.67)", ACCESS_UPSIZED_6T,
+                   "read_snm", "read_snm", spec.load(cell6t.SPEC_FILE), points=[("tt", 27), ("sf", -40)])
+    return dataclasses.replace(f, block="cell6t_p3")
 
 
 def pattern_fault(cell=(1, 2, "a")) -> Fault:
