@@ -12,8 +12,8 @@ from pathlib import Path
 
 GRID = 0.005
 # Paint order: Magic contact types must go on top of the layers they join, so they are painted last.
-ORDER = ["nwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly", "locali", "metal1", "metal2", "metal3",
-         "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali", "via1", "via2"]
+ORDER = ["nwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly", "locali", "metal1", "metal2", "metal3", "metal4",
+         "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali", "via1", "via2", "via3"]
 
 
 def snap(v: float) -> float:

@@ -59,9 +59,11 @@ def _flip_x(x, i, w):
 
 
 def build(out_dir: Path, rows: int = ROWS, cols: int = COLS, sizes: dict | None = None,
-          fault: tuple[str, int, int] | None = None) -> Layout:
+          fault: tuple[str, int, int] | None = None, block: bool = False) -> Layout:
     """Build cell twin_rf_array (rows x cols). fault = (name, row, col): that one cell is a twin_cell
-    drawn with a twin_cell fault (in its file A), e.g. ("read_gate_open", 3, 5)."""
+    drawn with a twin_cell fault (in its file A), e.g. ("read_gate_open", 3, 5). block=True: the form
+    placed in the block (block.py): no ports and no bitline stubs above the array (the block's column
+    circuits take the bitlines from the array's edges)."""
     out_dir = Path(out_dir)
     sizes = sizes or cells.nominal()
     cell = twin_cell.build(out_dir, sizes)
@@ -116,15 +118,16 @@ def build(out_dir: Path, rows: int = ROWS, cols: int = COLS, sizes: dict | None 
     ports.append(("VDD", "metal1", (x0, -twin_cell.RAIL, x0 + 0.1, twin_cell.RAIL)))
     ports.append(("VSS", "metal2", (X_VSS - 0.15, min(vss_ys) - PAD / 2, X_VSS + 0.15, min(vss_ys))))
     hb = g["half_bl"]
-    for i in range(cols):
+    for i in range(cols if not block else 0):
         for n in COL_LINES:
             xc = _flip_x(g["cols"][n], i, w)
             box("metal2", xc - hb, rows * h - 0.2, xc + hb, top)
             ports.append((f"{n}{i}", "metal2", (xc - hb, top - 0.1, xc + hb, top)))
     order = pins(rows, cols)
-    ports.sort(key=lambda p: order.index(p[0]))
+    if not block:
+        ports.sort(key=lambda p: order.index(p[0]))
     lines += paint
-    for k, (pn, layer, (a, b, c, e)) in enumerate(ports, 1):
+    for k, (pn, layer, (a, b, c, e)) in enumerate([] if block else ports, 1):
         use = {"VDD": "power", "VSS": "ground"}.get(pn, "signal")
         lines += [f"box {um(a)} {um(b)} {um(c)} {um(e)}", f"label {pn} c {layer}", f"port make {k}",
                   "port class inout", f"port use {use}"]

@@ -1,0 +1,458 @@
+"""The twin register file block `twin_rf` laid out whole: the rows x cols twin array (twin_rf.build) with
+its periphery drawn by us (periphery.py gates), power straps, taps and pins on the boundary, in the pin
+order of benches/pattern.pins; sign-off (DRC both tools, flat LVS against pattern.block_netlist) and
+C / R+C extraction.
+
+Floor plan (x right, y up; array origin at 0, 0):
+
+    [corner: buses ]  [ file A column circuits: one column cell per column, above the array  ]
+    [row cell r    ]  [ array rows x cols (lines reach 1.2 um left, VSS strap in that margin) ]
+    [corner: buses ]  [ file B column circuits: the same column cell rotated, below the array ]
+
+Row cell (left of each row, flipped top-bottom on odd rows like the array's rows): one tier of six
+driver chains (rwl A, wwl A, wwl B, rwl B, ta2b, tb2a) on the array's VSS_A rail; vertical m2 buses on
+its left (VSS, VDD, PC) and through the ta2b/tb2a chains' inputs (TA2B, TB2A); word-line inputs come
+from the left edge on m3; every output climbs to m4 at its line's y and drops back to m1 (word lines)
+or m3 (transfer lines) beside the array.
+
+Column cell (one per column and file, mirrored like the array's columns): six tiers of gates stacked
+away from the array: wbl chain, wblb chain, precharge (inverter + pfet), sense (inverter + fan-out-of-4),
+DIN inverter + nand(WE, DB), nand(WE, D). Nets run vertically on m2 lanes (the three bitlines of the
+file come out of the array as lanes) and each gate pin reaches its lane on m1 inside its tier; PC and
+WE run across the whole width on m1 inside their tier. File B's bitlines sit at w - x - 0.335 of
+file A's, so B's column cell is A's with lanes moved 0.335 um, rotated 180 degrees.
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+from latchmargin import cells
+from latchmargin.layout import Layout, drc, extract, lvs, magic, periphery, twin_rf
+from latchmargin.layout.magic import Drawing, Rect
+
+ROWS, COLS = twin_rf.ROWS, twin_rf.COLS
+HALF, TAP = periphery.HALF, periphery.TAP
+M2W = 0.28                 # m2 lane width (a via1 pad's width)
+GAP = 0.6                  # between chains of the row tier
+COL_FIRST = 1.2            # first column tier's origin above the array edge
+TIER_GAP = 1.0             # between column tiers (n-well to the next tier's p-tap band)
+# lanes of the column cell (file A coordinates, column not mirrored)
+LANES = {"WBLB": 0.28, "WBL": 2.42, "RBL": 2.98, "WBL_N": 3.56, "WBLB_N": 3.98, "DIN": 1.28, "DOUT": 0.86}
+# file B (cell rotated 180 degrees): B's bitlines sit at w - x_A - 0.335, i.e. A's lanes + 0.335 before rotation
+LANES_B = {"WBLB": 0.615, "WBL": 2.755, "RBL": 3.315, "WBL_N": 3.755, "WBLB_N": 1.895, "DIN": 1.475,
+           "DOUT": 1.055}
+# row cell: x of its buses, first chain
+U_VSS, U_VDD, U_PC, U_WE, U_CHAIN = 0.4, 1.0, 1.6, 2.2, 2.8
+CHAIN_ORDER = [("RWL_A", "rwl_stages"), ("WWL_A", "wwl_stages"), ("WWL_B", "wwl_stages"),
+               ("RWL_B", "rwl_stages"), ("TA2B", "xfer_stages"), ("TB2A", "xfer_stages")]
+IN_Y = {"RWL_A": 3.4, "WWL_A": 4.3, "WWL_B": 5.2, "RWL_B": 2.3}   # m3 input tracks (row coordinates)
+
+
+def _pins(rows, cols):
+    from latchmargin.benches import pattern
+    return pattern.pins(rows, cols)
+
+
+def _params(rows, cols):
+    from latchmargin.benches import pattern
+    return pattern.block_params(rows, cols, wires_on=False)["blk"]
+
+
+# ---- small painting helpers (Drawing coordinates in um)
+def viali(d: Drawing, x, y):
+    d.box("locali", x - HALF, y - HALF, x + HALF, y + HALF)
+    d.box("viali", x - HALF, y - HALF, x + HALF, y + HALF)
+    d.box("metal1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+
+def via1(d: Drawing, x, y):
+    d.box("metal1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    d.box("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+    d.box("metal2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+
+
+def via2(d: Drawing, x, y):
+    d.box("metal2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    d.box("via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
+    d.box("metal3", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+
+
+def via3(d: Drawing, x, y):
+    d.box("metal3", x - 0.36, y - 0.17, x + 0.36, y + 0.17)      # m3 area >= 0.24 um2 on a lone stack
+    d.box("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    d.box("metal4", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+
+
+def vwire(d, layer, x, y1, y2, w=M2W):
+    d.box(layer, x - w / 2, min(y1, y2) - (0.185 if layer == "metal2" else 0.17),
+          x + w / 2, max(y1, y2) + (0.185 if layer == "metal2" else 0.17))
+
+
+def hwire(d, layer, x1, x2, y, w=0.34):
+    d.box(layer, min(x1, x2) - 0.17, y - w / 2, max(x1, x2) + 0.17, y + w / 2)
+
+
+def jog(d: Drawing, x_pin, y_pin, y_track, x_lane):
+    """li strip from a gate pin (li at y_pin) to y_track, viali, m1 along y_track to the lane, via1."""
+    d.box("locali", x_pin - HALF, min(y_pin, y_track) - HALF, x_pin + HALF, max(y_pin, y_track) + HALF)
+    viali(d, x_pin, y_track)
+    d.box("metal1", min(x_pin, x_lane) - 0.13, y_track - 0.13, max(x_pin, x_lane) + 0.13, y_track + 0.13)
+    via1(d, x_lane, y_track)
+
+
+def _shift(d: Drawing, src: Drawing, dx: float, dy: float):
+    d.rects += [r.moved(dx, dy) for r in src.rects]
+
+
+# ---- the row cell
+def row_cell(blk: dict, g_arr: dict) -> tuple[Drawing, float, dict]:
+    """One row's drivers; returns (drawing, width, info). Row coordinates as the array's row 0."""
+    d = Drawing()
+    h = g_arr["h"]
+    y0 = g_arr["vss"][0]                          # the tier sits on the array's VSS_A rail
+    stages = [s for _, k in CHAIN_ORDER for s in blk[k]]
+    g = periphery.rows(stages)
+    ymid = y0 + g["y_mid"]
+    line_y = {n: (y1 + y2) / 2 for n, (_, y1, y2) in g_arr["rows"].items()}
+    x, ins, outs = U_CHAIN, {}, {}
+    for name, key in CHAIN_ORDER:
+        x_in = x + 0.30
+        for k, s in enumerate(blk[key]):
+            x = periphery.inverter(d, x, s, g, f"{name}_{k}")
+        d.rects[-1].x2 = x                        # the last drain bar ends at the chain's edge
+        ins[name], outs[name] = x_in, x - 0.1
+        x += GAP
+    x_end = x - GAP
+    for r in d.rects:
+        r.y1, r.y2 = round(r.y1 + y0, 3), round(r.y2 + y0, 3)
+    shifted = Drawing()
+    periphery.bands(shifted, U_CHAIN, x_end, g)
+    _shift(d, shifted, 0, y0)
+    # n-well on to the row's edge: merges with the flipped neighbour row's (else 1.27 um spacing)
+    d.box("nwell", U_CHAIN - 0.18, y0 + g["y_p"] - 0.18, x_end + 0.18, h)
+    # rails on to the buses (left) and VSS on to the array's VSS_A rail (right edge)
+    x_t = x_end + 1.0                             # the drop back to the array's line layers
+    W = magic.snap(x_t + 0.6)
+    d.box("metal1", U_VSS - 0.2, y0 - TAP, W, y0 + TAP)
+    d.box("metal1", U_VSS - 0.2, y0 + g["H"] - TAP, x_end, y0 + g["H"] + TAP)
+    via1(d, U_VSS, y0)
+    via1(d, U_VDD, y0 + g["H"])
+    d.box("metal1", U_VSS - 0.2, -TAP, W, TAP)    # VDD on the row boundary (meets the array's VDD rail)
+    via1(d, U_VDD, 0)
+    for u in (U_VSS, U_VDD, U_PC):
+        d.box("metal2", u - 0.15, 0, u + 0.15, h)
+    for name, _ in CHAIN_ORDER:
+        yl = line_y[name]
+        # output: viali + via1 on the drain bar, m2 to the line's y, via2 + via3, m4 to x_t
+        xo = outs[name]
+        viali(d, xo, ymid)
+        via1(d, xo, ymid)
+        vwire(d, "metal2", xo, ymid, yl)
+        via2(d, xo, yl)
+        via3(d, xo, yl)
+        hwire(d, "metal4", xo, x_t, yl)
+        via3(d, x_t, yl)
+        layer, a, b = g_arr["rows"][name]
+        if layer == "metal1":
+            via2(d, x_t, yl)
+            via1(d, x_t, yl)
+        d.box(layer, x_t - 0.13, a, W, b)
+        # input
+        xi = ins[name]
+        viali(d, xi, ymid)
+        via1(d, xi, ymid)
+        if name in IN_Y:
+            vwire(d, "metal2", xi, ymid, IN_Y[name])
+            via2(d, xi, IN_Y[name])
+            d.box("metal3", 0, IN_Y[name] - 0.17, xi + 0.17, IN_Y[name] + 0.17)
+        else:                                     # TA2B / TB2A: a bus through every row
+            d.box("metal2", xi - 0.15, 0, xi + 0.15, h)
+    return d, W, {"ins": ins, "y_vss": y0, "y_vdd": y0 + g["H"]}
+
+
+# ---- the column cell (file A coordinates: y = 0 on the array's top edge, x as column 0)
+def column_cell(blk: dict, w: float, lanes: dict) -> tuple[Drawing, float, dict]:
+    d = Drawing()
+    L = lanes
+    y = COL_FIRST
+    info = {"rails": [], "pc": None, "we": []}
+    lane_span = {k: [] for k in L}
+    for k in ("WBLB", "WBL", "RBL"):
+        lane_span[k].append(-0.2)
+
+    def place(g, y0):
+        t = Drawing()
+        periphery.bands(t, 0, w, g)
+        return t
+
+    def finish(t: Drawing, g, y0):
+        _shift(d, t, 0, y0)
+        info["rails"] += [y0, y0 + g["H"]]
+        return y0 + g["H"] + TAP + 0.18 + TIER_GAP + TAP
+
+    def chain_in(t, x0, stages, g):
+        x = x0
+        for k, s in enumerate(stages):
+            x = periphery.inverter(t, x, s, g)
+        t.rects[-1].x2 = x
+        return x
+
+    # T1, T2: the write-bitline driver chains
+    for lane_out, lane_in in (("WBL", "WBL_N"), ("WBLB", "WBLB_N")):
+        g = periphery.rows(blk["wd_stages"], 2.0)
+        t = place(g, y)
+        x1 = chain_in(t, 0.2, blk["wd_stages"], g)
+        ym = g["y_mid"]
+        jog(t, 0.5, ym, ym - 0.6, L[lane_in])
+        jog(t, x1 - 0.1, ym, ym + 0.6, L[lane_out])
+        lane_span[lane_in].append(y + ym - 0.6)
+        lane_span[lane_out].append(y + ym + 0.6)
+        y = finish(t, g, y)
+    # T3: precharge: driver inverter, then the pfet alone (drain = the read bitline)
+    pre = blk["pre"]
+    g = periphery.rows([pre["driver"], {"wn": 0.42, "wp": pre["w"]}])
+    t = place(g, y)
+    x = periphery.inverter(t, 0.2, pre["driver"], g)
+    x = periphery.inverter(t, x, {"wn": 0.42, "wp": pre["w"]}, g, nmos=False)
+    t.rects[-1].x2 = x
+    ym = g["y_mid"]
+    t.box("locali", 0.5 - HALF, ym - 0.6 - HALF, 0.5 + HALF, ym + HALF)
+    viali(t, 0.5, ym - 0.6)
+    t.box("metal1", 0, ym - 0.6 - 0.13, w, ym - 0.6 + 0.13)          # PC across the whole width
+    info["pc"] = y + ym - 0.6
+    jog(t, x - 0.1, ym, ym + 0.6, L["RBL"])
+    lane_span["RBL"].append(y + ym + 0.6)
+    y = finish(t, g, y)
+    # T4: sense inverter on the read bitline, fan-out-of-4 load; DOUT is the middle node
+    sen = blk["sen"]
+    st = [sen, {"wn": 4 * sen["wn"], "wp": 4 * sen["wp"]}]
+    g = periphery.rows(st, 2.6)
+    t = place(g, y)
+    x = periphery.inverter(t, 0.2, st[0], g)
+    xm = x - 0.1
+    x = periphery.inverter(t, x, st[1], g)
+    t.rects[-1].x2 = x
+    ym = g["y_mid"]
+    jog(t, 0.5, ym, ym - 0.6, L["RBL"])
+    jog(t, xm, ym, ym + 0.6, L["DOUT"])
+    lane_span["RBL"].append(y + ym - 0.6)
+    lane_span["DOUT"].append(y + ym + 0.6)
+    y = finish(t, g, y)
+    # T5: DIN inverter into nand(WE, DB) -> WBL_N;  T6: nand(WE, DIN) -> WBLB_N
+    nand = blk["nand"]
+    for stages, lane_out in (([blk["din_inv"]], "WBL_N"), ([], "WBLB_N")):
+        g = periphery.rows([blk["din_inv"], nand])
+        t = place(g, y)
+        ym = g["y_mid"]
+        x0 = 0.0 if stages else 0.2
+        x = x0
+        for s in stages:
+            x = periphery.inverter(t, x, s, g)
+        x = periphery.nand2(t, x, nand, g, "nand")
+        m = t.meta["nand"]
+        jog(t, x0 + 0.3, ym, ym - 0.6, L["DIN"])
+        lane_span["DIN"].append(y + ym - 0.6)
+        # WE pad up to the m1 track across the width
+        t.box("locali", m["a"] - HALF, ym - HALF, m["a"] + HALF, ym + 0.6 + HALF)
+        viali(t, m["a"], ym + 0.6)
+        t.box("metal1", 0, ym + 0.6 - 0.13, w, ym + 0.6 + 0.13)
+        info["we"].append(y + ym + 0.6)
+        # Y (c2's li strip) at the middle track to the lane
+        jog(t, m["y"], ym, ym, L[lane_out])
+        lane_span[lane_out].append(y + ym)
+        y = finish(t, g, y)
+    top = magic.snap(y - TAP - TIER_GAP + 0.6)
+    lane_span["DIN"].append(top)
+    lane_span["DOUT"].append(top)
+    for k, ys in lane_span.items():
+        wl = 0.32 if k in ("WBLB", "WBL", "RBL") else M2W
+        d.box("metal2", L[k] - wl / 2, min(ys), L[k] + wl / 2, max(ys))
+    info["top"] = top
+    return d, top, info
+
+
+def _write(d: Drawing, name: str, out_dir: Path):
+    d.ports = []
+    return magic.write_cell(d, name, out_dir)
+
+
+def build(out_dir: Path, rows: int = ROWS, cols: int = COLS, fault: tuple[str, int, int] | None = None,
+          sizes: dict | None = None) -> Layout:
+    """Build cell twin_rf (rows x cols) in out_dir: array, periphery, straps, pins (pattern.pins order).
+    fault = ("read_gate_open", row, col): that cell's file-A read gate opened, as twin_rf.build."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    sizes = sizes or cells.nominal()
+    blk = _params(rows, cols)
+    arr = twin_rf.build(out_dir, rows, cols, sizes, fault, block=True)
+    g = twin_rf.cell_geometry(sizes)
+    w, h = g["w"], g["h"]
+    rd, Wr, rinfo = row_cell(blk, g)
+    _write(rd, "twin_rf_rows", out_dir)
+    cd, Hc, cinfo = column_cell(blk, w, LANES)
+    _write(cd, "twin_rf_col", out_dir)
+    cdb, Hcb, cinfo_b = column_cell(blk, w, LANES_B)
+    assert (Hcb, cinfo_b["rails"], cinfo_b["pc"], cinfo_b["we"]) == (Hc, cinfo["rails"], cinfo["pc"], cinfo["we"])
+    _write(cdb, "twin_rf_col_b", out_dir)
+    um = magic._um
+    XR = -twin_rf.LEFT - Wr                    # the row cells' left edge = the block's left edge
+    top_y, bot_y = rows * h + Hc, -Hc
+    lines = ["snap internal", f"addpath {out_dir.resolve()}", f"load {arr.name}", "load twin_rf_rows",
+             "load twin_rf_col", "load twin_rf_col_b", "load twin_rf", f"getcell {arr.name} 0 child 0 0 parent 0 0"]
+    for j in range(rows):
+        orient, py = ("v", (j + 1) * h) if j % 2 else ("0", j * h)
+        lines.append(f"getcell twin_rf_rows {orient} child 0 0 parent {um(XR)} {um(py)}")
+    xa, xb = {}, {}                            # block x of a column cell's local x: file A, file B
+
+    for c in range(cols):
+        if c % 2 == 0:
+            lines.append(f"getcell twin_rf_col 0 child 0 0 parent {um(c * w)} {um(rows * h)}")
+            lines.append(f"getcell twin_rf_col_b 180 child 0 0 parent {um((c + 1) * w)} 0")
+            xa[c] = (lambda u, c=c: c * w + u)
+            xb[c] = (lambda u, c=c: (c + 1) * w - u)
+        else:
+            lines.append(f"getcell twin_rf_col h child 0 0 parent {um((c + 1) * w)} {um(rows * h)}")
+            lines.append(f"getcell twin_rf_col_b v child 0 0 parent {um(c * w)} 0")
+            xa[c] = (lambda u, c=c: (c + 1) * w - u)
+            xb[c] = (lambda u, c=c: c * w + u)
+    t = Drawing()
+    # joins to the array: VSS_A rail bridge (row cell edge -> array VSS stub), VDD on every row boundary
+    for j in range(rows):
+        yv = (j + 1) * h - g["vss"][0] if j % 2 else j * h + g["vss"][0]
+        t.box("metal1", -twin_rf.LEFT - 0.1, yv - TAP, -0.9, yv + TAP)
+    for k in range(rows + 1):
+        t.box("metal1", -twin_rf.LEFT - 0.1, k * h - TAP, 0, k * h + TAP)
+    # buses through the corners: VSS/VDD/TA2B/TB2A from the bottom edge to the top rails, PC bottom to top
+    ua = {n: XR + u for n, u in rinfo["ins"].items()}
+    x_left_a, x_left_b = 0.0, 0.0         # column cells' left edges (file A above, B below)
+
+    def ya(v):
+        return rows * h + v
+
+    def yb(v):
+        return -v
+    rails_a = [ya(v) for v in cinfo["rails"]]
+    rails_b = [yb(v) for v in cinfo["rails"]]
+    for u, y1, y2 in ((U_VSS, bot_y, top_y), (U_VDD, bot_y, top_y), (U_PC, yb(cinfo["pc"]), ya(cinfo["pc"]))):
+        t.box("metal2", XR + u - 0.15, y1, XR + u + 0.15, y2)
+    for n in ("TA2B", "TB2A"):
+        t.box("metal2", ua[n] - 0.15, bot_y, ua[n] + 0.15, 0)
+    for rails, xl in ((rails_a, x_left_a), (rails_b, x_left_b)):
+        for k, yr in enumerate(rails):
+            t.box("metal1", XR + U_VSS - 0.2, yr - TAP, xl + 0.1, yr + TAP)
+            via1(t, XR + (U_VSS if k % 2 == 0 else U_VDD), yr)
+    for yp, xl in ((ya(cinfo["pc"]), x_left_a), (yb(cinfo["pc"]), x_left_b)):
+        t.box("metal1", XR, yp - 0.13, xl + 0.1, yp + 0.13)
+        via1(t, XR + U_PC, yp)
+    for conv, xl in ((ya, x_left_a), (yb, x_left_b)):
+        ys = [conv(v) for v in cinfo["we"]]
+        for yw in ys:
+            t.box("metal1", XR, yw - 0.13, xl + 0.1, yw + 0.13)
+            via1(t, XR + U_WE, yw)
+        t.box("metal2", XR + U_WE - 0.14, min(ys), XR + U_WE + 0.14, max(ys))
+    # pins
+    ports = []
+
+    def pin(name, layer, x1, y1, x2, y2):
+        ports.append((name, layer, (x1, y1, x2, y2)))
+    line_in = dict(IN_Y)
+    for j in range(rows):
+        for f, names in (("A", ("RWL_A", "WWL_A")), ("B", ("RWL_B", "WWL_B"))):
+            for n in names:
+                yi = (j + 1) * h - line_in[n] if j % 2 else j * h + line_in[n]
+                pin(f"{n}{j}", "metal3", XR, yi - 0.17, XR + 0.1, yi + 0.17)
+    yp = ya(cinfo["pc"])
+    pin("PC", "metal1", XR, yp - 0.13, XR + 0.1, yp + 0.13)
+    for f, conv in (("A", ya), ("B", yb)):
+        yw = conv(cinfo["we"][0])
+        pin(f"WE_{f}", "metal1", XR, yw - 0.13, XR + 0.1, yw + 0.13)
+    for n in ("TA2B", "TB2A"):
+        pin(n, "metal2", ua[n] - 0.15, bot_y, ua[n] + 0.15, bot_y + 0.1)
+    for c in range(cols):
+        for lane, pn in (("DIN", "DIN"), ("DOUT", "DOUT")):
+            xa_ = xa[c](LANES[lane])
+            pin(f"{pn}_A{c}", "metal2", xa_ - M2W / 2, top_y - 0.1, xa_ + M2W / 2, top_y)
+            xb_ = xb[c](LANES_B[lane])
+            pin(f"{pn}_B{c}", "metal2", xb_ - M2W / 2, bot_y, xb_ + M2W / 2, bot_y + 0.1)
+    pin("VDD", "metal2", XR + U_VDD - 0.15, bot_y, XR + U_VDD + 0.15, bot_y + 0.1)
+    pin("VSS", "metal2", XR + U_VSS - 0.15, bot_y, XR + U_VSS + 0.15, bot_y + 0.1)
+    order = _pins(rows, cols)
+    assert sorted(p[0] for p in ports) == sorted(order), set(order) ^ {p[0] for p in ports}
+    ports.sort(key=lambda p: order.index(p[0]))
+    for layer in magic.ORDER:
+        for r in t.rects:
+            if r.layer == layer:
+                lines.append(f"box {um(r.x1)} {um(r.y1)} {um(r.x2)} {um(r.y2)}; paint {layer}")
+    for k, (pn, layer, (a, b, c_, e)) in enumerate(ports, 1):
+        use = {"VDD": "power", "VSS": "ground"}.get(pn, "signal")
+        lines += [f"box {um(a)} {um(b)} {um(c_)} {um(e)}", f"label {pn} c {layer}", f"port make {k}",
+                  "port class inout", f"port use {use}"]
+    mag, gds = magic.save_cell(lines, out_dir, "twin_rf")
+    right = cols * w
+    return Layout("twin_rf", mag, gds, (right - XR, top_y - bot_y), order)
+
+
+def block_netlist(out_dir: Path, rows: int = ROWS, cols: int = COLS) -> Path:
+    """The schematic the block must match: pattern.block_netlist without wires."""
+    from latchmargin.benches import pattern
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"twin_rf_{rows}x{cols}_schematic.spice"
+    path.write_text(pattern.block_netlist(rows, cols, wires_on=False))
+    return path
+
+
+def lvs_block(layout: Layout, rows: int, cols: int, workdir: Path | None = None) -> lvs.LvsResult:
+    """Flat LVS of the whole block (every device at the top) against block_netlist(rows, cols)."""
+    sch = block_netlist(Path(layout.mag).parent / "schematic", rows, cols)
+    return twin_rf.lvs_flat(layout, sch, workdir)
+
+
+def _sources() -> list[Path]:
+    here = Path(__file__).parent
+    return [here / f for f in ("block.py", "twin_rf.py", "twin_cell.py", "cell8t.py", "periphery.py",
+                               "magic.py", "extract.py")] + [Path(cells.__file__).parent / "sizes.yaml"]
+
+
+def _fresh(path: Path) -> bool:
+    return path.exists() and path.stat().st_mtime > max(p.stat().st_mtime for p in _sources())
+
+
+def flat(layout: Layout, out_dir: Path) -> Layout:
+    """The block flattened into one cell (so coupling between array and periphery is extracted and the
+    netlist is one subckt); its .mag in out_dir, named twin_rf_flat."""
+    out_dir = Path(out_dir).resolve()
+    mag = Path(layout.mag).resolve()
+    for ext in (".mag", ".gds"):
+        (out_dir / f"twin_rf_flat{ext}").unlink(missing_ok=True)
+    drc.magic(f"path search [concat {mag.parent} [path search]]\nload {mag.stem}\nselect top cell\nexpand\n"
+              f"flatten twin_rf_flat\nload twin_rf_flat\ncd {out_dir}\nsave twin_rf_flat\n", out_dir, "flatten")
+    if not (out_dir / "twin_rf_flat.mag").exists():
+        raise drc.ToolError(f"flatten wrote no twin_rf_flat.mag in {out_dir}")
+    return Layout("twin_rf_flat", out_dir / "twin_rf_flat.mag", layout.gds, layout.pitch_um, layout.pins)
+
+
+def extracted(rows: int = 16, cols: int = 8, mode: str = "rc", fault: tuple | None = None,
+              out_dir: Path | None = None) -> Path:
+    """SPICE of the extracted block (mode "c": C with coupling; "rc": plus extresist wire resistance),
+    defining .subckt twin_rf with exactly pattern.pins(rows, cols) in that order. Built into
+    build/block_<rows>x<cols>[_fault]/ unless a file newer than every layout source is there."""
+    from latchmargin import BUILD
+    tag = f"_{'_'.join(map(str, fault))}" if fault else ""
+    out_dir = Path(out_dir or BUILD / f"block_{rows}x{cols}{tag}")
+    out = out_dir / f"twin_rf_{rows}x{cols}{tag}_{mode}.spice"
+    if _fresh(out):
+        return out
+    mag = out_dir / "layout" / "twin_rf.mag"
+    lay = (Layout("twin_rf", mag, mag.with_suffix(".gds"), (0, 0), _pins(rows, cols)) if _fresh(mag)
+           else build(out_dir / "layout", rows, cols, fault))
+    f = flat(lay, out_dir / "flat")
+    path = extract.extract(f, mode, _pins(rows, cols), out_dir / f"pex_{mode}")
+    text = path.read_text()
+    text = re.sub(r"^(\.subckt|\.ends)\s+twin_rf_flat\b", r"\1 twin_rf", text, flags=re.M | re.I)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, out)
+    return out
