@@ -7,7 +7,7 @@ PY    := $(VENV)/bin/python
 LM    := $(PY) -m latchmargin
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv tools test signoff check hand dc tran corners mc mc1000 bench-mc layout clean
+.PHONY: all venv tools test signoff check hand dc tran corners mc mc1000 bench-mc layout lowvdd clean
 
 all: signoff
 
@@ -58,6 +58,12 @@ bench-mc: tools
 
 layout: tools
 	$(LM) layout
+
+# the 1.2 V low-supply mode: every bench at every corner, Monte Carlo at the 1.2 V worst corners, then the
+# check of every 1.2 V figure beside its limit and the 1.8 V figure (reports/vdd_1v2.md)
+lowvdd: tools
+	$(LM) lowvdd --samples 40
+	$(LM) check --spec spec/twin_rf_1v2.yaml
 
 clean:
 	rm -rf build

@@ -26,6 +26,7 @@ STEPS = {
     "compare":  ("latchmargin.compare:main", "6T pseudo-3-port vs 8T (vs 10T) from the results -> reports/cell_compare.md"),
     "faults":   ("latchmargin.faults:main", "planted faults through the checks that must catch them -> reports/faults.md"),
     "ci":       ("latchmargin.ci:main", "the short sign-off CI runs: corners, layout, 40-sample Monte Carlo, faults"),
+    "lowvdd":   ("latchmargin.lowvdd:main", "1.2 V mode: every bench at every corner and Monte Carlo at 1.2 V -> reports/vdd_1v2.md"),
     "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
     "datasheet": ("latchmargin.datasheet:main", "write reports/datasheet.md: pins, every row at every corner, MC, area, plots"),
 }
@@ -58,7 +59,7 @@ def main(argv=None) -> int:
     for name, (_, h) in STEPS.items():
         s = sub.add_parser(name, help=h)
         s.add_argument("--full", action="store_true", help="full form (more points, corners or samples)")
-        if name == "mc":
+        if name in ("mc", "lowvdd"):
             s.add_argument("--samples", type=int, default=40)
             s.add_argument("--executor", default="", help="dask://HOST:PORT hands samples to a dask scheduler")
         if name in ("dc", "tran", "corners", "mc"):

@@ -51,15 +51,18 @@ def table(ms, rows) -> list[str]:
     return out
 
 
-def run(points, name="corners") -> list:
-    """Every DC and transient bench at `points`; rows to build/results/<name>.csv, tables to reports/<name>.md."""
-    rows = spec.load()
+def run(points, name="corners", vdd: float = spec.NOMINAL_VDD) -> list:
+    """Every DC and transient bench at `points` and supply `vdd`; rows to build/results/<name>.csv (at a
+    low supply build/results_1v2/...), tables to reports/<name>.md (reports/<name>_1v2.md)."""
+    rows = spec.load(spec.path_for(vdd))
     t0 = time.time()
-    ms = sweep.run(sweep.DC + sweep.TRAN, points)
+    ms = sweep.run(sweep.DC + sweep.TRAN, points, vdd=vdd)
     wall = time.time() - t0
-    results.write(name, [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit) for m in ms], rows)
+    results.write(name, [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, vdd=vdd) for m in ms],
+                  rows, results.folder_for(vdd))
+    name += spec.tag(vdd)
     lines = [f"# Corner sweep: {len(points)} points, {len(ms)} figures, {wall:.0f} s", "",
-             "Worst value of each figure in bold. Schematic netlists, nominal sizes, no mismatch."]
+             f"Worst value of each figure in bold. VDD {vdd:g} V, schematic netlists, nominal sizes, no mismatch."]
     lines += table(ms, rows)
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / f"{name}.md").write_text("\n".join(lines) + "\n")
@@ -69,5 +72,5 @@ def run(points, name="corners") -> list:
 
 def main(args) -> bool:
     # the sign-off always covers every corner; SHORT_POINTS is the CI subset
-    run(ALL_POINTS)
+    run(ALL_POINTS, vdd=getattr(args, "vdd", None) or spec.NOMINAL_VDD)
     return True

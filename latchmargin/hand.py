@@ -201,6 +201,8 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: {DIVID
 
 {_md_table(["row", "limit", "brief", "hand figure", "status"], spec_rows)}
 """
+    vts = cell_vts()
+    md += low_supply_section(vts, low_supply_limits(vts))
     REPORTS.mkdir(parents=True, exist_ok=True)
     (REPORTS / "hand_analysis.md").write_text(md)
 
@@ -211,3 +213,169 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: {DIVID
               f"switching point {r['vm'] * 1e3:.0f} mV")
     print(f"ordering monotonic: hand {mono('hand')}, sim {mono('sim')}; report {REPORTS / 'hand_analysis.md'}")
     return True
+
+
+# ---- the 1.2 V low-supply mode (issue 10): limits of spec/twin_rf_1v2.yaml, derived from spec/twin_rf.yaml
+#
+# Device model for the scaling (a hand model, stated here once): the alpha-power law (Sakurai-Newton) made
+# smooth through threshold the EKV way, so the VTC stays defined when VDD < Vtn + |Vtp| (true at 1.2 V):
+#     Vov = 2 n phi_t ln(1 + exp((Vgs - Vt) / (2 n phi_t)))    (-> Vgs - Vt above, exponential below)
+#     Id  = (W/L) k Vov^alpha tanh(Vds / Vdsat) (1 + lambda Vds),   Vdsat = p Vov^(alpha/2) + 2 phi_t
+# Vt is each cell device's constant-current threshold (100 nA W/L at |Vds| 0.1 V), run now by
+# benches/mismatch (nominal, no mismatch). Everything else is an assumption, named:
+LOW_VDD = 1.2
+ALPHA = 1.3                # velocity-saturation index of 150 nm sky130 devices (1 = saturated, 2 = square law)
+SUB_N = 1.4                # subthreshold slope factor: S = n (kT/q) ln 10 = 84 mV/dec at 27 C
+LAMBDA = 0.1               # channel-length modulation (1/V): the inverter's finite gain
+VDSAT_P = 0.5              # Vdsat coefficient (V^(1 - alpha/2)): Vdsat ~ 0.6 V at 1.8 V overdrive
+MOBILITY_RATIO = 3.0       # un / up (sizes.yaml reasons with the same "hole mobility about a third")
+DIBL_ETA = 0.06            # V/V: Vt drop per volt of drain bias, sets how off-current falls with VDD
+# (corner, temp) where each row's Vt is taken: typical for the margins' scale, the row's own corners for delay
+LOW_VDD_POINTS = [("tt", 27), ("ss", 125), ("ss", -40)]
+
+
+def _vt_devices(sizes: dict) -> list[dict]:
+    s = sizes["cell8t"]
+    return [{"kind": "n", **s["pd"]}, {"kind": "p", **s["pu"]}, {"kind": "n", **s["acc"]}]
+
+
+def cell_vts(points=LOW_VDD_POINTS, sizes: dict | None = None) -> dict:
+    """{(corner, temp): {"pd": Vt, "pu": |Vt|, "acc": Vt}} by the mismatch bench's constant-current method."""
+    from latchmargin.benches import mismatch
+    sizes = sizes or cells.nominal()
+    devs = _vt_devices(sizes)
+    res = runner.run([mismatch.jobs(c, t, devices=devs)[0] for c, t in points])
+    return {(r.job.corner, r.job.temp): {k: r.nominal[f"vth{i + 1}"] for i, k in enumerate(("pd", "pu", "acc"))}
+            for r in res}
+
+
+def _phi_t(temp: float) -> float:
+    return 8.617e-5 * (temp + 273.15)
+
+
+def _vov(vgs: float, vt: float, temp: float) -> float:
+    a = 2 * SUB_N * _phi_t(temp)
+    x = (vgs - vt) / a
+    return a * (x + math.log1p(math.exp(-x)) if x > 30 else math.log1p(math.exp(x)))
+
+
+def drain_current(vgs, vds, vt, w_over_l, temp=27, k=1.0):
+    """The hand model's drain current (arbitrary unit k; only ratios are used)."""
+    vov = _vov(vgs, vt, temp)
+    vdsat = VDSAT_P * vov ** (ALPHA / 2) + 2 * _phi_t(temp)
+    return w_over_l * k * vov ** ALPHA * math.tanh(vds / vdsat) * (1 + LAMBDA * vds)
+
+
+def _wl(d):
+    return d["w"] / d["l"]
+
+
+def inverter_vtc(vdd: float, vt: dict, sizes: dict, temp=27, points=241):
+    """(vin, vout) of the cell's storage inverter (pu over pd) in the hand model."""
+    from scipy.optimize import brentq
+    s = sizes["cell8t"]
+    vin = [vdd * i / (points - 1) for i in range(points)]
+    out = []
+    for x in vin:
+        f = lambda y: (drain_current(x, y, vt["pd"], _wl(s["pd"]), temp)   # noqa: E731
+                       - drain_current(vdd - x, vdd - y, vt["pu"], _wl(s["pu"]), temp, 1 / MOBILITY_RATIO))
+        out.append(brentq(f, 0.0, vdd))
+    return vin, out
+
+
+def hold_snm_hand(vdd: float, vt: dict, sizes: dict, temp=27) -> float:
+    """Smaller butterfly lobe of two hand-model VTCs (the same 45-degree squares as the hold bench)."""
+    import numpy as np
+    from latchmargin.benches import dc
+    x, y = (np.array(a) for a in inverter_vtc(vdd, vt, sizes, temp))
+    q0, q1, _ = dc.butterfly_lobes(x, y, x, y)
+    return min(q0, q1)
+
+
+def write_trip_hand(vdd: float, vt: dict, sizes: dict, temp=27) -> float:
+    """Bitline voltage where the access nfet (gate VDD) pulls the "1" node down to the other inverter's
+    switching point VM against the pull-up (gate at 0): acc current = pu current at Q = VM."""
+    from scipy.optimize import brentq
+    s = sizes["cell8t"]
+    vin, vout = inverter_vtc(vdd, vt, sizes, temp)
+    vm = next(a for a, b in zip(vin, vout) if b <= a)
+    i_pu = drain_current(vdd, vdd - vm, vt["pu"], _wl(s["pu"]), temp, 1 / MOBILITY_RATIO)
+    return brentq(lambda vb: drain_current(vdd - vb, vm - vb, vt["acc"], _wl(s["acc"]), temp) - i_pu, 0.0, vm)
+
+
+def delay_factor(vt: float, temp: float, vdd: float = LOW_VDD, vdd0: float = spec.NOMINAL_VDD) -> float:
+    """t(vdd)/t(vdd0) for t ~ C V / Ion(V), Ion the hand model's on-current (Vgs = Vds = V)."""
+    ion = lambda v: drain_current(v, v, vt, 1.0, temp)   # noqa: E731
+    return (vdd / vdd0) * ion(vdd0) / ion(vdd)
+
+
+def leakage_factor(temp: float = 27, vdd: float = LOW_VDD, vdd0: float = spec.NOMINAL_VDD) -> float:
+    """I_off(vdd)/I_off(vdd0): DIBL raises Vt by eta dV, and subthreshold current falls by 10^(eta dV / S)."""
+    s = SUB_N * _phi_t(temp) * math.log(10)
+    return 10 ** (-DIBL_ETA * (vdd0 - vdd) / s)
+
+
+def low_supply_limits(vts: dict, sizes: dict | None = None, nominal: dict | None = None) -> dict:
+    """{row: (limit at 1.2 V, why)} for every row of spec/twin_rf.yaml, from its 1.8 V limit."""
+    sizes = sizes or cells.nominal()
+    rows = nominal or spec.load()
+    tt = vts[("tt", 27)]
+    out = {}
+    s18, s12 = hold_snm_hand(spec.NOMINAL_VDD, tt, sizes), hold_snm_hand(LOW_VDD, tt, sizes)
+    out["hold_snm"] = (round(float(rows["hold_snm"].limit * s12 / s18), 3),
+                       f"hand-model butterfly of the cell's inverter (tt 27 C Vt pd {tt['pd']:.3f} V, pu "
+                       f"{tt['pu']:.3f} V): SNM {s18 * 1e3:.0f} mV at 1.8 V, {s12 * 1e3:.0f} mV at 1.2 V; the "
+                       f"1.8 V floor scaled by that ratio {s12 / s18:.3f} (supply and inverter gain together)")
+    w18, w12 = write_trip_hand(spec.NOMINAL_VDD, tt, sizes), write_trip_hand(LOW_VDD, tt, sizes)
+    out["write_trip"] = (round(float(rows["write_trip"].limit * w12 / w18), 3),
+                         f"hand-model ratioed write (acc against pu at the other inverter's VM, tt 27 C): "
+                         f"{w18 * 1e3:.0f} mV at 1.8 V, {w12 * 1e3:.0f} mV at 1.2 V; the 1.8 V floor scaled "
+                         f"by {w12 / w18:.3f}")
+    for name, why in (("read_access", "read stack and sense (nfet), wordline driver pull-up (pfet)"),
+                      ("transfer_time", "nfet transfer stack against the pfet pull-up")):
+        r = rows[name]
+        f = {(c, t, k): delay_factor(vts[(c, t)][k], t) for c in r.corners for t in r.temps
+             for k in ("pd", "pu")}
+        (c, t, k), worst = max(f.items(), key=lambda kv: kv[1])
+        out[name] = (round(r.limit * worst, 11),
+                     f"t ~ C V / Ion(V), alpha-power law (alpha {ALPHA}): {why}; the slowest factor over the "
+                     f"row's corners is the {'nfet' if k == 'pd' else 'pfet'} at {c} {t} C (Vt "
+                     f"{vts[(c, t)][k]:.3f} V): x{worst:.2f} on the 1.8 V limit")
+    out["retention_voltage"] = (rows["retention_voltage"].limit,
+                                "unchanged: the lowest supply that holds data does not depend on the nominal one")
+    lf = leakage_factor(27)
+    out["cell_leakage"] = (round(rows["cell_leakage"].limit * lf, 13),
+                           f"subthreshold off-current with DIBL (eta {DIBL_ETA} V/V, S "
+                           f"{SUB_N * _phi_t(27) * math.log(10) * 1e3:.0f} mV/dec at 27 C): x{lf:.2f} for 0.6 V "
+                           f"less drain bias; the 1.8 V limit scaled by it (same leakage share of the budget)")
+    for name in ("area_8t", "area_twin"):
+        out[name] = (rows[name].limit, "unchanged: layout, independent of the supply")
+    out["mc_margin_failures"] = (rows["mc_margin_failures"].limit,
+                                 "unchanged: no sample may miss its (1.2 V) row")
+    missing = set(rows) - set(out)
+    if missing:
+        raise ValueError(f"no 1.2 V derivation for row(s) {sorted(missing)}")
+    return out
+
+
+def low_supply_section(vts: dict, limits: dict) -> str:
+    """The report section of the derivation (reports/hand_analysis.md)."""
+    rows = spec.load()
+    low = spec.load(spec.SPEC_1V2) if spec.SPEC_1V2.exists() else {}
+    table = [[n, f"{r.op} {results.fmt(r.limit, r.unit)}", f"{r.op} {results.fmt(limits[n][0], r.unit)}",
+              (results.fmt(low[n].limit, r.unit) + ("" if abs(low[n].limit - limits[n][0]) <= 1e-15 else
+                                                     " **differs**")) if n in low else "no yaml row",
+              limits[n][1]] for n, r in rows.items()]
+    vt_rows = [[f"{c} {t} C", f"{v['pd']:.3f}", f"{v['pu']:.3f}", f"{v['acc']:.3f}"] for (c, t), v in vts.items()]
+    return f"""
+## 1.2 V low-supply mode: limits of spec/twin_rf_1v2.yaml (issue 10)
+
+Each 1.2 V limit is the 1.8 V limit of spec/twin_rf.yaml times a hand-model ratio (`hand.low_supply_limits`).
+Hand model: alpha-power law smoothed through threshold (alpha {ALPHA}, n {SUB_N}, lambda {LAMBDA}/V,
+un/up {MOBILITY_RATIO:g}, DIBL eta {DIBL_ETA} V/V: assumptions), with the cell devices' constant-current
+thresholds run now (benches/mismatch, nominal):
+
+{_md_table(["point", "Vt pd (V)", "|Vt| pu (V)", "Vt acc (V)"], vt_rows)}
+
+{_md_table(["row", "1.8 V limit", "1.2 V derived", "1.2 V yaml", "why"], table)}
+"""

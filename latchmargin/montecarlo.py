@@ -60,9 +60,9 @@ def executor_from(url: str):
     raise ValueError(f"unknown executor {url!r} (use dask://HOST:PORT)")
 
 
-def run_mc(n: int, plan=CI_PLAN, executor=None, progress=None, seed_base: int = 1) -> list[Measured]:
+def run_mc(n: int, plan=CI_PLAN, executor=None, progress=None, seed_base: int = 1, vdd=None) -> list[Measured]:
     seeds = list(range(seed_base, seed_base + n))
-    return sweep.run_plan(plan, samples=seeds, executor=executor, progress=progress)
+    return sweep.run_plan(plan, samples=seeds, executor=executor, progress=progress, vdd=vdd)
 
 
 def statistics(ms: list[Measured], rows: dict) -> list[dict]:
@@ -115,9 +115,9 @@ def _plots(stats, tag):
     return paths
 
 
-def report(stats, rows, n, wall, path: Path, plots):
+def report(stats, rows, n, wall, path: Path, plots, vdd: float = spec.NOMINAL_VDD):
     fmt = results.fmt
-    lines = [f"# Monte Carlo: {n} samples per point (seeds 1..{n}, sample k = seed k)", "",
+    lines = [f"# Monte Carlo: {n} samples per point (seeds 1..{n}, sample k = seed k), VDD {vdd:g} V", "",
              f"Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed k; reset). "
              f"Wall time {wall:.0f} s, {n * len({(s['corner'], s['temp']) for s in stats}) / max(wall, 1e-9):.2f} "
              f"point-samples per second on {runner.workers()} workers.", "",
@@ -149,24 +149,25 @@ def _progress(done, total, t0=[None]):
 
 def main(args) -> bool:
     n = getattr(args, "samples", 40)
-    rows = spec.load()
+    vdd = getattr(args, "vdd", None) or spec.NOMINAL_VDD
+    rows = spec.load(spec.path_for(vdd))
     t0 = time.time()
-    plan = CI_PLAN if n <= 40 and not getattr(args, "full", False) else FULL_PLAN
-    ms = run_mc(n, plan, executor=executor_from(getattr(args, "executor", "")), progress=_progress)
+    plan = getattr(args, "plan", None) or (CI_PLAN if n <= 40 and not getattr(args, "full", False) else FULL_PLAN)
+    ms = run_mc(n, plan, executor=executor_from(getattr(args, "executor", "")), progress=_progress, vdd=vdd)
     wall = time.time() - t0
     stats = statistics(ms, rows)
-    tag = "" if n <= 40 else str(n)
+    tag = ("" if n <= 40 else str(n)) + spec.tag(vdd)
     plots = _plots(stats, tag)
     REPORTS.mkdir(exist_ok=True)
-    report(stats, rows, n, wall, REPORTS / (f"montecarlo{tag}.md"), plots)
-    figs = [Figure(s["block"], s["figure"], s["corner"], s["temp"], s["worst"], s["unit"], samples=s["n"])
+    report(stats, rows, n, wall, REPORTS / (f"montecarlo{tag}.md"), plots, vdd)
+    figs = [Figure(s["block"], s["figure"], s["corner"], s["temp"], s["worst"], s["unit"], vdd=vdd, samples=s["n"])
             for s in stats]
     # mean and sigma as info rows, for the datasheet's statistics table
     figs += [Figure(s["block"], f"{s['figure']}.{k}", s["corner"], s["temp"], s[k], s["unit"], samples=s["n"])
              for s in stats for k in ("mean", "sigma")]
     failures = sum(s["failures"] for s in stats)
-    figs.append(Figure("twin_rf", "mc_margin_failures", "mc", 27, failures, "count", samples=n))
-    results.write(f"montecarlo{tag}", figs, rows)
+    figs.append(Figure("twin_rf", "mc_margin_failures", "mc", 27, failures, "count", vdd=vdd, samples=n))
+    results.write(f"montecarlo{tag.removesuffix(spec.tag(vdd))}", figs, rows, results.folder_for(vdd))
     print(f"Monte Carlo: {n} samples, {len(stats)} figure/point sets in {wall:.0f} s; margin failures {failures}")
     return True
 

@@ -9,6 +9,11 @@ from pathlib import Path
 from latchmargin import BUILD, spec
 
 RESULTS = BUILD / "results"
+
+
+def folder_for(supply: float) -> Path:
+    """build/results at the nominal 1.8 V; build/results_1v2 (etc.) for a low-supply mode."""
+    return RESULTS if not spec.tag(supply) else BUILD / f"results{spec.tag(supply)}"
 COLUMNS = ["block", "figure", "corner", "temp_c", "vdd", "netlist", "samples", "value", "unit", "limit",
            "brief_limit", "pass"]
 
@@ -54,11 +59,12 @@ def _row(f: Figure, rows: dict) -> dict:
     return d
 
 
-def write(name: str, figures: list[Figure], spec_rows: dict | None = None) -> Path:
+def write(name: str, figures: list[Figure], spec_rows: dict | None = None, folder: Path | None = None) -> Path:
     """Write one bench's figures to build/results/<name>.csv (replacing that bench's previous rows)."""
     rows = spec_rows or spec.load()
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    path = RESULTS / f"{name}.csv"
+    folder = Path(folder) if folder else RESULTS
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.csv"
     with path.open("w", newline="") as fh:
         w = csv.DictWriter(fh, COLUMNS)
         w.writeheader()
@@ -84,25 +90,49 @@ def fmt(value: float, unit: str) -> str:
     return f"{value:.4g} {unit}"
 
 
-def check(folder: Path = RESULTS, spec_rows: dict | None = None, complete: bool = False,
-          out=print) -> bool:
+def _key(d: dict) -> tuple:
+    return d["block"], d["figure"], d["corner"], float(d["temp_c"]), d["netlist"]
+
+
+def check(folder: Path | None = None, spec_rows: dict | None = None, complete: bool = False,
+          out=print, spec_path: Path | None = None) -> bool:
     """Print every result row beside its limit; False on any FAIL or on a spec row never measured.
 
-    complete=True also requires a measurement at every corner and temperature a row names."""
-    rows = spec_rows or spec.load()
+    complete=True also requires a measurement at every corner and temperature a row names.
+    spec_path (e.g. spec/twin_rf_1v2.yaml): judge that supply's results folder against that file's limits
+    (re-judged here, so a CSV can never carry a verdict from another table), each row beside the 1.8 V
+    figure of the same block, corner and temperature."""
+    low = spec_path is not None and bool(spec.tag(spec.vdd(spec_path)))
+    rows = spec_rows or spec.load(spec_path or spec.SPEC_FILE)
+    folder = folder or (folder_for(spec.vdd(spec_path)) if spec_path else RESULTS)
     data = read_all(folder)
+    if low:   # layout rows (area) do not depend on the supply: the layout step's own rows, marked as such
+        data += [{**d, "block": d["block"] + "@layout"} for d in read_all(RESULTS)
+                 if d["figure"] in rows and "layout" in rows[d["figure"]].corners]
+    if spec_path:
+        for d in data:
+            v = float(d["value"]) if d["value"] not in ("", "nan") else math.nan
+            d["pass"] = _row(Figure(d["block"], d["figure"], d["corner"], float(d["temp_c"]), v, d["unit"],
+                                    netlist=d["netlist"]), rows)["pass"]
+    nominal = {_key(d): d for d in read_all(RESULTS)} if low else {}
     ok = True
     out(f"{'block':<12} {'figure':<20} {'netlist':<10} {'corner':<6} {'temp':>5} {'N':>4}  "
-        f"{'value':>12}  {'limit (brief)':<28} result")
+        f"{'value':>12}  {'limit (brief)':<28} " + ("at 1.8 V      " if low else "") + "result")
     for d in data:
         r = rows.get(d["figure"])
         v = float(d["value"]) if d["value"] not in ("", "nan") else math.nan
         if r:
-            lim = f"{r.op} {fmt(r.limit, r.unit)} (brief {fmt(r.brief_limit, r.unit)})"
+            brief = fmt(r.brief_limit, r.unit) + (f"; 1.8 V {fmt(r.brief_limit_1v8, r.unit)}"
+                                                  if r.brief_limit_1v8 is not None else "")
+            lim = f"{r.op} {fmt(r.limit, r.unit)} (brief {brief})"
         else:
             lim = "-"
+        at18 = ""
+        if low:
+            n = nominal.get(_key(d))
+            at18 = f"{fmt(float(n['value']), n['unit']) if n and n['value'] not in ('', 'nan') else '-':>12}  "
         out(f"{d['block']:<12} {d['figure']:<20} {d['netlist']:<10} {d['corner']:<6} "
-            f"{float(d['temp_c']):>5g} {d['samples']:>4}  {fmt(v, d['unit']):>12}  {lim:<28} {d['pass']}")
+            f"{float(d['temp_c']):>5g} {d['samples']:>4}  {fmt(v, d['unit']):>12}  {lim:<28} {at18}{d['pass']}")
         if d["pass"] == "FAIL":
             ok = False
     for name, r in rows.items():

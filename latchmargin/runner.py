@@ -70,7 +70,8 @@ class Job:
     def name(self) -> str:
         t = f"{self.temp:g}".replace("-", "m")
         s = f"_mc{self.samples[0]}-{self.samples[-1]}" if self.samples else ""
-        return f"{self.corner}_{t}C{('_' + self.tag) if self.tag else ''}{s}"
+        v = "" if self.vdd == 1.8 else "_" + f"{self.vdd:g}".replace(".", "v")   # own folder per supply
+        return f"{self.corner}_{t}C{v}{('_' + self.tag) if self.tag else ''}{s}"
 
     def where(self, sample=None) -> str:
         s = f" sample {sample}" if sample is not None else ""

@@ -22,21 +22,28 @@ def bench(name: str):
 
 
 def run(benches: list[str], points: list[tuple[str, float]], samples=None, sizes=None, full=False,
-        netlist="schematic", executor: Executor | None = None, progress=None, params=None) -> list[Measured]:
+        netlist="schematic", executor: Executor | None = None, progress=None, params=None,
+        vdd: float | None = None) -> list[Measured]:
     """Every bench at every point."""
-    return run_plan([(b, points, {}) for b in benches], samples, sizes, full, netlist, executor, progress, params)
+    return run_plan([(b, points, {}) for b in benches], samples, sizes, full, netlist, executor, progress, params,
+                    vdd)
 
 
 def run_plan(plan: list[tuple[str, list, dict]], samples=None, sizes=None, full=False, netlist="schematic",
-             executor: Executor | None = None, progress=None, params=None) -> list[Measured]:
-    """plan: (bench, points, extra jobs() keywords such as blocks=...), all run in one parallel batch."""
+             executor: Executor | None = None, progress=None, params=None,
+             vdd: float | None = None) -> list[Measured]:
+    """plan: (bench, points, extra jobs() keywords such as blocks=...), all run in one parallel batch.
+    vdd: the supply of every deck (None: each bench's default, the nominal 1.8 V)."""
+    supply = {} if vdd is None else {"vdd": vdd}
     batches = []
     for name, points, extra in plan:
         mod = bench(name)
         for corner, temp in points:
             js = mod.jobs(corner=corner, temp=temp, samples=samples, sizes=sizes, full=full, netlist=netlist,
-                          **extra)
+                          **supply, **extra)
             for j in js:
+                if vdd is not None and j.vdd != vdd:   # a bench that swallowed vdd in **_ would lie
+                    raise ValueError(f"bench {name} ignored vdd={vdd} (its deck runs at {j.vdd} V)")
                 if params:
                     j.params.update(params)
             batches.append((mod, js))

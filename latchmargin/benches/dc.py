@@ -31,14 +31,14 @@ def extracted_netlists() -> dict:
 
 
 def make_job(bench: str, template: str, block: str, corner="tt", temp=27, samples=None, sizes=None,
-             netlist="schematic", extracted=None, expect=(), tag="", **params) -> runner.Job:
+             netlist="schematic", extracted=None, expect=(), tag="", vdd=1.8, **params) -> runner.Job:
     """One job of a DC bench. Sample data files go to params["data"], one folder per (bench, corner,
     temp, tag) that every Monte Carlo batch shares, one file per sample."""
     tag = tag or block
     if sizes and sizes != cells.nominal():   # own folders for non-nominal sizes (planted faults)
         tag += "_s" + hashlib.md5(json.dumps(sizes, sort_keys=True).encode()).hexdigest()[:6]
-    job = runner.Job(bench, template, corner=corner, temp=temp, samples=list(samples) if samples else None,
-                     expect=list(expect), tag=tag)
+    job = runner.Job(bench, template, corner=corner, temp=temp, vdd=vdd,
+                     samples=list(samples) if samples else None, expect=list(expect), tag=tag)
     params.update(block=block, sizes=sizes or cells.nominal(), netlist=netlist)
     if netlist == "extracted":
         params["extracted"] = extracted or extracted_netlists()
@@ -47,7 +47,7 @@ def make_job(bench: str, template: str, block: str, corner="tt", temp=27, sample
                 raise FileNotFoundError(f"{bench}: extracted netlist {p} not found (run the layout step)")
     elif netlist != "schematic":
         raise ValueError(f"netlist must be 'schematic' or 'extracted', not {netlist!r}")
-    data = BUILD / "runs" / bench / f"{runner.Job(bench, template, corner=corner, temp=temp, tag=job.tag).name}_{netlist}" / "data"
+    data = BUILD / "runs" / bench / f"{runner.Job(bench, template, corner=corner, temp=temp, vdd=vdd, tag=job.tag).name}_{netlist}" / "data"
     data.mkdir(parents=True, exist_ok=True)
     params["data"] = str(data)
     job.params = params
@@ -123,20 +123,24 @@ def run_with_results(modules, **kw):
     return out
 
 
-def to_figures(measured: list[Measured]) -> list[Figure]:
+def to_figures(measured: list[Measured], vdd: float = 1.8) -> list[Figure]:
     """Measured (per sample) -> results Figure rows; nominal runs only (Monte Carlo has its own step)."""
     if any(m.sample is not None for m in measured):
         raise ValueError("to_figures takes nominal figures; Monte Carlo is summarised by its own step")
-    return [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, netlist=m.netlist)
+    return [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, vdd=vdd, netlist=m.netlist)
             for m in measured]
 
 
 def main(args) -> bool:
     """make dc: every DC bench at tt 27 C for cell8t, twin_a, twin_b (and twin_cell leakage)."""
     full = bool(getattr(args, "full", False))
-    runs = run_with_results(all_benches, corner="tt", temp=27, full=full)
+    vdd = getattr(args, "vdd", None) or spec.NOMINAL_VDD
+    runs = run_with_results(all_benches, corner="tt", temp=27, full=full, vdd=vdd)
     measured = [m for _, _, ms in runs for m in ms]
-    results.write("dc", to_figures(measured))
+    results.write("dc", to_figures(measured, vdd), spec.load(spec.path_for(vdd)), results.folder_for(vdd))
+    if spec.tag(vdd):   # a low-supply mode: figures only (reports/vdd_1v2.md); plots and dc.md are 1.8 V's
+        rows = spec.load(spec.path_for(vdd))
+        return all(rows[m.figure].passes(m.value) for m in measured if m.figure in rows)
     plots(runs)
     report(runs, full)
     return True

@@ -8,9 +8,9 @@ from latchmargin.benches import dc, hold_snm
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
-         blocks=dc.BLOCKS, **_):
+         blocks=dc.BLOCKS, vdd=1.8, **_):
     return hold_snm.jobs(corner, temp, samples, sizes, full, netlist, extracted, blocks,
-                         bench="half_select", wwl_on=True)
+                         bench="half_select", wwl_on=True, vdd=vdd)
 
 
 def reduce(results):

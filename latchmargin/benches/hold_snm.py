@@ -13,12 +13,12 @@ TEMPLATE = "hold_snm.spice.j2"
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
-         blocks=dc.BLOCKS, bench="hold_snm", wwl_on=False, vdds=None, pu1_extra_w=0, points=None, **_):
-    vdds = vdds or [1.8]
+         blocks=dc.BLOCKS, bench="hold_snm", wwl_on=False, vdds=None, pu1_extra_w=0, points=None, vdd=1.8, **_):
+    vdds = vdds or [vdd]
     points = points or (400 if full else 120)
     return [dc.make_job(bench, TEMPLATE, b, corner, temp, samples, sizes, netlist, extracted, ["sweeps"],
                         tag=b + (f"_skew{pu1_extra_w}" if pu1_extra_w else ""),
-                        vdds=vdds, points=points, wwl_on=wwl_on, pu1_extra_w=pu1_extra_w)
+                        vdds=vdds, points=points, wwl_on=wwl_on, pu1_extra_w=pu1_extra_w, vdd=vdd)
             for b in blocks]
 
 

@@ -17,7 +17,7 @@ TWIN_STATES = [["_00", 0, 0], ["_01", 0, 1], ["_10", 1, 0], ["_11", 1, 1]]   # s
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
-         blocks=("cell8t", "twin_cell"), **_):
+         blocks=("cell8t", "twin_cell"), vdd=1.8, **_):
     out = []
     for b in blocks:
         single = b in SINGLE_CELLS
@@ -25,7 +25,7 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
         expect = [f"{f}{s[0]}" for s in states for f in ("ileak", "ivdd", "q")]
         out.append(dc.make_job("leakage", TEMPLATE, b if single else "twin_a", corner, temp,
                                samples, sizes, netlist, extracted, expect, tag=b, states=states,
-                               report_block=b))
+                               report_block=b, vdd=vdd))
     return out
 
 

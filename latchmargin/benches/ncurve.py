@@ -16,9 +16,9 @@ TEMPLATE = "ncurve.spice.j2"
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
-         blocks=dc.BLOCKS, **_):
+         blocks=dc.BLOCKS, vdd=1.8, **_):
     return [dc.make_job("ncurve", TEMPLATE, b, corner, temp, samples, sizes, netlist, extracted, ["points"],
-                        points=720 if full else 360) for b in blocks]
+                        points=720 if full else 360, vdd=vdd) for b in blocks]
 
 
 def curve(job, k):

@@ -14,29 +14,29 @@ PRECHARGE = {"w": 1.0, "driver": tran.inverter(0.42)}
 T_PC, T_WL, T_EDGE = 0.3e-9, 0.5e-9, 50e-12
 
 
-def t_sample() -> float:
+def t_sample(vdd: float = 1.8) -> float:
     """The sense output is read at the latest the read-access limit allows after the wordline input."""
-    return spec.load()["read_access"].limit
+    return spec.load(spec.path_for(vdd))["read_access"].limit
 
 
-def deck_params(sizes: dict) -> dict:
+def deck_params(sizes: dict, vdd: float = 1.8) -> dict:
     pitch_x, pitch_y = wires.CELL_PITCH_UM["cell8t"]
     rwl = tran.wire("met1", ROW_BITS * pitch_x, ROW_BITS)     # wordlines run along rows on met1
     rbl = tran.wire("met2", ROWS * pitch_y, ROWS)             # bitlines run along columns on met2
     c_rwl = ROW_BITS * sizes["cell8t"]["ra"]["w"] * tran.GATE_C_PER_UM + rwl["c_total"]
     return {"wl_stages": tran.le_chain(c_rwl), "rwl": rwl, "rbl": rbl, "sen": SENSE, "pre": PRECHARGE,
-            "t_pc": T_PC, "t_wl": T_WL, "t_edge": T_EDGE, "t_sample": t_sample(),
-            "t_stop": T_WL + t_sample() + 1e-9}
+            "t_pc": T_PC, "t_wl": T_WL, "t_edge": T_EDGE, "t_sample": t_sample(vdd),
+            "t_stop": T_WL + t_sample(vdd) + 1e-9}
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic",
-         extracted=None, wave=False):
+         extracted=None, wave=False, vdd=1.8):
     sizes = sizes or cells.nominal()
-    base = {**deck_params(sizes), **tran.cell_netlist_params(netlist, extracted), "sizes": sizes,
+    base = {**deck_params(sizes, vdd), **tran.cell_netlist_params(netlist, extracted), "sizes": sizes,
             "wave": wave}
-    return [runner.Job("read_access", TEMPLATE, {**base, "case": "discharge"}, corner, temp,
+    return [runner.Job("read_access", TEMPLATE, {**base, "case": "discharge"}, corner, temp, vdd,
                        samples=samples, expect=["read_access", "v_sout", "v_rbl", "v_rbl0"], tag="discharge"),
-            runner.Job("read_access", TEMPLATE, {**base, "case": "hold"}, corner, temp,
+            runner.Job("read_access", TEMPLATE, {**base, "case": "hold"}, corner, temp, vdd,
                        samples=samples, expect=["v_sout", "v_rbl", "v_rbl0"], tag="hold")]
 
 

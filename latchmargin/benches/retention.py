@@ -19,12 +19,12 @@ GRID = [round(v, 3) for v in np.arange(0.02, 0.80 + STEP / 2, STEP)]
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
-         blocks=dc.BLOCKS, top=None, **_):
+         blocks=dc.BLOCKS, top=None, vdd=1.8, **_):
     """top: highest grid supply (V). Monte Carlo stops the grid just above the 0.6 V limit to save time;
     a sample that holds at no supply up to `top` reads +inf (a FAIL), never a grid value."""
     grid = [v for v in GRID if top is None or v <= top + 1e-9]
     return hold_snm.jobs(corner, temp, samples, sizes, full, netlist, extracted, blocks,
-                         bench="retention", vdds=grid, points=200 if full else 80)
+                         bench="retention", vdds=grid, points=200 if full else 80, vdd=vdd)
 
 
 def retention(snm_by_vdd: dict) -> float:

@@ -122,18 +122,19 @@ def main(args) -> bool:
     from latchmargin.benches import read_access, transfer, write_time
     from latchmargin.results import Figure
 
-    rows = spec.load()
+    vdd = getattr(args, "vdd", None) or spec.NOMINAL_VDD
+    rows = spec.load(spec.path_for(vdd))
     benches = [read_access, transfer, write_time]
     t0 = time.time()
     plan = []   # (module, jobs, is_sweep_width)
     for corner, temp in POINTS:
         for mod in benches:
-            plan.append((mod, mod.jobs(corner, temp, wave=(corner, temp) in (("tt", 27), WAVE_POINT)), None))
+            plan.append((mod, mod.jobs(corner, temp, wave=(corner, temp) in (("tt", 27), WAVE_POINT), vdd=vdd), None))
     widths = SWEEP_FULL if getattr(args, "full", False) else SWEEP_SHORT
     for w in widths:
         for temp in SWEEP_TEMPS:
             plan.append((transfer, transfer.jobs("ss", temp, sizes=transfer.with_transfer_width(w),
-                                                 tag=f"w{w:.2f}_"), w))
+                                                 tag=f"w{w:.2f}_", vdd=vdd), w))
     res = runner.run([j for _, js, _ in plan for j in js])
     ms, sweep_ms, i = [], [], 0
     by_job = {}
@@ -152,11 +153,13 @@ def main(args) -> bool:
                     sweep_ms.append(m)
     wall = time.time() - t0
 
-    figs = [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, netlist=m.netlist) for m in ms]
+    figs = [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, vdd=vdd, netlist=m.netlist) for m in ms]
     # the width sweep: informative rows (the minimum width is a planted fault, checked by the tests)
-    figs += [Figure(f"row8_w{m.w:.2f}", "transfer_time_wsweep", m.corner, m.temp_c, m.value, m.unit)
+    figs += [Figure(f"row8_w{m.w:.2f}", "transfer_time_wsweep", m.corner, m.temp_c, m.value, m.unit, vdd=vdd)
              for m in sweep_ms]
-    results.write("tran", figs, rows)
+    results.write("tran", figs, rows, results.folder_for(vdd))
+    if spec.tag(vdd):   # a low-supply mode: figures only (reports/vdd_1v2.md); plots and tran.md are 1.8 V's
+        return _passes(ms, rows)
 
     plots = REPORTS / "plots"
     plots.mkdir(parents=True, exist_ok=True)
@@ -173,11 +176,14 @@ def main(args) -> bool:
     _report(ms, sweep_ms, rows, hand_line, wall, REPORTS / "tran.md", cells.nominal())
     print((REPORTS / "tran.md").read_text())
 
-    # success: every spec row at its corners passes, and every correctness flag at every point is 1
+    return _passes(ms, rows)
+
+
+def _passes(ms, rows) -> bool:
+    """Every spec row at its corners passes, and every correctness flag at every point is 1."""
     ok = all(r.passes(m.value) for m in ms for r in [rows.get(m.figure)]
              if r and m.corner in r.corners and m.temp_c in r.temps)
-    ok = ok and all(m.value == 1.0 for m in ms if m.unit == "bool")
-    return ok
+    return ok and all(m.value == 1.0 for m in ms if m.unit == "bool")
 
 
 def _hand_eq43() -> dict:

@@ -34,13 +34,13 @@ def deck_params(sizes: dict) -> dict:
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic",
-         extracted=None, wave=False, tag=""):
+         extracted=None, wave=False, tag="", vdd=1.8):
     sizes = sizes or cells.nominal()
     base = {**deck_params(sizes), **tran.cell_netlist_params(netlist, extracted), "sizes": sizes,
             "wave": wave}
     finals = [f"f{k}_{n}" for k in range(1, BITS + 1) for n in NODES]
     # crossing times are not `expect`ed: a copy that never happens prints an empty time, reduced to inf
-    return [runner.Job("transfer", TEMPLATE, {**base, "direction": d, "data": v}, corner, temp,
+    return [runner.Job("transfer", TEMPLATE, {**base, "direction": d, "data": v}, corner, temp, vdd,
                        samples=samples, expect=["t_in"] + finals, tag=f"{tag}{d}_d{v}")
             for d, v in CASES]
 

@@ -27,11 +27,11 @@ def deck_params(sizes: dict) -> dict:
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic",
-         extracted=None, wave=False):
+         extracted=None, wave=False, vdd=1.8):
     sizes = sizes or cells.nominal()
     base = {**deck_params(sizes), **tran.cell_netlist_params(netlist, extracted), "sizes": sizes,
             "wave": wave}
-    return [runner.Job("write_time", TEMPLATE, {**base, "data": v}, corner, temp, samples=samples,
+    return [runner.Job("write_time", TEMPLATE, {**base, "data": v}, corner, temp, vdd, samples=samples,
                        expect=["t_in", "f_q", "f_qb"], tag=f"d{v}") for v in (1, 0)]
 
 

@@ -14,8 +14,8 @@ TEMPLATE = "write_trip.spice.j2"
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
-         blocks=dc.BLOCKS, **_):
-    return [dc.make_job("write_trip", TEMPLATE, b, corner, temp, samples, sizes, netlist, extracted)
+         blocks=dc.BLOCKS, vdd=1.8, **_):
+    return [dc.make_job("write_trip", TEMPLATE, b, corner, temp, samples, sizes, netlist, extracted, vdd=vdd)
             for b in blocks]
 
 
