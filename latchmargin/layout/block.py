@@ -456,3 +456,57 @@ def extracted(rows: int = 16, cols: int = 8, mode: str = "rc", fault: tuple | No
     tmp.write_text(text)
     os.replace(tmp, out)
     return out
+
+
+def simulate_op(path: Path, rows: int, cols: int) -> float:
+    """A DC operating point of the extracted block (VDD 1.8 V, every input at 0 V) with the PDK's spinit
+    options (pattern.SPICEINIT, read from .spiceinit in the deck's folder); returns the supply current."""
+    from latchmargin.benches import pattern
+    (Path(path).parent / ".spiceinit").write_text(pattern.SPICEINIT)
+    return extract.simulate(path, "twin_rf", _pins(rows, cols))
+
+
+def _expand(text: str, top: str) -> dict:
+    """Device lines per model of subckt `top`, expanded through the hierarchy (an m= line is one device
+    with parallel fingers, as netgen and the layout's merged fingers see it)."""
+    text = re.sub(r"\n\+", " ", text)
+    subs, cur = {}, None
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            cur = subs.setdefault(w[1], [])
+        elif w[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and w[0][:1] in "Xx":
+            cur.append(w)
+
+    def count(name):
+        out: dict = {}
+        for w in subs[name]:
+            model = next((t for t in w[1:] if t.startswith("sky130_")), None)
+            if model:
+                out[model] = out.get(model, 0) + 1
+            else:
+                ref = next(t for t in reversed(w) if "=" not in t)
+                for k, v in count(ref).items():
+                    out[k] = out.get(k, 0) + v
+        return out
+    return count(top)
+
+
+def device_counts(extracted_spice: Path, rows: int, cols: int) -> tuple[dict, dict]:
+    """(extracted, schematic) devices per model. Parallel fingers (same model, gate, bulk and the same
+    pair of source/drain nets) count as one device in the layout, as netgen merges them."""
+    from latchmargin.benches import pattern
+    groups = set()
+    for line in re.sub(r"\n\+", " ", Path(extracted_spice).read_text()).splitlines():
+        w = line.split()
+        if w and w[0][:1] in "Xx" and len(w) > 5 and w[5].startswith("sky130_"):
+            base = [re.sub(r"\.t\d+$", "", n) for n in w[1:5]]     # extresist node suffixes: same net
+            groups.add((w[5], tuple(sorted((base[0], base[2]))), base[1], base[3]))
+    got: dict = {}
+    for g in groups:
+        got[g[0]] = got.get(g[0], 0) + 1
+    return got, _expand(pattern.block_netlist(rows, cols, wires_on=False), "twin_rf")
