@@ -15,7 +15,7 @@ STEPS = {
     "mc":       ("latchmargin.montecarlo:main", "Monte Carlo of the margin figures at the worst corners"),
     "bench-mc": ("latchmargin.montecarlo:bench", "cost per Monte Carlo sample against a bare solve"),
     "extracted": ("latchmargin.extracted:main", "DC and transient benches on the extracted cells, beside schematic"),
-    "block":    ("latchmargin.layout.twin_rf:main", "16x8 twin array layout: DRC, LVS, area per bit"),
+    "block":    ("latchmargin.layout.block:main", "16x8 block layout: DRC, LVS, fault, C/RC extraction, area"),
     "block-extracted": ("latchmargin.benches.block_timing:main",
                         "read access, transfer, write on the extracted 16x8 block beside schematic -> reports/block_extracted.md"),
     "views":    ("latchmargin.views.lef:main", "xschem symbols and LEF of the block and cells -> views/, reports/views.md"),
@@ -27,10 +27,11 @@ STEPS = {
     "faults":   ("latchmargin.faults:main", "planted faults through the checks that must catch them -> reports/faults.md"),
     "ci":       ("latchmargin.ci:main", "the short sign-off CI runs: corners, layout, 40-sample Monte Carlo, faults"),
     "lowvdd":   ("latchmargin.lowvdd:main", "1.2 V mode: every bench at every corner and Monte Carlo at 1.2 V -> reports/vdd_1v2.md"),
+    "liberty":  ("latchmargin.views.liberty:main", "Liberty views of the 16x8 block per corner -> views/*.lib, reports/liberty.md"),
     "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
     "datasheet": ("latchmargin.datasheet:main", "write reports/datasheet.md: pins, every row at every corner, MC, area, plots"),
 }
-SIGNOFF = ["hand", "dc", "tran", "corners", "mc", "layout", "block", "views", "block-extracted", "extracted", "pattern", "cell6t", "compare", "faults", "report", "datasheet"]
+SIGNOFF = ["hand", "dc", "tran", "corners", "liberty", "mc", "layout", "block", "views", "block-extracted", "extracted", "pattern", "cell6t", "compare", "faults", "report", "datasheet"]
 
 
 def _call(step: str, args) -> bool:
