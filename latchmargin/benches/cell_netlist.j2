@@ -18,9 +18,15 @@
 {% else %}
 {% include cell ~ ".spice.j2" %}
 {% endif %}
+{% if cell == "cell10t" %}
+{# the 10T column's virtual-supply switch stays transistor-level schematic beside an extracted cell #}
+{% include "vvdd_switch.spice.j2" %}
+{% endif %}
 {% endmacro %}
 
-{% macro subckt_of(block) %}{{ block if block in ("cell8t", "cell6t_p3") else "twin_cell" }}{% endmacro %}
+{% macro subckt_of(block) %}{{ "cell10t" if block.startswith("cell10t") else block if block in ("cell8t", "cell6t_p3") else "twin_cell" }}{% endmacro %}
+
+{% macro sfxd(net, sfx) %}{{ net if net == "0" else net ~ sfx }}{% endmacro %}
 
 {% macro dut(block, inst, sfx="") %}
 {% set p = "wbl%s wblb%s rbl%s wwl%s rwl%s" | format(sfx, sfx, sfx, sfx, sfx) %}
@@ -31,6 +37,18 @@ X{{inst}} {{p}} vdd{{sfx}} 0 cell8t
 {# both word lines on the bench's wwl: off = hold, on with bitlines driven = write, on with bitlines at
    VDD = both read ports at once (the read butterfly); rbl and rwl stay unconnected #}
 X{{inst}} wbl{{sfx}} wblb{{sfx}} wwl{{sfx}} wwl{{sfx}} vdd{{sfx}} 0 cell6t_p3
+{% elif block.startswith("cell10t") %}
+{# 10T with its column's switch (wa: write assist). cell10t: a written cell, WWL = WCOL = wwl, assist fires
+   with the write; _noassist: assist never fires; _rowmate: same row, other column (WWL = wwl, WCOL and
+   assist off); _colmate: same column, other row, while the column is written (WWL off, WCOL and assist
+   on: VVDD collapsed, WBLB driven low) #}
+{% set v = "vvdd" ~ inst ~ sfx %}
+{% set wa, wwl, wcol, wblb = {"cell10t": ("wwl", "wwl", "wwl", "wblb"),
+                              "cell10t_noassist": ("0", "wwl", "wwl", "wblb"),
+                              "cell10t_rowmate": ("0", "wwl", "0", "wblb"),
+                              "cell10t_colmate": ("vdd", "0", "vdd", "0")}[block] %}
+X{{inst}}sw {{ sfxd(wa, sfx) }} {{v}} vdd{{sfx}} 0 vvdd_switch
+X{{inst}} wbl{{sfx}} {{ sfxd(wblb, sfx) }} rbl{{sfx}} {{ sfxd(wwl, sfx) }} {{ sfxd(wcol, sfx) }} rwl{{sfx}} {{v}} vdd{{sfx}} 0 cell10t
 {% elif block == "twin_a" %}
 X{{inst}} {{p}} {{idle}} 0 0 vdd{{sfx}} 0 twin_cell
 {% elif block == "twin_b" %}
@@ -40,5 +58,5 @@ X{{inst}} {{idle}} {{p}} 0 0 vdd{{sfx}} 0 twin_cell
 {% endif %}
 {% endmacro %}
 
-{% macro node(block, inst, n) %}x{{inst}}.{{n}}{{ {"cell8t": "", "cell6t_p3": "", "twin_a": "_a", "twin_b": "_b"}[block] }}{% endmacro %}
+{% macro node(block, inst, n) %}x{{inst}}.{{n}}{{ "" if block.startswith("cell10t") else {"cell8t": "", "cell6t_p3": "", "twin_a": "_a", "twin_b": "_b"}[block] }}{% endmacro %}
 {% macro other(block, inst, n) %}x{{inst}}.{{n}}{{ {"twin_a": "_b", "twin_b": "_a"}[block] }}{% endmacro %}

@@ -12,7 +12,7 @@ from latchmargin.benches import dc
 
 TEMPLATE = "leakage.spice.j2"
 CELL8T_STATES = [["_0", 0, 0], ["_1", 1, 0]]
-SINGLE_CELLS = ("cell8t", "cell6t_p3")   # one storage core: two stored states, the block is the cell
+SINGLE_CELLS = ("cell8t", "cell6t_p3", "cell10t")   # one storage core: two stored states, the block is the cell
 TWIN_STATES = [["_00", 0, 0], ["_01", 0, 1], ["_10", 1, 0], ["_11", 1, 1]]   # sfx, Q_A, Q_B
 
 

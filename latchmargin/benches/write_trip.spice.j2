@@ -22,8 +22,14 @@ Vrwl rwl 0 0
 {% endblock %}
 {% block measure %}
 tran 1n 2.5u 0 1n uic
+{% if block.startswith("cell10t") %}
+* on a collapsed virtual supply the node starts below VDD and sags before it flips: trip where Q = QB
+meas tran trip_q1to0 find v(wbl) when v({{q}})=v({{qb}}) fall=1
+meas tran trip_q0to1 find v(wblb) when v({{qb}})=v({{q}}) fall=1 from=1.3u
+{% else %}
 meas tran trip_q1to0 find v(wbl) when v({{q}})={{vdd / 2}} fall=1
 meas tran trip_q0to1 find v(wblb) when v({{qb}})={{vdd / 2}} fall=1 from=1.3u
+{% endif %}
 echo "LM trip_q1to0=$&trip_q1to0"
 echo "LM trip_q0to1=$&trip_q0to1"
 {% if k is none %}
