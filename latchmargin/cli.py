@@ -28,10 +28,11 @@ STEPS = {
     "ci":       ("latchmargin.ci:main", "the short sign-off CI runs: corners, layout, 40-sample Monte Carlo, faults"),
     "lowvdd":   ("latchmargin.lowvdd:main", "1.2 V mode: every bench at every corner and Monte Carlo at 1.2 V -> reports/vdd_1v2.md"),
     "liberty":  ("latchmargin.views.liberty:main", "Liberty views of the 16x8 block per corner -> views/*.lib, reports/liberty.md"),
+    "cell10t":  ("latchmargin.cell10t:main", "10T cell with write assist and divided read bitlines -> reports/cell10t.md"),
     "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
     "datasheet": ("latchmargin.datasheet:main", "write reports/datasheet.md: pins, every row at every corner, MC, area, plots"),
 }
-SIGNOFF = ["hand", "dc", "tran", "corners", "liberty", "mc", "layout", "block", "views", "block-extracted", "extracted", "pattern", "cell6t", "compare", "faults", "report", "datasheet"]
+SIGNOFF = ["hand", "dc", "tran", "corners", "liberty", "mc", "layout", "block", "views", "block-extracted", "extracted", "pattern", "cell6t", "cell10t", "compare", "faults", "report", "datasheet"]
 
 
 def _call(step: str, args) -> bool:
