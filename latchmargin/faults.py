@@ -13,6 +13,9 @@ from latchmargin import REPORTS, cells, spec, sweep
 WRITE_ACCESS_SHRUNK = {"cell8t": {"acc": {"l": 0.45}}}   # acc W/L cut to a third
 TRANSFER_MIN_WIDTH = {"twin": {"xfer": {"w": 0.42}, "xfer_en": {"w": 0.42}}}
 ACCESS_UPSIZED_6T = {"cell6t_p3": {"acc": {"w": 1.26}}}   # pseudo-3-port 6T cell ratio 2 -> 0.67
+# 10T: the VVDD switch's keeper drawn strong (1.00/0.50 -> 8.00/0.15): it beats the collapse path,
+# VVDD stays near VDD during a write and the cell, sized to need its assist, loses its write trip
+ASSIST_KEEPER_OVERSIZED = {"vvdd_switch": {"keeper": {"w": 8.0, "l": 0.15}}}
 
 
 @dataclass
@@ -62,6 +65,7 @@ def all_faults(layout_rows=None) -> list[Fault]:
                       rows, points=[("tt", 27), ("fs", 125)], extra={"blocks": ("cell8t",)}),
            spec_fault("transfer devices at minimum width (0.42)", TRANSFER_MIN_WIDTH, "transfer",
                       "transfer_time", rows)]
+    out.append(assist_switch_fault())
     from latchmargin.layout import signoff
     for f in (layout_rows if layout_rows is not None else signoff.faults()):
         out.append(Fault(f.cell, f.fault, f.expected, f.caught, f.evidence))
@@ -95,6 +99,17 @@ def pattern_fault(cell=(1, 2, "a")) -> Fault:
           f"fault: {len(mb)} wrong reads at {sorted(at)}; clean: {len(mc)} wrong reads")
     return Fault(f"twin_rf {rc.job.params['rows']}x{rc.job.params['cols']}", "read-stack gate opened (block "
                  "netlist)", "pattern test", caught, ev)
+
+
+def assist_switch_fault() -> Fault:
+    """The 10T's VVDD switch with an oversized keeper: the write-trip row of spec/cell10t.yaml must fail at
+    the assist's worst corner (fs 125 C) while the clean switch passes there and at tt 27 C."""
+    import dataclasses
+    from latchmargin import cell10t
+    f = spec_fault("10T assist switch mis-sized (keeper 1.00/0.50 -> 8.00/0.15)",
+                   ASSIST_KEEPER_OVERSIZED, "write_trip", "write_trip", spec.load(cell10t.SPEC_FILE),
+                   points=[("tt", 27), ("fs", 125)], extra={"blocks": ("cell10t",)})
+    return dataclasses.replace(f, block="cell10t")
 
 
 def report(faults: list[Fault]) -> str:
