@@ -212,11 +212,15 @@ def main(argv=None) -> bool:
               for p, v in zip(syms, vs)]
     # (LEF, layout, view, the size the LEF must state): cells at their pitch, the block at its GDS box
     lefs = [(p, lay, v, lay.pitch_um) for p, lay, v in write_cells()]
-    block_missing = ""
+    block_missing, notes = "", []
     try:
         p, lay, v = write_block()
         x1, y1, x2, y2 = gds_bbox(lay.gds)
         lefs.append((p, lay, v, (x2 - x1, y2 - y1)))
+        if abs(lay.pitch_um[0] - (x2 - x1)) > 0.0025 or abs(lay.pitch_um[1] - (y2 - y1)) > 0.0025:
+            notes.append(f"The block's outline from layout.block is {lay.pitch_um[0]:.3f} x {lay.pitch_um[1]:.3f} um; "
+                         f"its geometry reaches {x1:.3f} .. {x2:.3f} x {y1:.3f} .. {y2:.3f} um (wells and local "
+                         "interconnect of the edge cells past the outline), so the LEF box is the geometry's box.")
     except ModuleNotFoundError as e:
         block_missing = f"block layout not built yet ({e.name}): no {block_view(*symbol.BLOCK).stem}.lef"
     macros = read_openroad([p for p, *_ in lefs], work / "openroad")
@@ -234,7 +238,7 @@ def main(argv=None) -> bool:
             "## LEF (Magic `lef write`), read back by OpenROAD `read_lef`", "",
             "Cells: SIZE = tile pitch; block: SIZE = bounding box of its GDS (read by KLayout).", "",
             "| LEF | macro | SIZE read (um) | pins | layout (um) | vs layout and pins doc |",
-            "|---|---|---|---|---|---|", *rows, ""]
+            "|---|---|---|---|---|---|", *rows, "", *notes, ""]
     if block_missing:
         text += [f"FAIL: {block_missing}", ""]
     (ROOT / "reports" / "views.md").write_text("\n".join(text))
