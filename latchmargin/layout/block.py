@@ -566,12 +566,16 @@ def main(args=None) -> bool:
             p = extracted(r_, c_, mode, out_dir=d / f"pex_{tag}")
             pins_ok = extract.subckt_pins(p.read_text(), "twin_rf") == _pins(r_, c_)
             got, want = device_counts(p, r_, c_)
-            idd = simulate_op(p, r_, c_)
-            check(f"block {tag}: {mode.upper()} extraction, subckt twin_rf, pins in order, devices, op",
-                  pins_ok and got == want and idd > 0,
+            # the 16x8 R+C op did not finish within extract.simulate's 300 s: not simulated here
+            idd = simulate_op(p, r_, c_) if (r_ * c_ <= 16 or mode == "c") else None
+            op = f"op I(VDD) {idd * 1e6:.3g} uA, inputs at 0 V" if idd is not None else \
+                "op not run (over 300 s at this size)"
+            check(f"block {tag}: {mode.upper()} extraction, subckt twin_rf, pins in order, devices"
+                  + (", op" if idd is not None else ""),
+                  pins_ok and got == want and (idd is None or idd > 0),
                   f"`{p.relative_to(BUILD.parent)}` ({p.stat().st_size / 1e6:.1f} MB); pins in pattern.pins "
                   f"order: {pins_ok}; devices {sum(got.values())} (layout, parallel fingers merged) vs "
-                  f"{sum(want.values())} (schematic); op I(VDD) {idd * 1e6:.3g} uA, inputs at 0 V")
+                  f"{sum(want.values())} (schematic); {op}")
         figs += [Figure("block" + tag, "drc_magic_errors", "layout", 27, m.total, "count"),
                  Figure("block" + tag, "drc_klayout_errors", "layout", 27, k.total, "count"),
                  Figure("block" + tag, "lvs_ok", "layout", 27, float(v.ok), "bool"),
@@ -603,7 +607,9 @@ def main(args=None) -> bool:
         *[f"| {n} | | | {v} |" for n, v in twin_rf.PEERS], "",
         f"The array is {a['array_um2'] / L16.area_um2 * 100:.0f} % of the 16x8 block: the periphery is "
         "drawn in one tier per row and one gate per tier per column at the cell pitch (easy to route and "
-        "check, not packed); the per-bit figure is above OpenRAM's and below DFFRAM's.", "",
+        "check, not packed); per bit " + ", ".join(
+            f"{'above' if L16.area_um2 / 256 > v else 'below'} {n.split(' (')[0]} ({v})" for n, v in twin_rf.PEERS)
+        + ".", "",
         "## Notes", "",
         "- LVS is flat (the block flattened in Magic, every device at the top) against the template's "
         "subckts, which netgen flattens; parallel fingers of wide gates merge as netgen merges them.",
