@@ -9,7 +9,6 @@ reports/cell6t_p3.md.
 """
 from __future__ import annotations
 
-import math
 from collections import defaultdict
 
 from latchmargin import BUILD, REPORTS, ROOT, cells, results, spec, sweep
@@ -45,20 +44,32 @@ def layout_figures() -> tuple[list[Figure], object]:
     return out, s
 
 
+def extracted_figures(pex) -> list[Figure]:
+    """Read access (ss 125 C, its row's corner) and the read butterfly (tt 27 C) on the C-extracted cell:
+    the extraction carries capacitance only, so the DC butterflies repeat the schematic's and the read
+    access shows what the wiring adds."""
+    ex = {CELL: str(pex)}
+    ms = sweep.run_plan([("read_access_6t", [("ss", 125)], {"extracted": ex}),
+                         ("read_snm", [("tt", 27)], {"extracted": ex})], netlist="extracted")
+    return [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, netlist="extracted")
+            for m in ms if m.figure in ("read_access", "read_snm")]
+
+
 def main(args=None) -> bool:
     full = bool(getattr(args, "full", False))
     rows = spec.load(SPEC_FILE)
     ms = sweep.run_plan(plan(), full=full)
     figs = [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit) for m in ms]
     lay, s = layout_figures()
-    results.write(CELL, figs + lay, rows)
-    report(figs, lay, s, rows)
+    ext = extracted_figures(s.pex) if s.pex else []
+    results.write(CELL, figs + lay + ext, rows)
+    report(figs, lay, s, rows, ext)
     sign = [f for f in figs if f.figure in rows and (f.corner, f.temp_c) in
             {(c, t) for c in rows[f.figure].corners for t in rows[f.figure].temps}]
     return all(rows[f.figure].passes(f.value) for f in sign) and s.ok
 
 
-def report(figs, lay, s, rows) -> None:
+def report(figs, lay, s, rows, ext) -> None:
     sz = cells.nominal()[CELL]
     r = lambda d: sz[d]["w"] / sz[d]["l"]   # noqa: E731
     by = defaultdict(dict)
@@ -105,6 +116,8 @@ def report(figs, lay, s, rows) -> None:
           f"{s.tile_klayout.evidence if s.tile_klayout else 'n/a'}; LVS: {s.lvs.line}",
           f"- C extraction: {'simulates (op)' if s.pex else 'FAILED ' + s.pex_note}; "
           f"I(VDD) {s.idd_pex * 1e12:.3g} pA with every other pin at 0 V" if s.pex else "",
+          *[f"- extracted (C) re-simulation: {f.figure} {f.corner} {f.temp_c:g} C = {fmt(f.value, f.unit)} "
+            f"(schematic {fmt(by[f.figure][(f.corner, f.temp_c)], f.unit)})" for f in ext],
           "", "## Sizing (ratios in W/L)", "",
           f"- cell ratio pd/acc = {r('pd'):.2f} / {r('acc'):.2f} = {r('pd') / r('acc'):.2f}: sets the read "
           "bump of a stored 0 when a read port opens, hence the read SNM (hand analysis in the spec row).",
