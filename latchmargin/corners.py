@@ -51,12 +51,13 @@ def table(ms, rows) -> list[str]:
     return out
 
 
-def run(points, name="corners", vdd: float = spec.NOMINAL_VDD) -> list:
+def run(points, name="corners", vdd: float = spec.NOMINAL_VDD, plan=None) -> list:
     """Every DC and transient bench at `points` and supply `vdd`; rows to build/results/<name>.csv (at a
-    low supply build/results_1v2/...), tables to reports/<name>.md (reports/<name>_1v2.md)."""
+    low supply build/results_1v2/...), tables to reports/<name>.md (reports/<name>_1v2.md).
+    plan: (bench, points, extra) instead of every bench at every point."""
     rows = spec.load(spec.path_for(vdd))
     t0 = time.time()
-    ms = sweep.run(sweep.DC + sweep.TRAN, points, vdd=vdd)
+    ms = sweep.run_plan(plan or [(b, points, {}) for b in sweep.DC + sweep.TRAN], vdd=vdd)
     wall = time.time() - t0
     results.write(name, [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, vdd=vdd) for m in ms],
                   rows, results.folder_for(vdd))

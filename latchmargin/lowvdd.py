@@ -2,8 +2,8 @@
 worst corners, and reports/vdd_1v2.md with each figure beside its 1.2 V limit and the 1.8 V figure.
 
 Limits: spec/twin_rf_1v2.yaml (derived in hand.low_supply_limits). Results: build/results_1v2/*.csv.
-The 1.8 V figures come from build/results/corners.csv; if no 1.8 V corner sweep has run in this checkout,
-this step runs it first (so the two columns always come from the same code)."""
+The 1.8 V figures come from build/results/corners.csv (`latchmargin corners`); a figure with no 1.8 V row
+there is shown as "-", never filled in."""
 from __future__ import annotations
 
 import argparse
@@ -11,13 +11,18 @@ import math
 import time
 from collections import defaultdict
 
-from latchmargin import REPORTS, corners, montecarlo, results, spec, tech
+from latchmargin import REPORTS, corners, montecarlo, results, spec, sweep, tech
 
 VDD = 1.2
-# Monte Carlo: the margin benches, each at tt 27 C and at the corner the 1.2 V sweep shows worst for it
+# The corner sweep: every bench at every corner, except retention. Its deck sweeps the supply itself
+# (0.02..0.8 V) whatever the nominal VDD, so at 1.2 V it is the same deck as at 1.8 V, and it costs ~5 min
+# of CPU per block and point: it runs at the CI points on the 8T only, to show the figure is unchanged.
+SWEEP_PLAN = [(b, corners.ALL_POINTS, {}) for b in sweep.DC + sweep.TRAN if b != "retention"] + \
+    [("retention", corners.SHORT_POINTS, {"blocks": ("cell8t",)})]
+# Monte Carlo: the margin benches, each at tt 27 C and at the corner the 1.2 V sweep shows worst for it.
+# Retention is left out for the reason in SWEEP_PLAN: its samples would repeat the 1.8 V Monte Carlo's.
 MC_FIGURES = {"hold_snm": ("hold_snm", {}), "half_select_snm": ("half_select", {}),
               "write_trip": ("write_trip", {}),
-              "retention_voltage": ("retention", {"blocks": ("cell8t",), "top": 0.65}),
               "read_access": ("read_access", {}), "transfer_time": ("transfer", {})}
 SENSE_INFO = {"half_select_snm": "min"}   # not a spec row, but a margin: smaller is worse
 
@@ -69,6 +74,8 @@ def report(rows12: dict, rows18: dict, low: list[dict], nom: list[dict], worst: 
              f"Every DC and transient bench at VDD {VDD:g} V at {len(tech.CORNERS) * len(tech.TEMPS)} points "
              f"({'/'.join(tech.CORNERS)} x {'/'.join(map(str, tech.TEMPS))} C; {walls['corners']:.0f} s), then "
              f"{n_mc}-sample Monte Carlo at tt 27 C and each margin's 1.2 V worst corner ({walls['mc']:.0f} s). "
+             "Retention runs at tt 27, ss 125 and sf -40 C on the 8T only and is not in the Monte Carlo: its "
+             "deck sweeps the supply itself, so it is the same deck at either nominal VDD. "
              "Schematic netlists, nominal sizes. Limits from spec/twin_rf_1v2.yaml, derived by hand from the "
              "1.8 V limits (reports/hand_analysis.md, last section); the 1.8 V figures are this checkout's "
              "1.8 V corner sweep (build/results/corners.csv). Corner tables of every figure: "
@@ -151,16 +158,13 @@ def main(args=None) -> bool:
     walls = {}
     rows12, rows18 = spec.load(spec.SPEC_1V2), spec.load()
     t0 = time.time()
-    corners.run(corners.ALL_POINTS, vdd=VDD)
+    corners.run(corners.ALL_POINTS, vdd=VDD, plan=SWEEP_PLAN)
     walls["corners"] = time.time() - t0
     folder = results.folder_for(VDD)
     worst = worst_points(results.read_all(folder), rows12)
     t0 = time.time()
     montecarlo.main(argparse.Namespace(samples=n, executor="", full=False, vdd=VDD, plan=mc_plan(worst)))
     walls["mc"] = time.time() - t0
-    if not (results.RESULTS / "corners.csv").exists():
-        print("lowvdd: no 1.8 V corner sweep in build/results; running it for the 1.8 V column")
-        corners.run(corners.ALL_POINTS)
     nom = [d for d in results.read_all(results.RESULTS) if d["figure"] in rows18 or d["figure"] in SENSE_INFO]
     # area rows are layout figures, the same at any supply: the layout step's rows, not re-measured
     low = results.read_all(folder) + [d for d in nom if "layout" in rows12[d["figure"]].corners]
