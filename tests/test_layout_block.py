@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from latchmargin import BUILD
+from latchmargin import BUILD, cells
 from latchmargin.benches import pattern
 from latchmargin.layout import block, drc, extract, twin_rf
 
@@ -33,6 +33,16 @@ def test_block_pins_on_the_boundary(blk):
     for pin, (a, b, c, d) in labels.items():      # each pin touches the left, bottom or top edge
         assert a == pytest.approx(x0, abs=0.01) or b == pytest.approx(y0, abs=0.01) \
             or d == pytest.approx(y1, abs=0.01), pin
+
+
+def test_block_periphery_is_packed(blk):
+    """The periphery pitch-matched and packed: left of the array (row drivers, buses, line reach) at most
+    18 um, each file's column circuits at most 25 um tall (the first, unpacked layout: 30.3 and 33.0)."""
+    g = twin_rf.cell_geometry(cells.nominal())
+    left = blk.pitch_um[0] - COLS * g["w"]
+    per_side = (blk.pitch_um[1] - ROWS * g["h"]) / 2
+    assert 0 < left <= 18.0, left
+    assert 0 < per_side <= 25.0, per_side
 
 
 def test_block_magic_drc_full_clean(blk):

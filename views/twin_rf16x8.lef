@@ -4,15 +4,15 @@ VERSION 5.7 ;
 MACRO twin_rf
   CLASS BLOCK ;
   FOREIGN twin_rf ;
-  ORIGIN 32.940 33.020 ;
-  SIZE 69.785 BY 191.960 ;
+  ORIGIN 18.070 24.720 ;
+  SIZE 54.915 BY 175.360 ;
   PIN PC
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 3.024000 ;
     PORT
       LAYER met1 ;
-        RECT -32.940 138.310 -31.470 138.570 ;
+        RECT -18.070 134.870 -16.850 135.130 ;
     END
   END PC
   PIN TA2B
@@ -21,7 +21,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 3.024000 ;
     PORT
       LAYER met2 ;
-        RECT -11.070 -33.020 -10.770 4.035 ;
+        RECT -15.920 -24.720 -15.620 5.165 ;
     END
   END TA2B
   PIN TB2A
@@ -30,7 +30,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 3.024000 ;
     PORT
       LAYER met2 ;
-        RECT -6.560 -33.020 -6.260 4.035 ;
+        RECT -15.320 -24.720 -15.020 2.445 ;
     END
   END TB2A
   PIN RWL_A0
@@ -39,7 +39,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 3.230 -29.980 3.570 ;
+        RECT -18.070 2.480 -11.150 2.820 ;
     END
   END RWL_A0
   PIN RWL_A1
@@ -48,7 +48,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 12.170 -29.980 12.510 ;
+        RECT -18.070 12.920 -11.150 13.260 ;
     END
   END RWL_A1
   PIN RWL_A2
@@ -57,7 +57,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 18.970 -29.980 19.310 ;
+        RECT -18.070 18.220 -11.150 18.560 ;
     END
   END RWL_A2
   PIN RWL_A3
@@ -66,7 +66,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 27.910 -29.980 28.250 ;
+        RECT -18.070 28.660 -11.150 29.000 ;
     END
   END RWL_A3
   PIN RWL_A4
@@ -75,7 +75,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 34.710 -29.980 35.050 ;
+        RECT -18.070 33.960 -11.150 34.300 ;
     END
   END RWL_A4
   PIN RWL_A5
@@ -84,7 +84,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 43.650 -29.980 43.990 ;
+        RECT -18.070 44.400 -11.150 44.740 ;
     END
   END RWL_A5
   PIN RWL_A6
@@ -93,7 +93,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 50.450 -29.980 50.790 ;
+        RECT -18.070 49.700 -11.150 50.040 ;
     END
   END RWL_A6
   PIN RWL_A7
@@ -102,7 +102,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 59.390 -29.980 59.730 ;
+        RECT -18.070 60.140 -11.150 60.480 ;
     END
   END RWL_A7
   PIN RWL_A8
@@ -111,7 +111,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 66.190 -29.980 66.530 ;
+        RECT -18.070 65.440 -11.150 65.780 ;
     END
   END RWL_A8
   PIN RWL_A9
@@ -120,7 +120,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 75.130 -29.980 75.470 ;
+        RECT -18.070 75.880 -11.150 76.220 ;
     END
   END RWL_A9
   PIN RWL_A10
@@ -129,7 +129,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 81.930 -29.980 82.270 ;
+        RECT -18.070 81.180 -11.150 81.520 ;
     END
   END RWL_A10
   PIN RWL_A11
@@ -138,7 +138,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 90.870 -29.980 91.210 ;
+        RECT -18.070 91.620 -11.150 91.960 ;
     END
   END RWL_A11
   PIN RWL_A12
@@ -147,7 +147,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 97.670 -29.980 98.010 ;
+        RECT -18.070 96.920 -11.150 97.260 ;
     END
   END RWL_A12
   PIN RWL_A13
@@ -156,7 +156,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 106.610 -29.980 106.950 ;
+        RECT -18.070 107.360 -11.150 107.700 ;
     END
   END RWL_A13
   PIN RWL_A14
@@ -165,7 +165,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 113.410 -29.980 113.750 ;
+        RECT -18.070 112.660 -11.150 113.000 ;
     END
   END RWL_A14
   PIN RWL_A15
@@ -174,7 +174,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 122.350 -29.980 122.690 ;
+        RECT -18.070 123.100 -11.150 123.440 ;
     END
   END RWL_A15
   PIN RWL_B0
@@ -183,7 +183,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 2.130 -15.570 2.470 ;
+        RECT -18.070 5.050 -11.750 5.390 ;
     END
   END RWL_B0
   PIN RWL_B1
@@ -192,7 +192,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 13.270 -15.570 13.610 ;
+        RECT -18.070 10.350 -11.750 10.690 ;
     END
   END RWL_B1
   PIN RWL_B2
@@ -201,7 +201,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 17.870 -15.570 18.210 ;
+        RECT -18.070 20.790 -11.750 21.130 ;
     END
   END RWL_B2
   PIN RWL_B3
@@ -210,7 +210,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 29.010 -15.570 29.350 ;
+        RECT -18.070 26.090 -11.750 26.430 ;
     END
   END RWL_B3
   PIN RWL_B4
@@ -219,7 +219,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 33.610 -15.570 33.950 ;
+        RECT -18.070 36.530 -11.750 36.870 ;
     END
   END RWL_B4
   PIN RWL_B5
@@ -228,7 +228,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 44.750 -15.570 45.090 ;
+        RECT -18.070 41.830 -11.750 42.170 ;
     END
   END RWL_B5
   PIN RWL_B6
@@ -237,7 +237,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 49.350 -15.570 49.690 ;
+        RECT -18.070 52.270 -11.750 52.610 ;
     END
   END RWL_B6
   PIN RWL_B7
@@ -246,7 +246,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 60.490 -15.570 60.830 ;
+        RECT -18.070 57.570 -11.750 57.910 ;
     END
   END RWL_B7
   PIN RWL_B8
@@ -255,7 +255,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 65.090 -15.570 65.430 ;
+        RECT -18.070 68.010 -11.750 68.350 ;
     END
   END RWL_B8
   PIN RWL_B9
@@ -264,7 +264,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 76.230 -15.570 76.570 ;
+        RECT -18.070 73.310 -11.750 73.650 ;
     END
   END RWL_B9
   PIN RWL_B10
@@ -273,7 +273,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 80.830 -15.570 81.170 ;
+        RECT -18.070 83.750 -11.750 84.090 ;
     END
   END RWL_B10
   PIN RWL_B11
@@ -282,7 +282,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 91.970 -15.570 92.310 ;
+        RECT -18.070 89.050 -11.750 89.390 ;
     END
   END RWL_B11
   PIN RWL_B12
@@ -291,7 +291,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 96.570 -15.570 96.910 ;
+        RECT -18.070 99.490 -11.750 99.830 ;
     END
   END RWL_B12
   PIN RWL_B13
@@ -300,7 +300,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 107.710 -15.570 108.050 ;
+        RECT -18.070 104.790 -11.750 105.130 ;
     END
   END RWL_B13
   PIN RWL_B14
@@ -309,7 +309,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 112.310 -15.570 112.650 ;
+        RECT -18.070 115.230 -11.750 115.570 ;
     END
   END RWL_B14
   PIN RWL_B15
@@ -318,7 +318,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 123.450 -15.570 123.790 ;
+        RECT -18.070 120.530 -11.750 120.870 ;
     END
   END RWL_B15
   PIN WWL_A0
@@ -327,7 +327,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 4.130 -25.470 4.470 ;
+        RECT -18.070 1.820 -6.990 2.160 ;
     END
   END WWL_A0
   PIN WWL_A1
@@ -336,7 +336,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 11.270 -25.470 11.610 ;
+        RECT -18.070 13.580 -6.990 13.920 ;
     END
   END WWL_A1
   PIN WWL_A2
@@ -345,7 +345,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 19.870 -25.470 20.210 ;
+        RECT -18.070 17.560 -6.990 17.900 ;
     END
   END WWL_A2
   PIN WWL_A3
@@ -354,7 +354,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 27.010 -25.470 27.350 ;
+        RECT -18.070 29.320 -6.990 29.660 ;
     END
   END WWL_A3
   PIN WWL_A4
@@ -363,7 +363,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 35.610 -25.470 35.950 ;
+        RECT -18.070 33.300 -6.990 33.640 ;
     END
   END WWL_A4
   PIN WWL_A5
@@ -372,7 +372,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 42.750 -25.470 43.090 ;
+        RECT -18.070 45.060 -6.990 45.400 ;
     END
   END WWL_A5
   PIN WWL_A6
@@ -381,7 +381,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 51.350 -25.470 51.690 ;
+        RECT -18.070 49.040 -6.990 49.380 ;
     END
   END WWL_A6
   PIN WWL_A7
@@ -390,7 +390,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 58.490 -25.470 58.830 ;
+        RECT -18.070 60.800 -6.990 61.140 ;
     END
   END WWL_A7
   PIN WWL_A8
@@ -399,7 +399,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 67.090 -25.470 67.430 ;
+        RECT -18.070 64.780 -6.990 65.120 ;
     END
   END WWL_A8
   PIN WWL_A9
@@ -408,7 +408,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 74.230 -25.470 74.570 ;
+        RECT -18.070 76.540 -6.990 76.880 ;
     END
   END WWL_A9
   PIN WWL_A10
@@ -417,7 +417,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 82.830 -25.470 83.170 ;
+        RECT -18.070 80.520 -6.990 80.860 ;
     END
   END WWL_A10
   PIN WWL_A11
@@ -426,7 +426,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 89.970 -25.470 90.310 ;
+        RECT -18.070 92.280 -6.990 92.620 ;
     END
   END WWL_A11
   PIN WWL_A12
@@ -435,7 +435,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 98.570 -25.470 98.910 ;
+        RECT -18.070 96.260 -6.990 96.600 ;
     END
   END WWL_A12
   PIN WWL_A13
@@ -444,7 +444,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 105.710 -25.470 106.050 ;
+        RECT -18.070 108.020 -6.990 108.360 ;
     END
   END WWL_A13
   PIN WWL_A14
@@ -453,7 +453,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 114.310 -25.470 114.650 ;
+        RECT -18.070 112.000 -6.990 112.340 ;
     END
   END WWL_A14
   PIN WWL_A15
@@ -462,7 +462,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 121.450 -25.470 121.790 ;
+        RECT -18.070 123.760 -6.990 124.100 ;
     END
   END WWL_A15
   PIN WWL_B0
@@ -471,7 +471,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 5.030 -20.520 5.370 ;
+        RECT -18.070 5.710 -7.590 6.050 ;
     END
   END WWL_B0
   PIN WWL_B1
@@ -480,7 +480,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 10.370 -20.520 10.710 ;
+        RECT -18.070 9.690 -7.590 10.030 ;
     END
   END WWL_B1
   PIN WWL_B2
@@ -489,7 +489,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 20.770 -20.520 21.110 ;
+        RECT -18.070 21.450 -7.590 21.790 ;
     END
   END WWL_B2
   PIN WWL_B3
@@ -498,7 +498,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 26.110 -20.520 26.450 ;
+        RECT -18.070 25.430 -7.590 25.770 ;
     END
   END WWL_B3
   PIN WWL_B4
@@ -507,7 +507,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 36.510 -20.520 36.850 ;
+        RECT -18.070 37.190 -7.590 37.530 ;
     END
   END WWL_B4
   PIN WWL_B5
@@ -516,7 +516,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 41.850 -20.520 42.190 ;
+        RECT -18.070 41.170 -7.590 41.510 ;
     END
   END WWL_B5
   PIN WWL_B6
@@ -525,7 +525,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 52.250 -20.520 52.590 ;
+        RECT -18.070 52.930 -7.590 53.270 ;
     END
   END WWL_B6
   PIN WWL_B7
@@ -534,7 +534,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 57.590 -20.520 57.930 ;
+        RECT -18.070 56.910 -7.590 57.250 ;
     END
   END WWL_B7
   PIN WWL_B8
@@ -543,7 +543,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 67.990 -20.520 68.330 ;
+        RECT -18.070 68.670 -7.590 69.010 ;
     END
   END WWL_B8
   PIN WWL_B9
@@ -552,7 +552,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 73.330 -20.520 73.670 ;
+        RECT -18.070 72.650 -7.590 72.990 ;
     END
   END WWL_B9
   PIN WWL_B10
@@ -561,7 +561,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 83.730 -20.520 84.070 ;
+        RECT -18.070 84.410 -7.590 84.750 ;
     END
   END WWL_B10
   PIN WWL_B11
@@ -570,7 +570,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 89.070 -20.520 89.410 ;
+        RECT -18.070 88.390 -7.590 88.730 ;
     END
   END WWL_B11
   PIN WWL_B12
@@ -579,7 +579,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 99.470 -20.520 99.810 ;
+        RECT -18.070 100.150 -7.590 100.490 ;
     END
   END WWL_B12
   PIN WWL_B13
@@ -588,7 +588,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 104.810 -20.520 105.150 ;
+        RECT -18.070 104.130 -7.590 104.470 ;
     END
   END WWL_B13
   PIN WWL_B14
@@ -597,7 +597,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 115.210 -20.520 115.550 ;
+        RECT -18.070 115.890 -7.590 116.230 ;
     END
   END WWL_B14
   PIN WWL_B15
@@ -606,7 +606,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -32.940 120.550 -20.520 120.890 ;
+        RECT -18.070 119.870 -7.590 120.210 ;
     END
   END WWL_B15
   PIN WE_A
@@ -615,7 +615,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 4.032000 ;
     PORT
       LAYER met1 ;
-        RECT -32.940 151.470 -30.870 151.730 ;
+        RECT -18.070 144.990 -16.350 145.250 ;
     END
   END WE_A
   PIN WE_B
@@ -624,7 +624,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 4.032000 ;
     PORT
       LAYER met1 ;
-        RECT -32.940 -25.810 -30.870 -25.550 ;
+        RECT -18.070 -19.330 -16.350 -19.070 ;
     END
   END WE_B
   PIN DIN_A0
@@ -633,7 +633,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 1.140 155.590 1.420 158.940 ;
+        RECT 1.140 149.110 1.420 150.640 ;
     END
   END DIN_A0
   PIN DIN_A1
@@ -642,7 +642,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 7.220 155.590 7.500 158.940 ;
+        RECT 7.220 149.110 7.500 150.640 ;
     END
   END DIN_A1
   PIN DIN_A2
@@ -651,7 +651,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 9.780 155.590 10.060 158.940 ;
+        RECT 9.780 149.110 10.060 150.640 ;
     END
   END DIN_A2
   PIN DIN_A3
@@ -660,7 +660,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 15.860 155.590 16.140 158.940 ;
+        RECT 15.860 149.110 16.140 150.640 ;
     END
   END DIN_A3
   PIN DIN_A4
@@ -669,7 +669,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 18.420 155.590 18.700 158.940 ;
+        RECT 18.420 149.110 18.700 150.640 ;
     END
   END DIN_A4
   PIN DIN_A5
@@ -678,7 +678,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 24.500 155.590 24.780 158.940 ;
+        RECT 24.500 149.110 24.780 150.640 ;
     END
   END DIN_A5
   PIN DIN_A6
@@ -687,7 +687,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 27.060 155.590 27.340 158.940 ;
+        RECT 27.060 149.110 27.340 150.640 ;
     END
   END DIN_A6
   PIN DIN_A7
@@ -696,7 +696,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 33.140 155.590 33.420 158.940 ;
+        RECT 33.140 149.110 33.420 150.640 ;
     END
   END DIN_A7
   PIN DIN_B0
@@ -705,7 +705,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 2.705 -33.020 2.985 -29.670 ;
+        RECT 2.705 -24.720 2.985 -23.190 ;
     END
   END DIN_B0
   PIN DIN_B1
@@ -714,7 +714,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 5.655 -33.020 5.935 -29.670 ;
+        RECT 5.655 -24.720 5.935 -23.190 ;
     END
   END DIN_B1
   PIN DIN_B2
@@ -723,7 +723,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 11.345 -33.020 11.625 -29.670 ;
+        RECT 11.345 -24.720 11.625 -23.190 ;
     END
   END DIN_B2
   PIN DIN_B3
@@ -732,7 +732,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 14.295 -33.020 14.575 -29.670 ;
+        RECT 14.295 -24.720 14.575 -23.190 ;
     END
   END DIN_B3
   PIN DIN_B4
@@ -741,7 +741,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 19.985 -33.020 20.265 -29.670 ;
+        RECT 19.985 -24.720 20.265 -23.190 ;
     END
   END DIN_B4
   PIN DIN_B5
@@ -750,7 +750,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 22.935 -33.020 23.215 -29.670 ;
+        RECT 22.935 -24.720 23.215 -23.190 ;
     END
   END DIN_B5
   PIN DIN_B6
@@ -759,7 +759,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 28.625 -33.020 28.905 -29.670 ;
+        RECT 28.625 -24.720 28.905 -23.190 ;
     END
   END DIN_B6
   PIN DIN_B7
@@ -768,7 +768,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 31.575 -33.020 31.855 -29.670 ;
+        RECT 31.575 -24.720 31.855 -23.190 ;
     END
   END DIN_B7
   PIN DOUT_A0
@@ -778,7 +778,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 0.720 144.990 1.000 158.940 ;
+        RECT 0.720 140.830 1.000 150.640 ;
     END
   END DOUT_A0
   PIN DOUT_A1
@@ -788,7 +788,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 7.640 144.990 7.920 158.940 ;
+        RECT 7.640 140.830 7.920 150.640 ;
     END
   END DOUT_A1
   PIN DOUT_A2
@@ -798,7 +798,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 9.360 144.990 9.640 158.940 ;
+        RECT 9.360 140.830 9.640 150.640 ;
     END
   END DOUT_A2
   PIN DOUT_A3
@@ -808,7 +808,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 16.280 144.990 16.560 158.940 ;
+        RECT 16.280 140.830 16.560 150.640 ;
     END
   END DOUT_A3
   PIN DOUT_A4
@@ -818,7 +818,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 18.000 144.990 18.280 158.940 ;
+        RECT 18.000 140.830 18.280 150.640 ;
     END
   END DOUT_A4
   PIN DOUT_A5
@@ -828,7 +828,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 24.920 144.990 25.200 158.940 ;
+        RECT 24.920 140.830 25.200 150.640 ;
     END
   END DOUT_A5
   PIN DOUT_A6
@@ -838,7 +838,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 26.640 144.990 26.920 158.940 ;
+        RECT 26.640 140.830 26.920 150.640 ;
     END
   END DOUT_A6
   PIN DOUT_A7
@@ -848,7 +848,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 33.560 144.990 33.840 158.940 ;
+        RECT 33.560 140.830 33.840 150.640 ;
     END
   END DOUT_A7
   PIN DOUT_B0
@@ -858,7 +858,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 3.125 -33.020 3.405 -19.070 ;
+        RECT 3.125 -24.720 3.405 -14.910 ;
     END
   END DOUT_B0
   PIN DOUT_B1
@@ -868,7 +868,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 5.235 -33.020 5.515 -19.070 ;
+        RECT 5.235 -24.720 5.515 -14.910 ;
     END
   END DOUT_B1
   PIN DOUT_B2
@@ -878,7 +878,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 11.765 -33.020 12.045 -19.070 ;
+        RECT 11.765 -24.720 12.045 -14.910 ;
     END
   END DOUT_B2
   PIN DOUT_B3
@@ -888,7 +888,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 13.875 -33.020 14.155 -19.070 ;
+        RECT 13.875 -24.720 14.155 -14.910 ;
     END
   END DOUT_B3
   PIN DOUT_B4
@@ -898,7 +898,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 20.405 -33.020 20.685 -19.070 ;
+        RECT 20.405 -24.720 20.685 -14.910 ;
     END
   END DOUT_B4
   PIN DOUT_B5
@@ -908,7 +908,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 22.515 -33.020 22.795 -19.070 ;
+        RECT 22.515 -24.720 22.795 -14.910 ;
     END
   END DOUT_B5
   PIN DOUT_B6
@@ -918,7 +918,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 29.045 -33.020 29.325 -19.070 ;
+        RECT 29.045 -24.720 29.325 -14.910 ;
     END
   END DOUT_B6
   PIN DOUT_B7
@@ -928,7 +928,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 31.155 -33.020 31.435 -19.070 ;
+        RECT 31.155 -24.720 31.435 -14.910 ;
     END
   END DOUT_B7
   PIN VDD
@@ -936,7 +936,7 @@ MACRO twin_rf
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT -32.090 -33.020 -31.790 -32.200 ;
+        RECT -17.370 -24.720 -17.070 -20.660 ;
     END
   END VDD
   PIN VSS
@@ -944,140 +944,156 @@ MACRO twin_rf
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT -32.690 -33.020 -32.390 -28.660 ;
+        RECT -17.870 -24.720 -17.570 -24.200 ;
     END
   END VSS
   OBS
       LAYER nwell ;
-        RECT -30.320 -32.420 36.845 158.340 ;
+        RECT -16.250 -22.020 36.845 147.940 ;
       LAYER li1 ;
-        RECT -30.140 -32.240 36.130 158.160 ;
+        RECT -16.070 -24.240 36.130 150.160 ;
       LAYER met1 ;
-        RECT -32.940 152.010 34.760 158.160 ;
-        RECT -30.590 151.190 34.760 152.010 ;
-        RECT -32.940 138.850 34.760 151.190 ;
-        RECT -31.190 138.030 34.760 138.850 ;
-        RECT -32.940 -25.270 34.760 138.030 ;
-        RECT -30.590 -26.090 34.760 -25.270 ;
-        RECT -32.940 -32.240 34.760 -26.090 ;
+        RECT -18.070 145.530 34.760 150.160 ;
+        RECT -16.070 144.710 34.760 145.530 ;
+        RECT -18.070 135.410 34.760 144.710 ;
+        RECT -16.570 134.590 34.760 135.410 ;
+        RECT -18.070 -18.790 34.760 134.590 ;
+        RECT -16.070 -19.610 34.760 -18.790 ;
+        RECT -18.070 -24.240 34.760 -19.610 ;
       LAYER met2 ;
-        RECT -32.690 144.710 0.440 158.940 ;
-        RECT 1.700 155.310 6.940 158.940 ;
-        RECT 1.280 144.710 7.360 155.310 ;
-        RECT 8.200 144.710 9.080 158.940 ;
-        RECT 10.340 155.310 15.580 158.940 ;
-        RECT 9.920 144.710 16.000 155.310 ;
-        RECT 16.840 144.710 17.720 158.940 ;
-        RECT 18.980 155.310 24.220 158.940 ;
-        RECT 18.560 144.710 24.640 155.310 ;
-        RECT 25.480 144.710 26.360 158.940 ;
-        RECT 27.620 155.310 32.860 158.940 ;
-        RECT 27.200 144.710 33.280 155.310 ;
-        RECT 34.120 144.710 34.440 158.940 ;
-        RECT -32.690 4.315 34.440 144.710 ;
-        RECT -32.690 -28.380 -11.350 4.315 ;
-        RECT -32.110 -31.920 -11.350 -28.380 ;
-        RECT -31.510 -32.200 -11.350 -31.920 ;
-        RECT -10.490 -32.200 -6.840 4.315 ;
-        RECT -5.980 -18.790 34.440 4.315 ;
-        RECT -5.980 -29.390 2.845 -18.790 ;
-        RECT -5.980 -32.200 2.425 -29.390 ;
-        RECT 3.685 -32.200 4.955 -18.790 ;
-        RECT 5.795 -29.390 11.485 -18.790 ;
-        RECT 6.215 -32.200 11.065 -29.390 ;
-        RECT 12.325 -32.200 13.595 -18.790 ;
-        RECT 14.435 -29.390 20.125 -18.790 ;
-        RECT 14.855 -32.200 19.705 -29.390 ;
-        RECT 20.965 -32.200 22.235 -18.790 ;
-        RECT 23.075 -29.390 28.765 -18.790 ;
-        RECT 23.495 -32.200 28.345 -29.390 ;
-        RECT 29.605 -32.200 30.875 -18.790 ;
-        RECT 31.715 -29.390 34.440 -18.790 ;
-        RECT 32.135 -32.200 34.440 -29.390 ;
+        RECT -17.870 140.550 0.440 150.640 ;
+        RECT 1.700 148.830 6.940 150.640 ;
+        RECT 1.280 140.550 7.360 148.830 ;
+        RECT 8.200 140.550 9.080 150.640 ;
+        RECT 10.340 148.830 15.580 150.640 ;
+        RECT 9.920 140.550 16.000 148.830 ;
+        RECT 16.840 140.550 17.720 150.640 ;
+        RECT 18.980 148.830 24.220 150.640 ;
+        RECT 18.560 140.550 24.640 148.830 ;
+        RECT 25.480 140.550 26.360 150.640 ;
+        RECT 27.620 148.830 32.860 150.640 ;
+        RECT 27.200 140.550 33.280 148.830 ;
+        RECT 34.120 140.550 34.440 150.640 ;
+        RECT -17.870 5.445 34.440 140.550 ;
+        RECT -17.870 -20.380 -16.200 5.445 ;
+        RECT -15.340 2.725 34.440 5.445 ;
+        RECT -17.870 -23.920 -17.650 -20.380 ;
+        RECT -16.790 -24.200 -16.200 -20.380 ;
+        RECT -14.740 -14.630 34.440 2.725 ;
+        RECT -14.740 -22.910 2.845 -14.630 ;
+        RECT -14.740 -24.200 2.425 -22.910 ;
+        RECT 3.685 -24.200 4.955 -14.630 ;
+        RECT 5.795 -22.910 11.485 -14.630 ;
+        RECT 6.215 -24.200 11.065 -22.910 ;
+        RECT 12.325 -24.200 13.595 -14.630 ;
+        RECT 14.435 -22.910 20.125 -14.630 ;
+        RECT 14.855 -24.200 19.705 -22.910 ;
+        RECT 20.965 -24.200 22.235 -14.630 ;
+        RECT 23.075 -22.910 28.765 -14.630 ;
+        RECT 23.495 -24.200 28.345 -22.910 ;
+        RECT 29.605 -24.200 30.875 -14.630 ;
+        RECT 31.715 -22.910 34.440 -14.630 ;
+        RECT 32.135 -24.200 34.440 -22.910 ;
       LAYER met3 ;
-        RECT -29.980 124.190 34.560 125.290 ;
-        RECT -15.170 123.050 34.560 124.190 ;
-        RECT -29.580 122.190 34.560 123.050 ;
-        RECT -25.070 121.290 34.560 122.190 ;
-        RECT -20.120 120.150 34.560 121.290 ;
-        RECT -29.980 115.950 34.560 120.150 ;
-        RECT -20.120 114.810 34.560 115.950 ;
-        RECT -25.070 113.910 34.560 114.810 ;
-        RECT -29.580 113.050 34.560 113.910 ;
-        RECT -15.170 111.910 34.560 113.050 ;
-        RECT -29.980 108.450 34.560 111.910 ;
-        RECT -15.170 107.310 34.560 108.450 ;
-        RECT -29.580 106.450 34.560 107.310 ;
-        RECT -25.070 105.550 34.560 106.450 ;
-        RECT -20.120 104.410 34.560 105.550 ;
-        RECT -29.980 100.210 34.560 104.410 ;
-        RECT -20.120 99.070 34.560 100.210 ;
-        RECT -25.070 98.170 34.560 99.070 ;
-        RECT -29.580 97.310 34.560 98.170 ;
-        RECT -15.170 96.170 34.560 97.310 ;
-        RECT -29.980 92.710 34.560 96.170 ;
-        RECT -15.170 91.570 34.560 92.710 ;
-        RECT -29.580 90.710 34.560 91.570 ;
-        RECT -25.070 89.810 34.560 90.710 ;
-        RECT -20.120 88.670 34.560 89.810 ;
-        RECT -29.980 84.470 34.560 88.670 ;
-        RECT -20.120 83.330 34.560 84.470 ;
-        RECT -25.070 82.430 34.560 83.330 ;
-        RECT -29.580 81.570 34.560 82.430 ;
-        RECT -15.170 80.430 34.560 81.570 ;
-        RECT -29.980 76.970 34.560 80.430 ;
-        RECT -15.170 75.830 34.560 76.970 ;
-        RECT -29.580 74.970 34.560 75.830 ;
-        RECT -25.070 74.070 34.560 74.970 ;
-        RECT -20.120 72.930 34.560 74.070 ;
-        RECT -29.980 68.730 34.560 72.930 ;
-        RECT -20.120 67.590 34.560 68.730 ;
-        RECT -25.070 66.690 34.560 67.590 ;
-        RECT -29.580 65.830 34.560 66.690 ;
-        RECT -15.170 64.690 34.560 65.830 ;
-        RECT -29.980 61.230 34.560 64.690 ;
-        RECT -15.170 60.090 34.560 61.230 ;
-        RECT -29.580 59.230 34.560 60.090 ;
-        RECT -25.070 58.330 34.560 59.230 ;
-        RECT -20.120 57.190 34.560 58.330 ;
-        RECT -29.980 52.990 34.560 57.190 ;
-        RECT -20.120 51.850 34.560 52.990 ;
-        RECT -25.070 50.950 34.560 51.850 ;
-        RECT -29.580 50.090 34.560 50.950 ;
-        RECT -15.170 48.950 34.560 50.090 ;
-        RECT -29.980 45.490 34.560 48.950 ;
-        RECT -15.170 44.350 34.560 45.490 ;
-        RECT -29.580 43.490 34.560 44.350 ;
-        RECT -25.070 42.590 34.560 43.490 ;
-        RECT -20.120 41.450 34.560 42.590 ;
-        RECT -29.980 37.250 34.560 41.450 ;
-        RECT -20.120 36.110 34.560 37.250 ;
-        RECT -25.070 35.210 34.560 36.110 ;
-        RECT -29.580 34.350 34.560 35.210 ;
-        RECT -15.170 33.210 34.560 34.350 ;
-        RECT -29.980 29.750 34.560 33.210 ;
-        RECT -15.170 28.610 34.560 29.750 ;
-        RECT -29.580 27.750 34.560 28.610 ;
-        RECT -25.070 26.850 34.560 27.750 ;
-        RECT -20.120 25.710 34.560 26.850 ;
-        RECT -29.980 21.510 34.560 25.710 ;
-        RECT -20.120 20.370 34.560 21.510 ;
-        RECT -25.070 19.470 34.560 20.370 ;
-        RECT -29.580 18.610 34.560 19.470 ;
-        RECT -15.170 17.470 34.560 18.610 ;
-        RECT -29.980 14.010 34.560 17.470 ;
-        RECT -15.170 12.870 34.560 14.010 ;
-        RECT -29.580 12.010 34.560 12.870 ;
-        RECT -25.070 11.110 34.560 12.010 ;
-        RECT -20.120 9.970 34.560 11.110 ;
-        RECT -29.980 5.770 34.560 9.970 ;
-        RECT -20.120 4.630 34.560 5.770 ;
-        RECT -25.070 3.730 34.560 4.630 ;
-        RECT -29.580 2.870 34.560 3.730 ;
-        RECT -15.170 1.730 34.560 2.870 ;
-        RECT -29.980 0.630 34.560 1.730 ;
+        RECT -12.620 124.500 34.560 125.290 ;
+        RECT -6.590 123.360 34.560 124.500 ;
+        RECT -10.750 122.700 34.560 123.360 ;
+        RECT -12.620 121.270 34.560 122.700 ;
+        RECT -11.350 120.610 34.560 121.270 ;
+        RECT -7.190 119.470 34.560 120.610 ;
+        RECT -12.620 116.630 34.560 119.470 ;
+        RECT -7.190 115.490 34.560 116.630 ;
+        RECT -11.350 114.830 34.560 115.490 ;
+        RECT -12.620 113.400 34.560 114.830 ;
+        RECT -10.750 112.740 34.560 113.400 ;
+        RECT -6.590 111.600 34.560 112.740 ;
+        RECT -12.620 108.760 34.560 111.600 ;
+        RECT -6.590 107.620 34.560 108.760 ;
+        RECT -10.750 106.960 34.560 107.620 ;
+        RECT -12.620 105.530 34.560 106.960 ;
+        RECT -11.350 104.870 34.560 105.530 ;
+        RECT -7.190 103.730 34.560 104.870 ;
+        RECT -12.620 100.890 34.560 103.730 ;
+        RECT -7.190 99.750 34.560 100.890 ;
+        RECT -11.350 99.090 34.560 99.750 ;
+        RECT -12.620 97.660 34.560 99.090 ;
+        RECT -10.750 97.000 34.560 97.660 ;
+        RECT -6.590 95.860 34.560 97.000 ;
+        RECT -12.620 93.020 34.560 95.860 ;
+        RECT -6.590 91.880 34.560 93.020 ;
+        RECT -10.750 91.220 34.560 91.880 ;
+        RECT -12.620 89.790 34.560 91.220 ;
+        RECT -11.350 89.130 34.560 89.790 ;
+        RECT -7.190 87.990 34.560 89.130 ;
+        RECT -12.620 85.150 34.560 87.990 ;
+        RECT -7.190 84.010 34.560 85.150 ;
+        RECT -11.350 83.350 34.560 84.010 ;
+        RECT -12.620 81.920 34.560 83.350 ;
+        RECT -10.750 81.260 34.560 81.920 ;
+        RECT -6.590 80.120 34.560 81.260 ;
+        RECT -12.620 77.280 34.560 80.120 ;
+        RECT -6.590 76.140 34.560 77.280 ;
+        RECT -10.750 75.480 34.560 76.140 ;
+        RECT -12.620 74.050 34.560 75.480 ;
+        RECT -11.350 73.390 34.560 74.050 ;
+        RECT -7.190 72.250 34.560 73.390 ;
+        RECT -12.620 69.410 34.560 72.250 ;
+        RECT -7.190 68.270 34.560 69.410 ;
+        RECT -11.350 67.610 34.560 68.270 ;
+        RECT -12.620 66.180 34.560 67.610 ;
+        RECT -10.750 65.520 34.560 66.180 ;
+        RECT -6.590 64.380 34.560 65.520 ;
+        RECT -12.620 61.540 34.560 64.380 ;
+        RECT -6.590 60.400 34.560 61.540 ;
+        RECT -10.750 59.740 34.560 60.400 ;
+        RECT -12.620 58.310 34.560 59.740 ;
+        RECT -11.350 57.650 34.560 58.310 ;
+        RECT -7.190 56.510 34.560 57.650 ;
+        RECT -12.620 53.670 34.560 56.510 ;
+        RECT -7.190 52.530 34.560 53.670 ;
+        RECT -11.350 51.870 34.560 52.530 ;
+        RECT -12.620 50.440 34.560 51.870 ;
+        RECT -10.750 49.780 34.560 50.440 ;
+        RECT -6.590 48.640 34.560 49.780 ;
+        RECT -12.620 45.800 34.560 48.640 ;
+        RECT -6.590 44.660 34.560 45.800 ;
+        RECT -10.750 44.000 34.560 44.660 ;
+        RECT -12.620 42.570 34.560 44.000 ;
+        RECT -11.350 41.910 34.560 42.570 ;
+        RECT -7.190 40.770 34.560 41.910 ;
+        RECT -12.620 37.930 34.560 40.770 ;
+        RECT -7.190 36.790 34.560 37.930 ;
+        RECT -11.350 36.130 34.560 36.790 ;
+        RECT -12.620 34.700 34.560 36.130 ;
+        RECT -10.750 34.040 34.560 34.700 ;
+        RECT -6.590 32.900 34.560 34.040 ;
+        RECT -12.620 30.060 34.560 32.900 ;
+        RECT -6.590 28.920 34.560 30.060 ;
+        RECT -10.750 28.260 34.560 28.920 ;
+        RECT -12.620 26.830 34.560 28.260 ;
+        RECT -11.350 26.170 34.560 26.830 ;
+        RECT -7.190 25.030 34.560 26.170 ;
+        RECT -12.620 22.190 34.560 25.030 ;
+        RECT -7.190 21.050 34.560 22.190 ;
+        RECT -11.350 20.390 34.560 21.050 ;
+        RECT -12.620 18.960 34.560 20.390 ;
+        RECT -10.750 18.300 34.560 18.960 ;
+        RECT -6.590 17.160 34.560 18.300 ;
+        RECT -12.620 14.320 34.560 17.160 ;
+        RECT -6.590 13.180 34.560 14.320 ;
+        RECT -10.750 12.520 34.560 13.180 ;
+        RECT -12.620 11.090 34.560 12.520 ;
+        RECT -11.350 10.430 34.560 11.090 ;
+        RECT -7.190 9.290 34.560 10.430 ;
+        RECT -12.620 6.450 34.560 9.290 ;
+        RECT -7.190 5.310 34.560 6.450 ;
+        RECT -11.350 4.650 34.560 5.310 ;
+        RECT -12.620 3.220 34.560 4.650 ;
+        RECT -10.750 2.560 34.560 3.220 ;
+        RECT -6.590 1.420 34.560 2.560 ;
+        RECT -12.620 0.630 34.560 1.420 ;
       LAYER met4 ;
-        RECT -26.500 0.630 -1.630 125.290 ;
+        RECT -12.430 0.630 -1.630 125.290 ;
   END
 END twin_rf
 END LIBRARY

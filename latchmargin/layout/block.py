@@ -9,15 +9,19 @@ Floor plan (x right, y up; array origin at 0, 0):
     [row cell r    ]  [ array rows x cols (lines reach 1.2 um left, VSS strap in that margin) ]
     [corner: buses ]  [ file B column circuits: the same column cell rotated, below the array ]
 
-Row cell (left of each row, flipped top-bottom on odd rows like the array's rows): one tier of six
-driver chains (rwl A, wwl A, wwl B, rwl B, ta2b, tb2a) on the array's VSS_A rail; vertical m2 buses on
-its left (VSS, VDD, PC) and through the ta2b/tb2a chains' inputs (TA2B, TB2A); word-line inputs come
-from the left edge on m3; every output climbs to m4 at its line's y and drops back to m1 (word lines)
-or m3 (transfer lines) beside the array.
+Row cell (left of each row, flipped top-bottom on odd rows like the array's rows), pitch-matched to the
+row: two tiers of half the row pitch, each with three driver chains (upper: TA2B, RWL_B, WWL_B; lower, its
+mirror image: TB2A, RWL_A, WWL_A), VDD rails on the row boundaries (shared with the neighbour rows), one
+VSS rail in the middle shared by both tiers; the wide pfets fold into more fingers than their nfets so a
+chain fits half a row. Vertical m2 buses on its left (VSS, VDD, PC) and through the ta2b/tb2a chains'
+inputs (TA2B, TB2A; the lower tier sits DX to the right so the two buses clear each other); word-line
+inputs come from the left edge on m3; every output climbs to m4 at its line's y and drops back to m1
+(word lines) or m3 (transfer lines) beside the array.
 
 Column cell (one per column and file, mirrored like the array's columns): six tiers of gates stacked
 away from the array: wbl chain, wblb chain, precharge (inverter + pfet), sense (inverter + fan-out-of-4),
-DIN inverter + nand(WE, DB), nand(WE, D). Nets run vertically on m2 lanes (the three bitlines of the
+DIN inverter + nand(WE, DB), nand(WE, D); tiers alternate upright and flipped so neighbours share a rail
+(tap band, n-well) instead of a spacing. Nets run vertically on m2 lanes (the three bitlines of the
 file come out of the array as lanes) and each gate pin reaches its lane on m1 inside its tier; PC and
 WE run across the whole width on m1 inside their tier. File B's bitlines sit at w - x - 0.335 of
 file A's, so B's column cell is A's with lanes moved 0.335 um, rotated 180 degrees.
@@ -35,19 +39,20 @@ from latchmargin.layout.magic import Drawing, Rect
 ROWS, COLS = twin_rf.ROWS, twin_rf.COLS
 HALF, TAP = periphery.HALF, periphery.TAP
 M2W = 0.28                 # m2 lane width (a via1 pad's width)
-GAP = 0.6                  # between chains of the row tier
-COL_FIRST = 1.2            # first column tier's origin above the array edge
-TIER_GAP = 1.0             # between column tiers (n-well to the next tier's p-tap band)
+GAP = 0.25                 # between chains of a row tier
+DX = 0.6                   # the lower row tier's offset (its TB2A bus clears the upper tier's TA2B bus)
+COL_FIRST = 0.8            # first column tier's origin above the array edge
 # lanes of the column cell (file A coordinates, column not mirrored)
 LANES = {"WBLB": 0.28, "WBL": 2.42, "RBL": 2.98, "WBL_N": 3.56, "WBLB_N": 3.98, "DIN": 1.28, "DOUT": 0.86}
 # file B (cell rotated 180 degrees): B's bitlines sit at w - x_A - 0.335, i.e. A's lanes + 0.335 before rotation
 LANES_B = {"WBLB": 0.615, "WBL": 2.755, "RBL": 3.315, "WBL_N": 3.755, "WBLB_N": 1.895, "DIN": 1.475,
            "DOUT": 1.055}
 # row cell: x of its buses, first chain
-U_VSS, U_VDD, U_PC, U_WE, U_CHAIN = 0.4, 1.0, 1.6, 2.2, 2.8
-CHAIN_ORDER = [("RWL_A", "rwl_stages"), ("WWL_A", "wwl_stages"), ("WWL_B", "wwl_stages"),
-               ("RWL_B", "rwl_stages"), ("TA2B", "xfer_stages"), ("TB2A", "xfer_stages")]
-IN_Y = {"RWL_A": 3.4, "WWL_A": 4.3, "WWL_B": 5.2, "RWL_B": 2.3}   # m3 input tracks (row coordinates)
+U_VSS, U_VDD, U_PC, U_WE, U_CHAIN = 0.35, 0.85, 1.35, 1.85, 2.0
+# upper tier (file B's lines, near the row's top edge), then the lower tier (mirror image: file A's)
+CHAIN_ORDER = [("TA2B", "xfer_stages"), ("RWL_B", "rwl_stages"), ("WWL_B", "wwl_stages"),
+               ("TB2A", "xfer_stages"), ("RWL_A", "rwl_stages"), ("WWL_A", "wwl_stages")]
+IN_Y = {"RWL_B": 5.22, "WWL_B": 5.88, "RWL_A": 7.87 - 5.22, "WWL_A": 7.87 - 5.88}   # m3 input tracks (row y)
 
 
 def _pins(rows, cols):
@@ -108,48 +113,58 @@ def _shift(d: Drawing, src: Drawing, dx: float, dy: float):
 
 # ---- the row cell
 def row_cell(blk: dict, g_arr: dict) -> tuple[Drawing, float, dict]:
-    """One row's drivers; returns (drawing, width, info). Row coordinates as the array's row 0."""
+    """One row's drivers in two tiers of half the row pitch; returns (drawing, width, info). Row
+    coordinates as the array's row 0. VDD rails on the row boundaries (shared with the flipped neighbour
+    rows and the array's VDD rails), one VSS rail in the middle shared by both tiers."""
     d = Drawing()
     h = g_arr["h"]
-    y0 = g_arr["vss"][0]                          # the tier sits on the array's VSS_A rail
+    ym0 = magic.snap(h / 2)                       # the shared VSS rail
     stages = [s for _, k in CHAIN_ORDER for s in blk[k]]
-    g = periphery.rows(stages)
-    ymid = y0 + g["y_mid"]
+    g = periphery.rows(stages, split=True)
+    assert g["H"] <= ym0, (g["H"], ym0)           # a tier fits half a row
+    g = dict(g, H=ym0)
     line_y = {n: (y1 + y2) / 2 for n, (_, y1, y2) in g_arr["rows"].items()}
-    x, ins, outs = U_CHAIN, {}, {}
-    for name, key in CHAIN_ORDER:
-        x_in = x + 0.30
-        for k, s in enumerate(blk[key]):
-            x = periphery.inverter(d, x, s, g, f"{name}_{k}")
-        d.rects[-1].x2 = x                        # the last drain bar ends at the chain's edge
-        ins[name], outs[name] = x_in, x - 0.1
-        x += GAP
-    x_end = x - GAP
-    for r in d.rects:
-        r.y1, r.y2 = round(r.y1 + y0, 3), round(r.y2 + y0, 3)
-    shifted = Drawing()
-    periphery.bands(shifted, U_CHAIN, x_end, g)
-    _shift(d, shifted, 0, y0)
-    # n-well on to the row's edge: merges with the flipped neighbour row's (else 1.27 um spacing)
-    d.box("nwell", U_CHAIN - 0.18, y0 + g["y_p"] - 0.18, x_end + 0.18, h)
-    # rails on to the buses (left) and VSS on to the array's VSS_A rail (right edge)
+    ins, outs, ymid, x_end = {}, {}, {}, 0.0
+    for tier, (x0, sign) in enumerate(((U_CHAIN, 1), (U_CHAIN + DX, -1))):
+        t = Drawing()
+        x = x0
+        for name, key in CHAIN_ORDER[tier * 3:tier * 3 + 3]:
+            x_in = x + 0.30
+            for k, s in enumerate(blk[key]):
+                x = periphery.inverter(t, x, s, g, f"{name}_{k}")
+            t.rects[-1].x2 = x                    # the last drain bar ends at the chain's edge
+            ins[name], outs[name] = x_in, x - 0.1
+            ymid[name] = ym0 + sign * g["y_mid"]
+            x += GAP
+        periphery.bands(t, x0, x - GAP, g)        # tap bands and n-well through the gaps
+        x_end = max(x_end, x - GAP)
+        for r in t.rects:
+            if tier and r.layer in ("psubdiffcont", "nsubdiffcont", "viali") and abs(r.y1 + r.y2) < 0.01:
+                continue                          # the VSS rail's contacts are the upper tier's
+            y1, y2 = sorted((ym0 + sign * r.y1, ym0 + sign * r.y2))
+            d.rects.append(Rect(r.layer, r.x1, round(y1, 3), r.x2, round(y2, 3), r.tag))
+    x_j = x_end + 0.4                             # VSS drops from the middle rail to the array's VSS_A
     x_t = x_end + 1.0                             # the drop back to the array's line layers
     W = magic.snap(x_t + 0.6)
-    d.box("metal1", U_VSS - 0.2, y0 - TAP, W, y0 + TAP)
-    d.box("metal1", U_VSS - 0.2, y0 + g["H"] - TAP, x_end, y0 + g["H"] + TAP)
-    via1(d, U_VSS, y0)
-    via1(d, U_VDD, y0 + g["H"])
-    d.box("metal1", U_VSS - 0.2, -TAP, W, TAP)    # VDD on the row boundary (meets the array's VDD rail)
-    via1(d, U_VDD, 0)
+    y_vss = g_arr["vss"][0]
+    # the lower tier's n-well on to the array's (which reaches left of the array on this boundary)
+    d.box("nwell", U_CHAIN + DX, -TAP - 0.18, W, ym0 - g["y_p"] + 0.18)
+    d.box("metal1", U_VSS - 0.2, ym0 - TAP, x_j + 0.17, ym0 + TAP)
+    d.box("metal1", x_j - 0.17, y_vss - TAP, x_j + 0.17, ym0 + TAP)
+    d.box("metal1", x_j - 0.17, y_vss - TAP, W, y_vss + TAP)
+    via1(d, U_VSS, ym0)
+    for yv in (0, h):                             # VDD on the row boundaries (meets the array's VDD rails)
+        d.box("metal1", U_VSS - 0.2, yv - TAP, W, yv + TAP)
+        via1(d, U_VDD, yv)
     for u in (U_VSS, U_VDD, U_PC):
         d.box("metal2", u - 0.15, 0, u + 0.15, h)
     for name, _ in CHAIN_ORDER:
-        yl = line_y[name]
+        yl, ym = line_y[name], ymid[name]
         # output: viali + via1 on the drain bar, m2 to the line's y, via2 + via3, m4 to x_t
         xo = outs[name]
-        viali(d, xo, ymid)
-        via1(d, xo, ymid)
-        vwire(d, "metal2", xo, ymid, yl)
+        viali(d, xo, ym)
+        via1(d, xo, ym)
+        vwire(d, "metal2", xo, ym, yl)
         via2(d, xo, yl)
         via3(d, xo, yl)
         hwire(d, "metal4", xo, x_t, yl)
@@ -161,15 +176,15 @@ def row_cell(blk: dict, g_arr: dict) -> tuple[Drawing, float, dict]:
         d.box(layer, x_t - 0.13, a, W, b)
         # input
         xi = ins[name]
-        viali(d, xi, ymid)
-        via1(d, xi, ymid)
+        viali(d, xi, ym)
+        via1(d, xi, ym)
         if name in IN_Y:
-            vwire(d, "metal2", xi, ymid, IN_Y[name])
+            vwire(d, "metal2", xi, ym, IN_Y[name])
             via2(d, xi, IN_Y[name])
             d.box("metal3", 0, IN_Y[name] - 0.17, xi + 0.17, IN_Y[name] + 0.17)
         else:                                     # TA2B / TB2A: a bus through every row
             d.box("metal2", xi - 0.15, 0, xi + 0.15, h)
-    return d, W, {"ins": ins, "y_vss": y0, "y_vdd": y0 + g["H"]}
+    return d, W, {"ins": ins}
 
 
 # ---- the column cell (file A coordinates: y = 0 on the array's top edge, x as column 0)
@@ -182,15 +197,35 @@ def column_cell(blk: dict, w: float, lanes: dict) -> tuple[Drawing, float, dict]
     for k in ("WBLB", "WBL", "RBL"):
         lane_span[k].append(-0.2)
 
+    tier = [0]
+
     def place(g, y0):
         t = Drawing()
         periphery.bands(t, 0, w, g)
         return t
 
     def finish(t: Drawing, g, y0):
-        _shift(d, t, 0, y0)
-        info["rails"] += [y0, y0 + g["H"]]
-        return y0 + g["H"] + TAP + 0.18 + TIER_GAP + TAP
+        """Tiers alternate upright / flipped so each shares its first rail with the previous tier (VSS
+        with VSS, VDD with VDD, one tap band and one n-well); the shared rail's tap contacts are the
+        previous tier's."""
+        k, H = tier[0], g["H"]
+        tier[0] += 1
+        flip = k % 2 == 1
+        shared = H if flip else 0.0
+        for r in t.rects:
+            if k and r.layer in ("psubdiffcont", "nsubdiffcont", "viali") and abs((r.y1 + r.y2) / 2 - shared) < 0.01:
+                continue
+            if flip:
+                r = Rect(r.layer, r.x1, round(H - r.y2, 3), r.x2, round(H - r.y1, 3), r.tag)
+            d.rects.append(r.moved(0, y0))
+        if not info["rails"]:
+            info["rails"].append(y0)
+        info["rails"].append(y0 + H)
+        return y0 + H
+
+    def ty(g, y_local):
+        """Block-cell y of a tier-local y for the tier about to be finished (at y)."""
+        return y + (g["H"] - y_local if tier[0] % 2 == 1 else y_local)
 
     def chain_in(t, x0, stages, g):
         x = x0
@@ -207,8 +242,8 @@ def column_cell(blk: dict, w: float, lanes: dict) -> tuple[Drawing, float, dict]
         ym = g["y_mid"]
         jog(t, 0.5, ym, ym - 0.6, L[lane_in])
         jog(t, x1 - 0.1, ym, ym + 0.6, L[lane_out])
-        lane_span[lane_in].append(y + ym - 0.6)
-        lane_span[lane_out].append(y + ym + 0.6)
+        lane_span[lane_in].append(ty(g, ym - 0.6))
+        lane_span[lane_out].append(ty(g, ym + 0.6))
         y = finish(t, g, y)
     # T3: precharge: driver inverter, then the pfet alone (drain = the read bitline)
     pre = blk["pre"]
@@ -221,9 +256,9 @@ def column_cell(blk: dict, w: float, lanes: dict) -> tuple[Drawing, float, dict]
     t.box("locali", 0.5 - HALF, ym - 0.6 - HALF, 0.5 + HALF, ym + HALF)
     viali(t, 0.5, ym - 0.6)
     t.box("metal1", 0, ym - 0.6 - 0.13, w, ym - 0.6 + 0.13)          # PC across the whole width
-    info["pc"] = y + ym - 0.6
+    info["pc"] = ty(g, ym - 0.6)
     jog(t, x - 0.1, ym, ym + 0.6, L["RBL"])
-    lane_span["RBL"].append(y + ym + 0.6)
+    lane_span["RBL"].append(ty(g, ym + 0.6))
     y = finish(t, g, y)
     # T4: sense inverter on the read bitline, fan-out-of-4 load; DOUT is the middle node
     sen = blk["sen"]
@@ -237,8 +272,8 @@ def column_cell(blk: dict, w: float, lanes: dict) -> tuple[Drawing, float, dict]
     ym = g["y_mid"]
     jog(t, 0.5, ym, ym - 0.6, L["RBL"])
     jog(t, xm, ym, ym + 0.6, L["DOUT"])
-    lane_span["RBL"].append(y + ym - 0.6)
-    lane_span["DOUT"].append(y + ym + 0.6)
+    lane_span["RBL"].append(ty(g, ym - 0.6))
+    lane_span["DOUT"].append(ty(g, ym + 0.6))
     y = finish(t, g, y)
     # T5: DIN inverter into nand(WE, DB) -> WBL_N;  T6: nand(WE, DIN) -> WBLB_N
     nand = blk["nand"]
@@ -253,17 +288,17 @@ def column_cell(blk: dict, w: float, lanes: dict) -> tuple[Drawing, float, dict]
         x = periphery.nand2(t, x, nand, g, "nand")
         m = t.meta["nand"]
         jog(t, x0 + 0.3, ym, ym - 0.6, L["DIN"])
-        lane_span["DIN"].append(y + ym - 0.6)
+        lane_span["DIN"].append(ty(g, ym - 0.6))
         # WE pad up to the m1 track across the width
         t.box("locali", m["a"] - HALF, ym - HALF, m["a"] + HALF, ym + 0.6 + HALF)
         viali(t, m["a"], ym + 0.6)
         t.box("metal1", 0, ym + 0.6 - 0.13, w, ym + 0.6 + 0.13)
-        info["we"].append(y + ym + 0.6)
+        info["we"].append(ty(g, ym + 0.6))
         # Y (c2's li strip) at the middle track to the lane
         jog(t, m["y"], ym, ym, L[lane_out])
-        lane_span[lane_out].append(y + ym)
+        lane_span[lane_out].append(ty(g, ym))
         y = finish(t, g, y)
-    top = magic.snap(y - TAP - TIER_GAP + 0.6)
+    top = magic.snap(y + TAP + 0.18 + 0.3)
     lane_span["DIN"].append(top)
     lane_span["DOUT"].append(top)
     for k, ys in lane_span.items():
@@ -591,9 +626,10 @@ def main(args=None) -> bool:
         "# Twin register file: the whole block laid out (generated by `python -m latchmargin block`)", "",
         "Every figure below comes from the run that wrote this file (latchmargin/layout/block.py).", "",
         "Floor plan: the twin array in the middle; left of every row its six driver chains (read and write "
-        "word lines of A and B, TA2B and TB2A lines) with the VSS/VDD/PC/TA2B/TB2A buses; file A's column "
-        "circuits (write-bitline chains, precharge, sense, DIN inverter and two NAND2) above, file B's "
-        "below; pins on the left (word lines, PC, WE), top (DIN_A, DOUT_A) and bottom (DIN_B, DOUT_B, "
+        "word lines of A and B, TA2B and TB2A lines) in two tiers of half the row pitch (VDD rails shared "
+        "with the neighbour rows, VSS shared between the tiers) with the VSS/VDD/PC/TA2B/TB2A buses; file A's "
+        "column circuits (write-bitline chains, precharge, sense, DIN inverter and two NAND2; six tiers at the "
+        "column pitch sharing rails pairwise) above, file B's below; pins on the left (word lines, PC, WE), top (DIN_A, DOUT_A) and bottom (DIN_B, DOUT_B, "
         "TA2B, TB2A, VDD, VSS) edges, in pattern.pins order. Devices and sizes as cells/twin_rf.spice.j2.",
         "", f"![block layout 16x8](plots/{png.name})", "",
         "| check | verdict | evidence |", "|---|---|---|", *rows_md, "",
@@ -605,11 +641,14 @@ def main(args=None) -> bool:
         f"{L4.area_um2 / 32:.2f} |",
         f"| array 16x8 alone (cell pitches) | | {a['array_um2']:.0f} | {a['um2_per_bit']:.2f} |",
         *[f"| {n} | | | {v} |" for n, v in twin_rf.PEERS], "",
-        f"The array is {a['array_um2'] / L16.area_um2 * 100:.0f} % of the 16x8 block: the periphery is "
-        "drawn in one tier per row and one gate per tier per column at the cell pitch (easy to route and "
-        "check, not packed); per bit " + ", ".join(
+        f"The array is {a['array_um2'] / L16.area_um2 * 100:.0f} % of the 16x8 block. Packing (this layout "
+        "against the first one, 67.50 x 191.96 um = 50.6 um2/bit): row drivers pitch-matched in two "
+        "half-row tiers with shared rails (row cell about half as wide), column tiers sharing rails "
+        "(no tier gap), tighter bus pitch and chain gaps; per bit " + ", ".join(
             f"{'above' if L16.area_um2 / 256 > v else 'below'} {n.split(' (')[0]} ({v})" for n, v in twin_rf.PEERS)
-        + ".", "",
+        + ". What is left: the column circuits are still one gate pair per tier at the 4.32 um pitch (six "
+        "tiers, about 24 um per file); the corners (row-cell width x column height) are empty but inside "
+        "the bounding box.", "",
         "## Notes", "",
         "- LVS is flat (the block flattened in Magic, every device at the top) against the template's "
         "subckts, which netgen flattens; parallel fingers of wide gates merge as netgen merges them.",

@@ -29,20 +29,27 @@ def fingers(w: float, mf: float = MAX_FINGER) -> int:
     return max(1, math.ceil(round(w / mf, 6)))
 
 
-def rows(stages: list[dict], mf: float = MAX_FINGER) -> dict:
+def rows(stages: list[dict], mf: float = MAX_FINGER, split: bool = False) -> dict:
     """The y plan shared by every inverter of a chain (rows as tall as the widest finger); mf the widest
-    finger allowed (wider fingers make a taller, narrower gate)."""
+    finger allowed (wider fingers make a taller, narrower gate). split: the pfet may have more fingers
+    than the nfet (nf_p), for a lower gate."""
     fn = max(magic.snap(s["wn"] / nf(s, mf)) for s in stages)
-    fp = max(magic.snap(s["wp"] / nf(s, mf)) for s in stages)
+    fp = max(magic.snap(s["wp"] / (nf_p(s, mf) if split else nf(s, mf))) for s in stages)
     y_n = TAP + 0.30                           # ndiff bottom: tap/diff spacing from the p-tap band
     y_mid = y_n + fn + 0.30                    # middle: poly bar + li bar
     y_p = y_mid + 0.62                         # pdiff bottom: n-well (0.18 enclosure) 0.34 from ndiff
-    return {"y_n": y_n, "y_mid": y_mid, "y_p": y_p, "H": magic.snap(y_p + fp + 0.30 + TAP), "mf": mf}
+    return {"y_n": y_n, "y_mid": y_mid, "y_p": y_p, "H": magic.snap(y_p + fp + 0.30 + TAP), "mf": mf,
+            "split": split}
 
 
 def nf(s: dict, mf: float = MAX_FINGER) -> int:
     """Fingers of an inverter: as the widest one needs, but never an nfet finger below 0.42 um."""
     return max(1, min(max(fingers(s["wn"], mf), fingers(s["wp"], mf)), int(round(s["wn"] / 0.42, 6))))
+
+
+def nf_p(s: dict, mf: float = MAX_FINGER) -> int:
+    """Fingers of the pfet when it may have more than the nfet: as many as its own width needs."""
+    return max(nf(s, mf), fingers(s["wp"], mf))
 
 
 def bands(d: Drawing, x0: float, x1: float, g: dict):
@@ -59,8 +66,9 @@ def bands(d: Drawing, x0: float, x1: float, g: dict):
 def inverter(d: Drawing, x0: float, s: dict, g: dict, tag: str = "", nmos: bool = True) -> float:
     """Paint one inverter (s = {wn, wp}) with its left edge at x0 on the y plan g. Returns its right edge.
     nmos=False draws the P half only (the precharge pfet: gate from the pad, drain on the li bar)."""
-    n_f = nf(s, g.get("mf", MAX_FINGER))
-    fn, fp = magic.snap(s["wn"] / n_f), magic.snap(s["wp"] / n_f)
+    n_n = nf(s, g.get("mf", MAX_FINGER))
+    n_f = nf_p(s, g.get("mf", MAX_FINGER)) if g.get("split") else n_n    # pfet fingers (>= nfet's)
+    fn, fp = magic.snap(s["wn"] / n_n), magic.snap(s["wp"] / n_f)
     y_n, y_mid, y_p, H = g["y_n"], g["y_mid"], g["y_p"], g["H"]
     y_nt, y_pt = y_n + fn, y_p + fp
     xa = x0 + 0.30                             # input pad centre
@@ -69,7 +77,7 @@ def inverter(d: Drawing, x0: float, s: dict, g: dict, tag: str = "", nmos: bool 
     x1 = magic.snap(cols[-1] + HALF + 0.06 + 0.3)
     dext = HALF + 0.06
     if nmos:
-        d.box("ndiff", cols[0] - dext, y_n, cols[-1] + dext, y_nt, tag)
+        d.box("ndiff", cols[0] - dext, y_n, cols[n_n] + dext, y_nt, tag)
     d.box("pdiff", cols[0] - dext, y_p, cols[-1] + dext, y_pt, tag)
     d.box("nwell", x0 - 0.18, y_p - 0.18, x1 + 0.18, H + TAP + 0.18)   # overhangs merge in a chain
     # taps and rails across the whole cell (they merge with the neighbour's)
@@ -83,27 +91,29 @@ def inverter(d: Drawing, x0: float, s: dict, g: dict, tag: str = "", nmos: bool 
             d.box("psubdiffcont" if yc == 0 else "nsubdiffcont", xs, yc - HALF, xs + CT, yc + HALF)
             d.box("viali", xs, yc - HALF, xs + CT, yc + HALF)
             xs += 0.36
-    # gates and the poly bar
+    # gates and the poly bar (gates past the nfet's fingers are pfet-only)
     for k in range(n_f):
         xg = (cols[k] + cols[k + 1]) / 2
-        d.box("poly", xg - L / 2, y_n - 0.13 if nmos else y_mid - HALF - 0.08, xg + L / 2, y_pt + 0.13, tag)
+        full = nmos and k < n_n
+        d.box("poly", xg - L / 2, y_n - 0.13 if full else y_mid - HALF - 0.08, xg + L / 2, y_pt + 0.13, tag)
     d.box("poly", xa - HALF - 0.05, y_mid - HALF - 0.08, cols[-1] - 0.2, y_mid + HALF + 0.08)
     d.box("polycont", xa - HALF, y_mid - HALF, xa + HALF, y_mid + HALF)
     d.box("locali", xa - HALF - 0.08, y_mid - HALF, xa + HALF + 0.08, y_mid + HALF)
     # contacts: sources to the rails, drains to the middle li bar
     for k, xc in enumerate(cols):
-        for y1, y2, c in ((y_n, y_nt, "ndiffc"), (y_p, y_pt, "pdiffc"))[0 if nmos else 1:]:
+        has_n = nmos and k <= n_n
+        for y1, y2, c in ((y_n, y_nt, "ndiffc"), (y_p, y_pt, "pdiffc"))[0 if has_n else 1:]:
             n = max(1, int((y2 - y1 - 0.12 + 0.17) // 0.34))
             for i in range(n):
                 yc = y1 + 0.06 + HALF + i * 0.34
                 d.box(c, xc - HALF, yc - HALF, xc + HALF, yc + HALF)
             d.box("locali", xc - HALF, y1 - 0.02, xc + HALF, max(y2 - 0.06, yc + HALF + 0.08))
         if k % 2 == 0:
-            if nmos:
+            if has_n:
                 d.box("locali", xc - HALF, 0, xc + HALF, y_n + 0.2)
             d.box("locali", xc - HALF, y_pt - 0.2, xc + HALF, H)
         else:
-            d.box("locali", xc - HALF, y_nt - 0.2 if nmos else y_mid - HALF, xc + HALF, y_p + 0.2)
+            d.box("locali", xc - HALF, y_nt - 0.2 if has_n else y_mid - HALF, xc + HALF, y_p + 0.2)
     drains = cols[1::2]
     d.box("locali", drains[0] - HALF, y_mid - HALF, x1 + 0.3 + 0.08, y_mid + HALF)   # on to the next input
     return x1

@@ -2,7 +2,7 @@
 
 Every figure below comes from the run that wrote this file (latchmargin/layout/block.py).
 
-Floor plan: the twin array in the middle; left of every row its six driver chains (read and write word lines of A and B, TA2B and TB2A lines) with the VSS/VDD/PC/TA2B/TB2A buses; file A's column circuits (write-bitline chains, precharge, sense, DIN inverter and two NAND2) above, file B's below; pins on the left (word lines, PC, WE), top (DIN_A, DOUT_A) and bottom (DIN_B, DOUT_B, TA2B, TB2A, VDD, VSS) edges, in pattern.pins order. Devices and sizes as cells/twin_rf.spice.j2.
+Floor plan: the twin array in the middle; left of every row its six driver chains (read and write word lines of A and B, TA2B and TB2A lines) in two tiers of half the row pitch (VDD rails shared with the neighbour rows, VSS shared between the tiers) with the VSS/VDD/PC/TA2B/TB2A buses; file A's column circuits (write-bitline chains, precharge, sense, DIN inverter and two NAND2; six tiers at the column pitch sharing rails pairwise) above, file B's below; pins on the left (word lines, PC, WE), top (DIN_A, DOUT_A) and bottom (DIN_B, DOUT_B, TA2B, TB2A, VDD, VSS) edges, in pattern.pins order. Devices and sizes as cells/twin_rf.spice.j2.
 
 ![block layout 16x8](plots/block_layout.png)
 
@@ -11,28 +11,28 @@ Floor plan: the twin array in the middle; left of every row its six driver chain
 | block 16x8: Magic drc(full) | PASS | magic drc(full): 0 errors (none) |
 | block 16x8: KLayout feol+beol | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | block 16x8: flat LVS (properties, pins) vs pattern.block_netlist(16, 8) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
-| block 16x8 with read_gate_open at row 9 col 3 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 1512 (layout) vs 1511 (schematic); twin_rf_flat: pins differ ['TA2B', 'TB2A', 'PC', 'WE_B', 'WE_A', 'WWL_B13', 'WWL_A4', 'WWL_A12', 'WWL_B9', 'WWL_A2', 'WWL... |
+| block 16x8 with read_gate_open at row 9 col 3 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 1512 (layout) vs 1511 (schematic); twin_rf_flat: pins differ ['RWL_B11', 'RWL_A11', 'RWL_A0', 'RWL_B0', 'RWL_B2', 'RWL_B15', 'RWL_A15', 'RWL_B1', 'RWL_B8', ... |
 | block 16x8: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_c.spice` (3.2 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); op I(VDD) 105 uA, inputs at 0 V |
-| block 16x8: RC extraction, subckt twin_rf, pins in order, devices | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_rc.spice` (6.6 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); op not run (over 300 s at this size) |
+| block 16x8: RC extraction, subckt twin_rf, pins in order, devices | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_rc.spice` (6.1 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); op not run (over 300 s at this size) |
 | block 4x4: Magic drc(full) | PASS | magic drc(full): 0 errors (none) |
 | block 4x4: KLayout feol+beol | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | block 4x4: flat LVS (properties, pins) vs pattern.block_netlist(4, 4) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
-| block 4x4 with read_gate_open at row 3 col 1 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 312 (layout) vs 311 (schematic); twin_rf_flat: pins differ ['DOUT_A2', 'DOUT_A3', 'DOUT_A0', 'DOUT_B2', 'DOUT_A1', 'DOUT_B1', 'DOUT_B0', 'DOUT_B3', 'DIN_A2'... |
-| block 4x4: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_c.spice` (0.5 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.429 uA, inputs at 0 V |
-| block 4x4: RC extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_rc.spice` (1.1 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.429 uA, inputs at 0 V |
+| block 4x4 with read_gate_open at row 3 col 1 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 312 (layout) vs 311 (schematic); twin_rf_flat: pins differ ['WWL_B2', 'WWL_A1', 'WWL_A0', 'WWL_B3', 'WWL_A3', 'WWL_A2', 'WWL_B0', 'WWL_B1', 'RWL_B2', 'RWL_A... |
+| block 4x4: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_c.spice` (0.5 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.469 uA, inputs at 0 V |
+| block 4x4: RC extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_rc.spice` (1.0 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.469 uA, inputs at 0 V |
 
 ## Area (a twin cell holds 2 bits: the 16x8 block holds 256)
 
 | what | um x um | um2 | um2 per bit |
 |---|---|---|---|
-| block 16x8 (bounding box, periphery and buses) | 67.50 x 191.96 | 12957 | 50.61 |
-| block 4x4 (CI form) | 47.58 x 97.50 | 4639 | 144.97 |
+| block 16x8 (bounding box, periphery and buses) | 52.63 x 175.36 | 9229 | 36.05 |
+| block 4x4 (CI form) | 34.91 x 80.90 | 2824 | 88.26 |
 | array 16x8 alone (cell pitches) | | 4352 | 17.00 |
 | DFFRAM (standard-cell RAM, published) | | | 38.0 |
 | OpenRAM sky130 1 kB (published) | | | 21.5 |
 | sky130_fd_sc_hd dlxtp_1 latch (cell area, 1 bit) | | | 15.01 |
 
-The array is 34 % of the 16x8 block: the periphery is drawn in one tier per row and one gate per tier per column at the cell pitch (easy to route and check, not packed); per bit above DFFRAM (38.0), above OpenRAM sky130 1 kB (21.5), above sky130_fd_sc_hd dlxtp_1 latch (15.01).
+The array is 47 % of the 16x8 block. Packing (this layout against the first one, 67.50 x 191.96 um = 50.6 um2/bit): row drivers pitch-matched in two half-row tiers with shared rails (row cell about half as wide), column tiers sharing rails (no tier gap), tighter bus pitch and chain gaps; per bit below DFFRAM (38.0), above OpenRAM sky130 1 kB (21.5), above sky130_fd_sc_hd dlxtp_1 latch (15.01). What is left: the column circuits are still one gate pair per tier at the 4.32 um pitch (six tiers, about 24 um per file); the corners (row-cell width x column height) are empty but inside the bounding box.
 
 ## Notes
 

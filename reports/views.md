@@ -16,6 +16,6 @@ Cells: SIZE = tile pitch; block: SIZE = bounding box of its GDS (read by KLayout
 |---|---|---|---|---|---|
 | cell8t.lef | cell8t | 3.985 x 2.805 | 7 | 3.985 x 2.805 | match |
 | twin_cell.lef | twin_cell | 4.320 x 7.870 | 14 | 4.320 x 7.870 | match |
-| twin_rf16x8.lef | twin_rf | 69.785 x 191.960 | 103 | 69.785 x 191.960 | match |
+| twin_rf16x8.lef | twin_rf | 54.915 x 175.360 | 103 | 54.915 x 175.360 | match |
 
-The block's outline from layout.block is 67.500 x 191.960 um; its geometry reaches -32.940 .. 36.845 x -33.020 .. 158.940 um (wells and local interconnect of the edge cells past the outline), so the LEF box is the geometry's box.
+The block's outline from layout.block is 52.630 x 175.360 um; its geometry reaches -18.070 .. 36.845 x -24.720 .. 150.640 um (wells and local interconnect of the edge cells past the outline), so the LEF box is the geometry's box.
