@@ -1,5 +1,5 @@
 """10T cell at tt 27 C: the assist raises the write trip, the column mate on the collapsed virtual supply
-keeps its hold SNM row and its data, and (once drawn) the layout is DRC/LVS clean."""
+keeps its hold SNM row and its data, and the layout is DRC/LVS clean with its planted VVDD cut caught."""
 import pytest
 
 from latchmargin import cell10t, cells, spec
@@ -44,7 +44,19 @@ def test_dead_assist_loses_write_trip_at_fs_125():
     assert wt and not ROWS["write_trip"].passes(wt[0]), wt
 
 
-@pytest.mark.skipif(signoff.generator("cell10t") is None, reason="latchmargin/layout/cell10t.py not drawn yet")
-def test_layout_drc_lvs_clean(tmp_path):
-    s = signoff.signoff_cell("cell10t", signoff.generator("cell10t"), tmp_path)
-    assert s.magic.ok and s.klayout.ok and s.lvs.ok, (s.magic.evidence, s.klayout.evidence, s.lvs.line)
+def test_layout_drc_lvs_clean_and_vvdd_cut_caught(tmp_path):
+    """Cell DRC with both tools, LVS with properties, and the planted cut of the pull-ups' VVDD via."""
+    from latchmargin.layout import drc, lvs
+    build = signoff.generator("cell10t")
+    assert build is not None, "latchmargin/layout/cell10t.py missing"
+    lay = build(tmp_path / "cell")
+    m, k = drc.magic_drc(lay), drc.klayout_drc(lay)
+    assert m.ok and m.total == 0, m.evidence
+    assert k.ok and k.categories_run > 100, k.evidence
+    schem = lvs.schematic("cell10t", tmp_path / "schematic")
+    r = lvs.lvs(lay, schem, "cell10t")
+    assert r.ok, r.line
+    assert lay.pins == ["WBL", "WBLB", "RBL", "WWL", "WCOL", "RWL", "VVDD", "VDD", "VSS"]
+    row = signoff.check_fault(build, "vvdd_cut", schem, "cell10t", tmp_path / "vvdd_cut",
+                              clean={"magic": m.ok, "klayout": k.ok, "lvs": r.ok})
+    assert row.caught and "VVDD" in row.evidence, row.evidence

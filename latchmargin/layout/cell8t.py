@@ -33,6 +33,67 @@ VIA = 0.26         # via1 as drawn in Magic (cut plus its borders)
 RAIL = 0.115       # half the VSS rail / tap band: centred on the bottom edge, shared by the mirror
 
 
+class Painter:
+    """The drawing helpers of a cell row (contacts, pads in the pad row at y_pc, gates, li, bitlines);
+    shared by the cells drawn on the 8T's row (cell8t, cell10t)."""
+
+    def __init__(self, d: Drawing, y_pc: float, yc_n: float, H: float, L: float):
+        self.d, self.y_pc, self.yc_n, self.H, self.L = d, y_pc, yc_n, H, L
+
+    def cut(self, layer, xc, yc, tag=""):
+        self.d.box(layer, xc - HALF, yc - HALF, xc + HALF, yc + HALF, tag)
+
+    def dcont(self, layer, xc, yc, tag=""):     # diff contact with li 0.08 above/below
+        self.cut(layer, xc, yc, tag)
+        self.d.box("locali", xc - HALF, yc - HALF - 0.08, xc + HALF, yc + HALF + 0.08)
+
+    def pad(self, xc, tag=""):                  # poly contact in the pad row, poly/li 0.08 above/below
+        y_pc = self.y_pc
+        self.d.box("poly", xc - HALF - 0.05, y_pc - 0.08, xc + HALF + 0.05, y_pc + CT + 0.08, tag + "_poly")
+        self.cut("polycont", xc, y_pc + HALF, tag + "_pc")
+        self.d.box("locali", xc - HALF, y_pc - 0.08, xc + HALF, y_pc + CT + 0.08, tag + "_li")
+
+    def gate(self, xc, y1, y2, tag, l=None):
+        l = self.L if l is None else l
+        self.d.box("poly", xc - l / 2, y1, xc + l / 2, y2, tag)
+
+    def vli(self, xc, y1, y2, tag=""):
+        self.d.box("locali", xc - HALF, y1, xc + HALF, y2, tag)
+
+    def hli(self, x1, x2, yb, tag=""):
+        self.d.box("locali", x1 - HALF, yb, x2 + HALF, yb + CT, tag)
+
+    def bitline(self, xc, yc, tag):             # N-row contact up to a via stack and a vertical m2 line
+        self.vli(xc, self.yc_n, yc + HALF)
+        self.cut("viali", xc, yc)
+        self.d.box("metal1", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
+        self.d.box("via1", xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
+        self.d.box("metal2", xc - 0.16, 0, xc + 0.16, self.H, tag)
+
+
+def cross_couple(p: Painter, x: dict, yc_p: float, y_low: float, y_high: float) -> None:
+    """The 6T core's cross-couple, all li. Q: column c1 (N and P drains), track in the P row (y_high) over
+    to a pad left of g3. QB: column c3, track in the N row (y_low) over to a pad right of g2; then rd's
+    gate: a pad left of g5, li down to the N-row track back to Q's column."""
+    y_pc, d = p.y_pc, p.d
+    off = 0.125
+    p.vli(x["c1"], p.yc_n, yc_p, "q_col")
+    p.vli(x["c3"], p.yc_n, yc_p, "qb_col")
+    p.pad(x["g3"] - off, "q_pad")
+    d.box("poly", x["g3"] - off, y_pc - 0.08, x["g3"], y_pc + CT + 0.08)
+    p.vli(x["g3"] - off, y_pc, y_high + CT)
+    p.hli(x["c1"], x["g3"] - off, y_high, "q_track")
+    p.pad(x["g2"] + off, "qb_pad")
+    d.box("poly", x["g2"], y_pc - 0.08, x["g2"] + off, y_pc + CT + 0.08)
+    p.vli(x["g2"] + off, y_low, y_pc + CT)
+    p.hli(x["g2"] + off, x["c3"], y_low, "qb_track")
+    xq = x["g5"] - 0.045
+    p.pad(xq, "rd_pad")
+    d.box("poly", xq, y_pc - 0.08, x["g5"], y_pc + CT + 0.08)
+    p.vli(xq, y_low, y_pc + CT)
+    p.hli(xq, x["c1"], y_low, "q_read")
+
+
 def draw(s: dict) -> tuple[Drawing, float, float]:
     """Paint one 8T cell with its lower-left at the origin. s: sizes['cell8t']. Returns (drawing, W, H)."""
     d = Drawing()
@@ -72,33 +133,8 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     y_high = yc_p - HALF - 0.08 - 0.17 - CT     # li track below the P contacts' pads
     y_rwl = y_high                              # RWL m1 track (left part: no P row there)
 
-    def cut(layer, xc, yc, tag=""):
-        d.box(layer, xc - HALF, yc - HALF, xc + HALF, yc + HALF, tag)
-
-    def dcont(layer, xc, yc, tag=""):           # diff contact with li 0.08 above/below
-        cut(layer, xc, yc, tag)
-        d.box("locali", xc - HALF, yc - HALF - 0.08, xc + HALF, yc + HALF + 0.08)
-
-    def pad(xc, tag=""):                        # poly contact in the pad row, poly/li 0.08 above/below
-        d.box("poly", xc - HALF - 0.05, y_pc - 0.08, xc + HALF + 0.05, y_pc + CT + 0.08, tag + "_poly")
-        cut("polycont", xc, y_pc + HALF, tag + "_pc")
-        d.box("locali", xc - HALF, y_pc - 0.08, xc + HALF, y_pc + CT + 0.08, tag + "_li")
-
-    def gate(xc, y1, y2, tag, l=L):
-        d.box("poly", xc - l / 2, y1, xc + l / 2, y2, tag)
-
-    def vli(xc, y1, y2, tag=""):
-        d.box("locali", xc - HALF, y1, xc + HALF, y2, tag)
-
-    def hli(x1, x2, yb, tag=""):
-        d.box("locali", x1 - HALF, yb, x2 + HALF, yb + CT, tag)
-
-    def bitline(xc, yc, tag):
-        vli(xc, yc_n, yc + HALF)
-        cut("viali", xc, yc)
-        d.box("metal1", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
-        d.box("via1", xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
-        d.box("metal2", xc - 0.16, 0, xc + 0.16, H, tag)
+    p = Painter(d, y_pc, yc_n, H, L)
+    cut, dcont, pad, gate, vli, hli, bitline = p.cut, p.dcont, p.pad, p.gate, p.vli, p.hli, p.bitline
 
     # Rails: VSS m1 on the bottom edge, VDD m1 on the top edge. Taps are islands on the top corners: the
     # n-tap top-right in the n-well beside the P row, the p-tap top-left (no P row there), tied to the
@@ -166,23 +202,7 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
 
     # cross-couple, all li. Q: column c1 (N and P drains), track in the P row over to a pad left of g3.
     # QB: column c3, track in the N row over to a pad right of g2. Pads share the pad row.
-    off = 0.125
-    vli(x["c1"], yc_n, yc_p, "q_col")
-    vli(x["c3"], yc_n, yc_p, "qb_col")
-    pad(x["g3"] - off, "q_pad")
-    d.box("poly", x["g3"] - off, y_pc - 0.08, x["g3"], y_pc + CT + 0.08)
-    vli(x["g3"] - off, y_pc, y_high + CT)
-    hli(x["c1"], x["g3"] - off, y_high, "q_track")
-    pad(x["g2"] + off, "qb_pad")
-    d.box("poly", x["g2"], y_pc - 0.08, x["g2"] + off, y_pc + CT + 0.08)
-    vli(x["g2"] + off, y_low, y_pc + CT)
-    hli(x["g2"] + off, x["c3"], y_low, "qb_track")
-    # rd's gate (Q): pad left of g5, li down to a track in the N row back to Q's column
-    xq = x["g5"] - 0.045
-    pad(xq, "rd_pad")
-    d.box("poly", xq, y_pc - 0.08, x["g5"], y_pc + CT + 0.08)
-    vli(xq, y_low, y_pc + CT)
-    hli(xq, x["c1"], y_low, "q_read")
+    cross_couple(p, x, yc_p, y_low, y_high)
 
     # internal net names (non-port labels) so extracted netlists keep the template's node names
     ym = (yc_n + yc_p) / 2
