@@ -375,7 +375,19 @@ Hand model: alpha-power law smoothed through threshold (alpha {ALPHA}, n {SUB_N}
 un/up {MOBILITY_RATIO:g}, DIBL eta {DIBL_ETA} V/V: assumptions), with the cell devices' constant-current
 thresholds run now (benches/mismatch, nominal):
 
-{_md_table(["point", "Vt pd (V)", "|Vt| pu (V)", "Vt acc (V)"], vt_rows)}
+{_md_table(["point", "Vt pd (V)", "abs Vt pu (V)", "Vt acc (V)"], vt_rows)}
 
 {_md_table(["row", "1.8 V limit", "1.2 V derived", "1.2 V yaml", "why"], table)}
 """
+
+
+def write_low_supply_section(path=None) -> dict:
+    """(Re)write only the 1.2 V section of reports/hand_analysis.md (the lowvdd step runs this; `hand`
+    writes the whole file). Returns the derived limits."""
+    path = path or REPORTS / "hand_analysis.md"
+    vts = cell_vts()
+    limits = low_supply_limits(vts)
+    text = path.read_text() if path.exists() else "# Hand analysis\n"
+    head = text.split("\n## 1.2 V low-supply mode")[0].rstrip("\n") + "\n"
+    path.write_text(head + low_supply_section(vts, limits))
+    return limits
