@@ -71,6 +71,7 @@ def all_faults(layout_rows=None) -> list[Fault]:
         out.append(Fault(f.cell, f.fault, f.expected, f.caught, f.evidence))
     out.append(read_snm_fault_6t())
     out.append(pattern_fault())
+    out.append(extracted_pattern_fault())
     return out
 
 
@@ -99,6 +100,31 @@ def pattern_fault(cell=(1, 2, "a")) -> Fault:
           f"fault: {len(mb)} wrong reads at {sorted(at)}; clean: {len(mc)} wrong reads")
     return Fault(f"twin_rf {rc.job.params['rows']}x{rc.job.params['cols']}", "read-stack gate opened (block "
                  "netlist)", "pattern test", caught, ev)
+
+
+def extracted_pattern_fault(cell=(1, 2)) -> Fault:
+    """The read-stack gate of file A's cell opened in the block's layout (layout.block's fault), extracted
+    (C, pattern.CI_MODE): the pattern test on the extracted 4x4 block, up to the first read of a 1 from that
+    cell, must read the wrong value at exactly that address while the clean block passes the same cycles."""
+    from latchmargin import runner
+    from latchmargin.benches import pattern
+    name = "read-stack gate opened (block layout, extracted)"
+    try:
+        clean = pattern.extracted_block(*pattern.SHORT, pattern.CI_MODE)
+        bad = pattern.extracted_block(*pattern.SHORT, pattern.CI_MODE, fault=("read_gate_open", *cell))
+    except ImportError as e:
+        return Fault("twin_rf 4x4", name, "pattern test (extracted)", False, f"no extracted block: {e}")
+    v = pattern.up_to_first_read_of(*pattern.SHORT, "A", *cell)
+    rc, rb = runner.run(pattern.jobs(*pattern.CI_POINT, block=clean, netlist="extracted", vectors=v,
+                                     tag="fault_ext_clean_")
+                        + pattern.jobs(*pattern.CI_POINT, block=bad, netlist="extracted", vectors=v,
+                                       rshunt=1e12, tag="fault_ext_gate_"))
+    mc, mb = pattern.check(rc)["mismatches"], pattern.check(rb)["mismatches"]
+    at = {(f, row, c) for _, f, row, c, _, _ in mb}
+    caught = bool(mb) and not mc and at == {("A", *cell)}
+    ev = (f"{len(mb)} wrong reads, all at file A row {cell[0]} bit {cell[1]}" if caught else
+          f"fault: {len(mb)} wrong reads at {sorted(at)}; clean: {len(mc)} wrong reads")
+    return Fault("twin_rf 4x4", name, "pattern test (extracted)", caught, ev)
 
 
 def assist_switch_fault() -> Fault:

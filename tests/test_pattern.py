@@ -147,3 +147,53 @@ def test_supply_nets_cannot_be_taken_for_the_vdd_parameter():
     assert len(xrf) == len(pattern.pins(*pattern.FULL)) > 99
     assert xrf[-2:] == ["vdd_rail", "vss_rail"] and not params & set(xrf)
     assert "ngbehavior=hsa" in job.spiceinit
+
+
+# ---- the extracted block (latchmargin.layout.block.extracted), CI form: 4 x 4, C extraction, tt 27 C ----
+
+EXT_FAULT = (1, 2)     # row, column of file A's read gate opened in the layout
+
+
+@pytest.fixture(scope="module")
+def extracted_runs():
+    """The extracted 4x4 block (the whole pattern), and with the read gate opened in its layout (the
+    pattern up to the first read of a 1 from that cell), simulated together."""
+    clean = pattern.extracted_block(*pattern.SHORT, pattern.CI_MODE)
+    bad = pattern.extracted_block(*pattern.SHORT, pattern.CI_MODE, fault=("read_gate_open", *EXT_FAULT))
+    v = pattern.up_to_first_read_of(*pattern.SHORT, "A", *EXT_FAULT)
+    js = (pattern.jobs(*pattern.CI_POINT, block=clean, netlist="extracted", tag="ext_")
+          + pattern.jobs(*pattern.CI_POINT, block=bad, netlist="extracted", vectors=v, rshunt=1e12,
+                         tag="ext_read_gate_open_"))
+    return dict(zip(("clean", "fault"), runner.run(js)))
+
+
+def test_pattern_passes_on_the_extracted_block(extracted_runs):
+    r = extracted_runs["clean"]
+    pattern.print_cycles(r)
+    c = pattern.check(r)
+    assert r.job.params["netlist"] == "extracted" and ".include" in (r.workdir / "deck.spice").read_text()
+    assert c["mismatches"] == [], f"wrong bits (cycle, file, row, bit, want, volts): {c['mismatches']}"
+    assert pattern.sampled_reads(r) == regfile_model.expected_reads(*pattern.SHORT)
+    d = pattern.delays(r)
+    assert d["read"] and all(0 < t < 2e-9 for t in d["read"]), d["read"]
+    assert all(0 < t < 2e-9 for t in d["transfer"]), d["transfer"]
+
+
+def test_open_read_gate_in_the_layout_is_caught_by_the_pattern_test(extracted_runs):
+    r = extracted_runs["fault"]
+    pattern.print_cycles(r)
+    got = pattern.check(r)["mismatches"]
+    assert got, "the pattern test on the extracted block missed the open read gate"
+    assert {(mm[1], mm[2], mm[3], mm[4]) for mm in got} == {("A", *EXT_FAULT, 1)}
+    assert [mm[0] for mm in got] == [len(r.job.params["vectors"]) - 1]     # the one read of a 1 there
+
+
+def test_block_file_replaces_the_template(tmp_path):
+    """With block= the deck includes that file and names no schematic-internal node unless the file
+    shows the storage nodes (here: a stand-in with no twin cells, so nothing but pins is probed)."""
+    stand_in = tmp_path / "twin_rf.spice"
+    stand_in.write_text(f".subckt twin_rf {' '.join(pattern.pins(*pattern.SHORT))}\n.ends twin_rf\n")
+    deck = render(block=stand_in, netlist="extracted")
+    assert f".include {stand_in}" in deck and ".subckt" not in deck
+    assert ".ic" not in deck and "xrf.xc" not in deck
+    assert re.search(r"^meas tran ta_a_\w+ when v\(dout_a\d\)", deck, re.M)

@@ -16,8 +16,9 @@ else it counts as never, +inf):
                  line drivers). Needs the storage nodes: pattern.extracted_nodes finds them in the
                  extracted file (twin cells kept as subckts, labels Q_A QB_A Q_B QB_B); where it cannot,
                  transfer is not timed and only the destination's read-back proves the copy;
-  write_time     WWL_<f><r> pin 50 % -> the written cell's Q = QB crossing, every cell the write flips
-                 (informative: no spec row).
+  write_time     WWL_<f><r> pin 50 % -> the written cell's rising and falling nodes both through 50 %
+                 (the later; on extracted names, which hold a "/", ngspice cannot measure node against
+                 node, so not Q = QB as benches/write_time.py), every cell the write flips (info: no spec row).
 
     python -m latchmargin.benches.block_timing  -> build/results/block_extracted.csv, reports/block_extracted.md
 """
@@ -88,9 +89,11 @@ def timing_at(vecs, rows, cols, node, t_phase):
                         name = f"{src}2{f}_c{k}_r{r}_b{c}"
                         out["transfer"].append((name, node(r, c, f"{up}_{f}"), node(r, c, f"{down}_{f}"), t_p1))
                         deadline[name] = end_p1
-                    if wrote and old is not None and (old ^ getattr(v, f"din_{f}")) >> c & 1:
-                        name = f"tw_{f}_c{k}_r{r}_b{c}"
-                        out["write"].append((name, node(r, c, f"q_{f}"), node(r, c, f"qb_{f}"), t_p2))
+                    din = getattr(v, f"din_{f}")
+                    if wrote and old is not None and (old ^ din) >> c & 1:
+                        up, down = ("q", "qb") if din >> c & 1 else ("qb", "q")
+                        name = f"{f}_c{k}_r{r}_b{c}"
+                        out["write"].append((name, node(r, c, f"{up}_{f}"), node(r, c, f"{down}_{f}"), t_p2))
                         deadline[name] = end_p2
     return out, deadline
 
@@ -123,7 +126,7 @@ def figures(result, sample=None) -> dict:
             for d in ("a2b", "b2a")}
     return {"read_access": worst([at(n, t0) for n, _, t0 in t["read"]]),
             "transfer_a2b": worst(xfer["a2b"]), "transfer_b2a": worst(xfer["b2a"]),
-            "write_time": worst([at(n, t0) for n, _, _, t0 in t["write"]]),
+            "write_time": worst([max(at(f"tw_{n}", t0, n), at(f"twb_{n}", t0, n)) for n, _, _, t0 in t["write"]]),
             "readback_errors": float(len(pattern.check(result)["mismatches"]))}
 
 
@@ -184,7 +187,7 @@ def main(argv=None) -> bool:
              "words and their complements in rows 0 and 15, read them, copy A->B, read B back, copy B->A, read A "
              f"back; phase {pattern.T_PHASE * 1e9:g} ns). Every delay from the driving pin's 50 % point: read "
              "to DOUT 50 %; transfer to the destination's nodes at 90 % / 10 % (the later), worst cell of every "
-             "copy; write to the cell's Q = QB crossing (no spec row: info). A delay that did not come within "
+             "copy; write to the written cell's rising and falling nodes both through 50 % (no spec row: info). A delay that did not come within "
              "its phase is inf.", "",
              "| figure | netlist | corner | value | limit (brief) | result |", "|---|---|---|---|---|---|"]
     ok = not missing

@@ -4,7 +4,9 @@
           tuple, subtracted in Python), every read of a 1;
    tq_* / tqb_*  transfer: the destination cell's rising node through 90 % and its falling node through
           10 % of VDD after the transfer pin's mid-edge, every cell the copy changes;
-   tw_*   write: the written cell's Q = QB crossing after the write word-line pin's mid-edge;
+   tw_* / twb_*  write: the written cell's rising and its falling node through VDD/2 after the write
+          word-line pin's mid-edge (the later of the two: the cell has flipped; a node-to-node crossing
+          cannot be measured on extracted net names, which hold a "/");
    rd_*   every read's DOUT at the end of its phase (the read-back, checked against the model). #}
 {% extends "pattern.spice.j2" %}
 {% block measure %}
@@ -23,8 +25,10 @@ echo "LM tq_{{ name }}=$&tq_{{ name }}"
 meas tran tqb_{{ name }} when v({{ falling }})={{ 0.1 * vdd }} fall=1 td={{ "%.5g" % t0 }}
 echo "LM tqb_{{ name }}=$&tqb_{{ name }}"
 {% endfor %}
-{% for name, q, qb, t0 in timing.write %}
-meas tran {{ name }} when v({{ q }})=v({{ qb }}) cross=1 td={{ "%.5g" % t0 }}
-echo "LM {{ name }}=$&{{ name }}"
+{% for name, rising, falling, t0 in timing.write %}
+meas tran tw_{{ name }} when v({{ rising }})={{ vdd / 2 }} rise=1 td={{ "%.5g" % t0 }}
+echo "LM tw_{{ name }}=$&tw_{{ name }}"
+meas tran twb_{{ name }} when v({{ falling }})={{ vdd / 2 }} fall=1 td={{ "%.5g" % t0 }}
+echo "LM twb_{{ name }}=$&twb_{{ name }}"
 {% endfor %}
 {% endblock %}

@@ -3,10 +3,12 @@ and walking-one words written into file A and file B, read back, copied A->B and
 phase), read back; every sampled bit of every cycle checked against latchmargin.regfile_model.
 
 Forms: short (CI) = 4 rows x 4 bits at the given corner; full = 16 rows x 8 bits. The block netlist is
-latchmargin/cells/twin_rf.spice.j2; params: extracted (twin_cell swap, see cell_netlist.j2), faults
-({"read_gate_open": (row, col, file)}), rows/cols (override the form), t_phase.
+latchmargin/cells/twin_rf.spice.j2, or (block=path) the extracted block's file (layout.block.extracted),
+.included in its place and probed at its pins, plus its storage nodes where extracted_nodes finds them;
+params: extracted (twin_cell swap, see cell_netlist.j2), faults ({"read_gate_open": (row, col, file)}),
+rows/cols (override the form), t_phase, vectors (another cycle list, e.g. benches/block_timing.py).
 
-    python -m latchmargin.benches.pattern [--full] [--corner ss --temp 125]   -> reports/pattern.md
+    python -m latchmargin.benches.pattern [--full] [--short-extracted]   -> reports/pattern.md
 """
 from __future__ import annotations
 
@@ -143,38 +145,63 @@ def extracted_block(rows: int, cols: int, mode: str = "rc", fault=None) -> Path:
     return Path(block.extracted(rows=rows, cols=cols, mode=mode, fault=fault))
 
 
+def _array_places(mag: Path) -> dict:
+    """{(row, col): instance id} of the twin cells in the array's Magic file: each use's placed bounding
+    box (its `box` through its `transform`), ranked by centre along x (columns) and y (rows)."""
+    cells, cur = [], None
+    for line in mag.read_text().splitlines():
+        w = line.split()
+        if w[:1] == ["use"]:
+            cur = {"inst": w[2]} if w[1].startswith("twin_cell") else None
+        elif cur is not None and w[:1] == ["transform"]:
+            cur["t"] = list(map(int, w[1:]))
+        elif cur is not None and w[:1] == ["box"] and "t" in cur:
+            a, b, c, d, e, f = cur["t"]
+            x1, y1, x2, y2 = map(int, w[1:])
+            cur["x"] = a * (x1 + x2) / 2 + b * (y1 + y2) / 2 + c
+            cur["y"] = d * (x1 + x2) / 2 + e * (y1 + y2) / 2 + f
+            cells.append(cur)
+            cur = None
+    xs = sorted({round(k["x"]) for k in cells})
+    ys = sorted({round(k["y"]) for k in cells})
+    return {(ys.index(round(k["y"])), xs.index(round(k["x"]))): k["inst"] for k in cells}
+
+
 def extracted_nodes(path: Path, rows: int, cols: int):
-    """node(r, c, name) -> the storage node's name in the deck for an extracted block file, or None when
-    the file does not show them. Magic keeps the twin cells as subckts (labels Q_A, QB_A, Q_B, QB_B) under
-    instance names we find by the cell's position in the array; a flat file keeps them as
-    `<instance>/<label>` nets."""
+    """node(r, c, name) -> the storage node (q_a, qb_a, q_b, qb_b) of cell (r, c) as the deck names it in
+    an extracted block file, or None where the file does not show them (then only pins are probed).
+
+    layout.block extracts the block flat: a cell's labels survive as `<array>/<cell instance>.Q_B`; which
+    instance sits at (r, c) is read from the array's Magic file beside the extraction (layout/
+    twin_rf_array.mag, as layout.block.extracted builds it). A file that keeps the twin cells as subckts
+    (instances ...c<r>_<c> of twin_cell, like the stand-in) is probed through them."""
     text = Path(path).read_text()
-    top = re.search(r"^\.subckt\s+twin_rf\b.*?^\.ends", re.sub(r"\n\+", " ", text), re.S | re.M | re.I)
-    if not top:
-        return None
-    body = top.group(0)
-    # hierarchical: cell instances X<name> ... twin_cell, in the order the layout placed them
-    inst = {}
-    for m in re.finditer(r"^X(\S*?c(\d+)_(\d+)\S*)\s.*\btwin_cell\s*$", body, re.M | re.I):
-        inst[int(m.group(2)), int(m.group(3))] = m.group(1).lower()
-    sub = re.search(r"^\.subckt\s+twin_cell\s+(.*)$", text, re.M | re.I)
-    if len(inst) == rows * cols and sub and re.search(r"\bq_b\b", text, re.I):
+    inst = {(int(m.group(2)), int(m.group(3))): m.group(1).lower() for m in
+            re.finditer(r"^X(\S*?c(\d+)_(\d+))\s[^\n]*\btwin_cell\s*$", text, re.M | re.I)}
+    if len(inst) == rows * cols and re.search(r"^\.subckt\s+twin_cell\b", text, re.M | re.I):
         return lambda r, c, n: f"xrf.x{inst[r, c]}.{n}"
-    # flat: nets named <instance>/<label>
-    flat = {}
-    for m in re.finditer(r"\b(\S*?c(\d+)_(\d+)\S*?)/(q_a|qb_a|q_b|qb_b)\b", body, re.I):
-        flat[int(m.group(2)), int(m.group(3)), m.group(4).lower()] = f"{m.group(1)}/{m.group(4)}"
-    if len(flat) == 4 * rows * cols:
-        return lambda r, c, n: f"xrf.{flat[r, c, n]}"
-    return None
+    mag = Path(path).parent / "layout" / "twin_rf_array.mag"
+    places = _array_places(mag) if mag.exists() else {}
+    if sorted(places) != [(r, c) for r in range(rows) for c in range(cols)]:
+        return None
+    nets = {}
+    for (r, c), cell in places.items():
+        for n in ("Q_A", "QB_A", "Q_B", "QB_B"):
+            m = re.search(rf"(?<![\w/])(\S*/{re.escape(cell)}\.{n})(?=[\s.])", text)
+            if not m:
+                return None
+            nets[r, c, n.lower()] = m.group(1).lower()
+    return lambda r, c, n: f"xrf.{nets[r, c, n]}"
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
          rows=None, cols=None, faults=None, t_phase=None, tag="", block=None, vectors=None,
-         template=TEMPLATE, bench="pattern"):
+         template=TEMPLATE, bench="pattern", rshunt=None):
     """block: a SPICE file defining `.subckt twin_rf` with pins(rows, cols) (the extracted block); the deck
     .includes it instead of rendering cells/twin_rf.spice.j2, and names storage nodes only where
-    extracted_nodes finds them (else transfers are not timed, reads are timed from pins)."""
+    extracted_nodes finds them (else transfers are not timed, reads are timed from pins).
+    rshunt: ngspice's shunt from every node to ground (ohms), for a faulted layout whose opened gate leaves
+    a net floating (a singular matrix otherwise); never on a clean block."""
     rows = rows or (FULL if full else SHORT)[0]
     cols = cols or (FULL if full else SHORT)[1]
     t_phase = t_phase or T_PHASE
@@ -196,8 +223,8 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
     # word is written before it is read or copied)
     ic = [(node(r, c, n), 0 if n.startswith("q_") else vdd) for r in range(rows) for c in range(cols)
           for n in ("q_a", "qb_a", "q_b", "qb_b")] if node and block is None else []
-    params = {**block_params(rows, cols, sizes), **cell, "block": str(block or ""),
-              "faults": faults or {}, "stimulus": points, "pins": pins(rows, cols), "ic": ic,
+    params = {**block_params(rows, cols, sizes), **cell, "block": str(Path(block).resolve()) if block else "",
+              "faults": faults or {}, "rshunt": rshunt, "stimulus": points, "pins": pins(rows, cols), "ic": ic,
               "samples_at": samples_at, "t_stop": t_stop, "t_step": 100e-12, "t_phase": t_phase,
               "vectors": vectors, "delays_at": delays_at(vectors, rows, cols, t_phase, node)}
     return [runner.Job(bench, template, params, corner, temp, vdd=vdd, samples=samples,
@@ -311,17 +338,29 @@ def reduce(results):
 
 # ---- `python -m latchmargin.benches.pattern [--full]` -> build/results/pattern.csv, reports/pattern.md ----
 
+def up_to_first_read_of(rows: int, cols: int, f: str, row: int, col: int) -> list:
+    """The pattern's cycles up to the first that reads a 1 from cell (row, col) of file f: all a fault
+    test of that cell needs (the extracted block costs several times the schematic's run time)."""
+    v = regfile_model.pattern_vectors(rows, cols)
+    for k, want in enumerate(regfile_model.expected_reads(rows, cols, v)):
+        word = want["ab".index(f.lower())]
+        if getattr(v[k], f"read_{f.lower()}") == row and word is not None and word >> col & 1:
+            return v[:k + 1]
+    raise ValueError(f"the pattern never reads a 1 from {f}{row} bit {col}")
+
+
 CI_POINT = ("tt", 27)
+CI_MODE = "c"      # extraction of the CI (pytest, faults) 4x4 block: C only, about half the R+C run time
 FULL_POINT = ("ss", 125)
 EXTRACTED_POINTS = [("ss", 125), ("tt", 27)]   # the full extracted block, in every run of the step
 
 
-def extracted_jobs(t_phase=T_PHASE, mode="rc") -> list:
+def extracted_jobs(t_phase=T_PHASE, mode="rc", full=True) -> list:
     """The pattern test on the extracted block: 4x4 at the CI point, the full 16x8 at EXTRACTED_POINTS."""
     js = jobs(*CI_POINT, block=extracted_block(*SHORT, mode), netlist="extracted", t_phase=t_phase,
               tag=f"ext_{mode}_")
-    full = extracted_block(*FULL, mode)
-    for corner, temp in EXTRACTED_POINTS:
+    full = extracted_block(*FULL, mode) if full else None
+    for corner, temp in EXTRACTED_POINTS if full else []:
         js += jobs(corner, temp, full=True, block=full, netlist="extracted", t_phase=t_phase, tag=f"ext_{mode}_")
     return js
 
@@ -338,15 +377,18 @@ def main(argv=None) -> bool:
     ap.add_argument("--full", action="store_true", help=f"also the full {FULL[0]}x{FULL[1]} schematic array at "
                     f"{FULL_POINT[0]} {FULL_POINT[1]} C")
     ap.add_argument("--t-phase", type=float, default=T_PHASE, help="phase length (s)")
+    ap.add_argument("--short-extracted", action="store_true", help="the extracted block at 4x4 only (the "
+                    f"full {FULL[0]}x{FULL[1]} extracted runs take hours on R+C)")
     # also callable as a cli step: main(args) with args.full (and optionally args.t_phase)
     args = argv if isinstance(argv, argparse.Namespace) else ap.parse_args(argv)
     args.t_phase = getattr(args, "t_phase", T_PHASE)
+    short_ext = getattr(args, "short_extracted", False)
     js = jobs(*CI_POINT, t_phase=args.t_phase)
     if args.full:
         js += jobs(*FULL_POINT, full=True, t_phase=args.t_phase)
     missing = ""
     try:
-        js += extracted_jobs(args.t_phase)
+        js += extracted_jobs(args.t_phase, full=not short_ext)
     except ImportError as e:     # the block layout not built: the extracted rows are missing, a FAIL
         missing = f"extracted block not available ({e})"
     t0 = time.time()
@@ -356,13 +398,14 @@ def main(argv=None) -> bool:
     results.write("pattern", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, netlist=m.netlist)
                               for m in ms])
     lines = ["# Pattern test of the twin register file block", "",
-             f"Generated by `python -m latchmargin.benches.pattern{' --full' if args.full else ''}` in {wall:.0f} s "
+             f"Generated by `python -m latchmargin.benches.pattern{' --full' if args.full else ''}"
+             f"{' --short-extracted' if short_ext else ''}` in {wall:.0f} s "
              f"wall ({', '.join(f'{r.job.name}: {r.seconds:.0f} s' for r in res)}) on {runner.workers()} cores. "
              "Schematic: the transistor-level block `latchmargin/cells/twin_rf.spice.j2` (schematic twin cells, "
              "drivers, precharge, sense, write drivers, RC word/bit/transfer lines). Extracted: the block's "
              "layout extracted with R+C (`latchmargin.layout.block.extracted(mode=\"rc\")`), `.include`d in "
-             "place of the template; CI form trimmed to 4 rows x 4 bits at tt 27 C, the full 16 x 8 at ss 125 C "
-             "and tt 27 C. Stimulus only at the block's pins, "
+             "place of the template: trimmed to 4 rows x 4 bits at tt 27 C (the pytest CI form is the same 4 x 4 "
+             "with the C-only extraction, `CI_MODE`), and the full 16 x 8 at ss 125 C and tt 27 C. Stimulus only at the block's pins, "
              f"timing as `views/twin_rf16x8_pins.md` with a phase of {args.t_phase * 1e9:g} ns. Vectors: "
              "`latchmargin.regfile_model.pattern_vectors` (the same ones the Verilog model test runs). A bit "
              "reads 1 when DOUT > VDD/2 at the end of its access phase; margin = smallest |DOUT - VDD/2|; a "
@@ -396,6 +439,10 @@ def main(argv=None) -> bool:
                      f"{ns('read')} | {ns('transfer')} | {'PASS' if good else '**FAIL**'} |")
     if missing:
         lines.append(f"| 4 x 4, {FULL[0]} x {FULL[1]} | extracted | - | - | - | - | - | - | - | **FAIL**: {missing} |")
+    if short_ext:
+        ok = False     # the sign-off needs the full extracted block
+        lines += ["", f"**Not signed off**: the full {FULL[0]} x {FULL[1]} extracted block (ss 125 C, tt 27 C) is not "
+                  "in this report (`--short-extracted`); the step without it runs them."]
     if not args.full:
         lines += ["", f"The full {FULL[0]} x {FULL[1]} schematic array at {FULL_POINT[0]} {FULL_POINT[1]} C is not "
                   "in this report: it runs with `--full`."]

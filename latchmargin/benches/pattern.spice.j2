@@ -17,6 +17,10 @@
 {% endif %}
 * KLU: a third of the Sparse solver's time on the block
 .option klu
+{% if rshunt %}
+* a faulted layout: the opened gate's net floats
+.option rshunt={{ rshunt }}
+{% endif %}
 
 Vvdd vdd_rail 0 {{ vdd }}
 Vvss vss_rail 0 0
