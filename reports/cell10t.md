@@ -29,7 +29,26 @@ Rows apply at the corners their spec row names (leakage tt 27 C, read access ss 
 
 ## Layout
 
-- not drawn yet: `latchmargin/layout/cell10t.py` is missing (no area, DRC, LVS or extraction).
+- area_10t: 13.2703 um2
+- drc_magic_errors: 0
+- drc_klayout_errors: 0
+- drc_tile3x3_magic_errors: 0
+- drc_tile3x3_klayout_errors: 0
+- lvs_ok: 1
+- pex_simulates: 1
+- Magic: magic drc(full): 0 errors (none); KLayout: klayout sky130A_mr: 0 errors (none); 161 rule categories ran; LVS: Final result: Circuits match uniquely. No net, element, property, count or pin differences.
+- extracted, cell10t hold_snm tt 27 C: 706.8 mV
+- extracted, cell10t hold_snm_q0 tt 27 C: 706.8 mV
+- extracted, cell10t hold_snm_q1 tt 27 C: 706.8 mV
+- extracted, cell10t_colmate hold_snm tt 27 C: 540 mV
+- extracted, cell10t_colmate hold_snm_q0 tt 27 C: 540 mV
+- extracted, cell10t_colmate hold_snm_q1 tt 27 C: 540 mV
+- extracted, cell10t write_trip tt 27 C: 783.4 mV
+- extracted, cell10t write_trip_q1to0 tt 27 C: 783.4 mV
+- extracted, cell10t write_trip_q0to1 tt 27 C: 783.5 mV
+- extracted, cell10t_noassist write_trip_noassist tt 27 C: 486.4 mV
+- extracted, cell10t_noassist write_trip_noassist_q1to0 tt 27 C: 486.4 mV
+- extracted, cell10t_noassist write_trip_noassist_q0to1 tt 27 C: 488 mV
 
 ## Sizing (sizes.yaml cell10t, vvdd_switch)
 
