@@ -144,7 +144,7 @@ def report(rows12: dict, rows18: dict, low: list[dict], nom: list[dict], worst: 
               "1.8 V sweep): " + ", ".join(f"{f} {c} {t} C" for f, (c, t) in worst.items()) + ".", "",
               "| block | figure | corner | temp | N | worst | 1.2 V limit | result |", "|---|---|---|---|---|---|---|---|"]
     for d in low:
-        if int(d["samples"] or 1) > 1 and not d["figure"].endswith(("_ok", "_unchanged")) and "." not in d["figure"]:
+        if int(d["samples"] or 1) > 1 and (d["figure"] in rows12 or d["figure"] in SENSE_INFO):
             r = rows12.get(d["figure"])
             lim = f"{r.op} {fmt(r.limit, r.unit)}" if r else ("> 0" if d["figure"] in SENSE_INFO else "-")
             lines.append(f"| {d['block']} | {d['figure']} | {d['corner']} | {float(d['temp_c']):g} | {d['samples']} "
@@ -185,9 +185,9 @@ def finish(walls: dict, n: int = 40) -> bool:
     blocks = {d["block"] for d in low}
     # the same blocks at 1.8 V (the other cells' own CSVs hold rows of the same names), schematic netlists
     nom = [d for d in results.read_all(results.RESULTS) if (d["figure"] in rows18 or d["figure"] in SENSE_INFO)
-           and d["netlist"] == "schematic" and (d["block"] in blocks or d["corner"] == "layout")]
+           and (d["netlist"] == "schematic" and d["block"] in blocks or d["corner"] == "layout")]
     # area rows are layout figures, the same at any supply: the layout step's rows, not re-measured
-    low += [d for d in nom if "layout" in rows12[d["figure"]].corners]
+    low += [d for d in nom if d["figure"] in rows12 and "layout" in rows12[d["figure"]].corners]
     ok = report(rows12, rows18, low, nom, worst, n, walls)
     ok = results.check(spec_path=spec.SPEC_1V2, complete=True) and ok
     return ok
