@@ -22,9 +22,10 @@ def key(kind: str, w: float) -> str:
 
 
 def devices(sizes: dict) -> list[dict]:
-    """Every distinct (type, W, L) of the cells, plus the wordline-driver pfet."""
+    """Every distinct (type, W, L) of the twin register file's cells (the 8T and the twin's transfer
+    devices: what the hand analysis models), plus the wordline-driver pfet."""
     seen = {}
-    for cell in sizes.values():
+    for cell in (sizes["cell8t"], sizes["twin"]):
         for name, d in cell.items():
             kind = "p" if name == "pu" else "n"
             seen[(kind, d["w"], d["l"])] = None
