@@ -22,18 +22,20 @@ Other targets: `make check` (every figure beside its limit, non-zero on FAIL or 
 
 | what | where |
 |---|---|
-| specification table (the one place for limits) | `spec/twin_rf.yaml` |
-| cells (SPICE templates) and their sizes | `latchmargin/cells/` (`cell8t`, `twin_cell`, `sizes.yaml`, `periphery`, `twin_rf` block) |
-| benches: one module + one template each | `latchmargin/benches/` (hold_snm, half_select, write_trip, ncurve, leakage, retention, read_disturb, oppoint, read_access, transfer, write_time, pattern, mismatch) |
+| specification tables (the one place for limits) | `spec/twin_rf.yaml` (1.8 V, the brief), `spec/twin_rf_1v2.yaml` (1.2 V mode, limits from `hand.low_supply_limits`), `spec/cell6t_p3.yaml`, `spec/cell10t.yaml` |
+| cells (SPICE templates) and their sizes | `latchmargin/cells/` (`cell8t`, `twin_cell`, `cell6t_p3`, `cell10t` + `vvdd_switch`, `sizes.yaml`, `periphery`, `twin_rf` block) |
+| benches: one module + one template each | `latchmargin/benches/` (hold_snm, half_select, write_trip, ncurve, leakage, retention, read_disturb, oppoint, read_access, transfer, write_time, pattern, block_timing, mismatch, read_snm, assist_column, read_divided) |
 | the ngspice runner | `latchmargin/runner.py` |
 | corners, Monte Carlo, extracted re-simulation | `latchmargin/corners.py`, `montecarlo.py`, `extracted.py` (all through `sweep.py`) |
 | results and the check | `latchmargin/results.py` -> `build/results/*.csv`; `latchmargin check` |
 | hand analysis | `latchmargin/hand.py`, `wires.py` -> `reports/hand_analysis.md` |
-| layout generators (Python writing Magic Tcl) | `latchmargin/layout/` (`cell8t.py`, `twin_cell.py`, `tiling.py`) |
+| layout generators (Python writing Magic Tcl) | `latchmargin/layout/` (`cell8t.py`, `twin_cell.py`, `cell6t_p3.py`, `cell10t.py`, `tiling.py`, `twin_rf.py` array, `periphery.py`, `block.py` the whole block) |
 | layout sign-off (Magic/KLayout DRC, netgen LVS, extraction, peers) | `latchmargin/layout/{drc,lvs,extract,peers,signoff}.py` |
 | planted faults | `latchmargin/faults.py` -> `reports/faults.md` |
 | the short sign-off CI runs | `latchmargin/ci.py`, `tests/test_ci_signoff.py` |
 | block pins and timing convention | `views/twin_rf16x8_pins.md`; behavioural model `views/twin_rf16x8.v` |
+| views (generated, committed) | `views/*.sym` (xschem), `views/*.lef`, `views/*.lib` (Liberty per corner); generators in `latchmargin/views/` |
+| datasheet and cell comparison | `latchmargin/datasheet.py` -> `reports/datasheet.md`; `latchmargin/compare.py` -> `reports/cell_compare.md` |
 | test inputs we wrote / took from elsewhere | `tests/cases/`, `tests/fixtures/` |
 
 Generated data (GDS, extraction, waveforms, logs) goes to `build/`, never into git. Reports in
@@ -43,11 +45,15 @@ Generated data (GDS, extraction, waveforms, logs) goes to `build/`, never into g
 
 `hand` (eq. 4.3 read delay, read-disturb divider) · `dc` (hold/half-select butterflies, write trip,
 N-curve, leakage, retention at tt 27 C) · `tran` (read on 16 rows, transfer on a row of 8, write on 16
-rows, transfer-width sweep) · `corners` (every bench at tt/ss/ff/sf/fs x -40/27/125 C) · `mc` (40 samples,
-fixed seeds, margin figures at their worst corners) · `layout` (both cells: DRC both tools, LVS with
-properties, 3x3 tiling, C extraction, area vs peers) · `extracted` (benches on the extracted cells, beside
-schematic) · `pattern` (transistor-level pattern test of the twin register file, 4x4 at tt 27 C;
-`--full` the 16x8 at ss 125 C) · `faults` (every planted fault through its check) · `report`.
+rows, transfer-width sweep) · `corners` (every bench at tt/ss/ff/sf/fs x -40/27/125 C) · `liberty` (the
+16x8 block characterized per corner -> `views/*.lib`) · `mc` (40 samples, fixed seeds, margin figures at
+their worst corners) · `layout` (the cells: DRC both tools, LVS with properties, 3x3 tiling, C extraction,
+area vs peers) · `block` (the whole 16x8 block: DRC both tools, LVS with properties, read-gate fault, C and
+R+C extraction, area per bit) · `views` (xschem symbols, LEF) · `block-extracted` (read access, transfer,
+write from the block's pins on the extracted block beside schematic) · `extracted` (benches on the
+extracted cells) · `pattern` (transistor-level pattern test: schematic 4x4 tt 27 C, extracted 4x4 and the
+full extracted 16x8 at ss 125 C and tt 27 C) · `cell6t`, `cell10t`, `compare` (the next-release cells) ·
+`faults` (every planted fault through its check) · `report` · `datasheet`. `make lowvdd` runs the 1.2 V mode.
 
 Monte Carlo: each sample k re-parses the deck after `setseed k` (one ngspice process per batch of samples),
 so every device draws new mismatch from the combined library's `*_mm` sections and sample k reproduces
