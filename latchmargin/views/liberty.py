@@ -137,13 +137,16 @@ T_PIN0, T_PIN_STEP, T_PIN_HIGH = 5e-9, 2e-9, 1e-9
 
 
 def pins_job(corner, temp) -> runner.Job:
-    """All inputs low, storage held: the VDD charge over T_LEAK / its length is the leakage current.
-    Then pin i pulses high at T_PIN0 + i T_PIN_STEP: the charge its source delivers on the rising edge
-    (until T_PIN_HIGH later, everything settled) over VDD is its capacitance."""
+    """Idle block (PC high: bitlines precharged, DOUT low; every other input low), storage held: the VDD
+    charge over T_LEAK / its length is the leakage current. (PC low for long would let the read bitlines
+    float down to where the sense inverters conduct: not a state the block rests in.) Then PC falls and
+    pin i pulses high at T_PIN0 + i T_PIN_STEP: the charge its source delivers on the rising edge (until
+    T_PIN_HIGH later, everything settled) over VDD is its capacitance."""
     stim, integrals = {}, [("q_leak", "i(vvdd)", *T_LEAK)]
     for i, p in enumerate(PIN_CLASSES):
         t = T_PIN0 + i * T_PIN_STEP
-        stim[p] = _pwl(0.0, [(t, EDGE, VDD), (t + T_PIN_HIGH, EDGE, 0.0)])
+        v0, pre = (VDD, [(T_LEAK[1] + 0.5e-9, EDGE, 0.0)]) if p == "PC" else (0.0, [])
+        stim[p] = _pwl(v0, pre + [(t, EDGE, VDD), (t + T_PIN_HIGH, EDGE, 0.0)])
         integrals.append((f"q_{p.lower()}", f"i(v{p.lower()})", t - EDGE, t + T_PIN_HIGH - EDGE))
     bit = lambda r, c: (r + c) % 2
     storage = {**_checker("a", bit), **_checker("b", lambda r, c: 1 - bit(r, c))}
@@ -435,7 +438,8 @@ def liberty_text(corner: str, temp: float, name: str, d: dict) -> str:
         f"   {_ns(d['transfer']['a2b'])} ns, b2a {_ns(d['transfer']['b2a'])} ns; far/near rows, far columns).",
         "   PC: min_pulse_width_high = PC 50% -> far end of the read bitline back at 90% VDD after a read.",
         f"   Area: {area_src}.",
-        "   Leakage: VDD current, every input low, storage held (checkerboard A, inverse B). */",
+        "   Leakage: VDD current of the idle block (PC high, every other input low), storage held",
+        "   (checkerboard A, inverse B). */",
         f"library ({lib}) {{",
         "  delay_model : table_lookup;",
         "  technology (cmos);",
@@ -532,7 +536,7 @@ def report(data: dict, wall: float) -> str:
              f"to {BISECT_TOL * 1e12:.0f} ps, value = passing end. Area in the .lib: {area:.0f} um2, {area_src}.", "",
              "| view | RWL->DOUT rise (ns) | DOUT rise tr. (ns) | PC->DOUT fall (ns) | PC min pulse (ns) | "
              "TA2B / TB2A min pulse (ns) | DIN setup r/f (ns) | DIN hold r/f (ns) | WE setup / hold (ns) | "
-             "pin C (fF) | leakage (nW) | sim CPU (min) |", "|" + "---|" * 12]
+             "pin C (fF) | leakage (nW) | read/transfer/pin decks (ngspice min) |", "|" + "---|" * 12]
     for corner, temp, name in CORNERS:
         d = data.get((corner, temp))
         if d is None:
@@ -546,28 +550,36 @@ def report(data: dict, wall: float) -> str:
             f"{d['transfer']['b2a'] * 1e9:.3f} | {v('din_setup_rise')} / {v('din_setup_fall')} | "
             f"{v('din_hold_rise')} / {v('din_hold_fall')} | {v('we_setup_rise')} / {v('we_hold_fall')} | "
             f"{min(caps) * 1e15:.2f} .. {max(caps) * 1e15:.2f} | {d['leakage_a'] * VDD * 1e9:.2f} | "
-            f"{d['seconds'] / 60:.1f} + write |")
+            f"{d['seconds'] / 60:.1f} |")
+    ws = max(d["write_seconds"] for d in data.values())
+    lines += ["", f"Write setup/hold search, all views together: {ws / 60:.1f} min wall. '(bound)': the write never "
+              "failed down to the end of the searched range, so the value is that end (still a simulated pass)."]
     lines += ["", "Pin capacitance per class (fF): charge of a 0.1 ns rising edge over VDD.", "",
               "| pin | " + " | ".join(f"{c} {t:g} C" for c, t, _ in CORNERS if (c, t) in data) + " |",
               "|---|" + "---|" * len(data)]
     for p in PIN_CLASSES:
         lines.append(f"| {p} | " + " | ".join(f"{data[(c, t)]['caps'][p] * 1e15:.2f}" for c, t, _ in CORNERS
                                               if (c, t) in data) + " |")
-    lines += ["", "Not characterized: sf/fs and other temperatures (the three views cost the sign-off "
-              "roughly an hour of ngspice on two workers); RWL has no falling arc and DOUT falls only "
+    lines += ["", "Not characterized: sf/fs and other temperatures (each view costs about 40 full-block "
+              "transients); RWL has no falling arc and DOUT falls only "
               "through PC (the read convention); the transfer destination is internal, so TA2B/TB2A carry "
               "it as a min pulse width.", ""]
     return "\n".join(lines)
 
 
 def main(argv=None) -> bool:
-    from latchmargin import results
-    from latchmargin.results import Figure
     t0 = time.time()
     points = [(c, t) for c, t, _ in CORNERS]
     data = characterize(points)
     save(data)
-    wall = time.time() - t0
+    return write_views(data, time.time() - t0)
+
+
+def write_views(data: dict, wall: float) -> bool:
+    """The .lib files, build/results/liberty.csv and reports/liberty.md from characterize()'s figures."""
+    from latchmargin import results
+    from latchmargin.results import Figure
+    points = list(data)
     figs = []
     for corner, temp, name in CORNERS:
         d = data[(corner, temp)]
