@@ -355,10 +355,18 @@ FULL_POINT = ("ss", 125)
 EXTRACTED_POINTS = [("ss", 125), ("tt", 27)]   # the full extracted block, in every run of the step
 
 
-def extracted_jobs(t_phase=T_PHASE, mode="rc", full=True) -> list:
-    """The pattern test on the extracted block: 4x4 at the CI point, the full 16x8 at EXTRACTED_POINTS."""
+# The full 16x8 pattern test runs on the C (+coupling) extraction: on this machine it took 50 min at
+# ss 125 C under load (1024 bits, 0 wrong); the R+C netlist (49k resistors) is several times slower, so the
+# wire resistance of the full block is proved by the block-extracted timing step instead.
+FULL_MODE = "c"
+
+
+def extracted_jobs(t_phase=T_PHASE, mode="rc", full=True, full_mode=FULL_MODE) -> list:
+    """The pattern test on the extracted block: 4x4 at the CI point (mode), the full 16x8 at
+    EXTRACTED_POINTS (full_mode)."""
     js = jobs(*CI_POINT, block=extracted_block(*SHORT, mode), netlist="extracted", t_phase=t_phase,
               tag=f"ext_{mode}_")
+    mode = full_mode
     full = extracted_block(*FULL, mode) if full else None
     for corner, temp in EXTRACTED_POINTS if full else []:
         js += jobs(corner, temp, full=True, block=full, netlist="extracted", t_phase=t_phase, tag=f"ext_{mode}_")
@@ -405,7 +413,8 @@ def main(argv=None) -> bool:
              "drivers, precharge, sense, write drivers, RC word/bit/transfer lines). Extracted: the block's "
              "layout extracted with R+C (`latchmargin.layout.block.extracted(mode=\"rc\")`), `.include`d in "
              "place of the template: trimmed to 4 rows x 4 bits at tt 27 C (the pytest CI form is the same 4 x 4 "
-             "with the C-only extraction, `CI_MODE`), and the full 16 x 8 at ss 125 C and tt 27 C. Stimulus only at the block's pins, "
+             "with the C-only extraction, `CI_MODE`), and the full 16 x 8 at ss 125 C and tt 27 C on the C (+coupling) "
+             f"extraction (`FULL_MODE` = {FULL_MODE!r}: R+C at 16 x 8 takes hours per point). Stimulus only at the block's pins, "
              f"timing as `views/twin_rf16x8_pins.md` with a phase of {args.t_phase * 1e9:g} ns. Vectors: "
              "`latchmargin.regfile_model.pattern_vectors` (the same ones the Verilog model test runs). A bit "
              "reads 1 when DOUT > VDD/2 at the end of its access phase; margin = smallest |DOUT - VDD/2|; a "
