@@ -7,6 +7,7 @@ A row that no step measured is printed as "not measured", never filled in.
 from __future__ import annotations
 
 import math
+import re
 from collections import defaultdict
 
 from latchmargin import REPORTS, ROOT, results, spec
@@ -109,9 +110,11 @@ def mc_table(data: list[dict], rows: dict) -> list[str]:
 def area_table(data: list[dict]) -> list[str]:
     lines = ["| what | um2 | bits | um2 per bit | source |", "|---|---|---|---|---|"]
     for d in data:
-        if d["figure"] in ("area_8t", "area_twin", "area_block") and d["netlist"] == "layout":
-            bits = {"area_8t": 1, "area_twin": 2}.get(d["figure"], 256)
-            v = float(d["value"]) * (1e12 if d["unit"] in ("m2", "m^2") else 1)
+        # cells: one row per drawn cell (a twin cell holds 2 bits); the block: 2 x rows x cols bits
+        if d["figure"].startswith("area_") and d["corner"] == "layout" and d["figure"] != "area_per_bit":
+            m = re.match(r"block(\d+)x(\d+)$", d["block"])
+            bits = 2 * int(m[1]) * int(m[2]) if m else 2 if d["block"] == "twin_cell" else 1
+            v = float(d["value"])
             lines.append(f"| {d['block']} ({d['figure']}) | {v:.2f} | {bits} | {v / bits:.2f} | our layout, this run |")
     try:
         from latchmargin.layout import peers, twin_rf

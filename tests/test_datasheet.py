@@ -37,3 +37,10 @@ def test_monte_carlo_statistics_beside_limit():
     text, _ = _render()
     row = next(ln for ln in text.splitlines() if ln.startswith("| cell8t | hold_snm | tt | 27 | 40 |"))
     assert "713 mV" in row and "10.7 mV" in row and ">= 400 mV (400 mV)" in row
+
+
+def test_block_area_per_bit_counts_both_files():
+    text, _ = _render()
+    row = next(ln for ln in text.splitlines() if ln.startswith("| block16x8 (area_block)"))
+    assert "| 256 | 36.05 |" in row
+    assert "| cell8t (area_8t) | 11.18 | 1 | 11.18 |" in text
