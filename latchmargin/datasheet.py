@@ -111,7 +111,8 @@ def area_table(data: list[dict]) -> list[str]:
     lines = ["| what | um2 | bits | um2 per bit | source |", "|---|---|---|---|---|"]
     for d in data:
         # cells: one row per drawn cell (a twin cell holds 2 bits); the block: 2 x rows x cols bits
-        if d["figure"].startswith("area_") and d["corner"] == "layout" and d["figure"] != "area_per_bit":
+        if (d["figure"].startswith("area_") and d["corner"] == "layout" and d["figure"] != "area_per_bit"
+                and not d["figure"].endswith("_hand")):      # hand estimates are in hand_analysis.md
             m = re.match(r"block(\d+)x(\d+)$", d["block"])
             bits = 2 * int(m[1]) * int(m[2]) if m else 2 if d["block"] == "twin_cell" else 1
             v = float(d["value"])
