@@ -19,7 +19,7 @@ Floor plan: the twin array in the middle; left of every row its six driver chain
 | block 4x4: flat LVS (properties, pins) vs pattern.block_netlist(4, 4) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
 | block 4x4 with read_gate_open at row 3 col 1 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 312 (layout) vs 311 (schematic); twin_rf_flat: pins differ ['WWL_B2', 'WWL_A1', 'WWL_A0', 'WWL_B3', 'WWL_A3', 'WWL_A2', 'WWL_B0', 'WWL_B1', 'RWL_B2', 'RWL_A... |
 | block 4x4: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_c.spice` (0.5 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.469 uA, inputs at 0 V |
-| block 4x4: RC extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_rc.spice` (1.0 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.469 uA, inputs at 0 V |
+| block 4x4: RC extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_rc.spice` (1.0 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.47 uA, inputs at 0 V |
 
 ## Area (a twin cell holds 2 bits: the 16x8 block holds 256)
 

@@ -25,19 +25,19 @@ The twin cell holds one bit of each of the two files; its limit is per twin cell
 | cell8t | 2x2 tiling, Magic | PASS | magic drc(full): 0 errors (none) |
 | cell8t | 2x2 tiling, KLayout | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | cell8t | LVS netgen (properties checked) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
-| cell8t | C extraction simulates (op, ngspice) | PASS | `/work/main/build/layout/cell8t/cell/pex_c/cell8t_pex_c.spice`; op solved, I(VDD) 6.15e-06 uA with every other pin at 0 V |
+| cell8t | C extraction simulates (op, ngspice) | PASS | `/work/so/build/layout/cell8t/cell/pex_c/cell8t_pex_c.spice`; op solved, I(VDD) 6.15e-06 uA with every other pin at 0 V |
 | twin_cell | Magic drc(full) | PASS | magic drc(full): 0 errors (none) |
 | twin_cell | KLayout sky130A_mr feol+beol | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | twin_cell | 2x2 tiling, Magic | PASS | magic drc(full): 0 errors (none) |
 | twin_cell | 2x2 tiling, KLayout | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | twin_cell | LVS netgen (properties checked) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
-| twin_cell | C extraction simulates (op, ngspice) | PASS | `/work/main/build/layout/twin_cell/cell/pex_c/twin_cell_pex_c.spice`; op solved, I(VDD) 2.49e-05 uA with every other pin at 0 V |
+| twin_cell | C extraction simulates (op, ngspice) | PASS | `/work/so/build/layout/twin_cell/cell/pex_c/twin_cell_pex_c.spice`; op solved, I(VDD) 2.49e-05 uA with every other pin at 0 V |
 | cell10t | Magic drc(full) | PASS | magic drc(full): 0 errors (none) |
 | cell10t | KLayout sky130A_mr feol+beol | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | cell10t | 2x2 tiling, Magic | PASS | magic drc(full): 0 errors (none) |
 | cell10t | 2x2 tiling, KLayout | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | cell10t | LVS netgen (properties checked) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
-| cell10t | C extraction simulates (op, ngspice) | PASS | `/work/main/build/layout/cell10t/cell/pex_c/cell10t_pex_c.spice`; op solved, I(VDD) 6.89e-06 uA with every other pin at 0 V |
+| cell10t | C extraction simulates (op, ngspice) | PASS | `/work/so/build/layout/cell10t/cell/pex_c/cell10t_pex_c.spice`; op solved, I(VDD) 6.89e-06 uA with every other pin at 0 V |
 
 ## Planted layout faults
 
