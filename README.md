@@ -88,4 +88,7 @@ width; at minimum width the copy fails at slow-n corners, a planted fault the be
 ## CI time
 
 `make test` (unit tests plus the short sign-off in `tests/test_ci_signoff.py`) is parallel over
-`os.cpu_count()`; its ngspice work is about 25-70 CPU-minutes, i.e. roughly 15-35 minutes on 2 cores.
+`os.cpu_count()`. Measured on a clean clone (2026-12-16): 152 passed, 1 xfailed (the area rows), 35.5 min
+wall on 8 cores shared with other sign-off runs (load ~18), 142 CPU-minutes inflated by that contention
+(the landing CI ran the previous suite in 25.5 min). The short sign-off fixture is 27 of those minutes; trim
+`montecarlo.CI_PLAN` first if a 2-core machine runs over 60 minutes. `LM_WORKERS=n` caps the ngspice processes.
