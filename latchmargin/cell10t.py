@@ -49,18 +49,7 @@ def layout_figures():
     if build is None:
         return [], None
     s = signoff.signoff_cell(CELL, build, BUILD / "layout" / CELL)
-    out = []
-
-    def fig(name, value, unit=""):
-        out.append(Figure(CELL, name, "layout", 27, value, unit, netlist="layout"))
-    fig("area_10t", round(s.layout.pitch_um[0] * s.layout.pitch_um[1], 4), "um2")
-    fig("drc_magic_errors", signoff._errors(s.magic))
-    fig("drc_klayout_errors", signoff._errors(s.klayout))
-    fig("drc_tile3x3_magic_errors", signoff._errors(s.tile_magic))
-    fig("drc_tile3x3_klayout_errors", signoff._errors(s.tile_klayout))
-    fig("lvs_ok", 1.0 if s.lvs.ok else 0.0)
-    fig("pex_simulates", 1.0 if s.pex else 0.0)
-    return out, s
+    return signoff.cell_figures(s, "area_10t"), s
 
 
 def extracted_figures(s) -> list[Figure]:

@@ -30,18 +30,7 @@ def plan(points=POINTS) -> list:
 def layout_figures() -> tuple[list[Figure], object]:
     from latchmargin.layout import cell6t_p3, signoff
     s = signoff.signoff_cell(CELL, cell6t_p3.build, BUILD / "layout" / CELL)
-    out = []
-
-    def fig(name, value, unit=""):
-        out.append(Figure(CELL, name, "layout", 27, value, unit, netlist="layout"))
-    fig("area_per_bit", round(s.layout.pitch_um[0] * s.layout.pitch_um[1], 4), "um2")
-    fig("drc_magic_errors", signoff._errors(s.magic))
-    fig("drc_klayout_errors", signoff._errors(s.klayout))
-    fig("drc_tile3x3_magic_errors", signoff._errors(s.tile_magic))
-    fig("drc_tile3x3_klayout_errors", signoff._errors(s.tile_klayout))
-    fig("lvs_ok", 1.0 if s.lvs.ok else 0.0)
-    fig("pex_simulates", 1.0 if s.pex else 0.0)
-    return out, s
+    return signoff.cell_figures(s, "area_per_bit"), s
 
 
 def extracted_figures(pex) -> list[Figure]:

@@ -178,6 +178,18 @@ def _errors(r: drc.DrcResult | None) -> float:
     return float(r.total) if r is not None and r.categories_run > 0 else math.nan
 
 
+def cell_figures(s: CellSignoff, area_name: str) -> list[results.Figure]:
+    """One signed-off cell's layout figures (area under area_name, DRC cell and 3x3 tile, LVS, extraction),
+    for the next-release cells' own steps."""
+    def fig(name, value, unit=""):
+        return results.Figure(s.cell, name, "layout", 27, value, unit, netlist="layout")
+    return [fig(area_name, round(s.layout.pitch_um[0] * s.layout.pitch_um[1], 4), "um2"),
+            fig("drc_magic_errors", _errors(s.magic)), fig("drc_klayout_errors", _errors(s.klayout)),
+            fig("drc_tile3x3_magic_errors", _errors(s.tile_magic)),
+            fig("drc_tile3x3_klayout_errors", _errors(s.tile_klayout)),
+            fig("lvs_ok", 1.0 if s.lvs.ok else 0.0), fig("pex_simulates", 1.0 if s.pex else 0.0)]
+
+
 def figures(done: list[CellSignoff]) -> list[results.Figure]:
     rows = []
     for s in done:
