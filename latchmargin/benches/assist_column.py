@@ -8,8 +8,7 @@ Figures: `colmate_retained` (bool: every column mate ends with its data, the wri
 from __future__ import annotations
 
 from latchmargin import cells, runner, wires
-from latchmargin.benches import tran
-from latchmargin.results import Measured
+from latchmargin.benches import read_access, tran
 
 TEMPLATE = "assist_column.spice.j2"
 BLOCK = "col10t"
@@ -29,17 +28,15 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
                        tag="col16")]
 
 
+def _figures(j, m):
+    mates = range(1, j.params["rows"])
+    kept = all(m[f"dend{k}"] > 0.5 * j.vdd for k in mates) and m["q0_end"] < 0.1 * j.vdd
+    return [(name, unit, float(value)) for name, unit, value in (
+        ("colmate_retained", "bool", 1.0 if kept else 0.0),
+        ("colmate_min_diff", "V", min(m[f"dmin{k}"] for k in mates)),
+        ("vvdd_min", "V", m["vvdd_min"]),
+        ("write_time_assist", "s", m["write_time"]))]
+
+
 def reduce(results):
-    out = []
-    for r in results:
-        j = r.job
-        for s, m in r.measures.items():
-            def fig(name, unit, value):
-                out.append(Measured(BLOCK, name, unit, float(value), s, j.corner, j.temp, j.params["netlist"]))
-            mates = range(1, j.params["rows"])
-            kept = all(m[f"dend{k}"] > 0.5 * j.vdd for k in mates) and m["q0_end"] < 0.1 * j.vdd
-            fig("colmate_retained", "bool", 1.0 if kept else 0.0)
-            fig("colmate_min_diff", "V", min(m[f"dmin{k}"] for k in mates))
-            fig("vvdd_min", "V", m["vvdd_min"])
-            fig("write_time_assist", "s", m["write_time"])
-    return out
+    return read_access.column_figures(results, BLOCK, _figures)

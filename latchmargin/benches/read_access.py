@@ -40,17 +40,24 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
                        samples=samples, expect=["v_sout", "v_rbl", "v_rbl0"], tag="hold")]
 
 
-def reduce(results):
+def column_figures(results, block: str, figures) -> list[Measured]:
+    """One Measured per (name, unit, value) that figures(job, measures) gives, for every sample of every
+    result; the column benches (this one, assist_column) share it."""
     out = []
     for r in results:
         j = r.job
         for s, m in r.measures.items():
-            def fig(name, unit, value):
-                out.append(Measured(BLOCK, name, unit, value, s, j.corner, j.temp,
-                                    j.params["netlist"]))
-            if j.params["case"] == "discharge":
-                fig("read_access", "s", m["read_access"])
-            else:
-                fig("read1_ok", "bool", 1.0 if m["v_sout"] < j.vdd / 2 else 0.0)
-                fig("read1_rbl_droop", "V", m["v_rbl0"] - m["v_rbl"])   # over the read window
+            for name, unit, value in figures(j, m):
+                out.append(Measured(block, name, unit, value, s, j.corner, j.temp, j.params["netlist"]))
     return out
+
+
+def _figures(j, m):
+    if j.params["case"] == "discharge":
+        return [("read_access", "s", m["read_access"])]
+    return [("read1_ok", "bool", 1.0 if m["v_sout"] < j.vdd / 2 else 0.0),
+            ("read1_rbl_droop", "V", m["v_rbl0"] - m["v_rbl"])]   # over the read window
+
+
+def reduce(results):
+    return column_figures(results, BLOCK, _figures)

@@ -22,9 +22,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from latchmargin import cells
 from latchmargin.layout import Layout, magic
-from latchmargin.layout.cell8t import CT, HALF, RAIL, VIA, Painter, cross_couple
+from latchmargin.layout.cell8t import CT, HALF, RAIL, VIA, Painter, latch
 from latchmargin.layout.magic import Drawing, Port
 
 PINS = ["WBL", "WBLB", "RBL", "WWL", "WCOL", "RWL", "VVDD", "VDD", "VSS"]
@@ -87,35 +86,10 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     def bitline(xc, yc, tag):
         p.bitline(xc, yc, tag)
 
-    # rails, taps, n-well (as cell8t)
-    d.box("metal1", -0.2, -RAIL, W + 0.2, RAIL, "vss_m1")
-    d.box("metal1", -0.2, H - RAIL, W + 0.2, H + RAIL, "vdd_m1")
-    x_pl = x["c1"] - dext - 0.18
-    x_pt = x_pl - 0.13
-    x_nt = x["c3"] + dext + 0.27
-    d.box("nwell", x_pl, y_p - 0.18, 2 * W - x_pl, H + RAIL + 0.18, "nwell")
-    d.box("psubdiff", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
-    d.box("locali", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
-    d.box("nsubdiff", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
-    d.box("locali", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
-    for xc in (0, x_pt / 2):
-        cut("psubdiffcont", xc, H, "ptap_c")
-    cut("nsubdiffcont", W, H, "ntap_c")
-    cut("viali", W, H, "ntap_c")
-    vli(0, -HALF, H, "vss_strap")
-    cut("viali", 0, 0)
+    p.rails_and_taps(W, x, y_p)                 # as cell8t
 
-    # N row
-    d.box("ndiff", -dext, y_n, x["c6"] + dext, y_n + wn, "read_diff")
-    jl, jr = x["g1"] + L / 2 + 0.08, x["g4"] - L / 2 - 0.08
-    d.box("ndiff", x["c0"] - dext, y_n, jl, y_n + wa, "n_diff")
-    d.box("ndiff", jl, y_n, jr, y_n + wn, "pd_diff")
-    d.box("ndiff", jr, y_n, x["c4"] + dext, y_n + wa, "n_diff")
-    dcont("ndiffc", 0, yc_n)
-    for c in ("c6", "c0", "c1", "c2", "c3", "c4"):
-        dcont("ndiffc", x[c], yc_n)
-    vli(x["c2"], -HALF, yc_n, "vss_stub")
-    cut("viali", x["c2"], 0, "vss_stub")
+    # N row (as cell8t; the cs gates join the list below)
+    p.n_row(x, y_n, wn, wa)
     for g in ("g5", "g6", "k1", "g1", "g4", "k4"):
         gate(x[g], y_n - 0.13, y_pc + CT + 0.08, g)
     bitline(x["c6"], y_bv, "rbl_m2")
@@ -166,16 +140,8 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     d.box("metal1", x["c2"] - 0.16, yc_p - 0.115, x["c2"] + 0.16, yv + 0.145, "vvdd_m1")
     via1(x["c2"], yv, "vvdd_via")
     column(x["c2"], "vvdd_m2")
-    for g in ("g2", "g3"):
-        gate(x[g], y_n - 0.13, y_pc, f"{g}_n")
-        gate(x[g], y_pc - 0.08, y_pt + 0.13, f"{g}_p", Lp)
 
-    # cross-couple (as cell8t)
-    cross_couple(p, x, yc_p, y_low, y_high)
-
-    ym = (yc_n + yc_p) / 2
-    d.label("Q", "locali", x["c1"] - HALF, ym, x["c1"] + HALF, ym)
-    d.label("QB", "locali", x["c3"] - HALF, ym, x["c3"] + HALF, ym)
+    latch(p, x, y_n, y_pt, Lp, yc_p, y_low, y_high)   # storage gates, cross-couple (as cell8t)
     xs = (x["g5"] + x["g6"]) / 2
     d.label("RS", "ndiff", xs - 0.05, y_n + 0.05, xs + 0.05, y_n + wn - 0.05)
     for nm, a, b in (("W1", "k1", "g1"), ("W2", "g4", "k4")):
@@ -209,8 +175,4 @@ def plant(d: Drawing, fault: str | None) -> None:
 
 
 def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) -> Layout:
-    s = (sizes or cells.nominal())["cell10t"]
-    d, W, H = draw(s)
-    plant(d, fault)
-    mag, gds = magic.write_cell(d, "cell10t", Path(out_dir))
-    return Layout("cell10t", mag, gds, (W, H), list(PINS))
+    return magic.build_cell("cell10t", draw, plant, PINS, out_dir, sizes, fault)

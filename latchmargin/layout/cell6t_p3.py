@@ -19,9 +19,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from latchmargin import cells
 from latchmargin.layout import Layout, magic
-from latchmargin.layout.cell8t import CT, HALF, RAIL, VIA
+from latchmargin.layout.cell8t import CT, HALF, RAIL, Painter, latch
 from latchmargin.layout.magic import Drawing, Port
 
 PINS = ["BL", "BLB", "WL1", "WL2", "VDD", "VSS"]
@@ -62,60 +61,12 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     y_high = yc_p - HALF - 0.08 - 0.17 - CT
     y_wl2 = y_high
 
-    def cut(layer, xc, yc, tag=""):
-        d.box(layer, xc - HALF, yc - HALF, xc + HALF, yc + HALF, tag)
+    p = Painter(d, y_pc, yc_n, H, L)
+    cut, dcont, pad, gate, vli, bitline = p.cut, p.dcont, p.pad, p.gate, p.vli, p.bitline
+    p.rails_and_taps(W, x, y_p, ptap_cuts=1)   # no read stack on the left edge: the strap meets the rail only
 
-    def dcont(layer, xc, yc, tag=""):
-        cut(layer, xc, yc, tag)
-        d.box("locali", xc - HALF, yc - HALF - 0.08, xc + HALF, yc + HALF + 0.08)
-
-    def pad(xc, tag=""):
-        d.box("poly", xc - HALF - 0.05, y_pc - 0.08, xc + HALF + 0.05, y_pc + CT + 0.08, tag + "_poly")
-        cut("polycont", xc, y_pc + HALF, tag + "_pc")
-        d.box("locali", xc - HALF, y_pc - 0.08, xc + HALF, y_pc + CT + 0.08, tag + "_li")
-
-    def gate(xc, y1, y2, tag, l=L):
-        d.box("poly", xc - l / 2, y1, xc + l / 2, y2, tag)
-
-    def vli(xc, y1, y2, tag=""):
-        d.box("locali", xc - HALF, y1, xc + HALF, y2, tag)
-
-    def hli(x1, x2, yb, tag=""):
-        d.box("locali", x1 - HALF, yb, x2 + HALF, yb + CT, tag)
-
-    def bitline(xc, yc, tag):
-        vli(xc, yc_n, yc + HALF)
-        cut("viali", xc, yc)
-        d.box("metal1", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
-        d.box("via1", xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
-        d.box("metal2", xc - 0.16, 0, xc + 0.16, H, tag)
-
-    # rails and corner taps (one cut serves four cells)
-    d.box("metal1", -0.2, -RAIL, W + 0.2, RAIL, "vss_m1")
-    d.box("metal1", -0.2, H - RAIL, W + 0.2, H + RAIL, "vdd_m1")
-    x_pl = x["c1"] - dext - 0.18               # n-well left edge: encloses the P row
-    x_pt = x_pl - 0.13                          # p-tap island ends 0.13 short of the n-well
-    x_nt = x["c3"] + dext + 0.27
-    d.box("nwell", x_pl, y_p - 0.18, 2 * W - x_pl, H + RAIL + 0.18, "nwell")
-    d.box("psubdiff", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
-    d.box("locali", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
-    d.box("nsubdiff", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
-    d.box("locali", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
-    cut("psubdiffcont", 0, H, "ptap_c")
-    cut("nsubdiffcont", W, H, "ntap_c")
-    cut("viali", W, H, "ntap_c")
-    vli(0, -HALF, H, "vss_strap")               # p-tap down the left edge to the VSS rail
-    cut("viali", 0, 0)
-
-    # N row: BL | acc1 | Q | pd1 | VSS | pd2 | QB | acc2 | BLB (acc narrower than pd: notched diff)
-    jl, jr = x["g1"] + L / 2 + 0.08, x["g4"] - L / 2 - 0.08
-    d.box("ndiff", x["c0"] - dext, y_n, jl, y_n + wa, "n_diff")
-    d.box("ndiff", jl, y_n, jr, y_n + wn, "pd_diff")
-    d.box("ndiff", jr, y_n, x["c4"] + dext, y_n + wa, "n_diff")
-    for c in ("c0", "c1", "c2", "c3", "c4"):
-        dcont("ndiffc", x[c], yc_n)
-    vli(x["c2"], -HALF, yc_n, "vss_stub")
-    cut("viali", x["c2"], 0, "vss_stub")
+    # N row: BL | acc1 | Q | pd1 | VSS | pd2 | QB | acc2 | BLB (as cell8t, no read stack)
+    p.n_row(x, y_n, wn, wa, read_stack=False)
     for g in ("g1", "g4"):
         gate(x[g], y_n - 0.13, y_pc + CT + 0.08, g)
     bitline(x["c0"], y_bv, "bl_m2")
@@ -141,26 +92,8 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
         dcont("pdiffc", x[c], yc_p)
     vli(x["c2"], yc_p, H + HALF, "vdd_stub")
     cut("viali", x["c2"], H)
-    for g in ("g2", "g3"):
-        gate(x[g], y_n - 0.13, y_pc, f"{g}_n")
-        gate(x[g], y_pc - 0.08, y_pt + 0.13, f"{g}_p", Lp)
 
-    # cross-couple, all li (as cell8t)
-    off = 0.125
-    vli(x["c1"], yc_n, yc_p, "q_col")
-    vli(x["c3"], yc_n, yc_p, "qb_col")
-    pad(x["g3"] - off, "q_pad")
-    d.box("poly", x["g3"] - off, y_pc - 0.08, x["g3"], y_pc + CT + 0.08)
-    vli(x["g3"] - off, y_pc, y_high + CT)
-    hli(x["c1"], x["g3"] - off, y_high, "q_track")
-    pad(x["g2"] + off, "qb_pad")
-    d.box("poly", x["g2"], y_pc - 0.08, x["g2"] + off, y_pc + CT + 0.08)
-    vli(x["g2"] + off, y_low, y_pc + CT)
-    hli(x["g2"] + off, x["c3"], y_low, "qb_track")
-
-    ym = (yc_n + yc_p) / 2
-    d.label("Q", "locali", x["c1"] - HALF, ym, x["c1"] + HALF, ym)
-    d.label("QB", "locali", x["c3"] - HALF, ym, x["c3"] + HALF, ym)
+    latch(p, x, y_n, y_pt, Lp, yc_p, y_low, y_high, read_gate=False)   # as cell8t, no read stack
 
     mid = x["c2"]
     d.ports = [
@@ -175,9 +108,10 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     return d, W, H
 
 
-def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) -> Layout:
+def plant(d: Drawing, fault: str | None) -> None:
     if fault is not None:
         raise ValueError("cell6t_p3 has no planted layout faults (its planted fault is a sizing one)")
-    d, W, H = draw((sizes or cells.nominal())["cell6t_p3"])
-    mag, gds = magic.write_cell(d, "cell6t_p3", Path(out_dir))
-    return Layout("cell6t_p3", mag, gds, (W, H), list(PINS))
+
+
+def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) -> Layout:
+    return magic.build_cell("cell6t_p3", draw, plant, PINS, out_dir, sizes, fault)

@@ -21,7 +21,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from latchmargin import cells
 from latchmargin.layout import Layout, magic
 from latchmargin.layout.magic import Drawing, Port
 
@@ -34,8 +33,8 @@ RAIL = 0.115       # half the VSS rail / tap band: centred on the bottom edge, s
 
 
 class Painter:
-    """The drawing helpers of a cell row (contacts, pads in the pad row at y_pc, gates, li, bitlines);
-    shared by the cells drawn on the 8T's row (cell8t, cell10t)."""
+    """The drawing helpers of a cell row (contacts, pads in the pad row at y_pc, gates, li, bitlines, rails
+    and taps); shared by the cells drawn on the 8T's row (cell8t, cell10t, cell6t_p3)."""
 
     def __init__(self, d: Drawing, y_pc: float, yc_n: float, H: float, L: float):
         self.d, self.y_pc, self.yc_n, self.H, self.L = d, y_pc, yc_n, H, L
@@ -70,11 +69,55 @@ class Painter:
         self.d.box("via1", xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
         self.d.box("metal2", xc - 0.16, 0, xc + 0.16, self.H, tag)
 
+    def rails_and_taps(self, W, x, y_p, ptap_cuts=2):
+        """Rails: VSS m1 on the bottom edge, VDD m1 on the top edge. Taps are islands on the top corners:
+        the n-tap top-right in the n-well beside the P row (x["c1"] .. x["c3"]), the p-tap top-left (no P
+        row there), tied to the VSS rail (and any left-edge VSS contact) by an li strap down the left edge.
+        Corner shapes are symmetric about both edges, so one cut serves four cells."""
+        d, H, cut = self.d, self.H, self.cut
+        dext = HALF + 0.06
+        d.box("metal1", -0.2, -RAIL, W + 0.2, RAIL, "vss_m1")   # past the edges: encloses the corner cuts
+        d.box("metal1", -0.2, H - RAIL, W + 0.2, H + RAIL, "vdd_m1")
+        x_pl = x["c1"] - dext - 0.18               # n-well left edge: encloses the P row
+        x_pt = x_pl - 0.13                          # p-tap island ends 0.13 short of the n-well (diff/tap.11)
+        x_nt = x["c3"] + dext + 0.27                # n-tap island starts diff spacing beyond the P row
+        d.box("nwell", x_pl, y_p - 0.18, 2 * W - x_pl, H + RAIL + 0.18, "nwell")
+        d.box("psubdiff", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
+        d.box("locali", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
+        d.box("nsubdiff", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
+        d.box("locali", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
+        for xc in (0, x_pt / 2)[:ptap_cuts]:
+            cut("psubdiffcont", xc, H, "ptap_c")
+        cut("nsubdiffcont", W, H, "ntap_c")
+        cut("viali", W, H, "ntap_c")
+        self.vli(0, -HALF, H, "vss_strap")
+        cut("viali", 0, 0)
 
-def cross_couple(p: Painter, x: dict, yc_p: float, y_low: float, y_high: float) -> None:
+    def n_row(self, x, y_n, wn, wa, read_stack=True):
+        """N-row diffusion and contacts: the read stack (VSS shared on the left edge with the mirrored
+        column, .. c6), a break, then the 6T nfets c0 .. c4 with VSS at c2 stubbed down to the rail."""
+        d, L, yc_n = self.d, self.L, self.yc_n
+        dext = HALF + 0.06
+        if read_stack:
+            d.box("ndiff", -dext, y_n, x["c6"] + dext, y_n + wn, "read_diff")
+        jl, jr = x["g1"] + L / 2 + 0.08, x["g4"] - L / 2 - 0.08   # acc narrower than pd: notched diff
+        d.box("ndiff", x["c0"] - dext, y_n, jl, y_n + wa, "n_diff")
+        d.box("ndiff", jl, y_n, jr, y_n + wn, "pd_diff")
+        d.box("ndiff", jr, y_n, x["c4"] + dext, y_n + wa, "n_diff")
+        contacts = ("c0", "c1", "c2", "c3", "c4")
+        if read_stack:
+            self.dcont("ndiffc", 0, yc_n)
+            contacts = ("c6",) + contacts
+        for c in contacts:
+            self.dcont("ndiffc", x[c], yc_n)
+        self.vli(x["c2"], -HALF, yc_n, "vss_stub")
+        self.cut("viali", x["c2"], 0, "vss_stub")
+
+
+def cross_couple(p: Painter, x: dict, yc_p: float, y_low: float, y_high: float, read_gate=True) -> None:
     """The 6T core's cross-couple, all li. Q: column c1 (N and P drains), track in the P row (y_high) over
-    to a pad left of g3. QB: column c3, track in the N row (y_low) over to a pad right of g2; then rd's
-    gate: a pad left of g5, li down to the N-row track back to Q's column."""
+    to a pad left of g3. QB: column c3, track in the N row (y_low) over to a pad right of g2; then (with
+    read_gate) rd's gate: a pad left of g5, li down to the N-row track back to Q's column."""
     y_pc, d = p.y_pc, p.d
     off = 0.125
     p.vli(x["c1"], p.yc_n, yc_p, "q_col")
@@ -87,11 +130,26 @@ def cross_couple(p: Painter, x: dict, yc_p: float, y_low: float, y_high: float) 
     d.box("poly", x["g2"], y_pc - 0.08, x["g2"] + off, y_pc + CT + 0.08)
     p.vli(x["g2"] + off, y_low, y_pc + CT)
     p.hli(x["g2"] + off, x["c3"], y_low, "qb_track")
+    if not read_gate:
+        return
     xq = x["g5"] - 0.045
     p.pad(xq, "rd_pad")
     d.box("poly", xq, y_pc - 0.08, x["g5"], y_pc + CT + 0.08)
     p.vli(xq, y_low, y_pc + CT)
     p.hli(xq, x["c1"], y_low, "q_read")
+
+
+def latch(p: Painter, x: dict, y_n: float, y_pt: float, Lp: float, yc_p: float, y_low: float, y_high: float,
+          read_gate=True) -> None:
+    """The 6T core's storage gates (pd at L in the N row, pu at Lp from the pad row up), its cross-couple,
+    and the Q/QB net labels (non-port) so extracted netlists keep the template's node names."""
+    for g in ("g2", "g3"):
+        p.gate(x[g], y_n - 0.13, p.y_pc, f"{g}_n")
+        p.gate(x[g], p.y_pc - 0.08, y_pt + 0.13, f"{g}_p", Lp)
+    cross_couple(p, x, yc_p, y_low, y_high, read_gate)
+    ym = (p.yc_n + yc_p) / 2
+    p.d.label("Q", "locali", x["c1"] - HALF, ym, x["c1"] + HALF, ym)
+    p.d.label("QB", "locali", x["c3"] - HALF, ym, x["c3"] + HALF, ym)
 
 
 def draw(s: dict) -> tuple[Drawing, float, float]:
@@ -136,39 +194,9 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     p = Painter(d, y_pc, yc_n, H, L)
     cut, dcont, pad, gate, vli, hli, bitline = p.cut, p.dcont, p.pad, p.gate, p.vli, p.hli, p.bitline
 
-    # Rails: VSS m1 on the bottom edge, VDD m1 on the top edge. Taps are islands on the top corners: the
-    # n-tap top-right in the n-well beside the P row, the p-tap top-left (no P row there), tied to the
-    # read stack's VSS contact by an li strap down the left edge. Corner shapes are symmetric about both
-    # edges, so one cut serves four cells.
-    d.box("metal1", -0.2, -RAIL, W + 0.2, RAIL, "vss_m1")   # past the edges: encloses the corner cuts
-    d.box("metal1", -0.2, H - RAIL, W + 0.2, H + RAIL, "vdd_m1")
-    x_pl = x["c1"] - dext - 0.18               # n-well left edge: encloses the P row
-    x_pt = x_pl - 0.13                          # p-tap island ends 0.13 short of the n-well (diff/tap.11)
-    x_nt = x["c3"] + dext + 0.27                # n-tap island starts diff spacing beyond the P row
-    d.box("nwell", x_pl, y_p - 0.18, 2 * W - x_pl, H + RAIL + 0.18, "nwell")
-    d.box("psubdiff", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
-    d.box("locali", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
-    d.box("nsubdiff", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
-    d.box("locali", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
-    for xc in (0, x_pt / 2):
-        cut("psubdiffcont", xc, H, "ptap_c")
-    cut("nsubdiffcont", W, H, "ntap_c")
-    cut("viali", W, H, "ntap_c")
-    vli(0, -HALF, H, "vss_strap")               # p-tap down to the read stack's VSS contact and the rail
-    cut("viali", 0, 0)
+    p.rails_and_taps(W, x, y_p)
 
-    # N row: read stack (VSS shared on the left edge with the mirrored column), break, 6T nfets
-    d.box("ndiff", -dext, y_n, x["c6"] + dext, y_n + wn, "read_diff")
-    jl, jr = x["g1"] + L / 2 + 0.08, x["g4"] - L / 2 - 0.08   # acc narrower than pd: notched diff
-    d.box("ndiff", x["c0"] - dext, y_n, jl, y_n + wa, "n_diff")
-    d.box("ndiff", jl, y_n, jr, y_n + wn, "pd_diff")
-    d.box("ndiff", jr, y_n, x["c4"] + dext, y_n + wa, "n_diff")
-    dcont("ndiffc", 0, yc_n)
-
-    for c in ("c6", "c0", "c1", "c2", "c3", "c4"):
-        dcont("ndiffc", x[c], yc_n)
-    vli(x["c2"], -HALF, yc_n, "vss_stub")
-    cut("viali", x["c2"], 0, "vss_stub")
+    p.n_row(x, y_n, wn, wa)
     for g in ("g5", "g6", "g1", "g4"):         # up through the pad row: one plain poly shape with the pad
         gate(x[g], y_n - 0.13, y_pc + CT + 0.08, g)
     bitline(x["c6"], y_bv, "rbl_m2")
@@ -195,19 +223,9 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
         dcont("pdiffc", x[c], yc_p)
     vli(x["c2"], yc_p, H + HALF, "vdd_stub")
     cut("viali", x["c2"], H)                 # on the edge: one cut serves both mirrored rows
-    # storage gates: pd (L) in the N row, pu (Lp) from the pad row up
-    for g in ("g2", "g3"):
-        gate(x[g], y_n - 0.13, y_pc, f"{g}_n")
-        gate(x[g], y_pc - 0.08, y_pt + 0.13, f"{g}_p", Lp)
-
-    # cross-couple, all li. Q: column c1 (N and P drains), track in the P row over to a pad left of g3.
-    # QB: column c3, track in the N row over to a pad right of g2. Pads share the pad row.
-    cross_couple(p, x, yc_p, y_low, y_high)
-
-    # internal net names (non-port labels) so extracted netlists keep the template's node names
-    ym = (yc_n + yc_p) / 2
-    d.label("Q", "locali", x["c1"] - HALF, ym, x["c1"] + HALF, ym)
-    d.label("QB", "locali", x["c3"] - HALF, ym, x["c3"] + HALF, ym)
+    # storage gates and cross-couple, all li. Q: column c1 (N and P drains), track in the P row over to a
+    # pad left of g3. QB: column c3, track in the N row over to a pad right of g2. Pads share the pad row.
+    latch(p, x, y_n, y_pt, Lp, yc_p, y_low, y_high)
     xs = (x["g5"] + x["g6"]) / 2               # read-stack midpoint: the bare diff between rd and ra
     d.label("RS", "ndiff", xs - 0.05, y_n + 0.05, xs + 0.05, y_n + wn - 0.05)
 
@@ -251,8 +269,4 @@ def plant(d: Drawing, fault: str | None) -> None:
 
 
 def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) -> Layout:
-    s = (sizes or cells.nominal())["cell8t"]
-    d, W, H = draw(s)
-    plant(d, fault)
-    mag, gds = magic.write_cell(d, "cell8t", Path(out_dir))
-    return Layout("cell8t", mag, gds, (W, H), list(PINS))
+    return magic.build_cell("cell8t", draw, plant, PINS, out_dir, sizes, fault)

@@ -9,6 +9,10 @@ import os
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
+
+from latchmargin import cells
+from latchmargin.layout import Layout
 
 GRID = 0.005
 # Paint order: Magic contact types must go on top of the layers they join, so they are painted last.
@@ -122,6 +126,15 @@ def write_cell(d: Drawing, name: str, out_dir: Path) -> tuple[Path, Path]:
     if not mag.exists() or not gds.exists():
         raise RuntimeError(f"magic wrote no {mag.name}/{gds.name} in {out_dir}")
     return mag, gds
+
+
+def build_cell(name: str, draw: Callable, plant: Callable, pins: list[str], out_dir: Path,
+               sizes: dict | None = None, fault: str | None = None) -> Layout:
+    """Draw cell `name` from sizes[name] (default cells.nominal()), plant `fault`, write its .mag and GDS."""
+    d, W, H = draw((sizes or cells.nominal())[name])
+    plant(d, fault)
+    mag, gds = write_cell(d, name, Path(out_dir))
+    return Layout(name, mag, gds, (W, H), list(pins))
 
 
 def drc_count(out_dir: Path, name: str) -> dict[str, int]:
