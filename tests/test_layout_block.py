@@ -76,6 +76,21 @@ def test_extracted_block_pins_devices_and_op(tmp_path):
     assert 0 < block.simulate_op(path, ROWS, COLS) < 1e-3
 
 
+def test_rc_extraction_puts_resistance_on_every_line_and_only_there(tmp_path):
+    """R+C: every word, bit and transfer line is split by resistors; no other net is (supplies and cell
+    internals keep C only)."""
+    import re
+    path = block.extracted(ROWS, COLS, "rc", out_dir=tmp_path)
+    lines = block.line_nets(tmp_path / f"twin_rf_{ROWS}x{COLS}_c.spice")
+    # per row: RWL and WWL of A and B, TA2B, TB2A; per column: RBL, WBL, WBLB of A and B
+    assert len(lines) == 6 * ROWS + 6 * COLS
+    res = re.findall(r"^R\S*\s+(\S+)\s+(\S+)\s", path.read_text(), re.M)
+    on = {re.sub(r"\.(n|t)\d+$", "", n) for pair in res for n in pair}
+    assert on == set(lines)
+    got, want = block.device_counts(path, ROWS, COLS)
+    assert got == want
+
+
 def test_unknown_fault_is_an_error(tmp_path):
     with pytest.raises(ValueError):
         twin_rf.build(tmp_path, 2, 2, fault=("no_such_fault", 0, 0))

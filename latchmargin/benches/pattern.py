@@ -355,10 +355,9 @@ FULL_POINT = ("ss", 125)
 EXTRACTED_POINTS = [("ss", 125), ("tt", 27)]   # the full extracted block, in every run of the step
 
 
-# The full 16x8 pattern test runs on the C (+coupling) extraction: on this machine it took 50 min at
-# ss 125 C under load (1024 bits, 0 wrong); the R+C netlist (49k resistors) is several times slower, so the
-# wire resistance of the full block is proved by the block-extracted timing step instead.
-FULL_MODE = "c"
+# The full 16x8 pattern test runs on the R+C extraction: resistance on the word, bit and transfer lines
+# only (block.line_nets, 5.4k resistors; every net took 49k and hours per point), C with coupling on all.
+FULL_MODE = "rc"
 
 
 def extracted_jobs(t_phase=T_PHASE, mode="rc", full=True, full_mode=FULL_MODE) -> list:
@@ -386,7 +385,7 @@ def main(argv=None) -> bool:
                     f"{FULL_POINT[0]} {FULL_POINT[1]} C")
     ap.add_argument("--t-phase", type=float, default=T_PHASE, help="phase length (s)")
     ap.add_argument("--short-extracted", action="store_true", help="the extracted block at 4x4 only (the "
-                    f"full {FULL[0]}x{FULL[1]} extracted runs take hours on R+C)")
+                    f"full {FULL[0]}x{FULL[1]} extracted runs take most of the step)")
     # also callable as a cli step: main(args) with args.full (and optionally args.t_phase)
     args = argv if isinstance(argv, argparse.Namespace) else ap.parse_args(argv)
     args.t_phase = getattr(args, "t_phase", T_PHASE)
@@ -411,10 +410,11 @@ def main(argv=None) -> bool:
              f"wall ({', '.join(f'{r.job.name}: {r.seconds:.0f} s' for r in res)}) on {runner.workers()} cores. "
              "Schematic: the transistor-level block `latchmargin/cells/twin_rf.spice.j2` (schematic twin cells, "
              "drivers, precharge, sense, write drivers, RC word/bit/transfer lines). Extracted: the block's "
-             "layout extracted with R+C (`latchmargin.layout.block.extracted(mode=\"rc\")`), `.include`d in "
+             "layout extracted (`latchmargin.layout.block.extracted`), `.include`d in "
              "place of the template: trimmed to 4 rows x 4 bits at tt 27 C (the pytest CI form is the same 4 x 4 "
-             "with the C-only extraction, `CI_MODE`), and the full 16 x 8 at ss 125 C and tt 27 C on the C (+coupling) "
-             f"extraction (`FULL_MODE` = {FULL_MODE!r}: R+C at 16 x 8 takes hours per point). Stimulus only at the block's pins, "
+             "with the C-only extraction, `CI_MODE`), and the full 16 x 8 at ss 125 C and tt 27 C "
+             f"(`FULL_MODE` = {FULL_MODE!r}; R+C: wire resistance on the word, bit and transfer lines, C with "
+             "coupling on every net). Stimulus only at the block's pins, "
              f"timing as `views/twin_rf16x8_pins.md` with a phase of {args.t_phase * 1e9:g} ns. Vectors: "
              "`latchmargin.regfile_model.pattern_vectors` (the same ones the Verilog model test runs). A bit "
              "reads 1 when DOUT > VDD/2 at the end of its access phase; margin = smallest |DOUT - VDD/2|; a "

@@ -469,9 +469,24 @@ def flat(layout: Layout, out_dir: Path) -> Layout:
     return Layout("twin_rf_flat", out_dir / "twin_rf_flat.mag", layout.gds, layout.pitch_um, layout.pins)
 
 
+# The long lines whose resistance matters to timing: word lines (read, write), bitlines (read, write pair)
+# and transfer lines. Flat extraction names each after a cell label on it (<array>/<cell>.RWL_A ...).
+LINE_NET = re.compile(r"^\S+\.(RWL_[AB]|WWL_[AB]|RBL_[AB]|WBLB?_[AB]|TA2B|TB2A)$")
+
+
+def line_nets(c_spice: Path) -> list[str]:
+    """The word, bit and transfer line nets of a C-extracted block, by their flat names."""
+    names = set(re.findall(r"[^\s=]+", Path(c_spice).read_text()))
+    nets = sorted(n for n in names if LINE_NET.match(n))
+    if not nets:   # else extresist would silently take every net
+        raise drc.ToolError(f"no word/bit/transfer line nets found in {c_spice}")
+    return nets
+
+
 def extracted(rows: int = 16, cols: int = 8, mode: str = "rc", fault: tuple | None = None,
               out_dir: Path | None = None) -> Path:
-    """SPICE of the extracted block (mode "c": C with coupling; "rc": plus extresist wire resistance),
+    """SPICE of the extracted block (mode "c": C with coupling; "rc": plus extresist wire resistance on the
+    word, bit and transfer lines, line_nets),
     defining .subckt twin_rf with exactly pattern.pins(rows, cols) in that order. Built into
     build/block_<rows>x<cols>[_fault]/ unless a file newer than every layout source is there."""
     from latchmargin import BUILD
@@ -484,7 +499,8 @@ def extracted(rows: int = 16, cols: int = 8, mode: str = "rc", fault: tuple | No
     lay = (Layout("twin_rf", mag, mag.with_suffix(".gds"), (0, 0), _pins(rows, cols)) if _fresh(mag)
            else build(out_dir / "layout", rows, cols, fault))
     f = flat(lay, out_dir / "flat")
-    path = extract.extract(f, mode, _pins(rows, cols), out_dir / f"pex_{mode}")
+    nets = line_nets(extracted(rows, cols, "c", fault, out_dir)) if mode == "rc" else None
+    path = extract.extract(f, mode, _pins(rows, cols), out_dir / f"pex_{mode}", rc_nets=nets)
     text = path.read_text()
     text = re.sub(r"^(\.subckt|\.ends)\s+twin_rf_flat\b", r"\1 twin_rf", text, flags=re.M | re.I)
     tmp = out.with_suffix(".tmp")
@@ -601,10 +617,11 @@ def main(args=None) -> bool:
             p = extracted(r_, c_, mode, out_dir=d / f"pex_{tag}")
             pins_ok = extract.subckt_pins(p.read_text(), "twin_rf") == _pins(r_, c_)
             got, want = device_counts(p, r_, c_)
-            # the 16x8 R+C op did not finish within extract.simulate's 300 s: not simulated here
+            # the 16x8 R+C op takes ~170 s alone, too close to extract.simulate's 300 s under load: the
+            # block-extracted and pattern steps simulate that netlist in full instead
             idd = simulate_op(p, r_, c_) if (r_ * c_ <= 16 or mode == "c") else None
             op = f"op I(VDD) {idd * 1e6:.3g} uA, inputs at 0 V" if idd is not None else \
-                "op not run (over 300 s at this size)"
+                "op not run here (simulated by block-extracted and pattern)"
             check(f"block {tag}: {mode.upper()} extraction, subckt twin_rf, pins in order, devices"
                   + (", op" if idd is not None else ""),
                   pins_ok and got == want and (idd is None or idd > 0),
@@ -653,7 +670,8 @@ def main(args=None) -> bool:
         "- LVS is flat (the block flattened in Magic, every device at the top) against the template's "
         "subckts, which netgen flattens; parallel fingers of wide gates merge as netgen merges them.",
         "- Extraction runs on the flattened block, so coupling between array and periphery is in the C "
-        "netlist; R+C adds Magic extresist (tolerance 10) resistance on the long lines. "
+        "netlist; R+C adds Magic extresist (tolerance 10) resistance on the word, bit and transfer "
+        "lines (`block.line_nets`). "
         "`block.extracted(rows, cols, mode)` rebuilds only when a layout source is newer than its file.",
         "- No spec row limits the block's area; the cell-area misses (area_8t, area_twin) are reported by "
         "the layout step.", ""]

@@ -29,7 +29,7 @@ extract all
 ext2sim labels on
 ext2sim -p {d}
 extresist tolerance 10
-extresist all
+{include}extresist all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
@@ -46,10 +46,13 @@ def subckt_pins(spice_text: str, name: str) -> list[str]:
     return [p for p in m.group(1).split() if "=" not in p]
 
 
-def extract(layout, mode: str = "c", pins: list[str] | None = None, workdir: Path | None = None) -> Path:
+def extract(layout, mode: str = "c", pins: list[str] | None = None, workdir: Path | None = None,
+            rc_nets: list[str] | None = None) -> Path:
     """Extract layout (mode "c" or "rc") -> <build>/<name>_pex_<mode>.spice with subckt <name>.
 
-    pins: the schematic's pin order; the extracted header is re-ordered to it (same set required)."""
+    pins: the schematic's pin order; the extracted header is re-ordered to it (same set required).
+    rc_nets: in mode "rc", the nets that get wire resistance (`extresist include`, one per net: Magic
+    caps a command at 2048 characters); every other net keeps C only. None: every net."""
     if mode not in ("c", "rc"):
         raise ValueError(f"mode must be 'c' or 'rc', not {mode!r}")
     workdir = Path(workdir or Path(layout.mag).parent / f"pex_{mode}").resolve()
@@ -58,7 +61,8 @@ def extract(layout, mode: str = "c", pins: list[str] | None = None, workdir: Pat
     out.unlink(missing_ok=True)
     # .ext/.sim files go to the work folder, not beside the .mag
     script = (f"path search [concat {mag.parent} [path search]]\nload {mag.stem}\nselect top cell\n"
-              f"extract path {workdir}\n" + (_C if mode == "c" else _RC).format(d=workdir, out=out))
+              f"extract path {workdir}\n" + (_C if mode == "c" else _RC).format(
+                  d=workdir, out=out, include="".join(f"extresist include {n}\n" for n in rc_nets or ())))
     magic(script, workdir, f"extract_{mode}")
     if not out.exists():
         raise ToolError(f"magic wrote no {mode} netlist; log {workdir / f'extract_{mode}.log'}")
