@@ -1,6 +1,8 @@
-"""The committed Liberty views (views/twin_rf16x8_<corner>.lib, `python -m latchmargin liberty`): OpenSTA
-reads each one and links a tiny design around the block; the read tables grow with load; the read access
-at the spec point agrees with the col16 read-access bench. No simulation here."""
+"""The committed Liberty views (views/twin_rf16x8_<corner>_1v80.lib, `python -m latchmargin liberty`, and
+the 1.2 V mode's views/twin_rf16x8_<corner>_1v20.lib, `python -m latchmargin.views.liberty --vdd 1.2`):
+OpenSTA reads each one and links a tiny design around the block; the read tables grow with load; each
+view's supply is its own; the 1.2 V reads are slower than the 1.8 V ones; the read access at the spec
+point agrees with the col16 read-access bench. No simulation here."""
 from __future__ import annotations
 
 import os
@@ -15,7 +17,8 @@ from latchmargin import ROOT
 from latchmargin.views import liberty
 
 CASES = Path(__file__).parent / "cases"
-LIBS = [liberty.lib_path(name) for _, _, name in liberty.CORNERS]
+LOW_VDD = 1.2
+LIBS = [liberty.lib_path(name) for vdd in (liberty.VDD, LOW_VDD) for _, _, name in liberty.corners(vdd)]
 
 
 def sta(lib: Path) -> str:
@@ -27,12 +30,7 @@ def sta(lib: Path) -> str:
     return p.returncode, p.stdout + p.stderr
 
 
-def tables(text: str, kind: str) -> list[list[list[float]]]:
-    """Every `kind` (cell_rise, ...) table of the .lib as rows of floats (index_1 x index_2)."""
-    out = []
-    for m in re.finditer(kind + r" \(slew_x_load\) \{\s*values \((.*?)\);", text, re.S):
-        out.append([[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', m.group(1))])
-    return out
+tables = liberty.lib_tables
 
 
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
@@ -57,6 +55,27 @@ def test_read_tables_monotonic_in_load(lib):
             assert len(t) == len(liberty.SLEWS) and all(len(r) == len(liberty.LOADS) for r in t)
             for row in t:
                 assert all(b > a for a, b in zip(row, row[1:])), f"{lib.name} {kind} not growing with load: {row}"
+
+
+@pytest.mark.parametrize("vdd", [liberty.VDD, LOW_VDD])
+def test_supply_is_the_views_own(vdd):
+    for _, _, name in liberty.corners(vdd):
+        text = liberty.lib_path(name).read_text()
+        for pattern in (r"nom_voltage : ([\d.]+);", r"voltage_map \(VDD, ([\d.]+)\);", r"voltage : ([\d.]+);"):
+            got = re.findall(pattern, text)
+            assert got and all(float(v) == pytest.approx(vdd) for v in got), f"{name}: {pattern} -> {got}"
+
+
+@pytest.mark.parametrize("corner", [c for c, _, _ in liberty.CORNERS])
+def test_low_supply_reads_slower(corner):
+    """Every RWL->DOUT entry (each slew x load, both files) of a 1.2 V view is larger than the same entry
+    of the 1.8 V view at the same corner: the same arcs, simulated at the lower supply."""
+    name = {vdd: next(n for c, _, n in liberty.corners(vdd) if c == corner) for vdd in (liberty.VDD, LOW_VDD)}
+    hi, lo = (tables(liberty.lib_path(name[v]).read_text(), "cell_rise") for v in (liberty.VDD, LOW_VDD))
+    assert len(hi) == len(lo) == 2
+    for t18, t12 in zip(hi, lo):
+        for r18, r12 in zip(t18, t12):
+            assert all(b > a for a, b in zip(r18, r12)), f"{corner}: 1.2 V {r12} not above 1.8 V {r18}"
 
 
 def col16_read_access(corner="ss 125 C") -> float:

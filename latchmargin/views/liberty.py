@@ -17,7 +17,15 @@ RC lines) with sources only at its pins (benches/liberty_block.spice.j2):
 - pin capacitance: charge drawn by a 0.1 ns rising edge on one pin of each class over VDD.
 - leakage: VDD current with every input low and the storage held (checkerboard in A, inverse in B).
 
-    python -m latchmargin liberty      -> views/twin_rf16x8_<corner>.lib, reports/liberty.md
+The supply is a parameter: every PWL level, threshold, .ic, measurement and the .lib's voltage_map and
+nom_voltage follow `vdd` (1.8 V: the sign-off views; 1.2 V: the low-supply mode of issue 10).
+
+    python -m latchmargin liberty               -> views/twin_rf16x8_<corner>_1v80.lib, reports/liberty.md
+    python -m latchmargin.views.liberty --vdd 1.2
+                                                -> views/twin_rf16x8_<corner>_1v20.lib, reports/liberty_1v2.md
+                                                   (also run by `python -m latchmargin lowvdd`)
+A measured delay that does not come in within its phase (the edge still moving when the next phase
+starts) stops the run with the delays named: it is never clipped to the window.
 """
 from __future__ import annotations
 
@@ -25,16 +33,28 @@ import math
 import time
 from dataclasses import dataclass
 
-from latchmargin import REPORTS, ROOT, runner
+from latchmargin import REPORTS, ROOT, runner, spec
 from latchmargin.benches import pattern
 
 TEMPLATE = "liberty_block.spice.j2"
 ROWS, COLS = pattern.FULL
 CELL = "twin_rf16x8"
 VIEWS = ROOT / "views"
-VDD = 1.8
+VDD = spec.NOMINAL_VDD                        # the default supply (V); every function takes its own vdd
 # (corner, temp, file tag): the issue's three, named as the usual PVT library names
 CORNERS = [("tt", 27, "tt_027C_1v80"), ("ss", 125, "ss_125C_1v80"), ("ff", -40, "ff_n40C_1v80")]
+
+
+def volt_tag(vdd: float) -> str:
+    """The supply as library names spell it: 1.8 -> '1v80', 1.2 -> '1v20'."""
+    mv = round(vdd * 1000)
+    return f"{mv // 1000}v{mv % 1000 // 10:02d}"
+
+
+def corners(vdd: float = VDD) -> list[tuple[str, int, str]]:
+    """CORNERS with the file tags of supply `vdd`."""
+    return [(c, t, name.replace("_1v80", "_" + volt_tag(vdd))) for c, t, name in CORNERS]
+
 SLEWS = [0.04e-9, 0.16e-9, 0.48e-9]          # input transition, 10%-90% (s)
 LOADS = [0.5e-15, 5e-15, 20e-15]             # DOUT load (F)
 EDGE = 0.1e-9                                 # 0-100% edge of every other input (10-90%: 0.08 ns)
@@ -63,8 +83,8 @@ def _params(stim: dict, storage: dict, t_stop: float, c_load: float = LOADS[0], 
             "delays": list(delays), "finds": list(finds), "integrals": list(integrals)}
 
 
-def _job(tag: str, corner: str, temp: float, params: dict, expect: list[str]) -> runner.Job:
-    return runner.Job("liberty", TEMPLATE, params, corner, temp, vdd=VDD, expect=expect, tag=tag, timeout=1800,
+def _job(tag: str, corner: str, temp: float, params: dict, expect: list[str], vdd: float) -> runner.Job:
+    return runner.Job("liberty", TEMPLATE, params, corner, temp, vdd=vdd, expect=expect, tag=tag, timeout=1800,
                       spiceinit=pattern.SPICEINIT)
 
 
@@ -76,45 +96,81 @@ def _checker(f: str, bit_of) -> dict:
 
 T_PHASE_READ = 2.5e-9
 T_GAP = 0.4e-9
+# Read phase per supply (V -> s) where 2.5 ns does not hold the edges. At 1.2 V, ss 125 C, 0.48 ns slew,
+# 20 fF: DOUT rise 1.03 + 0.61 ns transition, DOUT fall 0.99 + 0.88 ns, past the 1.3 ns a 2.5 ns phase
+# leaves (read_window); 3.5 ns leaves 2.3 ns.
+T_PHASE_READ_AT = {1.2: 3.5e-9}
+XFER_WIDTH = 2.2e-9          # transfer enable high (s): at 1.2 V, ss 125 C the copy takes 0.97 ns, it holds
 
 
-def read_job(corner, temp, i_load) -> runner.Job:
+def read_phase(vdd: float) -> float:
+    return next((v for k, v in T_PHASE_READ_AT.items() if abs(k - vdd) < 1e-9), T_PHASE_READ)
+
+
+def read_window(vdd: float) -> list[float]:
+    """Per slew (s): how long after its trigger (the input's 50% edge, of that slew) the measured edge has
+    before the input starts to move back: RWL rise -> RWL fall for the read, PC rise -> PC fall for the
+    DOUT fall and the precharge (both phases are laid out alike)."""
+    return [read_phase(vdd) - 2 * T_GAP - EDGE - s * RAMP / 2 for s in SLEWS]
+
+
+def late_edges(d: dict, vdd: float) -> list[str]:
+    """The read, precharge and transfer edges of one point's figures that did not come in within their
+    phase: DOUT 50% plus its whole 10-90% transition, the bitline at 90%, the destination node at 90/10%."""
+    late = []
+    for i, win in enumerate(read_window(vdd)):
+        for j in range(len(LOADS)):
+            for what, delay, tr in (("read", "read_rise", "read_rise_tr"), ("DOUT fall", "pc_fall", "pc_fall_tr")):
+                t = d[delay][i][j] + d[tr][i][j]
+                if t > win:
+                    late.append(f"{what} slew {i} load {j}: {t * 1e9:.3f} ns > window {win * 1e9:.3f} ns")
+    win = read_window(vdd)[-1]
+    if d["precharge"] > win:
+        late.append(f"precharge {d['precharge'] * 1e9:.3f} ns > window {win * 1e9:.3f} ns")
+    for k, t in d["transfer"].items():
+        if t > XFER_WIDTH - EDGE / 2:
+            late.append(f"transfer {k} {t * 1e9:.3f} ns > enable width {XFER_WIDTH * 1e9:.3f} ns")
+    return late
+
+
+def read_job(corner, temp, i_load, vdd: float = VDD) -> runner.Job:
     """Cycle 0: precharge, read slew 0; cycle k: precharge with slew k-1 (DOUT falls), read with slew k;
     a last precharge with the last slew. Row 0 holds all ones in both files, rows 1..15 zeros."""
-    tp, cyc, half = T_PHASE_READ, 2 * T_PHASE_READ, VDD / 2
+    tp = read_phase(vdd)
+    cyc, half = 2 * tp, vdd / 2
     n = len(SLEWS)
     pc, rwl, delays = [], [], []
     r0, c0 = FAR
     for k in range(n + 1):
         pc_ramp = SLEWS[max(k - 1, 0)] * RAMP
-        pc += [(k * cyc + T_GAP + pc_ramp / 2, pc_ramp, VDD), (k * cyc + tp - T_GAP - EDGE / 2, EDGE, 0.0)]
+        pc += [(k * cyc + T_GAP + pc_ramp / 2, pc_ramp, vdd), (k * cyc + tp - T_GAP - EDGE / 2, EDGE, 0.0)]
         if k < n:
             rr = SLEWS[k] * RAMP
-            rwl += [(k * cyc + tp + T_GAP + rr / 2, rr, VDD), ((k + 1) * cyc - T_GAP - EDGE / 2, EDGE, 0.0)]
+            rwl += [(k * cyc + tp + T_GAP + rr / 2, rr, vdd), ((k + 1) * cyc - T_GAP - EDGE / 2, EDGE, 0.0)]
     for k in range(n):
         t_p2, t_p1 = k * cyc + tp, (k + 1) * cyc
         for f in "ab":
             out, rbl_far = f"dout_{f}{c0}", f"xrf.rbl{f}{c0}_{r0 + 1}"
             delays += [(f"rise_{f}{k}", f"rwl_{f}{r0}", half, "rise", out, half, "rise", t_p2),
-                       (f"rtr_{f}{k}", out, 0.1 * VDD, "rise", out, 0.9 * VDD, "rise", t_p2),
+                       (f"rtr_{f}{k}", out, 0.1 * vdd, "rise", out, 0.9 * vdd, "rise", t_p2),
                        (f"fall_{f}{k}", "pc", half, "rise", out, half, "fall", t_p1),
-                       (f"ftr_{f}{k}", out, 0.9 * VDD, "fall", out, 0.1 * VDD, "fall", t_p1),
-                       (f"pre_{f}{k}", "pc", half, "rise", rbl_far, 0.9 * VDD, "rise", t_p1)]
+                       (f"ftr_{f}{k}", out, 0.9 * vdd, "fall", out, 0.1 * vdd, "fall", t_p1),
+                       (f"pre_{f}{k}", "pc", half, "rise", rbl_far, 0.9 * vdd, "rise", t_p1)]
     stim = {"PC": _pwl(0.0, pc), **{f"RWL_{F}{r0}": _pwl(0.0, rwl) for F in "AB"}}
     storage = {**_checker("a", lambda r, c: int(r == r0)), **_checker("b", lambda r, c: int(r == r0))}
     p = _params(stim, storage, (n + 1) * cyc, LOADS[i_load], delays=delays)
-    return _job(f"read_l{i_load}", corner, temp, p, [d[0] for d in delays])
+    return _job(f"read_l{i_load}", corner, temp, p, [d[0] for d in delays], vdd)
 
 
 # ---- transfer: every destination cell changes ----
 
-def transfer_job(corner, temp, src: str) -> runner.Job:
+def transfer_job(corner, temp, src: str, vdd: float = VDD) -> runner.Job:
     dst = "b" if src == "a" else "a"
     pin = f"T{src.upper()}2{dst.upper()}"
     t50 = T_GAP + EDGE / 2
-    width = 2.2e-9
-    stim = {pin: _pwl(0.0, [(t50, EDGE, VDD), (t50 + width, EDGE, 0.0)]),
-            "PC": _pwl(0.0, [(t50, EDGE, VDD), (t50 + width, EDGE, 0.0)])}
+    width = XFER_WIDTH
+    stim = {pin: _pwl(0.0, [(t50, EDGE, vdd), (t50 + width, EDGE, 0.0)]),
+            "PC": _pwl(0.0, [(t50, EDGE, vdd), (t50 + width, EDGE, 0.0)])}
     bit = lambda r, c: (r + c) % 2
     storage = {**_checker(src, bit), **_checker(dst, lambda r, c: 1 - bit(r, c))}
     delays = []
@@ -122,11 +178,11 @@ def transfer_job(corner, temp, src: str) -> runner.Job:
         for c in (COLS - 2, COLS - 1):
             new = bit(r, c)      # destination Q rises if the source holds 1, else QB rises
             up, down = (f"q_{dst}", f"qb_{dst}") if new else (f"qb_{dst}", f"q_{dst}")
-            delays += [(f"x_up_r{r}_c{c}", pin.lower(), VDD / 2, "rise", f"xrf.xc{r}_{c}.{up}", 0.9 * VDD, "rise", 0),
-                       (f"x_dn_r{r}_c{c}", pin.lower(), VDD / 2, "rise", f"xrf.xc{r}_{c}.{down}", 0.1 * VDD, "fall", 0)]
+            delays += [(f"x_up_r{r}_c{c}", pin.lower(), vdd / 2, "rise", f"xrf.xc{r}_{c}.{up}", 0.9 * vdd, "rise", 0),
+                       (f"x_dn_r{r}_c{c}", pin.lower(), vdd / 2, "rise", f"xrf.xc{r}_{c}.{down}", 0.1 * vdd, "fall", 0)]
     p = _params(stim, storage, t50 + width + 1e-9, delays=delays)
     p["t_step"] = 25e-12
-    return _job(f"xfer_{src}2{dst}", corner, temp, p, [d[0] for d in delays])
+    return _job(f"xfer_{src}2{dst}", corner, temp, p, [d[0] for d in delays], vdd)
 
 
 # ---- pins and leakage ----
@@ -136,7 +192,7 @@ T_LEAK = (2e-9, 4e-9)       # leakage window: after the .ic state has settled
 T_PIN0, T_PIN_STEP, T_PIN_HIGH = 5e-9, 2e-9, 1e-9
 
 
-def pins_job(corner, temp) -> runner.Job:
+def pins_job(corner, temp, vdd: float = VDD) -> runner.Job:
     """Idle block (PC high: bitlines precharged, DOUT low; every other input low), storage held: the VDD
     charge over T_LEAK / its length is the leakage current. (PC low for long would let the read bitlines
     float down to where the sense inverters conduct: not a state the block rests in.) Then PC falls and
@@ -145,18 +201,18 @@ def pins_job(corner, temp) -> runner.Job:
     stim, integrals = {}, [("q_leak", "i(vvdd)", *T_LEAK)]
     for i, p in enumerate(PIN_CLASSES):
         t = T_PIN0 + i * T_PIN_STEP
-        v0, pre = (VDD, [(T_LEAK[1] + 0.5e-9, EDGE, 0.0)]) if p == "PC" else (0.0, [])
-        stim[p] = _pwl(v0, pre + [(t, EDGE, VDD), (t + T_PIN_HIGH, EDGE, 0.0)])
+        v0, pre = (vdd, [(T_LEAK[1] + 0.5e-9, EDGE, 0.0)]) if p == "PC" else (0.0, [])
+        stim[p] = _pwl(v0, pre + [(t, EDGE, vdd), (t + T_PIN_HIGH, EDGE, 0.0)])
         integrals.append((f"q_{p.lower()}", f"i(v{p.lower()})", t - EDGE, t + T_PIN_HIGH - EDGE))
     bit = lambda r, c: (r + c) % 2
     storage = {**_checker("a", bit), **_checker("b", lambda r, c: 1 - bit(r, c))}
     p = _params(stim, storage, T_PIN0 + len(PIN_CLASSES) * T_PIN_STEP, integrals=integrals)
-    return _job("pins", corner, temp, p, [x[0] for x in integrals])
+    return _job("pins", corner, temp, p, [x[0] for x in integrals], vdd)
 
 
-def pin_figures(m: dict) -> dict:
+def pin_figures(m: dict, vdd: float = VDD) -> dict:
     """{pin: capacitance F}, and leakage current A (a source delivering current reads negative)."""
-    caps = {p: -m[f"q_{p.lower()}"] / VDD for p in PIN_CLASSES}
+    caps = {p: -m[f"q_{p.lower()}"] / vdd for p in PIN_CLASSES}
     return caps, -m["q_leak"] / (T_LEAK[1] - T_LEAK[0])
 
 
@@ -204,10 +260,10 @@ def probe_sites(series: str) -> list[list[tuple[str, int | None]]]:
     return [[(f, c) for f in "ab" for c in range(k, COLS, 2)] for k in (0, 1)]
 
 
-def write_job(corner, temp, series: str, offsets: list[list[float]], step: int) -> runner.Job:
+def write_job(corner, temp, series: str, offsets: list[list[float]], step: int, vdd: float = VDD) -> runner.Job:
     """One write phase on row 0 of both files (WWL_A0, WWL_B0 high 2.2 ns); offsets[i][j] is the
     offset of search i at its probe site j (probe_sites)."""
-    wwl = _pwl(0.0, [(T_WWL_RISE, EDGE, VDD), (T_WWL_FALL, EDGE, 0.0)])
+    wwl = _pwl(0.0, [(T_WWL_RISE, EDGE, vdd), (T_WWL_FALL, EDGE, 0.0)])
     stim, storage, finds, want = {}, {}, [], {}
     for F in "AB":
         stim[f"WWL_{F}0"] = wwl
@@ -218,34 +274,34 @@ def write_job(corner, temp, series: str, offsets: list[list[float]], step: int) 
             F = f.upper()
             cols = range(COLS) if col is None else [col]
             if s.kind == "we_setup":
-                stim[f"WE_{F}"] = _pwl(0.0, [(T_WWL_FALL - x, EDGE, VDD), (T_WWL_FALL + 0.5e-9, EDGE, 0.0)])
+                stim[f"WE_{F}"] = _pwl(0.0, [(T_WWL_FALL - x, EDGE, vdd), (T_WWL_FALL + 0.5e-9, EDGE, 0.0)])
             elif s.kind == "we_hold":
-                stim[f"WE_{F}"] = _pwl(0.0, [(T_WWL_RISE, EDGE, VDD),
+                stim[f"WE_{F}"] = _pwl(0.0, [(T_WWL_RISE, EDGE, vdd),
                                              (max(T_WWL_FALL + x, T_WWL_RISE + EDGE), EDGE, 0.0)])
             for c in cols:
                 if s.kind.startswith("we"):
-                    din, stored, end = _pwl(VDD, []), 0, 1
+                    din, stored, end = _pwl(vdd, []), 0, 1
                 elif s.kind == "din_setup":
-                    din, stored, end = _pwl(VDD * (1 - new), [(T_WWL_FALL - x, EDGE, VDD * new)]), 1 - new, new
+                    din, stored, end = _pwl(vdd * (1 - new), [(T_WWL_FALL - x, EDGE, vdd * new)]), 1 - new, new
                 else:
-                    din, stored, end = _pwl(VDD * (1 - new), [(T_WWL_FALL + x, EDGE, VDD * new)]), new, 1 - new
+                    din, stored, end = _pwl(vdd * (1 - new), [(T_WWL_FALL + x, EDGE, vdd * new)]), new, 1 - new
                 stim[f"DIN_{F}{c}"] = din
                 storage.update({(f, r, c): stored for r in range(ROWS)})
                 finds.append((f"q_{f}{c}", f"xrf.xc0_{c}.q_{f}", T_WRITE_END))
                 want[f"q_{f}{c}"] = end
     # skew of the WWL fall along the row (the columns' probes see it; the .lib resolution includes it)
-    half = VDD / 2
+    half = vdd / 2
     delays = [(f"wwl_skew_{f}", f"xrf.wwl{f}0_1", half, "fall", f"xrf.wwl{f}0_{COLS}", half, "fall", T_WWL_RISE)
               for f in "ab"]
     p = _params(stim, storage, T_WRITE_END, finds=finds, delays=delays)
     p.update(want=want, t_step=100e-12)
-    return _job(f"w_{series}_{step}", corner, temp, p, [x[0] for x in finds] + [d[0] for d in delays])
+    return _job(f"w_{series}_{step}", corner, temp, p, [x[0] for x in finds] + [d[0] for d in delays], vdd)
 
 
 def probe_passed(res, series: str) -> list[list[bool]]:
     """Per search, per probe site: did the write end as it must (all columns of a whole-file site)."""
     m, want = res.nominal, res.job.params["want"]
-    ok = lambda f, c: (m[f"q_{f}{c}"] > VDD / 2) == bool(want[f"q_{f}{c}"])
+    ok = lambda f, c: (m[f"q_{f}{c}"] > res.job.vdd / 2) == bool(want[f"q_{f}{c}"])
     return [[all(ok(f, c) for c in (range(COLS) if col is None else [col])) for f, col in sites]
             for sites in probe_sites(series)]
 
@@ -278,7 +334,7 @@ def narrow(lo: float, hi: float, xs: list[float], passed: list[bool]) -> tuple[f
     return new_lo, new_hi, "ok"
 
 
-def search_writes(points, progress=print) -> dict:
+def search_writes(points, progress=print, vdd: float = VDD) -> dict:
     """Run every series at every (corner, temp) round by round (all decks of a round in one runner.run).
     Returns {(corner, temp): {search name: (value s, status), "wwl_skew": s}}. The value is the upper end
     (the passing side) of the final interval, so the .lib never promises less than was simulated."""
@@ -298,7 +354,7 @@ def search_writes(points, progress=print) -> dict:
                 if all(st[2] != "ok" or st[1] - st[0] <= BISECT_TOL for st in live):
                     continue
                 offs = [next_offsets(st[0], st[1], len(si), step) for st, si in zip(live, sites)]
-                jobs.append(write_job(*pt, series, offs, step))
+                jobs.append(write_job(*pt, series, offs, step, vdd))
                 keys.append((pt, series, offs))
         if not jobs:
             break
@@ -329,12 +385,13 @@ def search_writes(points, progress=print) -> dict:
 DATA = ROOT / "build" / "liberty"
 
 
-def characterize(points, progress=print) -> dict:
-    """{(corner, temp): figures} from the read, transfer, pin and write decks at every point."""
+def characterize(points, progress=print, vdd: float = VDD) -> dict:
+    """{(corner, temp): figures} from the read, transfer, pin and write decks at every point. Raises if an
+    edge came in later than its phase allows (late_edges), before the long write search."""
     jobs = []
     for pt in points:
-        jobs += [read_job(*pt, i) for i in range(len(LOADS))]
-        jobs += [transfer_job(*pt, "a"), transfer_job(*pt, "b"), pins_job(*pt)]
+        jobs += [read_job(*pt, i, vdd) for i in range(len(LOADS))]
+        jobs += [transfer_job(*pt, "a", vdd), transfer_job(*pt, "b", vdd), pins_job(*pt, vdd)]
     progress(f"liberty: {len(jobs)} read/transfer/pin decks")
     res = {(r.job.corner, r.job.temp, r.job.tag): r for r in runner.run(jobs)}
     out = {}
@@ -344,29 +401,33 @@ def characterize(points, progress=print) -> dict:
         # table[i_slew][i_load], as Liberty's index_1 (input transition) x index_2 (output load)
         table = lambda key: [[worst(m_read[j], key, i) for j in range(len(LOADS))] for i in range(len(SLEWS))]
         xfer = {d: max(res[(*pt, f"xfer_{d}")].nominal.values()) for d in ("a2b", "b2a")}
-        caps, i_leak = pin_figures(res[(*pt, "pins")].nominal)
+        caps, i_leak = pin_figures(res[(*pt, "pins")].nominal, vdd)
         out[pt] = {"read_rise": table("rise"), "read_rise_tr": table("rtr"), "pc_fall": table("fall"),
                    "pc_fall_tr": table("ftr"), "precharge": max(max(r) for r in table("pre")),
                    "transfer": xfer, "caps": caps, "leakage_a": i_leak,
                    "seconds": sum(r.seconds for k, r in res.items() if k[:2] == pt)}
+    late = [f"{c} {t:g} C {e}" for (c, t) in points for e in late_edges(out[(c, t)], vdd)]
+    if late:
+        raise RuntimeError(f"liberty at {vdd:g} V: edges outside their phase (widen the phase, do not clip):\n  "
+                           + "\n  ".join(late))
     t0 = time.time()
-    writes = search_writes(points, progress)
+    writes = search_writes(points, progress, vdd)
     for pt in points:
         out[pt]["write"] = writes[pt]
         out[pt]["write_seconds"] = time.time() - t0
     return out
 
 
-def save(data: dict) -> None:
+def save(data: dict, vdd: float = VDD) -> None:
     import json
     DATA.mkdir(parents=True, exist_ok=True)
     for (corner, temp), d in data.items():
-        (DATA / f"{corner}_{temp:g}C.json").write_text(json.dumps(d, indent=1))
+        (DATA / f"{corner}_{temp:g}C{spec.tag(vdd)}.json").write_text(json.dumps(d, indent=1))
 
 
-def load(corner: str, temp: float) -> dict:
+def load(corner: str, temp: float, vdd: float = VDD) -> dict:
     import json
-    return json.loads((DATA / f"{corner}_{temp:g}C.json").read_text())
+    return json.loads((DATA / f"{corner}_{temp:g}C{spec.tag(vdd)}.json").read_text())
 
 
 # ---- the .lib text ----
@@ -399,12 +460,12 @@ def _scalar(kind: str, v: float, indent: str) -> str:
     return f'{indent}{kind} (scalar) {{ values ("{_ns(v)}"); }}'
 
 
-def liberty_text(corner: str, temp: float, name: str, d: dict) -> str:
+def liberty_text(corner: str, temp: float, name: str, d: dict, vdd: float = VDD) -> str:
     area, area_src = block_area()
     w = d["write"]
     caps = d["caps"]
     lib = f"{CELL}_{name}"
-    leak_nw = d["leakage_a"] * VDD * 1e9
+    leak_nw = d["leakage_a"] * vdd * 1e9
     ind = "      "
 
     def constraint(kind: str, edge: str) -> float:
@@ -419,7 +480,7 @@ def liberty_text(corner: str, temp: float, name: str, d: dict) -> str:
     xfer = max(d["transfer"].values())
     L = [
         f"/* {lib}: Liberty view of the 16x8 twin register file block (views/twin_rf16x8_pins.md),",
-        f"   corner {corner} {temp:g} C, VDD {VDD} V. Generated by `python -m latchmargin liberty`",
+        f"   corner {corner} {temp:g} C, VDD {vdd} V. Generated by `{command(vdd)}`",
         "   (latchmargin/views/liberty.py) from transient simulations of the whole transistor-level block",
         "   (pattern.block_netlist(16, 8), schematic cells, RC lines), sources only at its pins; every table",
         "   entry is its own simulated edge. Do not edit.",
@@ -446,14 +507,14 @@ def liberty_text(corner: str, temp: float, name: str, d: dict) -> str:
         '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
         '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
         "  capacitive_load_unit (1, pf);",
-        f"  voltage_map (VDD, {VDD});", "  voltage_map (VSS, 0.0);",
+        f"  voltage_map (VDD, {vdd});", "  voltage_map (VSS, 0.0);",
         *[f"  {k}_{e} : {v};" for k, v in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
                                             ("slew_lower_threshold_pct", 10), ("slew_upper_threshold_pct", 90))
           for e in ("rise", "fall")],
         "  slew_derate_from_library : 1.0;",
-        f"  nom_process : 1.0;", f"  nom_voltage : {VDD};", f"  nom_temperature : {temp:g};",
+        f"  nom_process : 1.0;", f"  nom_voltage : {vdd};", f"  nom_temperature : {temp:g};",
         f"  operating_conditions ({name}) {{",
-        f"    process : 1.0; voltage : {VDD}; temperature : {temp:g};",
+        f"    process : 1.0; voltage : {vdd}; temperature : {temp:g};",
         "  }",
         f"  default_operating_conditions : {name};",
         "  lu_table_template (slew_x_load) {",
@@ -519,15 +580,32 @@ def lib_path(name: str):
     return VIEWS / f"{CELL}_{name}.lib"
 
 
+def command(vdd: float = VDD) -> str:
+    """The command that writes the views of supply `vdd` (the other supplies: this module's own CLI)."""
+    return "python -m latchmargin liberty" if not spec.tag(vdd) else f"python -m latchmargin.views.liberty --vdd {vdd:g}"
+
+
+def report_path(vdd: float = VDD):
+    return REPORTS / f"liberty{spec.tag(vdd)}.md"
+
+
+def lib_tables(text: str, kind: str) -> list[list[list[float]]]:
+    """Every `kind` (cell_rise, ...) table of a .lib's text as rows of floats (index_1 x index_2, ns)."""
+    import re
+    return [[[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', m.group(1))]
+            for m in re.finditer(kind + r" \(slew_x_load\) \{\s*values \((.*?)\);", text, re.S)]
+
+
 def _range(rows) -> str:
     flat = [v for r in rows for v in r]
     return f"{min(flat) * 1e9:.3f} .. {max(flat) * 1e9:.3f}"
 
 
-def report(data: dict, wall: float) -> str:
+def report(data: dict, wall: float, vdd: float = VDD) -> str:
     area, area_src = block_area()
-    lines = ["# Liberty views of the twin register file block (16x8)", "",
-             f"Generated by `python -m latchmargin liberty` in {wall / 60:.1f} min wall on {runner.workers()} "
+    low = bool(spec.tag(vdd))
+    lines = ["# Liberty views of the twin register file block (16x8)" + (f" at VDD {vdd:g} V" if low else ""), "",
+             f"Generated by `{command(vdd)}` in {wall / 60:.1f} min wall on {runner.workers()} "
              "ngspice workers; every entry from a transient of the whole transistor-level block "
              "(`pattern.block_netlist(16, 8)`, schematic cells, RC lines), sources only at its pins "
              "(`latchmargin/views/liberty.py`, `latchmargin/benches/liberty_block.spice.j2`). Slews (10-90%) "
@@ -537,7 +615,7 @@ def report(data: dict, wall: float) -> str:
              "| view | RWL->DOUT rise (ns) | DOUT rise tr. (ns) | PC->DOUT fall (ns) | PC min pulse (ns) | "
              "TA2B / TB2A min pulse (ns) | DIN setup r/f (ns) | DIN hold r/f (ns) | WE setup / hold (ns) | "
              "pin C (fF) | leakage (nW) | read/transfer/pin decks (ngspice min) |", "|" + "---|" * 12]
-    for corner, temp, name in CORNERS:
+    for corner, temp, name in corners(vdd):
         d = data.get((corner, temp))
         if d is None:
             continue
@@ -549,11 +627,25 @@ def report(data: dict, wall: float) -> str:
             f"{_range(d['pc_fall'])} | {d['precharge'] * 1e9:.3f} | {d['transfer']['a2b'] * 1e9:.3f} / "
             f"{d['transfer']['b2a'] * 1e9:.3f} | {v('din_setup_rise')} / {v('din_setup_fall')} | "
             f"{v('din_hold_rise')} / {v('din_hold_fall')} | {v('we_setup_rise')} / {v('we_hold_fall')} | "
-            f"{min(caps) * 1e15:.2f} .. {max(caps) * 1e15:.2f} | {d['leakage_a'] * VDD * 1e9:.2f} | "
+            f"{min(caps) * 1e15:.2f} .. {max(caps) * 1e15:.2f} | {d['leakage_a'] * vdd * 1e9:.2f} | "
             f"{d['seconds'] / 60:.1f} |")
     ws = max(d["write_seconds"] for d in data.values())
     lines += ["", f"Write setup/hold search, all views together: {ws / 60:.1f} min wall. '(bound)': the write never "
               "failed down to the end of the searched range, so the value is that end (still a simulated pass)."]
+    if low:
+        lines += ["", f"Phases at {vdd:g} V: read/precharge phase {read_phase(vdd) * 1e9:g} ns (1.8 V: "
+                  f"{T_PHASE_READ * 1e9:g} ns: too short for the slowest DOUT edges at 1.2 V); transfer enable "
+                  f"{XFER_WIDTH * 1e9:g} ns, write phase and setup/hold search ranges as at 1.8 V. Every read, "
+                  "precharge and transfer edge came in within its phase (checked by the run, never clipped).", "",
+                  f"| corner | RWL->DOUT rise at {vdd:g} V (ns) | at 1.8 V (ns, committed .lib) | ratio (worst) |",
+                  "|---|---|---|---|"]
+        for (corner, temp, name), (_, _, name18) in zip(corners(vdd), CORNERS):
+            if (corner, temp) not in data or not lib_path(name18).exists():
+                continue
+            r12 = [v for r in data[(corner, temp)]["read_rise"] for v in r]
+            r18 = [v * 1e-9 for t in lib_tables(lib_path(name18).read_text(), "cell_rise") for r in t for v in r]
+            lines.append(f"| {corner} {temp:g} C | {min(r12) * 1e9:.3f} .. {max(r12) * 1e9:.3f} | "
+                         f"{min(r18) * 1e9:.3f} .. {max(r18) * 1e9:.3f} | {max(r12) / max(r18):.2f} |")
     lines += ["", "Pin capacitance per class (fF): charge of a 0.1 ns rising edge over VDD.", "",
               "| pin | " + " | ".join(f"{c} {t:g} C" for c, t, _ in CORNERS if (c, t) in data) + " |",
               "|---|" + "---|" * len(data)]
@@ -567,24 +659,30 @@ def report(data: dict, wall: float) -> str:
     return "\n".join(lines)
 
 
-def main(argv=None) -> bool:
+def main(args=None) -> bool:
+    """`args.vdd` (None or absent: 1.8 V) is the supply of every deck and of the views."""
+    return run(getattr(args, "vdd", None) or VDD)
+
+
+def run(vdd: float = VDD) -> bool:
     t0 = time.time()
     points = [(c, t) for c, t, _ in CORNERS]
-    data = characterize(points)
-    save(data)
-    return write_views(data, time.time() - t0)
+    data = characterize(points, vdd=vdd)
+    save(data, vdd)
+    return write_views(data, time.time() - t0, vdd)
 
 
-def write_views(data: dict, wall: float) -> bool:
-    """The .lib files, build/results/liberty.csv and reports/liberty.md from characterize()'s figures."""
+def write_views(data: dict, wall: float, vdd: float = VDD) -> bool:
+    """The .lib files, build/results<tag>/liberty.csv and reports/liberty<tag>.md from characterize()'s
+    figures at supply `vdd`."""
     from latchmargin import results
     from latchmargin.results import Figure
     points = list(data)
     figs = []
-    for corner, temp, name in CORNERS:
+    for corner, temp, name in corners(vdd):
         d = data[(corner, temp)]
-        lib_path(name).write_text(liberty_text(corner, temp, name, d))
-        fig = lambda f, v, u: figs.append(Figure(CELL, f, corner, temp, v, u))
+        lib_path(name).write_text(liberty_text(corner, temp, name, d, vdd))
+        fig = lambda f, v, u: figs.append(Figure(CELL, f, corner, temp, v, u, vdd=vdd))
         fig("lib_read_rise_min", min(min(r) for r in d["read_rise"]), "s")
         fig("lib_read_rise_max", max(max(r) for r in d["read_rise"]), "s")
         fig("lib_transfer_pulse", max(d["transfer"].values()), "s")
@@ -592,13 +690,16 @@ def write_views(data: dict, wall: float) -> bool:
         for k in ("din_setup_rise", "din_setup_fall", "din_hold_rise", "din_hold_fall", "we_setup_rise",
                   "we_hold_fall"):
             fig(f"lib_{k}", d["write"][k][0], "s")
-        fig("lib_leakage_power", d["leakage_a"] * VDD, "W")
-    results.write("liberty", figs)
-    (REPORTS / "liberty.md").write_text(report(data, wall))
-    print((REPORTS / "liberty.md").read_text())
+        fig("lib_leakage_power", d["leakage_a"] * vdd, "W")
+    results.write("liberty", figs, spec.load(spec.path_for(vdd)), results.folder_for(vdd))
+    report_path(vdd).write_text(report(data, wall, vdd))
+    print(report_path(vdd).read_text())
     return all(data[pt]["write"][k][1] != "no_pass" for pt in points
                for k in data[pt]["write"] if k != "wwl_skew")
 
 
 if __name__ == "__main__":
-    raise SystemExit(0 if main() else 1)
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m latchmargin.views.liberty", description=__doc__.split("\n")[0])
+    ap.add_argument("--vdd", type=float, default=None, help="supply (V) of every deck and view, e.g. 1.2")
+    raise SystemExit(0 if main(ap.parse_args()) else 1)

@@ -34,7 +34,7 @@ Other targets: `make check` (every figure beside its limit, non-zero on FAIL or 
 | planted faults | `latchmargin/faults.py` -> `reports/faults.md` |
 | the short sign-off CI runs | `latchmargin/ci.py`, `tests/test_ci_signoff.py` |
 | block pins and timing convention | `views/twin_rf16x8_pins.md`; behavioural model `views/twin_rf16x8.v` |
-| views (generated, committed) | `views/*.sym` (xschem), `views/*.lef`, `views/*.lib` (Liberty per corner); generators in `latchmargin/views/` |
+| views (generated, committed) | `views/*.sym` (xschem), `views/*.lef`, `views/*.lib` (Liberty per corner: `*_1v80.lib`, and `*_1v20.lib` of the 1.2 V mode, `make lowvdd`); generators in `latchmargin/views/` |
 | datasheet and cell comparison | `latchmargin/datasheet.py` -> `reports/datasheet.md`; `latchmargin/compare.py` -> `reports/cell_compare.md` |
 | test inputs we wrote / took from elsewhere | `tests/cases/`, `tests/fixtures/` |
 
