@@ -64,7 +64,7 @@ def main(argv=None) -> int:
         if name in ("mc", "lowvdd"):
             s.add_argument("--samples", type=int, default=40)
             s.add_argument("--executor", default="", help="dask://HOST:PORT hands samples to a dask scheduler")
-        if name in ("dc", "tran", "corners", "mc"):
+        if name in ("dc", "tran", "corners", "mc", "liberty"):
             s.add_argument("--vdd", type=float, default=None,
                            help="supply (V) of every deck, e.g. 1.2 (limits from the spec file of that vdd)")
     s = sub.add_parser("signoff", help="the whole sign-off: " + ", ".join(SIGNOFF) + ", then check")
