@@ -49,11 +49,12 @@ rows, transfer-width sweep) · `corners` (every bench at tt/ss/ff/sf/fs x -40/27
 16x8 block characterized per corner -> `views/*.lib`) · `mc` (40 samples, fixed seeds, margin figures at
 their worst corners) · `layout` (the cells: DRC both tools, LVS with properties, 3x3 tiling, C extraction,
 area vs peers) · `block` (the whole 16x8 block: DRC both tools, LVS with properties, read-gate fault, C and
-R+C extraction, area per bit) · `views` (xschem symbols, LEF) · `block-extracted` (read access, transfer,
+R+C extraction (resistance on the word, bit and transfer lines, C with coupling on every net), area per bit) · `views` (xschem symbols, LEF) · `block-extracted` (read access, transfer,
 write from the block's pins on the extracted block beside schematic) · `extracted` (benches on the
 extracted cells) · `pattern` (transistor-level pattern test: schematic 4x4 tt 27 C, extracted 4x4 and the
-full extracted 16x8 at ss 125 C and tt 27 C) · `cell6t`, `cell10t`, `compare` (the next-release cells) ·
-`faults` (every planted fault through its check) · `report` · `datasheet`. `make lowvdd` runs the 1.2 V mode.
+full R+C-extracted 16x8 at ss 125 C and tt 27 C) · `cell6t`, `cell10t`, `compare` (the next-release cells) ·
+`faults` (every planted fault through its check) · `report` · `datasheet`. `make lowvdd` runs the 1.2 V mode (every
+bench, Monte Carlo, and the 1.2 V Liberty views: `python -m latchmargin liberty --vdd 1.2`).
 
 Monte Carlo: each sample k re-parses the deck after `setseed k` (one ngspice process per batch of samples),
 so every device draws new mismatch from the combined library's `*_mm` sections and sample k reproduces
