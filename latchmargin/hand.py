@@ -90,8 +90,10 @@ def divider_table(op_tt, rd_result) -> list[dict]:
 
 
 def _tran_read_access() -> str:
-    """The transient bench's read access at ss 125 C, if it has run (build/results), for comparison."""
-    got = [d for d in results.read_all() if d["figure"] == "read_access" and d["corner"] == "ss"
+    """The 16-row column bench's read access at ss 125 C, if it has run (build/results), for comparison
+    (col16 only: the block's own read access is in the same results)."""
+    got = [d for d in results.read_all() if d["figure"] == "read_access" and d["block"] == "col16"
+           and d["corner"] == "ss"
            and float(d["temp_c"]) == 125 and d["netlist"] == "schematic"]
     return ", ".join(results.fmt(float(d["value"]), "s") for d in got) or "not run yet"
 
