@@ -13,13 +13,13 @@ Floor plan: the twin array in the middle; left of every row its six driver chain
 | block 16x8: flat LVS (properties, pins) vs pattern.block_netlist(16, 8) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
 | block 16x8 with read_gate_open at row 9 col 3 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 1512 (layout) vs 1511 (schematic); twin_rf_flat: pins differ ['RWL_B11', 'RWL_A11', 'RWL_A0', 'RWL_B0', 'RWL_B2', 'RWL_B15', 'RWL_A15', 'RWL_B1', 'RWL_B8', ... |
 | block 16x8: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_c.spice` (3.2 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); op I(VDD) 105 uA, inputs at 0 V |
-| block 16x8: RC extraction, subckt twin_rf, pins in order, devices | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_rc.spice` (6.1 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); op not run (over 300 s at this size) |
+| block 16x8: RC extraction, subckt twin_rf, pins in order, devices | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_rc.spice` (4.0 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); op not run here (simulated by block-extracted and pattern) |
 | block 4x4: Magic drc(full) | PASS | magic drc(full): 0 errors (none) |
 | block 4x4: KLayout feol+beol | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | block 4x4: flat LVS (properties, pins) vs pattern.block_netlist(4, 4) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
 | block 4x4 with read_gate_open at row 3 col 1 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 312 (layout) vs 311 (schematic); twin_rf_flat: pins differ ['WWL_B2', 'WWL_A1', 'WWL_A0', 'WWL_B3', 'WWL_A3', 'WWL_A2', 'WWL_B0', 'WWL_B1', 'RWL_B2', 'RWL_A... |
 | block 4x4: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_c.spice` (0.5 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.469 uA, inputs at 0 V |
-| block 4x4: RC extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_rc.spice` (1.0 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.47 uA, inputs at 0 V |
+| block 4x4: RC extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_rc.spice` (0.6 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); op I(VDD) 0.469 uA, inputs at 0 V |
 
 ## Area (a twin cell holds 2 bits: the 16x8 block holds 256)
 
@@ -37,5 +37,5 @@ The array is 47 % of the 16x8 block. Packing (this layout against the first one,
 ## Notes
 
 - LVS is flat (the block flattened in Magic, every device at the top) against the template's subckts, which netgen flattens; parallel fingers of wide gates merge as netgen merges them.
-- Extraction runs on the flattened block, so coupling between array and periphery is in the C netlist; R+C adds Magic extresist (tolerance 10) resistance on the long lines. `block.extracted(rows, cols, mode)` rebuilds only when a layout source is newer than its file.
+- Extraction runs on the flattened block, so coupling between array and periphery is in the C netlist; R+C adds Magic extresist (tolerance 10) resistance on the word, bit and transfer lines (`block.line_nets`). `block.extracted(rows, cols, mode)` rebuilds only when a layout source is newer than its file.
 - No spec row limits the block's area; the cell-area misses (area_8t, area_twin) are reported by the layout step.
