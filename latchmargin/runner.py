@@ -163,8 +163,17 @@ MC_BATCH = 10
 
 
 def workers() -> int:
-    """os.cpu_count(); LM_WORKERS caps it when several jobs share one machine."""
-    return int(os.environ.get("LM_WORKERS", "0")) or os.cpu_count() or 1
+    """The CPUs this process may run on; LM_WORKERS caps it when several jobs share one machine.
+
+    os.sched_getaffinity (Linux) rather than os.cpu_count(): under taskset or a CPU-limited container
+    cpu_count() still reports every CPU of the host, and 8 ngspice processes on 2 allowed cores only
+    time-slice (more memory, no speed)."""
+    try:
+        n = len(os.sched_getaffinity(0))
+    except AttributeError:   # no sched_getaffinity (macOS, Windows)
+        n = os.cpu_count() or 1
+    cap = int(os.environ.get("LM_WORKERS", "0"))
+    return min(cap, n) if cap > 0 else max(n, 1)
 
 
 def _split(job: Job, n: int) -> list[Job]:
@@ -179,7 +188,7 @@ def _split(job: Job, n: int) -> list[Job]:
 
 
 def run(jobs: list[Job], executor: Executor | None = None, progress=None) -> list[Result]:
-    """Run jobs in parallel (over os.cpu_count() by default, or any concurrent.futures Executor).
+    """Run jobs in parallel (over workers() by default, or any concurrent.futures Executor).
 
     Monte Carlo jobs are split in batches across the workers; their results are merged back, one Result
     per job, in the order given."""
