@@ -49,9 +49,21 @@ def run_plan(plan: list[tuple[str, list, dict]], samples=None, sizes=None, full=
             batches.append((mod, js))
     flat = [j for _, js in batches for j in js]
     results = runner.run(flat, executor=executor, progress=progress)
+    slices, i = [], 0
+    for _, js in batches:
+        slices.append(results[i:i + len(js)])
+        i += len(js)
+    # Second pass: a bench that refines from its first results (retention: the 5 mV supplies around the
+    # crossing its 50 mV pass found) names more jobs; every bench's and point's run in one batch, so the
+    # workers stay busy instead of refining point by point.
+    more = [mod.refine_jobs(rs) if hasattr(mod, "refine_jobs") else [] for (mod, _), rs in zip(batches, slices)]
+    fine = runner.run([j for js in more for j in js], executor=executor, progress=progress) if any(more) else []
     out: list[Measured] = []
     i = 0
-    for mod, js in batches:
-        out.extend(mod.reduce(results[i:i + len(js)]))
-        i += len(js)
+    for (mod, _), rs, js in zip(batches, slices, more):
+        if hasattr(mod, "refine_jobs"):
+            out.extend(mod.reduce(rs, fine[i:i + len(js)]))
+            i += len(js)
+        else:
+            out.extend(mod.reduce(rs))
     return out

@@ -66,7 +66,7 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 - **write_trip**: WWL on, one write bitline ramped VDD->0 in 1 us (quasi-static), the other at VDD; trip = bitline voltage where the node pulled low crosses VDD/2; both polarities, one instance; the figure is the smaller.
 - **N-curve**: WWL on, bitlines at VDD, Q forced and swept; SVNM/WTV from the zero crossings, SINM/WTI the current peaks.
 - **cell_leakage**: ports idle (word lines off, WBL, WBLB, RBL at VDD); current from VDD plus the current the cell draws from the precharged bitlines; larger stored value (twin: of four).
-- **retention_voltage**: hold butterfly at every VDD of a 5 mV grid in one ngspice process; the lowest VDD from which every higher grid VDD has both lobes > 0 (gmin 1e-15 S: the default 1e-12 S rivals sub-pA device currents at low VDD and cold, and raised the figure by up to 0.1 V).
+- **retention_voltage**: hold butterfly on a 5 mV VDD grid, run in two passes (every 50 mV, then every 5 mV where the cell stops holding or its SNM stops rising with VDD; the full grid's figure, tests/test_retention.py); the lowest grid VDD from which every higher VDD run has both lobes > 0 (gmin 1e-15 S: the default 1e-12 S rivals sub-pA device currents at low VDD and cold, and raised the figure by up to 0.1 V).
 
 Plots: `plots/butterfly_*.png`, `plots/ncurve_cell8t.png`, `plots/write_trip_cell8t.png`.
 
