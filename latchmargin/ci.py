@@ -1,8 +1,9 @@
 """The short sign-off that CI runs on every landing (inside `make test`), within the 60-minute budget.
 
 Same steps as `make signoff`, short forms: every DC and transient bench at typical and the extreme
-corners, the layouts through DRC/LVS/extraction, 40 Monte Carlo samples of the margin figures, and every
-planted fault through its check. Each stage's time is printed."""
+corners, the layouts through DRC/LVS/extraction, 40 Monte Carlo samples of the margin figures at tt 27 C and
+each margin's worst corner (montecarlo.CI_PLAN; make mc runs FULL_PLAN), and every planted fault through
+its check. Each stage's time is printed."""
 from __future__ import annotations
 
 import argparse
@@ -17,7 +18,8 @@ def main(args=None) -> bool:
         ("hand analysis", lambda: hand.main(argparse.Namespace(full=False))),
         ("benches at corners", lambda: corners.run(corners.SHORT_POINTS, "corners_ci") is not None),
         ("layout sign-off", lambda: layout_signoff.main(argparse.Namespace(full=False))),
-        ("monte carlo 40", lambda: montecarlo.main(argparse.Namespace(samples=40, executor="", full=False))),
+        ("monte carlo 40", lambda: montecarlo.main(argparse.Namespace(samples=40, executor="", full=False,
+                                                                      plan=montecarlo.CI_PLAN))),
         ("planted faults", lambda: faults.main(layout_rows=getattr(layout_signoff.main, "fault_rows", None))),
         ("summary", lambda: report.main()),
     ]

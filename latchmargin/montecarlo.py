@@ -2,7 +2,8 @@
 
 Each sample k re-parses the deck after `setseed k` (runner.py), so every device instance draws its own
 threshold shift from the combined library's `<corner>_mm` section; sample k gives the same figure
-whichever batch or worker runs it. CI runs 40 samples; `make mc1000` runs 1000 at the worst corners.
+whichever batch or worker runs it. CI runs 40 samples of CI_PLAN (tt 27 C and each margin's worst corner);
+`make mc` (40), `make mc1000` (1000) and `make signoff` run FULL_PLAN.
 """
 from __future__ import annotations
 
@@ -18,19 +19,25 @@ from latchmargin import REPORTS, results, runner, spec, sweep
 from latchmargin.results import Figure, Measured
 
 # Where each margin figure is sampled: typical, plus the corners the corner sweep shows worst for it
-# (reports/corners.md). The DC margins are cheap and get every extreme; the transient and retention
-# benches cost 4-17 s of CPU per sample, so CI takes their typical and worst corner only.
+# (reports/corners.md). The full plan gives the DC margins every extreme (DC_POINTS); CI takes each
+# figure at tt 27 C and its worst corner only: 40 samples of a DC butterfly cost ~4 s of CPU each, and six
+# points x 3 blocks x 3 DC margins was ~2600 s of CPU per margin on the 2-core CI machine, over the
+# 60-minute budget; the worst corner is where a margin failure would show first.
 DC_POINTS = [("tt", 27), ("ss", 125), ("ff", -40), ("sf", -40), ("fs", 125), ("sf", 125)]
 CI_PLAN = [
-    ("hold_snm", DC_POINTS, {}),            # worst: sf -40
-    ("half_select", DC_POINTS, {}),         # worst: sf 125
-    ("write_trip", DC_POINTS, {}),          # worst: fs 125
+    ("hold_snm", [("tt", 27), ("sf", -40)], {}),       # worst: sf -40
+    ("half_select", [("tt", 27), ("sf", 125)], {}),    # worst: sf 125
+    ("write_trip", [("tt", 27), ("fs", 125)], {}),     # worst: fs 125
     ("retention", [("tt", 27), ("sf", -40)], {"blocks": ("cell8t",), "top": 0.65}),   # worst: sf -40
     ("read_access", [("tt", 27), ("ss", 125)], {}),                      # worst: ss 125 (the spec corner)
     ("transfer", [("ss", 125)], {}),                                     # worst: ss 125 (a spec corner)
 ]
-# make mc1000 / make signoff: the same figures, every block, and the second transfer corner.
-FULL_PLAN = CI_PLAN[:3] + [
+# make mc / mc1000 / signoff (FULL_PLAN): the DC margins at all six DC_POINTS, retention on every block,
+# and the second and third transfer corners.
+FULL_PLAN = [
+    ("hold_snm", DC_POINTS, {}),
+    ("half_select", DC_POINTS, {}),
+    ("write_trip", DC_POINTS, {}),
     ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {"top": 0.65}),
     ("read_access", [("tt", 27), ("ss", 125)], {}),
     ("transfer", [("tt", 27), ("ss", 125), ("ss", -40)], {}),
@@ -60,7 +67,7 @@ def executor_from(url: str):
     raise ValueError(f"unknown executor {url!r} (use dask://HOST:PORT)")
 
 
-def run_mc(n: int, plan=CI_PLAN, executor=None, progress=None, seed_base: int = 1, vdd=None) -> list[Measured]:
+def run_mc(n: int, plan=FULL_PLAN, executor=None, progress=None, seed_base: int = 1, vdd=None) -> list[Measured]:
     seeds = list(range(seed_base, seed_base + n))
     return sweep.run_plan(plan, samples=seeds, executor=executor, progress=progress, vdd=vdd)
 
@@ -115,9 +122,19 @@ def _plots(stats, tag):
     return paths
 
 
-def report(stats, rows, n, wall, path: Path, plots, vdd: float = spec.NOMINAL_VDD):
+def plan_text(plan) -> str:
+    """The points each bench ran at, as the report states them (e.g. "hold_snm at tt 27, sf -40 C")."""
+    name = "CI plan (tt 27 C and each margin's worst corner)" if plan == CI_PLAN else \
+        "full plan" if plan == FULL_PLAN else "plan"
+    return name + ": " + "; ".join(
+        f"{b}{' (' + '/'.join(x['blocks']) + ')' if 'blocks' in x else ''} at "
+        + ", ".join(f"{c} {t:g}" for c, t in pts) + " C" for b, pts, x in plan) + "."
+
+
+def report(stats, rows, n, wall, path: Path, plots, vdd: float = spec.NOMINAL_VDD, plan=None):
     fmt = results.fmt
     lines = [f"# Monte Carlo: {n} samples per point (seeds 1..{n}, sample k = seed k), VDD {vdd:g} V", "",
+             *([plan_text(plan), ""] if plan else []),
              f"Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed k; reset). "
              f"Wall time {wall:.0f} s, {n * len({(s['corner'], s['temp']) for s in stats}) / max(wall, 1e-9):.2f} "
              f"point-samples per second on {runner.workers()} workers.", "",
@@ -152,14 +169,15 @@ def main(args) -> bool:
     vdd = getattr(args, "vdd", None) or spec.NOMINAL_VDD
     rows = spec.load(spec.path_for(vdd))
     t0 = time.time()
-    plan = getattr(args, "plan", None) or (CI_PLAN if n <= 40 and not getattr(args, "full", False) else FULL_PLAN)
+    # CI (latchmargin.ci) passes plan=CI_PLAN; make mc / mc1000 / signoff run the full plan
+    plan = getattr(args, "plan", None) or FULL_PLAN
     ms = run_mc(n, plan, executor=executor_from(getattr(args, "executor", "")), progress=_progress, vdd=vdd)
     wall = time.time() - t0
     stats = statistics(ms, rows)
     tag = ("" if n <= 40 else str(n)) + spec.tag(vdd)
     plots = _plots(stats, tag)
     REPORTS.mkdir(exist_ok=True)
-    report(stats, rows, n, wall, REPORTS / (f"montecarlo{tag}.md"), plots, vdd)
+    report(stats, rows, n, wall, REPORTS / (f"montecarlo{tag}.md"), plots, vdd, plan)
     figs = [Figure(s["block"], s["figure"], s["corner"], s["temp"], s["worst"], s["unit"], vdd=vdd, samples=s["n"])
             for s in stats]
     # mean and sigma as info rows, for the datasheet's statistics table

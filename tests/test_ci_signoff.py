@@ -34,6 +34,19 @@ def test_monte_carlo_ran_40_samples_with_zero_failures(signoff):
     assert mc and int(mc[0]["samples"]) == 40 and float(mc[0]["value"]) == 0
 
 
+MC_FIGURE = {"hold_snm": "hold_snm", "half_select": "half_select_snm", "write_trip": "write_trip",
+             "retention": "retention_voltage", "read_access": "read_access", "transfer": "transfer_time"}
+
+
+def test_monte_carlo_ran_exactly_the_ci_plan_points_and_says_so(signoff):
+    from latchmargin import REPORTS, montecarlo
+    for bench, points, _ in montecarlo.CI_PLAN:
+        ran = {(d["corner"], float(d["temp_c"])) for d in signoff["rows"]
+               if d["figure"] == MC_FIGURE[bench] and int(d["samples"] or 1) == 40}
+        assert ran == {(c, float(t)) for c, t in points}, (bench, sorted(ran))
+    assert montecarlo.plan_text(montecarlo.CI_PLAN) in (REPORTS / "montecarlo.md").read_text()
+
+
 def test_every_brief_row_is_printed_beside_the_brief_figure(signoff):
     text = "\n".join(signoff["check"])
     for name, r in spec.load().items():
