@@ -38,7 +38,7 @@ def test_monotonic_snm_gives_the_full_grid_figure_with_few_supplies(crossing):
     fn = lambda v: 0.5 * (v - crossing)   # noqa: E731
     got, n = two_pass(fn, top=0.65)
     assert got == full(fn, top=0.65)
-    assert n <= 14 + 9
+    assert n <= 14 + 4 * 9
 
 
 def test_random_monotonic_curves_match_the_full_grid():
@@ -65,9 +65,25 @@ def test_dip_visible_at_50_mv_is_refined_and_its_failure_found():
     assert two_pass(fn)[0] == full(fn)
 
 
+# twin_a at sf -40 C, Monte Carlo seed 4, full 5 mV grid (smaller lobe, V): holds at 0.32-0.325 V, fails at
+# 0.33-0.335 V, holds from 0.34 V; the 50 mV supplies 0.32 and 0.37 V both hold and their SNM rises
+SEED4 = dict(zip([round(0.2 + 0.005 * i, 3) for i in range(51)], [
+    -0.0, -0.0, -0.0001, -0.0001, -0.0001, -0.0001, -0.0001, -0.0001, -0.0001, -0.0001, -0.0001, -0.0002,
+    -0.0002, -0.0002, -0.0003, -0.0003, -0.0003, -0.0004, -0.0004, -0.0004, -0.0003, -0.0001, -0.0082,
+    -0.0041, 0.0015, 0.0069, -0.0163, -0.015, 0.0184, 0.0218, 0.0029, 0.0072, 0.012, 0.0169, 0.0217, 0.0266,
+    0.0315, 0.0362, 0.0408, 0.0453, 0.05, 0.0548, 0.0595, 0.0636, 0.0681, 0.0727, 0.0766, 0.081, 0.0851,
+    0.089, 0.0932]))
+
+
+def test_measured_failure_just_above_the_crossing_is_found():
+    fn = lambda v: SEED4.get(round(v, 3), -0.0001 if v < 0.2 else 0.0932 + (v - 0.45))   # noqa: E731
+    assert full(fn, top=0.65) == 0.34
+    assert two_pass(fn, top=0.65)[0] == 0.34
+
+
 def test_failure_hidden_between_rising_coarse_supplies_is_not_run_as_documented():
-    # Not a guarantee, the documented limit: a failing island narrower than 50 mV between two coarse
-    # supplies whose SNM rises is not swept; the figure is the definition on the supplies run.
+    # Not a guarantee, the documented limit: a failing island narrower than 50 mV above a coarse supply
+    # whose SNM is >= SAFE_SNM and rising is not swept; the figure is the definition on the supplies run.
     fn = lambda v: -0.01 if abs(v - 0.495) < 1e-6 else v - 0.3   # noqa: E731
     assert full(fn) == 0.5
     assert two_pass(fn)[0] == 0.305

@@ -1,24 +1,26 @@
 """Retention voltage: the lowest supply at which the cell still holds both states (hold SNM > 0).
 
-Definition (unchanged): on the 5 mV grid GRID (up to `top`), retention = the lowest grid supply from
-which every higher grid supply *that was run* has both lobes > 0. If even the top of the grid fails, the
+Definition (as with the full grid, evaluated on the supplies run): on the 5 mV grid GRID (up to `top`),
+retention = the lowest grid supply from which every higher grid supply run has both lobes > 0. If even the top of the grid fails, the
 figure is +inf (a FAIL, and a sign that the grid must grow), never a grid value; if the cell holds at the
 bottom of the grid, it is an error (extend the grid).
 
 How the grid is run (two passes, each one ngspice process per block; the hold_snm deck's VDD loop):
   1. coarse: every COARSE-th grid supply (50 mV) plus the top of the grid;
-  2. fine: every 5 mV grid supply strictly inside the coarse interval above the highest failing coarse
-     supply (where the cell stops holding), plus every interval next to a coarse supply whose smaller
-     lobe is not above that of the coarse supply below it (the SNM stops rising with VDD: a dip that
-     could hide a failing 5 mV supply is swept in full).
+  2. fine: every 5 mV grid supply strictly inside each coarse interval above the highest failing coarse
+     supply whose lower end has a smaller lobe below SAFE_SNM (near the crossing the SNM is not smooth in
+     VDD: twin_a at sf -40 C, Monte Carlo seed 4, holds at 0.32-0.325 V, fails at 0.33-0.335 V, holds
+     from 0.34 V, while the 50 mV supplies 0.32 and 0.37 V both hold and rise), and beside every coarse
+     supply whose smaller lobe is not above that of the coarse supply below it (a dip seen at 50 mV).
 Why: the full grid is 157 butterflies per deck (~300 s of CPU under load at each corner and block, the
-largest single cost of CI); the two passes trace ~26 and give the same figure. The figure depends only
-on the highest failing grid supply; it is run whenever it lies in a refined interval, and then the grid
-supply just above it was run too. The figure equals the full-grid one exactly when the SNM, seen at
-50 mV, rises with VDD above the crossing (any dip is refined); a failure window narrower than 50 mV
-between two coarse supplies whose SNM rises is not run, and the figure is what the definition gives on
-the points run (tests/test_retention.py pins both cases; scripts/retention_exactness.py compares with the
-full grid on real decks, `full_grid=True`).
+largest single cost of CI); the two passes trace ~30-45 and give the same figure. The figure depends
+only on the highest failing grid supply; whenever that lies in a refined interval it is run, and so is
+the grid supply just above it. A failure is missed only above a coarse supply whose SNM is >= SAFE_SNM
+and rising at 50 mV. On the full grid (scripts/retention_exactness.py: tt 27, ss 125, sf -40 C on every
+block, Monte Carlo samples at tt 27, sf -40, fs 125 C) the largest SNM drop between neighbouring 5 mV
+supplies above the figure was 19 mV and the largest SNM at a holding supply below a failing one 7 mV;
+SAFE_SNM = 50 mV is over twice both. Where a failure hides above that, the figure is what the definition
+gives on the supplies run (tests/test_retention.py pins both cases; `full_grid=True` runs the reference).
 Figure: `retention_voltage` (spec row <= 0.6 V).
 """
 from __future__ import annotations
@@ -34,6 +36,7 @@ from latchmargin.benches import dc, hold_snm
 STEP = 0.005
 GRID = [round(v, 3) for v in np.arange(0.02, 0.80 + STEP / 2, STEP)]
 COARSE = 10   # grid steps per coarse step: 50 mV (~sqrt(span * 5 mV), fewest butterflies over both passes)
+SAFE_SNM = 0.05   # V: coarse intervals whose lower end's smaller lobe is below this are swept at 5 mV
 
 
 def grid(top=None) -> list[float]:
@@ -74,6 +77,8 @@ def refine_points(g: list[float], run: dict) -> list[float]:
     i0 = c.index(failing[-1])
     intervals = {i0}
     for i in range(i0 + 1, len(c) - 1):
+        if run[c[i]] < SAFE_SNM:              # small SNM: not smooth in VDD near the crossing
+            intervals.add(i)
         if run[c[i + 1]] <= run[c[i]]:        # SNM not rising: sweep both sides of the upper point
             intervals.update((i, i + 1))
     pts = set()
