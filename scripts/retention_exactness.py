@@ -5,7 +5,7 @@ the two passes) at tt 27, ss 125, sf -40 C on every block, and on Monte Carlo sa
 retention points, and prints every pair; exit status 1 on any difference. About an hour of CPU: the full
 grid is the cost the two passes remove from CI.
 
-    .venv/bin/python scripts/retention_exactness.py [--samples N]
+    .venv/bin/python scripts/retention_exactness.py [--samples N]   # 40: reports/retention_exactness.md
 """
 import argparse
 import sys

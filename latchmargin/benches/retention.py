@@ -13,14 +13,15 @@ How the grid is run (two passes, each one ngspice process per block; the hold_sn
      from 0.34 V, while the 50 mV supplies 0.32 and 0.37 V both hold and rise), and beside every coarse
      supply whose smaller lobe is not above that of the coarse supply below it (a dip seen at 50 mV).
 Why: the full grid is 157 butterflies per deck (~300 s of CPU under load at each corner and block, the
-largest single cost of CI); the two passes trace ~30-45 and give the same figure. The figure depends
-only on the highest failing grid supply; whenever that lies in a refined interval it is run, and so is
-the grid supply just above it. A failure is missed only above a coarse supply whose SNM is >= SAFE_SNM
-and rising at 50 mV. On the full grid (scripts/retention_exactness.py: tt 27, ss 125, sf -40 C on every
-block, Monte Carlo samples at tt 27, sf -40, fs 125 C) the largest SNM drop between neighbouring 5 mV
-supplies above the figure was 19 mV and the largest SNM at a holding supply below a failing one 7 mV;
-SAFE_SNM = 50 mV is over twice both. Where a failure hides above that, the figure is what the definition
-gives on the supplies run (tests/test_retention.py pins both cases; `full_grid=True` runs the reference).
+largest single cost of CI); the two passes trace 32-53 and give the same figure. The figure depends only
+on the highest failing grid supply; whenever that lies in a refined interval it is run, and so is the
+grid supply just above it. A failure is missed only above a coarse supply whose SNM is >= SAFE_SNM and
+rising at 50 mV. Against the full grid (scripts/retention_exactness.py -> reports/retention_exactness.md:
+tt 27, ss 125, sf -40 C on every block, 40 Monte Carlo samples at tt 27, sf -40, fs 125 C; 169 figures,
+all equal) the largest SNM drop between neighbouring 5 mV supplies above the crossing was 19 mV and the
+largest SNM at a holding supply below a failing one 10 mV; SAFE_SNM = 50 mV is over twice both. Where a
+failure hides above that, the figure is what the definition gives on the supplies run
+(tests/test_retention.py pins both cases; `full_grid=True` runs the reference).
 Figure: `retention_voltage` (spec row <= 0.6 V).
 """
 from __future__ import annotations
