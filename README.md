@@ -88,8 +88,10 @@ width; at minimum width the copy fails at slow-n corners, a planted fault the be
 
 ## CI time
 
-`make test` (unit tests plus the short sign-off in `tests/test_ci_signoff.py`) is parallel over
-`os.cpu_count()`. Measured on a clean clone (2026-12-16): 152 passed, 1 xfailed (the area rows), 35.5 min
-wall on 8 cores shared with other sign-off runs (load ~18), 142 CPU-minutes inflated by that contention
-(the landing CI ran the previous suite in 25.5 min). The short sign-off fixture is 27 of those minutes; trim
-`montecarlo.CI_PLAN` first if a 2-core machine runs over 60 minutes. `LM_WORKERS=n` caps the ngspice processes.
+`make test` (unit tests plus the short sign-off in `tests/test_ci_signoff.py`) is parallel over the CPUs
+the process may use (`runner.workers()`; `LM_WORKERS=n` caps the ngspice processes). Measured on a clean
+clone (2026-12-16), pinned to 6 of 8 cores while another CI run loaded the machine (load ~18): 182 passed,
+1 xfailed (the area rows), 47.8 min wall, 208 CPU-minutes; the short sign-off fixture 34 min of it. The
+same suite before the two-pass retention grid and the CI Monte Carlo plan (tt 27 C + each margin's worst
+corner): 76 min wall, 326 CPU-minutes under the same load. A 2-core machine may still exceed 60 minutes:
+trim `montecarlo.CI_PLAN` (transient Monte Carlo) next.
