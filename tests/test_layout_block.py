@@ -73,7 +73,10 @@ def test_extracted_block_pins_devices_and_op(tmp_path):
     assert extract.subckt_pins(path.read_text(), "twin_rf") == pattern.pins(ROWS, COLS)
     got, want = block.device_counts(path, ROWS, COLS)
     assert got == want
-    assert 0 < block.simulate_op(path, ROWS, COLS) < 1e-3
+    # idle (PC high): leakage only, tens of nA; the floating-bitline state (PC low) drew uA
+    assert 0 < block.simulate_op(path, ROWS, COLS) < block.IDLE_IDD_MAX
+    # the bound can fail: PC low leaves the read bitlines floating into the sense inverters' crowbar
+    assert extract.simulate(path, "twin_rf", pattern.pins(ROWS, COLS)) > block.IDLE_IDD_MAX
 
 
 def test_rc_extraction_puts_resistance_on_every_line_and_only_there(tmp_path):

@@ -509,12 +509,20 @@ def extracted(rows: int = 16, cols: int = 8, mode: str = "rc", fault: tuple | No
     return out
 
 
+# The idle block draws leakage only (tt 27 C, measured: 16x8 92 nA, 4x4 22 nA); with PC low the floating
+# bitlines drew 105 uA (16x8) and 0.47 uA (4x4) through the sense inverters, so 0.3 uA separates the two.
+IDLE_IDD_MAX = 0.3e-6
+
+
 def simulate_op(path: Path, rows: int, cols: int) -> float:
-    """A DC operating point of the extracted block (VDD 1.8 V, every input at 0 V) with the PDK's spinit
-    options (pattern.SPICEINIT, read from .spiceinit in the deck's folder); returns the supply current."""
+    """A DC operating point of the idle extracted block (VDD 1.8 V, PC high, every other input at 0 V) with
+    the PDK's spinit options (pattern.SPICEINIT, read from .spiceinit in the deck's folder); returns the
+    supply current. PC high is the state the block rests in (views/twin_rf16x8_pins.md, liberty.pins_job):
+    with PC low the read bitlines float, and at 16 rows the operating point puts them at ~1.1 V, where
+    each sense inverter conducts ~6.5 uA (105 uA on the 16x8 block, measured)."""
     from latchmargin.benches import pattern
     (Path(path).parent / ".spiceinit").write_text(pattern.SPICEINIT)
-    return extract.simulate(path, "twin_rf", _pins(rows, cols))
+    return extract.simulate(path, "twin_rf", _pins(rows, cols), high=("PC",))
 
 
 def _expand(text: str, top: str) -> dict:
@@ -620,11 +628,11 @@ def main(args=None) -> bool:
             # the 16x8 R+C op takes ~170 s alone, too close to extract.simulate's 300 s under load: the
             # block-extracted and pattern steps simulate that netlist in full instead
             idd = simulate_op(p, r_, c_) if (r_ * c_ <= 16 or mode == "c") else None
-            op = f"op I(VDD) {idd * 1e6:.3g} uA, inputs at 0 V" if idd is not None else \
+            op = f"idle op (PC high, other inputs 0 V) I(VDD) {idd * 1e9:.3g} nA" if idd is not None else \
                 "op not run here (simulated by block-extracted and pattern)"
             check(f"block {tag}: {mode.upper()} extraction, subckt twin_rf, pins in order, devices"
                   + (", op" if idd is not None else ""),
-                  pins_ok and got == want and (idd is None or idd > 0),
+                  pins_ok and got == want and (idd is None or 0 < idd < IDLE_IDD_MAX),
                   f"`{p.relative_to(BUILD.parent)}` ({p.stat().st_size / 1e6:.1f} MB); pins in pattern.pins "
                   f"order: {pins_ok}; devices {sum(got.values())} (layout, parallel fingers merged) vs "
                   f"{sum(want.values())} (schematic); {op}")

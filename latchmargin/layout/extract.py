@@ -87,9 +87,10 @@ def devices(spice_text: str) -> dict:
     return count
 
 
-def simulate(path: Path, cell: str, pins: list[str], vdd: float = 1.8, corner: str = "tt") -> float:
+def simulate(path: Path, cell: str, pins: list[str], vdd: float = 1.8, corner: str = "tt",
+             high: tuple = ()) -> float:
     """Prove an extracted netlist simulates with the sky130 combined library: a DC operating point with
-    VDD at vdd and every other pin at 0 V; returns the supply current (A). Raises on any ngspice failure
+    VDD and the pins in `high` at vdd, every other pin at 0 V; returns the supply current (A). Raises on any ngspice failure
     or on a device that is not nfet_01v8 / pfet_01v8."""
     path = Path(path).resolve()
     models = devices(path.read_text())
@@ -99,7 +100,7 @@ def simulate(path: Path, cell: str, pins: list[str], vdd: float = 1.8, corner: s
     lines = [f"* extracted {cell} smoke test", f".lib {tech.MODEL_LIB} {corner}", f".include {path}",
              f"X1 {' '.join(pins)} {cell}"]
     for p in pins:
-        lines.append(f"V_{p} {p} 0 {vdd if p.upper() == 'VDD' else 0}")
+        lines.append(f"V_{p} {p} 0 {vdd if p.upper() == 'VDD' or p in high else 0}")
     lines += [".control", "op", 'echo "LM idd=$&i(V_VDD)"', ".endc", ".end"]
     deck = path.with_name(path.stem + "_op.spice")
     deck.write_text("\n".join(lines) + "\n")
