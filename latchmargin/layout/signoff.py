@@ -38,6 +38,12 @@ CELL_EXPECT = {
 }
 
 
+def _rel(p) -> str:
+    """A build path as the report shows it: relative to the repository, whichever clone ran."""
+    p = Path(p)
+    return str(p.relative_to(BUILD.parent)) if p.is_relative_to(BUILD.parent) else str(p)
+
+
 def expect(cell: str) -> dict:
     """fault -> checks for `cell`."""
     return CELL_EXPECT.get(cell, EXPECT)
@@ -232,7 +238,7 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
         L.append(f"| {s.cell} | LVS netgen (properties checked) | {'PASS' if s.lvs.ok else 'FAIL'} | "
                  f"{s.lvs.line} |")
         L.append(f"| {s.cell} | C extraction simulates (op, ngspice) | {'PASS' if s.pex else 'FAIL'} | "
-                 + (f"`{s.pex}`; op solved, I(VDD) {s.idd_pex * 1e6:.3g} uA with every other pin at 0 V |" if s.pex else f"{s.pex_note} |"))
+                 + (f"`{_rel(s.pex)}`; op solved, I(VDD) {s.idd_pex * 1e12:.3g} pA with every other pin at 0 V |" if s.pex else f"{s.pex_note} |"))
     L += ["", "## Planted layout faults", "", "| cell | fault | check expected | caught | evidence |",
           "|---|---|---|---|---|"]
     for f in fault_rows:
