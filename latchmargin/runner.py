@@ -128,6 +128,13 @@ def parse(job: Job, text: str, log: Path) -> dict:
     return measures
 
 
+# Every deck: one OpenMP thread per ngspice process. The runner already runs one process per CPU (workers());
+# ngspice's default threads then wait, spinning, for CPU the other processes hold, at every device load of
+# every time point: the write-trip Monte Carlo took 5x the CPU per sample with them, same figures to every
+# printed digit (reports/write_trip_step.md).
+SPICEINIT = "set num_threads=1\n"
+
+
 def run_job(job: Job) -> Result:
     """Render, simulate and parse one job in its own ngspice process."""
     workdir = BUILD / "runs" / job.bench / job.name
@@ -135,11 +142,7 @@ def run_job(job: Job) -> Result:
     deck = workdir / "deck.spice"
     log = workdir / "ngspice.log"
     deck.write_text(render(job, workdir))
-    init = workdir / ".spiceinit"
-    if job.spiceinit:
-        init.write_text(job.spiceinit)
-    else:
-        init.unlink(missing_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT + job.spiceinit)
     t0 = time.time()
     try:
         p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
