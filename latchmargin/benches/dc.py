@@ -185,8 +185,9 @@ def plots(runs) -> None:
     d = load(Path(j.params["data"]) / "wt_nom.txt")   # columns: t, wbl, wblb, q, qb
     t = d[:, 0]
     fig, ax = plt.subplots(figsize=(3.6, 2.6), dpi=100)
-    first = (t > 5e-8) & (t < 1.2e-6)   # skip the uic start-up kick
-    second = (t > 1.4e-6)
+    e = j.params["t"]   # write_trip.edges: WBL low at e[1]..e[2], WBLB falls from e[4]
+    first = (t > 5e-8) & (t < e[2])   # skip the uic start-up kick
+    second = (t > e[4])
     ax.plot(d[first, 1], d[first, 3], lw=1, label="Q vs WBL (Q 1->0)")
     ax.plot(d[second, 2], d[second, 4], lw=1, label="QB vs WBLB (Q 0->1)")
     ax.invert_xaxis()
