@@ -1,6 +1,6 @@
 """Write trip: the bench as it was (1 ns step, ngspice's default two OpenMP threads) against the bench now
-(same sweep, one thread per process: write_trip.SPICEINIT) and against cheaper sweeps (coarser step,
-shorter ramps), on real decks; writes reports/write_trip_step.md.
+(same sweep, one thread per process: runner.SPICEINIT, which every deck gets) and against cheaper
+sweeps (coarser step, shorter ramps), on real decks; writes reports/write_trip_step.md.
 
 Every block the bench serves (cell8t, twin_a, twin_b, cell10t, cell10t_noassist, cell6t_p3) at six corners,
 nominal, and Monte Carlo seeds 1..N on cell8t at tt 27 and fs 125 C, 1.8 V and 1.2 V. Each formulation runs
@@ -41,14 +41,14 @@ SEEDS = list(range(1, a.samples + 1))
 T = write_trip.TIMING
 # name: (timing override, .spiceinit, LM_WORKERS or None, description)
 FORMS = {
-    "before": ({}, "", None, "1 ns step, 1 us ramps, ngspice default threads (the bench before)"),
-    "now": ({}, write_trip.SPICEINIT, None, "1 ns step, 1 us ramps, one thread per process (the bench now)"),
-    "step10n": ({"tstep": 1e-8, "tmax": 1e-8}, write_trip.SPICEINIT, None, "10 ns step, 1 us ramps"),
-    "step20n": ({"tstep": 2e-8, "tmax": 2e-8}, write_trip.SPICEINIT, None, "20 ns step, 1 us ramps"),
-    "ramp200n": ({"ramp": 2e-7, "flat": 2e-8}, write_trip.SPICEINIT, None, "1 ns step, 200 ns ramps, 20 ns flats"),
-    "ramp200n_step10n": ({"ramp": 2e-7, "flat": 2e-8, "tstep": 1e-8, "tmax": 1e-8}, write_trip.SPICEINIT, None,
+    "before": ({}, "set num_threads=2\n", None, "1 ns step, 1 us ramps, ngspice default threads (the bench before)"),
+    "now": ({}, "", None, "1 ns step, 1 us ramps, one thread per process (the bench now)"),
+    "step10n": ({"tstep": 1e-8, "tmax": 1e-8}, "", None, "10 ns step, 1 us ramps"),
+    "step20n": ({"tstep": 2e-8, "tmax": 2e-8}, "", None, "20 ns step, 1 us ramps"),
+    "ramp200n": ({"ramp": 2e-7, "flat": 2e-8}, "", None, "1 ns step, 200 ns ramps, 20 ns flats"),
+    "ramp200n_step10n": ({"ramp": 2e-7, "flat": 2e-8, "tstep": 1e-8, "tmax": 1e-8}, "", None,
                          "10 ns step, 200 ns ramps, 20 ns flats"),
-    "before_serial": ({}, "", 1, "the bench before, one ngspice process at a time (LM_WORKERS=1)"),
+    "before_serial": ({}, "set num_threads=2\n", 1, "the bench before, one ngspice process at a time (LM_WORKERS=1)"),
 }
 FIGS = ("trip_q1to0", "trip_q0to1")
 
@@ -146,7 +146,7 @@ L += ["", f"Target: the bench now within {1e3 * LIMIT:g} mV of before everywhere
       "before was ngspice's default two OpenMP threads per process: the runner already starts one process "
       "per allowed CPU, so a process's second thread waits (spinning) for CPU the other processes hold, at "
       "every device load of every time point; one process at a time (last row) shows part of it even with no "
-      "other process of this run beside it. `set num_threads=1` (write_trip.SPICEINIT, the run folder's .spiceinit) "
+      "other process of this run beside it. `set num_threads=1` (runner.SPICEINIT, the run folder's .spiceinit) "
       "removes it and leaves every figure as it was.", "",
       "Why the sweep keeps its 1 ns step and 1 us ramps: the cell flips in far less than a time step, so the "
       "measured trip is the bitline voltage interpolated across the step in which the flip happened, "

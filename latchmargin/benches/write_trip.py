@@ -5,8 +5,8 @@ Figures: `write_trip` (smaller polarity, spec row >= 300 mV), `write_trip_q1to0`
 point: its figure is NaN, which the check counts as a FAIL (it is not a missing simulation).
 
 Cost: the 2.5k time points are a small part of a sample's CPU; the model library's load (once per ngspice
-process, shared by a Monte Carlo batch) and, before SPICEINIT, ngspice's OpenMP threads waiting for CPU
-the runner's other processes hold are the rest. reports/write_trip_step.md (scripts/write_trip_step.py)
+process, shared by a Monte Carlo batch) and, before runner.SPICEINIT (one thread per process), ngspice's
+OpenMP threads waiting for CPU the runner's other processes hold are the rest. reports/write_trip_step.md (scripts/write_trip_step.py)
 measures it, and why the 1 ns step stays (a coarser step or shorter ramps move the trip by tens of mV).
 """
 from __future__ import annotations
@@ -19,11 +19,6 @@ TEMPLATE = "write_trip.spice.j2"
 # Sweep timing (seconds): each bitline ramp, the flats between edges, the tran step and its maximum.
 # The flip is faster than a step: the trip is resolved to tmax x VDD / ramp (1.8 mV at 1.8 V).
 TIMING = {"ramp": 1e-6, "flat": 1e-7, "tstep": 1e-9, "tmax": 1e-9}
-# One OpenMP thread per ngspice process: the runner already runs one process per CPU, and ngspice's default
-# two threads then wait (spinning) for CPU at every device load of every time point. Same figures to every
-# printed digit; the gain depends on the machine's load (reports/write_trip_step.md: 20x less CPU per Monte
-# Carlo sample in its run).
-SPICEINIT = "set num_threads=1\n"
 
 
 def edges(ramp: float, flat: float, **_) -> list[float]:
@@ -33,7 +28,7 @@ def edges(ramp: float, flat: float, **_) -> list[float]:
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
-         blocks=dc.BLOCKS, vdd=1.8, timing=None, spiceinit=SPICEINIT, tag="", **_):
+         blocks=dc.BLOCKS, vdd=1.8, timing=None, spiceinit="", tag="", **_):
     """timing: a TIMING override (scripts/write_trip_step.py compares formulations); tag: own run folders."""
     tm = {**TIMING, **(timing or {})}
     out = []
