@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from latchmargin import REPORTS, cells, spec, sweep
 
 # Spec-check faults: (name, sizes mutation, bench, figure, points)
-WRITE_ACCESS_SHRUNK = {"cell8t": {"acc": {"l": 0.45}}}   # acc W/L cut to a third
+WRITE_ACCESS_SHRUNK = {"cell8t": {"acc": {"l": 0.60}}}   # acc W/L cut to a quarter (0.84/0.60)
 TRANSFER_MIN_WIDTH = {"twin": {"xfer": {"w": 0.42}, "xfer_en": {"w": 0.42}}}
 ACCESS_UPSIZED_6T = {"cell6t_p3": {"acc": {"w": 1.26}}}   # pseudo-3-port 6T cell ratio 2 -> 0.67
 # 10T: the VVDD switch's keeper drawn strong (1.00/0.50 -> 8.00/0.15): it beats the collapse path,
@@ -61,7 +61,7 @@ def all_faults(layout_rows=None) -> list[Fault]:
     """layout_rows: the layout step's fault rows when it has just run them (not run twice)."""
     rows = spec.load()
     # write trip: typical and its worst corner (fs 125 C, from the corner sweep), on the 8T
-    out = [spec_fault("write access shrunk (acc L 0.15 -> 0.45, W/L cut to a third)", WRITE_ACCESS_SHRUNK, "write_trip", "write_trip",
+    out = [spec_fault("write access shrunk (acc L 0.15 -> 0.60, W/L cut to a quarter)", WRITE_ACCESS_SHRUNK, "write_trip", "write_trip",
                       rows, points=[("tt", 27), ("fs", 125)], extra={"blocks": ("cell8t",)}),
            spec_fault("transfer devices at minimum width (0.42)", TRANSFER_MIN_WIDTH, "transfer",
                       "transfer_time", rows)]

@@ -360,14 +360,29 @@ def low_supply_limits(vts: dict, sizes: dict | None = None, nominal: dict | None
     return out
 
 
+# The sizes the 1.2 V limits were derived with, once, at issue 10's first milestone (acc 0.64). The limits
+# stay frozen: a later resize (acc 0.84, for the 1.2 V write trip's Monte Carlo) moves the derivation but
+# not the limit; the report prints both, and a limit stricter than today's derivation is kept as it is.
+LIMIT_SIZES_1V2 = cells.with_sizes(cell8t={"acc": {"w": 0.64, "l": 0.15}})
+
+
+def frozen_low_supply_limits() -> tuple[dict, dict]:
+    """(vts, limits) of the derivation at LIMIT_SIZES_1V2: what spec/twin_rf_1v2.yaml must equal."""
+    vts = cell_vts(sizes=LIMIT_SIZES_1V2)
+    return vts, low_supply_limits(vts, LIMIT_SIZES_1V2)
+
+
 def low_supply_section(vts: dict, limits: dict) -> str:
-    """The report section of the derivation (reports/hand_analysis.md)."""
+    """The report section of the derivation (reports/hand_analysis.md): vts and limits at today's sizes,
+    beside the derivation at the sizes of the freeze, which the yaml holds."""
     rows = spec.load()
     low = spec.load(spec.SPEC_1V2) if spec.SPEC_1V2.exists() else {}
-    table = [[n, f"{r.op} {results.fmt(r.limit, r.unit)}", f"{r.op} {results.fmt(limits[n][0], r.unit)}",
-              (results.fmt(low[n].limit, r.unit) + ("" if abs(low[n].limit - limits[n][0]) <= 1e-15 else
+    vts0, frozen = frozen_low_supply_limits()
+    table = [[n, f"{r.op} {results.fmt(r.limit, r.unit)}", f"{r.op} {results.fmt(frozen[n][0], r.unit)}",
+              (results.fmt(low[n].limit, r.unit) + ("" if abs(low[n].limit - frozen[n][0]) <= 1e-15 else
                                                      " **differs**")) if n in low else "no yaml row",
-              limits[n][1]] for n, r in rows.items()]
+              f"{r.op} {results.fmt(limits[n][0], r.unit)}", frozen[n][1]] for n, r in rows.items()]
+    acc0, acc = LIMIT_SIZES_1V2["cell8t"]["acc"], cells.nominal()["cell8t"]["acc"]
     vt_rows = [[f"{c} {t} C", f"{v['pd']:.3f}", f"{v['pu']:.3f}", f"{v['acc']:.3f}"] for (c, t), v in vts.items()]
     return f"""
 ## 1.2 V low-supply mode: limits of spec/twin_rf_1v2.yaml (issue 10)
@@ -379,7 +394,13 @@ thresholds run now (benches/mismatch, nominal):
 
 {_md_table(["point", "Vt pd (V)", "abs Vt pu (V)", "Vt acc (V)"], vt_rows)}
 
-{_md_table(["row", "1.8 V limit", "1.2 V derived", "1.2 V yaml", "why"], table)}
+The limits were derived once, with the 8T's write access at {acc0["w"]:g}/{acc0["l"]:g} um, and stay frozen
+(`hand.LIMIT_SIZES_1V2`). Today's sizes (access {acc["w"]:g}/{acc["l"]:g} um) move the derivation: it is
+printed beside, never copied into the yaml. Thresholds at the sizes of the freeze: tt 27 C Vt acc
+{vts0[("tt", 27)]["acc"]:.3f} V.
+
+{_md_table(["row", "1.8 V limit", "1.2 V derived (freeze)", "1.2 V yaml", "derived at today's sizes",
+            "why (freeze)"], table)}
 """
 
 

@@ -24,9 +24,21 @@ def test_every_1v8_row_has_a_1v2_row_with_its_brief_figure_beside():
 
 
 def test_1v2_limits_are_the_hand_derivation():
-    derived = hand.low_supply_limits(hand.cell_vts())
+    """The yaml holds the derivation at the sizes of the freeze (hand.LIMIT_SIZES_1V2), to the rounding."""
+    _, derived = hand.frozen_low_supply_limits()
     for name, r in ROWS12.items():
         assert r.limit == pytest.approx(derived[name][0], rel=0.005, abs=1e-15), name
+
+
+def test_a_resize_changes_the_derivation_not_the_frozen_limit():
+    # the derivation really depends on the sizes it is given (today's acc moves the write-trip figure),
+    # while the yaml keeps the frozen figure
+    today = hand.low_supply_limits(hand.cell_vts())
+    _, frozen = hand.frozen_low_supply_limits()
+    if hand.LIMIT_SIZES_1V2 == hand.cells.nominal():
+        pytest.skip("today's sizes are the sizes of the freeze")
+    assert today["write_trip"][0] != frozen["write_trip"][0]
+    assert ROWS12["write_trip"].limit == frozen["write_trip"][0]
 
 
 def test_a_bench_that_ignores_vdd_is_refused(monkeypatch):
