@@ -2,7 +2,7 @@
 
 Same steps as `make signoff`, short forms: every DC and transient bench at typical and the extreme
 corners, the layouts through DRC/LVS/extraction, 40 Monte Carlo samples of the margin figures at tt 27 C and
-each margin's worst corner (montecarlo.CI_PLAN; make mc runs FULL_PLAN), and every planted fault through
+each margin's two worst corners (montecarlo.CI_PLAN; make mc runs FULL_PLAN), and every planted fault through
 its check. Each stage's time is printed."""
 from __future__ import annotations
 

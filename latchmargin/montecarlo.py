@@ -2,7 +2,7 @@
 
 Each sample k re-parses the deck after `setseed k` (runner.py), so every device instance draws its own
 threshold shift from the combined library's `<corner>_mm` section; sample k gives the same figure
-whichever batch or worker runs it. CI runs 40 samples of CI_PLAN (tt 27 C and each margin's worst corner);
+whichever batch or worker runs it. CI runs 40 samples of CI_PLAN (tt 27 C and each margin's two worst corners);
 `make mc` (40), `make mc1000` (1000) and `make signoff` run FULL_PLAN.
 """
 from __future__ import annotations
@@ -20,17 +20,17 @@ from latchmargin.results import Figure, Measured
 
 # Where each margin figure is sampled: typical, plus the corners the corner sweep shows worst for it
 # (reports/corners.md). The full plan gives the DC margins every extreme (DC_POINTS); CI takes each
-# figure at tt 27 C and its worst corner only: 40 samples of a DC butterfly cost ~4 s of CPU each, and six
-# points x 3 blocks x 3 DC margins was ~2600 s of CPU per margin on the 2-core CI machine, over the
-# 60-minute budget; the worst corner is where a margin failure would show first.
+# figure at tt 27 C and its two worst extremes (issue 5: at least two extreme corners). With one OpenMP
+# thread per ngspice process (runner.SPICEINIT) a DC sample costs ~0.5 s of CPU, so the whole `make test`
+# fits the 60-minute budget on 2 cores with room (README, "CI time").
 DC_POINTS = [("tt", 27), ("ss", 125), ("ff", -40), ("sf", -40), ("fs", 125), ("sf", 125)]
 CI_PLAN = [
-    ("hold_snm", [("tt", 27), ("sf", -40)], {}),       # worst: sf -40
-    ("half_select", [("tt", 27), ("sf", 125)], {}),    # worst: sf 125
-    ("write_trip", [("tt", 27), ("fs", 125)], {}),     # worst: fs 125
-    ("retention", [("tt", 27), ("sf", -40)], {"blocks": ("cell8t",), "top": 0.65}),   # worst: sf -40
-    ("read_access", [("tt", 27), ("ss", 125)], {}),                      # worst: ss 125 (the spec corner)
-    ("transfer", [("ss", 125)], {}),                                     # worst: ss 125 (a spec corner)
+    ("hold_snm", [("tt", 27), ("sf", -40), ("sf", 125)], {}),       # worst: sf -40, then sf 125
+    ("half_select", [("tt", 27), ("sf", 125), ("ff", 125)], {}),    # worst: sf 125, then ff 125
+    ("write_trip", [("tt", 27), ("fs", 125), ("fs", -40)], {}),     # worst: fs 125, then fs -40
+    ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {"blocks": ("cell8t",), "top": 0.65}),   # sf -40, fs 125
+    ("read_access", [("tt", 27), ("ss", 125), ("ss", -40)], {}),    # worst: ss 125 (the spec corner), ss -40
+    ("transfer", [("ss", 125), ("ss", -40)], {}),                   # the two spec corners
 ]
 # make mc / mc1000 / signoff (FULL_PLAN): the DC margins at all six DC_POINTS, retention on every block,
 # and the second and third transfer corners.
@@ -124,7 +124,7 @@ def _plots(stats, tag):
 
 def plan_text(plan) -> str:
     """The points each bench ran at, as the report states them (e.g. "hold_snm at tt 27, sf -40 C")."""
-    name = "CI plan (tt 27 C and each margin's worst corner)" if plan == CI_PLAN else \
+    name = "CI plan (tt 27 C and each margin's two worst corners)" if plan == CI_PLAN else \
         "full plan" if plan == FULL_PLAN else "plan"
     return name + ": " + "; ".join(
         f"{b}{' (' + '/'.join(x['blocks']) + ')' if 'blocks' in x else ''} at "
