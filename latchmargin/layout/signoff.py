@@ -1,4 +1,5 @@
-"""`latchmargin layout`: build each cell, DRC it with two tools, LVS it, tile it 2x2, extract it, report.
+"""`latchmargin layout`: build each cell, DRC it with two tools, LVS it, tile it 3x3 (mirrored as in the
+array), extract it, report.
 
 Rows go to build/results/layout.csv (area_8t / area_twin against the spec; DRC/LVS as info rows) and the
 evidence to reports/layout.md. faults() plants each layout fault and runs the check that must catch it.
@@ -88,7 +89,7 @@ def signoff_cell(cell: str, build, out: Path) -> CellSignoff:
         f_magic = ex.submit(drc.magic_drc, layout)
         f_kl = ex.submit(drc.klayout_drc, layout)
         f_lvs = ex.submit(lvs.lvs, layout, schem, cell)
-        f_tile = ex.submit(_tile_drc, layout, out / "tile2x2")
+        f_tile = ex.submit(_tile_drc, layout, out / "tile3x3")
         pins = extract.subckt_pins(schem.read_text(), cell)
         pex, idd, pex_note = None, math.nan, ""
         try:   # a layout that does not extract/simulate still gets its DRC and LVS evidence reported
@@ -197,17 +198,7 @@ def cell_figures(s: CellSignoff, area_name: str) -> list[results.Figure]:
 
 
 def figures(done: list[CellSignoff]) -> list[results.Figure]:
-    rows = []
-    for s in done:
-        def fig(name, value, unit=""):
-            rows.append(results.Figure(s.cell, name, "layout", 27, value, unit, netlist="layout"))
-        fig(CELLS[s.cell], round(s.layout.pitch_um[0] * s.layout.pitch_um[1], 4), "um2")
-        fig("drc_magic_errors", _errors(s.magic))
-        fig("drc_klayout_errors", _errors(s.klayout))
-        fig("drc_tile2x2_magic_errors", _errors(s.tile_magic))
-        fig("drc_tile2x2_klayout_errors", _errors(s.tile_klayout))
-        fig("lvs_ok", 1.0 if s.lvs.ok else 0.0)
-    return rows
+    return [f for s in done for f in cell_figures(s, CELLS[s.cell])]
 
 
 def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], path: Path) -> None:
@@ -232,7 +223,7 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
           "", "## DRC and LVS", "", "| cell | check | result | evidence |", "|---|---|---|---|"]
     for s in done:
         for what, r in [("Magic drc(full)", s.magic), ("KLayout sky130A_mr feol+beol", s.klayout),
-                        ("2x2 tiling, Magic", s.tile_magic), ("2x2 tiling, KLayout", s.tile_klayout)]:
+                        ("3x3 tiling, Magic", s.tile_magic), ("3x3 tiling, KLayout", s.tile_klayout)]:
             L.append(f"| {s.cell} | {what} | {'PASS' if r and r.ok else 'FAIL'} | "
                      f"{r.evidence if r else 'tiling generator missing'} |")
         L.append(f"| {s.cell} | LVS netgen (properties checked) | {'PASS' if s.lvs.ok else 'FAIL'} | "
