@@ -64,6 +64,7 @@ class Job:
     expect: list[str] = field(default_factory=list)   # figures that must be printed (per sample)
     tag: str = ""                 # distinguishes jobs of one bench at one corner
     timeout: float = 1200
+    mem_gb: float = 0.5           # peak resident memory of its ngspice process (run() keeps the sum in RAM)
     spiceinit: str = ""           # text of a .spiceinit in the run folder (ngspice reads it before the deck)
 
     @property
@@ -179,6 +180,25 @@ def workers() -> int:
     return min(cap, n) if cap > 0 else max(n, 1)
 
 
+def available_gb() -> float:
+    """MemAvailable of /proc/meminfo in GB (inf where there is none)."""
+    try:
+        for line in Path("/proc/meminfo").read_text().splitlines():
+            if line.startswith("MemAvailable:"):
+                return int(line.split()[1]) / 2 ** 20
+    except OSError:
+        pass
+    return math.inf
+
+
+def slots(jobs: list[Job]) -> int:
+    """How many of these jobs may run at once: workers(), and no more than 80 % of the available memory
+    holds at the largest job's mem_gb (a whole-block transient is ~3 GB: 8 at once on a 24 GB machine
+    were killed by the kernel's OOM killer)."""
+    big = max((j.mem_gb for j in jobs), default=0.5)
+    return max(1, min(workers(), int(0.8 * available_gb() // big) if big > 0 else workers()))
+
+
 def _split(job: Job, n: int) -> list[Job]:
     """Split a Monte Carlo job into n batches; each keeps seed k for sample k."""
     if not job.samples or n <= 1 or len(job.samples) == 1:
@@ -196,7 +216,7 @@ def run(jobs: list[Job], executor: Executor | None = None, progress=None) -> lis
     Monte Carlo jobs are split in batches across the workers; their results are merged back, one Result
     per job, in the order given."""
     own = executor is None
-    ex = executor or ThreadPoolExecutor(max_workers=workers())
+    ex = executor or ThreadPoolExecutor(max_workers=slots(jobs))
     try:
         # Monte Carlo jobs split so no batch exceeds MC_BATCH samples: the slow transient benches then
         # spread over all workers instead of running 40 samples in one process

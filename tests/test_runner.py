@@ -35,3 +35,17 @@ def test_cell_leakage_smoke_monte_carlo_batches_keep_seed_per_sample():
                                       tag="alone"))
     assert both.measures[4]["idd"] == alone.measures[4]["idd"]
     assert both.measures[3]["idd"] != both.measures[4]["idd"]
+
+
+def test_parallel_jobs_are_limited_by_memory(monkeypatch):
+    # 8 CPUs, 24 GB free: eight cell benches run at once, but 3.5 GB block transients only five
+    monkeypatch.setattr(runner, "workers", lambda: 8)
+    monkeypatch.setattr(runner, "available_gb", lambda: 24.0)
+    cell = runner.Job("hold_snm", "x.j2")
+    block = runner.Job("liberty", "x.j2", mem_gb=3.5)
+    assert runner.slots([cell] * 8) == 8
+    assert runner.slots([cell, block]) == 5
+    monkeypatch.setattr(runner, "available_gb", lambda: 2.0)
+    assert runner.slots([block]) == 1   # never zero: one job still runs
+    from latchmargin.benches import pattern
+    assert pattern.mem_gb(16, 8) > 2.9 > pattern.mem_gb(4, 4)   # the 16x8 deck's measured peak

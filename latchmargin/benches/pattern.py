@@ -229,7 +229,13 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
               "vectors": vectors, "delays_at": delays_at(vectors, rows, cols, t_phase, node)}
     return [runner.Job(bench, template, params, corner, temp, vdd=vdd, samples=samples,
                        expect=[s[0] for s in samples_at], tag=f"{tag}{rows}x{cols}", timeout=3600,
-                       spiceinit=SPICEINIT)]
+                       spiceinit=SPICEINIT, mem_gb=mem_gb(rows, cols, extracted=bool(block)))]
+
+
+def mem_gb(rows: int, cols: int, extracted: bool = False) -> float:
+    """Peak memory of one whole-block transient (ngspice keeps every saved vector): 2.9 GB measured for
+    the 16x8 schematic block's Liberty deck, ~80 MB for a cell bench; an extracted block has more nodes."""
+    return (0.2 + 0.025 * rows * cols) * (1.5 if extracted else 1.0)
 
 
 # The PDK's own ngspice init (libs.tech/combined/spinit). Without `ngbehavior=hsa` ngspice 45 spends

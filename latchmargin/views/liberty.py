@@ -85,7 +85,7 @@ def _params(stim: dict, storage: dict, t_stop: float, c_load: float = LOADS[0], 
 
 def _job(tag: str, corner: str, temp: float, params: dict, expect: list[str], vdd: float) -> runner.Job:
     return runner.Job("liberty", TEMPLATE, params, corner, temp, vdd=vdd, expect=expect, tag=tag, timeout=1800,
-                      spiceinit=pattern.SPICEINIT)
+                      spiceinit=pattern.SPICEINIT, mem_gb=pattern.mem_gb(ROWS, COLS))
 
 
 def _checker(f: str, bit_of) -> dict:
