@@ -85,7 +85,8 @@ def report(rows12: dict, rows18: dict, low: list[dict], nom: list[dict], worst: 
              f"({'/'.join(tech.CORNERS)} x {'/'.join(map(str, tech.TEMPS))} C{_wall(walls, 'corners')}), then "
              f"{n_mc}-sample Monte Carlo at tt 27 C and each margin's 1.2 V worst corner{_wall(walls, 'mc')}. "
              "Retention runs at tt 27, ss 125 and sf -40 C on the 8T only and is not in the Monte Carlo: its "
-             "deck sweeps the supply itself, so it is the same deck at either nominal VDD. "
+             "deck sweeps the supply itself, so it is the same deck at either nominal VDD; at every other point "
+             "and block the row is the 1.8 V sweep's (block marked @1v8). "
              "Schematic netlists, nominal sizes. Limits from spec/twin_rf_1v2.yaml, derived by hand from the "
              "1.8 V limits (reports/hand_analysis.md, last section); the 1.8 V figures are this checkout's "
              "1.8 V corner sweep (build/results/corners.csv). Corner tables of every figure: "
@@ -116,7 +117,8 @@ def report(rows12: dict, rows18: dict, low: list[dict], nom: list[dict], worst: 
         lines.append(f"| {name} | {r.op} {fmt(r.limit, r.unit)} | {cells[0][0]} | {cells[0][1]} | {cells[0][2]} "
                      f"| {r.op} {fmt(r.brief_limit_1v8, r.unit)} | {cells[1][0]} | {cells[1][1]} |")
     lines += ["", "Area rows are layout figures, independent of the supply: the 1.2 V check reads the layout "
-              "step's rows (build/results/layout.csv) when it has run.", "",
+              "step's rows (build/results/layout.csv, block marked @layout) when it has run; retention rows not "
+              "run at 1.2 V likewise come from the 1.8 V corner sweep (@1v8), and are missing if it has not run.", "",
               "## Each spec figure by corner: 1.2 V (1.8 V)", ""]
     k12, k18 = _by_key(low), _by_key(nom)
     figs = defaultdict(list)
@@ -190,8 +192,8 @@ def finish(walls: dict, n: int = 40) -> bool:
     # the same blocks at 1.8 V (the other cells' own CSVs hold rows of the same names), schematic netlists
     nom = [d for d in results.read_all(results.RESULTS) if (d["figure"] in rows18 or d["figure"] in SENSE_INFO)
            and (d["netlist"] == "schematic" and d["block"] in blocks or d["corner"] == "layout")]
-    # area rows are layout figures, the same at any supply: the layout step's rows, not re-measured
-    low += [d for d in nom if d["figure"] in rows12 and "layout" in rows12[d["figure"]].corners]
+    # area and retention do not depend on the nominal supply: the 1.8 V rows where none ran at 1.2 V
+    low += results.borrowed_rows(rows12, low)
     ok = report(rows12, rows18, low, nom, worst, n, walls)
     ok = results.check(spec_path=spec.SPEC_1V2, complete=True) and ok
     return ok

@@ -94,6 +94,22 @@ def _key(d: dict) -> tuple:
     return d["block"], d["figure"], d["corner"], float(d["temp_c"]), d["netlist"]
 
 
+# Figures that do not depend on the nominal supply: a low-supply check takes them from the 1.8 V results
+# (block marked) wherever its own folder has no row of that block and point. Area is a layout figure; the
+# retention deck sweeps the supply itself (0.02..0.8 V) whatever the nominal VDD, and lowvdd runs it at
+# the CI points to show it (tests/test_vdd_1v2.py holds those equal to the 1.8 V rows).
+SUPPLY_FREE = {"area_8t": "@layout", "area_twin": "@layout", "retention_voltage": "@1v8"}
+
+
+def borrowed_rows(rows: dict, data: list[dict]) -> list[dict]:
+    """The 1.8 V rows of SUPPLY_FREE figures of spec `rows` that `data` (a low supply's rows) lacks:
+    nominal only (a Monte Carlo row has its own plan), block marked with where it comes from."""
+    have = {(d["block"], d["figure"], d["corner"], float(d["temp_c"])) for d in data}
+    return [{**d, "block": d["block"] + SUPPLY_FREE[d["figure"]]} for d in read_all(RESULTS)
+            if d["figure"] in SUPPLY_FREE and d["figure"] in rows and d["netlist"] in ("schematic", "layout")
+            and d["samples"] in ("", "1") and (d["block"], d["figure"], d["corner"], float(d["temp_c"])) not in have]
+
+
 def check(folder: Path | None = None, spec_rows: dict | None = None, complete: bool = False,
           out=print, spec_path: Path | None = None) -> bool:
     """Print every result row beside its limit; False on any FAIL or on a spec row never measured.
@@ -106,9 +122,8 @@ def check(folder: Path | None = None, spec_rows: dict | None = None, complete: b
     rows = spec_rows or spec.load(spec_path or spec.SPEC_FILE)
     folder = folder or (folder_for(spec.vdd(spec_path)) if spec_path else RESULTS)
     data = read_all(folder)
-    if low:   # layout rows (area) do not depend on the supply: the layout step's own rows, marked as such
-        data += [{**d, "block": d["block"] + "@layout"} for d in read_all(RESULTS)
-                 if d["figure"] in rows and "layout" in rows[d["figure"]].corners]
+    if low:   # area and retention do not depend on the nominal supply: the 1.8 V rows, marked as such
+        data += borrowed_rows(rows, data)
     if spec_path:
         for d in data:
             v = float(d["value"]) if d["value"] not in ("", "nan") else math.nan

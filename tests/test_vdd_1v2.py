@@ -90,3 +90,28 @@ def test_check_judges_1v2_results_against_1v2_limits_beside_1v8(tmp_path, monkey
     row = next(x for x in lines if x.startswith("cell8t") and "hold_snm" in x)
     assert "300 mV" in row and "721 mV" in row and "286 mV" in row and row.rstrip().endswith("PASS"), row
     assert (tmp_path / "results_1v2" / "dc.csv").exists()
+
+
+def test_retention_is_the_same_deck_at_either_supply():
+    """The 1.2 V check borrows the 1.8 V retention rows (results.SUPPLY_FREE): it may, because the deck
+    sweeps its own supply. Run at 1.2 V and 1.8 V at one point, the figure is the same."""
+    got = {}
+    for v in (1.2, 1.8):
+        ms = sweep.run_plan([("retention", [("tt", 27)], {"blocks": ("cell8t",)})], vdd=v)
+        got[v] = [m.value for m in ms if m.figure == "retention_voltage"]
+    assert got[1.2] and got[1.2] == got[1.8]
+
+
+def test_low_supply_check_borrows_only_the_missing_supply_free_rows(tmp_path, monkeypatch):
+    rows = [dict(block="cell8t", figure=f, corner=c, temp_c=t, vdd=1.8, netlist=n, samples=s, value=v, unit=u,
+                 limit="", brief_limit="", pass_="") for f, c, t, n, s, v, u in (
+        ("retention_voltage", "tt", "27", "schematic", "1", "0.07", "V"),
+        ("retention_voltage", "ss", "125", "schematic", "1", "0.15", "V"),
+        ("retention_voltage", "mc", "27", "schematic", "40", "0.2", "V"),
+        ("hold_snm", "tt", "27", "schematic", "1", "0.7", "V"),
+        ("area_8t", "layout", "27", "layout", "1", "11.18", "um2"))]
+    monkeypatch.setattr(results, "read_all", lambda folder=None: rows)
+    low = [dict(block="cell8t", figure="retention_voltage", corner="tt", temp_c="27")]
+    got = results.borrowed_rows(ROWS12, low)
+    assert sorted((d["block"], d["figure"], d["corner"]) for d in got) == [
+        ("cell8t@1v8", "retention_voltage", "ss"), ("cell8t@layout", "area_8t", "layout")]
