@@ -1,4 +1,4 @@
-# Corner sweep: 15 points, 948 figures, 1062 s
+# Corner sweep: 15 points, 948 figures, 534 s
 
 Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes, no mismatch.
 
@@ -6,41 +6,41 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 7.261 pA | 7.688 pA | 259.9 pA |
-| ss | 7.261 pA | 7.35 pA | 87.06 pA |
-| ff | 7.269 pA | 10.07 pA | 937.4 pA |
-| sf | 7.268 pA | 9.21 pA | 273.7 pA |
-| fs | 7.261 pA | 9.189 pA | **1136 pA** |
+| tt | 7.261 pA | 7.727 pA | 265.6 pA |
+| ss | 7.261 pA | 7.347 pA | 86.79 pA |
+| ff | 7.271 pA | 10.48 pA | 968 pA |
+| sf | 7.268 pA | 9.271 pA | 278.7 pA |
+| fs | 7.261 pA | 9.199 pA | **1138 pA** |
 
 **cell8t half_select_snm**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 245.6 mV | 254.4 mV | 265.5 mV |
-| ss | 256.8 mV | 264.5 mV | 276.7 mV |
-| ff | 229.1 mV | 239.2 mV | 248.5 mV |
-| sf | **198.1 mV** | 205.5 mV | 216.6 mV |
-| fs | 292 mV | 300.5 mV | 309.7 mV |
+| tt | 230.7 mV | 238 mV | 248.5 mV |
+| ss | 243.9 mV | 248.8 mV | 258.9 mV |
+| ff | 214.6 mV | 225 mV | 236.3 mV |
+| sf | **180.3 mV** | 186.6 mV | 197.9 mV |
+| fs | 276.4 mV | 284.1 mV | 293.4 mV |
 
 **cell8t half_select_snm_q0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 245.6 mV | 254.4 mV | 265.5 mV |
-| ss | 256.8 mV | 264.5 mV | 276.7 mV |
-| ff | 229.1 mV | 239.2 mV | 248.5 mV |
-| sf | **198.1 mV** | 205.5 mV | 216.6 mV |
-| fs | 292 mV | 300.5 mV | 309.7 mV |
+| tt | 230.7 mV | 238 mV | 248.5 mV |
+| ss | 243.9 mV | 248.8 mV | 258.9 mV |
+| ff | 214.6 mV | 225 mV | 236.3 mV |
+| sf | **180.3 mV** | 186.6 mV | 197.9 mV |
+| fs | 276.4 mV | 284.1 mV | 293.4 mV |
 
 **cell8t half_select_snm_q1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 245.6 mV | 254.4 mV | 265.5 mV |
-| ss | 256.8 mV | 264.5 mV | 276.7 mV |
-| ff | 229.1 mV | 239.2 mV | 248.5 mV |
-| sf | **198.1 mV** | 205.6 mV | 216.6 mV |
-| fs | 292 mV | 300.5 mV | 309.7 mV |
+| tt | 230.7 mV | 238 mV | 248.5 mV |
+| ss | 243.9 mV | 248.8 mV | 258.9 mV |
+| ff | 214.6 mV | 225 mV | 236.3 mV |
+| sf | **180.3 mV** | 186.6 mV | 197.9 mV |
+| fs | 276.4 mV | 284.1 mV | 293.4 mV |
 
 **cell8t hold_snm** (limit >= 286 mV, brief 286 mV; applies at tt/ss/ff/sf/fs -40/27/125 C)
 
@@ -76,21 +76,21 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 7.261 pA | 7.635 pA | 243.2 pA |
-| ss | **7.261 pA** | 7.347 pA | 82.53 pA |
-| ff | 7.269 pA | 9.464 pA | 867.2 pA |
-| sf | 7.267 pA | 8.715 pA | 208.7 pA |
-| fs | 7.261 pA | 9.186 pA | 1131 pA |
+| tt | 7.261 pA | 7.674 pA | 248.9 pA |
+| ss | **7.261 pA** | 7.343 pA | 82.26 pA |
+| ff | 7.271 pA | 9.868 pA | 897.8 pA |
+| sf | 7.268 pA | 8.776 pA | 213.7 pA |
+| fs | 7.261 pA | 9.196 pA | 1134 pA |
 
 **cell8t leak_q1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 7.261 pA | 7.688 pA | 259.9 pA |
-| ss | **7.261 pA** | 7.35 pA | 87.06 pA |
-| ff | 7.269 pA | 10.07 pA | 937.4 pA |
-| sf | 7.268 pA | 9.21 pA | 273.7 pA |
-| fs | 7.261 pA | 9.189 pA | 1136 pA |
+| tt | 7.261 pA | 7.727 pA | 265.6 pA |
+| ss | **7.261 pA** | 7.347 pA | 86.79 pA |
+| ff | 7.271 pA | 10.48 pA | 968 pA |
+| sf | 7.268 pA | 9.271 pA | 278.7 pA |
+| fs | 7.261 pA | 9.199 pA | 1138 pA |
 
 **cell8t leak_vdd**
 
@@ -116,7 +116,7 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | - | 65 mV | - |
+| tt | - | 70 mV | - |
 | ss | - | - | 150 mV |
 | ff | - | - | - |
 | sf | **300 mV** | - | - |
@@ -126,71 +126,71 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.092e+08 pA | 1.033e+08 pA | 9.599e+07 pA |
-| ss | 8.806e+07 pA | 8.423e+07 pA | **7.988e+07 pA** |
-| ff | 1.336e+08 pA | 1.252e+08 pA | 1.141e+08 pA |
-| sf | 1.261e+08 pA | 1.156e+08 pA | 1.042e+08 pA |
-| fs | 8.561e+07 pA | 8.314e+07 pA | 7.993e+07 pA |
+| tt | 1.091e+08 pA | 1.03e+08 pA | 9.556e+07 pA |
+| ss | 8.803e+07 pA | 8.411e+07 pA | **7.96e+07 pA** |
+| ff | 1.332e+08 pA | 1.248e+08 pA | 1.137e+08 pA |
+| sf | 1.25e+08 pA | 1.143e+08 pA | 1.03e+08 pA |
+| fs | 8.561e+07 pA | 8.312e+07 pA | 7.985e+07 pA |
 
 **cell8t svnm**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 444.4 mV | 440.7 mV | 456.5 mV |
-| ss | 453.4 mV | 450.3 mV | 464.2 mV |
-| ff | 473.6 mV | 429.1 mV | 448 mV |
-| sf | **312.2 mV** | 330.9 mV | 407.5 mV |
-| fs | 503.4 mV | 515.4 mV | 544 mV |
+| tt | 423.2 mV | 416.7 mV | 429.8 mV |
+| ss | 432.1 mV | 426.9 mV | 437 mV |
+| ff | 370.8 mV | 407.9 mV | 425.1 mV |
+| sf | **283.8 mV** | 301.3 mV | 381.5 mV |
+| fs | 476 mV | 486.5 mV | 514 mV |
 
 **cell8t write_trip** (limit >= 192 mV, brief 192 mV; applies at tt/ss/ff/sf/fs -40/27/125 C)
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 365.6 mV | 354.7 mV | 336.1 mV |
-| ss | 340.6 mV | 330.4 mV | 311.4 mV |
-| ff | 399.4 mV | 387.1 mV | 365.1 mV |
-| sf | 488.3 mV | 469.5 mV | 442.4 mV |
-| fs | 253.6 mV | 249.8 mV | **235.3 mV** |
+| tt | 396.1 mV | 386.7 mV | 369.1 mV |
+| ss | 370.2 mV | 363.6 mV | 351.3 mV |
+| ff | 425.1 mV | 410.9 mV | 387.1 mV |
+| sf | 504.6 mV | 488.5 mV | 462.7 mV |
+| fs | 295.4 mV | 293.4 mV | **281.7 mV** |
 
 **cell8t write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 365.9 mV | 355.9 mV | 336.1 mV |
-| ss | 341.7 mV | 330.6 mV | 313.3 mV |
-| ff | 399.7 mV | 388.3 mV | 365.1 mV |
-| sf | 491 mV | 470.3 mV | 442.4 mV |
-| fs | 253.8 mV | 249.8 mV | **235.3 mV** |
+| tt | 397.7 mV | 386.9 mV | 369.1 mV |
+| ss | 371.8 mV | 363.9 mV | 351.3 mV |
+| ff | 426.9 mV | 412.2 mV | 387.1 mV |
+| sf | 508 mV | 490 mV | 462.8 mV |
+| fs | 296.7 mV | 293.7 mV | **282.1 mV** |
 
 **cell8t write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 365.6 mV | 354.7 mV | 336.1 mV |
-| ss | 340.6 mV | 330.4 mV | 311.4 mV |
-| ff | 399.4 mV | 387.1 mV | 366.1 mV |
-| sf | 488.3 mV | 469.5 mV | 442.8 mV |
-| fs | 253.6 mV | 249.8 mV | **235.3 mV** |
+| tt | 396.1 mV | 386.7 mV | 369.7 mV |
+| ss | 370.2 mV | 363.6 mV | 351.5 mV |
+| ff | 425.1 mV | 410.9 mV | 387.7 mV |
+| sf | 504.6 mV | 488.5 mV | 462.7 mV |
+| fs | 295.4 mV | 293.4 mV | **281.7 mV** |
 
 **cell8t wti**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 2.292e+06 pA | 5.336e+06 pA | 1.068e+07 pA |
-| ss | 1.608e+06 pA | 4.144e+06 pA | 8.897e+06 pA |
-| ff | 2.975e+06 pA | 6.507e+06 pA | 1.236e+07 pA |
-| sf | **5.289e+05 pA** | 2.403e+06 pA | 6.933e+06 pA |
-| fs | 5.375e+06 pA | 8.966e+06 pA | 1.459e+07 pA |
+| tt | 1.63e+06 pA | 4.308e+06 pA | 9.375e+06 pA |
+| ss | 1.129e+06 pA | 3.312e+06 pA | 7.692e+06 pA |
+| ff | 2.242e+06 pA | 5.482e+06 pA | 1.128e+07 pA |
+| sf | **3.27e+05 pA** | 1.81e+06 pA | 5.924e+06 pA |
+| fs | 4.206e+06 pA | 7.546e+06 pA | 1.304e+07 pA |
 
 **cell8t wtv**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 645 mV | 635.5 mV | 602.1 mV |
-| ss | 645.7 mV | 635.3 mV | 603.5 mV |
-| ff | 601 mV | 632.6 mV | 597 mV |
-| sf | **495 mV** | 534.9 mV | 633.4 mV |
-| fs | 603.3 mV | 578.5 mV | 533.1 mV |
+| tt | 639.7 mV | 631.8 mV | 600.1 mV |
+| ss | 641.9 mV | 632 mV | 601.8 mV |
+| ff | 679.4 mV | 629 mV | 595.6 mV |
+| sf | **485.3 mV** | 523.3 mV | 631.9 mV |
+| fs | 602.6 mV | 578.2 mV | 532.9 mV |
 
 **col16 read1_ok**
 
@@ -236,11 +236,11 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.4181 ns | 0.3516 ns | 0.3229 ns |
-| ss | 0.5832 ns | 0.4624 ns | 0.4099 ns |
-| ff | 0.3118 ns | 0.2772 ns | **0.2635 ns** |
-| sf | 0.5055 ns | 0.354 ns | 0.2931 ns |
-| fs | 0.4505 ns | 0.4139 ns | 0.4006 ns |
+| tt | 0.4312 ns | 0.3562 ns | 0.3207 ns |
+| ss | 0.6052 ns | 0.4705 ns | 0.4069 ns |
+| ff | 0.3229 ns | 0.2835 ns | **0.2654 ns** |
+| sf | 0.532 ns | 0.3683 ns | 0.299 ns |
+| fs | 0.4508 ns | 0.4058 ns | 0.3802 ns |
 
 **row8 a_unchanged**
 
@@ -276,61 +276,61 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.129 ns | 0.8668 ns | 0.7517 ns |
-| ss | 1.557 ns | 1.123 ns | 0.9508 ns |
-| ff | 0.8426 ns | 0.6851 ns | 0.6111 ns |
-| sf | **1.72 ns** | 0.9951 ns | 0.7142 ns |
-| fs | 1.075 ns | 1.038 ns | 1.074 ns |
+| tt | 1.139 ns | 0.8737 ns | 0.7581 ns |
+| ss | 1.571 ns | 1.132 ns | 0.9591 ns |
+| ff | 0.8496 ns | 0.6905 ns | 0.6157 ns |
+| sf | **1.736 ns** | 1.004 ns | 0.7204 ns |
+| fs | 1.083 ns | 1.046 ns | 1.085 ns |
 
 **row8 transfer_time_a2b**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.129 ns | 0.8668 ns | 0.7517 ns |
-| ss | 1.557 ns | 1.123 ns | 0.9508 ns |
-| ff | 0.8426 ns | 0.6851 ns | **0.6111 ns** |
-| sf | 1.72 ns | 0.9951 ns | 0.7142 ns |
-| fs | 1.075 ns | 1.038 ns | 1.074 ns |
+| tt | 1.139 ns | 0.8737 ns | 0.7581 ns |
+| ss | 1.571 ns | 1.132 ns | 0.9591 ns |
+| ff | 0.8496 ns | 0.6905 ns | **0.6157 ns** |
+| sf | 1.736 ns | 1.004 ns | 0.7204 ns |
+| fs | 1.083 ns | 1.046 ns | 1.085 ns |
 
 **row8 transfer_time_b2a**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.129 ns | 0.8668 ns | 0.7517 ns |
-| ss | 1.557 ns | 1.123 ns | 0.9508 ns |
-| ff | 0.8426 ns | 0.6851 ns | **0.6111 ns** |
-| sf | 1.72 ns | 0.9951 ns | 0.7142 ns |
-| fs | 1.075 ns | 1.038 ns | 1.074 ns |
+| tt | 1.139 ns | 0.8737 ns | 0.7581 ns |
+| ss | 1.571 ns | 1.132 ns | 0.9591 ns |
+| ff | 0.8496 ns | 0.6905 ns | **0.6157 ns** |
+| sf | 1.736 ns | 1.004 ns | 0.7204 ns |
+| fs | 1.083 ns | 1.046 ns | 1.085 ns |
 
 **twin_a half_select_snm**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 245.6 mV | 254.4 mV | 265.5 mV |
-| ss | 256.8 mV | 264.5 mV | 276.7 mV |
-| ff | 229.1 mV | 239.2 mV | 248.5 mV |
-| sf | **198.1 mV** | 205.5 mV | 216.6 mV |
-| fs | 292 mV | 300.5 mV | 309.7 mV |
+| tt | 230.7 mV | 238 mV | 248.5 mV |
+| ss | 243.9 mV | 248.8 mV | 258.9 mV |
+| ff | 214.6 mV | 225 mV | 236.3 mV |
+| sf | **180.3 mV** | 186.6 mV | 197.9 mV |
+| fs | 276.4 mV | 284.1 mV | 293.4 mV |
 
 **twin_a half_select_snm_q0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 245.6 mV | 254.4 mV | 265.5 mV |
-| ss | 256.8 mV | 264.5 mV | 276.7 mV |
-| ff | 229.1 mV | 239.2 mV | 248.5 mV |
-| sf | **198.1 mV** | 205.5 mV | 216.6 mV |
-| fs | 292 mV | 300.5 mV | 309.7 mV |
+| tt | 230.7 mV | 238 mV | 248.5 mV |
+| ss | 243.9 mV | 248.8 mV | 258.9 mV |
+| ff | 214.6 mV | 225 mV | 236.3 mV |
+| sf | **180.3 mV** | 186.6 mV | 197.9 mV |
+| fs | 276.4 mV | 284.1 mV | 293.4 mV |
 
 **twin_a half_select_snm_q1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 245.6 mV | 254.4 mV | 265.5 mV |
-| ss | 256.8 mV | 264.5 mV | 276.7 mV |
-| ff | 229.1 mV | 239.2 mV | 248.5 mV |
-| sf | **198.1 mV** | 205.6 mV | 216.6 mV |
-| fs | 292 mV | 300.5 mV | 309.7 mV |
+| tt | 230.7 mV | 238 mV | 248.5 mV |
+| ss | 243.9 mV | 248.8 mV | 258.9 mV |
+| ff | 214.6 mV | 225 mV | 236.3 mV |
+| sf | **180.3 mV** | 186.6 mV | 197.9 mV |
+| fs | 276.4 mV | 284.1 mV | 293.4 mV |
 
 **twin_a hold_snm** (limit >= 286 mV, brief 286 mV; applies at tt/ss/ff/sf/fs -40/27/125 C)
 
@@ -376,101 +376,101 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.092e+08 pA | 1.033e+08 pA | 9.599e+07 pA |
-| ss | 8.805e+07 pA | 8.423e+07 pA | **7.988e+07 pA** |
-| ff | 1.336e+08 pA | 1.252e+08 pA | 1.141e+08 pA |
-| sf | 1.261e+08 pA | 1.156e+08 pA | 1.042e+08 pA |
-| fs | 8.561e+07 pA | 8.314e+07 pA | 7.993e+07 pA |
+| tt | 1.091e+08 pA | 1.03e+08 pA | 9.556e+07 pA |
+| ss | 8.802e+07 pA | 8.411e+07 pA | **7.96e+07 pA** |
+| ff | 1.332e+08 pA | 1.248e+08 pA | 1.137e+08 pA |
+| sf | 1.25e+08 pA | 1.143e+08 pA | 1.03e+08 pA |
+| fs | 8.56e+07 pA | 8.312e+07 pA | 7.985e+07 pA |
 
 **twin_a svnm**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 444.4 mV | 440.7 mV | 456.5 mV |
-| ss | 453.3 mV | 450.3 mV | 464.2 mV |
-| ff | 473.6 mV | 429.1 mV | 448 mV |
-| sf | **312.1 mV** | 330.9 mV | 407.5 mV |
-| fs | 503.3 mV | 515.4 mV | 544 mV |
+| tt | 423.3 mV | 416.7 mV | 429.8 mV |
+| ss | 432.1 mV | 426.9 mV | 437 mV |
+| ff | 370.8 mV | 407.9 mV | 425.1 mV |
+| sf | **283.7 mV** | 301.3 mV | 381.5 mV |
+| fs | 476 mV | 486.5 mV | 514 mV |
 
 **twin_a write_trip** (limit >= 192 mV, brief 192 mV; applies at tt/ss/ff/sf/fs -40/27/125 C)
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 364 mV | 354.4 mV | 335.7 mV |
-| ss | 339.1 mV | 330.2 mV | 311.5 mV |
-| ff | 398 mV | 386.8 mV | 364.4 mV |
-| sf | 485.4 mV | 468 mV | 441 mV |
-| fs | 253.3 mV | 248.9 mV | **234.4 mV** |
+| tt | 394.7 mV | 385.3 mV | 369 mV |
+| ss | 368.5 mV | 362.2 mV | 349.8 mV |
+| ff | 423.7 mV | 410.7 mV | 386.5 mV |
+| sf | 500.8 mV | 487 mV | 461.3 mV |
+| fs | 295.1 mV | 293.2 mV | **282.1 mV** |
 
 **twin_a write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 364.9 mV | 354.7 mV | 335.7 mV |
-| ss | 340.9 mV | 330.3 mV | 311.7 mV |
-| ff | 399.4 mV | 388.1 mV | 364.4 mV |
-| sf | 488.8 mV | 469.9 mV | 442.3 mV |
-| fs | 253.5 mV | 249.1 mV | **235.3 mV** |
+| tt | 396.3 mV | 386.6 mV | 369.2 mV |
+| ss | 370.4 mV | 363.6 mV | 351.1 mV |
+| ff | 425.3 mV | 410.9 mV | 386.6 mV |
+| sf | 505.2 mV | 488.7 mV | 462.8 mV |
+| fs | 295.4 mV | 293.3 mV | **282.1 mV** |
 
 **twin_a write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 364 mV | 354.4 mV | 336.1 mV |
-| ss | 339.1 mV | 330.2 mV | 311.5 mV |
-| ff | 398 mV | 386.8 mV | 364.9 mV |
-| sf | 485.4 mV | 468 mV | 441 mV |
-| fs | 253.3 mV | 248.9 mV | **234.4 mV** |
+| tt | 394.7 mV | 385.3 mV | 369 mV |
+| ss | 368.5 mV | 362.2 mV | 349.8 mV |
+| ff | 423.7 mV | 410.7 mV | 386.5 mV |
+| sf | 500.8 mV | 487 mV | 461.3 mV |
+| fs | 295.1 mV | 293.2 mV | **282.1 mV** |
 
 **twin_a wti**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 2.292e+06 pA | 5.336e+06 pA | 1.068e+07 pA |
-| ss | 1.608e+06 pA | 4.144e+06 pA | 8.897e+06 pA |
-| ff | 2.975e+06 pA | 6.507e+06 pA | 1.236e+07 pA |
-| sf | **5.289e+05 pA** | 2.403e+06 pA | 6.933e+06 pA |
-| fs | 5.375e+06 pA | 8.966e+06 pA | 1.459e+07 pA |
+| tt | 1.63e+06 pA | 4.308e+06 pA | 9.375e+06 pA |
+| ss | 1.129e+06 pA | 3.312e+06 pA | 7.692e+06 pA |
+| ff | 2.242e+06 pA | 5.482e+06 pA | 1.128e+07 pA |
+| sf | **3.27e+05 pA** | 1.81e+06 pA | 5.924e+06 pA |
+| fs | 4.206e+06 pA | 7.546e+06 pA | 1.304e+07 pA |
 
 **twin_a wtv**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 645.1 mV | 635.5 mV | 602.1 mV |
-| ss | 645.7 mV | 635.3 mV | 603.5 mV |
-| ff | 601 mV | 632.6 mV | 597 mV |
-| sf | **495 mV** | 534.9 mV | 633.4 mV |
-| fs | 603.3 mV | 578.5 mV | 533.1 mV |
+| tt | 639.6 mV | 631.8 mV | 600.1 mV |
+| ss | 641.9 mV | 632 mV | 601.8 mV |
+| ff | 679.4 mV | 629 mV | 595.6 mV |
+| sf | **485.3 mV** | 523.3 mV | 631.9 mV |
+| fs | 602.6 mV | 578.2 mV | 532.9 mV |
 
 **twin_b half_select_snm**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 245.6 mV | 254.4 mV | 265.5 mV |
-| ss | 256.8 mV | 264.5 mV | 276.7 mV |
-| ff | 229.1 mV | 239.2 mV | 248.5 mV |
-| sf | **198.1 mV** | 205.5 mV | 216.6 mV |
-| fs | 292 mV | 300.5 mV | 309.7 mV |
+| tt | 230.7 mV | 238 mV | 248.5 mV |
+| ss | 243.9 mV | 248.8 mV | 258.9 mV |
+| ff | 214.6 mV | 225 mV | 236.3 mV |
+| sf | **180.3 mV** | 186.6 mV | 197.9 mV |
+| fs | 276.4 mV | 284.1 mV | 293.4 mV |
 
 **twin_b half_select_snm_q0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 245.6 mV | 254.4 mV | 265.5 mV |
-| ss | 256.8 mV | 264.5 mV | 276.7 mV |
-| ff | 229.1 mV | 239.2 mV | 248.5 mV |
-| sf | **198.1 mV** | 205.5 mV | 216.6 mV |
-| fs | 292 mV | 300.5 mV | 309.7 mV |
+| tt | 230.7 mV | 238 mV | 248.5 mV |
+| ss | 243.9 mV | 248.8 mV | 258.9 mV |
+| ff | 214.6 mV | 225 mV | 236.3 mV |
+| sf | **180.3 mV** | 186.6 mV | 197.9 mV |
+| fs | 276.4 mV | 284.1 mV | 293.4 mV |
 
 **twin_b half_select_snm_q1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 245.6 mV | 254.4 mV | 265.5 mV |
-| ss | 256.8 mV | 264.5 mV | 276.7 mV |
-| ff | 229.1 mV | 239.2 mV | 248.5 mV |
-| sf | **198.1 mV** | 205.6 mV | 216.6 mV |
-| fs | 292 mV | 300.5 mV | 309.7 mV |
+| tt | 230.7 mV | 238 mV | 248.5 mV |
+| ss | 243.9 mV | 248.8 mV | 258.9 mV |
+| ff | 214.6 mV | 225 mV | 236.3 mV |
+| sf | **180.3 mV** | 186.6 mV | 197.9 mV |
+| fs | 276.4 mV | 284.1 mV | 293.4 mV |
 
 **twin_b hold_snm** (limit >= 286 mV, brief 286 mV; applies at tt/ss/ff/sf/fs -40/27/125 C)
 
@@ -516,128 +516,128 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.092e+08 pA | 1.033e+08 pA | 9.599e+07 pA |
-| ss | 8.805e+07 pA | 8.423e+07 pA | **7.988e+07 pA** |
-| ff | 1.336e+08 pA | 1.252e+08 pA | 1.141e+08 pA |
-| sf | 1.261e+08 pA | 1.156e+08 pA | 1.042e+08 pA |
-| fs | 8.561e+07 pA | 8.314e+07 pA | 7.993e+07 pA |
+| tt | 1.091e+08 pA | 1.03e+08 pA | 9.556e+07 pA |
+| ss | 8.802e+07 pA | 8.411e+07 pA | **7.96e+07 pA** |
+| ff | 1.332e+08 pA | 1.248e+08 pA | 1.137e+08 pA |
+| sf | 1.25e+08 pA | 1.143e+08 pA | 1.03e+08 pA |
+| fs | 8.56e+07 pA | 8.312e+07 pA | 7.985e+07 pA |
 
 **twin_b svnm**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 444.4 mV | 440.7 mV | 456.5 mV |
-| ss | 453.3 mV | 450.3 mV | 464.2 mV |
-| ff | 473.6 mV | 429.1 mV | 448 mV |
-| sf | **312.1 mV** | 330.9 mV | 407.5 mV |
-| fs | 503.3 mV | 515.4 mV | 544 mV |
+| tt | 423.3 mV | 416.7 mV | 429.8 mV |
+| ss | 432.1 mV | 426.9 mV | 437 mV |
+| ff | 370.8 mV | 407.9 mV | 425.1 mV |
+| sf | **283.7 mV** | 301.3 mV | 381.5 mV |
+| fs | 476 mV | 486.5 mV | 514 mV |
 
 **twin_b write_trip** (limit >= 192 mV, brief 192 mV; applies at tt/ss/ff/sf/fs -40/27/125 C)
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 364 mV | 354.4 mV | 335.6 mV |
-| ss | 339.1 mV | 329.1 mV | 311.5 mV |
-| ff | 398 mV | 386.8 mV | 364.4 mV |
-| sf | 485.4 mV | 468 mV | 441 mV |
-| fs | 253.3 mV | 248.9 mV | **233.5 mV** |
+| tt | 394.7 mV | 385.3 mV | 368.6 mV |
+| ss | 368.5 mV | 362.2 mV | 349.8 mV |
+| ff | 423.7 mV | 410.7 mV | 386.5 mV |
+| sf | 500.8 mV | 487 mV | 461.3 mV |
+| fs | 295.1 mV | 293.2 mV | **282.1 mV** |
 
 **twin_b write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 365.6 mV | 354.7 mV | 336.1 mV |
-| ss | 340.9 mV | 330.3 mV | 311.7 mV |
-| ff | 398.7 mV | 387.1 mV | 364.4 mV |
-| sf | 488.8 mV | 469.9 mV | 442.3 mV |
-| fs | 253.8 mV | 249.1 mV | **234.1 mV** |
+| tt | 396.3 mV | 386.6 mV | 369.2 mV |
+| ss | 370.4 mV | 363.6 mV | 351.1 mV |
+| ff | 425.3 mV | 410.9 mV | 387.7 mV |
+| sf | 505.2 mV | 488.7 mV | 462.8 mV |
+| fs | 295.4 mV | 293.3 mV | **282.1 mV** |
 
 **twin_b write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 364 mV | 354.4 mV | 335.6 mV |
-| ss | 339.1 mV | 329.1 mV | 311.5 mV |
-| ff | 398 mV | 386.8 mV | 364.9 mV |
-| sf | 485.4 mV | 468 mV | 441 mV |
-| fs | 253.3 mV | 248.9 mV | **233.5 mV** |
+| tt | 394.7 mV | 385.3 mV | 368.6 mV |
+| ss | 368.5 mV | 362.2 mV | 349.8 mV |
+| ff | 423.7 mV | 410.7 mV | 386.5 mV |
+| sf | 500.8 mV | 487 mV | 461.3 mV |
+| fs | 295.1 mV | 293.2 mV | **282.1 mV** |
 
 **twin_b wti**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 2.292e+06 pA | 5.336e+06 pA | 1.068e+07 pA |
-| ss | 1.608e+06 pA | 4.144e+06 pA | 8.897e+06 pA |
-| ff | 2.975e+06 pA | 6.507e+06 pA | 1.236e+07 pA |
-| sf | **5.289e+05 pA** | 2.403e+06 pA | 6.933e+06 pA |
-| fs | 5.375e+06 pA | 8.966e+06 pA | 1.459e+07 pA |
+| tt | 1.63e+06 pA | 4.308e+06 pA | 9.375e+06 pA |
+| ss | 1.129e+06 pA | 3.312e+06 pA | 7.692e+06 pA |
+| ff | 2.242e+06 pA | 5.482e+06 pA | 1.128e+07 pA |
+| sf | **3.27e+05 pA** | 1.81e+06 pA | 5.924e+06 pA |
+| fs | 4.206e+06 pA | 7.546e+06 pA | 1.304e+07 pA |
 
 **twin_b wtv**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 645.1 mV | 635.5 mV | 602.1 mV |
-| ss | 645.7 mV | 635.3 mV | 603.5 mV |
-| ff | 601 mV | 632.6 mV | 597 mV |
-| sf | **495 mV** | 534.9 mV | 633.4 mV |
-| fs | 603.3 mV | 578.5 mV | 533.1 mV |
+| tt | 639.6 mV | 631.8 mV | 600.1 mV |
+| ss | 641.9 mV | 632 mV | 601.8 mV |
+| ff | 679.4 mV | 629 mV | 595.6 mV |
+| sf | **485.3 mV** | 523.3 mV | 631.9 mV |
+| fs | 602.6 mV | 578.2 mV | 532.9 mV |
 
 **twin_cell cell_leakage** (limit <= 37 pA, brief 37 pA; applies at tt 27 C)
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 21.59 pA | 23.34 pA | 575.3 pA |
-| ss | 21.33 pA | 22.2 pA | 195.7 pA |
-| ff | 21.91 pA | 29.77 pA | 2070 pA |
-| sf | 21.95 pA | 27.9 pA | 745.7 pA |
-| fs | 21.25 pA | 25.81 pA | **2291 pA** |
+| tt | 21.59 pA | 23.42 pA | 586.7 pA |
+| ss | 21.33 pA | 22.2 pA | 195.1 pA |
+| ff | 21.92 pA | 30.57 pA | 2131 pA |
+| sf | 21.95 pA | 28.03 pA | 755.7 pA |
+| fs | 21.25 pA | 25.83 pA | **2295 pA** |
 
 **twin_cell leak_q00**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 16.94 pA | 17.91 pA | 530 pA |
-| ss | **16.94 pA** | 17.15 pA | 179.1 pA |
-| ff | 16.96 pA | 22.93 pA | 1904 pA |
-| sf | 16.96 pA | 21.18 pA | 580.9 pA |
-| fs | 16.94 pA | 20.83 pA | 2276 pA |
+| tt | 16.94 pA | 17.99 pA | 541.4 pA |
+| ss | **16.94 pA** | 17.14 pA | 178.5 pA |
+| ff | 16.97 pA | 23.74 pA | 1966 pA |
+| sf | 16.96 pA | 21.31 pA | 590.9 pA |
+| fs | 16.94 pA | 20.85 pA | 2280 pA |
 
 **twin_cell leak_q01**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 21.59 pA | 23.34 pA | 575.3 pA |
-| ss | 21.33 pA | 22.2 pA | 195.7 pA |
-| ff | 21.91 pA | 29.77 pA | 2070 pA |
-| sf | 21.95 pA | 27.9 pA | 745.7 pA |
-| fs | **21.25 pA** | 25.81 pA | 2291 pA |
+| tt | 21.59 pA | 23.42 pA | 586.7 pA |
+| ss | 21.33 pA | 22.2 pA | 195.1 pA |
+| ff | 21.92 pA | 30.57 pA | 2131 pA |
+| sf | 21.95 pA | 28.03 pA | 755.7 pA |
+| fs | **21.25 pA** | 25.83 pA | 2295 pA |
 
 **twin_cell leak_q10**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 21.59 pA | 23.34 pA | 575.3 pA |
-| ss | 21.33 pA | 22.2 pA | 195.7 pA |
-| ff | 21.91 pA | 29.77 pA | 2070 pA |
-| sf | 21.95 pA | 27.9 pA | 745.7 pA |
-| fs | **21.25 pA** | 25.81 pA | 2291 pA |
+| tt | 21.59 pA | 23.42 pA | 586.7 pA |
+| ss | 21.33 pA | 22.2 pA | 195.1 pA |
+| ff | 21.92 pA | 30.57 pA | 2131 pA |
+| sf | 21.95 pA | 28.03 pA | 755.7 pA |
+| fs | **21.25 pA** | 25.83 pA | 2295 pA |
 
 **twin_cell leak_q11**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 16.94 pA | 18.01 pA | 563.3 pA |
-| ss | **16.94 pA** | 17.16 pA | 188.1 pA |
-| ff | 16.96 pA | 24.15 pA | 2045 pA |
-| sf | 16.96 pA | 22.17 pA | 710.9 pA |
-| fs | 16.94 pA | 20.83 pA | 2284 pA |
+| tt | 16.94 pA | 18.09 pA | 574.7 pA |
+| ss | **16.94 pA** | 17.15 pA | 187.6 pA |
+| ff | 16.97 pA | 24.95 pA | 2106 pA |
+| sf | 16.96 pA | 22.3 pA | 721 pA |
+| fs | 16.94 pA | 20.85 pA | 2289 pA |
 
 **twin_cell leak_vdd**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 17.96 pA | 19.59 pA | 552.9 pA |
-| ss | 17.7 pA | 18.54 pA | 184.7 pA |
-| ff | 18.28 pA | 25.57 pA | 1999 pA |
-| sf | 18.32 pA | 23.5 pA | 651 pA |
-| fs | **17.62 pA** | 22.16 pA | 2283 pA |
+| tt | 17.96 pA | 19.63 pA | 558.6 pA |
+| ss | 17.7 pA | 18.53 pA | 184.4 pA |
+| ff | 18.28 pA | 25.36 pA | 2030 pA |
+| sf | 18.32 pA | 23.56 pA | 656 pA |
+| fs | **17.62 pA** | 22.17 pA | 2286 pA |

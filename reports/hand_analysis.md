@@ -36,14 +36,14 @@ pre-layout estimate of `wires.CELL_PITCH_UM` (cell8t, as the transient bench).
 Read delay by eq. 4.3 at ss 125 C: **0.133 ns** against the 2 ns limit, a factor
 15 below it: what eq. 4.3 leaves out (sense inverter, the driver's own input, wire coupling) would
 have to multiply it by that factor to reach the limit, so the limit is confirmed.
-Transient bench (read_access, ss 125 C, schematic): 0.2677 ns.
+Transient bench (read_access, ss 125 C, schematic): not run yet.
 
 ## Read-disturb divider (tt 27 C)
 
 For the 8T cell this divider acts on the **write port**: a half-selected cell on an active write wordline
 (WWL on, write bitlines at VDD) connects a precharged line to its "0" node through the write-access nfet.
 The decoupled read port never connects a bitline to a storage node, so reading cannot disturb the cell.
-Access W = 0.64 um fixed; pull-down W = ratio x access W.
+Access W = 0.84 um fixed; pull-down W = ratio x access W.
 
 - hand: current balance of the measured access and pull-down currents (pull-down measured at
   W = 0.84 um and scaled linearly in W), no feedback from the other inverter;
@@ -52,10 +52,10 @@ Access W = 0.64 um fixed; pull-down W = ratio x access W.
 
 | ratio | pd W (um) | hand (mV) | thesis R (mV) | sim (mV) | switching point (mV) | margin (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 0.64 | 297 | 397 | 314 | 798 | 484 |
-| 2 | 1.28 | 170 | 223 | 161 | 759 | 598 |
-| 3 | 1.92 | 118 | 155 | 110 | 735 | 625 |
-| 4 | 2.56 | 91 | 119 | 83 | 719 | 636 |
+| 1 | 0.84 | 306 | 409 | 306 | 784 | 478 |
+| 2 | 1.68 | 175 | 231 | 164 | 742 | 578 |
+| 3 | 2.52 | 122 | 161 | 112 | 720 | 608 |
+| 4 | 3.36 | 94 | 123 | 85 | 705 | 620 |
 
 Ordering (larger ratio, lower disturb voltage, monotonic over 1..4): hand yes,
 sim yes. The disturb voltage stays far below the switching point at every ratio; the
@@ -69,7 +69,7 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: 15% or
 |---|---|---|---|---|
 | hold_snm | >= 400 mV | 400 mV | - | confirmed |
 | write_trip | >= 300 mV | 300 mV | - | confirmed |
-| read_access | <= 2 ns | 2 ns | 0.133 ns (eq. 4.3, ss 125 C); transient: 0.2677 ns | confirmed |
+| read_access | <= 2 ns | 2 ns | 0.133 ns (eq. 4.3, ss 125 C); transient: not run yet | confirmed |
 | transfer_time | <= 2 ns | 2 ns | - | confirmed |
 | retention_voltage | <= 600 mV | 600 mV | - | confirmed |
 | cell_leakage | <= 100 pA | 100 pA | - | confirmed |
@@ -86,18 +86,23 @@ thresholds run now (benches/mismatch, nominal):
 
 | point | Vt pd (V) | abs Vt pu (V) | Vt acc (V) |
 |---|---|---|---|
-| tt 27 C | 0.678 | 0.801 | 0.680 |
-| ss 125 C | 0.638 | 0.631 | 0.642 |
-| ss -40 C | 0.768 | 0.987 | 0.772 |
+| tt 27 C | 0.678 | 0.801 | 0.678 |
+| ss 125 C | 0.638 | 0.631 | 0.638 |
+| ss -40 C | 0.768 | 0.987 | 0.768 |
 
-| row | 1.8 V limit | 1.2 V derived | 1.2 V yaml | why |
-|---|---|---|---|---|
-| hold_snm | >= 400 mV | >= 286 mV | 286 mV | hand-model butterfly of the cell's inverter (tt 27 C Vt pd 0.678 V, pu 0.801 V): SNM 683 mV at 1.8 V, 488 mV at 1.2 V; the 1.8 V floor scaled by that ratio 0.714 (supply and inverter gain together) |
-| write_trip | >= 300 mV | >= 192 mV | 192 mV | hand-model ratioed write (acc against pu at the other inverter's VM, tt 27 C): 445 mV at 1.8 V, 285 mV at 1.2 V; the 1.8 V floor scaled by 0.639 |
-| read_access | <= 2 ns | <= 3.61 ns | 3.61 ns | t ~ C V / Ion(V), alpha-power law (alpha 1.3): read stack and sense (nfet), wordline driver pull-up (pfet); the slowest factor over the row's corners is the nfet at ss 125 C (Vt 0.638 V): x1.81 on the 1.8 V limit |
-| transfer_time | <= 2 ns | <= 7.96 ns | 7.96 ns | t ~ C V / Ion(V), alpha-power law (alpha 1.3): nfet transfer stack against the pfet pull-up; the slowest factor over the row's corners is the pfet at ss -40 C (Vt 0.987 V): x3.98 on the 1.8 V limit |
-| retention_voltage | <= 600 mV | <= 600 mV | 600 mV | unchanged: the lowest supply that holds data does not depend on the nominal one |
-| cell_leakage | <= 100 pA | <= 37 pA | 37 pA | subthreshold off-current with DIBL (eta 0.06 V/V, S 83 mV/dec at 27 C): x0.37 for 0.6 V less drain bias; the 1.8 V limit scaled by it (same leakage share of the budget) |
-| area_8t | <= 9 um2 | <= 9 um2 | 9 um2 | unchanged: layout, independent of the supply |
-| area_twin | <= 20 um2 | <= 20 um2 | 20 um2 | unchanged: layout, independent of the supply |
-| mc_margin_failures | <= 0 count | <= 0 count | 0 count | unchanged: no sample may miss its (1.2 V) row |
+The limits were derived once, with the 8T's write access at 0.64/0.15 um, and stay frozen
+(`hand.LIMIT_SIZES_1V2`). Today's sizes (access 0.84/0.15 um) move the derivation: it is
+printed beside, never copied into the yaml. Thresholds at the sizes of the freeze: tt 27 C Vt acc
+0.680 V.
+
+| row | 1.8 V limit | 1.2 V derived (freeze) | 1.2 V yaml | derived at today's sizes | why (freeze) |
+|---|---|---|---|---|---|
+| hold_snm | >= 400 mV | >= 286 mV | 286 mV | >= 286 mV | hand-model butterfly of the cell's inverter (tt 27 C Vt pd 0.678 V, pu 0.801 V): SNM 683 mV at 1.8 V, 488 mV at 1.2 V; the 1.8 V floor scaled by that ratio 0.714 (supply and inverter gain together) |
+| write_trip | >= 300 mV | >= 192 mV | 192 mV | >= 189 mV | hand-model ratioed write (acc against pu at the other inverter's VM, tt 27 C): 445 mV at 1.8 V, 285 mV at 1.2 V; the 1.8 V floor scaled by 0.639 |
+| read_access | <= 2 ns | <= 3.61 ns | 3.61 ns | <= 3.61 ns | t ~ C V / Ion(V), alpha-power law (alpha 1.3): read stack and sense (nfet), wordline driver pull-up (pfet); the slowest factor over the row's corners is the nfet at ss 125 C (Vt 0.638 V): x1.81 on the 1.8 V limit |
+| transfer_time | <= 2 ns | <= 7.96 ns | 7.96 ns | <= 7.96 ns | t ~ C V / Ion(V), alpha-power law (alpha 1.3): nfet transfer stack against the pfet pull-up; the slowest factor over the row's corners is the pfet at ss -40 C (Vt 0.987 V): x3.98 on the 1.8 V limit |
+| retention_voltage | <= 600 mV | <= 600 mV | 600 mV | <= 600 mV | unchanged: the lowest supply that holds data does not depend on the nominal one |
+| cell_leakage | <= 100 pA | <= 37 pA | 37 pA | <= 37 pA | subthreshold off-current with DIBL (eta 0.06 V/V, S 83 mV/dec at 27 C): x0.37 for 0.6 V less drain bias; the 1.8 V limit scaled by it (same leakage share of the budget) |
+| area_8t | <= 9 um2 | <= 9 um2 | 9 um2 | <= 9 um2 | unchanged: layout, independent of the supply |
+| area_twin | <= 20 um2 | <= 20 um2 | 20 um2 | <= 20 um2 | unchanged: layout, independent of the supply |
+| mc_margin_failures | <= 0 count | <= 0 count | 0 count | <= 0 count | unchanged: no sample may miss its (1.2 V) row |
