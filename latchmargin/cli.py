@@ -32,7 +32,8 @@ STEPS = {
     "report":   ("latchmargin.report:main", "write reports/signoff.md from the results"),
     "datasheet": ("latchmargin.datasheet:main", "write reports/datasheet.md: pins, every row at every corner, MC, area, plots"),
 }
-SIGNOFF = ["hand", "dc", "tran", "corners", "liberty", "mc", "layout", "block", "views", "block-extracted", "extracted", "pattern", "cell6t", "cell10t", "compare", "faults", "report", "datasheet"]
+# hand after tran: its report puts eq. 4.3 beside the transient read (run before it, that reads "not run yet")
+SIGNOFF = ["dc", "tran", "hand", "corners", "liberty", "mc", "layout", "block", "views", "block-extracted", "extracted", "pattern", "cell6t", "cell10t", "compare", "faults", "report", "datasheet"]
 
 
 def _call(step: str, args) -> bool:

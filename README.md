@@ -43,9 +43,9 @@ Generated data (GDS, extraction, waveforms, logs) goes to `build/`, never into g
 
 ## The sign-off steps (`make signoff` runs them in this order, then `latchmargin check`)
 
-`hand` (eq. 4.3 read delay, read-disturb divider) · `dc` (hold/half-select butterflies, write trip,
-N-curve, leakage, retention at tt 27 C) · `tran` (read on 16 rows, transfer on a row of 8, write on 16
-rows, transfer-width sweep) · `corners` (every bench at tt/ss/ff/sf/fs x -40/27/125 C) · `liberty` (the
+`dc` (hold/half-select butterflies, write trip, N-curve, leakage, retention at tt 27 C) · `tran` (read
+on 16 rows, transfer on a row of 8, write on 16 rows, transfer-width sweep) · `hand` (eq. 4.3 read delay
+beside the transient read, read-disturb divider, the 1.2 V limits' derivation) · `corners` (every bench at tt/ss/ff/sf/fs x -40/27/125 C) · `liberty` (the
 16x8 block characterized per corner -> `views/*.lib`) · `mc` (40 samples, fixed seeds, margin figures at
 their worst corners) · `layout` (the cells: DRC both tools, LVS with properties, 3x3 tiling, C extraction,
 area vs peers) · `block` (the whole 16x8 block: DRC both tools, LVS with properties, read-gate fault, C and
