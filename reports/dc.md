@@ -13,52 +13,52 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 | twin_b | hold_snm | 721.2 mV | >= 400 mV | 400 mV | PASS |
 | twin_b | hold_snm_q0 | 721.2 mV | - | - | info |
 | twin_b | hold_snm_q1 | 721.2 mV | - | - | info |
-| cell8t | half_select_snm | 344.2 mV | - | - | info |
-| cell8t | half_select_snm_q0 | 344.2 mV | - | - | info |
-| cell8t | half_select_snm_q1 | 344.2 mV | - | - | info |
-| twin_a | half_select_snm | 344.2 mV | - | - | info |
-| twin_a | half_select_snm_q0 | 344.2 mV | - | - | info |
-| twin_a | half_select_snm_q1 | 344.2 mV | - | - | info |
-| twin_b | half_select_snm | 344.2 mV | - | - | info |
-| twin_b | half_select_snm_q0 | 344.2 mV | - | - | info |
-| twin_b | half_select_snm_q1 | 344.2 mV | - | - | info |
-| cell8t | write_trip | 696.2 mV | >= 300 mV | 300 mV | PASS |
-| cell8t | write_trip_q1to0 | 696.2 mV | - | - | info |
-| cell8t | write_trip_q0to1 | 697.1 mV | - | - | info |
-| twin_a | write_trip | 696.5 mV | >= 300 mV | 300 mV | PASS |
-| twin_a | write_trip_q1to0 | 696.8 mV | - | - | info |
-| twin_a | write_trip_q0to1 | 696.5 mV | - | - | info |
-| twin_b | write_trip | 696.8 mV | >= 300 mV | 300 mV | PASS |
-| twin_b | write_trip_q1to0 | 696.8 mV | - | - | info |
-| twin_b | write_trip_q0to1 | 696.8 mV | - | - | info |
-| cell8t | svnm | 608.1 mV | - | - | info |
-| cell8t | sinm | 269.2 uA | - | - | info |
-| cell8t | wtv | 951 mV | - | - | info |
-| cell8t | wti | 37.73 uA | - | - | info |
+| cell8t | half_select_snm | 283.3 mV | - | - | info |
+| cell8t | half_select_snm_q0 | 283.3 mV | - | - | info |
+| cell8t | half_select_snm_q1 | 283.3 mV | - | - | info |
+| twin_a | half_select_snm | 283.3 mV | - | - | info |
+| twin_a | half_select_snm_q0 | 283.3 mV | - | - | info |
+| twin_a | half_select_snm_q1 | 283.3 mV | - | - | info |
+| twin_b | half_select_snm | 283.3 mV | - | - | info |
+| twin_b | half_select_snm_q0 | 283.3 mV | - | - | info |
+| twin_b | half_select_snm_q1 | 283.3 mV | - | - | info |
+| cell8t | write_trip | 769 mV | >= 300 mV | 300 mV | PASS |
+| cell8t | write_trip_q1to0 | 769 mV | - | - | info |
+| cell8t | write_trip_q0to1 | 770.5 mV | - | - | info |
+| twin_a | write_trip | 768.9 mV | >= 300 mV | 300 mV | PASS |
+| twin_a | write_trip_q1to0 | 768.9 mV | - | - | info |
+| twin_a | write_trip_q0to1 | 770.5 mV | - | - | info |
+| twin_b | write_trip | 768.7 mV | >= 300 mV | 300 mV | PASS |
+| twin_b | write_trip_q1to0 | 768.7 mV | - | - | info |
+| twin_b | write_trip_q0to1 | 770.5 mV | - | - | info |
+| cell8t | svnm | 554.8 mV | - | - | info |
+| cell8t | sinm | 250.9 uA | - | - | info |
+| cell8t | wtv | 939.5 mV | - | - | info |
+| cell8t | wti | 30.34 uA | - | - | info |
 | cell8t | ncurve_crossings | 3 count | - | - | info |
-| twin_a | svnm | 608.1 mV | - | - | info |
-| twin_a | sinm | 269.2 uA | - | - | info |
-| twin_a | wtv | 951 mV | - | - | info |
-| twin_a | wti | 37.73 uA | - | - | info |
+| twin_a | svnm | 554.8 mV | - | - | info |
+| twin_a | sinm | 250.9 uA | - | - | info |
+| twin_a | wtv | 939.5 mV | - | - | info |
+| twin_a | wti | 30.34 uA | - | - | info |
 | twin_a | ncurve_crossings | 3 count | - | - | info |
-| twin_b | svnm | 608.1 mV | - | - | info |
-| twin_b | sinm | 269.2 uA | - | - | info |
-| twin_b | wtv | 951 mV | - | - | info |
-| twin_b | wti | 37.73 uA | - | - | info |
+| twin_b | svnm | 554.8 mV | - | - | info |
+| twin_b | sinm | 250.9 uA | - | - | info |
+| twin_b | wtv | 939.5 mV | - | - | info |
+| twin_b | wti | 30.34 uA | - | - | info |
 | twin_b | ncurve_crossings | 3 count | - | - | info |
-| cell8t | cell_leakage | 11.81 pA | <= 100 pA | 100 pA | PASS |
+| cell8t | cell_leakage | 11.88 pA | <= 100 pA | 100 pA | PASS |
 | cell8t | leak_vdd | 6.057 pA | - | - | info |
-| cell8t | leak_q0 | 11.69 pA | - | - | info |
-| cell8t | leak_q1 | 11.81 pA | - | - | info |
-| twin_cell | cell_leakage | 36.19 pA | <= 100 pA | 100 pA | PASS |
-| twin_cell | leak_vdd | 30.55 pA | - | - | info |
-| twin_cell | leak_q00 | 27.39 pA | - | - | info |
-| twin_cell | leak_q01 | 36.19 pA | - | - | info |
-| twin_cell | leak_q10 | 36.19 pA | - | - | info |
-| twin_cell | leak_q11 | 27.63 pA | - | - | info |
-| cell8t | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
-| twin_a | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
-| twin_b | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
+| cell8t | leak_q0 | 11.76 pA | - | - | info |
+| cell8t | leak_q1 | 11.88 pA | - | - | info |
+| twin_cell | cell_leakage | 36.33 pA | <= 100 pA | 100 pA | PASS |
+| twin_cell | leak_vdd | 30.62 pA | - | - | info |
+| twin_cell | leak_q00 | 27.53 pA | - | - | info |
+| twin_cell | leak_q01 | 36.33 pA | - | - | info |
+| twin_cell | leak_q10 | 36.33 pA | - | - | info |
+| twin_cell | leak_q11 | 27.77 pA | - | - | info |
+| cell8t | retention_voltage | 70 mV | <= 600 mV | 600 mV | PASS |
+| twin_a | retention_voltage | 70 mV | <= 600 mV | 600 mV | PASS |
+| twin_b | retention_voltage | 70 mV | <= 600 mV | 600 mV | PASS |
 
 ## What is measured, and how
 - **hold_snm**: both VTCs of one cell instance (each node forced in turn through a resistor switched between 1 mOhm and 1 POhm), word lines off; largest square per lobe by 45-degree rotation; `_q0`/`_q1` are the lobes of the stored states, the figure is the smaller.
@@ -71,7 +71,7 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 Plots: `plots/butterfly_*.png`, `plots/ncurve_cell8t.png`, `plots/write_trip_cell8t.png`.
 
 ## Sizing (latchmargin/cells/sizes.yaml)
-- cell ratio (half-select disturb) pd/acc = (W/L) 5.60 / 4.27 = 1.31: the access nfet pulls a stored 0 up only a fraction of the pull-down's trip point (N-curve point A above), so the half-selected cell keeps its data.
-- pull-up ratio (write) pu/acc = 4.50 / 4.27 = 1.05 in W/L; with hole mobility about a third of electrons' the pfet is roughly half as strong as the access nfet, so a bitline at a few hundred mV overpowers it (write trip above).
+- cell ratio (half-select disturb) pd/acc = (W/L) 5.60 / 5.60 = 1.00: the access nfet pulls a stored 0 up only a fraction of the pull-down's trip point (N-curve point A above), so the half-selected cell keeps its data.
+- pull-up ratio (write) pu/acc = 4.50 / 5.60 = 0.80 in W/L; with hole mobility about a third of electrons' the pfet is roughly half as strong as the access nfet, so a bitline at a few hundred mV overpowers it (write trip above).
 - pull-up L = 0.2 um, W = 0.9 um: at L = 0.15 the off pull-up pfet alone leaks about 125 pA at tt 27 C (over the 100 pA row); at L = 0.20 short-channel leakage drops by about 50x, and W = 0.90 keeps the on-current at or above the old 0.64/0.15 device at ss/fs 125 C, so the transfer stack still fights a pull-up at least as strong (the transfer planted fault).
 - planted fault kept as a test: write access shrunk to W 0.42 / L 0.5 um (tests/test_dc_benches.py) drops the write trip below 300 mV and the check fails.
