@@ -93,9 +93,9 @@ def _tran_read_access() -> str:
     """The 16-row column bench's read access at ss 125 C, if it has run (build/results), for comparison
     (col16 only: the block's own read access is in the same results)."""
     got = [d for d in results.read_all() if d["figure"] == "read_access" and d["block"] == "col16"
-           and d["corner"] == "ss"
-           and float(d["temp_c"]) == 125 and d["netlist"] == "schematic"]
-    return ", ".join(results.fmt(float(d["value"]), "s") for d in got) or "not run yet"
+           and d["corner"] == "ss" and float(d["temp_c"]) == 125 and d["netlist"] == "schematic"
+           and d["samples"] in ("", "1")]   # nominal: a Monte Carlo row's value is its worst sample
+    return ", ".join(dict.fromkeys(results.fmt(float(d["value"]), "s") for d in got)) or "not run yet"
 
 
 def _md_table(head: list[str], rows: list[list]) -> str:

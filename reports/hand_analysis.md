@@ -36,7 +36,7 @@ pre-layout estimate of `wires.CELL_PITCH_UM` (cell8t, as the transient bench).
 Read delay by eq. 4.3 at ss 125 C: **0.133 ns** against the 2 ns limit, a factor
 15 below it: what eq. 4.3 leaves out (sense inverter, the driver's own input, wire coupling) would
 have to multiply it by that factor to reach the limit, so the limit is confirmed.
-Transient bench (read_access, ss 125 C, schematic): not run yet.
+Transient bench (read_access, ss 125 C, schematic): 0.2677 ns.
 
 ## Read-disturb divider (tt 27 C)
 
@@ -69,7 +69,7 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: 15% or
 |---|---|---|---|---|
 | hold_snm | >= 400 mV | 400 mV | - | confirmed |
 | write_trip | >= 300 mV | 300 mV | - | confirmed |
-| read_access | <= 2 ns | 2 ns | 0.133 ns (eq. 4.3, ss 125 C); transient: not run yet | confirmed |
+| read_access | <= 2 ns | 2 ns | 0.133 ns (eq. 4.3, ss 125 C); transient: 0.2677 ns | confirmed |
 | transfer_time | <= 2 ns | 2 ns | - | confirmed |
 | retention_voltage | <= 600 mV | 600 mV | - | confirmed |
 | cell_leakage | <= 100 pA | 100 pA | - | confirmed |
