@@ -37,12 +37,14 @@ def test_block_pins_on_the_boundary(blk):
 
 def test_block_periphery_is_packed(blk):
     """The periphery pitch-matched and packed: left of the array (row drivers, buses, line reach) at most
-    18 um, each file's column circuits at most 25 um tall (the first, unpacked layout: 30.3 and 33.0)."""
+    18 um, each file's column circuits at most 25.5 um tall (the first, unpacked layout: 30.3 and 33.0).
+    25.5, not 25.0: the write-driver chain is sized by logical effort for its bitline's access-device load,
+    and acc 0.64 -> 0.84 (sizes.yaml) grew it: 4x4 column circuits 25.19 um per file (16x8: 24.72 -> 25.20)."""
     g = twin_rf.cell_geometry(cells.nominal())
     left = blk.pitch_um[0] - COLS * g["w"]
     per_side = (blk.pitch_um[1] - ROWS * g["h"]) / 2
     assert 0 < left <= 18.0, left
-    assert 0 < per_side <= 25.0, per_side
+    assert 0 < per_side <= 25.5, per_side
 
 
 def test_block_magic_drc_full_clean(blk):
