@@ -9,7 +9,7 @@ MACRO cell8t
   PIN WBL
     DIRECTION INOUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.185600 ;
+    ANTENNADIFFAREA 0.243600 ;
     PORT
       LAYER met2 ;
         RECT 1.405 0.000 1.725 2.805 ;
@@ -18,7 +18,7 @@ MACRO cell8t
   PIN WBLB
     DIRECTION INOUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.185600 ;
+    ANTENNADIFFAREA 0.243600 ;
     PORT
       LAYER met2 ;
         RECT 3.545 0.000 3.865 2.805 ;
@@ -36,7 +36,7 @@ MACRO cell8t
   PIN WWL
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192000 ;
+    ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER met1 ;
         RECT 0.000 1.235 3.985 1.465 ;

@@ -9,7 +9,7 @@ MACRO twin_cell
   PIN WBL_A
     DIRECTION INOUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.185600 ;
+    ANTENNADIFFAREA 0.243600 ;
     PORT
       LAYER met2 ;
         RECT 2.260 5.065 2.580 7.870 ;
@@ -20,7 +20,7 @@ MACRO twin_cell
   PIN WBLB_A
     DIRECTION INOUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.185600 ;
+    ANTENNADIFFAREA 0.243600 ;
     PORT
       LAYER met2 ;
         RECT 0.120 5.065 0.440 7.870 ;
@@ -42,7 +42,7 @@ MACRO twin_cell
   PIN WWL_A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192000 ;
+    ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER met1 ;
         RECT 0.000 1.340 4.320 1.570 ;
@@ -60,7 +60,7 @@ MACRO twin_cell
   PIN WBL_B
     DIRECTION INOUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.185600 ;
+    ANTENNADIFFAREA 0.243600 ;
     PORT
       LAYER met2 ;
         RECT 1.405 5.065 1.725 7.870 ;
@@ -71,7 +71,7 @@ MACRO twin_cell
   PIN WBLB_B
     DIRECTION INOUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.185600 ;
+    ANTENNADIFFAREA 0.243600 ;
     PORT
       LAYER met2 ;
         RECT 3.545 5.065 3.865 7.870 ;
@@ -93,7 +93,7 @@ MACRO twin_cell
   PIN WWL_B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192000 ;
+    ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER met1 ;
         RECT 0.000 6.300 4.320 6.530 ;

@@ -4,15 +4,15 @@ VERSION 5.7 ;
 MACRO twin_rf
   CLASS BLOCK ;
   FOREIGN twin_rf ;
-  ORIGIN 18.070 24.720 ;
-  SIZE 54.915 BY 175.360 ;
+  ORIGIN 18.070 25.200 ;
+  SIZE 54.915 BY 176.320 ;
   PIN PC
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 3.024000 ;
     PORT
       LAYER met1 ;
-        RECT -18.070 134.870 -16.850 135.130 ;
+        RECT -18.070 135.350 -16.850 135.610 ;
     END
   END PC
   PIN TA2B
@@ -21,7 +21,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 3.024000 ;
     PORT
       LAYER met2 ;
-        RECT -15.920 -24.720 -15.620 5.165 ;
+        RECT -15.920 -25.200 -15.620 5.165 ;
     END
   END TA2B
   PIN TB2A
@@ -30,7 +30,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 3.024000 ;
     PORT
       LAYER met2 ;
-        RECT -15.320 -24.720 -15.020 2.445 ;
+        RECT -15.320 -25.200 -15.020 2.445 ;
     END
   END TB2A
   PIN RWL_A0
@@ -615,7 +615,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 4.032000 ;
     PORT
       LAYER met1 ;
-        RECT -18.070 144.990 -16.350 145.250 ;
+        RECT -18.070 145.470 -16.350 145.730 ;
     END
   END WE_A
   PIN WE_B
@@ -624,7 +624,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 4.032000 ;
     PORT
       LAYER met1 ;
-        RECT -18.070 -19.330 -16.350 -19.070 ;
+        RECT -18.070 -19.810 -16.350 -19.550 ;
     END
   END WE_B
   PIN DIN_A0
@@ -633,7 +633,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 1.140 149.110 1.420 150.640 ;
+        RECT 1.140 149.590 1.420 151.120 ;
     END
   END DIN_A0
   PIN DIN_A1
@@ -642,7 +642,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 7.220 149.110 7.500 150.640 ;
+        RECT 7.220 149.590 7.500 151.120 ;
     END
   END DIN_A1
   PIN DIN_A2
@@ -651,7 +651,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 9.780 149.110 10.060 150.640 ;
+        RECT 9.780 149.590 10.060 151.120 ;
     END
   END DIN_A2
   PIN DIN_A3
@@ -660,7 +660,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 15.860 149.110 16.140 150.640 ;
+        RECT 15.860 149.590 16.140 151.120 ;
     END
   END DIN_A3
   PIN DIN_A4
@@ -669,7 +669,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 18.420 149.110 18.700 150.640 ;
+        RECT 18.420 149.590 18.700 151.120 ;
     END
   END DIN_A4
   PIN DIN_A5
@@ -678,7 +678,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 24.500 149.110 24.780 150.640 ;
+        RECT 24.500 149.590 24.780 151.120 ;
     END
   END DIN_A5
   PIN DIN_A6
@@ -687,7 +687,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 27.060 149.110 27.340 150.640 ;
+        RECT 27.060 149.590 27.340 151.120 ;
     END
   END DIN_A6
   PIN DIN_A7
@@ -696,7 +696,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 33.140 149.110 33.420 150.640 ;
+        RECT 33.140 149.590 33.420 151.120 ;
     END
   END DIN_A7
   PIN DIN_B0
@@ -705,7 +705,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 2.705 -24.720 2.985 -23.190 ;
+        RECT 2.705 -25.200 2.985 -23.670 ;
     END
   END DIN_B0
   PIN DIN_B1
@@ -714,7 +714,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 5.655 -24.720 5.935 -23.190 ;
+        RECT 5.655 -25.200 5.935 -23.670 ;
     END
   END DIN_B1
   PIN DIN_B2
@@ -723,7 +723,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 11.345 -24.720 11.625 -23.190 ;
+        RECT 11.345 -25.200 11.625 -23.670 ;
     END
   END DIN_B2
   PIN DIN_B3
@@ -732,7 +732,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 14.295 -24.720 14.575 -23.190 ;
+        RECT 14.295 -25.200 14.575 -23.670 ;
     END
   END DIN_B3
   PIN DIN_B4
@@ -741,7 +741,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 19.985 -24.720 20.265 -23.190 ;
+        RECT 19.985 -25.200 20.265 -23.670 ;
     END
   END DIN_B4
   PIN DIN_B5
@@ -750,7 +750,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 22.935 -24.720 23.215 -23.190 ;
+        RECT 22.935 -25.200 23.215 -23.670 ;
     END
   END DIN_B5
   PIN DIN_B6
@@ -759,7 +759,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 28.625 -24.720 28.905 -23.190 ;
+        RECT 28.625 -25.200 28.905 -23.670 ;
     END
   END DIN_B6
   PIN DIN_B7
@@ -768,7 +768,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 31.575 -24.720 31.855 -23.190 ;
+        RECT 31.575 -25.200 31.855 -23.670 ;
     END
   END DIN_B7
   PIN DOUT_A0
@@ -778,7 +778,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 0.720 140.830 1.000 150.640 ;
+        RECT 0.720 141.310 1.000 151.120 ;
     END
   END DOUT_A0
   PIN DOUT_A1
@@ -788,7 +788,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 7.640 140.830 7.920 150.640 ;
+        RECT 7.640 141.310 7.920 151.120 ;
     END
   END DOUT_A1
   PIN DOUT_A2
@@ -798,7 +798,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 9.360 140.830 9.640 150.640 ;
+        RECT 9.360 141.310 9.640 151.120 ;
     END
   END DOUT_A2
   PIN DOUT_A3
@@ -808,7 +808,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 16.280 140.830 16.560 150.640 ;
+        RECT 16.280 141.310 16.560 151.120 ;
     END
   END DOUT_A3
   PIN DOUT_A4
@@ -818,7 +818,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 18.000 140.830 18.280 150.640 ;
+        RECT 18.000 141.310 18.280 151.120 ;
     END
   END DOUT_A4
   PIN DOUT_A5
@@ -828,7 +828,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 24.920 140.830 25.200 150.640 ;
+        RECT 24.920 141.310 25.200 151.120 ;
     END
   END DOUT_A5
   PIN DOUT_A6
@@ -838,7 +838,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 26.640 140.830 26.920 150.640 ;
+        RECT 26.640 141.310 26.920 151.120 ;
     END
   END DOUT_A6
   PIN DOUT_A7
@@ -848,7 +848,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 33.560 140.830 33.840 150.640 ;
+        RECT 33.560 141.310 33.840 151.120 ;
     END
   END DOUT_A7
   PIN DOUT_B0
@@ -858,7 +858,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 3.125 -24.720 3.405 -14.910 ;
+        RECT 3.125 -25.200 3.405 -15.390 ;
     END
   END DOUT_B0
   PIN DOUT_B1
@@ -868,7 +868,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 5.235 -24.720 5.515 -14.910 ;
+        RECT 5.235 -25.200 5.515 -15.390 ;
     END
   END DOUT_B1
   PIN DOUT_B2
@@ -878,7 +878,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 11.765 -24.720 12.045 -14.910 ;
+        RECT 11.765 -25.200 12.045 -15.390 ;
     END
   END DOUT_B2
   PIN DOUT_B3
@@ -888,7 +888,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 13.875 -24.720 14.155 -14.910 ;
+        RECT 13.875 -25.200 14.155 -15.390 ;
     END
   END DOUT_B3
   PIN DOUT_B4
@@ -898,7 +898,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 20.405 -24.720 20.685 -14.910 ;
+        RECT 20.405 -25.200 20.685 -15.390 ;
     END
   END DOUT_B4
   PIN DOUT_B5
@@ -908,7 +908,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 22.515 -24.720 22.795 -14.910 ;
+        RECT 22.515 -25.200 22.795 -15.390 ;
     END
   END DOUT_B5
   PIN DOUT_B6
@@ -918,7 +918,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 29.045 -24.720 29.325 -14.910 ;
+        RECT 29.045 -25.200 29.325 -15.390 ;
     END
   END DOUT_B6
   PIN DOUT_B7
@@ -928,7 +928,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 31.155 -24.720 31.435 -14.910 ;
+        RECT 31.155 -25.200 31.435 -15.390 ;
     END
   END DOUT_B7
   PIN VDD
@@ -936,7 +936,7 @@ MACRO twin_rf
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT -17.370 -24.720 -17.070 -20.660 ;
+        RECT -17.370 -25.200 -17.070 -21.140 ;
     END
   END VDD
   PIN VSS
@@ -944,56 +944,56 @@ MACRO twin_rf
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT -17.870 -24.720 -17.570 -24.200 ;
+        RECT -17.870 -25.200 -17.570 -24.680 ;
     END
   END VSS
   OBS
       LAYER nwell ;
-        RECT -16.250 -22.020 36.845 147.940 ;
+        RECT -16.250 -22.500 36.845 148.420 ;
       LAYER li1 ;
-        RECT -16.070 -24.240 36.130 150.160 ;
+        RECT -16.070 -24.720 36.130 150.640 ;
       LAYER met1 ;
-        RECT -18.070 145.530 34.760 150.160 ;
-        RECT -16.070 144.710 34.760 145.530 ;
-        RECT -18.070 135.410 34.760 144.710 ;
-        RECT -16.570 134.590 34.760 135.410 ;
-        RECT -18.070 -18.790 34.760 134.590 ;
-        RECT -16.070 -19.610 34.760 -18.790 ;
-        RECT -18.070 -24.240 34.760 -19.610 ;
+        RECT -18.070 146.010 34.760 150.640 ;
+        RECT -16.070 145.190 34.760 146.010 ;
+        RECT -18.070 135.890 34.760 145.190 ;
+        RECT -16.570 135.070 34.760 135.890 ;
+        RECT -18.070 -19.270 34.760 135.070 ;
+        RECT -16.070 -20.090 34.760 -19.270 ;
+        RECT -18.070 -24.720 34.760 -20.090 ;
       LAYER met2 ;
-        RECT -17.870 140.550 0.440 150.640 ;
-        RECT 1.700 148.830 6.940 150.640 ;
-        RECT 1.280 140.550 7.360 148.830 ;
-        RECT 8.200 140.550 9.080 150.640 ;
-        RECT 10.340 148.830 15.580 150.640 ;
-        RECT 9.920 140.550 16.000 148.830 ;
-        RECT 16.840 140.550 17.720 150.640 ;
-        RECT 18.980 148.830 24.220 150.640 ;
-        RECT 18.560 140.550 24.640 148.830 ;
-        RECT 25.480 140.550 26.360 150.640 ;
-        RECT 27.620 148.830 32.860 150.640 ;
-        RECT 27.200 140.550 33.280 148.830 ;
-        RECT 34.120 140.550 34.440 150.640 ;
-        RECT -17.870 5.445 34.440 140.550 ;
-        RECT -17.870 -20.380 -16.200 5.445 ;
+        RECT -17.870 141.030 0.440 151.120 ;
+        RECT 1.700 149.310 6.940 151.120 ;
+        RECT 1.280 141.030 7.360 149.310 ;
+        RECT 8.200 141.030 9.080 151.120 ;
+        RECT 10.340 149.310 15.580 151.120 ;
+        RECT 9.920 141.030 16.000 149.310 ;
+        RECT 16.840 141.030 17.720 151.120 ;
+        RECT 18.980 149.310 24.220 151.120 ;
+        RECT 18.560 141.030 24.640 149.310 ;
+        RECT 25.480 141.030 26.360 151.120 ;
+        RECT 27.620 149.310 32.860 151.120 ;
+        RECT 27.200 141.030 33.280 149.310 ;
+        RECT 34.120 141.030 34.440 151.120 ;
+        RECT -17.870 5.445 34.440 141.030 ;
+        RECT -17.870 -20.860 -16.200 5.445 ;
         RECT -15.340 2.725 34.440 5.445 ;
-        RECT -17.870 -23.920 -17.650 -20.380 ;
-        RECT -16.790 -24.200 -16.200 -20.380 ;
-        RECT -14.740 -14.630 34.440 2.725 ;
-        RECT -14.740 -22.910 2.845 -14.630 ;
-        RECT -14.740 -24.200 2.425 -22.910 ;
-        RECT 3.685 -24.200 4.955 -14.630 ;
-        RECT 5.795 -22.910 11.485 -14.630 ;
-        RECT 6.215 -24.200 11.065 -22.910 ;
-        RECT 12.325 -24.200 13.595 -14.630 ;
-        RECT 14.435 -22.910 20.125 -14.630 ;
-        RECT 14.855 -24.200 19.705 -22.910 ;
-        RECT 20.965 -24.200 22.235 -14.630 ;
-        RECT 23.075 -22.910 28.765 -14.630 ;
-        RECT 23.495 -24.200 28.345 -22.910 ;
-        RECT 29.605 -24.200 30.875 -14.630 ;
-        RECT 31.715 -22.910 34.440 -14.630 ;
-        RECT 32.135 -24.200 34.440 -22.910 ;
+        RECT -17.870 -24.400 -17.650 -20.860 ;
+        RECT -16.790 -24.680 -16.200 -20.860 ;
+        RECT -14.740 -15.110 34.440 2.725 ;
+        RECT -14.740 -23.390 2.845 -15.110 ;
+        RECT -14.740 -24.680 2.425 -23.390 ;
+        RECT 3.685 -24.680 4.955 -15.110 ;
+        RECT 5.795 -23.390 11.485 -15.110 ;
+        RECT 6.215 -24.680 11.065 -23.390 ;
+        RECT 12.325 -24.680 13.595 -15.110 ;
+        RECT 14.435 -23.390 20.125 -15.110 ;
+        RECT 14.855 -24.680 19.705 -23.390 ;
+        RECT 20.965 -24.680 22.235 -15.110 ;
+        RECT 23.075 -23.390 28.765 -15.110 ;
+        RECT 23.495 -24.680 28.345 -23.390 ;
+        RECT 29.605 -24.680 30.875 -15.110 ;
+        RECT 31.715 -23.390 34.440 -15.110 ;
+        RECT 32.135 -24.680 34.440 -23.390 ;
       LAYER met3 ;
         RECT -12.620 124.500 34.560 125.290 ;
         RECT -6.590 123.360 34.560 124.500 ;

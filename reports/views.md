@@ -16,6 +16,6 @@ Cells: SIZE = tile pitch; block: SIZE = bounding box of its GDS (read by KLayout
 |---|---|---|---|---|---|
 | cell8t.lef | cell8t | 3.985 x 2.805 | 7 | 3.985 x 2.805 | match |
 | twin_cell.lef | twin_cell | 4.320 x 7.870 | 14 | 4.320 x 7.870 | match |
-| twin_rf16x8.lef | twin_rf | 54.915 x 175.360 | 103 | 54.915 x 175.360 | match |
+| twin_rf16x8.lef | twin_rf | 54.915 x 176.320 | 103 | 54.915 x 176.320 | match |
 
-The block's outline from layout.block is 52.630 x 175.360 um; its geometry reaches -18.070 .. 36.845 x -24.720 .. 150.640 um (wells and local interconnect of the edge cells past the outline), so the LEF box is the geometry's box.
+The block's outline from layout.block is 52.630 x 176.320 um; its geometry reaches -18.070 .. 36.845 x -25.200 .. 151.120 um (wells and local interconnect of the edge cells past the outline), so the LEF box is the geometry's box.
