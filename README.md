@@ -89,9 +89,16 @@ width; at minimum width the copy fails at slow-n corners, a planted fault the be
 ## CI time
 
 `make test` (unit tests plus the short sign-off in `tests/test_ci_signoff.py`) is parallel over the CPUs
-the process may use (`runner.workers()`; `LM_WORKERS=n` caps the ngspice processes). Measured on a clean
-clone (2026-12-16), pinned to 6 of 8 cores while another CI run loaded the machine (load ~18): 182 passed,
-1 xfailed (the area rows), 47.8 min wall, 208 CPU-minutes; the short sign-off fixture 34 min of it. The
-same suite before the two-pass retention grid and the CI Monte Carlo plan (tt 27 C + each margin's worst
-corner): 76 min wall, 326 CPU-minutes under the same load. A 2-core machine may still exceed 60 minutes:
-trim `montecarlo.CI_PLAN` (transient Monte Carlo) next.
+the process may use (`runner.workers()`; `LM_WORKERS=n` caps the ngspice processes), and never runs more
+ngspice processes than 80 % of the free memory holds (`runner.slots`, `Job.mem_gb`: a whole-block
+transient is ~3 GB). Measured on clean clones (2026-12-16), pinned to 2 of 8 cores (`taskset -c 0,1`)
+while the other 6 ran sign-off steps:
+- CI Monte Carlo at tt 27 C and each margin's worst corner: 182 passed, 1 xfailed (the area rows),
+  23.9 min wall; the short sign-off fixture 12.6 min of it.
+- Now (each margin at tt 27 C and its two worst corners, as issue 5 asks): 2 failed (since mended),
+  181 passed, 1 xfailed, 91 min wall, the fixture 63 min; but the other 6 cores were running six 3 GB
+  whole-block Liberty transients, and the same tests ran ~3x slower than in the first run (threshold
+  Monte Carlo test 52 s -> 145 s). The landing's own CI runs alone on its machine; the last clean-clone run
+  of this session is in its closing note.
+The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is what made 2 cores enough: before it, the
+Monte Carlo write trip cost ~17 s of CPU per sample instead of ~0.8 s (reports/write_trip_step.md).
