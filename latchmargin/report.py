@@ -24,9 +24,14 @@ def summary(data: list[dict], rows: dict) -> list[dict]:
     return out
 
 
+# The next-release cells' own blocks (their steps write cell10t.csv / cell6t_p3.csv, judged by their own
+# spec files, reports/cell10t.md, cell6t_p3.md): not part of the twin register file's sign-off.
+OTHER_CELLS = ("cell10t", "col10t", "cell6t_p3")
+
+
 def main(args=None) -> bool:
     rows = spec.load()
-    data = results.read_all()
+    data = [d for d in results.read_all() if not d["block"].startswith(OTHER_CELLS)]
     lines = ["# Twin register file: sign-off summary", "",
              "Worst figure of each specification row over the corners where the row applies (schematic and, "
              "where run, extracted netlists). Generated from build/results by `latchmargin report`.", "",
