@@ -100,5 +100,7 @@ while the other 6 ran sign-off steps:
   whole-block Liberty transients, and the same tests ran ~3x slower than in the first run (threshold
   Monte Carlo test 52 s -> 145 s). The landing's own CI runs alone on its machine; the last clean-clone run
   of this session is in its closing note.
+Not yet measured on a quiet 2-core machine with the two-extreme plan: if it exceeds 60 minutes, trim
+`montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C, read access and transfer at ss -40 C).
 The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is what made 2 cores enough: before it, the
 Monte Carlo write trip cost ~17 s of CPU per sample instead of ~0.8 s (reports/write_trip_step.md).
