@@ -193,10 +193,12 @@ def available_gb() -> float:
 
 def slots(jobs: list[Job]) -> int:
     """How many of these jobs may run at once: workers(), and no more than 80 % of the available memory
-    holds at the largest job's mem_gb (a whole-block transient is ~3 GB: 8 at once on a 24 GB machine
-    were killed by the kernel's OOM killer)."""
-    big = max((j.mem_gb for j in jobs), default=0.5)
-    return max(1, min(workers(), int(0.8 * available_gb() // big) if big > 0 else workers()))
+    holds at the largest job's mem_gb (a whole-block transient is ~3 GB: two 6-worker Liberty runs on a
+    24 GB machine were cut short by the kernel's OOM killer)."""
+    big, free = max((j.mem_gb for j in jobs), default=0.5), available_gb()
+    if big <= 0 or free == math.inf:
+        return workers()
+    return max(1, min(workers(), int(0.8 * free // big)))
 
 
 def _split(job: Job, n: int) -> list[Job]:
