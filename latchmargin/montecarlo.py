@@ -21,8 +21,9 @@ from latchmargin.results import Figure, Measured
 # Where each margin figure is sampled: typical, plus the corners the corner sweep shows worst for it
 # (reports/corners.md). The full plan gives the DC margins every extreme (DC_POINTS); CI takes each
 # figure at tt 27 C and its two worst extremes (issue 5: at least two extreme corners). With one OpenMP
-# thread per ngspice process (runner.SPICEINIT) a DC sample costs ~0.5 s of CPU, so the whole `make test`
-# fits the 60-minute budget on 2 cores with room (README, "CI time").
+# thread per ngspice process (runner.SPICEINIT) a DC sample costs ~0.5-2 s of CPU. The one-corner plan ran
+# `make test` in 24 min on 2 cores; this plan's 2-core time is not yet measured on a quiet machine
+# (README, "CI time"): if over 60 min, trim retention fs 125, read access / transfer ss -40 first.
 DC_POINTS = [("tt", 27), ("ss", 125), ("ff", -40), ("sf", -40), ("fs", 125), ("sf", 125)]
 CI_PLAN = [
     ("hold_snm", [("tt", 27), ("sf", -40), ("sf", 125)], {}),       # worst: sf -40, then sf 125
