@@ -7,7 +7,13 @@ PY    := $(VENV)/bin/python
 LM    := $(PY) -m latchmargin
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv tools test signoff check hand dc tran corners mc mc1000 bench-mc layout lowvdd clean
+.PHONY: all venv tools test unmet release signoff check hand dc tran corners mc mc1000 bench-mc layout lowvdd clean
+
+# make test writes everything under build/test (results, reports, runs): never the committed reports/ or
+# views/, and the unmet list and the check read only that run's results.
+TEST_BUILD ?= $(CURDIR)/build/test
+TEST_ENV   := LM_BUILD=$(TEST_BUILD) LM_REPORTS=$(TEST_BUILD)/reports
+VERSION    := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
 all: signoff
 
@@ -23,11 +29,19 @@ venv: $(STAMP)
 tools: venv
 	$(LM) tools
 
-# pytest runs the unit tests and the short sign-off (tests/test_ci_signoff.py); the summary table of
-# every spec row beside the brief's figure is printed after it.
-test: tools
-	$(PY) -m pytest -q -ra --durations=25 tests
-	$(LM) report
+# pytest runs the unit tests and the short sign-off (tests/test_ci_signoff.py); the unmet list (spec rows
+# not met, faults not caught, brief items not built: spec/brief.yaml) is printed after it, pass or fail.
+test: venv
+	trap '$(TEST_ENV) $(LM) unmet' EXIT; $(LM) tools && $(TEST_ENV) $(PY) -m pytest -q -ra --durations=25 tests
+
+# the unmet list of the last make test
+unmet: venv
+	$(TEST_ENV) $(LM) unmet
+
+# tag a release: only from a green make test whose unmet list is empty
+release: test
+	$(TEST_ENV) $(LM) unmet --strict
+	git tag -a v$(VERSION) -m "latchmargin $(VERSION)"
 
 signoff: tools
 	$(LM) signoff

@@ -20,6 +20,8 @@ CELL = "cell10t"
 SPEC_FILE = ROOT / "spec" / "cell10t.yaml"
 POINTS = [("tt", 27)] + [(c, t) for c in ("ss", "ff", "sf", "fs") for t in (-40, 125)]
 CI_POINTS = [("tt", 27)]
+# CI's short form: typical, and ss 125 C where the read-access row applies (every row measured once)
+SHORT_POINTS = [("tt", 27), ("ss", 125)]
 # the unassisted write trip is information (this cell is sized to need its assist): own figure names
 RENAME = {("cell10t_noassist", f): f.replace("write_trip", "write_trip_noassist")
           for f in ("write_trip", "write_trip_q1to0", "write_trip_q0to1")}
@@ -69,19 +71,32 @@ def signed(figs, rows) -> list[Figure]:
             "layout" in rows[f.figure].corners) and f.temp_c in rows[f.figure].temps]
 
 
-def main(args=None) -> bool:
+def run(points=POINTS, layout=True):
+    """The benches at `points` and (layout=True) the layout sign-off and extracted re-simulation; rows to
+    build/results/cell10t.csv, reports/cell10t.md. Returns (figures, layout figures, extracted, sign-off)."""
     rows = spec.load(SPEC_FILE)
-    figs = figures()
-    lay, s = layout_figures()
+    figs = figures(points)
+    lay, s = layout_figures() if layout else ([], None)
     ext = extracted_figures(s)
     results.write(CELL, figs + lay + ext, rows)
-    report(figs, lay, ext, s, rows)
+    report(figs, lay, ext, s, rows, points)
+    return figs, lay, ext, s
+
+
+def works(figs) -> bool:
+    """The functional figures (every column mate kept its data, reads and writes completed) say it works."""
+    return bool(figs) and not any(results.functional_fails(f.figure, f.value) or
+                                  (f.figure == "colmate_retained" and f.value != 1.0) for f in figs)
+
+
+def main(args=None) -> bool:
+    rows = spec.load(SPEC_FILE)
+    figs, lay, ext, s = run()
     ok = all(rows[f.figure].passes(f.value) for f in signed(figs + lay + ext, rows))
-    ok = ok and all(f.value == 1.0 for f in figs if f.figure == "colmate_retained")
-    return ok and s is not None and s.ok
+    return ok and works(figs) and s is not None and s.ok
 
 
-def report(figs, lay, ext, s, rows) -> None:
+def report(figs, lay, ext, s, rows, points=POINTS) -> None:
     by = defaultdict(dict)
     units = {}
     for f in figs:
@@ -108,8 +123,8 @@ def report(figs, lay, ext, s, rows) -> None:
          "the same VVDD); `col10t_div` 16-row read with 4 local bitlines of 4 rows merged by inverter + "
          "pull-down into a global bitline; `col16` the undivided 8T column (read_access bench) beside it.", "",
          "## Figures per corner (worst where a row applies in bold)", "",
-         "| block | figure | limit | " + " | ".join(f"{a} {t:g}" for a, t in POINTS) + " | result |",
-         "|---|---|---|" + "---|" * len(POINTS) + "---|"]
+         "| block | figure | limit | " + " | ".join(f"{a} {t:g}" for a, t in points) + " | result |",
+         "|---|---|---|" + "---|" * len(points) + "---|"]
     for key in order:
         if key not in by:
             continue
@@ -120,7 +135,7 @@ def report(figs, lay, ext, s, rows) -> None:
             applies, row = [], None
         worst = (min if not row or row.sense == "min" else max)(applies) if applies else None
         cellv = []
-        for p in POINTS:
+        for p in points:
             v = vals.get(p)
             sv = "-" if v is None else (f"{v:g}" if u == "bool" else fmt(v, u))
             cellv.append(f"**{sv}**" if worst is not None and v == worst else sv)
@@ -134,7 +149,8 @@ def report(figs, lay, ext, s, rows) -> None:
           "written row flipped; `colmate_min_diff`: the smallest |Q - QB| of any mate during the write.", "",
           "## Layout", ""]
     if s is None:
-        L.append("- not drawn yet: `latchmargin/layout/cell10t.py` is missing (no area, DRC, LVS or extraction).")
+        L.append("- not signed off by this run of the step (`latchmargin layout` signs off the 10T's layout with "
+                 "the other cells: reports/layout.md, build/results/layout.csv).")
     else:
         for f in lay:
             L.append(f"- {f.figure}: {f.value:g} {f.unit}".rstrip())

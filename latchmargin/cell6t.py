@@ -17,6 +17,8 @@ from latchmargin.results import Figure, fmt
 CELL = "cell6t_p3"
 SPEC_FILE = ROOT / "spec" / "cell6t_p3.yaml"
 POINTS = [("tt", 27)] + [(c, t) for c in ("ss", "ff", "sf", "fs") for t in (-40, 125)]
+# CI's short form: typical, and ss 125 C where the read-access row applies (every row measured once)
+SHORT_POINTS = [("tt", 27), ("ss", 125)]
 ONE_CELL = {"blocks": (CELL,)}
 
 
@@ -44,21 +46,33 @@ def extracted_figures(pex) -> list[Figure]:
             for m in ms if m.figure in ("read_access", "read_snm")]
 
 
-def main(args=None) -> bool:
-    full = bool(getattr(args, "full", False))
+def run(points=POINTS, full=False):
+    """The benches at `points`, the layout sign-off and the extracted re-simulation; rows to
+    build/results/cell6t_p3.csv, reports/cell6t_p3.md. Returns (figures, layout figures, sign-off)."""
     rows = spec.load(SPEC_FILE)
-    ms = sweep.run_plan(plan(), full=full)
+    ms = sweep.run_plan(plan(points), full=full)
     figs = [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit) for m in ms]
     lay, s = layout_figures()
     ext = extracted_figures(s.pex) if s.pex else []
     results.write(CELL, figs + lay + ext, rows)
-    report(figs, lay, s, rows, ext)
+    report(figs, lay, s, rows, ext, points)
+    return figs, lay + ext, s
+
+
+def main(args=None) -> bool:
+    rows = spec.load(SPEC_FILE)
+    figs, _, s = run(full=bool(getattr(args, "full", False)))
     sign = [f for f in figs if f.figure in rows and (f.corner, f.temp_c) in
             {(c, t) for c in rows[f.figure].corners for t in rows[f.figure].temps}]
-    return all(rows[f.figure].passes(f.value) for f in sign) and s.ok
+    return all(rows[f.figure].passes(f.value) for f in sign) and works(figs) and s.ok
 
 
-def report(figs, lay, s, rows, ext) -> None:
+def works(figs) -> bool:
+    """Every functional figure (the reads completed) says the cell works."""
+    return bool(figs) and not any(results.functional_fails(f.figure, f.value) for f in figs)
+
+
+def report(figs, lay, s, rows, ext, points=POINTS) -> None:
     sz = cells.nominal()[CELL]
     r = lambda d: sz[d]["w"] / sz[d]["l"]   # noqa: E731
     by = defaultdict(dict)
@@ -78,8 +92,8 @@ def report(figs, lay, s, rows, ext) -> None:
          f"{', '.join(cells.stability_benches(CELL))}): a read goes through the storage node, so the read "
          "butterfly is the read-stability figure (the 8T instead gets hold and write-port half-select).", "",
          "## Figures per corner (worst of each spec row in bold)", "",
-         "| figure | limit | " + " | ".join(f"{c} {t}" for c, t in POINTS) + " | worst | result |",
-         "|---|---|" + "---|" * len(POINTS) + "---|---|"]
+         "| figure | limit | " + " | ".join(f"{c} {t}" for c, t in points) + " | worst | result |",
+         "|---|---|" + "---|" * len(points) + "---|---|"]
     for name in order:
         if name not in by:
             continue
@@ -88,7 +102,7 @@ def report(figs, lay, s, rows, ext) -> None:
         applies = [vals[p] for p in vals if row and p[0] in row.corners and p[1] in row.temps]
         worst = (min if not row or row.sense == "min" else max)(applies or list(vals.values()))
         cellv = []
-        for p in POINTS:
+        for p in points:
             v = vals.get(p)
             sv = "-" if v is None else (f"{v:g}" if units[name] == "bool" else fmt(v, units[name]))
             cellv.append(f"**{sv}**" if row and v is not None and v == worst else sv)

@@ -1,36 +1,102 @@
-"""The short sign-off that CI runs on every landing (inside `make test`), within the 60-minute budget.
+"""The short sign-off that CI runs on every landing (inside `make test`, tests/test_ci_signoff.py).
 
-Same steps as `make signoff`, short forms: every DC and transient bench at typical and the extreme
-corners, the layouts through DRC/LVS/extraction, 40 Monte Carlo samples of the margin figures at tt 27 C and
-each margin's two worst corners (montecarlo.CI_PLAN; make mc runs FULL_PLAN), and every planted fault through
-its check. Each stage's time is printed."""
+Same steps as `make signoff`, short forms, so that every row of every spec file is measured at least at one
+point where it applies: the hand analysis; every DC and transient bench at typical and the extreme corners
+(corners.SHORT_POINTS); the cell layouts through DRC, LVS, tiling and extraction; 40 Monte Carlo samples of
+the margin figures at tt 27 C and each margin's two worst corners (montecarlo.CI_PLAN), each sample's write
+and transfer checked too; every planted fault through its check; the 6T and 10T cells at tt 27 and ss 125 C;
+the 1.2 V mode at the same corners and its Monte Carlo at its worst corners; then every spec row against the
+known misses of spec/brief.yaml (unmet.unexpected).
+
+Each stage returns its own verdict (True only when everything it judged passed); a stage that raises is
+FAILED with its error. Spec rows are judged once, by the last stage, so a known miss (spec/brief.yaml) does
+not fail the stage that measured it, and any other miss fails CI.
+"""
 from __future__ import annotations
 
 import argparse
 import time
+import traceback
 
-from latchmargin import corners, faults, hand, montecarlo, report, results
+from latchmargin import cell6t, cell10t, corners, faults, hand, lowvdd, montecarlo, results, spec, unmet
 
 
-def main(args=None) -> bool:
+def _layout(state):
     from latchmargin.layout import signoff as layout_signoff
-    stages = [
-        ("hand analysis", lambda: hand.main(argparse.Namespace(full=False))),
-        ("benches at corners", lambda: corners.run(corners.SHORT_POINTS, "corners_ci") is not None),
-        ("layout sign-off", lambda: layout_signoff.main(argparse.Namespace(full=False))),
-        ("monte carlo 40", lambda: montecarlo.main(argparse.Namespace(samples=40, executor="", full=False,
-                                                                      plan=montecarlo.CI_PLAN))),
-        ("planted faults", lambda: faults.main(layout_rows=getattr(layout_signoff.main, "fault_rows", None))),
-        ("summary", lambda: report.main()),
-    ]
-    ok = True
-    times = []
-    for name, fn in stages:
-        t0 = time.time()
-        good = fn()
-        times.append((name, time.time() - t0, good))
-        print(f"[ci] {name}: {'ok' if good else 'FAILED'} in {time.time() - t0:.0f} s", flush=True)
-        ok = ok and good
-    print("[ci] stage times: " + ", ".join(f"{n} {t:.0f} s" for n, t, _ in times))
-    ok = results.check() and ok
+    ok = layout_signoff.main(argparse.Namespace(full=False))
+    state["fault_rows"] = getattr(layout_signoff.main, "fault_rows", None)
     return ok
+
+
+def _corners(vdd=spec.NOMINAL_VDD, plan=None, name="corners_ci"):
+    ms = corners.run(corners.SHORT_POINTS, name, vdd=vdd, plan=plan)
+    return corners.verdict(ms, spec.load(spec.path_for(vdd)), points=corners.SHORT_POINTS)
+
+
+def _cell6t(state):
+    figs, _, signed_off = cell6t.run(cell6t.SHORT_POINTS)
+    return cell6t.works(figs) and signed_off.ok
+
+
+def _cell10t(state):
+    # the 10T's layout is signed off by the layout stage (layout.csv holds its rows)
+    figs, *_ = cell10t.run(cell10t.SHORT_POINTS, layout=False)
+    return cell10t.works(figs)
+
+
+def _spec_rows(state):
+    """Every row of every spec file met, or a known miss of spec/brief.yaml (and no known miss met)."""
+    results.check()
+    _, status, brief = unmet.collect()
+    bad = unmet.unexpected(status, brief)
+    for b in bad:
+        print(f"[ci] {b}")
+    state["unexpected"] = bad
+    return not bad
+
+
+STAGES = [
+    ("hand analysis", lambda s: hand.main(argparse.Namespace(full=False))),
+    ("benches at corners", lambda s: _corners()),
+    ("layout sign-off", _layout),
+    ("monte carlo 40", lambda s: montecarlo.main(argparse.Namespace(samples=40, executor="", full=False,
+                                                                    plan=montecarlo.CI_PLAN))),
+    ("planted faults", lambda s: faults.main(layout_rows=s.get("fault_rows"))),
+    # next-release cells: their rows are judged by the last stage; here, that they ran and work
+    ("6T pseudo three-port", _cell6t),
+    ("10T cell", _cell10t),
+    ("1.2 V benches", lambda s: _corners(lowvdd.VDD, lowvdd.short_plan(corners.SHORT_POINTS))),
+    ("1.2 V monte carlo 40", lambda s: montecarlo.main(argparse.Namespace(
+        samples=40, executor="", full=False, vdd=lowvdd.VDD, plan=lowvdd.CI_MC_PLAN))),
+    ("spec rows against the known misses", _spec_rows),
+]
+
+
+def main(args=None, stages=None) -> dict:
+    """Run the stages; returns {stage: (verdict, seconds, error)} (a stage that raises: False and its error)."""
+    state, out = {}, {}
+    for name, fn in (stages or STAGES):
+        t0 = time.time()
+        err = ""
+        try:
+            good = bool(fn(state))
+        except Exception as e:   # the stage fails, naming what broke; the later stages still run
+            good, err = False, f"{type(e).__name__}: {e}"
+            traceback.print_exc()
+        out[name] = (good, time.time() - t0, err)
+        print(f"[ci] {name}: {'ok' if good else 'FAILED'} in {time.time() - t0:.0f} s" + (f" ({err})" if err else ""),
+              flush=True)
+    print("[ci] stage times: " + ", ".join(f"{n} {t:.0f} s" for n, (_, t, _) in out.items()))
+    return out
+
+
+def cli(args=None) -> bool:
+    """`latchmargin ci`: True when every stage passed."""
+    return all(ok for ok, _, _ in main(args).values())
+
+
+def assert_stage(verdicts: dict, name: str) -> None:
+    """Fail, naming the stage (and its error), unless stage `name` ran and passed (tests/test_ci_signoff.py)."""
+    assert name in verdicts, f"CI stage '{name}' did not run"
+    ok, _, err = verdicts[name]
+    assert ok, f"CI stage '{name}' FAILED" + (f": {err}" if err else " (its log above names what failed)")

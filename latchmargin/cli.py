@@ -25,7 +25,7 @@ STEPS = {
     "cell6t":   ("latchmargin.cell6t:main", "pseudo three-port 6T cell: read/hold SNM, write, read access, leakage, retention at the worst corners, layout -> reports/cell6t_p3.md"),
     "compare":  ("latchmargin.compare:main", "6T pseudo-3-port vs 8T (vs 10T) from the results -> reports/cell_compare.md"),
     "faults":   ("latchmargin.faults:main", "planted faults through the checks that must catch them -> reports/faults.md"),
-    "ci":       ("latchmargin.ci:main", "the short sign-off CI runs: corners, layout, 40-sample Monte Carlo, faults"),
+    "ci":       ("latchmargin.ci:cli", "the short sign-off CI runs: corners, layout, 40-sample Monte Carlo, faults"),
     "lowvdd":   ("latchmargin.lowvdd:main", "1.2 V mode: every bench at every corner and Monte Carlo at 1.2 V -> reports/vdd_1v2.md"),
     "liberty":  ("latchmargin.views.liberty:main", "Liberty views of the 16x8 block per corner -> views/*.lib, reports/liberty.md"),
     "cell10t":  ("latchmargin.cell10t:main", "10T cell with write assist and divided read bitlines -> reports/cell10t.md"),
@@ -54,7 +54,9 @@ def _call(step: str, args) -> bool:
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="latchmargin", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
-    sub.add_parser("tools", help="check that ngspice, magic, netgen, klayout and sky130A are present")
+    sub.add_parser("tools", help="check that sky130A and every program the project runs are present")
+    sub.add_parser("unmet", help="the unmet list: spec rows not met, faults not caught, brief items not built "
+                   "(--strict: non-zero while it holds a line)", add_help=False)
     c = sub.add_parser("check", help="print every figure beside its limit; non-zero exit on FAIL or missing")
     c.add_argument("--complete", action="store_true", help="require every corner a spec row names")
     c.add_argument("--spec", default="", help="spec file, e.g. spec/twin_rf_1v2.yaml: that supply's results "
@@ -70,16 +72,22 @@ def main(argv=None) -> int:
                            help="supply (V) of every deck, e.g. 1.2 (limits from the spec file of that vdd)")
     s = sub.add_parser("signoff", help="the whole sign-off: " + ", ".join(SIGNOFF) + ", then check")
     s.add_argument("--full", action="store_true")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["unmet"]:     # its own options (unmet.main)
+        from latchmargin import unmet
+        return unmet.main(argv[1:])
     args = p.parse_args(argv)
 
-    if args.cmd == "tools":
-        from latchmargin import tech
+    from latchmargin import tech
+    if args.cmd not in ("check",):
+        # the kit and every tool first, naming what is missing, before any step starts a program
         try:
-            tech.require("ngspice", "magic", "netgen", "klayout")
+            tech.require()
         except tech.ToolMissing as e:
             print(f"latchmargin: {e}", file=sys.stderr)
             return 2
-        print(f"tools: ngspice magic netgen klayout found; models {tech.MODEL_LIB}")
+    if args.cmd == "tools":
+        print(f"tools: {' '.join(tech.TOOLS)} found; kit {tech.PDK_DIR}; models {tech.MODEL_LIB}")
         return 0
     if args.cmd == "check":
         from latchmargin import results

@@ -51,6 +51,19 @@ def table(ms, rows) -> list[str]:
     return out
 
 
+def verdict(ms, rows, benches=None, points=None, out=print) -> bool:
+    """True when every figure passes its row where the row applies, every functional figure says the
+    circuit worked, and (given) every bench produced figures at every point."""
+    bad = [m for m in ms if results.fails(m, rows)]
+    for m in bad[:10]:
+        out(f"  FAIL {m.block} {m.figure} {m.corner} {m.temp_c:g} C = {results.fmt(m.value, m.unit)}")
+    ran = {(m.corner, m.temp_c) for m in ms}
+    gaps = [p for p in (points or []) if (p[0], p[1]) not in ran]
+    if gaps:
+        out(f"  no figure at {gaps}")
+    return bool(ms) and not bad and not gaps
+
+
 def run(points, name="corners", vdd: float = spec.NOMINAL_VDD, plan=None) -> list:
     """Every DC and transient bench at `points` and supply `vdd`; rows to build/results/<name>.csv (at a
     low supply build/results_1v2/...), tables to reports/<name>.md (reports/<name>_1v2.md).
@@ -73,5 +86,6 @@ def run(points, name="corners", vdd: float = spec.NOMINAL_VDD, plan=None) -> lis
 
 def main(args) -> bool:
     # the sign-off always covers every corner; SHORT_POINTS is the CI subset
-    run(ALL_POINTS, vdd=getattr(args, "vdd", None) or spec.NOMINAL_VDD)
-    return True
+    vdd = getattr(args, "vdd", None) or spec.NOMINAL_VDD
+    ms = run(ALL_POINTS, vdd=vdd)
+    return verdict(ms, spec.load(spec.path_for(vdd)), points=ALL_POINTS)

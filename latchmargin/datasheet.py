@@ -158,11 +158,11 @@ def render(data: list[dict], rows: dict) -> tuple[list[str], list[str]]:
 
 
 def main(args=None) -> bool:
-    rows = spec.load()
-    data = results.read_all()
+    # the twin register file's cells and blocks only (the 10T and 6T have their own reports), re-judged
+    rows, data = results.judged(spec.SPEC_FILE)
     text, fails = render(data, rows)
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "datasheet.md").write_text("\n".join(text) + "\n")
     print(f"reports/datasheet.md: {len(rows)} spec rows, {len(data)} results; failing or missing: "
           f"{', '.join(fails) or 'none'}")
-    return True
+    return not fails

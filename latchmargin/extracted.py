@@ -44,4 +44,4 @@ def main(args=None) -> bool:
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "extracted.md").write_text("\n".join(lines) + "\n")
     print(f"extracted: {len(ext)} figures at {len(POINTS)} points in {wall:.0f} s -> reports/extracted.md")
-    return True
+    return bool(ext) and not any(results.fails(m, rows) for m in ext)

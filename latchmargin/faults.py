@@ -7,7 +7,7 @@ from __future__ import annotations
 import copy
 from dataclasses import dataclass
 
-from latchmargin import REPORTS, cells, spec, sweep
+from latchmargin import REPORTS, cells, results, spec, sweep
 
 # Spec-check faults: (name, sizes mutation, bench, figure, points)
 WRITE_ACCESS_SHRUNK = {"cell8t": {"acc": {"l": 0.60}}}   # acc W/L cut to a quarter (0.84/0.60)
@@ -156,5 +156,8 @@ def main(args=None, layout_rows=None) -> bool:
     text = report(fs)
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "faults.md").write_text(text)
+    # one row per fault (1 caught, 0 not): the unmet list names every fault not caught in this run
+    results.write("faults", [results.Figure(f"{f.block}: {f.fault}", "fault_caught", "fault", 27,
+                                            1.0 if f.caught else 0.0, "bool") for f in fs])
     print(text)
-    return all(f.caught for f in fs)
+    return bool(fs) and all(f.caught for f in fs)

@@ -214,6 +214,15 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: {DIVID
         print(f"ratio {r['ratio']:g}: disturb hand {r['hand'] * 1e3:.0f} mV, sim {r['sim'] * 1e3:.0f} mV, "
               f"switching point {r['vm'] * 1e3:.0f} mV")
     print(f"ordering monotonic: hand {mono('hand')}, sim {mono('sim')}; report {REPORTS / 'hand_analysis.md'}")
+    # what the hand analysis judges: eq. 4.3 finite, positive and below the limit at every corner, the
+    # divider's ordering in hand and simulation, hand and simulation within tolerance, no flip
+    agree = all(abs(r["sim"] - r["hand"]) <= max(DIVIDER_REL_TOL * r["sim"], DIVIDER_ABS_TOL) for r in table)
+    below = all(0 < terms[ct]["T_read"] < lim for ct in delay_corners)
+    held = all(r["sim"] < r["vm"] for r in table)
+    if not (agree and below and held and mono("hand") and mono("sim")):
+        print(f"hand analysis FAILED: eq. 4.3 below the limit {below}, divider hand vs sim within tolerance "
+              f"{agree}, disturb below the switching point {held}, ordering {mono('hand')}/{mono('sim')}")
+        return False
     return True
 
 

@@ -26,6 +26,17 @@ MC_FIGURES = {"hold_snm": ("hold_snm", {}), "half_select_snm": ("half_select", {
               "write_trip": ("write_trip", {}),
               "read_access": ("read_access", {}), "transfer_time": ("transfer", {})}
 SENSE_INFO = {"half_select_snm": "min"}   # not a spec row, but a margin: smaller is worse
+# CI's Monte Carlo at 1.2 V: each margin at the corner the full 1.2 V sweep found worst for it
+# (reports/vdd_1v2.md, montecarlo_1v2.md: make lowvdd picks them from its own sweep, worst_points); CI runs
+# no full sweep, so they are fixed here.
+CI_MC_PLAN = [("hold_snm", [("sf", -40)], {}), ("half_select", [("sf", -40)], {}),
+              ("write_trip", [("fs", 125)], {}), ("read_access", [("ss", -40)], {}),
+              ("transfer", [("sf", -40)], {})]
+
+
+def short_plan(points) -> list:
+    """Every bench but retention at `points` (retention: the 1.8 V rows, results.SUPPLY_FREE)."""
+    return [(b, points, {}) for b in sweep.DC + sweep.TRAN if b != "retention"]
 
 
 def _value(d: dict) -> float:
@@ -171,15 +182,17 @@ def main(args=None) -> bool:
     walls = {}
     hand.write_low_supply_section()   # the derivation of the limits, run now, beside them in the report
     t0 = time.time()
-    corners.run(corners.ALL_POINTS, vdd=VDD, plan=SWEEP_PLAN)
+    rows12 = spec.load(spec.SPEC_1V2)
+    swept = corners.verdict(corners.run(corners.ALL_POINTS, vdd=VDD, plan=SWEEP_PLAN), rows12,
+                            points=corners.ALL_POINTS)
     walls["corners"] = time.time() - t0
-    worst = worst_points(_nominal(results.read_all(results.folder_for(VDD))), spec.load(spec.SPEC_1V2))
+    worst = worst_points(_nominal(results.read_all(results.folder_for(VDD))), rows12)
     t0 = time.time()
-    montecarlo.main(argparse.Namespace(samples=n, executor="", full=False, vdd=VDD, plan=mc_plan(worst)))
+    mc_ok = montecarlo.main(argparse.Namespace(samples=n, executor="", full=False, vdd=VDD, plan=mc_plan(worst)))
     walls["mc"] = time.time() - t0
     from latchmargin.views import liberty
     lib_ok = liberty.run(VDD)
-    return finish(walls, n) and lib_ok
+    return finish(walls, n) and lib_ok and swept and mc_ok
 
 
 def finish(walls: dict, n: int = 40) -> bool:

@@ -32,6 +32,7 @@ CI_PLAN = [
     ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {"blocks": ("cell8t",), "top": 0.65}),   # sf -40, fs 125
     ("read_access", [("tt", 27), ("ss", 125), ("ss", -40)], {}),    # worst: ss 125 (the spec corner), ss -40
     ("transfer", [("ss", 125), ("ss", -40)], {}),                   # the two spec corners
+    ("write_time", [("ss", 125)], {}),      # per sample: the write completes (write_ok), where tran runs it
 ]
 # make mc / mc1000 / signoff (FULL_PLAN): the DC margins at all six DC_POINTS, retention on every block,
 # and the second and third transfer corners.
@@ -42,20 +43,16 @@ FULL_PLAN = [
     ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {"top": 0.65}),
     ("read_access", [("tt", 27), ("ss", 125)], {}),
     ("transfer", [("tt", 27), ("ss", 125), ("ss", -40)], {}),
+    ("write_time", [("tt", 27), ("ss", 125)], {}),
 ]
 K_SIGMA = 3.0
-FUNCTIONAL_MIN = {"half_select_snm": 0.0}   # must stay above: the cell must not flip
+FUNCTIONAL_MIN = results.FUNCTIONAL_MIN
 
 
 def sample_fails(m: Measured, rows: dict) -> bool:
-    """A sample fails if a spec figure misses its limit, a cell flips, or a functional check reads 0."""
-    if m.figure in rows and rows[m.figure].unit != "count":
-        return not rows[m.figure].passes(m.value)
-    if m.figure in FUNCTIONAL_MIN:
-        return not (m.value > FUNCTIONAL_MIN[m.figure])
-    if m.figure.endswith("_ok"):
-        return m.value != 1
-    return False
+    """A sample fails if a spec figure misses its limit (at whatever corner it ran), a half-selected cell
+    flips, a write, read or transfer did not complete, or a transfer disturbed its source."""
+    return results.fails(m, rows, everywhere=True)
 
 
 def executor_from(url: str):
@@ -81,8 +78,10 @@ def statistics(ms: list[Measured], rows: dict) -> list[dict]:
     for (block, fig, corner, temp, unit), g in sorted(groups.items(), key=lambda kv: str(kv[0])):
         v = np.array([m.value for m in g], dtype=float)
         finite = v[np.isfinite(v)]
-        sense = rows[fig].sense if fig in rows else "min"
-        worst_i = int(np.nanargmin(v) if sense == "min" else np.nanargmax(np.where(np.isfinite(v), v, np.inf)))
+        sense = rows[fig].sense if fig in rows else ("max" if unit == "s" else "min")   # a late time is worse
+        # a sample with no figure (NaN) is the worst of all, whichever the sense
+        worst_i = int(np.argmin(np.where(np.isnan(v), -np.inf, v)) if sense == "min" else
+                      np.argmax(np.where(np.isnan(v), np.inf, v)))
         mu = float(finite.mean()) if finite.size else math.nan
         sd = float(finite.std(ddof=1)) if finite.size > 1 else math.nan
         stats.append(dict(block=block, figure=fig, corner=corner, temp=temp, unit=unit, n=len(v), mean=mu,
@@ -144,7 +143,8 @@ def report(stats, rows, n, wall, path: Path, plots, vdd: float = spec.NOMINAL_VD
     for s in stats:
         r = rows.get(s["figure"])
         lim = f"{r.op} {fmt(r.limit, r.unit)} ({fmt(r.brief_limit, r.unit)})" if r else \
-            ("> 0 (cell keeps data)" if s["figure"] in FUNCTIONAL_MIN else "= 1" if s["figure"].endswith("_ok") else "-")
+            ("> 0 (cell keeps data)" if s["figure"] in FUNCTIONAL_MIN else
+             "= 1" if s["figure"].endswith(("_ok", "_unchanged")) else "-")
         u = s["unit"]
         lines.append(f"| {s['block']} | {s['figure']} | {s['corner']} | {s['temp']:g} | {s['n']} | "
                      f"{fmt(s['mean'], u)} | {fmt(s['sigma'], u)} | {fmt(s['min'], u)} | {fmt(s['max'], u)} | "
@@ -187,8 +187,10 @@ def main(args) -> bool:
     failures = sum(s["failures"] for s in stats)
     figs.append(Figure("twin_rf", "mc_margin_failures", "mc", 27, failures, "count", vdd=vdd, samples=n))
     results.write(f"montecarlo{tag.removesuffix(spec.tag(vdd))}", figs, rows, results.folder_for(vdd))
-    print(f"Monte Carlo: {n} samples, {len(stats)} figure/point sets in {wall:.0f} s; margin failures {failures}")
-    return True
+    short = [f"{s['block']} {s['figure']} {s['corner']} {s['temp']:g} C ({s['n']})" for s in stats if s["n"] != n]
+    print(f"Monte Carlo: {n} samples, {len(stats)} figure/point sets in {wall:.0f} s; margin failures {failures}"
+          + (f"; sets without {n} samples: {', '.join(short)}" if short else ""))
+    return bool(stats) and failures == 0 and not short
 
 
 def bench(args) -> bool:

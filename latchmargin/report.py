@@ -24,14 +24,9 @@ def summary(data: list[dict], rows: dict) -> list[dict]:
     return out
 
 
-# The next-release cells' own blocks (their steps write cell10t.csv / cell6t_p3.csv, judged by their own
-# spec files, reports/cell10t.md, cell6t_p3.md): not part of the twin register file's sign-off.
-OTHER_CELLS = ("cell10t", "col10t", "cell6t_p3")
-
-
 def main(args=None) -> bool:
-    rows = spec.load()
-    data = [d for d in results.read_all() if not d["block"].startswith(OTHER_CELLS)]
+    # the twin register file's own results (results.judged: not the next-release cells'), re-judged
+    rows, data = results.judged(spec.SPEC_FILE)
     lines = ["# Twin register file: sign-off summary", "",
              "Worst figure of each specification row over the corners where the row applies (schematic and, "
              "where run, extracted netlists). Generated from build/results by `latchmargin report`.", "",
@@ -47,4 +42,4 @@ def main(args=None) -> bool:
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "signoff.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines[4:-2]))
-    return True
+    return all(s["ok"] for s in summary(data, rows))

@@ -44,6 +44,31 @@ class Measured:
     netlist: str = "schematic"
 
 
+# Functional figures, judged wherever they are measured (no spec row: the cell must work): a half-selected
+# cell keeps its data (SNM > 0); a read, write or transfer did what it should (*_ok = 1); a transfer left its
+# source unchanged (*_unchanged = 1).
+FUNCTIONAL_MIN = {"half_select_snm": 0.0}
+
+
+def functional_fails(figure: str, value: float) -> bool:
+    """True when a functional figure says the circuit did not work (NaN included); False otherwise."""
+    if figure in FUNCTIONAL_MIN:
+        return not (value > FUNCTIONAL_MIN[figure])
+    if figure.endswith(("_ok", "_unchanged")):
+        return value != 1
+    return False
+
+
+def fails(m, rows: dict, everywhere: bool = False) -> bool:
+    """Does figure `m` (Measured or Figure) fail? Its spec row where the row applies (everywhere=True: at
+    any corner, as a Monte Carlo sample is judged), else its functional check."""
+    r = rows.get(m.figure)
+    if r is not None and r.unit != "count":
+        applies = everywhere or (m.corner in r.corners and m.temp_c in r.temps)
+        return applies and not r.passes(m.value)
+    return functional_fails(m.figure, m.value)
+
+
 def _row(f: Figure, rows: dict) -> dict:
     d = asdict(f)
     r = rows.get(f.figure)
@@ -73,12 +98,49 @@ def write(name: str, figures: list[Figure], spec_rows: dict | None = None, folde
     return path
 
 
-def read_all(folder: Path = RESULTS) -> list[dict]:
+def read_all(folder: Path = RESULTS, stems=None, exclude=()) -> list[dict]:
+    """Every row of the CSVs in `folder` (only `stems` if given, never those in `exclude`)."""
     out = []
     for p in sorted(Path(folder).glob("*.csv")):
+        if (stems is not None and p.stem not in stems) or p.stem in exclude:
+            continue
         with p.open() as fh:
             out.extend(csv.DictReader(fh))
     return out
+
+
+# The next-release cells' steps write their own CSVs, judged by their own spec files only, with their blocks'
+# rows in other CSVs (layout.csv holds the 10T's layout rows); the twin register file is judged on every other
+# CSV, its own blocks only.
+OWN_CSVS = {"cell10t.yaml": ("cell10t",), "cell6t_p3.yaml": ("cell6t_p3",)}
+OWN_BLOCKS = {"cell10t.yaml": ("cell10t", "col10t"), "cell6t_p3.yaml": ("cell6t_p3",)}
+OTHER_CELLS = tuple(b for v in OWN_BLOCKS.values() for b in v)
+_OWN_STEMS = [s for v in OWN_CSVS.values() for s in v]
+
+
+def value(d: dict) -> float:
+    return float(d["value"]) if d["value"] not in ("", "nan") else math.nan
+
+
+def judged(spec_path: Path | None = None, folder: Path | None = None,
+           spec_rows: dict | None = None) -> tuple[dict, list[dict]]:
+    """(rows, data): the rows of `spec_path` and the results they judge, each row's verdict re-judged here
+    against those rows (a CSV never carries a verdict from another table or an older limit)."""
+    path = Path(spec_path or spec.SPEC_FILE)
+    rows = spec_rows or spec.load(path)
+    supply = spec.vdd(path)
+    folder = Path(folder) if folder else folder_for(supply)
+    if path.name in OWN_CSVS:
+        data = read_all(folder, stems=OWN_CSVS[path.name]) + [
+            d for d in read_all(folder, exclude=_OWN_STEMS) if d["block"].startswith(OWN_BLOCKS[path.name])]
+    else:
+        data = [d for d in read_all(folder, exclude=_OWN_STEMS) if not d["block"].startswith(OTHER_CELLS)]
+        if spec.tag(supply):   # area and retention do not depend on the nominal supply: the 1.8 V rows
+            data += borrowed_rows(rows, data)
+    for d in data:
+        d["pass"] = _row(Figure(d["block"], d["figure"], d["corner"], float(d["temp_c"]), value(d), d["unit"],
+                                netlist=d["netlist"]), rows)["pass"]
+    return rows, data
 
 
 def fmt(value: float, unit: str) -> str:
@@ -105,8 +167,9 @@ def borrowed_rows(rows: dict, data: list[dict]) -> list[dict]:
     """The 1.8 V rows of SUPPLY_FREE figures of spec `rows` that `data` (a low supply's rows) lacks:
     nominal only (a Monte Carlo row has its own plan), block marked with where it comes from."""
     have = {(d["block"], d["figure"], d["corner"], float(d["temp_c"])) for d in data}
-    return [{**d, "block": d["block"] + SUPPLY_FREE[d["figure"]]} for d in read_all(RESULTS)
-            if d["figure"] in SUPPLY_FREE and d["figure"] in rows and d["netlist"] in ("schematic", "layout")
+    nominal = read_all(RESULTS, exclude=_OWN_STEMS)
+    return [{**d, "block": d["block"] + SUPPLY_FREE[d["figure"]]} for d in nominal
+            if not d["block"].startswith(OTHER_CELLS) and d["figure"] in SUPPLY_FREE and d["figure"] in rows and d["netlist"] in ("schematic", "layout")
             and d["samples"] in ("", "1") and (d["block"], d["figure"], d["corner"], float(d["temp_c"])) not in have]
 
 
@@ -115,27 +178,18 @@ def check(folder: Path | None = None, spec_rows: dict | None = None, complete: b
     """Print every result row beside its limit; False on any FAIL or on a spec row never measured.
 
     complete=True also requires a measurement at every corner and temperature a row names.
-    spec_path (e.g. spec/twin_rf_1v2.yaml): judge that supply's results folder against that file's limits
-    (re-judged here, so a CSV can never carry a verdict from another table), each row beside the 1.8 V
-    figure of the same block, corner and temperature."""
+    spec_path (default spec/twin_rf.yaml; e.g. spec/twin_rf_1v2.yaml): judge the results that file judges
+    (results.judged, re-judged here against its limits); at a low supply each row is printed beside the
+    1.8 V figure of the same block, corner and temperature."""
     low = spec_path is not None and bool(spec.tag(spec.vdd(spec_path)))
-    rows = spec_rows or spec.load(spec_path or spec.SPEC_FILE)
-    folder = folder or (folder_for(spec.vdd(spec_path)) if spec_path else RESULTS)
-    data = read_all(folder)
-    if low:   # area and retention do not depend on the nominal supply: the 1.8 V rows, marked as such
-        data += borrowed_rows(rows, data)
-    if spec_path:
-        for d in data:
-            v = float(d["value"]) if d["value"] not in ("", "nan") else math.nan
-            d["pass"] = _row(Figure(d["block"], d["figure"], d["corner"], float(d["temp_c"]), v, d["unit"],
-                                    netlist=d["netlist"]), rows)["pass"]
+    rows, data = judged(spec_path, folder, spec_rows)
     nominal = {_key(d): d for d in read_all(RESULTS)} if low else {}
     ok = True
     out(f"{'block':<12} {'figure':<20} {'netlist':<10} {'corner':<6} {'temp':>5} {'N':>4}  "
         f"{'value':>12}  {'limit (brief)':<28} " + ("at 1.8 V      " if low else "") + "result")
     for d in data:
         r = rows.get(d["figure"])
-        v = float(d["value"]) if d["value"] not in ("", "nan") else math.nan
+        v = value(d)
         if r:
             brief = fmt(r.brief_limit, r.unit) + (f"; 1.8 V {fmt(r.brief_limit_1v8, r.unit)}"
                                                   if r.brief_limit_1v8 is not None else "")

@@ -24,7 +24,7 @@ from pathlib import Path
 
 from latchmargin import tech
 
-TECH_FILE = tech.PDK_DIR / "libs.tech" / "magic" / f"{tech.PDK}.tech"
+TECH_FILE = tech.MAGIC_TECH
 
 # our name -> (Magic extract type list, plane, DRC minimum-width rule name)
 LAYERS = {

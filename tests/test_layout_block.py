@@ -2,16 +2,12 @@
 in both tools, flat LVS with properties and pins against pattern.block_netlist(4, 4), a read gate opened in
 one cell caught by that LVS, and the extracted block (pins in order, devices as the schematic's, simulates).
 The 16x8 sign-off is the `block` step. Also the driver chains one by one against the block netlist."""
-import shutil
-
 import pytest
 
 from latchmargin import BUILD, cells
 from latchmargin.benches import pattern
 from latchmargin.layout import block, drc, extract, twin_rf
 
-pytestmark = pytest.mark.skipif(shutil.which("magic") is None or shutil.which("netgen") is None,
-                                reason="magic/netgen not on PATH")
 ROWS, COLS = 4, 4
 
 
@@ -52,7 +48,6 @@ def test_block_magic_drc_full_clean(blk):
     assert r.ok, r.evidence
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
 def test_block_klayout_feol_beol_clean(blk):
     r = drc.klayout_drc(blk)
     assert r.ok, r.evidence
@@ -120,7 +115,7 @@ def test_driver_chain_drc_and_lvs(name, block_spice):
     from latchmargin.layout import lvs, periphery
     path, blk_ = block_spice
     lay = periphery.build_chain(path.parent / name, blk_[CHAINS[name]], name)
-    for r in (drc.magic_drc(lay), drc.klayout_drc(lay) if shutil.which("klayout") else None):
+    for r in (drc.magic_drc(lay), drc.klayout_drc(lay)):
         assert r is None or r.ok, r.evidence
     v = lvs.lvs(lay, path, name)
     assert v.ok, v.line

@@ -1,7 +1,5 @@
 """Cell layouts: each cell builds from the nominal sizes, has the schematic's pins and a positive pitch,
 is clean in Magic drc(full) alone and as a mirrored 3x3 tile (Magic and KLayout), and the DRC-visible faults show up."""
-import shutil
-
 import pytest
 
 from latchmargin import BUILD
@@ -9,7 +7,6 @@ import re
 
 from latchmargin.layout import cell8t, drc, extract, magic, tiling
 
-pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
 
 CELLS = {"cell8t": (cell8t, ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"], 9.0)}
 try:
@@ -76,7 +73,6 @@ def test_3x3_tile_magic_drc_full_clean(tile3x3):
     assert r.ok, r.evidence
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
 def test_3x3_tile_klayout_feol_beol_clean(tile3x3):
     r = drc.klayout_drc(tile3x3)
     assert r.ok, r.evidence

@@ -102,12 +102,11 @@ def test_peers_read_from_pdk_lef():
     assert all(p.lef.exists() and p.area_per_bit > 1 for p in got.values())
 
 
-# ---- the real cells, once their generators exist ---------------------------------------------------
+# ---- the real cells ---------------------------------------------------------------------------------
 
 def _cell8t():
     build = signoff.generator("cell8t")
-    if build is None:
-        pytest.skip("latchmargin.layout.cell8t (the cell generator) is not written yet")
+    assert build is not None, "latchmargin.layout.cell8t (the cell generator) is missing"
     return build
 
 
@@ -116,8 +115,8 @@ def test_cell8t_signoff_clean():
     assert s.magic.ok, s.magic.evidence
     assert s.klayout.ok, s.klayout.evidence
     assert s.lvs.ok, s.lvs.line
-    assert s.tile_magic is None or s.tile_magic.ok, s.tile_magic.evidence
-    assert s.tile_klayout is None or s.tile_klayout.ok, s.tile_klayout.evidence
+    assert s.tile_magic is not None and s.tile_magic.ok, s.tile_magic and s.tile_magic.evidence
+    assert s.tile_klayout is not None and s.tile_klayout.ok, s.tile_klayout and s.tile_klayout.evidence
     assert s.pex is not None, s.pex_note
 
 

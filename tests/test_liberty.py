@@ -2,7 +2,7 @@
 the 1.2 V mode's views/twin_rf16x8_<corner>_1v20.lib, `python -m latchmargin.views.liberty --vdd 1.2`):
 OpenSTA reads each one and links a tiny design around the block; the read tables grow with load; each
 view's supply is its own; the 1.2 V reads are slower than the 1.8 V ones; the read access at the spec
-point agrees with the col16 read-access bench. No simulation here."""
+point agrees with the col16 read-access bench, simulated here."""
 from __future__ import annotations
 
 import os
@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from latchmargin import ROOT
+from latchmargin import sweep
 from latchmargin.views import liberty
 
 CASES = Path(__file__).parent / "cases"
@@ -78,13 +78,12 @@ def test_low_supply_reads_slower(corner):
             assert all(b > a for a, b in zip(r18, r12)), f"{corner}: 1.2 V {r12} not above 1.8 V {r18}"
 
 
-def col16_read_access(corner="ss 125 C") -> float:
-    """The read_access figure of reports/tran.md (the tran step), in ns."""
-    lines = (ROOT / "reports" / "tran.md").read_text().splitlines()
-    head = next(ln for ln in lines if ln.startswith("| block | figure"))
-    col = [c.strip() for c in head.split("|")].index(corner)
-    row = next(ln for ln in lines if ln.startswith("| col16 | read_access |"))
-    return float(re.match(r"([\d.]+) ns", [c.strip() for c in row.split("|")][col]).group(1))
+def col16_read_access(corner="ss", temp=125) -> float:
+    """The col16 read-access bench (benches/read_access), simulated here, in ns."""
+    ms = sweep.run_plan([("read_access", [(corner, temp)], {})])
+    got = [m.value for m in ms if m.block == "col16" and m.figure == "read_access"]
+    assert len(got) == 1 and 0 < got[0] < 1e-8, got
+    return got[0] * 1e9
 
 
 def test_read_access_matches_bench_at_spec_point():

@@ -57,7 +57,7 @@ def test_predicted_sigma_scales_with_area():
 
 
 def test_dask_executor_gives_identical_samples():
-    distributed = pytest.importorskip("distributed")
+    import distributed     # the project's `dask` extra (pyproject.toml), installed by the Makefile
     local = _vth([8, 9], tag="local")
     with distributed.LocalCluster(n_workers=2, threads_per_worker=1, processes=True,
                                   dashboard_address=None) as cluster, distributed.Client(cluster) as client:

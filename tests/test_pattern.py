@@ -12,11 +12,10 @@ FAULT = (1, 2, "A")    # row, column, file of the opened read-access gate
 
 
 @pytest.fixture(scope="module")
-def runs():
-    """The clean block and the block with one read-access gate tied off, simulated together."""
-    clean = pattern.jobs(*pattern.CI_POINT)[0]
-    fault = pattern.jobs(*pattern.CI_POINT, faults={"read_gate_open": FAULT}, tag="read_gate_open_")[0]
-    return dict(zip(("clean", "fault"), runner.run([clean, fault])))
+def runs(pattern_runs):
+    """The clean block and the block with one read-access gate tied off (conftest.py, FAULT)."""
+    assert pattern_runs["fault"].job.params["faults"] == {"read_gate_open": FAULT}
+    return pattern_runs
 
 
 def test_pattern_passes_on_the_trimmed_block(runs):

@@ -31,12 +31,14 @@ def test_1v2_limits_are_the_hand_derivation():
 
 
 def test_a_resize_changes_the_derivation_not_the_frozen_limit():
-    # the derivation really depends on the sizes it is given (today's acc moves the write-trip figure),
-    # while the yaml keeps the frozen figure
-    today = hand.low_supply_limits(hand.cell_vts())
+    # the derivation really depends on the sizes it is given (today's acc moves the write-trip figure; if
+    # today's sizes are the freeze's, a wider access device must), while the yaml keeps the frozen figure
+    other = hand.cells.nominal()
+    if other == hand.LIMIT_SIZES_1V2:
+        acc = hand.LIMIT_SIZES_1V2["cell8t"]["acc"]
+        other = hand.cells.with_sizes(cell8t={"acc": {"w": round(acc["w"] * 1.3, 2), "l": acc["l"]}})
+    today = hand.low_supply_limits(hand.cell_vts(sizes=other), other)
     _, frozen = hand.frozen_low_supply_limits()
-    if hand.LIMIT_SIZES_1V2 == hand.cells.nominal():
-        pytest.skip("today's sizes are the sizes of the freeze")
     assert today["write_trip"][0] != frozen["write_trip"][0]
     assert ROWS12["write_trip"].limit == frozen["write_trip"][0]
 
@@ -110,7 +112,7 @@ def test_low_supply_check_borrows_only_the_missing_supply_free_rows(tmp_path, mo
         ("retention_voltage", "mc", "27", "schematic", "40", "0.2", "V"),
         ("hold_snm", "tt", "27", "schematic", "1", "0.7", "V"),
         ("area_8t", "layout", "27", "layout", "1", "11.18", "um2"))]
-    monkeypatch.setattr(results, "read_all", lambda folder=None: rows)
+    monkeypatch.setattr(results, "read_all", lambda folder=None, **_: rows)
     low = [dict(block="cell8t", figure="retention_voltage", corner="tt", temp_c="27")]
     got = results.borrowed_rows(ROWS12, low)
     assert sorted((d["block"], d["figure"], d["corner"]) for d in got) == [

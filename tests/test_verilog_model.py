@@ -1,16 +1,14 @@
 """The behavioural Verilog model (views/twin_rf16x8.v) against the Python register-file model and the
 transistor-level pattern test: the same vectors (regfile_model.pattern_vectors), the same timing
 convention (views/twin_rf16x8_pins.md), identical read data."""
-import shutil
 import subprocess
 
 import pytest
 
-from latchmargin import BUILD, ROOT, regfile_model, runner
+from latchmargin import BUILD, ROOT, regfile_model
 from latchmargin.benches import pattern
 
 MODEL = ROOT / "views" / "twin_rf16x8.v"
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
 
 
 def make_testbench(rows: int, cols: int, vectors) -> str:
@@ -82,15 +80,10 @@ def test_verilog_differs_when_vectors_differ():
     assert verilog_reads(rows, cols, changed) != regfile_model.expected_reads(rows, cols, vectors)
 
 
-def test_verilog_matches_transistor_pattern():
-    """Identical read data to the transistor-level pattern test's sampled reads, when that run (of the
-    netlist as it renders now) is in build/ (tests/test_pattern.py makes it)."""
+def test_verilog_matches_transistor_pattern(pattern_runs):
+    """Identical read data to the transistor-level pattern test's sampled reads (this session's run of the
+    clean 4x4 block, the conftest fixture tests/test_pattern.py shares)."""
     rows, cols = pattern.SHORT
-    job = pattern.jobs(*pattern.CI_POINT)[0]
-    workdir = BUILD / "runs" / job.bench / job.name
-    deck, log = workdir / "deck.spice", workdir / "ngspice.log"
-    if not (log.exists() and deck.exists() and deck.read_text() == runner.render(job, workdir)):
-        pytest.skip("no transistor-level pattern run of the current netlist in build/ (run tests/test_pattern.py)")
-    sim = runner.Result(job, runner.parse(job, log.read_text(), log), workdir, 0)
-    vectors = job.params["vectors"]
-    assert pattern.sampled_reads(sim) == verilog_reads(rows, cols, vectors)
+    sim = pattern_runs["clean"]
+    assert sim.job.params["rows"] == rows and sim.job.params["cols"] == cols
+    assert pattern.sampled_reads(sim) == verilog_reads(rows, cols, sim.job.params["vectors"])

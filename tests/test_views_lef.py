@@ -1,20 +1,14 @@
 """LEF views read back by OpenROAD: macro size and pins against the layouts (cells built here; the block at
-4x4; the committed 16x8 LEF against the pin table, and against the 16x8 layout if the views step built it)."""
-import importlib.util
+4x4; the committed 16x8 LEF against the pin table and the 16x8 layout built here)."""
 import re
-import shutil
 
 import pytest
 
-from latchmargin import BUILD
 from latchmargin.benches import pattern
 from latchmargin.layout import cell8t, twin_cell, twin_rf
 from latchmargin.views import lef, symbol
 
-pytestmark = pytest.mark.skipif(not (shutil.which("openroad") and shutil.which("magic")),
-                                reason="openroad or magic not on PATH")
 BLOCK_STEM = f"twin_rf{pattern.FULL[0]}x{pattern.FULL[1]}"
-HAVE_BLOCK = importlib.util.find_spec("latchmargin.layout.block") is not None
 
 
 @pytest.fixture(scope="module")
@@ -74,7 +68,6 @@ def test_array_lef_4x4_matches_gds(tmp_path):
     assert lef.compare(m, lay.name, twin_rf.pins(4, 4), (x2 - x1, y2 - y1), lambda p: symbol.direction(v, p)) == []
 
 
-@pytest.mark.skipif(not HAVE_BLOCK, reason="latchmargin.layout.block not landed yet")
 def test_block_lef_4x4_matches_layout(tmp_path):
     path, lay, v = lef.write_block(tmp_path, 4, 4, lef.block_layout(tmp_path / "blk", 4, 4))
     x1, y1, x2, y2 = lef.gds_bbox(lay.gds)
@@ -83,17 +76,13 @@ def test_block_lef_4x4_matches_layout(tmp_path):
                        lambda p: symbol.direction(v, p)) == []
 
 
-@pytest.mark.skipif(not (symbol.VIEWS / f"{BLOCK_STEM}.lef").exists(), reason="no committed block LEF yet")
 def test_committed_block_lef(tmp_path):
-    """The committed 16x8 LEF: pin set = the pin table; size = the 16x8 layout the views step built, if here."""
+    """The committed 16x8 LEF: pin set = the pin table; size = the 16x8 layout, built here."""
     path = symbol.VIEWS / f"{BLOCK_STEM}.lef"
+    assert path.exists(), f"{path} missing: run `python -m latchmargin views`"
     m = lef.read_openroad([path], tmp_path)[pattern.BLOCK]
     v = lef.block_view(*pattern.FULL)
-    gds = BUILD / "views" / f"block_{pattern.FULL[0]}x{pattern.FULL[1]}" / f"{pattern.BLOCK}.gds"
-    if gds.exists():
-        x1, y1, x2, y2 = lef.gds_bbox(gds)
-        size = (x2 - x1, y2 - y1)
-    else:
-        size = m.size          # no 16x8 layout in this checkout: the pins are still checked
-    assert lef.compare(m, pattern.BLOCK, pattern.pins(*pattern.FULL), size,
+    lay = lef.block_layout(tmp_path / "blk", *pattern.FULL)
+    x1, y1, x2, y2 = lef.gds_bbox(lay.gds)
+    assert lef.compare(m, pattern.BLOCK, pattern.pins(*pattern.FULL), (x2 - x1, y2 - y1),
                        lambda p: symbol.direction(v, p)) == []

@@ -1,13 +1,11 @@
 """The committed xschem symbols netlist (xschem -n -s -q -x) with the subckt's pins, in order."""
 import re
-import shutil
 
 import pytest
 
 from latchmargin.benches import pattern
 from latchmargin.views import symbol
 
-pytestmark = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
 
 
 @pytest.fixture(scope="module")

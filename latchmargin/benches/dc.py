@@ -137,13 +137,12 @@ def main(args) -> bool:
     vdd = getattr(args, "vdd", None) or spec.NOMINAL_VDD
     runs = run_with_results(all_benches, corner="tt", temp=27, full=full, vdd=vdd)
     measured = [m for _, _, ms in runs for m in ms]
-    results.write("dc", to_figures(measured, vdd), spec.load(spec.path_for(vdd)), results.folder_for(vdd))
-    if spec.tag(vdd):   # a low-supply mode: figures only (reports/vdd_1v2.md); plots and dc.md are 1.8 V's
-        rows = spec.load(spec.path_for(vdd))
-        return all(rows[m.figure].passes(m.value) for m in measured if m.figure in rows)
-    plots(runs)
-    report(runs, full)
-    return True
+    rows = spec.load(spec.path_for(vdd))
+    results.write("dc", to_figures(measured, vdd), rows, results.folder_for(vdd))
+    if not spec.tag(vdd):   # a low-supply mode: figures only (reports/vdd_1v2.md); plots and dc.md are 1.8 V's
+        plots(runs)
+        report(runs, full)
+    return bool(measured) and not any(results.fails(m, rows) for m in measured)
 
 
 def plots(runs) -> None:

@@ -18,7 +18,7 @@ TEMPLATE = "mismatch.spice.j2"
 DEVICES = [{"kind": "n", "w": 0.42, "l": 0.15}, {"kind": "p", "w": 0.42, "l": 0.15},
            {"kind": "n", "w": 0.84, "l": 0.15}]
 
-_CONT = tech.PDK_DIR / "libs.tech" / "combined" / "continuous"
+_CONT = tech.MODEL_DIR / "continuous"
 
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", devices=None):

@@ -32,7 +32,7 @@ import os
 import re
 from pathlib import Path
 
-from latchmargin import cells
+from latchmargin import cells, rel
 from latchmargin.layout import Layout, drc, extract, lvs, magic, periphery, twin_rf
 from latchmargin.layout.magic import Drawing, Rect
 
@@ -521,8 +521,7 @@ def simulate_op(path: Path, rows: int, cols: int) -> float:
     with PC low the read bitlines float, and at 16 rows the operating point puts them at ~1.1 V, where
     each sense inverter conducts ~6.5 uA (105 uA on the 16x8 block, measured)."""
     from latchmargin.benches import pattern
-    (Path(path).parent / ".spiceinit").write_text(pattern.SPICEINIT)
-    return extract.simulate(path, "twin_rf", _pins(rows, cols), high=("PC",))
+    return extract.simulate(path, "twin_rf", _pins(rows, cols), high=("PC",), spiceinit=pattern.SPICEINIT)
 
 
 def _expand(text: str, top: str) -> dict:
@@ -633,7 +632,7 @@ def main(args=None) -> bool:
             check(f"block {tag}: {mode.upper()} extraction, subckt twin_rf, pins in order, devices"
                   + (", op" if idd is not None else ""),
                   pins_ok and got == want and (idd is None or 0 < idd < IDLE_IDD_MAX),
-                  f"`{p.relative_to(BUILD.parent)}` ({p.stat().st_size / 1e6:.1f} MB); pins in pattern.pins "
+                  f"`{rel(p)}` ({p.stat().st_size / 1e6:.1f} MB); pins in pattern.pins "
                   f"order: {pins_ok}; devices {sum(got.values())} (layout, parallel fingers merged) vs "
                   f"{sum(want.values())} (schematic); {op}")
         figs += [Figure("block" + tag, "drc_magic_errors", "layout", 27, m.total, "count"),

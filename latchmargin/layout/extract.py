@@ -88,7 +88,7 @@ def devices(spice_text: str) -> dict:
 
 
 def simulate(path: Path, cell: str, pins: list[str], vdd: float = 1.8, corner: str = "tt",
-             high: tuple = ()) -> float:
+             high: tuple = (), spiceinit: str = "") -> float:
     """Prove an extracted netlist simulates with the sky130 combined library: a DC operating point with
     VDD and the pins in `high` at vdd, every other pin at 0 V; returns the supply current (A). Raises on any ngspice failure
     or on a device that is not nfet_01v8 / pfet_01v8."""
@@ -104,6 +104,8 @@ def simulate(path: Path, cell: str, pins: list[str], vdd: float = 1.8, corner: s
     lines += [".control", "op", 'echo "LM idd=$&i(V_VDD)"', ".endc", ".end"]
     deck = path.with_name(path.stem + "_op.spice")
     deck.write_text("\n".join(lines) + "\n")
+    # its own .spiceinit (one thread, plus `spiceinit`): ngspice would otherwise read ~/.spiceinit
+    (deck.parent / ".spiceinit").write_text(runner.SPICEINIT + spiceinit)
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
                        timeout=300, stdin=subprocess.DEVNULL)
     text = p.stdout + "\n" + p.stderr

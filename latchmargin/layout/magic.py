@@ -5,13 +5,12 @@ one shape of the generated layout (remove, move, resize, add) before the Tcl is 
 """
 from __future__ import annotations
 
-import os
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from latchmargin import cells
+from latchmargin import cells, tech
 from latchmargin.layout import Layout
 
 GRID = 0.005
@@ -105,8 +104,7 @@ def run(script: str, out_dir: Path, stem: str) -> str:
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{stem}.tcl"
     path.write_text(script)
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
-        "libs.tech" / "magic" / "sky130A.magicrc"
+    rc = tech.MAGICRC
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), path.name], cwd=out_dir,
                        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
     log = p.stdout + p.stderr

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from latchmargin import BUILD, REPORTS, results, runner, spec
+from latchmargin import BUILD, REPORTS, rel, results, runner, spec
 from latchmargin.layout import drc, extract, lvs, peers
 
 CELLS = {"cell8t": "area_8t", "twin_cell": "area_twin", "cell10t": "area_10t"}
@@ -39,10 +39,7 @@ CELL_EXPECT = {
 }
 
 
-def _rel(p) -> str:
-    """A build path as the report shows it: relative to the repository, whichever clone ran."""
-    p = Path(p)
-    return str(p.relative_to(BUILD.parent)) if p.is_relative_to(BUILD.parent) else str(p)
+_rel = rel
 
 
 def expect(cell: str) -> dict:

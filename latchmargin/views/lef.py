@@ -14,7 +14,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from latchmargin import BUILD
+from latchmargin import BUILD, tech
 from latchmargin.layout import Layout, magic
 from latchmargin.views import symbol
 
@@ -125,9 +125,7 @@ foreach lib [[ord::get_db] getLibs] {
 
 
 def tech_lef() -> Path:
-    import os
-    return (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref"
-            / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef")
+    return tech.TECH_LEF
 
 
 def read_openroad(lefs: list[Path], workdir: Path) -> dict[str, Macro]:

@@ -33,7 +33,7 @@ import math
 import time
 from dataclasses import dataclass
 
-from latchmargin import REPORTS, ROOT, runner, spec
+from latchmargin import REPORTS, ROOT, rel, results, runner, spec
 from latchmargin.benches import pattern
 
 TEMPLATE = "liberty_block.spice.j2"
@@ -435,12 +435,12 @@ def load(corner: str, temp: float, vdd: float = VDD) -> dict:
 def block_area() -> tuple[float, str]:
     """(um2, where from): the block layout's area if its step has written it, else the array's."""
     import csv
-    path = ROOT / "build" / "results" / "block_layout.csv"
+    path = results.RESULTS / "block_layout.csv"
     if path.exists():
         with path.open() as fh:
             for row in csv.DictReader(fh):
                 if row["figure"] in ("block_area", "area") and row["unit"] == "um2":
-                    return float(row["value"]), f"block layout area from {path.relative_to(ROOT)}"
+                    return float(row["value"]), f"block layout area from {rel(path)}"
     from latchmargin.layout import twin_rf
     a = twin_rf.area_report()["array_with_straps_um2"]
     return a, ("ARRAY area only (latchmargin.layout.twin_rf.area_report: 16x8 twin cells with pin margins); "
