@@ -5,6 +5,7 @@ import argparse
 import importlib
 import sys
 import time
+import traceback
 
 # step -> (module:function, help). Each function takes the parsed args and returns True on success.
 STEPS = {
@@ -46,7 +47,12 @@ def _call(step: str, args) -> bool:
             return False
         raise
     t0 = time.time()
-    ok = bool(getattr(m, fn)(args))
+    try:
+        ok = bool(getattr(m, fn)(args))
+    except Exception as e:    # the step fails naming what broke; the sign-off's other steps still run
+        traceback.print_exc()
+        print(f"[{step}] FAILED: {type(e).__name__}: {e}")
+        return False
     print(f"[{step}] {'done' if ok else 'FAILED'} in {time.time() - t0:.0f} s")
     return ok
 

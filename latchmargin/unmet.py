@@ -150,7 +150,7 @@ def collect(folder: Path | None = None, outcomes: dict | None = None, brief_path
     for d in faults:
         if results.value(d) != 1:
             lines.append(Line("fault", d["block"], "NOT CAUGHT by its check"))
-    _, data = results.judged(spec.SPEC_FILE, folder)
+    data = results.read_all(folder or results.RESULTS)     # `measured:` names its block where it matters
     for key, item in brief["items"].items():
         gap = proof_gap(item, status, data, faults, outcomes)
         if gap:

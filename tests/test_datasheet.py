@@ -44,3 +44,23 @@ def test_block_area_per_bit_counts_both_files():
     row = next(ln for ln in text.splitlines() if ln.startswith("| block16x8 (area_block)"))
     assert "| 256 | 36.05 |" in row
     assert "| cell8t (area_8t) | 11.18 | 1 | 11.18 |" in text
+
+
+def test_the_twin_register_file_is_credited_with_its_own_cells_only(tmp_path, monkeypatch):
+    """The datasheet step reads the results the way the check judges them (results.judged): the 10T's
+    column mate and the 6T, in their own steps' CSVs, never stand for the twin register file's rows."""
+    from latchmargin import results
+    monkeypatch.setattr(results, "RESULTS", tmp_path / "results")
+    monkeypatch.setattr(datasheet, "REPORTS", tmp_path / "reports")
+    F = results.Figure
+    results.write("dc", [F("cell8t", "hold_snm", "tt", 27, 0.70, "V"), F("cell8t", "write_trip", "tt", 27, 0.65, "V")])
+    results.write("cell10t", [F("cell10t_colmate", "hold_snm", "tt", 27, 0.45, "V")])
+    results.write("cell6t_p3", [F("cell6t_p3", "write_trip", "tt", 27, 0.31, "V")])
+    results.write("layout", [F("cell10t", "area_10t", "layout", 27, 13.27, "um2", netlist="layout")])
+    assert not datasheet.main()       # rows missing: the step's verdict is FAIL
+    text = (tmp_path / "reports" / "datasheet.md").read_text()
+    hold = text[text.index("### hold_snm"):text.index("### write_trip")]
+    trip = text[text.index("### write_trip"):text.index("### read_access")]
+    assert "700 mV (cell8t)" in hold and "cell10t" not in hold and "450 mV" not in hold
+    assert "650 mV (cell8t)" in trip and "cell6t_p3" not in trip and "310 mV" not in trip
+    assert "cell10t" not in text[text.index("## Area per bit"):]

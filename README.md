@@ -10,19 +10,44 @@ them (no 6T read butterfly on an 8T cell), over corners, with Monte Carlo mismat
     make signoff     # the main job: sign-off of the twin register file; reports in reports/
     make test        # the tests (CI runs exactly this, via .ci/run)
 
-Both create `.venv` and install numpy, scipy, pandas, matplotlib, Jinja2, PyYAML and pytest from PyPI.
-ngspice, magic, netgen and klayout are taken from PATH, the models from `$PDK_ROOT/$PDK` (default
-`/opt/pdk`, `sky130A`); a missing tool stops the run at once with its name (`make tools`).
+Both create `.venv` and install numpy, scipy, pandas, matplotlib, Jinja2, PyYAML, pytest and dask's
+`distributed` from PyPI. ngspice, magic, netgen, klayout, openroad, sta, xschem and iverilog are taken from
+PATH (`.ci/run` installs from Debian those that Debian has and the machine lacks), the kit from
+`$PDK_ROOT/$PDK` (default `/opt/pdk`, `sky130A`): every path into the kit and every program is named in
+`latchmargin/tech.py`, and a missing one stops every step at once, naming it, before any tool runs
+(`make tools`; `PDK=nokit make tools` says `process kit 'nokit' not found`).
+
+`make test` writes everything (results, reports, runs) under `build/test`, never into the committed
+`reports/` or `views/`; each run starts from empty results, so what it judges is what it measured.
 
 Other targets: `make check` (every figure beside its limit, non-zero on FAIL or a missing row),
-`make hand`, `make dc`, `make tran`, `make corners`, `make mc` (40 samples), `make mc1000`,
+`make unmet` (the last `make test`'s unmet list), `make release` (a tag, refused while the unmet list holds
+a line), `make hand`, `make dc`, `make tran`, `make corners`, `make mc` (40 samples), `make mc1000`,
 `make bench-mc`, `make layout`. Each is also `python -m latchmargin <step> --help`.
+
+## The unmet list
+
+Every `make test` ends by printing the unmet list (`python -m latchmargin unmet`, from a shell trap, so a
+failing pytest prints it too). It holds exactly:
+- `row FILE:ROW`: a row of a spec file (`spec/twin_rf.yaml`, `twin_rf_1v2.yaml`, `cell10t.yaml`,
+  `cell6t_p3.yaml`) that this run measured failing (worst value, block, corner, how many points fail,
+  limit and brief figure) or never measured where the row applies (MISSING);
+- `fault NAME`: a planted fault its check did not catch in this run;
+- `brief ID`: an item of the brief's checklist, `spec/brief.yaml`, not proven in this run: each item names
+  the tests that must pass, the rows that must be met, the figures that must be measured or the faults that
+  must be caught; an item marked `unbuilt` says why and which issue builds it.
+It is empty only when every row is met and the whole brief built. A row on it is a miss, never a waiver:
+CI passes while each failing or missing row is a `known_misses` entry of `spec/brief.yaml` (with its
+measured reason), and fails on any other (`tests/test_ci_signoff.py`), or on a known miss that now passes
+(the entry must go). Every stage of the short sign-off has its own verdict, asserted by name
+(`test_stage_passed[...]`).
 
 ## Where things are
 
 | what | where |
 |---|---|
 | specification tables (the one place for limits) | `spec/twin_rf.yaml` (1.8 V, the brief), `spec/twin_rf_1v2.yaml` (1.2 V mode, limits from `hand.low_supply_limits`), `spec/cell6t_p3.yaml`, `spec/cell10t.yaml` |
+| the brief's checklist and the known misses; the unmet list | `spec/brief.yaml`; `latchmargin/unmet.py` |
 | cells (SPICE templates) and their sizes | `latchmargin/cells/` (`cell8t`, `twin_cell`, `cell6t_p3`, `cell10t` + `vvdd_switch`, `sizes.yaml`, `periphery`, `twin_rf` block) |
 | benches: one module + one template each | `latchmargin/benches/` (hold_snm, half_select, write_trip, ncurve, leakage, retention, read_disturb, oppoint, read_access, transfer, write_time, pattern, block_timing, mismatch, read_snm, assist_column, read_divided) |
 | the ngspice runner | `latchmargin/runner.py` |
@@ -32,7 +57,7 @@ Other targets: `make check` (every figure beside its limit, non-zero on FAIL or 
 | layout generators (Python writing Magic Tcl) | `latchmargin/layout/` (`cell8t.py`, `twin_cell.py`, `cell6t_p3.py`, `cell10t.py`, `tiling.py`, `twin_rf.py` array, `periphery.py`, `block.py` the whole block) |
 | layout sign-off (Magic/KLayout DRC, netgen LVS, extraction, peers) | `latchmargin/layout/{drc,lvs,extract,peers,signoff}.py` |
 | planted faults | `latchmargin/faults.py` -> `reports/faults.md` |
-| the short sign-off CI runs | `latchmargin/ci.py`, `tests/test_ci_signoff.py` |
+| the short sign-off CI runs | `latchmargin/ci.py` (its stages), `tests/test_ci_signoff.py`, planted stage failures `tests/test_ci_stages.py` |
 | block pins and timing convention | `views/twin_rf16x8_pins.md`; behavioural model `views/twin_rf16x8.v` |
 | views (generated, committed) | `views/*.sym` (xschem), `views/*.lef`, `views/*.lib` (Liberty per corner: `*_1v80.lib`, and `*_1v20.lib` of the 1.2 V mode, `make lowvdd`); generators in `latchmargin/views/` |
 | datasheet and cell comparison | `latchmargin/datasheet.py` -> `reports/datasheet.md`; `latchmargin/compare.py` -> `reports/cell_compare.md` |
