@@ -72,6 +72,9 @@ STAGES = [
 ]
 
 
+LAST: dict = {}     # the last full run's verdicts, for the test session's closing summary (tests/conftest.py)
+
+
 def main(args=None, stages=None) -> dict:
     """Run the stages; returns {stage: (verdict, seconds, error)} (a stage that raises: False and its error)."""
     state, out = {}, {}
@@ -87,6 +90,9 @@ def main(args=None, stages=None) -> dict:
         print(f"[ci] {name}: {'ok' if good else 'FAILED'} in {time.time() - t0:.0f} s" + (f" ({err})" if err else ""),
               flush=True)
     print("[ci] stage times: " + ", ".join(f"{n} {t:.0f} s" for n, (_, t, _) in out.items()))
+    if stages is None:
+        LAST.clear()
+        LAST.update(out)
     return out
 
 

@@ -34,6 +34,14 @@ def pytest_runtest_logreport(report):
             _outcomes[report.nodeid] = report.outcome if report.when == "call" else f"{report.outcome} in {report.when}"
 
 
+def pytest_terminal_summary(terminalreporter):
+    from latchmargin import ci
+    if ci.LAST:     # the short sign-off's stages, each with its verdict and time (pytest hides their log)
+        terminalreporter.write_line("short sign-off stages: " + "; ".join(
+            f"{n} {'ok' if ok else 'FAILED'} {t:.0f} s" + (f" ({err})" if err else "")
+            for n, (ok, t, err) in ci.LAST.items()))
+
+
 def pytest_sessionfinish(session):
     p = unmet.outcomes_path()
     p.parent.mkdir(parents=True, exist_ok=True)

@@ -104,7 +104,11 @@ def test_limits_within_a_factor_of_2_of_the_brief_with_a_reason():
 
 
 def test_no_march_native():
+    """No file that builds or runs anything (Makefile, CI script, Python, shell, Tcl, pyproject) passes
+    gcc the native-architecture flag (the brief's own text may name it)."""
     flag = "-march=" + "native"
     files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
-    hits = [f for f in files if (ROOT / f).is_file() and flag in (ROOT / f).read_text(errors="ignore")]
+    built = [f for f in files if f in ("Makefile", "pyproject.toml", ".ci/run") or f.endswith((".py", ".sh", ".tcl", ".mk"))]
+    assert "Makefile" in built and ".ci/run" in built
+    hits = [f for f in built if flag in (ROOT / f).read_text(errors="ignore")]
     assert not hits, hits

@@ -116,16 +116,15 @@ width; at minimum width the copy fails at slow-n corners, a planted fault the be
 `make test` (unit tests plus the short sign-off in `tests/test_ci_signoff.py`) is parallel over the CPUs
 the process may use (`runner.workers()`; `LM_WORKERS=n` caps the ngspice processes), and never runs more
 ngspice processes than 80 % of the free memory holds (`runner.slots`, `Job.mem_gb`: a whole-block
-transient is ~3 GB). Measured on clean clones (2026-12-16), pinned to 2 of 8 cores (`taskset -c 0,1`)
-while the other 6 ran sign-off steps:
-- CI Monte Carlo at tt 27 C and each margin's worst corner: 182 passed, 1 xfailed (the area rows),
-  23.9 min wall; the short sign-off fixture 12.6 min of it.
-- Now (each margin at tt 27 C and its two worst corners, as issue 5 asks): 2 failed (since mended),
-  181 passed, 1 xfailed, 91 min wall, the fixture 63 min; but the other 6 cores were running six 3 GB
-  whole-block Liberty transients, and the same tests ran ~3x slower than in the first run (threshold
-  Monte Carlo test 52 s -> 145 s). The landing's own CI runs alone on its machine; the last clean-clone run
-  of this session is in its closing note.
-Not yet measured on a quiet 2-core machine with the two-extreme plan: if it exceeds 60 minutes, trim
-`montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C, read access and transfer at ss -40 C).
-The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is what made 2 cores enough: before it, the
-Monte Carlo write trip cost ~17 s of CPU per sample instead of ~0.8 s (reports/write_trip_step.md).
+transient is ~3 GB). pytest closes with a line of the short sign-off's stages, each with its verdict and
+time. Measured on clean clones, `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (2 of 8 cores,
+the other 6 nearly idle), 2026-12-16:
+- before the unmet list (fb75745): 186 passed, 1 xfailed, pytest 30.3 min, the short sign-off 22 min;
+- with it (every spec file's rows measured: the 6T and 10T at tt 27 / ss 125 C, the 1.2 V benches at the
+  three CI corners and its Monte Carlo at its worst corners, the write checked per Monte Carlo sample):
+  236 tests, pytest 42.0 min, the short sign-off 31.5 min of it (hand 1, corners 3.7, layout 0.5, Monte
+  Carlo 14.8, faults 2.5, 6T 1, 10T 1.1, 1.2 V benches 3, 1.2 V Monte Carlo 5 min).
+If it grows past 60 minutes, trim `montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C,
+read access and transfer at ss -40 C). The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is
+what made 2 cores enough: before it, the Monte Carlo write trip cost ~17 s of CPU per sample instead of
+~0.8 s (reports/write_trip_step.md).
