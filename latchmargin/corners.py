@@ -51,9 +51,9 @@ def table(ms, rows) -> list[str]:
     return out
 
 
-def verdict(ms, rows, benches=None, points=None, out=print) -> bool:
+def verdict(ms, rows, points=None, out=print) -> bool:
     """True when every figure passes its row where the row applies, every functional figure says the
-    circuit worked, and (given) every bench produced figures at every point."""
+    circuit worked, and (given) every point produced figures."""
     bad = [m for m in ms if results.fails(m, rows)]
     for m in bad[:10]:
         out(f"  FAIL {m.block} {m.figure} {m.corner} {m.temp_c:g} C = {results.fmt(m.value, m.unit)}")

@@ -169,8 +169,9 @@ def borrowed_rows(rows: dict, data: list[dict]) -> list[dict]:
     have = {(d["block"], d["figure"], d["corner"], float(d["temp_c"])) for d in data}
     nominal = read_all(RESULTS, exclude=_OWN_STEMS)
     return [{**d, "block": d["block"] + SUPPLY_FREE[d["figure"]]} for d in nominal
-            if not d["block"].startswith(OTHER_CELLS) and d["figure"] in SUPPLY_FREE and d["figure"] in rows and d["netlist"] in ("schematic", "layout")
-            and d["samples"] in ("", "1") and (d["block"], d["figure"], d["corner"], float(d["temp_c"])) not in have]
+            if not d["block"].startswith(OTHER_CELLS) and d["figure"] in SUPPLY_FREE and d["figure"] in rows
+            and d["netlist"] in ("schematic", "layout") and d["samples"] in ("", "1")
+            and (d["block"], d["figure"], d["corner"], float(d["temp_c"])) not in have]
 
 
 def check(folder: Path | None = None, spec_rows: dict | None = None, complete: bool = False,

@@ -4,8 +4,6 @@ Each is a brief item's proof (spec/brief.yaml)."""
 import re
 import subprocess
 
-import pytest
-
 from latchmargin import ROOT, corners, spec, sweep, tech
 from latchmargin.benches import pattern
 from latchmargin.layout import lvs
