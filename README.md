@@ -123,7 +123,10 @@ the other 6 nearly idle), 2026-12-16:
 - with it (every spec file's rows measured: the 6T and 10T at tt 27 / ss 125 C, the 1.2 V benches at the
   three CI corners and its Monte Carlo at its worst corners, the write checked per Monte Carlo sample):
   236 tests, pytest 42.0 min, the short sign-off 31.5 min of it (hand 1, corners 3.7, layout 0.5, Monte
-  Carlo 14.8, faults 2.5, 6T 1, 10T 1.1, 1.2 V benches 3, 1.2 V Monte Carlo 5 min).
+  Carlo 14.8, faults 2.5, 6T 1, 10T 1.1, 1.2 V benches 3, 1.2 V Monte Carlo 5 min); a second clean clone
+  of the final code, 236 passed, pytest 47.1 min, `.ci/run` 48 min, the short sign-off 35 min (stages:
+  hand 24 s, corners 208, layout 55, Monte Carlo 944, faults 136, 6T 70, 10T 89, 1.2 V benches 206,
+  1.2 V Monte Carlo 370 s).
 If it grows past 60 minutes, trim `montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C,
 read access and transfer at ss -40 C). The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is
 what made 2 cores enough: before it, the Monte Carlo write trip cost ~17 s of CPU per sample instead of
