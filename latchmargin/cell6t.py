@@ -48,7 +48,7 @@ def extracted_figures(pex) -> list[Figure]:
 
 def run(points=POINTS, full=False):
     """The benches at `points`, the layout sign-off and the extracted re-simulation; rows to
-    build/results/cell6t_p3.csv, reports/cell6t_p3.md. Returns (figures, layout figures, sign-off)."""
+    build/results/cell6t_p3.csv, reports/cell6t_p3.md. Returns (figures, layout and extracted figures, sign-off)."""
     rows = spec.load(SPEC_FILE)
     ms = sweep.run_plan(plan(points), full=full)
     figs = [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit) for m in ms]

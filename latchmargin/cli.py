@@ -26,7 +26,7 @@ STEPS = {
     "cell6t":   ("latchmargin.cell6t:main", "pseudo three-port 6T cell: read/hold SNM, write, read access, leakage, retention at the worst corners, layout -> reports/cell6t_p3.md"),
     "compare":  ("latchmargin.compare:main", "6T pseudo-3-port vs 8T (vs 10T) from the results -> reports/cell_compare.md"),
     "faults":   ("latchmargin.faults:main", "planted faults through the checks that must catch them -> reports/faults.md"),
-    "ci":       ("latchmargin.ci:cli", "the short sign-off CI runs: corners, layout, 40-sample Monte Carlo, faults"),
+    "ci":       ("latchmargin.ci:cli", "the short sign-off CI runs (latchmargin.ci.STAGES): every stage's verdict, every spec file's rows"),
     "lowvdd":   ("latchmargin.lowvdd:main", "1.2 V mode: every bench at every corner and Monte Carlo at 1.2 V -> reports/vdd_1v2.md"),
     "liberty":  ("latchmargin.views.liberty:main", "Liberty views of the 16x8 block per corner -> views/*.lib, reports/liberty.md"),
     "cell10t":  ("latchmargin.cell10t:main", "10T cell with write assist and divided read bitlines -> reports/cell10t.md"),
