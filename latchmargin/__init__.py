@@ -14,3 +14,38 @@ def rel(path) -> str:
     """A path as a report shows it: relative to the repository when inside it, whichever clone ran."""
     p = Path(path).resolve()
     return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
+class BuildBusy(RuntimeError):
+    pass
+
+
+_held = None   # the open lock file of BUILD while this process holds it
+
+
+def claim_build() -> None:
+    """Hold BUILD for this process and the processes it starts; a second, unrelated process on the same
+    BUILD stops at once naming it, instead of overwriting the first one's runs and results.
+
+    The lock (flock on BUILD/.lock) lasts as long as the process. Children inherit the claim through
+    LM_BUILD_HELD (a step that runs `python -m latchmargin ...` itself); another checkout or LM_BUILD is
+    another lock."""
+    global _held
+    if _held is not None or os.environ.get("LM_BUILD_HELD") == str(BUILD):
+        return
+    import fcntl
+    BUILD.mkdir(parents=True, exist_ok=True)
+    fh = open(BUILD / ".lock", "a+")
+    try:
+        fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        fh.seek(0)
+        who = fh.read().strip() or "another process"
+        fh.close()
+        raise BuildBusy(f"{BUILD} is in use by {who}: wait for it, or give this run its own LM_BUILD")
+    fh.seek(0)
+    fh.truncate()
+    fh.write(f"process {os.getpid()}\n")
+    fh.flush()
+    _held = fh
+    os.environ["LM_BUILD_HELD"] = str(BUILD)

@@ -95,6 +95,14 @@ def main(argv=None) -> int:
     if args.cmd == "tools":
         print(f"tools: {' '.join(tech.TOOLS)} found; kit {tech.PDK_DIR}; models {tech.MODEL_LIB}")
         return 0
+    if args.cmd != "check":
+        # one process per build folder: a second sign-off on the same build/ stops here, naming the first
+        from latchmargin import BuildBusy, claim_build
+        try:
+            claim_build()
+        except BuildBusy as e:
+            print(f"latchmargin: {e}", file=sys.stderr)
+            return 2
     if args.cmd == "check":
         from latchmargin import results
         return 0 if results.check(complete=args.complete, spec_path=args.spec or None) else 1

@@ -16,10 +16,12 @@ Sample k always gets seed k, so any sample re-runs alone and gives the same figu
 """
 from __future__ import annotations
 
+import hashlib
 import math
 import os
 import re
 import subprocess
+import threading
 import time
 from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -27,7 +29,7 @@ from pathlib import Path
 
 import jinja2
 
-from latchmargin import BUILD, PKG, cells, tech
+from latchmargin import BUILD, PKG, cells, claim_build, tech
 
 _env = jinja2.Environment(
     loader=jinja2.FileSystemLoader([str(PKG / "benches"), str(PKG / "cells")]),
@@ -62,21 +64,54 @@ class Job:
     vdd: float = 1.8
     samples: list[int] | None = None   # None: no mismatch; list: Monte Carlo seeds
     expect: list[str] = field(default_factory=list)   # figures that must be printed (per sample)
-    tag: str = ""                 # distinguishes jobs of one bench at one corner
-    timeout: float = 1200
+    tag: str = ""                 # a readable hint in the folder name (uniqueness comes from key())
     mem_gb: float = 0.5           # peak resident memory of its ngspice process (run() keeps the sum in RAM)
     spiceinit: str = ""           # text of a .spiceinit in the run folder (ngspice reads it before the deck)
 
+    def key(self) -> str:
+        """Hash of everything that changes the deck but the samples: template, every parameter (sizes,
+        netlist kind and extracted netlists, faults, stimulus), corner, temperature, supply, .spiceinit.
+        params["data"] (a folder derived from this key) is left out."""
+        what = [self.bench, self.template, self.corner, self.temp, self.vdd, self.spiceinit,
+                {k: v for k, v in self.params.items() if k != "data"}]
+        return hashlib.sha1(_canon(what).encode()).hexdigest()[:10]
+
+    @property
+    def family(self) -> str:
+        """The folder name of this deck without its samples: corner, temperature, supply, tag, netlist
+        kind, then key(). Monte Carlo batches of one job share it (dc.make_job keeps sample data there)."""
+        t = f"{self.temp:g}".replace("-", "m")
+        v = "" if self.vdd == 1.8 else "_" + f"{self.vdd:g}".replace(".", "v")
+        kind = self.params.get("netlist", "")
+        kind = f"_{kind}" if isinstance(kind, str) and kind and kind != "schematic" else ""
+        return f"{self.corner}_{t}C{v}{('_' + self.tag) if self.tag else ''}{kind}_{self.key()}"
+
     @property
     def name(self) -> str:
-        t = f"{self.temp:g}".replace("-", "m")
+        """The run folder's name: family plus the sample range, so no two jobs that differ in anything
+        that changes the deck share a folder (tests/test_runner.py runs a clean and a faulty job side by
+        side)."""
         s = f"_mc{self.samples[0]}-{self.samples[-1]}" if self.samples else ""
-        v = "" if self.vdd == 1.8 else "_" + f"{self.vdd:g}".replace(".", "v")   # own folder per supply
-        return f"{self.corner}_{t}C{v}{('_' + self.tag) if self.tag else ''}{s}"
+        return self.family + s
+
+    @property
+    def workdir(self) -> Path:
+        return BUILD / "runs" / self.bench / self.name
 
     def where(self, sample=None) -> str:
         s = f" sample {sample}" if sample is not None else ""
         return f"bench {self.bench}, corner {self.corner}, {self.temp:g} C{s}"
+
+
+def _canon(x) -> str:
+    """A text of x that is the same for equal values in any process (dict order, tuple/list, Path)."""
+    if isinstance(x, dict):
+        return "{" + ",".join(f"{_canon(k)}:{_canon(v)}" for k, v in sorted(x.items(), key=lambda kv: str(kv[0]))) + "}"
+    if isinstance(x, (list, tuple)):
+        return "[" + ",".join(_canon(v) for v in x) + "]"
+    if isinstance(x, float):
+        return repr(x)
+    return repr(str(x)) if not isinstance(x, (int, bool, type(None))) else repr(x)
 
 
 @dataclass
@@ -136,20 +171,41 @@ def parse(job: Job, text: str, log: Path) -> dict:
 SPICEINIT = "set num_threads=1\n"
 
 
+# Run folders in use by a running job of this process: a second job with the same folder is an error, never
+# a silent overwrite (Job.name makes that impossible for jobs whose decks differ).
+_busy: set = set()
+_busy_lock = threading.Lock()
+
+
 def run_job(job: Job) -> Result:
-    """Render, simulate and parse one job in its own ngspice process."""
-    workdir = BUILD / "runs" / job.bench / job.name
+    """Render, simulate and parse one job in its own ngspice process, in its own folder.
+
+    No wall-clock limit: ngspice ends every analysis by its own counts (DC: itl1/itl2 iterations per
+    point, then gmin and source stepping; transient: itl4 iterations per time point and "timestep too
+    small" below its minimum step), and every control loop of a deck runs a fixed number of times. A run
+    that ends that way is a SimError naming the message (FATAL)."""
+    claim_build()
+    workdir = job.workdir
+    with _busy_lock:
+        if workdir in _busy:
+            raise SimError(f"{job.where()}: run folder {workdir} is in use by another job of this run")
+        _busy.add(workdir)
+    try:
+        return _run_in(job, workdir)
+    finally:
+        with _busy_lock:
+            _busy.discard(workdir)
+
+
+def _run_in(job: Job, workdir: Path) -> Result:
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "deck.spice"
     log = workdir / "ngspice.log"
     deck.write_text(render(job, workdir))
     (workdir / ".spiceinit").write_text(SPICEINIT + job.spiceinit)
     t0 = time.time()
-    try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                           timeout=job.timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{job.where()}: ngspice timed out after {job.timeout} s; deck {deck}")
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     text = p.stdout + "\n" + p.stderr
     log.write_text(text)
     bad = _fatal_re.search(text)
@@ -217,14 +273,20 @@ def run(jobs: list[Job], executor: Executor | None = None, progress=None) -> lis
 
     Monte Carlo jobs are split in batches across the workers; their results are merged back, one Result
     per job, in the order given."""
+    # Monte Carlo jobs split so no batch exceeds MC_BATCH samples: the slow transient benches then
+    # spread over all workers instead of running 40 samples in one process
+    per_job = max(1, workers() // max(1, len(jobs)))
+    parts = [_split(j, max(per_job, math.ceil(len(j.samples or []) / MC_BATCH))) for j in jobs]
+    seen: dict = {}
+    for p in (p for ps in parts for p in ps):
+        if p.workdir in seen:
+            raise SimError(f"{p.where()} and {seen[p.workdir].where()}: two jobs of one run would share the "
+                           f"run folder {p.workdir} (the same deck twice?)")
+        seen[p.workdir] = p
     own = executor is None
     ex = executor or ThreadPoolExecutor(max_workers=slots(jobs))
     try:
-        # Monte Carlo jobs split so no batch exceeds MC_BATCH samples: the slow transient benches then
-        # spread over all workers instead of running 40 samples in one process
-        per_job = max(1, workers() // max(1, len(jobs)))
-        futures = [[ex.submit(run_job, part) for part in
-                    _split(j, max(per_job, math.ceil(len(j.samples or []) / MC_BATCH)))] for j in jobs]
+        futures = [[ex.submit(run_job, part) for part in ps] for ps in parts]
         results = []
         done = 0
         total = sum(len(f) for f in futures)

@@ -13,7 +13,7 @@ os.environ.setdefault("LM_REPORTS", str(Path(os.environ["LM_BUILD"]) / "reports"
 
 import pytest  # noqa: E402
 
-from latchmargin import BUILD, REPORTS, runner, unmet  # noqa: E402
+from latchmargin import BUILD, REPORTS, claim_build, runner, unmet  # noqa: E402
 
 if REPORTS == ROOT / "reports" or BUILD == ROOT / "build":
     raise pytest.UsageError(f"tests must not write the sign-off's folders: LM_BUILD={BUILD}, LM_REPORTS={REPORTS}")
@@ -24,6 +24,7 @@ _outcomes: dict = {}
 
 
 def pytest_sessionstart(session):
+    claim_build()   # a second make test on the same build/test stops here instead of emptying this one's results
     for d in [*BUILD.glob("results*"), REPORTS]:
         shutil.rmtree(d, ignore_errors=True)
 

@@ -26,7 +26,7 @@ def sta(lib: Path) -> str:
     assert exe, "OpenSTA (sta) not on PATH"
     env = {**os.environ, "LM_LIB": str(lib), "LM_TOP": str(CASES / "liberty_top.v")}
     p = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(CASES / "liberty_sta.tcl")],
-                       capture_output=True, text=True, env=env, timeout=120)
+                       capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
     return p.returncode, p.stdout + p.stderr
 
 

@@ -49,8 +49,9 @@ def verilog_reads(rows: int, cols: int, vectors) -> list[tuple]:
     work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text(make_testbench(rows, cols, vectors))
     subprocess.run(["iverilog", "-g2005", "-o", str(work / "sim"), str(work / "tb.v"), str(MODEL)],
-                   check=True, capture_output=True, text=True)
-    out = subprocess.run(["vvp", "-n", str(work / "sim")], check=True, capture_output=True, text=True).stdout
+                   check=True, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    out = subprocess.run(["vvp", "-n", str(work / "sim")], check=True, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL).stdout
     got = {}
     for line in out.splitlines():
         if line.startswith("R "):

@@ -32,8 +32,9 @@ def extracted_netlists() -> dict:
 
 def make_job(bench: str, template: str, block: str, corner="tt", temp=27, samples=None, sizes=None,
              netlist="schematic", extracted=None, expect=(), tag="", vdd=1.8, **params) -> runner.Job:
-    """One job of a DC bench. Sample data files go to params["data"], one folder per (bench, corner,
-    temp, tag) that every Monte Carlo batch shares, one file per sample."""
+    """One job of a DC bench. Sample data files go to params["data"], in the job's family folder (named by
+    everything that changes the deck, runner.Job.family) that every Monte Carlo batch shares, one file per
+    sample."""
     tag = tag or block
     if sizes and sizes != cells.nominal():   # own folders for non-nominal sizes (planted faults)
         tag += "_s" + hashlib.md5(json.dumps(sizes, sort_keys=True).encode()).hexdigest()[:6]
@@ -47,10 +48,10 @@ def make_job(bench: str, template: str, block: str, corner="tt", temp=27, sample
                 raise FileNotFoundError(f"{bench}: extracted netlist {p} not found (run the layout step)")
     elif netlist != "schematic":
         raise ValueError(f"netlist must be 'schematic' or 'extracted', not {netlist!r}")
-    data = BUILD / "runs" / bench / f"{runner.Job(bench, template, corner=corner, temp=temp, vdd=vdd, tag=job.tag).name}_{netlist}" / "data"
+    job.params = params
+    data = BUILD / "runs" / bench / job.family / "data"   # Job.key() leaves params["data"] out
     data.mkdir(parents=True, exist_ok=True)
     params["data"] = str(data)
-    job.params = params
     return job
 
 

@@ -228,7 +228,7 @@ def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="sc
               "samples_at": samples_at, "t_stop": t_stop, "t_step": 100e-12, "t_phase": t_phase,
               "vectors": vectors, "delays_at": delays_at(vectors, rows, cols, t_phase, node)}
     return [runner.Job(bench, template, params, corner, temp, vdd=vdd, samples=samples,
-                       expect=[s[0] for s in samples_at], tag=f"{tag}{rows}x{cols}", timeout=3600,
+                       expect=[s[0] for s in samples_at], tag=f"{tag}{rows}x{cols}",
                        spiceinit=SPICEINIT, mem_gb=mem_gb(rows, cols, extracted=bool(block)))]
 
 

@@ -586,7 +586,7 @@ def picture(layout: Layout, png: Path) -> Path:
     script.write_text(PNG_SCRIPT)
     png.parent.mkdir(parents=True, exist_ok=True)
     subprocess.run(["klayout", "-b", "-r", str(script), "-rd", f"gds={Path(layout.gds).resolve()}",
-                    "-rd", f"png={png.resolve()}"], check=True, capture_output=True, timeout=300,
+                    "-rd", f"png={png.resolve()}"], check=True, capture_output=True,
                    stdin=subprocess.DEVNULL)
     return png
 

@@ -22,7 +22,7 @@ class ToolError(RuntimeError):
     pass
 
 
-def magic(script: str, workdir: Path, name: str, timeout: float = 600) -> str:
+def magic(script: str, workdir: Path, name: str) -> str:
     """Run a Magic Tcl script in batch (sky130A rc file) in workdir; return its log text.
 
     The script must end by printing DONE: a Tcl error part way stops Magic without it."""
@@ -30,8 +30,7 @@ def magic(script: str, workdir: Path, name: str, timeout: float = 600) -> str:
     tcl = workdir / f"{name}.tcl"
     tcl.write_text(script + f'\nputs "{DONE}"\nquit -noprompt\n')
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.MAGICRC), tcl.name],
-                       cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                       timeout=timeout)
+                       cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     text = p.stdout + "\n" + p.stderr
     log = workdir / f"{name}.log"
     log.write_text(text)
@@ -106,8 +105,7 @@ def klayout_drc(layout, workdir: Path | None = None, feol: bool = True, beol: bo
     cmd = ["klayout", "-b", "-r", str(tech.KLAYOUT_DRC), "-rd", f"input={Path(layout.gds).resolve()}",
            "-rd", f"report={report}", "-rd", f"feol={int(feol)}", "-rd", f"beol={int(beol)}",
            "-rd", "offgrid=1", "-rd", "thr=2", "-rd", f"topcell={layout.name}"]
-    p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                       timeout=900)
+    p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = workdir / f"{layout.name}_klayout.log"
     log.write_text(p.stdout + "\n" + p.stderr)
     if p.returncode != 0 or not report.exists():

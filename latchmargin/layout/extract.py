@@ -107,7 +107,7 @@ def simulate(path: Path, cell: str, pins: list[str], vdd: float = 1.8, corner: s
     # its own .spiceinit (one thread, plus `spiceinit`): ngspice would otherwise read ~/.spiceinit
     (deck.parent / ".spiceinit").write_text(runner.SPICEINIT + spiceinit)
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                       timeout=300, stdin=subprocess.DEVNULL)
+                       stdin=subprocess.DEVNULL)
     text = p.stdout + "\n" + p.stderr
     log = deck.with_suffix(".log")
     log.write_text(text)

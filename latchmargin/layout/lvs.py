@@ -59,8 +59,7 @@ def compare(layout_spice: Path, cell_l: str, schematic_spice: Path, cell_s: str,
         p.unlink(missing_ok=True)
     cmd = ["netgen", "-batch", "lvs", f"{layout_spice} {cell_l}", f"{schematic_spice} {cell_s}",
            str(tech.NETGEN_SETUP), str(report), "-json"]
-    p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                       timeout=600)
+    p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (workdir / "netgen.log").write_text(p.stdout + "\n" + p.stderr)
     if not report.exists() or not jpath.exists():
         raise ToolError(f"netgen wrote no report/json; log {workdir / 'netgen.log'}")

@@ -106,7 +106,7 @@ def run(script: str, out_dir: Path, stem: str) -> str:
     path.write_text(script)
     rc = tech.MAGICRC
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), path.name], cwd=out_dir,
-                       stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (out_dir / f"{stem}.magic.log").write_text(log)
     if p.returncode != 0 or "Error" in log and "while executing" in log:

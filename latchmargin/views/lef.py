@@ -138,7 +138,7 @@ def read_openroad(lefs: list[Path], workdir: Path) -> dict[str, Macro]:
     script.write_text("\n".join([f"read_lef {tech_lef()}"] + [f"read_lef {Path(p).resolve()}" for p in lefs])
                       + OPENROAD_DUMP + "exit\n")
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True, timeout=300, cwd=workdir)
+                       capture_output=True, text=True, cwd=workdir)
     log = p.stdout + p.stderr
     (workdir / "read_lef.log").write_text(log)
     ours = [ln for ln in log.splitlines() if ("ERROR" in ln or "WARNING" in ln) and "tlef" not in ln]
@@ -167,7 +167,7 @@ def gds_bbox(gds: Path) -> tuple[float, float, float, float]:
     with tempfile.NamedTemporaryFile("w", suffix=".py", delete=False) as f:
         f.write(code)
     p = subprocess.run(["klayout", "-b", "-rd", f"gds={Path(gds).resolve()}", "-r", f.name],
-                       capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     Path(f.name).unlink()
     m = re.search(r"LM_BBOX (\S+) (\S+) (\S+) (\S+)", p.stdout)
     if not m:

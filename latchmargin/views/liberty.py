@@ -33,7 +33,7 @@ import math
 import time
 from dataclasses import dataclass
 
-from latchmargin import REPORTS, ROOT, rel, results, runner, spec
+from latchmargin import BUILD, REPORTS, ROOT, rel, results, runner, spec
 from latchmargin.benches import pattern
 
 TEMPLATE = "liberty_block.spice.j2"
@@ -60,6 +60,10 @@ LOADS = [0.5e-15, 5e-15, 20e-15]             # DOUT load (F)
 EDGE = 0.1e-9                                 # 0-100% edge of every other input (10-90%: 0.08 ns)
 RAMP = 1 / 0.8                                # 0-100% ramp of a linear edge per 10-90% slew
 BISECT_TOL = 10e-12                           # setup/hold resolution (s)
+# The write search is bounded by rounds, not seconds: one probe per deck (WE) halves a 3.1 ns range to
+# 10 ps in 9 rounds after its 2 end rounds; the DIN searches (8 probes) need 4. A search still open after
+# MAX_ROUNDS is an error naming it.
+MAX_ROUNDS = 16
 FAR = (0, COLS - 1)                           # row at the far end of the bitline, column at the far end of the word line
 
 
@@ -84,7 +88,7 @@ def _params(stim: dict, storage: dict, t_stop: float, c_load: float = LOADS[0], 
 
 
 def _job(tag: str, corner: str, temp: float, params: dict, expect: list[str], vdd: float) -> runner.Job:
-    return runner.Job("liberty", TEMPLATE, params, corner, temp, vdd=vdd, expect=expect, tag=tag, timeout=1800,
+    return runner.Job("liberty", TEMPLATE, params, corner, temp, vdd=vdd, expect=expect, tag=tag,
                       spiceinit=pattern.SPICEINIT, mem_gb=pattern.mem_gb(ROWS, COLS))
 
 
@@ -344,8 +348,11 @@ def search_writes(points, progress=print, vdd: float = VDD) -> dict:
             for s in searches:
                 state[(pt, series, s.name)] = [s.lo, s.hi, "ok"]
     out = {pt: {"wwl_skew": 0.0} for pt in points}
-    step = 0
-    while True:
+    for step in range(MAX_ROUNDS + 1):
+        if step == MAX_ROUNDS:
+            live = [k for k, st in state.items() if st[2] == "ok" and st[1] - st[0] > BISECT_TOL]
+            raise RuntimeError(f"liberty write search: {len(live)} searches not within {BISECT_TOL * 1e12:.0f} ps "
+                               f"after {MAX_ROUNDS} rounds: {live[:4]}")
         jobs, keys = [], []
         for pt in points:
             for series, searches in SERIES.items():
@@ -374,7 +381,6 @@ def search_writes(points, progress=print, vdd: float = VDD) -> dict:
                         st[1], st[2] = st[0], "all_pass"
                     continue
                 st[0], st[1], st[2] = narrow(st[0], st[1], xs, ok)
-        step += 1
     for (pt, series, name), (lo, hi, status) in state.items():
         out[pt][name] = (hi, status)
     return out
@@ -382,7 +388,7 @@ def search_writes(points, progress=print, vdd: float = VDD) -> dict:
 
 # ---- the whole characterization ----
 
-DATA = ROOT / "build" / "liberty"
+DATA = BUILD / "liberty"
 
 
 def characterize(points, progress=print, vdd: float = VDD) -> dict:

@@ -13,7 +13,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from latchmargin import ROOT, cells
+from latchmargin import BUILD, ROOT, cells
 from latchmargin.benches import pattern
 from latchmargin.layout import extract, lvs
 
@@ -60,7 +60,7 @@ def views() -> list[View]:
     """The three views, pins read from the rendered templates (not from a hand-kept list)."""
     out = []
     for cell in ("cell8t", "twin_cell"):
-        text = lvs.schematic(cell, Path(ROOT / "build" / "views")).read_text()
+        text = lvs.schematic(cell, BUILD / "views").read_text()
         out.append(View(cell, cell, f"latchmargin/cells/{cell}.spice.j2", extract.subckt_pins(text, cell)))
     rows, cols = BLOCK
     text = pattern.block_netlist(rows, cols)
@@ -153,7 +153,7 @@ def xschem_netlist(sch: Path, workdir: Path) -> str:
     out.unlink(missing_ok=True)
     p = subprocess.run(["xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x", "-r", "-o", str(workdir),
                         "-N", out.name, "-l", str(workdir / "xschem.log"), str(Path(sch).resolve())],
-                       stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if not out.exists():
         raise RuntimeError(f"xschem wrote no netlist (exit {p.returncode}): {p.stdout}{p.stderr}")
     return out.read_text()

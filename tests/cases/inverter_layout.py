@@ -117,7 +117,7 @@ def build(out_dir, fault: str | None = None) -> Layout:
     script.write_text(tcl(fault) + f"select top cell\nsave {NAME}\ngds write {NAME}.gds\n"
                       'puts "LM_BUILT"\nquit -noprompt\n')
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.MAGICRC), script.name],
-                       cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+                       cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (out / f"{NAME}.build.log").write_text(p.stdout + p.stderr)
     if "LM_BUILT" not in p.stdout:
         raise RuntimeError(f"inverter build failed; log {out / (NAME + '.build.log')}")
