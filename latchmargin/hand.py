@@ -242,7 +242,8 @@ VDSAT_P = 0.5              # Vdsat coefficient (V^(1 - alpha/2)): Vdsat ~ 0.6 V 
 MOBILITY_RATIO = 3.0       # un / up (sizes.yaml reasons with the same "hole mobility about a third")
 DIBL_ETA = 0.06            # V/V: Vt drop per volt of drain bias, sets how off-current falls with VDD
 # (corner, temp) where each row's Vt is taken: typical for the margins' scale, the row's own corners for delay
-LOW_VDD_POINTS = [("tt", 27), ("ss", 125), ("ss", -40)]
+LOW_VDD_POINTS = [("tt", 27)] + sorted({(c, t) for name in ("read_access", "transfer_time")
+                                         for c in spec.load()[name].corners for t in spec.load()[name].temps})
 
 
 def _vt_devices(sizes: dict) -> list[dict]:

@@ -39,7 +39,7 @@ rows:
     brief_limit: 2.0e-9
     unit: s
     corners: [ss]
-    temps: [-40, 125]
+    temps: [-40, 27, 125]   # the brief says "at ss": every temperature of the sweep (was -40/125 only)
     revised_because: ""
   retention_voltage:
     description: lowest supply at which the cell still holds both states (hold SNM > 0)

@@ -44,7 +44,7 @@ rows:
     brief_limit_1v8: 2e-9
     unit: s
     corners: [ss]
-    temps: [-40, 125]
+    temps: [-40, 27, 125]   # the brief says "at ss": every temperature of the sweep (was -40/125 only)
     revised_because: 't ~ C V / Ion(V), alpha-power law (alpha 1.3): nfet transfer stack against the pfet pull-up; the slowest factor over the row''s corners is the pfet at ss -40 C (Vt 0.987 V): x3.98 on the 1.8 V limit'
   retention_voltage:
     description: lowest supply at which the cell still holds both states (hold SNM > 0)
