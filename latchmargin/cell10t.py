@@ -85,8 +85,7 @@ def run(points=POINTS, layout=True):
 
 def works(figs) -> bool:
     """The functional figures (every column mate kept its data, reads and writes completed) say it works."""
-    return bool(figs) and not any(results.functional_fails(f.figure, f.value) or
-                                  (f.figure == "colmate_retained" and f.value != 1.0) for f in figs)
+    return bool(figs) and not any(results.functional_fails(f.figure, f.value) for f in figs)
 
 
 def main(args=None) -> bool:

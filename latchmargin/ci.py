@@ -82,7 +82,11 @@ def main(args=None, stages=None) -> dict:
         t0 = time.time()
         err = ""
         try:
-            good = bool(fn(state))
+            got = fn(state)
+            # a verdict is True or False: a stage that returns its figures, a count or None has not judged
+            good = got is True
+            if not isinstance(got, bool):
+                err = f"returned {type(got).__name__} {str(got)[:60]!r}, not a verdict"
         except Exception as e:   # the stage fails, naming what broke; the later stages still run
             good, err = False, f"{type(e).__name__}: {e}"
             traceback.print_exc()

@@ -47,7 +47,7 @@ def spec_fault(name: str, change: dict, bench: str, figure: str, rows: dict, poi
         return [m for m in ms if not r.passes(m.value)], ms
     bad, ms = failing(_sizes(change))
     clean_bad, _ = failing(cells.nominal())
-    caught = bool(bad) and not clean_bad
+    caught = caught_by_spec(bad, clean_bad)
     from latchmargin.results import fmt
     ev = "; ".join(f"{m.block} {m.corner} {m.temp_c:g}C {figure}={fmt(m.value, m.unit)}" for m in bad[:3]) \
         or "all passed: " + "; ".join(f"{m.block} {m.corner} {m.temp_c:g}C {fmt(m.value, m.unit)}" for m in ms[:3])
@@ -55,6 +55,19 @@ def spec_fault(name: str, change: dict, bench: str, figure: str, rows: dict, poi
         ev += " | clean design also fails: " + "; ".join(f"{m.block} {m.corner} {m.temp_c:g}C" for m in clean_bad[:3])
     return Fault("cell8t" if "cell8t" in change else "row8", name,
                  f"spec check {figure} {r.op} {fmt(r.limit, r.unit)}", caught, ev)
+
+
+def caught_by_spec(fault_fails: list, clean_fails: list) -> bool:
+    """A spec-check fault is caught when at least one of its figures fails the row and the clean design
+    fails none at the same points (a check the clean design fails proves nothing)."""
+    return bool(fault_fails) and not clean_fails
+
+
+def caught_at(fault_wrong: list, clean_wrong: list, planted: set) -> bool:
+    """A pattern-test fault is caught when the faulty block reads wrong bits, every one at the planted
+    address {(file, row, bit)}, and the clean block reads none wrong."""
+    at = {(f.upper(), row, c) for _, f, row, c, _, _ in fault_wrong}
+    return bool(fault_wrong) and not clean_wrong and at == {(f.upper(), r, c) for f, r, c in planted}
 
 
 def all_faults(layout_rows=None) -> list[Fault]:
@@ -95,7 +108,7 @@ def pattern_fault(cell=(1, 2, "a")) -> Fault:
     rc, rb = runner.run([clean, bad])
     mc, mb = pattern.check(rc)["mismatches"], pattern.check(rb)["mismatches"]
     at = {(f.lower(), row, c) for _, f, row, c, _, _ in mb}
-    caught = bool(mb) and not mc and at == {(cell[2], cell[0], cell[1])}
+    caught = caught_at(mb, mc, {(cell[2], cell[0], cell[1])})
     ev = (f"{len(mb)} wrong reads, all at file {cell[2].upper()} row {cell[0]} bit {cell[1]}" if caught else
           f"fault: {len(mb)} wrong reads at {sorted(at)}; clean: {len(mc)} wrong reads")
     return Fault(f"twin_rf {rc.job.params['rows']}x{rc.job.params['cols']}", "read-stack gate opened (block "
@@ -121,7 +134,7 @@ def extracted_pattern_fault(cell=(1, 2)) -> Fault:
                                        rshunt=1e12, tag="fault_ext_gate_"))
     mc, mb = pattern.check(rc)["mismatches"], pattern.check(rb)["mismatches"]
     at = {(f, row, c) for _, f, row, c, _, _ in mb}
-    caught = bool(mb) and not mc and at == {("A", *cell)}
+    caught = caught_at(mb, mc, {("A", *cell)})
     ev = (f"{len(mb)} wrong reads, all at file A row {cell[0]} bit {cell[1]}" if caught else
           f"fault: {len(mb)} wrong reads at {sorted(at)}; clean: {len(mc)} wrong reads")
     return Fault("twin_rf 4x4", name, "pattern test (extracted)", caught, ev)
@@ -160,4 +173,9 @@ def main(args=None, layout_rows=None) -> bool:
     results.write("faults", [results.Figure(f"{f.block}: {f.fault}", "fault_caught", "fault", 27,
                                             1.0 if f.caught else 0.0, "bool") for f in fs])
     print(text)
+    return verdict(fs)
+
+
+def verdict(fs: list[Fault]) -> bool:
+    """The faults step passes when at least one fault ran and every one was caught."""
     return bool(fs) and all(f.caught for f in fs)

@@ -214,16 +214,25 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: {DIVID
         print(f"ratio {r['ratio']:g}: disturb hand {r['hand'] * 1e3:.0f} mV, sim {r['sim'] * 1e3:.0f} mV, "
               f"switching point {r['vm'] * 1e3:.0f} mV")
     print(f"ordering monotonic: hand {mono('hand')}, sim {mono('sim')}; report {REPORTS / 'hand_analysis.md'}")
-    # what the hand analysis judges: eq. 4.3 finite, positive and below the limit at every corner, the
-    # divider's ordering in hand and simulation, hand and simulation within tolerance, no flip
-    agree = all(abs(r["sim"] - r["hand"]) <= max(DIVIDER_REL_TOL * r["sim"], DIVIDER_ABS_TOL) for r in table)
-    below = all(0 < terms[ct]["T_read"] < lim for ct in delay_corners)
-    held = all(r["sim"] < r["vm"] for r in table)
-    if not (agree and below and held and mono("hand") and mono("sim")):
-        print(f"hand analysis FAILED: eq. 4.3 below the limit {below}, divider hand vs sim within tolerance "
-              f"{agree}, disturb below the switching point {held}, ordering {mono('hand')}/{mono('sim')}")
+    v = verdict([terms[ct]["T_read"] for ct in delay_corners], table, spec.load()["read_access"])
+    if not all(v.values()):
+        print("hand analysis FAILED: " + ", ".join(f"{k} {ok}" for k, ok in v.items()))
         return False
     return True
+
+
+def verdict(t_reads: list[float], table: list[dict], read_row) -> dict[str, bool]:
+    """What the hand analysis judges: eq. 4.3's read delay positive and within the read-access row (its own
+    sense: <= limit passes) at every corner; the divider hand vs simulation within max(15 %, 50 mV) (equal
+    passes); the disturb voltage strictly below the switching point (equal would flip); the ordering
+    strictly decreasing with the ratio, in hand and in simulation."""
+    mono = lambda key: all(a[key] > b[key] for a, b in zip(table, table[1:]))  # noqa: E731
+    return {"eq. 4.3 within the read-access row": bool(t_reads) and all(t > 0 and read_row.passes(t)
+                                                                       for t in t_reads),
+            "divider hand vs sim within tolerance": bool(table) and all(
+                abs(r["sim"] - r["hand"]) <= max(DIVIDER_REL_TOL * r["sim"], DIVIDER_ABS_TOL) for r in table),
+            "disturb below the switching point": bool(table) and all(r["sim"] < r["vm"] for r in table),
+            "ordering (hand)": mono("hand"), "ordering (sim)": mono("sim")}
 
 
 # ---- the 1.2 V low-supply mode (issue 10): limits of spec/twin_rf_1v2.yaml, derived from spec/twin_rf.yaml

@@ -144,7 +144,8 @@ def report(stats, rows, n, wall, path: Path, plots, vdd: float = spec.NOMINAL_VD
         r = rows.get(s["figure"])
         lim = f"{r.op} {fmt(r.limit, r.unit)} ({fmt(r.brief_limit, r.unit)})" if r else \
             ("> 0 (cell keeps data)" if s["figure"] in FUNCTIONAL_MIN else
-             "= 1" if s["figure"].endswith(("_ok", "_unchanged")) else "-")
+             "= 1" if s["figure"].endswith(results.FUNCTIONAL_ONE) else
+             "= 0" if s["figure"].endswith(results.FUNCTIONAL_ZERO) else "-")
         u = s["unit"]
         lines.append(f"| {s['block']} | {s['figure']} | {s['corner']} | {s['temp']:g} | {s['n']} | "
                      f"{fmt(s['mean'], u)} | {fmt(s['sigma'], u)} | {fmt(s['min'], u)} | {fmt(s['max'], u)} | "
@@ -184,13 +185,21 @@ def main(args) -> bool:
     # mean and sigma as info rows, for the datasheet's statistics table
     figs += [Figure(s["block"], f"{s['figure']}.{k}", s["corner"], s["temp"], s[k], s["unit"], samples=s["n"])
              for s in stats for k in ("mean", "sigma")]
-    failures = sum(s["failures"] for s in stats)
+    ok, failures, short = verdict(stats, n, rows)
     figs.append(Figure("twin_rf", "mc_margin_failures", "mc", 27, failures, "count", vdd=vdd, samples=n))
     results.write(f"montecarlo{tag.removesuffix(spec.tag(vdd))}", figs, rows, results.folder_for(vdd))
-    short = [f"{s['block']} {s['figure']} {s['corner']} {s['temp']:g} C ({s['n']})" for s in stats if s["n"] != n]
     print(f"Monte Carlo: {n} samples, {len(stats)} figure/point sets in {wall:.0f} s; margin failures {failures}"
           + (f"; sets without {n} samples: {', '.join(short)}" if short else ""))
-    return bool(stats) and failures == 0 and not short
+    return ok
+
+
+def verdict(stats: list[dict], n: int, rows: dict) -> tuple[bool, int, list[str]]:
+    """(passes, failing samples, sets short of n samples): the failures against the spec's
+    mc_margin_failures row (max 0: one failing sample fails), and every figure/point set with all n
+    samples (a sample that never ran is not a pass)."""
+    failures = sum(s["failures"] for s in stats)
+    short = [f"{s['block']} {s['figure']} {s['corner']} {s['temp']:g} C ({s['n']})" for s in stats if s["n"] != n]
+    return bool(stats) and rows["mc_margin_failures"].passes(failures) and not short, failures, short
 
 
 def bench(args) -> bool:

@@ -44,18 +44,24 @@ class Measured:
     netlist: str = "schematic"
 
 
-# Functional figures, judged wherever they are measured (no spec row: the cell must work): a half-selected
-# cell keeps its data (SNM > 0); a read, write or transfer did what it should (*_ok = 1); a transfer left its
-# source unchanged (*_unchanged = 1).
+# Functional figures, judged wherever they are measured (no spec row: the cell must work), by one rule for
+# every step: a half-selected cell keeps its data (SNM > 0, strictly: 0 is the flip point); a read, write or
+# transfer did what it should (*_ok = 1); a transfer left its source unchanged (*_unchanged = 1); column
+# mates kept their data (*_retained = 1); a planted fault was caught (*_caught = 1); a count of wrong bits
+# or rule errors is zero (*_errors = 0). NaN (no figure) always fails.
 FUNCTIONAL_MIN = {"half_select_snm": 0.0}
+FUNCTIONAL_ONE = ("_ok", "_unchanged", "_retained", "_caught")
+FUNCTIONAL_ZERO = ("_errors",)
 
 
 def functional_fails(figure: str, value: float) -> bool:
     """True when a functional figure says the circuit did not work (NaN included); False otherwise."""
     if figure in FUNCTIONAL_MIN:
         return not (value > FUNCTIONAL_MIN[figure])
-    if figure.endswith(("_ok", "_unchanged")):
+    if figure.endswith(FUNCTIONAL_ONE):
         return value != 1
+    if figure.endswith(FUNCTIONAL_ZERO):
+        return value != 0
     return False
 
 

@@ -208,15 +208,22 @@ def _run_in(job: Job, workdir: Path) -> Result:
                        stdin=subprocess.DEVNULL)
     text = p.stdout + "\n" + p.stderr
     log.write_text(text)
-    bad = _fatal_re.search(text)
-    if p.returncode != 0 or bad:
-        why = bad.group(0) if bad else f"exit code {p.returncode}"
-        # name the sample that was running when it broke
-        sample = None
-        for m in _sample_re.finditer(text[: bad.start()] if bad else text):
-            sample = int(m.group(1))
+    why, sample = failure(text, p.returncode)
+    if why:
         raise SimError(f"{job.where(sample)}: ngspice failed ({why}); log {log}")
     return Result(job, parse(job, text, log), workdir, time.time() - t0)
+
+
+def failure(text: str, returncode: int) -> tuple[str, int | None]:
+    """('', None) for a clean ngspice run; else (why, the sample that was running when it broke): a
+    non-zero exit, or any FATAL message even with exit code 0 (ngspice exits 0 after many of them)."""
+    bad = _fatal_re.search(text)
+    if returncode == 0 and not bad:
+        return "", None
+    sample = None
+    for m in re.finditer(_sample_re.pattern, text[: bad.start()] if bad else text, re.M):
+        sample = int(m.group(1))
+    return (bad.group(0) if bad else f"exit code {returncode}"), sample
 
 
 MC_BATCH = 10

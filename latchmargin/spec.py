@@ -40,6 +40,8 @@ def load(path: Path = SPEC_FILE) -> dict[str, Row]:
     data = yaml.safe_load(Path(path).read_text())
     rows = {}
     for name, r in data["rows"].items():
+        if r["sense"] not in ("min", "max"):   # anything else would silently be judged as a max row
+            raise ValueError(f"{path}: row {name}: sense {r['sense']!r} is neither min nor max")
         rows[name] = Row(name, r["description"], r["sense"], float(r["limit"]), float(r["brief_limit"]),
                          r["unit"], tuple(r["corners"]), tuple(r["temps"]), r.get("revised_because", ""),
                          float(r["brief_limit_1v8"]) if "brief_limit_1v8" in r else None)
