@@ -166,16 +166,19 @@ items:
     tests: [tests/test_brief_rules.py::test_no_march_native]
   gates_at_edges:
     text: "every gate tested with a value just past its limit, each side and kind"
-    unbuilt: "Row.passes is tried at 0.5x and 1.5x a limit only; no edge tests for DRC/LVS counts, fault verdicts, the Monte Carlo count (issue 17)"
+    tests: [tests/test_gates_core.py, tests/test_gates_layout.py, tests/test_gates_views.py, tests/test_gates_benches.py]
   spec_against_sources:
-    text: "a test compares SDC, derates, limits and corner-RC pairs with the spec's values"
-    unbuilt: "no test holds the spec files against a copy of the brief's table, nor Liberty/CI-plan values against the spec (issue 17); no RC corners yet (issue 21)"
+    text: "a test compares SDC, derates and limits with the spec's values"
+    tests: [tests/test_spec_sources.py]
+  rc_pairs_against_spec:
+    text: "a test compares the corner-RC pairs with the spec's values"
+    unbuilt: "no extraction corners paired with device corners yet (issue 21)"
   independent_figures:
     text: "each reported figure and each Liberty entry type compared with an independent simulation"
     unbuilt: "only the Liberty read arc is compared with the col16 bench (issue 25)"
   limits_by_count:
     text: "limits by count (steps, iterations, samples), never by seconds"
-    unbuilt: "ngspice, Magic, netgen, KLayout and OpenROAD runs are cut off by wall-clock timeouts (issue 17)"
+    tests: [tests/test_brief_rules.py::test_no_limit_by_seconds_and_no_tool_waits_on_input, tests/test_gates_views.py, tests/test_runner.py::test_nonconverging_deck_is_an_error_naming_bench_corner_and_log]
   run_folders:
     text: "one run folder per worker"
-    unbuilt: "run folders are keyed on bench, corner, temperature, supply and tag only: a fault run and its clean run can share one (issue 17)"
+    tests: [tests/test_runner.py::test_a_clean_and_a_faulty_job_of_one_bench_and_corner_run_side_by_side_in_two_folders, tests/test_runner.py::test_the_folder_name_changes_with_everything_that_changes_the_deck, tests/test_runner.py::test_two_jobs_of_one_run_with_one_folder_stop_before_any_runs, tests/test_runner.py::test_a_second_process_on_the_same_build_folder_stops_at_once_naming_it]

@@ -68,7 +68,8 @@ def test_every_corner_and_temperature_simulates():
 
 
 def test_make_mc1000_runs_1000_samples():
-    p = subprocess.run(["make", "-n", "mc1000"], cwd=ROOT, capture_output=True, text=True)
+    p = subprocess.run(["make", "-n", "mc1000"], cwd=ROOT, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     assert p.returncode == 0 and re.search(r"-m latchmargin mc --samples 1000\b", p.stdout), p.stdout
 
 
@@ -84,7 +85,8 @@ def test_gitignore_and_tracked_files():
     ignored = (ROOT / ".gitignore").read_text().split()
     for pat in ("build/", "*.gds", "*.raw", "*.ext", "*.spef", "*.def", "*.log"):
         assert pat in ignored, pat
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True,
+                           stdin=subprocess.DEVNULL).stdout.split()
     bad = [f for f in files if re.search(r"\.(gds|gds2|oas|raw|ext|sim|nodes|lyrdb|vcd|fst|spef|def|log)$", f)
            or f.startswith("build/")]
     assert not bad, bad
@@ -105,8 +107,42 @@ def test_no_march_native():
     """No file that builds or runs anything (Makefile, CI script, Python, shell, Tcl, pyproject) passes
     gcc the native-architecture flag (the brief's own text may name it)."""
     flag = "-march=" + "native"
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True,
+                           stdin=subprocess.DEVNULL).stdout.split()
     built = [f for f in files if f in ("Makefile", "pyproject.toml", ".ci/run") or f.endswith((".py", ".sh", ".tcl", ".mk"))]
     assert "Makefile" in built and ".ci/run" in built
     hits = [f for f in built if flag in (ROOT / f).read_text(errors="ignore")]
     assert not hits, hits
+
+
+def _py_calls():
+    """Every call in the project's tracked Python (latchmargin, tests, scripts) as (file, line, ast.Call)."""
+    import ast
+    files = subprocess.run(["git", "ls-files", "*.py"], cwd=ROOT, capture_output=True, text=True, check=True,
+                           stdin=subprocess.DEVNULL).stdout.split()
+    for f in files:
+        for node in ast.walk(ast.parse((ROOT / f).read_text(), f)):
+            if isinstance(node, ast.Call):
+                yield f, node.lineno, node
+
+
+def _name(call) -> str:
+    import ast
+    fn = call.func
+    return f"{fn.value.id}.{fn.attr}" if isinstance(fn, ast.Attribute) and isinstance(fn.value, ast.Name) else ""
+
+
+def test_no_limit_by_seconds_and_no_tool_waits_on_input():
+    """Limits are by count: no call anywhere passes a wall-clock timeout (ngspice ends by its own iteration
+    and step limits, the Liberty search by rounds), and every program we start gets no stdin, so a tool
+    that stops at a prompt ends instead of waiting."""
+    calls = list(_py_calls())
+    timed = [f"{f}:{n}" for f, n, c in calls if any(k.arg == "timeout" for k in c.keywords)]
+    assert not timed, timed
+    started = [(f, n, c) for f, n, c in calls if _name(c) in ("subprocess.run", "subprocess.Popen",
+                                                                "subprocess.check_output", "subprocess.call")]
+    assert len(started) > 15
+    no_stdin = [f"{f}:{n}" for f, n, c in started if not any(k.arg in ("stdin", "input") for k in c.keywords)]
+    assert not no_stdin, no_stdin
+    src = "\n".join((ROOT / f).read_text() for f in {f for f, _, _ in calls})
+    assert "Timeout" "Expired" not in src and "signal" ".alarm" not in src   # (split: this file says them)

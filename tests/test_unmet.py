@@ -182,7 +182,8 @@ def test_make_release_refuses_while_the_list_holds_a_line(tmp_path):
     """make release after a test run whose unmet list is not empty (here: no results at all, so every row
     is missing): non-zero exit, no tag."""
     env = {k: v for k, v in os.environ.items() if k not in ("LM_BUILD", "LM_REPORTS", "MAKEFLAGS", "MAKELEVEL")}
-    tags = lambda: subprocess.run(["git", "tag", "--list"], cwd=ROOT, capture_output=True, text=True).stdout  # noqa: E731
+    tags = lambda: subprocess.run(["git", "tag", "--list"], cwd=ROOT, capture_output=True, text=True,
+                                  stdin=subprocess.DEVNULL).stdout  # noqa: E731
     before = tags()
     p = subprocess.run(["make", "-o", "test", "release", f"TEST_BUILD={tmp_path}"], cwd=ROOT, env=env,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)

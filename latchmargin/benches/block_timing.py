@@ -146,6 +146,23 @@ def reduce(results) -> list[Measured]:
     return out
 
 
+def judge(m: Measured, rows: dict) -> tuple[bool, bool]:
+    """(applies, passes) of one block figure: a spec row judges it at the row's corners (elsewhere it is
+    shown against the limit as info); readback_errors must be 0 at every point (no row: a wrong read-back is
+    never info); any other figure is info."""
+    row = rows.get(m.figure)
+    if row is not None:
+        return m.corner in row.corners and m.temp_c in row.temps, row.passes(m.value)
+    if m.figure == "readback_errors":
+        return True, m.value == 0
+    return False, True
+
+
+def verdict(ms: list[Measured], rows: dict) -> bool:
+    """The block-extracted step passes: something was measured and every figure that applies passes."""
+    return bool(ms) and all(good or not applies for applies, good in (judge(m, rows) for m in ms))
+
+
 # ---- `python -m latchmargin.benches.block_timing` / `latchmargin block-extracted` ----------------------
 
 def main(argv=None) -> bool:
@@ -190,32 +207,30 @@ def main(argv=None) -> bool:
              "copy; write to the written cell's rising and falling nodes both through 50 % (no spec row: info). A delay that did not come within "
              "its phase is inf.", "",
              "| figure | netlist | corner | value | limit (brief) | result |", "|---|---|---|---|---|---|"]
-    ok = not missing
+    ok = not missing and verdict(ms, rows_spec)
     for fig in ("read_access", "transfer_time", "transfer_a2b", "transfer_b2a", "write_time", "readback_errors"):
         for r in res:
             j = r.job
             m = val.get((j.params["netlist"], j.corner, j.temp, fig))
             if m is None:
                 continue
+            applies, good = judge(m, rows_spec)
             row = rows_spec.get(fig)
             if row is not None:
-                applies = j.corner in row.corners and j.temp in row.temps
-                good = row.passes(m.value)
-                verdict = ("PASS" if good else "**FAIL**") if applies else ("info" if good else "info (misses)")
-                ok = ok and (good or not applies)
+                word = ("PASS" if good else "**FAIL**") if applies else ("info" if good else "info (misses)")
                 lim = f"{row.op} {fmt(row.limit, row.unit)} ({fmt(row.brief_limit, row.unit)})"
             elif fig == "readback_errors":
-                good = m.value == 0
-                ok = ok and good
-                verdict, lim = ("PASS" if good else "**FAIL**"), "= 0"
+                word, lim = ("PASS" if good else "**FAIL**"), "= 0"
             else:
-                verdict, lim = "info", "-"
+                word, lim = "info", "-"
             lines.append(f"| {fig} | {j.params['netlist']} | {j.corner} {j.temp:g} C | {fmt(m.value, m.unit)} | "
-                         f"{lim} | {verdict} |")
+                         f"{lim} | {word} |")
     if missing:
         lines += ["", f"**FAIL**: {missing}."]
-    lines += ["", "Spec rows apply at their own corners (read_access: ss 125 C; transfer_time: ss -40 / 125 C); "
-              "at tt 27 C the figures are shown against the same limit as info.", ""]
+    at = "; ".join(f"{n}: {'/'.join(rows_spec[n].corners)} {' / '.join(f'{t:g}' for t in rows_spec[n].temps)} C"
+                   for n in ("read_access", "transfer_time"))
+    lines += ["", f"Spec rows apply at their own corners ({at}); elsewhere the figures are shown against the "
+              "same limit as info. A wrong read-back fails at every point.", ""]
     for r in res:
         buf = io.StringIO()
         pattern.print_cycles(r, out=lambda s: buf.write(s + "\n"))

@@ -132,6 +132,12 @@ def to_figures(measured: list[Measured], vdd: float = 1.8) -> list[Figure]:
             for m in measured]
 
 
+def verdict(ms: list[Measured], rows: dict) -> bool:
+    """The dc step passes: some figure was measured and none fails by results.fails (spec rows at their
+    corners, functional figures such as half_select_snm > 0 everywhere), the rule the check uses."""
+    return bool(ms) and not any(results.fails(m, rows) for m in ms)
+
+
 def main(args) -> bool:
     """make dc: every DC bench at tt 27 C for cell8t, twin_a, twin_b (and twin_cell leakage)."""
     full = bool(getattr(args, "full", False))
@@ -143,7 +149,7 @@ def main(args) -> bool:
     if not spec.tag(vdd):   # a low-supply mode: figures only (reports/vdd_1v2.md); plots and dc.md are 1.8 V's
         plots(runs)
         report(runs, full)
-    return bool(measured) and not any(results.fails(m, rows) for m in measured)
+    return verdict(measured, rows)
 
 
 def plots(runs) -> None:

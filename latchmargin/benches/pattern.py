@@ -279,6 +279,26 @@ def delays(result, sample=None) -> dict:
     return {kind: [m.get(name, math.nan) - t0 for name, _, t0 in d[kind]] for kind in ("read", "transfer")}
 
 
+def worst_delays(d: dict) -> dict:
+    """{kind: worst delay} of delays(); NaN where an edge never came (a missing delay is never a pass) or
+    nothing of that kind was timed."""
+    return {k: max(v) if v and all(map(math.isfinite, v)) else math.nan for k, v in d.items()}
+
+
+ROW_OF = {"read": "read_access", "transfer": "transfer_time"}   # the spec row each kind of delay meets
+
+
+def verdict(check_result: dict, d: dict, rows: dict) -> bool:
+    """One pattern run passes: bits were checked and none was wrong, reads were timed, and every timed
+    kind's worst delay meets its spec row (rows: spec.load(), the one place for limits; Row.passes, so
+    the limit itself passes). The block is held to the rows at every point it runs, not only the rows'
+    corners: it must work wherever it is simulated."""
+    worst = worst_delays(d)
+    timed = [k for k in d if d[k]]
+    return (not check_result["mismatches"] and check_result["bits"] > 0 and "read" in timed
+            and all(rows[ROW_OF[k]].passes(worst[k]) for k in timed))
+
+
 def check(result) -> dict:
     """Compare every sampled bit with the model. Returns {"mismatches": [(cycle, file, row, bit, want,
     got volts)], "bits": n checked, "worst_margin": smallest |V - VDD/2| over all samples (V)}."""
@@ -383,7 +403,7 @@ def main(argv=None) -> bool:
     import io
     import time
 
-    from latchmargin import REPORTS, results
+    from latchmargin import REPORTS, results, spec
     from latchmargin.results import Figure
 
     ap = argparse.ArgumentParser(prog="python -m latchmargin.benches.pattern", description=__doc__.split("\n")[0])
@@ -408,6 +428,7 @@ def main(argv=None) -> bool:
     res = runner.run(js)
     wall = time.time() - t0
     ms = reduce(res)
+    rows = spec.load()
     results.write("pattern", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, netlist=m.netlist)
                               for m in ms])
     lines = ["# Pattern test of the twin register file block", "",
@@ -427,7 +448,9 @@ def main(argv=None) -> bool:
              "single wrong bit fails.", "",
              "Read access: RWL pin mid-edge to DOUT rising through VDD/2, every read of a 1; transfer: TA2B/TB2A "
              "pin mid-edge to the falling destination storage node through VDD/2, every cell a copy changes "
-             "(both must stay within 2 ns; on the extracted block the storage nodes are found by "
+             f"(each must meet its spec row at every point, read_access {rows['read_access'].op} "
+             f"{rows['read_access'].limit * 1e9:g} ns and transfer_time {rows['transfer_time'].op} "
+             f"{rows['transfer_time'].limit * 1e9:g} ns; on the extracted block the storage nodes are found by "
              "`pattern.extracted_nodes`, else the transfer is proved by the read-back only). A delay that was "
              "never reached counts as missing, never as zero. Spec-table timing: `reports/block_extracted.md`.", "",
              "| array | netlist | corner | cycles | bits checked | wrong bits | worst margin | worst read access | "
@@ -436,10 +459,8 @@ def main(argv=None) -> bool:
     for r in res:
         c = check(r)
         d = delays(r)
-        worst = {k: max(v) if v and all(map(math.isfinite, v)) else math.nan for k, v in d.items()}
-        timed = [k for k in d if d[k]]
-        good = (not c["mismatches"] and c["bits"] > 0 and "read" in timed
-                and all(math.isfinite(worst[k]) and worst[k] < 2e-9 for k in timed))
+        worst = worst_delays(d)
+        good = verdict(c, d, rows)
         ok = ok and good
         p = r.job.params
 

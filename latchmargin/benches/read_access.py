@@ -52,10 +52,16 @@ def column_figures(results, block: str, figures) -> list[Measured]:
     return out
 
 
+def read1_ok(v_sout: float, vdd: float) -> float:
+    """The "1" read held: the sense output still below VDD/2 at the sample time (strict: at VDD/2 the next
+    stage could read either value; NaN fails). 1.0 / 0.0, judged by results.fails as a *_ok flag."""
+    return 1.0 if v_sout < vdd / 2 else 0.0
+
+
 def _figures(j, m):
     if j.params["case"] == "discharge":
         return [("read_access", "s", m["read_access"])]
-    return [("read1_ok", "bool", 1.0 if m["v_sout"] < j.vdd / 2 else 0.0),
+    return [("read1_ok", "bool", read1_ok(m["v_sout"], j.vdd)),
             ("read1_rbl_droop", "V", m["v_rbl0"] - m["v_rbl"])]   # over the read window
 
 

@@ -46,7 +46,7 @@ def reduce(results):
             if j.params["case"] == "discharge":
                 figs = [("read_access", "s", m["read_access"])]
             else:   # the "1" read: bitline still high at the sample time against 15 leaking cells
-                figs = [("read1_ok", "bool", 1.0 if m["v_sout"] < j.vdd / 2 else 0.0),
+                figs = [("read1_ok", "bool", read_access.read1_ok(m["v_sout"], j.vdd)),
                         ("read1_bl_droop", "V", m["v_bl0"] - m["v_bl"])]
             out += [Measured(BLOCK, n, u, v, s, j.corner, j.temp, j.params["netlist"]) for n, u, v in figs]
     return out

@@ -9,7 +9,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from latchmargin import wires
+from latchmargin import results, wires
 
 # Gate capacitance per um of width at L = 0.15 um (oxide ~4.1 nm: ~8.4 fF/um2 x 0.15 um, plus overlap
 # and fringe). A sizing estimate for logical effort only; the simulation uses the models' own charges.
@@ -43,6 +43,12 @@ def wire(layer: str, length_um: float, segments: int) -> dict:
     return {"layer": layer, "length_um": length_um, "n": segments,
             "r_seg": r * length_um / segments, "c_seg": c * length_um / segments,
             "c_total": c * length_um}
+
+
+def full_rail(hi: float, lo: float, vdd: float) -> bool:
+    """A stored value has settled: its high node above 90 % and its low node below 10 % of VDD (strict;
+    a NaN node is not settled). The transfer and write benches judge a copy or a write by it."""
+    return hi > 0.9 * vdd and lo < 0.1 * vdd
 
 
 def cell_netlist_params(netlist: str, extracted: dict | None) -> dict:
@@ -118,7 +124,7 @@ def _plot_sweep(sweep_ms, limit, path):
 def main(args) -> bool:
     import time
 
-    from latchmargin import REPORTS, cells, results, runner, spec
+    from latchmargin import REPORTS, cells, runner, spec
     from latchmargin.benches import read_access, transfer, write_time
     from latchmargin.results import Figure
 
@@ -180,10 +186,9 @@ def main(args) -> bool:
 
 
 def _passes(ms, rows) -> bool:
-    """Every spec row at its corners passes, and every correctness flag at every point is 1."""
-    ok = all(r.passes(m.value) for m in ms for r in [rows.get(m.figure)]
-             if r and m.corner in r.corners and m.temp_c in r.temps)
-    return ok and all(m.value == 1.0 for m in ms if m.unit == "bool")
+    """Some figure was measured and none fails: judged by results.fails, the rule the check and Monte Carlo
+    use (spec rows at their corners; *_ok / *_unchanged flags must be 1), so the step cannot disagree."""
+    return bool(ms) and not any(results.fails(m, rows) for m in ms)
 
 
 def _hand_eq43() -> dict:
@@ -197,7 +202,6 @@ def _hand_eq43() -> dict:
 
 
 def _report(ms, sweep_ms, rows, hand, wall, path, sizes):
-    from latchmargin import results
     cols = POINTS
     by = {}
     units = {}

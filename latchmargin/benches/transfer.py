@@ -52,11 +52,11 @@ def _one(job, m) -> tuple[float, bool, bool]:
 
     def holds(k, f, value):   # node pair of file f in cell k holds `value`, full rail within 10%
         q, qb = m[f"f{k}_q_{f}"], m[f"f{k}_qb_{f}"]
-        hi, lo = (q, qb) if value else (qb, q)
-        return hi > 0.9 * vdd and lo < 0.1 * vdd
+        return tran.full_rail(*((q, qb) if value else (qb, q)), vdd)
     copied = all(holds(k, dst, d) for k in range(1, BITS + 1))
     unchanged = all(holds(k, src, d) for k in range(1, BITS + 1))
-    t = max(m["t_q"], m["t_qb"]) - m["t_in"]
+    # both crossings must have come: max() would hide a NaN in its second argument
+    t = max(m["t_q"], m["t_qb"]) - m["t_in"] if m["t_q"] == m["t_q"] and m["t_qb"] == m["t_qb"] else math.nan
     ok = copied and t == t
     return (t if ok else math.inf), ok, unchanged
 
@@ -67,6 +67,10 @@ def reduce(results):
     groups: dict = {}
     for r in results:
         for s, m in r.measures.items():
+            # a time printed empty is NaN (the copy never came: +inf); one never printed is a broken deck
+            lost = [n for n in ("t_q", "t_qb") if n not in m]
+            if lost:
+                raise runner.SimError(f"{r.job.where(s)}: {', '.join(lost)} not printed")
             key = (r.job.corner, r.job.temp, s, r.job.params["netlist"])
             groups.setdefault(key, []).append((r.job.params["direction"], *_one(r.job, m)))
     out = []

@@ -41,8 +41,12 @@ def reduce(results):
     for r in results:
         vdd, d = r.job.vdd, r.job.params["data"]
         for s, m in r.measures.items():
+            # t_flip is not `expect`ed: printed empty (NaN) is a write that never flipped (+inf), never
+            # printed is a broken deck
+            if "t_flip" not in m:
+                raise runner.SimError(f"{r.job.where(s)}: t_flip not printed")
             hi, lo = (m["f_q"], m["f_qb"]) if d else (m["f_qb"], m["f_q"])
-            ok = hi > 0.9 * vdd and lo < 0.1 * vdd and m["t_flip"] == m["t_flip"]
+            ok = tran.full_rail(hi, lo, vdd) and m["t_flip"] == m["t_flip"]
             t = m["t_flip"] - m["t_in"] if ok else math.inf
             groups.setdefault((r.job.corner, r.job.temp, s, r.job.params["netlist"]), []).append((t, ok))
     out = []
