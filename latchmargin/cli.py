@@ -34,7 +34,8 @@ STEPS = {
     "datasheet": ("latchmargin.datasheet:main", "write reports/datasheet.md: pins, every row at every corner, MC, area, plots"),
 }
 # hand after tran: its report puts eq. 4.3 beside the transient read (run before it, that reads "not run yet")
-SIGNOFF = ["dc", "tran", "hand", "corners", "liberty", "mc", "layout", "block", "views", "block-extracted", "extracted", "pattern", "cell6t", "cell10t", "compare", "faults", "report", "datasheet"]
+# liberty after block: the .lib's area is the block step's (views.liberty.block_area)
+SIGNOFF = ["dc", "tran", "hand", "corners", "mc", "layout", "block", "liberty", "views", "block-extracted", "extracted", "pattern", "cell6t", "cell10t", "compare", "faults", "report", "datasheet"]
 
 
 def _call(step: str, args) -> bool:

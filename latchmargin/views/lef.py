@@ -141,9 +141,16 @@ def read_openroad(lefs: list[Path], workdir: Path) -> dict[str, Macro]:
                        capture_output=True, text=True, cwd=workdir)
     log = p.stdout + p.stderr
     (workdir / "read_lef.log").write_text(log)
+    return parse_openroad(log, p.returncode)
+
+
+def parse_openroad(log: str, returncode: int) -> dict[str, Macro]:
+    """The macros of an OpenROAD read_lef log (OPENROAD_DUMP's LM_ lines). Raises on a non-zero exit or on
+    any ERROR or WARNING line about our LEFs; only the lines naming the kit's tech LEF (.tlef) are not
+    ours to fix and pass."""
     ours = [ln for ln in log.splitlines() if ("ERROR" in ln or "WARNING" in ln) and "tlef" not in ln]
-    if p.returncode != 0 or ours:
-        raise RuntimeError(f"openroad read_lef failed (exit {p.returncode}): {'; '.join(ours)[:2000]}")
+    if returncode != 0 or ours:
+        raise RuntimeError(f"openroad read_lef failed (exit {returncode}): {'; '.join(ours)[:2000]}")
     macros: dict[str, Macro] = {}
     cur = None
     for ln in log.splitlines():
@@ -175,12 +182,23 @@ def gds_bbox(gds: Path) -> tuple[float, float, float, float]:
     return tuple(round(float(x), 3) for x in m.groups())
 
 
+# A LEF SIZE may differ from the layout's box by half the 0.005 um manufacturing grid (a box rounded to the
+# grid); 0.0025 itself matches. The difference is rounded to 1 pm first, so that float noise in the
+# subtraction (7.0025 - 7.0 = 0.0025000000000004) does not decide at the limit.
+SIZE_TOL = 0.0025
+
+
+def size_matches(got: tuple[float, float], want: tuple[float, float]) -> bool:
+    """Both axes (um) within SIZE_TOL, inclusive."""
+    return all(round(abs(a - b), 6) <= SIZE_TOL for a, b in zip(got, want))
+
+
 def compare(macro: Macro, name: str, pins: list[str], size: tuple[float, float], direction) -> list[str]:
     """Differences between a macro as read back and what the layout and the pins doc say (empty: match)."""
     bad = []
     if macro.name != name:
         bad.append(f"macro {macro.name}, expected {name}")
-    if any(abs(a - b) > 0.0025 for a, b in zip(macro.size, size)):
+    if not size_matches(macro.size, size):
         bad.append(f"{name}: SIZE {macro.size[0]:.3f} x {macro.size[1]:.3f}, layout {size[0]:.3f} x {size[1]:.3f}")
     missing = [p for p in pins if p not in macro.pins]
     extra = [p for p in macro.pins if p not in pins]
@@ -215,7 +233,7 @@ def main(argv=None) -> bool:
         p, lay, v = write_block()
         x1, y1, x2, y2 = gds_bbox(lay.gds)
         lefs.append((p, lay, v, (x2 - x1, y2 - y1)))
-        if abs(lay.pitch_um[0] - (x2 - x1)) > 0.0025 or abs(lay.pitch_um[1] - (y2 - y1)) > 0.0025:
+        if not size_matches(lay.pitch_um, (x2 - x1, y2 - y1)):
             notes.append(f"The block's outline from layout.block is {lay.pitch_um[0]:.3f} x {lay.pitch_um[1]:.3f} um; "
                          f"its geometry reaches {x1:.3f} .. {x2:.3f} x {y1:.3f} .. {y2:.3f} um (wells and local "
                          "interconnect of the edge cells past the outline), so the LEF box is the geometry's box.")

@@ -105,6 +105,7 @@ T_GAP = 0.4e-9
 # leaves (read_window); 3.5 ns leaves 2.3 ns.
 T_PHASE_READ_AT = {1.2: 3.5e-9}
 XFER_WIDTH = 2.2e-9          # transfer enable high (s): at 1.2 V, ss 125 C the copy takes 0.97 ns, it holds
+XFER_WINDOW = XFER_WIDTH - EDGE / 2   # enable 50% rise -> the start of its falling edge (transfer_job)
 
 
 def read_phase(vdd: float) -> float:
@@ -120,7 +121,10 @@ def read_window(vdd: float) -> list[float]:
 
 def late_edges(d: dict, vdd: float) -> list[str]:
     """The read, precharge and transfer edges of one point's figures that did not come in within their
-    phase: DOUT 50% plus its whole 10-90% transition, the bitline at 90%, the destination node at 90/10%."""
+    phase: DOUT 50% plus its whole 10-90% transition, the bitline at 90%, the destination node at 90/10%.
+    Every window ends where the input starts to move back (the 0% point of its return edge), so an edge
+    done exactly at the window's end was never disturbed: exactly at the window is in, late is strictly
+    past it, for all four."""
     late = []
     for i, win in enumerate(read_window(vdd)):
         for j in range(len(LOADS)):
@@ -128,12 +132,14 @@ def late_edges(d: dict, vdd: float) -> list[str]:
                 t = d[delay][i][j] + d[tr][i][j]
                 if t > win:
                     late.append(f"{what} slew {i} load {j}: {t * 1e9:.3f} ns > window {win * 1e9:.3f} ns")
-    win = read_window(vdd)[-1]
+    # characterize keeps the worst precharge over the slews: it must fit the smallest window (the last slew's)
+    win = min(read_window(vdd))
     if d["precharge"] > win:
         late.append(f"precharge {d['precharge'] * 1e9:.3f} ns > window {win * 1e9:.3f} ns")
     for k, t in d["transfer"].items():
-        if t > XFER_WIDTH - EDGE / 2:
-            late.append(f"transfer {k} {t * 1e9:.3f} ns > enable width {XFER_WIDTH * 1e9:.3f} ns")
+        if t > XFER_WINDOW:
+            late.append(f"transfer {k} {t * 1e9:.3f} ns > window {XFER_WINDOW * 1e9:.3f} ns (enable "
+                        f"{XFER_WIDTH * 1e9:.3f} ns wide, less half its falling edge)")
     return late
 
 
@@ -303,17 +309,22 @@ def write_job(corner, temp, series: str, offsets: list[list[float]], step: int, 
 
 
 def probe_passed(res, series: str) -> list[list[bool]]:
-    """Per search, per probe site: did the write end as it must (all columns of a whole-file site)."""
-    m, want = res.nominal, res.job.params["want"]
-    ok = lambda f, c: (m[f"q_{f}{c}"] > res.job.vdd / 2) == bool(want[f"q_{f}{c}"])
+    """Per search, per probe site: did the write end as it must (all columns of a whole-file site).
+    A node above VDD/2 holds 1, below holds 0; one exactly at VDD/2 (or NaN) holds neither, so it fails
+    whichever value the write must leave (a write is never credited with an unresolved cell)."""
+    m, want, half = res.nominal, res.job.params["want"], res.job.vdd / 2
+
+    def ok(f, c):
+        q = m[f"q_{f}{c}"]
+        return (q > half) if want[f"q_{f}{c}"] else (q < half)
     return [[all(ok(f, c) for c in (range(COLS) if col is None else [col])) for f, col in sites]
             for sites in probe_sites(series)]
 
 
 def next_offsets(lo: float, hi: float, n: int, step: int) -> list[float]:
     """Probe points of a round: the ends first (one probe: hi, then lo), then n points inside (lo, hi)."""
-    if step == 0:
-        return [hi] if n == 1 else [lo + (hi - lo) * i / (n - 1) for i in range(n)]
+    if step == 0:   # the ends exactly (lo + (hi - lo) can round below hi, and a failing hi must read no_pass)
+        return [hi] if n == 1 else [lo + (hi - lo) * i / (n - 1) for i in range(n - 1)] + [hi]
     if step == 1 and n == 1:
         return [lo]
     return [lo + (hi - lo) * (i + 1) / (n + 1) for i in range(n)]
@@ -338,10 +349,19 @@ def narrow(lo: float, hi: float, xs: list[float], passed: list[bool]) -> tuple[f
     return new_lo, new_hi, "ok"
 
 
-def search_writes(points, progress=print, vdd: float = VDD) -> dict:
-    """Run every series at every (corner, temp) round by round (all decks of a round in one runner.run).
+def searching(st: list) -> bool:
+    """Is a search [lo, hi, status] still open? Done at a status other than 'ok', or once its interval is
+    BISECT_TOL or narrower (an interval of exactly BISECT_TOL is done)."""
+    return st[2] == "ok" and st[1] - st[0] > BISECT_TOL
+
+
+def search_writes(points, progress=print, vdd: float = VDD, run=None) -> dict:
+    """Run every series at every (corner, temp) round by round (all decks of a round in one call of `run`,
+    runner.run unless a test gives a model of the decks). At most MAX_ROUNDS rounds: a search still open
+    after them is an error naming it.
     Returns {(corner, temp): {search name: (value s, status), "wwl_skew": s}}. The value is the upper end
     (the passing side) of the final interval, so the .lib never promises less than was simulated."""
+    run = run or runner.run
     state = {}
     for pt in points:
         for series, searches in SERIES.items():
@@ -349,28 +369,28 @@ def search_writes(points, progress=print, vdd: float = VDD) -> dict:
                 state[(pt, series, s.name)] = [s.lo, s.hi, "ok"]
     out = {pt: {"wwl_skew": 0.0} for pt in points}
     for step in range(MAX_ROUNDS + 1):
-        if step == MAX_ROUNDS:
-            live = [k for k, st in state.items() if st[2] == "ok" and st[1] - st[0] > BISECT_TOL]
-            raise RuntimeError(f"liberty write search: {len(live)} searches not within {BISECT_TOL * 1e12:.0f} ps "
-                               f"after {MAX_ROUNDS} rounds: {live[:4]}")
         jobs, keys = [], []
         for pt in points:
             for series, searches in SERIES.items():
                 sites = probe_sites(series)
                 live = [state[(pt, series, s.name)] for s in searches]
-                if all(st[2] != "ok" or st[1] - st[0] <= BISECT_TOL for st in live):
+                if not any(searching(st) for st in live):
                     continue
                 offs = [next_offsets(st[0], st[1], len(si), step) for st, si in zip(live, sites)]
                 jobs.append(write_job(*pt, series, offs, step, vdd))
                 keys.append((pt, series, offs))
-        if not jobs:
+        if not jobs:      # checked before the cap: a search done in the last allowed round is done
             break
+        if step == MAX_ROUNDS:
+            live = [f"{c} {t:g} C {name}" for ((c, t), _, name), st in state.items() if searching(st)]
+            raise RuntimeError(f"liberty write search: {len(live)} searches not within {BISECT_TOL * 1e12:g} ps "
+                               f"after {MAX_ROUNDS} rounds: {', '.join(live)}")
         progress(f"liberty: write round {step}: {len(jobs)} decks")
-        for (pt, series, offs), res in zip(keys, runner.run(jobs)):
+        for (pt, series, offs), res in zip(keys, run(jobs)):
             out[pt]["wwl_skew"] = max(out[pt]["wwl_skew"], *(abs(res.nominal[f"wwl_skew_{f}"]) for f in "ab"))
             for s, xs, ok in zip(SERIES[series], offs, probe_passed(res, series)):
                 st = state[(pt, series, s.name)]
-                if st[2] != "ok" or st[1] - st[0] <= BISECT_TOL:
+                if not searching(st):
                     continue
                 if step == 0 and len(xs) == 1:       # one probe: hi checked now, lo next round
                     if not ok[0]:
@@ -438,19 +458,30 @@ def load(corner: str, temp: float, vdd: float = VDD) -> dict:
 
 # ---- the .lib text ----
 
+# The row the block step (latchmargin/layout/block.py main) writes to build/results/block_layout.csv:
+# figure "area_block" of block "block16x8" (it also writes block4x4, the CI form).
+AREA_FIGURE, AREA_BLOCK = "area_block", f"block{ROWS}x{COLS}"
+
+
 def block_area() -> tuple[float, str]:
-    """(um2, where from): the block layout's area if its step has written it, else the array's."""
+    """(um2, where from): the block layout's area from the block step's results. Only if that step has not
+    run (no block_layout.csv) the array's area, and the source says so in capitals (the .lib comment and
+    the report print it). A block_layout.csv without a positive 16x8 area is an error, never a fallback."""
     import csv
     path = results.RESULTS / "block_layout.csv"
-    if path.exists():
-        with path.open() as fh:
-            for row in csv.DictReader(fh):
-                if row["figure"] in ("block_area", "area") and row["unit"] == "um2":
-                    return float(row["value"]), f"block layout area from {rel(path)}"
-    from latchmargin.layout import twin_rf
-    a = twin_rf.area_report()["array_with_straps_um2"]
-    return a, ("ARRAY area only (latchmargin.layout.twin_rf.area_report: 16x8 twin cells with pin margins); "
-               "the block layout with its periphery has not written build/results/block_layout.csv yet")
+    if not path.exists():
+        from latchmargin.layout import twin_rf
+        a = twin_rf.area_report(ROWS, COLS)["array_with_straps_um2"]
+        return a, (f"ARRAY AREA ONLY, NOT THE BLOCK: the block step (`python -m latchmargin block`) has not run "
+                   f"(no {rel(path)}); latchmargin.layout.twin_rf.area_report, {ROWS}x{COLS} twin cells with pin "
+                   "margins, without the periphery")
+    with path.open() as fh:
+        got = [results.value(r) for r in csv.DictReader(fh)
+               if r["block"] == AREA_BLOCK and r["figure"] == AREA_FIGURE and r["unit"] == "um2"]
+    if len(got) != 1 or not got[0] > 0:
+        raise RuntimeError(f"{rel(path)}: expected one positive {AREA_BLOCK} {AREA_FIGURE} (um2) row, found {got}: "
+                           "the block step ran without writing the block's area")
+    return got[0], f"block layout area ({AREA_BLOCK} {AREA_FIGURE}) from {rel(path)}"
 
 
 def _ns(v: float) -> str:
@@ -671,6 +702,7 @@ def main(args=None) -> bool:
 
 
 def run(vdd: float = VDD) -> bool:
+    block_area()      # a block_layout.csv without the block's area stops here, not after the hour of decks
     t0 = time.time()
     points = [(c, t) for c, t, _ in CORNERS]
     data = characterize(points, vdd=vdd)
@@ -683,7 +715,6 @@ def write_views(data: dict, wall: float, vdd: float = VDD) -> bool:
     figures at supply `vdd`."""
     from latchmargin import results
     from latchmargin.results import Figure
-    points = list(data)
     figs = []
     for corner, temp, name in corners(vdd):
         d = data[(corner, temp)]
@@ -700,8 +731,16 @@ def write_views(data: dict, wall: float, vdd: float = VDD) -> bool:
     results.write("liberty", figs, spec.load(spec.path_for(vdd)), results.folder_for(vdd))
     report_path(vdd).write_text(report(data, wall, vdd))
     print(report_path(vdd).read_text())
-    return all(data[pt]["write"][k][1] != "no_pass" for pt in points
-               for k in data[pt]["write"] if k != "wwl_skew")
+    return write_verdict(data)
+
+
+def write_verdict(data: dict) -> bool:
+    """The step's verdict on characterize()'s figures: at every point every write search ended 'ok' or
+    'all_pass' (it wrote correctly down to the range's end: a simulated pass, stated as a bound). One
+    'no_pass' (no offset in the range writes), a missing search, or no point at all fails."""
+    names = [s.name for searches in SERIES.values() for s in searches]
+    return bool(data) and all(n in d["write"] and d["write"][n][1] in ("ok", "all_pass")
+                              for d in data.values() for n in names)
 
 
 if __name__ == "__main__":

@@ -177,16 +177,27 @@ def check(sym_paths: list[Path], subckts: list[tuple[str, list[str]]], workdir: 
     workdir.mkdir(parents=True, exist_ok=True)
     sch.write_text(instance_schematic(sym_paths))
     net = xschem_netlist(sch, workdir)
+    return compare_netlist(net, [Path(sym).name for sym in sym_paths], subckts)
+
+
+def compare_netlist(netlist: str, symbols: list[str], subckts: list[tuple[str, list[str]]]) -> list[str]:
+    """Instance x<k> of an xschem netlist (instance_schematic's, one per symbol) against subckt k's
+    (name, pins): the subckt name equal, the nodes equal to the pins in order (the order is what binds a
+    node to a pin). Returns the differences (empty: all match)."""
     bad = []
-    for k, (sym, (name, pins)) in enumerate(zip(sym_paths, subckts)):
-        got, model = instance_pins(net, f"x{k}")
+    for k, (sym, (name, pins)) in enumerate(zip(symbols, subckts)):
+        try:
+            got, model = instance_pins(netlist, f"x{k}")
+        except ValueError as e:
+            bad.append(f"{sym}: {e}")
+            continue
         if model != name:
-            bad.append(f"{Path(sym).name}: netlists subckt {model}, expected {name}")
+            bad.append(f"{sym}: netlists subckt {model}, expected {name}")
         if got != pins:
             missing = [p for p in pins if p not in got]
             extra = [p for p in got if p not in pins]
             first = next((i for i, (a, b) in enumerate(zip(got, pins)) if a != b), min(len(got), len(pins)))
-            bad.append(f"{Path(sym).name}: {len(got)} pins vs {len(pins)}; missing {missing}, extra {extra}, "
+            bad.append(f"{sym}: {len(got)} pins vs {len(pins)}; missing {missing}, extra {extra}, "
                        f"first difference at position {first}")
     return bad
 
