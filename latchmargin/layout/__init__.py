@@ -18,5 +18,5 @@ class Layout:
     pins: list[str]                  # port names, in port order
 
     @property
-    def area_um2(self) -> float:
-        return round(self.pitch_um[0] * self.pitch_um[1], 4)
+    def area_um2(self) -> float:   # unrounded: rows are judged on it; round only where it is printed
+        return self.pitch_um[0] * self.pitch_um[1]

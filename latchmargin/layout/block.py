@@ -514,6 +514,12 @@ def extracted(rows: int = 16, cols: int = 8, mode: str = "rc", fault: tuple | No
 IDLE_IDD_MAX = 0.3e-6
 
 
+def idle_current_ok(idd: float) -> bool:
+    """The idle op's supply current is leakage: above 0 (a real solution drawing current; NaN fails) and
+    below IDLE_IDD_MAX, both strict."""
+    return 0 < idd < IDLE_IDD_MAX
+
+
 def simulate_op(path: Path, rows: int, cols: int) -> float:
     """A DC operating point of the idle extracted block (VDD 1.8 V, PC high, every other input at 0 V) with
     the PDK's spinit options (pattern.SPICEINIT, read from .spiceinit in the deck's folder); returns the
@@ -570,6 +576,20 @@ def device_counts(extracted_spice: Path, rows: int, cols: int) -> tuple[dict, di
     return got, _expand(pattern.block_netlist(rows, cols, wires_on=False), "twin_rf")
 
 
+def figures(rows: int, cols: int, lay: Layout, m: drc.DrcResult, k: drc.DrcResult, v: lvs.LvsResult,
+            vb: lvs.LvsResult) -> list:
+    """The block_layout.csv rows of one rows x cols block (twin cells: 2 bits each): DRC errors (NaN when no
+    rule ran, as the cells' rows), LVS, the planted fault's LVS failing, area unrounded."""
+    from latchmargin.results import Figure
+    tag = f"{rows}x{cols}"
+    return [Figure("block" + tag, "drc_magic_errors", "layout", 27, drc.error_count(m), "count"),
+            Figure("block" + tag, "drc_klayout_errors", "layout", 27, drc.error_count(k), "count"),
+            Figure("block" + tag, "lvs_ok", "layout", 27, float(v.ok), "bool"),
+            Figure("block" + tag, "lvs_fault_caught", "layout", 27, float(not vb.ok), "bool"),
+            Figure("block" + tag, "area_block", "layout", 27, lay.area_um2, "um2"),
+            Figure("block" + tag, "area_per_bit", "layout", 27, lay.area_um2 / (rows * cols * 2), "um2")]
+
+
 PNG_SCRIPT = """import pya
 lv = pya.LayoutView()
 lv.load_layout(gds, True)
@@ -597,7 +617,6 @@ def main(args=None) -> bool:
     writes reports/block_layout.md and build/results/block_layout.csv."""
     import time
     from latchmargin import BUILD, ROOT, results
-    from latchmargin.results import Figure
     d = BUILD / "layout_block" / "report"
     rows_md, figs, ok = [], [], True
 
@@ -631,16 +650,11 @@ def main(args=None) -> bool:
                 "op not run here (simulated by block-extracted and pattern)"
             check(f"block {tag}: {mode.upper()} extraction, subckt twin_rf, pins in order, devices"
                   + (", op" if idd is not None else ""),
-                  pins_ok and got == want and (idd is None or 0 < idd < IDLE_IDD_MAX),
+                  pins_ok and got == want and (idd is None or idle_current_ok(idd)),
                   f"`{rel(p)}` ({p.stat().st_size / 1e6:.1f} MB); pins in pattern.pins "
                   f"order: {pins_ok}; devices {sum(got.values())} (layout, parallel fingers merged) vs "
                   f"{sum(want.values())} (schematic); {op}")
-        figs += [Figure("block" + tag, "drc_magic_errors", "layout", 27, m.total, "count"),
-                 Figure("block" + tag, "drc_klayout_errors", "layout", 27, k.total, "count"),
-                 Figure("block" + tag, "lvs_ok", "layout", 27, float(v.ok), "bool"),
-                 Figure("block" + tag, "lvs_fault_caught", "layout", 27, float(not vb.ok), "bool"),
-                 Figure("block" + tag, "area_block", "layout", 27, lay.area_um2, "um2"),
-                 Figure("block" + tag, "area_per_bit", "layout", 27, lay.area_um2 / (r_ * c_ * 2), "um2")]
+        figs += figures(r_, c_, lay, m, k, v, vb)
         print(f"[block] {tag}: {time.time() - t0:.0f} s", flush=True)
     png = picture(lays["16x8"], ROOT / "reports" / "plots" / "block_layout.png")
     results.write("block_layout", figs)

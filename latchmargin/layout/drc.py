@@ -6,6 +6,7 @@ the log; KLayout's deck checks nothing unless feol/beol are on, so a run where n
 """
 from __future__ import annotations
 
+import math
 import re
 import subprocess
 import xml.etree.ElementTree as ET
@@ -84,8 +85,14 @@ drc catchup
 foreach {why boxes} [drc listall why] { puts "LM_DRC [llength $boxes] $why" }
 """
     text = magic(script, workdir, "magic_drc")
+    return parse_magic_drc(text, str(workdir / "magic_drc.log"))
+
+
+def parse_magic_drc(text: str, log: str = "") -> DrcResult:
+    """Magic's log of magic_drc's script -> DrcResult: the `LM_DRC <boxes> <why> (<rule>)` lines summed per
+    rule. A log without the drc(full) style line raises: drc(fast) would pass a missing tap."""
     if 'DRC style is now "drc(full)"' not in text:
-        raise ToolError(f"magic did not switch to drc(full); log {workdir / 'magic_drc.log'}")
+        raise ToolError(f"magic did not switch to drc(full); log {log}")
     errors: Counter = Counter()
     for line in text.splitlines():
         if line.startswith("LM_DRC "):
@@ -93,7 +100,7 @@ foreach {why boxes} [drc listall why] { puts "LM_DRC [llength $boxes] $why" }
             m = _rule_re.search(why)
             errors[m.group(1) if m else why.strip()] += int(n)
     # Magic runs the whole style; there is no per-rule list, so "ran" means the style loaded and checked.
-    return DrcResult("magic drc(full)", dict(errors), categories_run=1, log=str(workdir / "magic_drc.log"))
+    return DrcResult("magic drc(full)", dict(errors), categories_run=1, log=log)
 
 
 def klayout_drc(layout, workdir: Path | None = None, feol: bool = True, beol: bool = True) -> DrcResult:
@@ -125,3 +132,9 @@ def parse_lyrdb(path: Path) -> tuple[int, dict]:
     for item in root.iterfind("./items/item"):
         errors[(item.findtext("category") or "?").strip("'")] += 1
     return len(names), dict(errors)
+
+
+def error_count(r: DrcResult | None) -> float:
+    """The errors a sign-off row records: NaN when nothing was checked (no result, or no rule category ran),
+    so a run that checked nothing never reads as 0 errors."""
+    return float(r.total) if r is not None and r.categories_run > 0 else math.nan

@@ -2,8 +2,8 @@
 
 netgen's exit code and its "Circuits match uniquely." say nothing about W/L (../shared/notes/TOOLCHAIN.md),
 so the verdict is built from the -json output and the report: any bad net, bad element or property
-difference, any device/net count or pin list difference, "Property errors were found", or no unique match
-after the last "Final result:" fails.
+difference, any device/net count or pin list difference, "Property errors were found", no unique match
+after the last "Final result:", or a -json output lacking what netgen always writes (incomplete) fails.
 """
 from __future__ import annotations
 
@@ -70,23 +70,52 @@ def _canon(v):
     return sorted(map(json.dumps, v)) if isinstance(v, list) else v
 
 
-def verdict(text: str, data, report: str = "") -> LvsResult:
+# Keys netgen -json writes for every compared circuit (an entry with a "name"), clean or not; "properties"
+# only when there are property errors. The nameless entries hold only the device classes' pin lists.
+PAIRS = ("devices", "nets", "pins")
+LISTS = ("badnets", "badelements")
+
+
+def _pair(v) -> bool:
+    return isinstance(v, list) and len(v) == 2
+
+
+def incomplete(data) -> list[str]:
+    """What the -json output lacks that netgen always writes: a missing key would let its check pass."""
+    entries = data if isinstance(data, list) else [data]
+    if not all(isinstance(c, dict) for c in entries):
+        return ["netgen json holds an entry that is not an object"]
+    circuits = [c for c in entries if "name" in c]
+    if not circuits:
+        return ["netgen json names no compared circuit"]
     bad = []
+    for c in circuits:
+        name = c["name"][0] if isinstance(c["name"], list) else c["name"]
+        bad += [f"{name}: json '{k}' missing or not a (layout, schematic) pair" for k in PAIRS
+                if not _pair(c.get(k))]
+        bad += [f"{name}: json '{k}' missing" for k in LISTS if not isinstance(c.get(k), list)]
+    return bad
+
+
+def verdict(text: str, data, report: str = "") -> LvsResult:
+    bad = incomplete(data)
     for c in data if isinstance(data, list) else [data]:
+        if not isinstance(c, dict):
+            continue   # already named by incomplete()
         name = c.get("name", "?")
         if isinstance(name, list):
             name = name[0]
-        for key in ("badnets", "badelements"):
+        for key in LISTS:
             if c.get(key):
                 bad.append(f"{name}: {len(c[key])} {key}")
         for prop in c.get("properties") or []:
             bad.append(f"{name}: property error {json.dumps(prop, separators=(',', ':'))}")
         for key in ("devices", "nets"):
             v = c.get(key)
-            if isinstance(v, list) and len(v) == 2 and _canon(v[0]) != _canon(v[1]):
+            if _pair(v) and _canon(v[0]) != _canon(v[1]):
                 bad.append(f"{name}: {key} {v[0]} (layout) vs {v[1]} (schematic)")
         pins = c.get("pins")
-        if isinstance(pins, list) and len(pins) == 2 and sorted(map(str, pins[0])) != sorted(map(str, pins[1])):
+        if _pair(pins) and sorted(map(str, pins[0])) != sorted(map(str, pins[1])):
             bad.append(f"{name}: pins differ {pins[0]} vs {pins[1]}")
     if "Property errors were found" in text:
         bad.append("Property errors were found")

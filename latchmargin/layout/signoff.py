@@ -126,37 +126,43 @@ def baseline(build, schematic_spice: Path, cell: str, out: Path) -> dict:
             "lvs": lvs.lvs(layout, schematic_spice, cell).ok}
 
 
+def fault_verdict(checks: list, faulty: dict, clean: dict | None = None) -> tuple[bool, str]:
+    """(caught, evidence) of one planted fault. checks: EXPECT's (check, rule pattern or None) list;
+    faulty: check -> its DrcResult / LvsResult on the faulty layout; clean: check -> ok on the clean layout
+    (baseline()), or None. Caught only if the clean layout passes every check (else a failure proves
+    nothing; faulty is not read then) and the faulty one fails each, a DRC on a rule matching its pattern
+    (not just any rule), an LVS with its pattern in the evidence line."""
+    dirty = [c for c, _ in checks if clean is not None and not clean[c]]
+    if dirty:
+        return False, f"the clean layout already fails {', '.join(dirty)}: the fault cannot be told apart"
+    caught, evidence = True, []
+    for check, pattern in checks:
+        r = faulty[check]
+        if check == "lvs":
+            text = "LVS: " + r.line
+            failed = not r.ok and (pattern is None or re.search(pattern, text) is not None)
+        else:
+            text = r.evidence
+            failed = not r.ok and (pattern is None or any(re.search(pattern, rule) for rule in r.errors))
+        caught = caught and failed
+        evidence.append(text)
+    return caught, " | ".join(evidence)
+
+
 def check_fault(build, fault: str, schematic_spice: Path, cell: str, out: Path,
                 clean: dict | None = None) -> FaultRow:
-    """Build the layout with `fault` planted and run every check EXPECT names; caught only if all fail
-    and (given `clean`, from baseline()) the clean layout passes each of them."""
+    """Build the layout with `fault` planted, run every check EXPECT names and judge them (fault_verdict)."""
     checks = expect(cell)[fault] if fault in expect(cell) else EXPECT[fault]
     expected = " and ".join(c for c, _ in checks)
-    if clean is not None:
-        dirty = [c for c, _ in checks if not clean[c]]
-        if dirty:
-            return FaultRow(cell, fault, expected, False,
-                            f"the clean {cell} already fails {', '.join(dirty)}: the fault cannot be told apart")
+    if clean is not None and not all(clean[c] for c, _ in checks):   # judged without building anything
+        return FaultRow(cell, fault, expected, *fault_verdict(checks, {}, clean))
     try:
         layout = build(out, fault=fault)
     except Exception as e:   # a fault the generator cannot plant is not caught
         return FaultRow(cell, fault, expected, False, f"fault not built: {e}")
-    caught, evidence = True, []
-    for check, pattern in checks:
-        if check == "lvs":
-            r = lvs.lvs(layout, schematic_spice, cell)
-            failed, text = not r.ok, "LVS: " + r.line
-        else:
-            r = drc.magic_drc(layout) if check == "magic" else drc.klayout_drc(layout)
-            failed, text = not r.ok, r.evidence
-            if pattern:   # the right rule must fire, not just any
-                failed = failed and any(re.search(pattern, rule) for rule in r.errors)
-                pattern = None
-        if pattern and not re.search(pattern, text):
-            failed = False
-        caught = caught and failed
-        evidence.append(text)
-    return FaultRow(cell, fault, expected, caught, " | ".join(evidence))
+    run = {"lvs": lambda: lvs.lvs(layout, schematic_spice, cell),
+           "magic": lambda: drc.magic_drc(layout), "klayout": lambda: drc.klayout_drc(layout)}
+    return FaultRow(cell, fault, expected, *fault_verdict(checks, {c: run[c]() for c, _ in checks}, clean))
 
 
 def faults(cells=tuple(CELLS), out: Path = OUT / "faults") -> list[FaultRow]:
@@ -178,8 +184,9 @@ def faults(cells=tuple(CELLS), out: Path = OUT / "faults") -> list[FaultRow]:
 
 # ---- results and report ---------------------------------------------------------------------------
 
-def _errors(r: drc.DrcResult | None) -> float:
-    return float(r.total) if r is not None and r.categories_run > 0 else math.nan
+def area(s: CellSignoff) -> float:
+    """The cell's area, tile pitch x by y, unrounded: the spec row judges it (9.00004 um2 misses 9)."""
+    return s.layout.pitch_um[0] * s.layout.pitch_um[1]
 
 
 def cell_figures(s: CellSignoff, area_name: str) -> list[results.Figure]:
@@ -187,10 +194,11 @@ def cell_figures(s: CellSignoff, area_name: str) -> list[results.Figure]:
     for the next-release cells' own steps."""
     def fig(name, value, unit=""):
         return results.Figure(s.cell, name, "layout", 27, value, unit, netlist="layout")
-    return [fig(area_name, round(s.layout.pitch_um[0] * s.layout.pitch_um[1], 4), "um2"),
-            fig("drc_magic_errors", _errors(s.magic)), fig("drc_klayout_errors", _errors(s.klayout)),
-            fig("drc_tile3x3_magic_errors", _errors(s.tile_magic)),
-            fig("drc_tile3x3_klayout_errors", _errors(s.tile_klayout)),
+    return [fig(area_name, area(s), "um2"),
+            fig("drc_magic_errors", drc.error_count(s.magic)),
+            fig("drc_klayout_errors", drc.error_count(s.klayout)),
+            fig("drc_tile3x3_magic_errors", drc.error_count(s.tile_magic)),
+            fig("drc_tile3x3_klayout_errors", drc.error_count(s.tile_klayout)),
             fig("lvs_ok", 1.0 if s.lvs.ok else 0.0), fig("pex_simulates", 1.0 if s.pex else 0.0)]
 
 
@@ -207,7 +215,7 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
          "| cell / peer | pitch x by y (um) | area per cell (um2) | limit (brief) | source |", "|---|---|---|---|---|"]
     for s in done:
         r = rows[CELLS[s.cell]]
-        a = s.layout.pitch_um[0] * s.layout.pitch_um[1]
+        a = area(s)
         L.append(f"| {s.cell} (ours, logic rules) | {s.layout.pitch_um[0]:.3f} x {s.layout.pitch_um[1]:.3f} | "
                  f"{a:.2f} | {r.op} {r.limit} ({r.brief_limit}) | layout tile pitch |")
     for cell, why in failed.items():
@@ -253,7 +261,7 @@ def main(args=None) -> bool:
             print(f"[layout] {cell}: {failed[cell]}: FAIL")
             continue
         done.append(s)
-        print(f"[layout] {cell}: area {s.layout.pitch_um[0] * s.layout.pitch_um[1]:.3f} um2; "
+        print(f"[layout] {cell}: area {area(s):.4f} um2; "
               f"{s.magic.evidence}; {s.klayout.evidence}; LVS {s.lvs.line}; "
               f"tile {s.tile_magic.evidence if s.tile_magic else 'n/a'}; {s.seconds:.0f} s")
     results.write("layout", figures(done))

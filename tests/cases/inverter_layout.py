@@ -55,10 +55,27 @@ Xn Y A VSS VSS {tech.NFET} w=0.42 l=0.15
 Xp Y A VDD VDD {tech.PFET} w=0.84 l=0.15
 .ends inv
 """
+# schematics one step off the layout, each of which LVS must fail
+SCHEMATICS = {
+    "clean": SCHEMATIC,
+    "nfet_w_one_step": SCHEMATIC.replace("w=0.42", "w=0.425"),           # one 0.005 um grid step wider
+    "split_net": SCHEMATIC.replace("Xn Y A VSS VSS", "Xn Y A S VSS"),    # nfet source on a net of its own
+    # A and Y swapped on both devices: the layout's A drives what the schematic calls Y
+    "pins_swapped": SCHEMATIC.replace("Y A VSS VSS", "A Y VSS VSS").replace("Y A VDD VDD", "A Y VDD VDD"),
+}
 
 
-def _poly_spacing(b):   # a stray poly 0.15 um from the gate (poly.2 needs 0.21)
-    b["stray_poly"] = ("poly", 0.6, 0.55, 0.75, 1.15)
+POLY_2 = 0.21   # poly.2: poly to poly spacing (um); the kit's manufacturing grid is 0.005 um
+GATE_X2 = 0.45  # right edge of the gate poly
+
+
+def stray_poly(gap: float):
+    """A fault: a floating 0.15 x 0.6 um poly `gap` um right of the gate (no net changes: only poly.2 can
+    see it)."""
+    def plant(b):
+        x = round(GATE_X2 + gap, 3)
+        b["stray_poly"] = ("poly", x, 0.55, round(x + 0.15, 3), 1.15)
+    return plant
 
 
 def _no_well_tap(b):    # the n-well tap and its contact gone: the pfet body floats
@@ -84,8 +101,10 @@ def _open(b):           # output li cut between nfet and pfet drains
     b["out_li_n"] = ("locali", 0.52, 0.045, 0.69, 0.6)
 
 
-FAULTS = {"poly_spacing": _poly_spacing, "no_well_tap": _no_well_tap, "read_gate_open": _gate_open,
-          "missized": _missized, "short": _short, "open": _open}
+FAULTS = {"poly_spacing": stray_poly(0.15), "no_well_tap": _no_well_tap, "read_gate_open": _gate_open,
+          "missized": _missized, "short": _short, "open": _open,
+          # poly.2's edge: exactly at the limit (clean) and one grid step inside it (an error)
+          "poly_at_limit": stray_poly(POLY_2), "poly_one_step_close": stray_poly(POLY_2 - 0.005)}
 
 
 @dataclass
@@ -124,7 +143,8 @@ def build(out_dir, fault: str | None = None) -> Layout:
     return Layout(NAME, out / f"{NAME}.mag", out / f"{NAME}.gds", (2.25, 3.35), list(PORTS))
 
 
-def schematic(out_dir) -> Path:
-    p = Path(out_dir) / f"{NAME}_schematic.spice"
-    p.write_text(SCHEMATIC)
+def schematic(out_dir, variant: str = "clean") -> Path:
+    p = Path(out_dir) / (f"{NAME}_schematic.spice" if variant == "clean" else f"{NAME}_{variant}.spice")
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(SCHEMATICS[variant])
     return p
