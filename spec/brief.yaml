@@ -166,7 +166,7 @@ items:
     tests: [tests/test_brief_rules.py::test_no_march_native]
   gates_at_edges:
     text: "every gate tested with a value just past its limit, each side and kind"
-    tests: [tests/test_gates_core.py, tests/test_gates_layout.py, tests/test_gates_views.py, tests/test_gates_benches.py]
+    tests: [tests/test_gates_core.py, tests/test_gates_layout.py, tests/test_gates_views.py, tests/test_gates_benches.py, tests/test_gates_table.py]
   spec_against_sources:
     text: "a test compares SDC, derates and limits with the spec's values"
     tests: [tests/test_spec_sources.py]
@@ -178,7 +178,7 @@ items:
     unbuilt: "only the Liberty read arc is compared with the col16 bench (issue 25)"
   limits_by_count:
     text: "limits by count (steps, iterations, samples), never by seconds"
-    tests: [tests/test_brief_rules.py::test_no_limit_by_seconds_and_no_tool_waits_on_input, tests/test_gates_views.py, tests/test_runner.py::test_nonconverging_deck_is_an_error_naming_bench_corner_and_log]
+    tests: [tests/test_brief_rules.py::test_no_limit_by_seconds_and_no_tool_waits_on_input, tests/test_gates_views.py::test_search_needing_exactly_max_rounds_finishes, tests/test_gates_views.py::test_search_needing_one_round_more_raises_naming_it, tests/test_runner.py::test_nonconverging_deck_is_an_error_naming_bench_corner_and_log]
   run_folders:
     text: "one run folder per worker"
     tests: [tests/test_runner.py::test_a_clean_and_a_faulty_job_of_one_bench_and_corner_run_side_by_side_in_two_folders, tests/test_runner.py::test_the_folder_name_changes_with_everything_that_changes_the_deck, tests/test_runner.py::test_two_jobs_of_one_run_with_one_folder_stop_before_any_runs, tests/test_runner.py::test_a_second_process_on_the_same_build_folder_stops_at_once_naming_it]
