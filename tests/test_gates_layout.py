@@ -226,12 +226,13 @@ def signed(pitch, magic=None, klayout=None, cell="cell8t"):
     ((2.0, 4.5), "PASS"),        # 9.00 um2: at the limit (the row is inclusive)
     ((2.0, 4.505), "FAIL"),      # 9.01 um2: 0.01 past
     ((1.0, 9.00004), "FAIL"),    # 9.00004 um2: rounded to 4 decimals it read 9.0 and passed
+    ((2.5, 3.6), "PASS"),        # 9.000000000000002 in floats: exactly 9 um2 drawn, no float-noise miss
 ])
 def test_area_8t_gate_just_inside_and_past(tmp_path, pitch, verdict):
     rows = spec.load()
     assert rows["area_8t"].limit == 9.0 and rows["area_8t"].sense == "max"
     fig = signoff.cell_figures(signed(pitch), "area_8t")[0]
-    assert fig.figure == "area_8t" and fig.value == pitch[0] * pitch[1]   # unrounded
+    assert fig.figure == "area_8t" and fig.value == round(pitch[0] * pitch[1], 6)   # to 1e-6 um2 only
     assert results._row(fig, rows)["pass"] == verdict
     written = results.read_all(results.write("layout", [fig], rows, folder=tmp_path).parent)
     assert written[0]["pass"] == verdict and float(written[0]["value"]) == fig.value

@@ -643,8 +643,8 @@ def main(args=None) -> bool:
             p = extracted(r_, c_, mode, out_dir=d / f"pex_{tag}")
             pins_ok = extract.subckt_pins(p.read_text(), "twin_rf") == _pins(r_, c_)
             got, want = device_counts(p, r_, c_)
-            # the 16x8 R+C op takes ~170 s alone, too close to extract.simulate's 300 s under load: the
-            # block-extracted and pattern steps simulate that netlist in full instead
+            # the 16x8 R+C op takes ~170 s alone: the block-extracted and pattern steps simulate that
+            # netlist in full instead, so it is not run twice
             idd = simulate_op(p, r_, c_) if (r_ * c_ <= 16 or mode == "c") else None
             op = f"idle op (PC high, other inputs 0 V) I(VDD) {idd * 1e9:.3g} nA" if idd is not None else \
                 "op not run here (simulated by block-extracted and pattern)"

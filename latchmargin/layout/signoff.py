@@ -185,8 +185,10 @@ def faults(cells=tuple(CELLS), out: Path = OUT / "faults") -> list[FaultRow]:
 # ---- results and report ---------------------------------------------------------------------------
 
 def area(s: CellSignoff) -> float:
-    """The cell's area, tile pitch x by y, unrounded: the spec row judges it (9.00004 um2 misses 9)."""
-    return s.layout.pitch_um[0] * s.layout.pitch_um[1]
+    """The cell's area, tile pitch x by y, to 1e-6 um2: far below the 0.005 um grid's area step (a pitch
+    product moves by >= 2.5e-5 um2), so 9.00004 um2 misses 9 while float noise (2.5 x 3.6 =
+    9.000000000000002) does not fail a pitch that meets the limit exactly."""
+    return round(s.layout.pitch_um[0] * s.layout.pitch_um[1], 6)
 
 
 def cell_figures(s: CellSignoff, area_name: str) -> list[results.Figure]:
