@@ -190,6 +190,11 @@ the other 6 nearly idle), 2026-12-16:
   of the final code, 236 passed, pytest 47.1 min, `.ci/run` 48 min, the short sign-off 35 min (stages:
   hand 24 s, corners 208, layout 55, Monte Carlo 944, faults 136, 6T 70, 10T 89, 1.2 V benches 206,
   1.2 V Monte Carlo 370 s).
+- with the gate edge tests (issue 17, 8c913a1), 2026-12-17: 614 passed, pytest 39.1 min, `.ci/run` 39.6 min
+  on cores 0-1 (the first 20 minutes beside a second clean clone on cores 2-7), the short sign-off 29.5 min
+  (hand 23 s, corners 193, layout 54, Monte Carlo 844, faults 136, 6T 55, 10T 58, 1.2 V benches 141,
+  1.2 V Monte Carlo 262 s); the ~380 edge tests add under a minute (the real-tool ones: the inverter's
+  DRC at the poly.2 edge and four netgen runs). The same on 6 cores: 19.9 min.
 If it grows past 60 minutes, trim `montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C,
 read access and transfer at ss -40 C). The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is
 what made 2 cores enough: before it, the Monte Carlo write trip cost ~17 s of CPU per sample instead of
