@@ -616,7 +616,7 @@ def main(args=None) -> bool:
     C and R+C extraction (devices, op), 4x4 likewise (the CI form), area beside peers, picture;
     writes reports/block_layout.md and build/results/block_layout.csv."""
     import time
-    from latchmargin import BUILD, ROOT, results
+    from latchmargin import BUILD, REPORTS, results
     d = BUILD / "layout_block" / "report"
     rows_md, figs, ok = [], [], True
 
@@ -656,7 +656,7 @@ def main(args=None) -> bool:
                   f"{sum(want.values())} (schematic); {op}")
         figs += figures(r_, c_, lay, m, k, v, vb)
         print(f"[block] {tag}: {time.time() - t0:.0f} s", flush=True)
-    png = picture(lays["16x8"], ROOT / "reports" / "plots" / "block_layout.png")
+    png = picture(lays["16x8"], REPORTS / "plots" / "block_layout.png")
     results.write("block_layout", figs)
     a = twin_rf.area_report()
     L16, L4 = lays["16x8"], lays["4x4"]
@@ -696,8 +696,8 @@ def main(args=None) -> bool:
         "`block.extracted(rows, cols, mode)` rebuilds only when a layout source is newer than its file.",
         "- No spec row limits the block's area; the cell-area misses (area_8t, area_twin) are reported by "
         "the layout step.", ""]
-    (ROOT / "reports" / "block_layout.md").write_text("\n".join(text))
-    print(ROOT / "reports" / "block_layout.md", "PASS" if ok else "FAIL")
+    (REPORTS / "block_layout.md").write_text("\n".join(text))
+    print(REPORTS / "block_layout.md", "PASS" if ok else "FAIL")
     return ok
 
 

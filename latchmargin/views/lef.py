@@ -219,7 +219,7 @@ def compare(macro: Macro, name: str, pins: list[str], size: tuple[float, float],
 def main(argv=None) -> bool:
     """The `views` step: xschem symbols (checked by netlisting them with xschem) and LEFs (checked by reading
     them back with OpenROAD against the layouts) -> views/, reports/views.md."""
-    from latchmargin import ROOT
+    from latchmargin import REPORTS
     work = BUILD / "views"
     syms = symbol.write()
     vs = symbol.views()
@@ -257,8 +257,8 @@ def main(argv=None) -> bool:
             "|---|---|---|---|---|---|", *rows, "", *notes, ""]
     if block_missing:
         text += [f"FAIL: {block_missing}", ""]
-    (ROOT / "reports" / "views.md").write_text("\n".join(text))
-    print(ROOT / "reports" / "views.md", "PASS" if ok else "FAIL")
+    (REPORTS / "views.md").write_text("\n".join(text))
+    print(REPORTS / "views.md", "PASS" if ok else "FAIL")
     return ok
 
 
