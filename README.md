@@ -194,7 +194,8 @@ the other 6 nearly idle), 2026-12-16:
   on cores 0-1 (the first 20 minutes beside a second clean clone on cores 2-7), the short sign-off 29.5 min
   (hand 23 s, corners 193, layout 54, Monte Carlo 844, faults 136, 6T 55, 10T 58, 1.2 V benches 141,
   1.2 V Monte Carlo 262 s); the ~380 edge tests add under a minute (the real-tool ones: the inverter's
-  DRC at the poly.2 edge and four netgen runs). The same on 6 cores: 19.9 min.
+  DRC at the poly.2 edge and four netgen runs). The same on 6 cores: 19.9 min. The final code (11e0b09) alone
+  on cores 0-1: 615 passed, pytest 36.6 min, `.ci/run` 37.0 min, the short sign-off 27 min.
 If it grows past 60 minutes, trim `montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C,
 read access and transfer at ss -40 C). The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is
 what made 2 cores enough: before it, the Monte Carlo write trip cost ~17 s of CPU per sample instead of
