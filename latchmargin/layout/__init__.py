@@ -16,6 +16,11 @@ class Layout:
     gds: Path                        # GDS written by Magic
     pitch_um: tuple[float, float]    # tile pitch (x, y); area per cell = x * y
     pins: list[str]                  # port names, in port order
+    # a tapless cell: the bare bit cell the array tiles, the strap row that carries its taps, and the rows
+    # between straps (tiling.tile places them); the Layout itself is then one bit cell over its strap
+    bit: "Layout | None" = None
+    strap: "Layout | None" = None
+    strap_every: int = 0
 
     @property
     def area_um2(self) -> float:   # unrounded: rows are judged on it; round only where it is printed

@@ -23,7 +23,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from latchmargin.layout import Layout, magic
-from latchmargin.layout.cell8t import CT, HALF, RAIL, VIA, Painter, latch
+from latchmargin.layout.cell8t_row import CT, HALF, RAIL, VIA, Painter, latch
 from latchmargin.layout.magic import Drawing, Port
 
 PINS = ["WBL", "WBLB", "RBL", "WWL", "WCOL", "RWL", "VVDD", "VDD", "VSS"]

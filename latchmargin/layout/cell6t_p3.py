@@ -20,7 +20,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from latchmargin.layout import Layout, magic
-from latchmargin.layout.cell8t import CT, HALF, RAIL, Painter, latch
+from latchmargin.layout.cell8t_row import CT, HALF, RAIL, Painter, latch
 from latchmargin.layout.magic import Drawing, Port
 
 PINS = ["BL", "BLB", "WL1", "WL2", "VDD", "VSS"]

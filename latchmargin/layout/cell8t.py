@@ -1,272 +1,385 @@
-"""The 8T register-file cell, painted from cells.nominal() sizes (logic rules), as one standard-cell-like row.
+"""The 8T register-file cell as a thin cell, painted from cells.nominal() sizes (logic rules), with the tap
+strap row that carries its well and substrate taps.
 
-Floor plan (y up; rows mirror at the top and bottom edges, columns at the left and right edges):
+Thin-cell topology: poly runs along the word lines (x), one diffusion strip per device pair runs along the
+bitlines (y), the n-well is a column along the bitlines. Rows mirror at their top and bottom edges (the
+contacts there are shared), columns at their left and right edges. Strips, left to right:
 
-    VDD m1 on the top edge; tap islands on the top corners: p-tap left (no P row), n-tap right (n-well)
-    P row                                 Q |pu1 QB| VDD |pu2 Q| QB
-    pad row    rd's Q pad, RWL pad, WWL pad,   QB pad, Q pad,   WWL pad   (all poly contacts in one row)
-    N row    [VSS |rd Q| RS |ra RWL| RBL]  [WBL |acc1 WWL| Q |pd1 QB| VSS |pd2 Q| QB |acc2 WWL| WBLB]
-    VSS m1 on the bottom edge (N rows of mirrored cells face each other across it: gate ends 0.105 from it)
+    N1: WBL (bottom edge) | acc1 (WWL, lower row)  | Q  | pd1 (QB, upper row) | VSS (top edge)
+    P1:                                              Q  | pu1 (QB, upper row) | VDD (top edge)
+    P2: VDD (bottom edge) | pu2 (Q, lower row)     | QB
+    N2: VSS (bottom edge) | pd2 (Q, lower row)     | QB | acc2 (WWL, upper row) | WBLB (top edge)
+    R:  VSS (bottom edge) | rd  (Q, lower row)     | RS | ra (RWL, upper row)   | RBL (top edge)
 
-rd's VSS sits on the left edge, shared with the mirrored column; an li strap on that edge ties it to
-the p-tap and the VSS rail. Gates are vertical poly; the pd/pu gates widen to pu's L above the pad row.
-The cross-couple is all li. Q runs in a column from its N to its P
-drain, then along a track in the P row to a pad just left of pd2/pu2's gate, and along a track in the N
-row to rd's pad. QB runs in a column from its N to its P drain, then along a track in the N row to a pad
-just right of pd1/pu1's gate. Bitlines are vertical m2 (WBL, WBLB, RBL). WWL is m1 along the pad row,
-RWL m1 along the P row (li up from ra's pad at the left, where there is no P row). Shapes that run on into
-the neighbour (rails, wordlines, taps, n-well, bitlines, the edge VSS contact) are symmetric about the edge.
+The two inverters sit in opposite gate rows (the classic point-symmetric thin 6T), so their gate polys
+cross the P1-P2 gap at different heights: QB's poly contact sits in the gap in the upper row, Q's in the
+lower row, and the two cross-couple li paths (Q: N1 and P1 drains down to its contact; QB: P2 and N2 drains
+up to its contact) never cross. The read stack shares Q's lower-row poly (rd beside pd2), so it costs one
+strip and no contact. WWL: acc1's poly contact on the left edge (shared with the mirrored column), acc2's in
+the P2-N2 gap, joined by an m1 line; RWL: ra's poly contact on the right edge, an m1 line. Vertical m2:
+WBL and VSS over N1, VDD over P1, WBLB over N2, VSS in the N2-R gap, RBL over R.
+
+No taps in the cell: a strap row (draw_strap) with p-substrate and n-well taps and m1 VSS/VDD rails is
+placed every STRAP_EVERY rows, set from the latch-up rule (see strap_every). The signed-off unit "cell8t"
+(build) is one cell over its strap, flat, so DRC, LVS and extraction see the bodies tied as in the array;
+its pitch is the bit cell's (the strap's share is reported beside it). Shapes that run on into a neighbour
+(edge contacts, edge poly contacts, rails, the n-well) are drawn whole, symmetric about the edge.
 """
 from __future__ import annotations
 
+import math
+import re
 from pathlib import Path
 
+from latchmargin import cells, tech
 from latchmargin.layout import Layout, magic
 from latchmargin.layout.magic import Drawing, Port
 
 PINS = ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"]
 FAULTS = ["poly_spacing", "no_well_tap", "read_gate_open", "missized", "short", "open"]
-CT = 0.17          # licon / mcon cut
-HALF = 0.085       # half a cut
-VIA = 0.26         # via1 as drawn in Magic (cut plus its borders)
-RAIL = 0.115       # half the VSS rail / tap band: centred on the bottom edge, shared by the mirror
+
+# sky130 logic rules used below (um); the rule name is the Magic tech file's
+CT, HALF = 0.17, 0.085    # licon / mcon cut and half of it
+GATE_CT = 0.055           # diffusion contact to gate (licon.11)
+DIFF_CT = 0.06            # diffusion enclosure of its contact (licon.5c; 0.04 would do on the long sides)
+ENDCAP = 0.13             # poly past diffusion (poly.8)
+POLY_SP = 0.21            # poly spacing (poly.2)
+PC_POLY, PC_POLY_X = 0.05, 0.08   # poly enclosure of a poly contact (licon.8, licon.8a on one axis)
+PC_NDIFF, PC_PDIFF = 0.19, 0.235  # poly contact to n-diffusion (licon.14), to p-diffusion (licon.9+psdm.5a)
+DIFF_SP = 0.27            # diffusion / tap spacing (diff/tap.3)
+NW_NDIFF, NW_PDIFF = 0.34, 0.18   # n-well to n-diffusion (diff/tap.9); n-well over p-diffusion (diff/tap.8)
+NW_NTAP, NW_PTAP = 0.18, 0.13     # n-well over n-tap (diff/tap.10); p-tap to n-well (diff/tap.11)
+LI_X = 0.08               # li past a contact on one axis (li.5)
+M1_CT, M1_CT_X = 0.03, 0.06       # m1 enclosure of mcon (ct.4 and its one-axis 0.06)
+VIA_PAD = (0.32, 0.26)    # m1/m2 pad around via1 (cut 0.15, enclosure 0.055 and 0.085 on one axis)
+M1_SP, M2_W = 0.14, 0.14  # m1 spacing (met1.2), m2 line width (met2.1)
+LU_TAP_UM_RULE = "LU.2"   # diffusion to a contacted tap of its well/substrate: Magic drc(full)'s distance
 
 
 class Painter:
-    """The drawing helpers of a cell row (contacts, pads in the pad row at y_pc, gates, li, bitlines, rails
-    and taps); shared by the cells drawn on the 8T's row (cell8t, cell10t, cell6t_p3)."""
+    """Contacts and pads on a Drawing (all centred on their point)."""
 
-    def __init__(self, d: Drawing, y_pc: float, yc_n: float, H: float, L: float):
-        self.d, self.y_pc, self.yc_n, self.H, self.L = d, y_pc, yc_n, H, L
+    def __init__(self, d: Drawing):
+        self.d = d
 
-    def cut(self, layer, xc, yc, tag=""):
-        self.d.box(layer, xc - HALF, yc - HALF, xc + HALF, yc + HALF, tag)
+    def cut(self, layer, x, y, tag=""):
+        self.d.box(layer, x - HALF, y - HALF, x + HALF, y + HALF, tag)
 
-    def dcont(self, layer, xc, yc, tag=""):     # diff contact with li 0.08 above/below
-        self.cut(layer, xc, yc, tag)
-        self.d.box("locali", xc - HALF, yc - HALF - 0.08, xc + HALF, yc + HALF + 0.08)
+    def dcont(self, layer, x, y, tag=""):
+        """A diffusion (or tap) contact with its li, the li's 0.08 extension along x (keeps y short, so
+        the li of contacts on a row edge stays clear of the strap's)."""
+        self.cut(layer, x, y, tag)
+        self.d.box("locali", x - HALF - LI_X, y - HALF, x + HALF + LI_X, y + HALF, tag + "_li" if tag else "")
 
-    def pad(self, xc, tag=""):                  # poly contact in the pad row, poly/li 0.08 above/below
-        y_pc = self.y_pc
-        self.d.box("poly", xc - HALF - 0.05, y_pc - 0.08, xc + HALF + 0.05, y_pc + CT + 0.08, tag + "_poly")
-        self.cut("polycont", xc, y_pc + HALF, tag + "_pc")
-        self.d.box("locali", xc - HALF, y_pc - 0.08, xc + HALF, y_pc + CT + 0.08, tag + "_li")
+    def pcont(self, x, y, tag=""):
+        """A poly contact: poly pad (0.08 past the cut along x, 0.05 along y), cut, li."""
+        self.d.box("poly", x - HALF - PC_POLY_X, y - HALF - PC_POLY, x + HALF + PC_POLY_X, y + HALF + PC_POLY,
+                   tag + "_poly" if tag else "")
+        self.cut("polycont", x, y, tag + "_pc" if tag else "")
+        self.d.box("locali", x - HALF - LI_X, y - HALF, x + HALF + LI_X, y + HALF, tag + "_li" if tag else "")
 
-    def gate(self, xc, y1, y2, tag, l=None):
-        l = self.L if l is None else l
-        self.d.box("poly", xc - l / 2, y1, xc + l / 2, y2, tag)
+    def mcon(self, x, y, tag=""):
+        """li to m1: cut and its m1 (0.06 past along x)."""
+        self.cut("viali", x, y, tag)
+        self.d.box("metal1", x - HALF - M1_CT_X, y - HALF - M1_CT, x + HALF + M1_CT_X, y + HALF + M1_CT,
+                   tag + "_m1" if tag else "")
 
-    def vli(self, xc, y1, y2, tag=""):
-        self.d.box("locali", xc - HALF, y1, xc + HALF, y2, tag)
+    def via(self, x, y, tag=""):
+        """m1 to m2: via1 with its m1 and m2 pads (long along x on m1, along y on m2)."""
+        a, b = VIA_PAD
+        self.d.box("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13, tag)
+        self.d.box("metal1", x - a / 2, y - b / 2, x + a / 2, y + b / 2, tag + "_m1" if tag else "")
+        self.d.box("metal2", x - b / 2, y - a / 2, x + b / 2, y + a / 2, tag + "_m2" if tag else "")
 
-    def hli(self, x1, x2, yb, tag=""):
-        self.d.box("locali", x1 - HALF, yb, x2 + HALF, yb + CT, tag)
+    def li(self, x1, y1, x2, y2, tag=""):
+        self.d.box("locali", x1, y1, x2, y2, tag)
 
-    def bitline(self, xc, yc, tag):             # N-row contact up to a via stack and a vertical m2 line
-        self.vli(xc, self.yc_n, yc + HALF)
-        self.cut("viali", xc, yc)
-        self.d.box("metal1", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
-        self.d.box("via1", xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
-        self.d.box("metal2", xc - 0.16, 0, xc + 0.16, self.H, tag)
+    def vli(self, x, y1, y2, tag=""):
+        self.li(x - HALF, min(y1, y2) - HALF, x + HALF, max(y1, y2) + HALF, tag)
 
-    def rails_and_taps(self, W, x, y_p, ptap_cuts=2):
-        """Rails: VSS m1 on the bottom edge, VDD m1 on the top edge. Taps are islands on the top corners:
-        the n-tap top-right in the n-well beside the P row (x["c1"] .. x["c3"]), the p-tap top-left (no P
-        row there), tied to the VSS rail (and any left-edge VSS contact) by an li strap down the left edge.
-        Corner shapes are symmetric about both edges, so one cut serves four cells."""
-        d, H, cut = self.d, self.H, self.cut
-        dext = HALF + 0.06
-        d.box("metal1", -0.2, -RAIL, W + 0.2, RAIL, "vss_m1")   # past the edges: encloses the corner cuts
-        d.box("metal1", -0.2, H - RAIL, W + 0.2, H + RAIL, "vdd_m1")
-        x_pl = x["c1"] - dext - 0.18               # n-well left edge: encloses the P row
-        x_pt = x_pl - 0.13                          # p-tap island ends 0.13 short of the n-well (diff/tap.11)
-        x_nt = x["c3"] + dext + 0.27                # n-tap island starts diff spacing beyond the P row
-        d.box("nwell", x_pl, y_p - 0.18, 2 * W - x_pl, H + RAIL + 0.18, "nwell")
-        d.box("psubdiff", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
-        d.box("locali", -x_pt, H - RAIL, x_pt, H + RAIL, "ptap")
-        d.box("nsubdiff", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
-        d.box("locali", x_nt, H - RAIL, 2 * W - x_nt, H + RAIL, "ntap")
-        for xc in (0, x_pt / 2)[:ptap_cuts]:
-            cut("psubdiffcont", xc, H, "ptap_c")
-        cut("nsubdiffcont", W, H, "ntap_c")
-        cut("viali", W, H, "ntap_c")
-        self.vli(0, -HALF, H, "vss_strap")
-        cut("viali", 0, 0)
-
-    def n_row(self, x, y_n, wn, wa, read_stack=True):
-        """N-row diffusion and contacts: the read stack (VSS shared on the left edge with the mirrored
-        column, .. c6), a break, then the 6T nfets c0 .. c4 with VSS at c2 stubbed down to the rail."""
-        d, L, yc_n = self.d, self.L, self.yc_n
-        dext = HALF + 0.06
-        if read_stack:
-            d.box("ndiff", -dext, y_n, x["c6"] + dext, y_n + wn, "read_diff")
-        jl, jr = x["g1"] + L / 2 + 0.08, x["g4"] - L / 2 - 0.08   # acc narrower than pd: notched diff
-        d.box("ndiff", x["c0"] - dext, y_n, jl, y_n + wa, "n_diff")
-        d.box("ndiff", jl, y_n, jr, y_n + wn, "pd_diff")
-        d.box("ndiff", jr, y_n, x["c4"] + dext, y_n + wa, "n_diff")
-        contacts = ("c0", "c1", "c2", "c3", "c4")
-        if read_stack:
-            self.dcont("ndiffc", 0, yc_n)
-            contacts = ("c6",) + contacts
-        for c in contacts:
-            self.dcont("ndiffc", x[c], yc_n)
-        self.vli(x["c2"], -HALF, yc_n, "vss_stub")
-        self.cut("viali", x["c2"], 0, "vss_stub")
+    def hli(self, x1, x2, y, tag=""):
+        self.li(min(x1, x2) - HALF, y - HALF, max(x1, x2) + HALF, y + HALF, tag)
 
 
-def cross_couple(p: Painter, x: dict, yc_p: float, y_low: float, y_high: float, read_gate=True) -> None:
-    """The 6T core's cross-couple, all li. Q: column c1 (N and P drains), track in the P row (y_high) over
-    to a pad left of g3. QB: column c3, track in the N row (y_low) over to a pad right of g2; then (with
-    read_gate) rd's gate: a pad left of g5, li down to the N-row track back to Q's column."""
-    y_pc, d = p.y_pc, p.d
-    off = 0.125
-    p.vli(x["c1"], p.yc_n, yc_p, "q_col")
-    p.vli(x["c3"], p.yc_n, yc_p, "qb_col")
-    p.pad(x["g3"] - off, "q_pad")
-    d.box("poly", x["g3"] - off, y_pc - 0.08, x["g3"], y_pc + CT + 0.08)
-    p.vli(x["g3"] - off, y_pc, y_high + CT)
-    p.hli(x["c1"], x["g3"] - off, y_high, "q_track")
-    p.pad(x["g2"] + off, "qb_pad")
-    d.box("poly", x["g2"], y_pc - 0.08, x["g2"] + off, y_pc + CT + 0.08)
-    p.vli(x["g2"] + off, y_low, y_pc + CT)
-    p.hli(x["g2"] + off, x["c3"], y_low, "qb_track")
-    if not read_gate:
-        return
-    xq = x["g5"] - 0.045
-    p.pad(xq, "rd_pad")
-    d.box("poly", xq, y_pc - 0.08, x["g5"], y_pc + CT + 0.08)
-    p.vli(xq, y_low, y_pc + CT)
-    p.hli(xq, x["c1"], y_low, "q_read")
-
-
-def latch(p: Painter, x: dict, y_n: float, y_pt: float, Lp: float, yc_p: float, y_low: float, y_high: float,
-          read_gate=True) -> None:
-    """The 6T core's storage gates (pd at L in the N row, pu at Lp from the pad row up), its cross-couple,
-    and the Q/QB net labels (non-port) so extracted netlists keep the template's node names."""
-    for g in ("g2", "g3"):
-        p.gate(x[g], y_n - 0.13, p.y_pc, f"{g}_n")
-        p.gate(x[g], p.y_pc - 0.08, y_pt + 0.13, f"{g}_p", Lp)
-    cross_couple(p, x, yc_p, y_low, y_high, read_gate)
-    ym = (p.yc_n + yc_p) / 2
-    p.d.label("Q", "locali", x["c1"] - HALF, ym, x["c1"] + HALF, ym)
-    p.d.label("QB", "locali", x["c3"] - HALF, ym, x["c3"] + HALF, ym)
+def plan(s: dict) -> dict:
+    """Every coordinate of the cell from the sizes: x of the strips and gaps, y of the rows, pitch W x H."""
+    n = {k: s[k]["w"] for k in ("pd", "acc", "rd", "ra")}
+    wp, L, Lp = s["pu"]["w"], s["pd"]["l"], s["pu"]["l"]
+    if not (s["acc"]["l"] == s["rd"]["l"] == s["ra"]["l"] == L):
+        raise ValueError("the thin 8T draws every nfet at one L (pd's); sizes give "
+                         + ", ".join(f"{k} {s[k]['l']}" for k in ("pd", "acc", "rd", "ra")))
+    wn1 = max(n["acc"], n["pd"])        # strip N1 and N2: acc + pd; strip R: rd + ra
+    wr = max(n["rd"], n["ra"])
+    pc_gap = 2 * PC_NDIFF + CT           # an n-strip gap holding a poly contact
+    x = {}
+    x["n1l"] = pc_gap / 2                # left edge: acc1's WWL contact, shared with the mirrored column
+    x["n1r"] = x["n1l"] + wn1
+    x["p1l"] = x["n1r"] + NW_NDIFF + NW_PDIFF
+    x["p1r"] = x["p1l"] + wp
+    x["pc"] = x["p1r"] + PC_PDIFF + HALF     # Q's and QB's poly contacts, in the P1-P2 gap
+    x["p2l"] = x["pc"] + HALF + PC_PDIFF
+    x["p2r"] = x["p2l"] + wp
+    x["wwl"] = x["p2r"] + PC_PDIFF + HALF    # acc2's WWL poly contact, in the P2-N2 gap
+    x["n2l"] = max(x["wwl"] + HALF + PC_NDIFF, x["p2r"] + NW_PDIFF + NW_NDIFF)
+    x["n2r"] = x["n2l"] + wn1
+    x["rl"] = x["n2r"] + 2 * ENDCAP + POLY_SP   # acc2's and ra's poly ends face each other
+    x["rr"] = x["rl"] + wr
+    W = x["rr"] + pc_gap / 2              # right edge: ra's RWL contact, shared with the mirrored column
+    for k in ("n1", "p1", "p2", "n2", "r"):
+        x[k] = (x[k + "l"] + x[k + "r"]) / 2
+    x["nr"] = (x["n2r"] + x["rl"]) / 2       # the N2-R gap: VSS's second m2 line
+    x["wbl"], x["vss"] = x["n1"] - 0.2, x["n1"] + 0.2   # N1's bottom (WBL) and top (VSS) contacts, m2 lines
+    # y: gate rows at one contact-to-gate pitch from the edges (the pfets' longer L sets it)
+    pitch = HALF + GATE_CT + max(L, Lp) / 2
+    y = {"l": pitch}
+    H = max(2 * pitch + L + 2 * GATE_CT + CT,               # n strip: a contact between its two gates
+            2 * pitch + 2 * (HALF + PC_POLY) + POLY_SP,     # Q's and QB's poly contacts, one above the other
+            2 * (VIA_PAD[1] / 2 + M1_SP) + 2 * 0.14 + M1_SP,  # RWL and WWL m1 between the edge pads
+            3 * pitch + CT + 0.17)                          # QB's li bar under acc2's contact (li.3)
+    H = magic.snap(math.ceil(H / magic.GRID - 1e-6) * magic.GRID)   # up to the grid
+    y["u"] = H - pitch
+    y["p1d"] = y["u"] - pitch            # P1's drain (Q), below its gate
+    y["p2d"] = y["l"] + pitch            # P2's drain (QB), above its gate
+    y["m_q"] = y["p1d"]                  # N1's Q contact level with P1's drain (one li bar)
+    y["m_qb"] = y["p2d"]                 # N2's QB contact level with P2's drain
+    for k in ("m_q", "m_qb"):            # both inside N's window between the gates
+        lo, hi = y["l"] + L / 2 + GATE_CT + HALF, y["u"] - L / 2 - GATE_CT - HALF
+        y[k] = min(max(y[k], lo), hi)
+    y["rwl"] = VIA_PAD[1] / 2 + M1_SP + 0.07     # RWL m1 line (0.14), just above the bottom edge pads
+    y["wwl"] = H - VIA_PAD[1] / 2 - M1_SP - 0.07  # WWL m1 line, just below the top edge pads
+    return dict(x={k: magic.snap(v) for k, v in x.items()}, y={k: magic.snap(v) for k, v in y.items()},
+                W=magic.snap(W), H=H, L=L, Lp=Lp, wn1=wn1, wr=wr, wp=wp, n=n)
 
 
 def draw(s: dict) -> tuple[Drawing, float, float]:
-    """Paint one 8T cell with its lower-left at the origin. s: sizes['cell8t']. Returns (drawing, W, H)."""
+    """Paint one tapless 8T bit cell with its lower-left at the origin. s: sizes['cell8t']."""
+    p = plan(s)
+    x, y, W, H, L, Lp, n = p["x"], p["y"], p["W"], p["H"], p["L"], p["Lp"], p["n"]
     d = Drawing()
-    L, Lp = s["pd"]["l"], s["pu"]["l"]
-    wn, wa, wu = s["pd"]["w"], s["acc"]["w"], s["pu"]["w"]
-    hn = HALF + 0.055 + L / 2 + 0.005          # contact to nfet gate centre (licon.11)
-    hpu = HALF + 0.055 + Lp / 2 + 0.005        # ... to a gate shared with a pfet
-    # x plan: [VSS edge] rd | RS | ra | RBL  ~break~  WBL | acc1 | Q | pd1 | VSS | pd2 | QB | acc2 | WBLB
-    x = {}
-    x["g5"] = 0.385                            # rd; its Q pad's li 0.17 from the VSS strap on the edge
-    x["g6"] = x["g5"] + L + 0.25               # ra: poly.7 diff overhang between the series gates
-    x["c6"] = x["g6"] + hn                     # RBL
-    x["c0"] = x["c6"] + 2 * (HALF + 0.06) + 0.27   # diff break (diff/tap.3)
-    x["g1"] = x["c0"] + hn
-    x["c1"] = x["g1"] + hn + 0.02         # notch 0.08 from acc1, 0.25 from pd1 (poly.7)
-    x["g2"] = x["c1"] + hpu
-    x["g3"] = x["g2"] + 0.73                   # two cross-couple pads side by side between the gates
-    x["c2"] = (x["g2"] + x["g3"]) / 2
-    x["c3"] = x["g3"] + hpu
-    x["g4"] = x["c3"] + hn + 0.02
-    x["c4"] = x["g4"] + hn
-    x = {k: magic.snap(v) for k, v in x.items()}
-    W = magic.snap(x["c4"] + HALF + 0.06 + 0.135)
-    dext = HALF + 0.06
-    # y plan
-    y_n = 0.235                                 # N row bottom: gate end cap 0.13 below it, 0.105 from the
-                                                # VSS edge: half the poly spacing to the mirrored row
-    y_nt = y_n + wn
-    y_pc = y_nt + 0.19                          # pad row: polycont 0.19 above ndiff (licon.14)
-    y_p = y_pc + CT + 0.235                     # licon.9 to pdiff
-    y_pt = y_p + wu
-    H = magic.snap(y_pt + 0.13 + 0.105)       # pu gate end cap, half the poly spacing to the mirrored row
-    yc_n = y_n + 0.06 + HALF                    # N contacts low in the row
-    yc_p = y_pt - 0.06 - HALF                   # P contacts high in the row
-    y_bv = y_n + 0.28                           # bitline via: N-row relative (li track y_low above it)
-    y_low = y_bv + HALF + 0.17                  # li track above the bitline contacts' li
-    y_high = yc_p - HALF - 0.08 - 0.17 - CT     # li track below the P contacts' pads
-    y_rwl = y_high                              # RWL m1 track (left part: no P row there)
+    P = Painter(d)
+    e = HALF + DIFF_CT        # diffusion past an edge contact's centre
 
-    p = Painter(d, y_pc, yc_n, H, L)
-    cut, dcont, pad, gate, vli, hli, bitline = p.cut, p.dcont, p.pad, p.gate, p.vli, p.hli, p.bitline
+    # diffusion strips (each device's own width, aligned on the strip's left edge)
+    def strip(xl, w_low, w_high, y_mid, tag):
+        d.box("ndiff", xl, -e, xl + w_low, y_mid, tag)
+        d.box("ndiff", xl, y_mid, xl + w_high, H + e, tag)
+    strip(x["n1l"], n["acc"], n["pd"], y["m_q"], "n1_diff")
+    strip(x["n2l"], n["pd"], n["acc"], y["m_qb"], "n2_diff")
+    strip(x["rl"], n["rd"], n["ra"], (y["l"] + y["u"]) / 2, "r_diff")
+    d.box("pdiff", x["p1l"], y["p1d"] - e, x["p1r"], H + e, "p1_diff")
+    d.box("pdiff", x["p2l"], -e, x["p2r"], y["p2d"] + e, "p2_diff")
+    d.box("nwell", x["p1l"] - NW_PDIFF, -e - NW_PDIFF, x["p2r"] + NW_PDIFF, H + e + NW_PDIFF, "nwell")
 
-    p.rails_and_taps(W, x, y_p)
+    # gates: lower row acc1 (WWL) | Q: pu2, pd2, rd; upper row QB: pd1, pu1 | acc2 (WWL) | ra (RWL)
+    yl, yu = y["l"], y["u"]
+    d.box("poly", 0, yl - L / 2, x["n1r"] + ENDCAP, yl + L / 2, "acc1")
+    P.pcont(0, yl, "wwl_l")
+    # a gate poly changes from the pfets' L to the nfets' in the middle of the N-P gap: each full-width
+    # part then overhangs its diffusion (poly.8), and the wider part's shoulders clear the other (poly.4)
+    x_q, x_qb = (x["p2r"] + x["n2l"]) / 2, (x["n1r"] + x["p1l"]) / 2
+    d.box("poly", x["pc"], yl - Lp / 2, x_q, yl + Lp / 2, "pu2")   # Q: from its contact
+    d.box("poly", x_q, yl - L / 2, x["rr"] + ENDCAP, yl + L / 2, "pd2_rd")
+    P.pcont(x["pc"], yl, "q")
+    d.box("poly", x["n1l"] - ENDCAP, yu - L / 2, x_qb, yu + L / 2, "pd1")
+    d.box("poly", x_qb, yu - Lp / 2, x["pc"], yu + Lp / 2, "pu1")  # QB: to its contact
+    P.pcont(x["pc"], yu, "qb")
+    d.box("poly", x["wwl"], yu - L / 2, x["n2r"] + ENDCAP, yu + L / 2, "acc2")
+    P.pcont(x["wwl"], yu, "wwl_r")
+    d.box("poly", x["rl"] - ENDCAP, yu - L / 2, W, yu + L / 2, "ra")
+    P.pcont(W, yu, "rwl")
 
-    p.n_row(x, y_n, wn, wa)
-    for g in ("g5", "g6", "g1", "g4"):         # up through the pad row: one plain poly shape with the pad
-        gate(x[g], y_n - 0.13, y_pc + CT + 0.08, g)
-    bitline(x["c6"], y_bv, "rbl_m2")
-    bitline(x["c0"], y_bv, "wbl_m2")
-    bitline(x["c4"], y_bv, "wblb_m2")
+    # diffusion contacts: edges (shared with the mirrored rows) and the storage nodes
+    P.dcont("ndiffc", x["wbl"], 0, "wbl_c")
+    P.dcont("ndiffc", x["vss"], H, "vss_n1")
+    P.dcont("ndiffc", x["n1"], y["m_q"], "q_n1")
+    P.dcont("pdiffc", x["p1"], y["p1d"], "q_p1")
+    P.dcont("pdiffc", x["p1"], H, "vdd_p1")
+    P.dcont("pdiffc", x["p2"], 0, "vdd_p2")
+    P.dcont("pdiffc", x["p2"], y["p2d"], "qb_p2")
+    P.dcont("ndiffc", x["n2"], 0, "vss_n2")
+    P.dcont("ndiffc", x["n2"], y["m_qb"], "qb_n2")
+    P.dcont("ndiffc", x["n2"], H, "wblb_c")
+    P.dcont("ndiffc", x["r"], 0, "vss_r")
+    P.dcont("ndiffc", x["r"], H, "rbl_c")
 
-    # wordlines: WWL pads on acc gates, m1 along the pad row; RWL pad on ra, li up to an m1 track
-    for g, side in (("g1", -1), ("g4", 1)):      # pads pushed outward, li spacing to the Q/QB columns
-        xw = x[g] + side * 0.12
-        pad(xw, f"wwl_{g}")
-        d.box("poly", min(xw, x[g]), y_pc - 0.08, max(xw, x[g]), y_pc + CT + 0.08)
-        cut("viali", xw, y_pc + HALF)
-    d.box("metal1", 0, y_pc - 0.03, W, y_pc + CT + 0.03, "wwl_m1")
-    xr = x["g6"] + 0.045
-    pad(xr, "rwl")
-    d.box("poly", x["g6"] - L / 2, y_pc - 0.08, xr, y_pc + CT + 0.08)
-    vli(xr, y_pc, y_rwl + CT)
-    cut("viali", xr, y_rwl + HALF)
-    d.box("metal1", 0, y_rwl - 0.03, W, y_rwl + CT + 0.03, "rwl_m1")
+    # cross-couple, all li. Q: N1's and P1's drains (one bar), down P1's column to the lower-row contact.
+    P.hli(x["n1"], x["p1"], y["m_q"], "q_bar")
+    P.vli(x["p1"], yl, y["p1d"], "q_down")
+    P.hli(x["p1"], x["pc"], yl, "q_to_pc")
+    # QB: P2's and N2's drains (one bar), up P2's column to the upper-row contact
+    P.hli(x["p2"], x["n2"], y["m_qb"], "qb_bar")
+    P.vli(x["p2"], y["p2d"], yu, "qb_up")
+    P.hli(x["pc"], x["p2"], yu, "qb_to_pc")
+    ym = (yl + yu) / 2
+    d.label("Q", "locali", x["p1"] - HALF, ym - 0.05, x["p1"] + HALF, ym + 0.05)
+    d.label("QB", "locali", x["p2"] - HALF, ym - 0.05, x["p2"] + HALF, ym + 0.05)
+    d.label("RS", "ndiff", x["r"] - 0.05, ym - 0.05, x["r"] + 0.05, ym + 0.05)
 
-    # P row: Q | pu1 | VDD | pu2 | QB
-    d.box("pdiff", x["c1"] - dext, y_p, x["c3"] + dext, y_pt, "p_diff")
-    for c in ("c1", "c2", "c3"):
-        dcont("pdiffc", x[c], yc_p)
-    vli(x["c2"], yc_p, H + HALF, "vdd_stub")
-    cut("viali", x["c2"], H)                 # on the edge: one cut serves both mirrored rows
-    # storage gates and cross-couple, all li. Q: column c1 (N and P drains), track in the P row over to a
-    # pad left of g3. QB: column c3, track in the N row over to a pad right of g2. Pads share the pad row.
-    latch(p, x, y_n, y_pt, Lp, yc_p, y_low, y_high)
-    xs = (x["g5"] + x["g6"]) / 2               # read-stack midpoint: the bare diff between rd and ra
-    d.label("RS", "ndiff", xs - 0.05, y_n + 0.05, xs + 0.05, y_n + wn - 0.05)
+    # word lines: WWL m1 high, RWL m1 low, each across the cell; poly contacts reach them with li
+    y_w, y_r = y["wwl"], y["rwl"]
+    d.box("metal1", -0.2, y_w - 0.07, W + 0.2, y_w + 0.07, "wwl_m1")
+    d.box("metal1", -0.2, y_r - 0.07, W + 0.2, y_r + 0.07, "rwl_m1")
+    P.vli(0, yl, y_w, "wwl_l_li")
+    P.mcon(0, y_w, "wwl_l_mc")
+    P.mcon(x["wwl"], yu, "wwl_r_mc")          # on the contact: QB's li bar passes below
+    P.vli(W, y_r, yu, "rwl_li")
+    P.mcon(W, y_r, "rwl_mc")
 
-    mid = x["c2"]
+    # edge contacts up to m2: bitlines, and VDD / VSS (two VSS lines: N1's top, N2/R's bottom)
+    def m2_line(xc, tag):
+        d.box("metal2", xc - M2_W / 2, -0.2, xc + M2_W / 2, H + 0.2, tag)
+    for name, xc, yc in (("wbl", x["wbl"], 0), ("vss_a", x["vss"], H), ("wblb", x["n2"], H),
+                         ("rbl", x["r"], H), ("vdd_t", x["p1"], H)):
+        P.mcon(xc, yc)
+        P.via(xc, yc, name + "_via")
+    m2_line(x["wbl"], "wbl_m2")
+    m2_line(x["vss"], "vss_a_m2")
+    m2_line(x["p1"], "vdd_m2")
+    m2_line(x["n2"], "wblb_m2")
+    m2_line(x["nr"], "vss_b_m2")
+    m2_line(x["r"], "rbl_m2")
+    # bottom edge: P2's VDD over to P1's VDD line, N2's and R's VSS to the N2-R gap's VSS line (m1 bars)
+    a, b = VIA_PAD
+    P.mcon(x["p2"], 0, "vdd_b_mc")
+    d.box("metal1", x["p1"] - a / 2, -b / 2, x["p2"] + HALF + M1_CT_X, b / 2, "vdd_bar")
+    P.via(x["p1"], 0, "vdd_b_via")
+    P.mcon(x["n2"], 0, "vss_n2_mc")
+    P.mcon(x["r"], 0, "vss_r_mc")
+    d.box("metal1", x["n2"] - HALF - M1_CT_X, -b / 2, x["r"] + HALF + M1_CT_X, b / 2, "vss_bar")
+    P.via(x["nr"], 0, "vss_b_via")
+
+    mid = (x["p1r"] + x["p2l"]) / 2
     d.ports = [
-        Port("WBL", "metal2", (x["c0"] - 0.16, H / 2 - 0.1, x["c0"] + 0.16, H / 2 + 0.1)),
-        Port("WBLB", "metal2", (x["c4"] - 0.16, H / 2 - 0.1, x["c4"] + 0.16, H / 2 + 0.1)),
-        Port("RBL", "metal2", (x["c6"] - 0.16, H / 2 - 0.1, x["c6"] + 0.16, H / 2 + 0.1), "output"),
-        Port("WWL", "metal1", (mid - 0.1, y_pc - 0.03, mid + 0.1, y_pc + CT + 0.03), "input"),
-        Port("RWL", "metal1", (mid - 0.1, y_rwl - 0.03, mid + 0.1, y_rwl + CT + 0.03), "input"),
-        Port("VDD", "metal1", (mid - 0.1, H - RAIL, mid + 0.1, H), "inout", "power"),
-        Port("VSS", "metal1", (mid - 0.1, 0, mid + 0.1, RAIL), "inout", "ground"),
+        Port("WBL", "metal2", (x["wbl"] - 0.07, H / 2 - 0.1, x["wbl"] + 0.07, H / 2 + 0.1)),
+        Port("WBLB", "metal2", (x["n2"] - 0.07, H / 2 - 0.1, x["n2"] + 0.07, H / 2 + 0.1)),
+        Port("RBL", "metal2", (x["r"] - 0.07, H / 2 - 0.1, x["r"] + 0.07, H / 2 + 0.1), "output"),
+        Port("WWL", "metal1", (mid - 0.1, y_w - 0.07, mid + 0.1, y_w + 0.07), "input"),
+        Port("RWL", "metal1", (mid - 0.1, y_r - 0.07, mid + 0.1, y_r + 0.07), "input"),
+        Port("VDD", "metal2", (x["p1"] - 0.07, H / 2 - 0.1, x["p1"] + 0.07, H / 2 + 0.1), "inout", "power"),
+        Port("VSS", "metal2", (x["nr"] - 0.07, H / 2 - 0.1, x["nr"] + 0.07, H / 2 + 0.1), "inout", "ground"),
     ]
-    d.meta = dict(x=x, W=W, H=H, y_n=y_n, y_pc=y_pc, y_p=y_p, y_low=y_low, y_high=y_high, y_rwl=y_rwl,
-                  L=L, wn=wn, wa=wa)
+    d.meta = dict(p, kind="bit")
     return d, W, H
 
 
+def draw_strap(p: dict) -> tuple[Drawing, float]:
+    """The tap strap row under a bit cell of plan p: its top edge is the bit cell's bottom edge, its bottom
+    edge another row's bottom edge (mirrored), so both see the same edge shapes. It holds a p-substrate tap
+    on either side of the n-well column and an n-well tap inside it, each contacted, and two m1 rails across
+    the row: VSS (joining the p-taps and the column's two VSS lines) and VDD (the n-tap and the VDD line);
+    the bitlines pass through in m2. Returns (drawing with lower-left at the origin, height)."""
+    x, W = p["x"], p["W"]
+    d = Drawing()
+    P = Painter(d)
+    e = HALF + DIFF_CT
+    a, b = VIA_PAD
+    rail = b                                      # an m1 rail as tall as a via's pad
+    edge_m1 = b / 2 + M1_SP                       # m1 clear of the rows' edge pads
+    # from the top: edge pads, VSS rail, VDD rail, edge pads; the taps between the rows' diffusion ends
+    Hs = magic.snap(2 * edge_m1 + 2 * rail + M1_SP)
+    y_vss = Hs - edge_m1 - rail / 2
+    y_vdd = edge_m1 + rail / 2
+    t_lo, t_hi = e + DIFF_SP, Hs - e - DIFF_SP    # tap diffusion band
+    if t_hi - t_lo < CT + 2 * DIFF_CT:
+        raise ValueError(f"strap height {Hs} leaves no room for a contacted tap")
+    y_t = (t_lo + t_hi) / 2
+    nw_l, nw_r = x["p1l"] - NW_PDIFF, x["p2r"] + NW_PDIFF
+    d.box("nwell", nw_l, 0, nw_r, Hs, "strap_nwell")
+    # implants (Magic adds them 0.125 around each diffusion) of one type stay 0.38 apart (nsdm.2, psdm.2):
+    # the n-tap keeps clear of the n-strips' ends, the right p-tap of P2's end (on the rows' edge)
+    sdm = 2 * 0.125 + 0.38
+    d.box("psubdiff", -0.2, t_lo, nw_l - NW_PTAP, t_hi, "ptap")
+    d.box("psubdiff", max(nw_r + NW_PTAP, x["p2r"] + sdm), t_lo, W + 0.2, t_hi, "ptap")
+    d.box("nsubdiff", max(nw_l + NW_NTAP, x["n1r"] + sdm), t_lo, min(nw_r - NW_NTAP, x["n2l"] - sdm), t_hi,
+          "ntap")
+    d.box("metal1", -0.2, y_vss - rail / 2, W + 0.2, y_vss + rail / 2, "vss_rail")
+    d.box("metal1", -0.2, y_vdd - rail / 2, W + 0.2, y_vdd + rail / 2, "vdd_rail")
+    for xc in (x["n1"], x["nr"], x["r"]):          # p-taps up to the VSS rail
+        P.dcont("psubdiffcont", xc, y_t, "ptap_c")
+        P.vli(xc, y_t, y_vss, "ptap_li")
+        P.mcon(xc, y_vss)
+    for xc in (x["p1"], x["p2"]):                  # n-taps down to the VDD rail
+        P.dcont("nsubdiffcont", xc, y_t, "ntap_c")
+        P.vli(xc, y_vdd, y_t, "ntap_li")
+        P.mcon(xc, y_vdd)
+    for xc, yc in ((x["vss"], y_vss), (x["nr"], y_vss), (x["p1"], y_vdd)):
+        P.via(xc, yc)
+    for xc in (x["wbl"], x["n2"], x["r"]):         # the bitlines run on
+        d.box("metal2", xc - M2_W / 2, 0, xc + M2_W / 2, Hs)
+    for xc in (x["vss"], x["nr"], x["p1"]):        # supply lines as wide as their vias' pads (no notches)
+        d.box("metal2", xc - b / 2, 0, xc + b / 2, Hs)
+    d.meta = dict(kind="strap", Hs=Hs, y_vss=y_vss, y_vdd=y_vdd, y_t=y_t)
+    return d, Hs
+
+
+def lu_distance_um(tech_file: Path | None = None) -> float:
+    """Magic drc(full)'s latch-up distance: diffusion to a contacted tap of its well or substrate (LU.2)."""
+    path = Path(tech_file or tech.MAGIC_TECH)
+    m = re.search(r"distance to P-tap must be < ([0-9.]+)um \(" + re.escape(LU_TAP_UM_RULE) + r"\)", path.read_text())
+    if not m:
+        raise ValueError(f"no {LU_TAP_UM_RULE} distance in {path}")
+    return float(m.group(1))
+
+
+def strap_every(H: float, tech_file: Path | None = None) -> int:
+    """Rows between straps: the most, even (so a strap always meets the rows' bottom edges), for which the
+    farthest diffusion of a group, N rows plus its edge contact's overhang from the strap, is within the
+    latch-up distance of the strap's taps (their band starts DIFF_SP past the overhang), even with a strap
+    on one side only (an array's end group)."""
+    e = HALF + DIFF_CT
+    n = int((lu_distance_um(tech_file) - 2 * e - DIFF_SP) // H)
+    return n - n % 2
+
+
+def unit(bit: Drawing, strap: Drawing, Hs: float) -> Drawing:
+    """One bit cell over its strap, flat: the signed-off cell (the strap's shapes tagged strap_*)."""
+    d = Drawing(rects=[r for r in bit.rects], ports=list(bit.ports), labels=list(bit.labels), meta=dict(bit.meta))
+    for r in strap.rects:
+        m = r.moved(0, -Hs)
+        m.tag = "strap_" + r.tag if r.tag and not r.tag.startswith("strap_") else (r.tag or "strap")
+        d.rects.append(m)
+    d.meta["Hs"] = Hs
+    return d
+
+
 def plant(d: Drawing, fault: str | None) -> None:
-    """Mutate the generated drawing with one planted fault (the rest stays as generated)."""
+    """Mutate the signed-off unit with one planted fault (the rest stays as generated)."""
     if fault is None:
         return
     m = d.meta
-    x, L = m["x"], m["L"]
-    if fault == "poly_spacing":     # a poly stub 0.15 um left of acc1's gate, above the acc diff
-        gl = x["g1"] - L / 2
-        d.box("poly", gl - 0.30, m["y_n"] + m["wa"] + 0.1, gl - 0.15, m["y_n"] + m["wn"], "fault")
-    elif fault == "no_well_tap":
-        d.remove("ntap")
-        d.remove("ntap_c")
+    x, y, L = m["x"], m["y"], m["L"]
+    if fault == "poly_spacing":     # a poly stub 0.15 um right of acc1's poly end (rule 0.21)
+        xe = x["n1r"] + ENDCAP + 0.15
+        d.box("poly", xe, y["l"] - L / 2, xe + 0.15, y["l"] + L / 2, "fault")
+    elif fault == "no_well_tap":    # the strap's n-well tap (diffusion and contacts) removed
+        d.remove("strap_ntap")
+        d.remove("strap_ntap_c")
+        d.remove("strap_ntap_c_li")
     elif fault == "read_gate_open":  # RWL's poly contact removed: ra's gate floats
         d.remove("rwl_pc")
     elif fault == "missized":       # pd1 drawn 0.10 um wider than the schematic
-        d.box("ndiff", x["c1"], m["y_n"] + m["wn"] - 0.01, x["c2"], m["y_n"] + m["wn"] + 0.10, "fault")
-    elif fault == "short":          # li bridge from Q's column to QB's track
-        d.box("locali", x["c1"], m["y_low"], x["g2"] + 0.125, m["y_low"] + CT, "fault")
-    elif fault == "open":           # the 6T's VSS li stub cut
-        d.remove("vss_stub")
+        d.box("ndiff", x["n1l"] - 0.10, y["m_q"], x["n1l"], m["H"], "fault")
+    elif fault == "short":          # li bridge from Q's bar to QB's contact column
+        d.box("locali", x["p1"], y["m_q"] - HALF, x["p2"], y["m_q"] + HALF, "fault")
+    elif fault == "open":           # P2's VDD contact removed: pu2's source floats
+        d.remove("vdd_p2")
     else:
         raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
 
 
 def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) -> Layout:
-    return magic.build_cell("cell8t", draw, plant, PINS, out_dir, sizes, fault)
+    """Write the bit cell (cell8t_bit), its strap (cell8t_strap) and the signed-off unit cell8t (one bit
+    cell over its strap, flat, with `fault` planted) to out_dir."""
+    out_dir = Path(out_dir)
+    s = (sizes or cells.nominal())["cell8t"]
+    bit, W, H = draw(s)
+    strap, Hs = draw_strap(bit.meta)
+    bmag, bgds = magic.write_cell(bit, "cell8t_bit", out_dir)
+    smag, sgds = magic.write_cell(strap, "cell8t_strap", out_dir)
+    u = unit(bit, strap, Hs)
+    plant(u, fault)
+    mag, gds = magic.write_cell(u, "cell8t", out_dir)
+    every = strap_every(H)
+    return Layout("cell8t", mag, gds, (W, H), list(PINS),
+                  bit=Layout("cell8t_bit", bmag, bgds, (W, H), list(PINS)),
+                  strap=Layout("cell8t_strap", smag, sgds, (W, Hs), []), strap_every=every)

@@ -19,14 +19,14 @@ from __future__ import annotations
 from pathlib import Path
 
 from latchmargin import cells
-from latchmargin.layout import Layout, cell8t, magic
+from latchmargin.layout import Layout, cell8t_row, magic
 from latchmargin.layout.magic import Drawing, Label, Port, Rect
 
 PINS = ["WBL_A", "WBLB_A", "RBL_A", "WWL_A", "RWL_A", "WBL_B", "WBLB_B", "RBL_B", "WWL_B", "RWL_B",
         "TA2B", "TB2A", "VDD", "VSS"]
-FAULTS = cell8t.FAULTS          # planted in A's 8T, as for the 8T cell alone
+FAULTS = cell8t_row.FAULTS          # planted in A's 8T, as for the 8T cell alone
 
-CT, HALF, RAIL = cell8t.CT, cell8t.HALF, cell8t.RAIL
+CT, HALF, RAIL = cell8t_row.CT, cell8t_row.HALF, cell8t_row.RAIL
 VIA = 0.26                      # via1 as drawn in Magic (cut plus its borders)
 VIA2 = 0.28                     # via2 as drawn in Magic
 M3 = 0.34                       # m3 track: via2 0.28 + 2 x 0.03, above the 0.30 minimum
@@ -49,9 +49,9 @@ def _box(rect, f):
 
 def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
     s8, t = sizes["cell8t"], sizes["twin"]
-    a, W, H = cell8t.draw(s8)
-    cell8t.plant(a, fault)
-    b, _, _ = cell8t.draw(s8)
+    a, W, H = cell8t_row.draw(s8)
+    cell8t_row.plant(a, fault)
+    b, _, _ = cell8t_row.draw(s8)
     x8 = a.meta["x"]
     wx, Lx, we, Le = t["xfer"]["w"], t["xfer"]["l"], t["xfer_en"]["w"], t["xfer_en"]["l"]
     wr, L = max(wx, we), max(Lx, Le)
