@@ -16,9 +16,7 @@
 # is missing and is not named here, and on a row named here that now passes (delete it, so this file stays
 # true).
 known_misses:
-  twin_rf.yaml:area_8t: "11.18 um2 against 9: all six nfets in one diffusion row, the two pfets in a second (issue 18: a thin-cell layout with tap straps)"
   twin_rf.yaml:area_twin: "34.0 um2 against 20: six transfer devices in a row of their own (issues 19 and 20: one transfer pair, thin halves)"
-  twin_rf_1v2.yaml:area_8t: "the 1.8 V layout row (area is independent of the supply): as twin_rf.yaml:area_8t"
   twin_rf_1v2.yaml:area_twin: "the 1.8 V layout row: as twin_rf.yaml:area_twin"
   cell10t.yaml:area_10t: "13.27 um2 against the 8T's 9: drawn in the 8T's row style (issue 27)"
 

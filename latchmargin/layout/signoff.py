@@ -70,12 +70,19 @@ class CellSignoff:
     idd_pex: float
     seconds: float
     pex_note: str = ""
+    pex_rc: Path | None = None
+    idd_rc: float = math.nan
+    # a tapless cell: Magic drc(full) of one column of strap_every rows over one strap (must be clean) and
+    # of strap_every + 2 rows (the latch-up rule's evidence that the spacing is the most it allows)
+    strap_rows: drc.DrcResult | None = None
+    strap_rows_past: drc.DrcResult | None = None
 
     @property
     def ok(self) -> bool:
         tiles = (self.tile_magic, self.tile_klayout)
+        strap = self.layout.strap is None or (self.strap_rows is not None and self.strap_rows.ok)
         return (self.magic.ok and self.klayout.ok and self.lvs.ok and all(t is not None and t.ok for t in tiles)
-                and self.pex is not None)
+                and self.pex is not None and self.pex_rc is not None and strap)
 
 
 def signoff_cell(cell: str, build, out: Path) -> CellSignoff:
@@ -87,16 +94,25 @@ def signoff_cell(cell: str, build, out: Path) -> CellSignoff:
         f_kl = ex.submit(drc.klayout_drc, layout)
         f_lvs = ex.submit(lvs.lvs, layout, schem, cell)
         f_tile = ex.submit(_tile_drc, layout, out / "tile3x3")
+        f_strap = ex.submit(_strap_drc, layout, out / "strap") if layout.strap is not None else None
         pins = extract.subckt_pins(schem.read_text(), cell)
-        pex, idd, pex_note = None, math.nan, ""
+        pex, idd, pex_rc, idd_rc, notes = None, math.nan, None, math.nan, []
         try:   # a layout that does not extract/simulate still gets its DRC and LVS evidence reported
             pex = extract.extract(layout, "c", pins=pins)
             idd = extract.simulate(pex, cell, pins)
         except drc.ToolError as e:
-            pex, pex_note = None, str(e)
+            pex = None
+            notes.append(f"C: {e}")
+        try:
+            pex_rc = extract.extract(layout, "rc", pins=pins)
+            idd_rc = extract.simulate(pex_rc, cell, pins)
+        except drc.ToolError as e:
+            pex_rc = None
+            notes.append(f"R+C: {e}")
         tile_m, tile_k = f_tile.result()
+        strap_rows, strap_past = f_strap.result() if f_strap else (None, None)
         return CellSignoff(cell, layout, f_magic.result(), f_kl.result(), f_lvs.result(), tile_m, tile_k,
-                           pex, idd, time.time() - t0, pex_note)
+                           pex, idd, time.time() - t0, "; ".join(notes), pex_rc, idd_rc, strap_rows, strap_past)
 
 
 def _tile_drc(layout, out: Path):
@@ -106,6 +122,20 @@ def _tile_drc(layout, out: Path):
         return None, None
     tiled = tiling.tile(layout, 3, 3, out)
     return drc.magic_drc(tiled), drc.klayout_drc(tiled)
+
+
+def _strap_drc(layout, out: Path):
+    """Magic drc(full) of one column of N = strap_every rows over a single strap (the array's end group: the
+    taps on one side only), and of N + 2 rows: the first must be clean, the second shows the latch-up rule
+    that sets N."""
+    import dataclasses
+    from latchmargin.layout import tiling
+    n = layout.strap_every
+    got = []
+    for rows in (n, n + 2):
+        one = dataclasses.replace(layout, strap_every=rows)
+        got.append(drc.magic_drc(tiling.tile(one, 1, rows, out / f"rows{rows}")))
+    return tuple(got)
 
 
 # ---- planted layout faults ------------------------------------------------------------------------
@@ -191,6 +221,12 @@ def area(s: CellSignoff) -> float:
     return round(s.layout.pitch_um[0] * s.layout.pitch_um[1], 6)
 
 
+def area_strapped(s: CellSignoff) -> float:
+    """Area per bit with the strap row's share (a strap every strap_every rows), to 1e-6 um2 as area()."""
+    w, h = s.layout.pitch_um
+    return round(w * (h + s.layout.strap.pitch_um[1] / s.layout.strap_every), 6)
+
+
 def cell_figures(s: CellSignoff, area_name: str) -> list[results.Figure]:
     """One signed-off cell's layout figures (area under area_name, DRC cell and 3x3 tile, LVS, extraction),
     for the next-release cells' own steps."""
@@ -201,7 +237,10 @@ def cell_figures(s: CellSignoff, area_name: str) -> list[results.Figure]:
             fig("drc_klayout_errors", drc.error_count(s.klayout)),
             fig("drc_tile3x3_magic_errors", drc.error_count(s.tile_magic)),
             fig("drc_tile3x3_klayout_errors", drc.error_count(s.tile_klayout)),
-            fig("lvs_ok", 1.0 if s.lvs.ok else 0.0), fig("pex_simulates", 1.0 if s.pex else 0.0)]
+            fig("lvs_ok", 1.0 if s.lvs.ok else 0.0), fig("pex_simulates", 1.0 if s.pex else 0.0),
+            fig("pex_rc_simulates", 1.0 if s.pex_rc else 0.0)] + (
+        [fig(f"{area_name}_with_strap", area_strapped(s), "um2"), fig("strap_every_rows", s.layout.strap_every),
+         fig("drc_strap_rows_magic_errors", drc.error_count(s.strap_rows))] if s.layout.strap is not None else [])
 
 
 def figures(done: list[CellSignoff]) -> list[results.Figure]:
@@ -219,7 +258,11 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
         r = rows[CELLS[s.cell]]
         a = area(s)
         L.append(f"| {s.cell} (ours, logic rules) | {s.layout.pitch_um[0]:.3f} x {s.layout.pitch_um[1]:.3f} | "
-                 f"{a:.2f} | {r.op} {r.limit} ({r.brief_limit}) | layout tile pitch |")
+                 f"{a:.4f} | {r.op} {r.limit} ({r.brief_limit}) | layout tile pitch |")
+        if s.layout.strap is not None:
+            w, hs, n = s.layout.pitch_um[0], s.layout.strap.pitch_um[1], s.layout.strap_every
+            L.append(f"| {s.cell} with its tap strap ({w:.3f} x {hs:.3f} every {n} rows) | {w:.3f} x "
+                     f"{s.layout.pitch_um[1] + hs / n:.3f} | {area_strapped(s):.4f} | (info) | pitch + strap / {n} |")
     for cell, why in failed.items():
         L.append(f"| {cell} (ours) | - | MISSING | | {why} |")
     for p in peers.peers():
@@ -233,17 +276,28 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
                         ("3x3 tiling, Magic", s.tile_magic), ("3x3 tiling, KLayout", s.tile_klayout)]:
             L.append(f"| {s.cell} | {what} | {'PASS' if r and r.ok else 'FAIL'} | "
                      f"{r.evidence if r else 'tiling generator missing'} |")
+        if s.layout.strap is not None:
+            n = s.layout.strap_every
+            for what, r, want in ((f"{n} rows over one strap (one side), Magic", s.strap_rows, "PASS"),
+                                  (f"{n + 2} rows over one strap: the latch-up rule that sets {n}", s.strap_rows_past,
+                                   "info")):
+                v = ("PASS" if r and r.ok else "FAIL") if want == "PASS" else "info"
+                L.append(f"| {s.cell} | {what} | {v} | {r.evidence if r else 'not run'} |")
         L.append(f"| {s.cell} | LVS netgen (properties checked) | {'PASS' if s.lvs.ok else 'FAIL'} | "
                  f"{s.lvs.line} |")
-        L.append(f"| {s.cell} | C extraction simulates (op, ngspice) | {'PASS' if s.pex else 'FAIL'} | "
-                 + (f"`{_rel(s.pex)}`; op solved, I(VDD) {s.idd_pex * 1e12:.3g} pA with every other pin at 0 V |" if s.pex else f"{s.pex_note} |"))
+        for what, path, idd in (("C", s.pex, s.idd_pex), ("R+C", s.pex_rc, s.idd_rc)):
+            L.append(f"| {s.cell} | {what} extraction simulates (op, ngspice) | {'PASS' if path else 'FAIL'} | "
+                     + (f"`{_rel(path)}`; op solved, I(VDD) {idd * 1e12:.3g} pA with every other pin at 0 V |"
+                        if path else f"{s.pex_note} |"))
     L += ["", "## Planted layout faults", "", "| cell | fault | check expected | caught | evidence |",
           "|---|---|---|---|---|"]
     for f in fault_rows:
         L.append(f"| {f.cell} | {f.fault} | {f.expected} | {'yes' if f.caught else 'NO'} | "
                  f"{f.evidence.replace('|', '/')} |")
     L += ["", "A removed well tap is caught by Magic drc(full) (LU.* / nwell.4 rules) and by LVS (the device "
-          "body loses its supply); KLayout's sky130A_mr deck has no tap rules and is not expected to.", ""]
+          "body loses its supply); KLayout's sky130A_mr deck has no tap rules and is not expected to. On a "
+          "tapless cell the tap is removed from its strap row. The signed-off tapless cell is one bit cell over "
+          "its strap, flat (the bodies tied as in the array); its pitch is the bit cell's.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L))
 
