@@ -1,5 +1,6 @@
 """latchmargin: margins, timing and sign-off of multi-port register-file cells on sky130A."""
 import os
+import threading
 from pathlib import Path
 
 PKG = Path(__file__).resolve().parent
@@ -21,6 +22,7 @@ class BuildBusy(RuntimeError):
 
 
 _held = None   # the open lock file of BUILD while this process holds it
+_claiming = threading.Lock()   # the runner's worker threads may claim at once: one opens the lock file
 
 
 def claim_build() -> None:
@@ -30,6 +32,11 @@ def claim_build() -> None:
     The lock (flock on BUILD/.lock) lasts as long as the process. Children inherit the claim through
     LM_BUILD_HELD (a step that runs `python -m latchmargin ...` itself); another checkout or LM_BUILD is
     another lock."""
+    with _claiming:
+        _claim()
+
+
+def _claim() -> None:
     global _held
     if _held is not None or os.environ.get("LM_BUILD_HELD") == str(BUILD):
         return

@@ -111,3 +111,29 @@ def test_a_second_process_on_the_same_build_folder_stops_at_once_naming_it():
     p = subprocess.run([sys.executable, "-c", "from latchmargin import claim_build; claim_build()"],
                        cwd=ROOT, env={**os.environ, "LM_BUILD": str(BUILD)}, stdin=subprocess.DEVNULL)
     assert p.returncode == 0
+
+
+def test_threads_of_one_process_claim_its_build_folder_together(tmp_path):
+    """The runner's worker threads claim the build folder at once (a script that runs jobs without the
+    command line): one process, one lock, none of its threads refused."""
+    import os
+    import subprocess
+    import sys
+    from latchmargin import ROOT
+    env = {k: v for k, v in os.environ.items() if k != "LM_BUILD_HELD"}
+    code = ("import threading\n"
+            "from latchmargin import claim_build\n"
+            "start, errors = threading.Barrier(32), []\n"
+            "def claim():\n"
+            "    start.wait()\n"
+            "    try:\n"
+            "        claim_build()\n"
+            "    except Exception as e:\n"
+            "        errors.append(e)\n"
+            "ts = [threading.Thread(target=claim) for _ in range(32)]\n"
+            "[t.start() for t in ts]\n"
+            "[t.join() for t in ts]\n"
+            "assert not errors, errors[:2]\n")
+    p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env={**env, "LM_BUILD": str(tmp_path / "b")},
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert p.returncode == 0, p.stderr
