@@ -1,26 +1,46 @@
 """Re-simulation of the DC and transient benches on the extracted cells, beside the schematic figures.
 
-The cells come from the layout step's C (+coupling) extraction (build/layout/extracted.json). The
-periphery and the word/bit/transfer lines of the transient benches stay as in the schematic benches (the
-wire RC model of latchmargin/wires.py) until the block itself is extracted."""
+The cells come from the layout step's C (+coupling) extraction (build/layout/extracted.json). Every DC bench
+(hold, half-select, write trip, N-curve, retention, leakage) runs on the 8T at all 15 corners; the twin's
+halves and the transient benches at the five points below. The periphery and the word/bit/transfer lines
+of the transient benches stay as in the schematic benches (the wire RC model of latchmargin/wires.py)
+until the block itself is extracted."""
 from __future__ import annotations
 
 import time
 from collections import defaultdict
 
-from latchmargin import REPORTS, results, spec, sweep
+from latchmargin import REPORTS, corners, results, spec, sweep
 from latchmargin.results import Figure
 
 POINTS = [("tt", 27), ("ss", 125), ("ss", -40), ("fs", 125), ("sf", -40)]
 BENCHES = ["hold_snm", "half_select", "write_trip", "leakage", "retention", "read_access", "transfer",
            "write_time"]
+TWIN = ("twin_a", "twin_b")
+
+
+def plan(points_8t=corners.ALL_POINTS, points=POINTS) -> list:
+    """(bench, points, extra): the 8T's DC benches at points_8t, the twin's and the transients at points."""
+    out = [(b, points_8t, {"blocks": ("cell8t",)}) for b in sweep.DC]
+    out += [(b, points, {"blocks": ("twin_cell",) if b == "leakage" else TWIN}) for b in sweep.DC
+            if b in BENCHES]
+    out += [(b, points, {}) for b in sweep.TRAN if b in BENCHES]
+    return out
+
+
+def dc_8t(points) -> bool:
+    """The short form (CI): every DC row of the extracted 8T at `points`, judged where each row applies."""
+    ms = sweep.run_plan([p for p in plan(points, []) if p[1]], netlist="extracted")
+    results.write("extracted_dc_8t", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit,
+                                             netlist="extracted") for m in ms], spec.load())
+    return corners.verdict(ms, spec.load(), points=points)
 
 
 def main(args=None) -> bool:
     rows = spec.load()
     t0 = time.time()
-    ext = sweep.run(BENCHES, POINTS, netlist="extracted")
-    sch = sweep.run(BENCHES, POINTS)
+    ext = sweep.run_plan(plan(), netlist="extracted")
+    sch = sweep.run_plan(plan())
     wall = time.time() - t0
     results.write("extracted", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit,
                                        netlist="extracted") for m in ext], rows)
@@ -32,7 +52,7 @@ def main(args=None) -> bool:
              "| block | figure | corner | temp | schematic | extracted | change | limit (brief) | extracted result |",
              "|---|---|---|---|---|---|---|---|---|"]
     for (block, fig, corner, temp, unit), v in sorted(pair.items(), key=lambda kv: str(kv[0])):
-        if fig not in rows and fig not in ("half_select_snm", "write_time"):
+        if fig not in rows and fig not in ("half_select_snm", "write_time") and block != "cell8t":
             continue
         s, e = v.get("schematic", float("nan")), v.get("extracted", float("nan"))
         r = rows.get(fig)

@@ -276,3 +276,32 @@ MAX = block.IDLE_IDD_MAX
 ])
 def test_block_idle_current_window(idd, ok):
     assert block.idle_current_ok(idd) is ok
+
+
+# ---- the strap spacing: set from the latch-up distance of the tech file -------------------------------
+
+def _tech_with_lu(tmp_path, um):
+    from latchmargin import tech
+    text = tech.MAGIC_TECH.read_text()
+    path = tmp_path / "sky130A.tech"
+    path.write_text(text.replace("distance to P-tap must be < 15.0um (LU.2)", f"distance to P-tap must be < {um}um (LU.2)"))
+    return path
+
+
+@pytest.mark.parametrize("lu, rows", [(15.0, 12), (13.3, 12), (13.2, 10), (6.0, 4)])
+def test_strap_every_follows_the_latch_up_distance(tmp_path, lu, rows):
+    """N rows, the edge contact's overhang on both sides (2 x 0.145) and the tap band's spacing (0.27) within
+    LU.2, N even: at the row pitch 1.06 um, 12 rows reach 12.72 + 0.29 + 0.27 = 13.28 um, so 12 rows under a
+    13.3 um rule and 10 under 13.2 um (11, rounded down to even)."""
+    from latchmargin.layout import cell8t
+    assert cell8t.lu_distance_um(_tech_with_lu(tmp_path, lu)) == lu
+    assert cell8t.strap_every(1.06, _tech_with_lu(tmp_path, lu)) == rows
+
+
+def test_strap_every_without_the_rule_in_the_tech_file_raises(tmp_path):
+    from latchmargin import tech
+    from latchmargin.layout import cell8t
+    path = tmp_path / "sky130A.tech"
+    path.write_text(tech.MAGIC_TECH.read_text().replace("(LU.2)", "(LU.x)"))
+    with pytest.raises(ValueError, match="LU.2"):
+        cell8t.strap_every(1.06, path)

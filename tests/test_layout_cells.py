@@ -59,12 +59,23 @@ def test_cell_magic_drc_full_clean(built):
     assert magic.drc_count(d, lay.name) == {}
 
 
+def test_tapless_8t_bit_cell_alone_shows_the_tap_rules_its_strap_answers():
+    """The thin 8T has no taps: alone it fails exactly the latch-up and well-tap rules (so the strap row is
+    what makes the signed-off unit clean), and nothing else."""
+    d = out("cell8t", "bit_alone")
+    lay = cell8t.build(d)
+    counts = magic.drc_count(lay.bit.mag.parent, lay.bit.name)
+    rules = {re.search(r"\(([^()]+)\)\s*$", why).group(1) for why in counts}
+    assert rules == {"LU.2", "LU.3", "nwell.4"}, counts
+
+
 @pytest.fixture(scope="module")
 def tile3x3(built):
     """3x3 mirrored tile: every seam kind appears (both mirrored edges in x, both in y)."""
     lay, _, d = built
     t = tiling.tile(lay, 3, 3, d)
-    assert t.pitch_um == pytest.approx((3 * lay.pitch_um[0], 3 * lay.pitch_um[1]))
+    strap = lay.strap.pitch_um[1] if lay.strap is not None else 0.0   # a tapless cell's strap row under row 0
+    assert t.pitch_um == pytest.approx((3 * lay.pitch_um[0], 3 * lay.pitch_um[1] + strap))
     return t
 
 

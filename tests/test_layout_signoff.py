@@ -118,6 +118,16 @@ def test_cell8t_signoff_clean():
     assert s.tile_magic is not None and s.tile_magic.ok, s.tile_magic and s.tile_magic.evidence
     assert s.tile_klayout is not None and s.tile_klayout.ok, s.tile_klayout and s.tile_klayout.evidence
     assert s.pex is not None, s.pex_note
+    assert s.pex_rc is not None and "\nR" in s.pex_rc.read_text(), s.pex_note   # R+C: resistors in it
+    # the strap every N rows: N rows over one strap (taps on one side) clean, N + 2 fail the latch-up rule
+    assert s.strap_rows is not None and s.strap_rows.ok, s.strap_rows and s.strap_rows.evidence
+    assert s.strap_rows_past is not None and {"LU.2", "LU.3"} <= set(s.strap_rows_past.errors), \
+        s.strap_rows_past.evidence
+    assert s.ok
+    figs = {f.figure: f.value for f in signoff.cell_figures(s, "area_8t")}
+    w, h = s.layout.pitch_um
+    assert figs["area_8t"] == round(w * h, 6) <= 9.0
+    assert figs["area_8t_with_strap"] == pytest.approx(w * (h + s.layout.strap.pitch_um[1] / s.layout.strap_every))
 
 
 @pytest.fixture(scope="module")
