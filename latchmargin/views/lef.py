@@ -68,10 +68,16 @@ class Macro:
 
 
 def write_view(layout: Layout, view: symbol.View, out: Path, mode: str, size=None) -> Path:
+    """A tapless cell's LEF is its bare bit cell's (what the array abuts; the strap row is a cell of its
+    own), under the cell's name; FOREIGN keeps the GDS cell the array places."""
     work = BUILD / "views" / "lef"
-    raw = magic_lef(layout, work / f"{view.stem}_magic.lef", mode, size)
+    drawn = layout.bit or layout
+    raw = magic_lef(drawn, work / f"{view.stem}_magic.lef", mode, size)
+    text = raw.read_text()
+    if drawn is not layout:
+        text = re.sub(rf"^(MACRO|END) {re.escape(drawn.name)}$", rf"\1 {layout.name}", text, flags=re.M)
     out = Path(out)
-    out.write_text(set_pins(raw.read_text(), lambda p: symbol.direction(view, p)))
+    out.write_text(set_pins(text, lambda p: symbol.direction(view, p)))
     return out
 
 
