@@ -54,7 +54,7 @@ measured reason), and fails on any other (`tests/test_ci_signoff.py`), or on a k
 | corners, Monte Carlo, extracted re-simulation | `latchmargin/corners.py`, `montecarlo.py`, `extracted.py` (all through `sweep.py`) |
 | results and the check | `latchmargin/results.py` -> `build/results/*.csv`; `latchmargin check` |
 | hand analysis | `latchmargin/hand.py`, `wires.py` -> `reports/hand_analysis.md` |
-| layout generators (Python writing Magic Tcl) | `latchmargin/layout/` (`cell8t.py`, `twin_cell.py`, `cell6t_p3.py`, `cell10t.py`, `tiling.py`, `twin_rf.py` array, `periphery.py`, `block.py` the whole block) |
+| layout generators (Python writing Magic Tcl) | `latchmargin/layout/` (`cell8t.py` the thin-cell 8T and its tap strap row, `cell8t_row.py` the earlier row-style 8T that the twin cell, 10T and 6T are still drawn on, `twin_cell.py`, `cell6t_p3.py`, `cell10t.py`, `tiling.py`, `twin_rf.py` array, `periphery.py`, `block.py` the whole block) |
 | layout sign-off (Magic/KLayout DRC, netgen LVS, extraction, peers) | `latchmargin/layout/{drc,lvs,extract,peers,signoff}.py` |
 | planted faults | `latchmargin/faults.py` -> `reports/faults.md` |
 | the short sign-off CI runs | `latchmargin/ci.py` (its stages), `tests/test_ci_signoff.py`, planted stage failures `tests/test_ci_stages.py` |
@@ -71,12 +71,14 @@ Generated data (GDS, extraction, waveforms, logs) goes to `build/`, never into g
 `dc` (hold/half-select butterflies, write trip, N-curve, leakage, retention at tt 27 C) · `tran` (read
 on 16 rows, transfer on a row of 8, write on 16 rows, transfer-width sweep) · `hand` (eq. 4.3 read delay
 beside the transient read, read-disturb divider, the 1.2 V limits' derivation) · `corners` (every bench at tt/ss/ff/sf/fs x -40/27/125 C) · `mc` (40 samples, fixed seeds, margin figures at
-their worst corners) · `layout` (the cells: DRC both tools, LVS with properties, 3x3 tiling, C extraction,
-area vs peers) · `block` (the whole 16x8 block: DRC both tools, LVS with properties, read-gate fault, C and
+their worst corners) · `layout` (the cells: DRC both tools, LVS with properties, 3x3 tiling, C and R+C
+extraction, area vs peers; the tapless thin 8T is signed off as one cell over its tap strap, tiled with the
+strap under the first row, and its strap spacing (every 12 rows, from LU.2's 15 um) checked one-sided) · `block` (the whole 16x8 block: DRC both tools, LVS with properties, read-gate fault, C and
 R+C extraction (resistance on the word, bit and transfer lines, C with coupling on every net), area per bit) ·
 `liberty` (the 16x8 block characterized per corner -> `views/*.lib`, its area from `block`) · `views` (xschem symbols, LEF) · `block-extracted` (read access, transfer,
-write from the block's pins on the extracted block beside schematic) · `extracted` (benches on the
-extracted cells) · `pattern` (transistor-level pattern test: schematic 4x4 tt 27 C, extracted 4x4 and the
+write from the block's pins on the extracted block beside schematic) · `extracted` (every DC bench of the
+extracted 8T at all 15 corners, the twin's halves and the transient benches at five points, beside
+schematic) · `pattern` (transistor-level pattern test: schematic 4x4 tt 27 C, extracted 4x4 and the
 full R+C-extracted 16x8 at ss 125 C and tt 27 C) · `cell6t`, `cell10t`, `compare` (the next-release cells) ·
 `faults` (every planted fault through its check) · `report` · `datasheet`. `make lowvdd` runs the 1.2 V mode (every
 bench, Monte Carlo, and the 1.2 V Liberty views: `python -m latchmargin liberty --vdd 1.2`).
@@ -127,6 +129,7 @@ this table to the tests: each row names tests that exist and run in `make test`.
 | LVS (real netgen) | W one grid step off (0.42 -> 0.425), one extra net, A/Y swapped: each fails; clean passes | `layout.lvs.verdict after netgen` | `test_gates_layout.py::test_netgen_fails_a_schematic_one_step_off` |
 | LVS verdict and its JSON | no bad net/element/property, equal device/net counts and pins, last 'Final result:' a unique match; a key netgen always writes missing fails | `layout.lvs.verdict, lvs.incomplete` | `test_gates_layout.py::test_verdict_clean_passes`<br>`test_gates_layout.py::test_verdict_fails_one_difference`<br>`test_gates_layout.py::test_verdict_judges_the_last_final_result`<br>`test_gates_layout.py::test_verdict_fails_json_missing_a_key_netgen_always_writes`<br>`test_gates_layout.py::test_verdict_fails_json_without_a_compared_circuit` |
 | cell area | <= 9 / 20 um2, unrounded: 9.00 passes, 9.01 and 9.00004 fail | `layout.signoff.area, results._row` | `test_gates_layout.py::test_area_8t_gate_just_inside_and_past`<br>`test_gates_layout.py::test_block_area_rows_are_unrounded` |
+| tap strap spacing | N (even) rows + the edge overhang + the tap band's spacing within LU.2's distance (read from the tech file): 13.3 um gives 12 rows, 13.2 um 10; 12 rows over one strap clean in Magic drc(full), 14 fail LU.2/LU.3 | `layout.cell8t.strap_every, signoff._strap_drc` | `test_gates_layout.py::test_strap_every_follows_the_latch_up_distance`<br>`test_gates_layout.py::test_strap_every_without_the_rule_in_the_tech_file_raises`<br>`test_layout_signoff.py::test_cell8t_signoff_clean` |
 | block idle current | window 0 < idd < 0.3 uA, strict both ends; NaN fails | `layout.block.idle_current_ok` | `test_gates_layout.py::test_block_idle_current_window` |
 | Liberty edges in their phase | delay + transition <= the phase window (at it: in; 1 ps past: late), per slew; precharge; transfer | `views.liberty.late_edges` | `test_gates_views.py::test_read_edge_at_its_window_is_in_one_ps_past_is_late`<br>`test_gates_views.py::test_each_slew_column_has_its_own_window`<br>`test_gates_views.py::test_precharge_at_the_smallest_window_is_in_one_ps_past_is_late`<br>`test_gates_views.py::test_transfer_at_its_window_is_in_one_ps_past_is_late` |
 | Liberty setup/hold search | a probe at VDD/2 fails; bisection ends at <= 10 ps on the passing side; at most 16 rounds (the 16th finishes, a 17th raises); no_pass fails the views | `views.liberty.probe_passed, narrow, search_writes, write_verdict` | `test_gates_views.py::test_probe_one_column_at_half_vdd`<br>`test_gates_views.py::test_narrow_fail_at_hi_is_no_pass_one_step_below_is_not`<br>`test_gates_views.py::test_narrow_pass_at_lo_is_all_pass_one_step_above_is_not`<br>`test_gates_views.py::test_search_finds_each_threshold_on_its_passing_side_within_tol`<br>`test_gates_views.py::test_search_needing_exactly_max_rounds_finishes`<br>`test_gates_views.py::test_search_needing_one_round_more_raises_naming_it`<br>`test_gates_views.py::test_write_verdict_one_no_pass_fails` |
