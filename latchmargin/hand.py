@@ -6,13 +6,14 @@ Eq. 4.3 (Shah 1992, ../shared/references/000_*.txt):
     Trd ~ (Rwdr + Rwl) (2 b Cgm2 + Cwl) + (Rm2 + Ri1pd + Rbt) (n/2 Cdm2 + Cbt)
 For our 8T read port, filled as (assumptions, each stated once here):
   - Rwdr: the read-wordline driver's pull-up, a pfet of W = oppoint.DRIVER_PFET_W (switching resistance).
-  - wordline: RWL runs over b 8T cells on met1 (min width): length b * pitch_x; bitline: RBL runs over
-    n rows on met2 (min width): length n * pitch_y (wires.CELL_PITCH_UM, pre-layout); isolated-wire C.
+  - wordline: RWL runs over b 8T cells: length b * pitch_x; bitline: RBL runs over n rows: length
+    n * pitch_y; pitch, layer and R, C per um as drawn (wires.line_rc: the 8T's layout view; C with the
+    coupling to its neighbours, 3x3 tile).
   - 2 b Cgm2 -> b Cg(ra): the thesis's wordline drives two access gates per bit (two ports); our RWL drives
     one read-access gate per bit.
   - Rm2 + Ri1pd -> Reff(ra) + Reff(rd): the read stack, read-access in series with read-drive.
-  - n/2 Cdm2 -> n Cd(ra): every row's read-access drain sits on RBL; no shared contacts are assumed until
-    the layout exists (the thesis's n/2 assumes mirrored rows sharing one drain).
+  - n/2 Cdm2 -> n Cd(ra): every row's read-access drain sits on RBL, counted whole (the thesis's n/2
+    assumes mirrored rows sharing one drain; the report prints ra's drawn drain beside the estimate).
   - "~" becomes "=" with ln 2 per lumped RC (a step to its 50% point); the sense inverter is not included.
 """
 from __future__ import annotations
@@ -23,7 +24,7 @@ from latchmargin import REPORTS, cells, results, runner, spec, tech, wires
 from latchmargin.benches import oppoint, read_disturb
 
 ROWS, BITS = 16, 8
-WL_LAYER, BL_LAYER = "met1", "met2"   # as the transient bench (benches/read_access) routes them
+WL, BL = "RWL", "RBL"   # the 8T's read lines, as the transient bench (benches/read_access) models them
 RATIOS = read_disturb.RATIOS
 # the simulated divider must agree with the hand divider within 15 % or 50 mV, whichever is larger
 DIVIDER_REL_TOL, DIVIDER_ABS_TOL = 0.15, 0.050
@@ -36,9 +37,9 @@ def _dev(result, kind: str, w: float, fig: str) -> float:
 def eq43_terms(op_result, sizes: dict | None = None, rows: int = ROWS, bits: int = BITS) -> dict:
     """Every term of eq. 4.3 (ohm, farad, second) from one oppoint run."""
     s = (sizes or cells.nominal())["cell8t"]
-    pitch_x, pitch_y = wires.CELL_PITCH_UM["cell8t"]
-    r_wl_um, c_wl_um = wires.rc_per_um(WL_LAYER)
-    r_bl_um, c_bl_um = wires.rc_per_um(BL_LAYER)
+    pitch_x, pitch_y = wires.line_pitch("cell8t", WL), wires.line_pitch("cell8t", BL)
+    r_wl_um, c_wl_um = wires.line_rc("cell8t", WL)
+    r_bl_um, c_bl_um = wires.line_rc("cell8t", BL)
     t = {
         "R_wdr": _dev(op_result, "p", oppoint.DRIVER_PFET_W, "reff"),
         "R_wl": r_wl_um * bits * pitch_x,
@@ -125,7 +126,7 @@ def main(args=None) -> bool:
         figs += [results.Figure("cell8t", f"disturb_ratio{r}_hand", "tt", 27, row["hand"], "V"),
                  results.Figure("cell8t", f"disturb_ratio{r}_sim", "tt", 27, row["sim"], "V"),
                  results.Figure("cell8t", f"switch_ratio{r}_sim", "tt", 27, row["vm"], "V")]
-    area = {k: x * y for k, (x, y) in wires.CELL_PITCH_UM.items()}
+    area = {k: math.prod(wires.cell_pitch(k)) for k in ("cell8t", "twin_cell")}
     figs += [results.Figure("cell8t", "area_8t_hand", "layout", 27, area["cell8t"], "um2"),
              results.Figure("twin", "area_twin_hand", "layout", 27, area["twin_cell"], "um2")]
     results.write("hand", figs)
@@ -141,40 +142,48 @@ def main(args=None) -> bool:
                  f"{r['thesis'] * 1e3:.0f}", f"{r['sim'] * 1e3:.0f}", f"{r['vm'] * 1e3:.0f}",
                  f"{(r['vm'] - r['sim']) * 1e3:.0f}"] for r in table]
     hand_fig = {"read_access": f"{t['T_read'] * 1e9:.3f} ns (eq. 4.3, ss 125 C); transient: {_tran_read_access()}",
-                "area_8t": f"{area['cell8t']:.1f} um2 (pre-layout pitch)",
-                "area_twin": f"{area['twin_cell']:.1f} um2 (pre-layout pitch)"}
+                "area_8t": f"{area['cell8t']:.2f} um2 (drawn pitch, cells/cell8t_layout.yaml)",
+                "area_twin": f"{area['twin_cell']:.2f} um2 (drawn pitch, cells/twin_cell_layout.yaml)"}
     spec_rows = []
     for name, row in spec.load().items():
         status = f"revised: {row.revised_because}" if row.revised_because else "confirmed"
         spec_rows.append([name, f"{row.op} {results.fmt(row.limit, row.unit)}",
                           results.fmt(row.brief_limit, row.unit), hand_fig.get(name, "-"), status])
-    px, py = wires.CELL_PITCH_UM["cell8t"]
-    rw, cw = wires.rc_per_um(WL_LAYER)
-    rb, cb = wires.rc_per_um(BL_LAYER)
+    px, py = wires.cell_pitch("cell8t")
+    rw, cw = wires.line_rc("cell8t", WL)
+    rb, cb = wires.line_rc("cell8t", BL)
+    wl_layer, bl_layer = wires.line("cell8t", WL)["layer"], wires.line("cell8t", BL)["layer"]
+    ra, w_ra = cells.view("cell8t")["devices"]["ra"], sizes["cell8t"]["ra"]["w"]
+    ad_est, pd_est = oppoint.DIFF_LEN_UM * w_ra, 2 * (oppoint.DIFF_LEN_UM + w_ra)   # oppoint's drain estimate
+    ri, ci = wires.rc_per_um(wires.MAGIC_LAYERS[bl_layer])
     md = f"""# Hand analysis (generated by `python -m latchmargin hand`; do not edit)
 
 Every figure below was computed in this run: device operating points by ngspice (`benches/oppoint`,
-`benches/read_disturb`), wire R and C per um from `$PDK_ROOT/{wires.TECH_FILE.relative_to(tech.PDK_ROOT)}` (Magic `extract`
-section, style ngspice, typical variant; minimum widths from its `drc` section).
+`benches/read_disturb`); cell pitch and wire R and C per um as drawn, from the 8T's layout view
+`latchmargin/cells/cell8t_layout.yaml` (generated from the layout by `latchmargin/layout/cellview.py`: R from
+the drawn width and the sheet resistance of `$PDK_ROOT/{wires.TECH_FILE.relative_to(tech.PDK_ROOT)}`, C with
+coupling from Magic's extraction of a 3x3 tile).
 
 ## Read delay, eq. 4.3, {ROWS} rows x {BITS} bits
 
     Trd = ln2 (Rwdr + Rwl)(b Cg_ra + Cwl) + ln2 (R_ra + R_rd + Rbl)(n Cd_ra + Cbl)
 
-Assumptions: wordline driver pull-up pfet W = {oppoint.DRIVER_PFET_W} um; RWL on {WL_LAYER} over {BITS} 8T
-cells ({BITS} x {px} um; {rw:.3g} ohm/um, {cw * 1e18:.1f} aF/um at minimum width), RBL on {BL_LAYER} over
-{ROWS} rows ({ROWS} x {py} um; {rb:.3g} ohm/um, {cb * 1e18:.1f} aF/um); one read-access gate per bit on RWL
+Assumptions: wordline driver pull-up pfet W = {oppoint.DRIVER_PFET_W} um; RWL on {wl_layer} over {BITS} 8T
+cells ({BITS} x {px:g} um; {rw:.3g} ohm/um, {cw * 1e18:.1f} aF/um as drawn, with coupling), RBL on {bl_layer} over
+{ROWS} rows ({ROWS} x {py:g} um; {rb:.3g} ohm/um, {cb * 1e18:.1f} aF/um; an isolated {bl_layer} wire of the minimum
+width would be {ci * 1e18:.1f} aF/um); one read-access gate per bit on RWL
 (the thesis's 2b counts two access gates); the bitline pull-down is the read stack (read-access + read-drive
 in series, switching resistances); every row's read-access drain on RBL (n, not the thesis's n/2 with
-shared contacts); drain diffusion {oppoint.DIFF_LEN_UM} um long. Lumped RC to 50 % (ln 2); sense inverter
+shared contacts); drain diffusion {oppoint.DIFF_LEN_UM} um long ({ad_est:.4g} um2, {pd_est:.4g} um; as drawn, ra's drain
+on RBL: ad {ra['ad']:g} um2, pd {ra['pd']:g} um). Lumped RC to 50 % (ln 2); sense inverter
 not included, nor the earlier stages of the wordline driver chain: the transient bench measures from the
-driver chain's input to the sense output, so it should come out above this figure. Cell pitch is the
-pre-layout estimate of `wires.CELL_PITCH_UM` (cell8t, as the transient bench).
+driver chain's input to the sense output, so it should come out above this figure. Cell pitch and lines
+as the transient bench models them (the 8T's layout view).
 
 {_md_table(["term", "ss 125 C", "tt 27 C", "ff -40 C"], term_rows)}
 
 Read delay by eq. 4.3 at ss 125 C: **{t['T_read'] * 1e9:.3f} ns** against the {lim * 1e9:g} ns limit, a factor
-{lim / t['T_read']:.0f} below it: what eq. 4.3 leaves out (sense inverter, the driver's own input, wire coupling) would
+{lim / t['T_read']:.0f} below it: what eq. 4.3 leaves out (sense inverter, the driver's own input) would
 have to multiply it by that factor to reach the limit, so the limit is confirmed.
 Transient bench (read_access, ss 125 C, schematic): {_tran_read_access()}.
 

@@ -1,28 +1,31 @@
-"""Wire resistance and capacitance per um for li1, met1 and met2, read at run time from the PDK.
+"""Wire R and C per um: of each array line as drawn (the cells' layout views), and of a bare layer from the PDK.
 
-Source: $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (tech.PDK_DIR), the file Magic extracts with:
+Array lines (what the benches' bitline and wordline RC models use): cell_pitch(cell) and line_rc(cell, line)
+read latchmargin/cells/<cell>_layout.yaml, generated from the drawn cell by latchmargin/layout/cellview.py:
+the pitch is the layout's, R per um the tech file's sheet resistance over the drawn width, C per um the
+line's total capacitance (to substrate and coupling to every neighbour net) in Magic's C extraction of a
+3x3 mirrored tile. A cell without a view is an error naming the file; nothing here is typed by hand.
+
+A bare layer (rc_per_um: the isolated-wire reference, and the sheet resistance cellview divides): from
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (tech.PDK_DIR), the file Magic extracts with:
   - `extract` section, `style ngspice`, block `variants (),(orig),(si)` (typical; hrhc/lrlc... are the
     high/low R and C corners):
       resist (allli)/locali 12800      sheet resistance, milliohm per square
-      resist (allm1)/metal1 125
-      resist (allm2)/metal2 125
+      resist (allm1)/metal1 125        (metal2 125, metal3 47)
       defaultareacap   allli locali 36.99  / allm1 metal1 25.78 / allm2 metal2 17.5   (aF/um^2 to substrate)
       defaultperimeter allli locali 40.70  / allm1 metal1 40.57 / allm2 metal2 37.76  (aF/um of edge, fringe)
   - `drc` section, minimum widths (nm): `width *li 170 (li.1)`, `width *m1,rm1 140 (met1.1)`,
-    `width allm2,m2fill 140 (met2.1)`.
+    `width allm2,m2fill 140 (met2.1)`, `width allm3,m3fill 300 (met3.1)`.
 (numbers as read on this machine; the code reads them, it does not keep them.)
-
 A wire of width W (default: the layer's minimum width) over field oxide, with no neighbours:
     R per um = Rsheet / W,   C per um = Carea * W + 2 * Cfringe   (two edges).
-Coupling to same-layer neighbours (Magic's `defaultsidewall`) is left out: a pre-layout estimate; the
-extracted netlists give the real figure.
 """
 from __future__ import annotations
 
 import re
 from pathlib import Path
 
-from latchmargin import tech
+from latchmargin import cells, tech
 
 TECH_FILE = tech.MAGIC_TECH
 
@@ -31,16 +34,42 @@ LAYERS = {
     "li1": ("allli", "locali", "li.1"),
     "met1": ("allm1", "metal1", "met1.1"),
     "met2": ("allm2", "metal2", "met2.1"),
+    "met3": ("allm3", "metal3", "met3.1"),
 }
+# Magic's plane name (the layer a view's line is drawn on) -> our name
+MAGIC_LAYERS = {plane: name for name, (_, plane, _) in LAYERS.items()}
 
-# Pre-layout pitch estimate (x, y) in um, logic rules, to be replaced by the layout helper's real pitches.
-# cell8t: 8 nfet/pfet, two diffusion columns (n core + read stack) and one p column: like a sky130_fd_sc
-#   2-high gate strip -> height about 2.72 um (the standard-cell track height: well, n and p diffusion,
-#   li1 between), width: 4 poly pitches of about 0.48 um for the core + 2 for the read stack + contacted
-#   diffusion ends -> about 3.2 um. 3.2 x 2.72 = 8.7 um2 (brief: <= 9 um2).
-# twin_cell: two 8T cells side by side plus 6 transfer nfets (3 per direction, one extra column of 3
-#   poly pitches): 2 * 3.2 + 0.6 = 7.0 x 2.72 = 19.0 um2 (brief: <= 20 um2).
-CELL_PITCH_UM = {"cell8t": (3.2, 2.72), "twin_cell": (7.0, 2.72)}
+
+def cell_pitch(cell: str) -> tuple[float, float]:
+    """The cell's tile pitch (x, y) in um, as drawn (its layout view)."""
+    x, y = cells.view(cell)["pitch_um"]
+    return float(x), float(y)
+
+
+def line(cell: str, name: str) -> dict:
+    """One array line of the cell's layout view: direction, layer, drawn width, R and C per um."""
+    lines = cells.view(cell)["lines"]
+    if name not in lines:
+        raise KeyError(f"{cells.view_path(cell)}: no line {name!r}; lines: {', '.join(lines)}")
+    return lines[name]
+
+
+def line_rc(cell: str, name: str) -> tuple[float, float]:
+    """(ohm per um, farad per um) of an array line as drawn: R from the drawn width, C with coupling."""
+    v = line(cell, name)
+    return float(v["r_ohm_per_um"]), float(v["c_fF_per_um"]) * 1e-15
+
+
+def line_pitch(cell: str, name: str) -> float:
+    """The length of the line per cell it crosses: the pitch along its direction."""
+    x, y = cell_pitch(cell)
+    return y if line(cell, name)["direction"] == "vertical" else x
+
+
+def slowest_line(cell: str, names) -> str:
+    """Of lines a bench models with one wire (WBL and WBLB, file A's and B's word line): the one with the
+    largest R x C per um, so the shared model is the slower line."""
+    return max(names, key=lambda n: line_rc(cell, n)[0] * line_rc(cell, n)[1])
 
 
 def _extract_block(lines: list[str], variant: str) -> list[str]:
@@ -105,3 +134,8 @@ def rc_per_um(layer: str, width_um: float | None = None, variant: str = "",
     carea = _value(block, "defaultareacap", types, plane, path) * 1e-18  # aF/um^2 -> F/um^2
     cfringe = _value(block, "defaultperimeter", types, plane, path) * 1e-18  # aF/um -> F/um
     return rsheet / w, carea * w + 2 * cfringe
+
+
+def sheet_ohm(layer: str, variant: str = "", tech_file: Path | None = None) -> float:
+    """Sheet resistance (ohm per square) of a layer ("li1", "met1", ...) in the tech file's extract style."""
+    return rc_per_um(layer, 1.0, variant, tech_file)[0]

@@ -96,4 +96,4 @@ def test_every_miss_is_a_known_miss_and_listed(signoff):
     assert unmet.unexpected(status, brief) == []
     keys = {ln.key for ln in lines}
     assert set(brief["known_misses"]) <= keys
-    assert {"twin_rf.yaml:area_8t", "twin_rf.yaml:area_twin", "cell10t.yaml:area_10t", "twin_cell"} <= keys
+    assert {"twin_rf.yaml:area_twin", "cell10t.yaml:area_10t", "twin_cell"} <= keys

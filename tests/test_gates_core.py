@@ -54,6 +54,7 @@ def test_a_spec_row_whose_sense_is_neither_min_nor_max_is_an_error(tmp_path):
     ("write_ok", 1.0, 0.0), ("write_ok", 1.0, 0.999), ("write_ok", 1.0, 2.0),
     ("a_unchanged", 1.0, 0.0), ("colmate_retained", 1.0, 0.0), ("fault_caught", 1.0, 0.0),
     ("readback_errors", 0.0, 1.0), ("pattern_errors", 0.0, 1.0), ("drc_magic_errors", 0.0, 1.0),
+    ("layout_view_errors", 0.0, 1.0),
 ])
 def test_functional_figure_edges(figure, good, bad):
     assert not results.functional_fails(figure, good)

@@ -33,13 +33,16 @@ def test_block_pins_on_the_boundary(blk):
 
 def test_block_periphery_is_packed(blk):
     """The periphery pitch-matched and packed: left of the array (row drivers, buses, line reach) at most
-    18 um, each file's column circuits at most 25.5 um tall (the first, unpacked layout: 30.3 and 33.0).
+    18.5 um, each file's column circuits at most 25.5 um tall (the first, unpacked layout: 30.3 and 33.0).
     25.5, not 25.0: the write-driver chain is sized by logical effort for its bitline's access-device load,
-    and acc 0.64 -> 0.84 (sizes.yaml) grew it: 4x4 column circuits 25.19 um per file (16x8: 24.72 -> 25.20)."""
+    and acc 0.64 -> 0.84 (sizes.yaml) grew it: 4x4 column circuits 25.19 um per file (16x8: 24.72 -> 25.20).
+    18.5, not 18.0: the row drivers are sized by logical effort for their word lines' C as drawn (the twin
+    cell's layout view, coupling included: 3.5-3.9x the isolated-wire C of the pre-layout model), which grew
+    them: 4x4 left of the array 18.07 um."""
     g = twin_rf.cell_geometry(cells.nominal())
     left = blk.pitch_um[0] - COLS * g["w"]
     per_side = (blk.pitch_um[1] - ROWS * g["h"]) / 2
-    assert 0 < left <= 18.0, left
+    assert 0 < left <= 18.5, left
     assert 0 < per_side <= 25.5, per_side
 
 
@@ -119,3 +122,14 @@ def test_driver_chain_drc_and_lvs(name, block_spice):
         assert r is None or r.ok, r.evidence
     v = lvs.lvs(lay, path, name)
     assert v.ok, v.line
+
+
+def test_the_idle_op_starts_every_twin_cell_holding_data():
+    """held_state: a .nodeset per storage node of every twin cell in an extracted block (Q low, QB high),
+    so the op does not settle on the latch's metastable solution."""
+    text = ("X1 arr/twin_cell_0.Q_A arr/twin_cell_0.QB_A VSS VSS n\n"
+            "X2 arr/twin_cell_1.QB_B arr/twin_cell_1.Q_A VDD VDD p\nX3 a b c d n\n")
+    got = block.held_state(text)
+    assert got == {f"arr/twin_cell_{k}.{n}": v for k in (0, 1) for n, v in
+                   (("Q_A", 0.0), ("QB_A", 1.8), ("Q_B", 0.0), ("QB_B", 1.8))}
+    assert block.held_state("X3 a b c d n\n") == {}

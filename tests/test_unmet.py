@@ -90,11 +90,11 @@ def test_a_row_outside_its_corners_is_missing(build):
 
 def test_a_known_miss_that_now_passes_fails_ci(build):
     fails = known_fail()
-    del fails["twin_rf.yaml:area_8t"]          # the 8T meets its 9 um2: the known list must say so
+    del fails["twin_rf.yaml:area_twin"]        # the twin cell meets its 20 um2: the known list must say so
     build(fails)
     _, status, brief = unmet.collect(outcomes={})
     assert unmet.unexpected(status, brief) == [
-        "twin_rf.yaml:area_8t now passes: delete it from known_misses in spec/brief.yaml"]
+        "twin_rf.yaml:area_twin now passes: delete it from known_misses in spec/brief.yaml"]
 
 
 def test_a_stale_verdict_in_a_csv_is_rejudged(build):
@@ -129,7 +129,7 @@ def test_brief_items_are_listed_unless_every_proof_holds(build, tmp_path):
         "no_proof": {"text": "t"},
         "test_failed": {"text": "t", "tests": ["tests/test_a.py::test_y"]},
         "test_not_run": {"text": "t", "tests": ["tests/test_a.py::test_z"]},
-        "row_known_miss": {"text": "t", "rows": ["twin_rf.yaml:area_8t"]},
+        "row_known_miss": {"text": "t", "rows": ["twin_rf.yaml:area_twin"]},
         "rows_star": {"text": "t", "rows": ["cell10t.yaml:*"]},
         "not_measured": {"text": "t", "measured": ["col16/write_time"]},
     }
@@ -140,7 +140,7 @@ def test_brief_items_are_listed_unless_every_proof_holds(build, tmp_path):
     assert set(got) == set(items) - {"proven"}, got
     assert "issue 99" in got["unbuilt"] and "names no proof" in got["no_proof"]
     assert "failed" in got["test_failed"] and "did not run" in got["test_not_run"]
-    assert "area_8t FAIL" in got["row_known_miss"] and "area_10t FAIL" in got["rows_star"]
+    assert "area_twin FAIL" in got["row_known_miss"] and "area_10t FAIL" in got["rows_star"]
 
 
 def test_a_fault_not_caught_is_listed(build, tmp_path):

@@ -7,7 +7,7 @@ Figures: `colmate_retained` (bool: every column mate ends with its data, the wri
 """
 from __future__ import annotations
 
-from latchmargin import cells, runner, wires
+from latchmargin import cells, runner
 from latchmargin.benches import read_access, tran
 
 TEMPLATE = "assist_column.spice.j2"
@@ -20,9 +20,8 @@ TIMING = dict(t_data=0.3e-9, t_on=0.5e-9, t_off=3.5e-9, t_wl=1.0e-9, t_wl_w=2.0e
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic", extracted=None,
          vdd=1.8, **_):
-    pitch_y = wires.CELL_PITCH_UM["cell8t"][1]     # the 10T row pitch is drawn on the 8T's row height
     params = {**TIMING, **tran.cell_netlist_params(netlist, extracted), "sizes": sizes or cells.nominal(),
-              "rows": ROWS, "vvdd_wire": tran.wire("met2", ROWS * pitch_y, ROWS)}
+              "rows": ROWS, "vvdd_wire": tran.wire("cell10t", "VVDD", ROWS)}   # the column's VVDD as drawn
     expect = ["write_time", "vvdd_min", "q0_end"] + [f"{p}{k}" for k in range(1, ROWS) for p in ("dmin", "dend")]
     return [runner.Job("assist_column", TEMPLATE, params, corner, temp, vdd, samples=samples, expect=expect,
                        tag="col16")]

@@ -8,6 +8,7 @@ from __future__ import annotations
 import hashlib
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,36 @@ from latchmargin.results import Figure, Measured
 
 BLOCKS = ("cell8t", "twin_a", "twin_b")
 PLOTS = REPORTS / "plots"
+
+# gmin of the DC decks. ngspice puts gmin across every pn junction of every device; its default, 1e-12 S, is
+# 1.8 pA per junction reverse-biased at 1.8 V, and an 8T cell has about six such junctions: 10.8 pA of its
+# 11.9 pA "leakage" at tt 27 C was the simulator's conductance. Every deck that runs an `op` or `dc` analysis
+# (its template sets `analysis = "dc"`) therefore gets `.option gmin` from bench_base.spice.j2, the one place
+# its value is written; transient decks keep ngspice's default (why: bench_base.spice.j2).
+# GMIN_LIMIT: the largest gmin whose share, gmin x the summed reverse junction voltages of the cell (10.8 V
+# for the 8T at 1.8 V, up to 16.1 V for the twin cell), stays under 1 % of the smallest leakage the DC
+# benches measure (0.27 pA, the 8T's state Q=0 at -40 C, 1.8 V; 0.18 pA at 1.2 V): 1e-16 S adds at most 1.6 fA.
+GMIN_LIMIT = 1e-16   # S
+_GMIN_RE = re.compile(r"^\s*\.?options?\s+(?:.*\s)?gmin\s*=\s*([-+0-9.eE]+)", re.M | re.I)
+_CONTROL_RE = re.compile(r"^\.control\b(.*?)^\.endc\b", re.M | re.S | re.I)
+_ANALYSIS_RE = re.compile(r"^\s*(op|dc|tran|ac|noise|tf|sens|pz|disto)(?:\s|$)", re.M)
+
+
+def analyses(deck: str) -> set[str]:
+    """The analyses a rendered deck runs (the commands of its .control block: op, dc, tran, ...)."""
+    return {a for ctl in _CONTROL_RE.findall(deck) for a in _ANALYSIS_RE.findall(ctl)}
+
+
+def gmins(deck: str) -> list[float]:
+    """Every gmin a rendered deck sets (`.option gmin=`, or `option gmin=` in its control block)."""
+    return [float(g) for g in _GMIN_RE.findall(deck)]
+
+
+def gmin_ok(deck: str, limit: float = GMIN_LIMIT) -> bool:
+    """A DC deck's gmin is fine: it sets gmin exactly once, to a value above 0 and at most `limit` (the
+    limit itself passes). ngspice's default (no setting) fails: it is 1e-12 S."""
+    g = gmins(deck)
+    return len(g) == 1 and 0 < g[0] <= limit
 
 
 def extracted_netlists() -> dict:

@@ -6,10 +6,9 @@
    params: block, vdds, points, wwl_on, data, pu1_extra_w (0: none; else a bench-side pfet beside pu1,
    the deliberate skew of the test). #}
 {% extends "bench_base.spice.j2" %}
+{% set analysis = "dc" %}{# dc sweeps: gmin from bench_base.spice.j2 (retention's low-VDD, cold butterflies need it) #}
 {% from "cell_netlist.j2" import cell_netlist, dut, node, other, subckt_of with context %}
 {% block netlist %}
-* gmin (default 1e-12 S per node) would rival sub-pA device currents at low VDD and cold: retention
-.option gmin=1e-15
 {{ cell_netlist(subckt_of(block)) }}
 {{ dut(block, "c") }}
 Vdd vdd 0 {vdd}

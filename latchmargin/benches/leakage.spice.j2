@@ -4,6 +4,7 @@
    precharged bitlines (a holding cell discharges them: that current is the cell's too).
    params: block, states = [[sfx, q_value, other_q_value], ...], data. #}
 {% extends "bench_base.spice.j2" %}
+{% set analysis = "dc" %}{# op / dc: gmin from bench_base.spice.j2 #}
 {% from "cell_netlist.j2" import cell_netlist, dut, node, other, subckt_of with context %}
 {% block netlist %}
 {{ cell_netlist(subckt_of(block)) }}

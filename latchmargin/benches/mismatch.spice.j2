@@ -2,6 +2,7 @@
    one nfet and one pfet of each size listed, so the Monte Carlo proof can compare the per-sample spread
    of Vth with the library's mismatch model. #}
 {% extends "bench_base.spice.j2" %}
+{% set analysis = "dc" %}{# op / dc: gmin from bench_base.spice.j2 #}
 {% block netlist %}
 Vg g 0 0
 {% for d in devices %}

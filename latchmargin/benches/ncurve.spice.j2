@@ -2,6 +2,7 @@
    it injects into Q recorded. Forcing Q removes the feedback, so the sweep has no hysteresis.
    params: block, points, data. #}
 {% extends "bench_base.spice.j2" %}
+{% set analysis = "dc" %}{# op / dc: gmin from bench_base.spice.j2 #}
 {% from "cell_netlist.j2" import cell_netlist, dut, node, other, subckt_of with context %}
 {% block netlist %}
 {{ cell_netlist(subckt_of(block)) }}

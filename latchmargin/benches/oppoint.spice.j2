@@ -8,6 +8,7 @@
       acc_i_<j>  access device, drain VDD (bitline), source at v
       pd_i_<j>   pull-down, drain at v, source 0 -#}
 {% extends "bench_base.spice.j2" %}
+{% set analysis = "dc" %}{# op, then a 1.2 ns tran of gate and drain charge (fC, far above gmin x VDD x 1 ns): gmin from bench_base.spice.j2 #}
 {% block netlist %}
 {% for d in devices %}
 {% set fet = nfet if d.type == "n" else pfet %}

@@ -34,14 +34,17 @@ def block_params(rows: int, cols: int, sizes: dict | None = None, wires_on: bool
     """Driver stages (logical effort, as the transient benches size them) and line wires of the block.
     Also what a layout/LVS step needs to render cells/twin_rf.spice.j2 (wires_on=False for LVS)."""
     sizes = sizes or cells.nominal()
-    px, py = wires.CELL_PITCH_UM["twin_cell"]
     g = tran.GATE_C_PER_UM
     c8 = sizes["cell8t"]
-    rwl = tran.wire("met1", cols * px, cols)
-    wwl = tran.wire("met1", cols * px, cols)
-    xline = tran.wire("met1", cols * px, cols)
-    rbl = tran.wire("met2", rows * py, rows)
-    wbl = tran.wire("met2", rows * py, rows)
+    # the twin cell's lines as drawn; where twin_rf.spice.j2 models several lines with one wire (both files'
+    # word lines, both transfer lines, a bitline pair), the slowest of them
+    def slowest(names, n_cells):
+        return tran.wire("twin_cell", wires.slowest_line("twin_cell", names), n_cells)
+    rwl = slowest(("RWL_A", "RWL_B"), cols)
+    wwl = slowest(("WWL_A", "WWL_B"), cols)
+    xline = slowest(("TA2B", "TB2A"), cols)
+    rbl = slowest(("RBL_A", "RBL_B"), rows)
+    wbl = slowest(("WBL_A", "WBLB_A", "WBL_B", "WBLB_B"), rows)
     blk = {
         "rwl_stages": tran.le_chain(cols * c8["ra"]["w"] * g + rwl["c_total"]),
         "wwl_stages": tran.le_chain(2 * cols * c8["acc"]["w"] * g + wwl["c_total"]),

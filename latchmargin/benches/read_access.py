@@ -2,7 +2,7 @@
 read (bitline held high against 15 leaking cells) checked at the sample time."""
 from __future__ import annotations
 
-from latchmargin import cells, runner, spec, wires
+from latchmargin import cells, runner, spec
 from latchmargin.benches import tran
 from latchmargin.results import Measured
 
@@ -19,11 +19,11 @@ def t_sample(vdd: float = 1.8) -> float:
     return spec.load(spec.path_for(vdd))["read_access"].limit
 
 
-def deck_params(sizes: dict, vdd: float = 1.8) -> dict:
-    pitch_x, pitch_y = wires.CELL_PITCH_UM["cell8t"]
-    rwl = tran.wire("met1", ROW_BITS * pitch_x, ROW_BITS)     # wordlines run along rows on met1
-    rbl = tran.wire("met2", ROWS * pitch_y, ROWS)             # bitlines run along columns on met2
-    c_rwl = ROW_BITS * sizes["cell8t"]["ra"]["w"] * tran.GATE_C_PER_UM + rwl["c_total"]
+def deck_params(sizes: dict, vdd: float = 1.8, cell: str = "cell8t") -> dict:
+    """Driver chain, wires and timing of a 16-row column of `cell` (its RWL and RBL as drawn)."""
+    rwl = tran.wire(cell, "RWL", ROW_BITS)       # the read word line along a row of ROW_BITS cells
+    rbl = tran.wire(cell, "RBL", ROWS)           # the read bitline down a column of ROWS cells
+    c_rwl = ROW_BITS * sizes[cell]["ra"]["w"] * tran.GATE_C_PER_UM + rwl["c_total"]
     return {"wl_stages": tran.le_chain(c_rwl), "rwl": rwl, "rbl": rbl, "sen": SENSE, "pre": PRECHARGE,
             "t_pc": T_PC, "t_wl": T_WL, "t_edge": T_EDGE, "t_sample": t_sample(vdd),
             "t_stop": T_WL + t_sample(vdd) + 1e-9}

@@ -1,6 +1,6 @@
 """Read access of the pseudo three-port 6T on 16 rows: read port 1 (BL through acc1 + pd1 on WL1),
 single-ended, with the precharge, sense inverter, wordline driver sizing and wire model of read_access.py
-(the 8T column), so the two figures compare. Wire lengths from the 6T layout's tile pitch.
+(the 8T column), so the two figures compare. Wires as drawn: the 6T's layout view (pitch, R, C).
 
 Figures (block cell6t_p3): `read_access` (discharge case), `read1_ok` and `read1_bl_droop` (hold case:
 the bitline kept high against 15 leaking cells).
@@ -9,7 +9,6 @@ from __future__ import annotations
 
 from latchmargin import cells, runner
 from latchmargin.benches import read_access, tran
-from latchmargin.layout import cell6t_p3 as layout
 from latchmargin.results import Measured
 
 TEMPLATE = "read_access_6t.spice.j2"
@@ -19,9 +18,8 @@ CASES = {"discharge": ["read_access", "v_sout", "v_bl"], "hold": ["v_sout", "v_b
 
 
 def deck_params(sizes: dict) -> dict:
-    _, pitch_x, pitch_y = layout.draw(sizes["cell6t_p3"])
-    wl = tran.wire("met1", ROW_BITS * pitch_x, ROW_BITS)      # word lines along rows on met1
-    bl = tran.wire("met2", ROWS * pitch_y, ROWS)              # bitlines along columns on met2
+    wl = tran.wire("cell6t_p3", "WL1", ROW_BITS)     # read port 1's word line along a row, as drawn
+    bl = tran.wire("cell6t_p3", "BL", ROWS)          # and its bitline down the column
     c_wl = ROW_BITS * sizes["cell6t_p3"]["acc"]["w"] * tran.GATE_C_PER_UM + wl["c_total"]
     t_sample = read_access.t_sample()
     return {"wl_stages": tran.le_chain(c_wl), "wl": wl, "bl": bl, "sen": read_access.SENSE,

@@ -3,6 +3,7 @@
     bitlines at VDD (a half-selected cell on an active write wordline): the "0" node rises to q0_r<k>.
     Beside it, the inverter pu/pd that reads Q, swept alone: its switching point vm_r<k> (Vin = Vout). -#}
 {% extends "bench_base.spice.j2" %}
+{% set analysis = "dc" %}{# op / dc: gmin from bench_base.spice.j2 #}
 {% from "cell8t_devices.j2" import cell8t_devices with context %}
 {% block netlist %}
 Vdd VDD 0 {vdd}

@@ -6,7 +6,7 @@ from __future__ import annotations
 import copy
 import math
 
-from latchmargin import cells, runner, wires
+from latchmargin import cells, runner
 from latchmargin.benches import tran
 from latchmargin.results import Measured
 
@@ -26,8 +26,12 @@ def with_transfer_width(w: float) -> dict:
     return s
 
 
-def deck_params(sizes: dict) -> dict:
-    line = tran.wire("met1", BITS * wires.CELL_PITCH_UM["twin_cell"][0], BITS)
+LINES = {"a2b": "TA2B", "b2a": "TB2A"}   # the enable line each direction drives
+
+
+def deck_params(sizes: dict, direction: str = "a2b") -> dict:
+    """Driver chain, enable line (as drawn, the direction's own) and timing of a row of BITS twin cells."""
+    line = tran.wire("twin_cell", LINES[direction], BITS)
     c_line = BITS * sizes["twin"]["xfer_en"]["w"] * tran.GATE_C_PER_UM + line["c_total"]
     return {"xfer_stages": tran.le_chain(c_line), "line": line, "bits": BITS, "t_x": T_X,
             "t_edge": T_EDGE, "t_phase": T_PHASE, "t_stop": T_X + T_PHASE + 2 * T_EDGE + T_AFTER}
@@ -36,12 +40,11 @@ def deck_params(sizes: dict) -> dict:
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic",
          extracted=None, wave=False, tag="", vdd=1.8):
     sizes = sizes or cells.nominal()
-    base = {**deck_params(sizes), **tran.cell_netlist_params(netlist, extracted), "sizes": sizes,
-            "wave": wave}
+    base = {**tran.cell_netlist_params(netlist, extracted), "sizes": sizes, "wave": wave}
     finals = [f"f{k}_{n}" for k in range(1, BITS + 1) for n in NODES]
     # crossing times are not `expect`ed: a copy that never happens prints an empty time, reduced to inf
-    return [runner.Job("transfer", TEMPLATE, {**base, "direction": d, "data": v}, corner, temp, vdd,
-                       samples=samples, expect=["t_in"] + finals, tag=f"{tag}{d}_d{v}")
+    return [runner.Job("transfer", TEMPLATE, {**base, **deck_params(sizes, d), "direction": d, "data": v},
+                       corner, temp, vdd, samples=samples, expect=["t_in"] + finals, tag=f"{tag}{d}_d{v}")
             for d, v in CASES]
 
 

@@ -15,9 +15,9 @@ T_W, T_EDGE, T_AFTER = 0.3e-9, 50e-12, 3e-9
 
 
 def deck_params(sizes: dict) -> dict:
-    pitch_x, pitch_y = wires.CELL_PITCH_UM["cell8t"]
-    wwl = tran.wire("met1", ROW_BITS * pitch_x, ROW_BITS)
-    wbl = tran.wire("met2", ROWS * pitch_y, ROWS)
+    wwl = tran.wire("cell8t", "WWL", ROW_BITS)
+    # one model serves WBL and WBLB (write_time.spice.j2): the slower of the two as drawn
+    wbl = tran.wire("cell8t", wires.slowest_line("cell8t", ("WBL", "WBLB")), ROWS)
     acc = sizes["cell8t"]["acc"]["w"]
     c_wwl = 2 * ROW_BITS * acc * tran.GATE_C_PER_UM + wwl["c_total"]
     # the access nfets' drain junctions on a bitline, estimated like gate load

@@ -16,17 +16,19 @@
   cells that share the collapsed VVDD. Q=1 discharges RBL, so the sense inverter on RBL outputs Q. #}
 .subckt cell10t WBL WBLB RBL WWL WCOL RWL VVDD VDD VSS
 {% set s = sizes.cell10t %}
+{% set geom = sizes.junctions.cell10t %}
+{% from "junctions.j2" import junction %}
 * storage core: pull-ups on the virtual supply, n-well (body) on VDD
-Xpu1 Q  QB VVDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}}
-Xpd1 Q  QB VSS  VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}}
-Xpu2 QB Q  VVDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}}
-Xpd2 QB Q  VSS  VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}}
+Xpu1 Q  QB VVDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}} {{ junction(geom.pu1, s.pu.w) }}
+Xpd1 Q  QB VSS  VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}} {{ junction(geom.pd1, s.pd.w) }}
+Xpu2 QB Q  VVDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}} {{ junction(geom.pu2, s.pu.w) }}
+Xpd2 QB Q  VSS  VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}} {{ junction(geom.pd2, s.pd.w) }}
 * cross-point write port: bitline-side gate on WCOL, cell-side gate on WWL
-Xcs1  WBL  WCOL W1 VSS {{nfet}} w={{s.csel.w}} l={{s.csel.l}}
-Xacc1 W1   WWL  Q  VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}}
-Xcs2  WBLB WCOL W2 VSS {{nfet}} w={{s.csel.w}} l={{s.csel.l}}
-Xacc2 W2   WWL  QB VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}}
+Xcs1  WBL  WCOL W1 VSS {{nfet}} w={{s.csel.w}} l={{s.csel.l}} {{ junction(geom.cs1, s.csel.w) }}
+Xacc1 W1   WWL  Q  VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}} {{ junction(geom.acc1, s.acc.w) }}
+Xcs2  WBLB WCOL W2 VSS {{nfet}} w={{s.csel.w}} l={{s.csel.l}} {{ junction(geom.cs2, s.csel.w) }}
+Xacc2 W2   WWL  QB VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}} {{ junction(geom.acc2, s.acc.w) }}
 * read stack: read-drive gated by Q, read-access gated by RWL
-Xrd RS  Q   VSS VSS {{nfet}} w={{s.rd.w}} l={{s.rd.l}}
-Xra RBL RWL RS  VSS {{nfet}} w={{s.ra.w}} l={{s.ra.l}}
+Xrd RS  Q   VSS VSS {{nfet}} w={{s.rd.w}} l={{s.rd.l}} {{ junction(geom.rd, s.rd.w) }}
+Xra RBL RWL RS  VSS {{nfet}} w={{s.ra.w}} l={{s.ra.l}} {{ junction(geom.ra, s.ra.w) }}
 .ends cell10t

@@ -12,13 +12,15 @@
   A read goes through the storage node itself, so the read butterfly (word lines on, bitlines high) is
   this cell's read-stability figure; pd/acc sets it. #}
 {% set s = sizes.cell6t_p3 %}
+{% set geom = sizes.junctions.cell6t_p3 %}
+{% from "junctions.j2" import junction %}
 .subckt cell6t_p3 BL BLB WL1 WL2 VDD VSS
 * storage core
-Xpu1 Q  QB VDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}}
-Xpd1 Q  QB VSS VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}}
-Xpu2 QB Q  VDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}}
-Xpd2 QB Q  VSS VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}}
+Xpu1 Q  QB VDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}} {{ junction(geom.pu1, s.pu.w) }}
+Xpd1 Q  QB VSS VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}} {{ junction(geom.pd1, s.pd.w) }}
+Xpu2 QB Q  VDD VDD {{pfet}} w={{s.pu.w}} l={{s.pu.l}} {{ junction(geom.pu2, s.pu.w) }}
+Xpd2 QB Q  VSS VSS {{nfet}} w={{s.pd.w}} l={{s.pd.l}} {{ junction(geom.pd2, s.pd.w) }}
 * access: port 1 (BL, WL1) and port 2 (BLB, WL2); both together write
-Xacc1 BL  WL1 Q  VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}}
-Xacc2 BLB WL2 QB VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}}
+Xacc1 BL  WL1 Q  VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}} {{ junction(geom.acc1, s.acc.w) }}
+Xacc2 BLB WL2 QB VSS {{nfet}} w={{s.acc.w}} l={{s.acc.l}} {{ junction(geom.acc2, s.acc.w) }}
 .ends cell6t_p3

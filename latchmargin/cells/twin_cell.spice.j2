@@ -10,18 +10,20 @@
    pull-up pfet: at minimum width the stack loses at slow-n corners and the copy fails (a planted fault
    of the brief); at the nominal width it wins with margin. #}
 {% from "cell8t_devices.j2" import cell8t_devices with context %}
+{% from "junctions.j2" import junction %}
 {% set t = sizes.twin %}
+{% set geom = sizes.junctions.twin_cell %}
 .subckt twin_cell WBL_A WBLB_A RBL_A WWL_A RWL_A WBL_B WBLB_B RBL_B WWL_B RWL_B TA2B TB2A VDD VSS
 * file A
-{{ cell8t_devices(sizes.cell8t, "_A") }}
+{{ cell8t_devices(sizes.cell8t, "_A", geom, "_A") }}
 * file B
-{{ cell8t_devices(sizes.cell8t, "_B") }}
+{{ cell8t_devices(sizes.cell8t, "_B", geom, "_B") }}
 * transfer A->B
-Xta_d1 Q_B  QB_A XA2B VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
-Xta_d2 QB_B Q_A  XA2B VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
-Xta_en XA2B TA2B VSS  VSS {{nfet}} w={{t.xfer_en.w}} l={{t.xfer_en.l}}
+Xta_d1 Q_B  QB_A XA2B VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}} {{ junction(geom.ta_d1, t.xfer.w) }}
+Xta_d2 QB_B Q_A  XA2B VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}} {{ junction(geom.ta_d2, t.xfer.w) }}
+Xta_en XA2B TA2B VSS  VSS {{nfet}} w={{t.xfer_en.w}} l={{t.xfer_en.l}} {{ junction(geom.ta_en, t.xfer_en.w) }}
 * transfer B->A
-Xtb_d1 Q_A  QB_B XB2A VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
-Xtb_d2 QB_A Q_B  XB2A VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}}
-Xtb_en XB2A TB2A VSS  VSS {{nfet}} w={{t.xfer_en.w}} l={{t.xfer_en.l}}
+Xtb_d1 Q_A  QB_B XB2A VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}} {{ junction(geom.tb_d1, t.xfer.w) }}
+Xtb_d2 QB_A Q_B  XB2A VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}} {{ junction(geom.tb_d2, t.xfer.w) }}
+Xtb_en XB2A TB2A VSS  VSS {{nfet}} w={{t.xfer_en.w}} l={{t.xfer_en.l}} {{ junction(geom.tb_en, t.xfer_en.w) }}
 .ends twin_cell

@@ -527,7 +527,17 @@ def simulate_op(path: Path, rows: int, cols: int) -> float:
     with PC low the read bitlines float, and at 16 rows the operating point puts them at ~1.1 V, where
     each sense inverter conducts ~6.5 uA (105 uA on the 16x8 block, measured)."""
     from latchmargin.benches import pattern
-    return extract.simulate(path, "twin_rf", _pins(rows, cols), high=("PC",), spiceinit=pattern.SPICEINIT)
+    return extract.simulate(path, "twin_rf", _pins(rows, cols), high=("PC",), spiceinit=pattern.SPICEINIT,
+                            nodeset=held_state(Path(path).read_text()))
+
+
+def held_state(netlist: str) -> dict:
+    """Every twin cell's storage nodes of an extracted block holding 0 (Q low, QB high), as .nodeset: a
+    latch also has a metastable DC solution (Q = QB ~0.78 V at tt, ~9 uA through each half), and ngspice's
+    op, started with every node at 0 V, lands on it or not by the path its Newton steps take (the 4x4 block
+    with larger drivers did: 298 uA). The block at rest holds data; the guess only picks that solution."""
+    cells = sorted(set(re.findall(r"(\S+)\.Q_A\b", netlist)))
+    return {f"{c}.{n}": v for c in cells for n, v in (("Q_A", 0.0), ("QB_A", 1.8), ("Q_B", 0.0), ("QB_B", 1.8))}
 
 
 def _expand(text: str, top: str) -> dict:

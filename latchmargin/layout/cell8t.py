@@ -37,6 +37,7 @@ from latchmargin.layout.magic import Drawing, Port
 
 PINS = ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"]
 FAULTS = ["poly_spacing", "no_well_tap", "read_gate_open", "missized", "short", "open"]
+STRAP_FAULTS = ("no_well_tap",)     # planted in the strap row; the others in the bit cell
 
 # sky130 logic rules used below (um); the rule name is the Magic tech file's
 CT, HALF = 0.17, 0.085    # licon / mcon cut and half of it
@@ -343,18 +344,20 @@ def unit(bit: Drawing, strap: Drawing, Hs: float) -> Drawing:
 
 
 def plant(d: Drawing, fault: str | None) -> None:
-    """Mutate the signed-off unit with one planted fault (the rest stays as generated)."""
+    """Mutate a drawing with one planted fault (the rest stays as generated): the strap's fault into the
+    strap drawing, every other into the bit cell's, so the unit, the arrayed bit cell and every tile of them
+    carry it."""
     if fault is None:
+        return
+    if fault == "no_well_tap":      # the strap's n-well tap (diffusion and contact) removed
+        d.remove("ntap")
+        d.remove("ntap_c")
         return
     m = d.meta
     x, y, L = m["x"], m["y"], m["L"]
     if fault == "poly_spacing":     # a poly stub 0.15 um right of acc1's poly end (rule 0.21)
         xe = x["n1r"] + ENDCAP + 0.15
         d.box("poly", xe, y["l"] - L / 2, xe + 0.15, y["l"] + L / 2, "fault")
-    elif fault == "no_well_tap":    # the strap's n-well tap (diffusion and contacts) removed
-        d.remove("strap_ntap")
-        d.remove("strap_ntap_c")
-        d.remove("strap_ntap_c_li")
     elif fault == "read_gate_open":  # RWL's poly contact removed: ra's gate floats
         d.remove("rwl_pc")
     elif fault == "missized":       # pd1 drawn 0.10 um wider than the schematic
@@ -369,15 +372,15 @@ def plant(d: Drawing, fault: str | None) -> None:
 
 def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) -> Layout:
     """Write the bit cell (cell8t_bit), its strap (cell8t_strap) and the signed-off unit cell8t (one bit
-    cell over its strap, flat, with `fault` planted) to out_dir."""
+    cell over its strap, flat) to out_dir, `fault` planted in the bit cell or, the tap's, in the strap."""
     out_dir = Path(out_dir)
     s = (sizes or cells.nominal())["cell8t"]
     bit, W, H = draw(s)
     strap, Hs = draw_strap(bit.meta)
+    plant(strap if fault in STRAP_FAULTS else bit, fault)
     bmag, bgds = magic.write_cell(bit, "cell8t_bit", out_dir)
     smag, sgds = magic.write_cell(strap, "cell8t_strap", out_dir)
     u = unit(bit, strap, Hs)
-    plant(u, fault)
     mag, gds = magic.write_cell(u, "cell8t", out_dir)
     every = strap_every(H)
     return Layout("cell8t", mag, gds, (W, H), list(PINS),

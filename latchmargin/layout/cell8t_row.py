@@ -1,4 +1,6 @@
-"""The 8T register-file cell, painted from cells.nominal() sizes (logic rules), as one standard-cell-like row.
+"""The earlier row-style 8T, painted from cells.nominal() sizes (logic rules), as one standard-cell-like row.
+No longer signed off as the 8T (that is the thin cell, cell8t.py): the twin cell is drawn from two of these
+(draw, plant) and the 10T and pseudo three-port 6T reuse its painter and latch, until their own thin layouts.
 
 Floor plan (y up; rows mirror at the top and bottom edges, columns at the left and right edges):
 
@@ -19,9 +21,7 @@ the neighbour (rails, wordlines, taps, n-well, bitlines, the edge VSS contact) a
 """
 from __future__ import annotations
 
-from pathlib import Path
-
-from latchmargin.layout import Layout, magic
+from latchmargin.layout import magic
 from latchmargin.layout.magic import Drawing, Port
 
 PINS = ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"]
@@ -266,7 +266,3 @@ def plant(d: Drawing, fault: str | None) -> None:
         d.remove("vss_stub")
     else:
         raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
-
-
-def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) -> Layout:
-    return magic.build_cell("cell8t", draw, plant, PINS, out_dir, sizes, fault)

@@ -88,10 +88,11 @@ def devices(spice_text: str) -> dict:
 
 
 def simulate(path: Path, cell: str, pins: list[str], vdd: float = 1.8, corner: str = "tt",
-             high: tuple = (), spiceinit: str = "") -> float:
+             high: tuple = (), spiceinit: str = "", nodeset: dict | None = None) -> float:
     """Prove an extracted netlist simulates with the sky130 combined library: a DC operating point with
     VDD and the pins in `high` at vdd, every other pin at 0 V; returns the supply current (A). Raises on any ngspice failure
-    or on a device that is not nfet_01v8 / pfet_01v8."""
+    or on a device that is not nfet_01v8 / pfet_01v8. nodeset: {internal node of the cell: volts}, a starting
+    guess for the op (.nodeset), not a constraint."""
     path = Path(path).resolve()
     models = devices(path.read_text())
     other = set(models) - {tech.NFET, tech.PFET}
@@ -101,6 +102,7 @@ def simulate(path: Path, cell: str, pins: list[str], vdd: float = 1.8, corner: s
              f"X1 {' '.join(pins)} {cell}"]
     for p in pins:
         lines.append(f"V_{p} {p} 0 {vdd if p.upper() == 'VDD' or p in high else 0}")
+    lines += [f".nodeset v(X1.{n})={v:g}" for n, v in (nodeset or {}).items()]
     lines += [".control", "op", 'echo "LM idd=$&i(V_VDD)"', ".endc", ".end"]
     deck = path.with_name(path.stem + "_op.spice")
     deck.write_text("\n".join(lines) + "\n")

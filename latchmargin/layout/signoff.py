@@ -15,8 +15,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from latchmargin import BUILD, REPORTS, rel, results, runner, spec
-from latchmargin.layout import drc, extract, lvs, peers
+import yaml
+
+from latchmargin import BUILD, REPORTS, cells, rel, results, runner, spec
+from latchmargin.layout import cellview, drc, extract, lvs, peers
 
 CELLS = {"cell8t": "area_8t", "twin_cell": "area_twin", "cell10t": "area_10t"}
 # spec file of a cell whose area row is not in spec/twin_rf.yaml
@@ -76,13 +78,16 @@ class CellSignoff:
     # of strap_every + 2 rows (the latch-up rule's evidence that the spacing is the most it allows)
     strap_rows: drc.DrcResult | None = None
     strap_rows_past: drc.DrcResult | None = None
+    # an array cell (cells.VIEW_CELLS): what its committed layout view (cells/<cell>_layout.yaml, read by the
+    # benches) differs from this drawing's measurement; empty: the benches saw this layout. None: no view.
+    view_diffs: list | None = None
 
     @property
     def ok(self) -> bool:
         tiles = (self.tile_magic, self.tile_klayout)
         strap = self.layout.strap is None or (self.strap_rows is not None and self.strap_rows.ok)
         return (self.magic.ok and self.klayout.ok and self.lvs.ok and all(t is not None and t.ok for t in tiles)
-                and self.pex is not None and self.pex_rc is not None and strap)
+                and self.pex is not None and self.pex_rc is not None and strap and not self.view_diffs)
 
 
 def signoff_cell(cell: str, build, out: Path) -> CellSignoff:
@@ -95,6 +100,7 @@ def signoff_cell(cell: str, build, out: Path) -> CellSignoff:
         f_lvs = ex.submit(lvs.lvs, layout, schem, cell)
         f_tile = ex.submit(_tile_drc, layout, out / "tile3x3")
         f_strap = ex.submit(_strap_drc, layout, out / "strap") if layout.strap is not None else None
+        f_view = ex.submit(view_diffs, cell, layout, build, out / "view") if cell in cells.VIEW_CELLS else None
         pins = extract.subckt_pins(schem.read_text(), cell)
         pex, idd, pex_rc, idd_rc, notes = None, math.nan, None, math.nan, []
         try:   # a layout that does not extract/simulate still gets its DRC and LVS evidence reported
@@ -112,7 +118,22 @@ def signoff_cell(cell: str, build, out: Path) -> CellSignoff:
         tile_m, tile_k = f_tile.result()
         strap_rows, strap_past = f_strap.result() if f_strap else (None, None)
         return CellSignoff(cell, layout, f_magic.result(), f_kl.result(), f_lvs.result(), tile_m, tile_k,
-                           pex, idd, time.time() - t0, "; ".join(notes), pex_rc, idd_rc, strap_rows, strap_past)
+                           pex, idd, time.time() - t0, "; ".join(notes), pex_rc, idd_rc, strap_rows, strap_past,
+                           f_view.result() if f_view else None)
+
+
+def view_diffs(cell: str, layout, build, out: Path) -> list[str]:
+    """What the committed layout view of `cell` differs from this drawing's measurement (cellview.measure):
+    the benches read pitch, junctions and line RC from the view, so a stale view means they did not see this
+    layout. A measurement that fails is one difference naming the error (never an empty list)."""
+    path = cells.view_path(cell)
+    try:
+        measured = cellview.measure(cell, layout, out, build)
+    except drc.ToolError as e:
+        return [f"the view could not be measured: {e}"]
+    if not path.exists():
+        return [f"{_rel(path)}: no committed view"]
+    return cellview.compare(measured, yaml.safe_load(path.read_text()))
 
 
 def _tile_drc(layout, out: Path):
@@ -240,7 +261,9 @@ def cell_figures(s: CellSignoff, area_name: str) -> list[results.Figure]:
             fig("lvs_ok", 1.0 if s.lvs.ok else 0.0), fig("pex_simulates", 1.0 if s.pex else 0.0),
             fig("pex_rc_simulates", 1.0 if s.pex_rc else 0.0)] + (
         [fig(f"{area_name}_with_strap", area_strapped(s), "um2"), fig("strap_every_rows", s.layout.strap_every),
-         fig("drc_strap_rows_magic_errors", drc.error_count(s.strap_rows))] if s.layout.strap is not None else [])
+         fig("drc_strap_rows_magic_errors", drc.error_count(s.strap_rows))] if s.layout.strap is not None else []) + (
+        # differences between the committed layout view the benches read and this drawing (0: they saw it)
+        [fig("layout_view_errors", len(s.view_diffs), "count")] if s.view_diffs is not None else [])
 
 
 def figures(done: list[CellSignoff]) -> list[results.Figure]:
@@ -285,6 +308,12 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
                 L.append(f"| {s.cell} | {what} | {v} | {r.evidence if r else 'not run'} |")
         L.append(f"| {s.cell} | LVS netgen (properties checked) | {'PASS' if s.lvs.ok else 'FAIL'} | "
                  f"{s.lvs.line} |")
+        if s.view_diffs is not None:
+            ev = ("pitch, junctions and line R, C as measured now" if not s.view_diffs else
+                  "STALE (regenerate: python -m latchmargin.layout.cellview " + s.cell + "): "
+                  + "; ".join(s.view_diffs[:4]) + (" ..." if len(s.view_diffs) > 4 else ""))
+            L.append(f"| {s.cell} | layout view `{_rel(cells.view_path(s.cell))}` (what the benches read) is this "
+                     f"drawing's | {'PASS' if not s.view_diffs else 'FAIL'} | {ev.replace('|', '/')} |")
         for what, path, idd in (("C", s.pex, s.idd_pex), ("R+C", s.pex_rc, s.idd_rc)):
             L.append(f"| {s.cell} | {what} extraction simulates (op, ngspice) | {'PASS' if path else 'FAIL'} | "
                      + (f"`{_rel(path)}`; op solved, I(VDD) {idd * 1e12:.3g} pA with every other pin at 0 V |"

@@ -1,12 +1,12 @@
-"""The twin register-file cell: two 8T cells from cell8t.draw (A rotated 180 degrees at the bottom, B upright
-at the top) with a transfer row T between their VSS edges.
+"""The twin register-file cell: two row-style 8T cells from cell8t_row.draw (A rotated 180 degrees at the
+bottom, B upright at the top) with a transfer row T between their VSS edges.
 
 Floor plan (y up):
-    B (cell8t as drawn: VSS at the bottom of B, VDD on the twin's top edge)
+    B (cell8t_row as drawn: VSS at the bottom of B, VDD on the twin's top edge)
     T: pads from B (gates Q_B, QB_B, TA2B), li and the X_A link
        [QB_A |tb_d2 Q_B| X_B] [Q_B |ta_d1 QB_A| X_A |ta_en TA2B| VSS |tb_en TB2A| X_B |tb_d1 QB_B| Q_A] [X_A |ta_d2 Q_A| QB_B]
        the X_B link, pads from A (gates QB_A, TB2A, Q_A)
-    A (cell8t rotated: VSS at the top of A, VDD on the twin's bottom edge)
+    A (cell8t_row rotated: VSS at the top of A, VDD on the twin's bottom edge)
 Rotating A moves its bitlines off B's columns, so all six bitlines run vertically on m2 through the twin.
 Each cell's storage nodes reach T on li from its own side only: a gate pad and a drain contact per node,
 in x order, so nothing crosses. T's VSS goes down to A's rail on m1; TA2B / TB2A leave their pads on
