@@ -6,7 +6,7 @@ import pytest
 
 from latchmargin import BUILD, cells
 from latchmargin.benches import pattern
-from latchmargin.layout import block, drc, extract, twin_rf
+from latchmargin.layout import block, drc, extract, periphery, twin_rf
 
 ROWS, COLS = 4, 4
 
@@ -133,3 +133,18 @@ def test_the_idle_op_starts_every_twin_cell_holding_data():
     assert got == {f"arr/twin_cell_{k}.{n}": v for k in (0, 1) for n, v in
                    (("Q_A", 0.0), ("QB_A", 1.8), ("Q_B", 0.0), ("QB_B", 1.8))}
     assert block.held_state("X3 a b c d n\n") == {}
+
+
+@pytest.mark.parametrize("rows, folded", [(4, False), (16, True)])
+def test_write_driver_chain_fits_the_column(rows, folded):
+    """The write driver is sized for its bitline (rows x the drawn pitch): on 16 rows its 2.0 um fingers
+    make a chain wider than the column, so fit_rows draws fewer, taller fingers; on 4 rows it keeps 2.0."""
+    stages = pattern.block_params(rows, 8)["blk"]["wd_stages"]
+    w = twin_rf.cell_geometry(cells.nominal())["w"]
+    edge = w - block.LI_SPACE / 2
+    g = block.fit_rows(stages, 2.0, 0.2, w)
+    assert block.chain_end(stages, g, 0.2) <= edge
+    assert (g["mf"] > 2.0) == folded
+    assert (block.chain_end(stages, periphery.rows(stages, 2.0), 0.2) > edge) == folded
+    with pytest.raises(ValueError, match="does not fit"):
+        block.fit_rows(stages, 2.0, 0.2, 1.0)

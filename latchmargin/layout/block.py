@@ -42,6 +42,7 @@ M2W = 0.28                 # m2 lane width (a via1 pad's width)
 GAP = 0.25                 # between chains of a row tier
 DX = 0.6                   # the lower row tier's offset (its TB2A bus clears the upper tier's TA2B bus)
 COL_FIRST = 0.8            # first column tier's origin above the array edge
+LI_SPACE = 0.17            # li.3: li to li (a column's chain ends half of it from the shared edge)
 # lanes of the column cell (file A coordinates, column not mirrored)
 LANES = {"WBLB": 0.28, "WBL": 2.42, "RBL": 2.98, "WBL_N": 3.56, "WBLB_N": 3.98, "DIN": 1.28, "DOUT": 0.86}
 # file B (cell rotated 180 degrees): B's bitlines sit at w - x_A - 0.335, i.e. A's lanes + 0.335 before rotation
@@ -188,6 +189,28 @@ def row_cell(blk: dict, g_arr: dict) -> tuple[Drawing, float, dict]:
 
 
 # ---- the column cell (file A coordinates: y = 0 on the array's top edge, x as column 0)
+def chain_end(stages: list[dict], g: dict, x0: float) -> float:
+    """Right edge of an inverter chain drawn from x0 on the y plan g (its last li bar ends there)."""
+    d, x = Drawing(), x0
+    for s in stages:
+        x = periphery.inverter(d, x, s, g)
+    return x
+
+
+def fit_rows(stages: list[dict], mf: float, x0: float, w: float) -> dict:
+    """periphery.rows(stages, mf), with wider (taller) fingers while the chain is too wide for a column of
+    width w: its last li bar must stay half the li spacing (li.3) from the edge where the mirrored
+    neighbour column's chain ends too. (The write driver is sized for its bitline: on 16 rows it folds
+    into 3 fingers at mf 2.0, 4.55 um against the 4.32 um column.)"""
+    g = periphery.rows(stages, mf)
+    while chain_end(stages, g, x0) > w - LI_SPACE / 2:
+        n = max(periphery.nf(s, g["mf"]) for s in stages)
+        if n == 1:
+            raise ValueError(f"the chain {stages} does not fit a {w} um column even with one finger")
+        g = periphery.rows(stages, max(max(s["wn"], s["wp"]) for s in stages) / (n - 1))
+    return g
+
+
 def column_cell(blk: dict, w: float, lanes: dict) -> tuple[Drawing, float, dict]:
     d = Drawing()
     L = lanes
@@ -236,7 +259,7 @@ def column_cell(blk: dict, w: float, lanes: dict) -> tuple[Drawing, float, dict]
 
     # T1, T2: the write-bitline driver chains
     for lane_out, lane_in in (("WBL", "WBL_N"), ("WBLB", "WBLB_N")):
-        g = periphery.rows(blk["wd_stages"], 2.0)
+        g = fit_rows(blk["wd_stages"], 2.0, 0.2, w)
         t = place(g, y)
         x1 = chain_in(t, 0.2, blk["wd_stages"], g)
         ym = g["y_mid"]
