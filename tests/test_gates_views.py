@@ -28,8 +28,8 @@ def edges(n=len(liberty.SLEWS), m=len(liberty.LOADS)) -> dict:
 
 def test_windows_are_the_phase_less_gaps_edge_and_half_ramp():
     """The limits themselves: phase - 2 gaps - the return edge - half the slew's ramp (1.8 V: 3.0 ns phase,
-    1.2 V: 3.5 ns), and the transfer enable width less half its falling edge."""
-    for vdd, phase in ((1.8, 3.0), (1.2, 3.5)):
+    1.2 V: 4.5 ns), and the transfer enable width less half its falling edge."""
+    for vdd, phase in ((1.8, 3.0), (1.2, 4.5)):
         want = [phase - 0.8 - 0.1 - s * 1e9 * 1.25 / 2 for s in liberty.SLEWS]
         assert liberty.read_window(vdd) == pytest.approx([w * 1e-9 for w in want], abs=1e-18)
     assert liberty.XFER_WINDOW == pytest.approx(2.15e-9, abs=1e-18)

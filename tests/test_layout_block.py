@@ -148,3 +148,27 @@ def test_write_driver_chain_fits_the_column(rows, folded):
     assert (block.chain_end(stages, periphery.rows(stages, 2.0), 0.2) > edge) == folded
     with pytest.raises(ValueError, match="does not fit"):
         block.fit_rows(stages, 2.0, 0.2, 1.0)
+
+
+def test_an_extracted_block_is_reused_only_with_its_stamp(tmp_path, monkeypatch):
+    """A cached block file counts only if stamped with this process's layout sources and the periphery it
+    was drawn with: a file with no stamp (or written by other code) is rebuilt, and so is one whose driver
+    sizes or lines changed (the cells' layout views feed them)."""
+    out = tmp_path / "twin_rf_4x4_rc.spice"
+    out.write_text("* cached\n")
+    stamp = block._stamp(4, 4, None)
+    assert stamp == block._stamp(4, 4, None) and not block._fresh(out, stamp)
+    block._mark(out, stamp)
+    assert block._fresh(out, stamp)
+    assert block._stamp(4, 4, ("read_gate_open", 1, 2)) != stamp and block._stamp(16, 8, None) != stamp
+    real = pattern.block_params
+
+    def wider(rows, cols, *a, **k):
+        p = real(rows, cols, *a, **k)
+        p["blk"]["wd_stages"] = p["blk"]["wd_stages"][:-1] + [{"wn": 9.0, "wp": 18.0}]
+        return p
+    monkeypatch.setattr(pattern, "block_params", wider)
+    assert not block._fresh(out, block._stamp(4, 4, None))
+    monkeypatch.setattr(block, "_SOURCE_TEXT", block._SOURCE_TEXT + b"# edited")
+    monkeypatch.setattr(pattern, "block_params", real)
+    assert not block._fresh(out, block._stamp(4, 4, None))

@@ -28,6 +28,7 @@ file A's, so B's column cell is A's with lanes moved 0.335 um, rotated 180 degre
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 from pathlib import Path
@@ -474,8 +475,32 @@ def _sources() -> list[Path]:
                                "magic.py", "extract.py")] + [Path(cells.__file__).parent / "sizes.yaml"]
 
 
-def _fresh(path: Path) -> bool:
-    return path.exists() and path.stat().st_mtime > max(p.stat().st_mtime for p in _sources())
+# the layout sources as this process imported them: a file written by a process that ran other code (an
+# older block.py still running while the file on disk changed) must not pass for current
+_SOURCE_TEXT = b"".join(p.read_bytes() for p in _sources())
+
+
+def _stamp(rows: int, cols: int, fault) -> str:
+    """What an extracted block depends on: the layout sources and the periphery it is drawn with (driver
+    sizes and lines from pattern.block_params: the sizes, the cells' layout views, the wire model)."""
+    from latchmargin.benches import pattern
+    h = hashlib.sha1(_SOURCE_TEXT)
+    h.update(repr((rows, cols, fault, pattern.block_params(rows, cols)["blk"])).encode())
+    return h.hexdigest()
+
+
+def _stamp_path(path: Path) -> Path:
+    return path.with_name(path.name + ".stamp")
+
+
+def _fresh(path: Path, stamp: str) -> bool:
+    """path was written from these sources and inputs (its stamp file says so)."""
+    sp = _stamp_path(path)
+    return path.exists() and sp.exists() and sp.read_text() == stamp
+
+
+def _mark(path: Path, stamp: str) -> None:
+    _stamp_path(path).write_text(stamp)
 
 
 def flat(layout: Layout, out_dir: Path) -> Layout:
@@ -511,16 +536,20 @@ def extracted(rows: int = 16, cols: int = 8, mode: str = "rc", fault: tuple | No
     """SPICE of the extracted block (mode "c": C with coupling; "rc": plus extresist wire resistance on the
     word, bit and transfer lines, line_nets),
     defining .subckt twin_rf with exactly pattern.pins(rows, cols) in that order. Built into
-    build/block_<rows>x<cols>[_fault]/ unless a file newer than every layout source is there."""
+    build/block_<rows>x<cols>[_fault]/ unless one stamped with this code and these inputs is there (_stamp)."""
     from latchmargin import BUILD
     tag = f"_{'_'.join(map(str, fault))}" if fault else ""
     out_dir = Path(out_dir or BUILD / f"block_{rows}x{cols}{tag}")
     out = out_dir / f"twin_rf_{rows}x{cols}{tag}_{mode}.spice"
-    if _fresh(out):
+    stamp = _stamp(rows, cols, fault)
+    if _fresh(out, stamp):
         return out
     mag = out_dir / "layout" / "twin_rf.mag"
-    lay = (Layout("twin_rf", mag, mag.with_suffix(".gds"), (0, 0), _pins(rows, cols)) if _fresh(mag)
-           else build(out_dir / "layout", rows, cols, fault))
+    if _fresh(mag, stamp):
+        lay = Layout("twin_rf", mag, mag.with_suffix(".gds"), (0, 0), _pins(rows, cols))
+    else:
+        lay = build(out_dir / "layout", rows, cols, fault)
+        _mark(mag, stamp)
     f = flat(lay, out_dir / "flat")
     nets = line_nets(extracted(rows, cols, "c", fault, out_dir)) if mode == "rc" else None
     path = extract.extract(f, mode, _pins(rows, cols), out_dir / f"pex_{mode}", rc_nets=nets)
@@ -529,6 +558,7 @@ def extracted(rows: int = 16, cols: int = 8, mode: str = "rc", fault: tuple | No
     tmp = out.with_suffix(".tmp")
     tmp.write_text(text)
     os.replace(tmp, out)
+    _mark(out, stamp)
     return out
 
 

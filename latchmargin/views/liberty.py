@@ -102,10 +102,10 @@ def _checker(f: str, bit_of) -> dict:
 # at 1.8 V (ss 125 C, the last slew, 20 fF) took 1.317 ns, past the 1.3 ns window a 2.5 ns phase leaves.
 T_PHASE_READ = 3.0e-9
 T_GAP = 0.4e-9
-# Read phase per supply (V -> s) where T_PHASE_READ does not hold the edges. At 1.2 V, ss 125 C, 0.48 ns
-# slew, 20 fF (pre-layout wires): DOUT rise 1.03 + 0.61 ns transition, DOUT fall 0.99 + 0.88 ns, past the
-# 1.3 ns a 2.5 ns phase left (read_window); 3.5 ns leaves 2.3 ns.
-T_PHASE_READ_AT = {1.2: 3.5e-9}
+# Read phase per supply (V -> s) where T_PHASE_READ does not hold the edges. At 1.2 V, ss 125 C, the last
+# slew, 20 fF: DOUT fall 0.99 + 0.88 ns transition with pre-layout wires (3.5 ns phase, 2.3 ns window); with
+# the lines as drawn 2.883 ns (DOUT fall, 50 % plus its 10-90 % transition), so 4.5 ns (a 3.3 ns window).
+T_PHASE_READ_AT = {1.2: 4.5e-9}
 XFER_WIDTH = 2.2e-9          # transfer enable high (s): at 1.2 V, ss 125 C the copy takes 0.97 ns, it holds
 XFER_WINDOW = XFER_WIDTH - EDGE / 2   # enable 50% rise -> the start of its falling edge (transfer_job)
 
