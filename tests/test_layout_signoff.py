@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from latchmargin import BUILD
+from latchmargin import BUILD, rel
 from latchmargin.layout import drc, extract, lvs, peers, signoff
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -128,6 +128,14 @@ def test_cell8t_signoff_clean():
     w, h = s.layout.pitch_um
     assert figs["area_8t"] == round(w * h, 6) <= 9.0
     assert figs["area_8t_with_strap"] == pytest.approx(w * (h + s.layout.strap.pitch_um[1] / s.layout.strap_every))
+    assert figs["layout_view_errors"] == 0
+    # the report goes to its own file and leaves the extracted netlists as they were
+    rc_text = s.pex_rc.read_text()
+    md = OUT / "cell8t_report" / "layout.md"
+    signoff.report([s], {}, [], md)
+    text = md.read_text()
+    assert f"| cell8t (ours, logic rules) | {w:.3f} x {h:.3f} |" in text and f"`{rel(s.pex_rc)}`" in text
+    assert s.pex_rc.read_text() == rc_text
 
 
 @pytest.fixture(scope="module")

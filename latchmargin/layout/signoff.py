@@ -314,10 +314,10 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
                   + "; ".join(s.view_diffs[:4]) + (" ..." if len(s.view_diffs) > 4 else ""))
             L.append(f"| {s.cell} | layout view `{_rel(cells.view_path(s.cell))}` (what the benches read) is this "
                      f"drawing's | {'PASS' if not s.view_diffs else 'FAIL'} | {ev.replace('|', '/')} |")
-        for what, path, idd in (("C", s.pex, s.idd_pex), ("R+C", s.pex_rc, s.idd_rc)):
-            L.append(f"| {s.cell} | {what} extraction simulates (op, ngspice) | {'PASS' if path else 'FAIL'} | "
-                     + (f"`{_rel(path)}`; op solved, I(VDD) {idd * 1e12:.3g} pA with every other pin at 0 V |"
-                        if path else f"{s.pex_note} |"))
+        for what, pex, idd in (("C", s.pex, s.idd_pex), ("R+C", s.pex_rc, s.idd_rc)):
+            L.append(f"| {s.cell} | {what} extraction simulates (op, ngspice) | {'PASS' if pex else 'FAIL'} | "
+                     + (f"`{_rel(pex)}`; op solved, I(VDD) {idd * 1e12:.3g} pA with every other pin at 0 V |"
+                        if pex else f"{s.pex_note} |"))
     L += ["", "## Planted layout faults", "", "| cell | fault | check expected | caught | evidence |",
           "|---|---|---|---|---|"]
     for f in fault_rows:
