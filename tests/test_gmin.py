@@ -110,9 +110,9 @@ def test_gmin_judge_at_the_limit_and_one_decade_above(tmp_path):
     assert dc.gmins(above) == [pytest.approx(10 * dc.GMIN_LIMIT)] and not dc.gmin_ok(above)
     assert not dc.gmin_ok(line.sub("", deck))                                   # ngspice's default 1e-12 S
     assert not dc.gmin_ok(line.sub(".option gmin=0", deck))
-    assert not dc.gmin_ok(line.sub(".option gmin=1e-17\n.option gmin=1e-12", deck))   # set twice: ambiguous
+    assert not dc.gmin_ok(line.sub(".option gmin=1e-15\n.option gmin=1e-12", deck))   # set twice: ambiguous
     assert not dc.gmin_ok(deck.replace(".endc", "option gmin=1e-12\n.endc"))  # reset in the control block
-    assert dc.gmin_ok(line.sub(".options reltol=1e-4 gmin=1e-17", deck))
+    assert dc.gmin_ok(line.sub(".options reltol=1e-4 gmin=1e-16", deck))
 
 
 def test_analyses_of_a_deck():

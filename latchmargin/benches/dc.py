@@ -25,10 +25,14 @@ PLOTS = REPORTS / "plots"
 # 11.9 pA "leakage" at tt 27 C was the simulator's conductance. Every deck that runs an `op` or `dc` analysis
 # (its template sets `analysis = "dc"`) therefore gets `.option gmin` from bench_base.spice.j2, the one place
 # its value is written; transient decks keep ngspice's default (why: bench_base.spice.j2).
-# GMIN_LIMIT: the largest gmin whose share, gmin x the summed reverse junction voltages of the cell (10.8 V
-# for the 8T at 1.8 V, up to 16.1 V for the twin cell), stays under 1 % of the smallest leakage the DC
-# benches measure (0.27 pA, the 8T's state Q=0 at -40 C, 1.8 V; 0.18 pA at 1.2 V): 1e-16 S adds at most 1.6 fA.
-GMIN_LIMIT = 1e-16   # S
+# GMIN_LIMIT: the largest gmin allowed. gmin x the summed reverse junction voltages of the cell (10.8 V for
+# the 8T at 1.8 V, up to 16.1 V for the twin cell) is 11-16 fA at 1e-15 S: 1-1.6 % of the 8T's and twin's
+# leakage at tt 27 C (1.02 / 2.46 pA, the row's corner), 4 % of the smallest leakage measured anywhere
+# (0.27 pA, the 8T's state Q=0 at -40 C). Lower is not better here: at 1e-16 and 1e-17 S the op of the
+# extracted twin cell at ss -40 C fell onto the latch's metastable point (Q = QB = 0.77 V) or did not
+# converge (gmin and source stepping failed) from its nodesets, within ngspice's 100 iterations (itl1);
+# at 1e-15 it holds every state. The retention butterflies were already run at 1e-15 S.
+GMIN_LIMIT = 1e-15   # S
 _GMIN_RE = re.compile(r"^\s*\.?options?\s+(?:.*\s)?gmin\s*=\s*([-+0-9.eE]+)", re.M | re.I)
 _CONTROL_RE = re.compile(r"^\.control\b(.*?)^\.endc\b", re.M | re.S | re.I)
 _ANALYSIS_RE = re.compile(r"^\s*(op|dc|tran|ac|noise|tf|sens|pz|disto)(?:\s|$)", re.M)

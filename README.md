@@ -132,7 +132,7 @@ this table to the tests: each row names tests that exist and run in `make test`.
 | cell area | <= 9 / 20 um2, unrounded: 9.00 passes, 9.01 and 9.00004 fail | `layout.signoff.area, results._row` | `test_gates_layout.py::test_area_8t_gate_just_inside_and_past`<br>`test_gates_layout.py::test_block_area_rows_are_unrounded` |
 | tap strap spacing | N (even) rows + the edge overhang + the tap band's spacing within LU.2's distance (read from the tech file): 13.3 um gives 12 rows, 13.2 um 10; 12 rows over one strap clean in Magic drc(full), 14 fail LU.2/LU.3 | `layout.cell8t.strap_every, signoff._strap_drc` | `test_gates_layout.py::test_strap_every_follows_the_latch_up_distance`<br>`test_gates_layout.py::test_strap_every_without_the_rule_in_the_tech_file_raises`<br>`test_layout_signoff.py::test_cell8t_signoff_clean` |
 | layout view current | the committed `cells/<cell>_layout.yaml` (pitch, junctions, line R and C) equals what the drawn cell measures now, floats to 6 significant digits: a pitch one grid step off, an ad one least count off, a line's C doubled each fail; printing noise passes; the layout step's `layout_view_errors` = 0 | `layout.cellview.compare, check`, `layout.signoff.view_diffs` | `test_cellview.py::test_the_committed_view_is_what_the_drawn_cell_measures`<br>`test_cellview.py::test_a_pitch_one_grid_step_off_is_stale`<br>`test_cellview.py::test_a_device_ad_one_least_count_off_is_stale`<br>`test_cellview.py::test_float_printing_noise_is_not_stale`<br>`test_cellview.py::test_signoff_fails_a_cell_whose_view_is_stale_and_passes_the_current_one`<br>`test_cellview.py::test_signoff_reports_a_view_it_cannot_measure_as_a_difference` |
-| DC decks' gmin | every deck that runs `op` or `dc` sets gmin once, above 0 and <= `dc.GMIN_LIMIT` (1e-16 S; the limit passes, 1e-15 fails, the default 1e-12 fails, set twice fails); transient decks keep the default | `benches.dc.gmin_ok` | `test_gmin.py::test_gmin_judge_at_the_limit_and_one_decade_above`<br>`test_gmin.py::test_every_dc_deck_sets_gmin_within_the_limit`<br>`test_gmin.py::test_a_template_is_marked_dc_exactly_when_it_runs_op_or_dc` |
+| DC decks' gmin | every deck that runs `op` or `dc` sets gmin once, above 0 and <= `dc.GMIN_LIMIT` (1e-15 S; the limit passes, 1e-14 fails, the default 1e-12 fails, set twice fails); transient decks keep the default | `benches.dc.gmin_ok` | `test_gmin.py::test_gmin_judge_at_the_limit_and_one_decade_above`<br>`test_gmin.py::test_every_dc_deck_sets_gmin_within_the_limit`<br>`test_gmin.py::test_a_template_is_marked_dc_exactly_when_it_runs_op_or_dc` |
 | block idle current | window 0 < idd < 0.3 uA, strict both ends; NaN fails | `layout.block.idle_current_ok` | `test_gates_layout.py::test_block_idle_current_window` |
 | Liberty edges in their phase | delay + transition <= the phase window (at it: in; 1 ps past: late), per slew; precharge; transfer | `views.liberty.late_edges` | `test_gates_views.py::test_read_edge_at_its_window_is_in_one_ps_past_is_late`<br>`test_gates_views.py::test_each_slew_column_has_its_own_window`<br>`test_gates_views.py::test_precharge_at_the_smallest_window_is_in_one_ps_past_is_late`<br>`test_gates_views.py::test_transfer_at_its_window_is_in_one_ps_past_is_late` |
 | Liberty setup/hold search | a probe at VDD/2 fails; bisection ends at <= 10 ps on the passing side; at most 16 rounds (the 16th finishes, a 17th raises); no_pass fails the views | `views.liberty.probe_passed, narrow, search_writes, write_verdict` | `test_gates_views.py::test_probe_one_column_at_half_vdd`<br>`test_gates_views.py::test_narrow_fail_at_hi_is_no_pass_one_step_below_is_not`<br>`test_gates_views.py::test_narrow_pass_at_lo_is_all_pass_one_step_above_is_not`<br>`test_gates_views.py::test_search_finds_each_threshold_on_its_passing_side_within_tol`<br>`test_gates_views.py::test_search_needing_exactly_max_rounds_finishes`<br>`test_gates_views.py::test_search_needing_one_round_more_raises_naming_it`<br>`test_gates_views.py::test_write_verdict_one_no_pass_fails` |
