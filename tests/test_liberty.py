@@ -2,7 +2,7 @@
 the 1.2 V mode's views/twin_rf16x8_<corner>_1v20.lib, `python -m latchmargin.views.liberty --vdd 1.2`):
 OpenSTA reads each one and links a tiny design around the block; the read tables grow with load; each
 view's supply is its own; the 1.2 V reads are slower than the 1.8 V ones; the read access at the spec
-point agrees with the col16 read-access bench, simulated here."""
+point agrees with the block's read access from its own deck (benches/block_timing), simulated here."""
 from __future__ import annotations
 
 import os
@@ -13,7 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from latchmargin import sweep
+from latchmargin import runner
+from latchmargin.benches import block_timing, pattern
 from latchmargin.views import liberty
 
 CASES = Path(__file__).parent / "cases"
@@ -78,23 +79,40 @@ def test_low_supply_reads_slower(corner):
             assert all(b > a for a, b in zip(r18, r12)), f"{corner}: 1.2 V {r12} not above 1.8 V {r18}"
 
 
-def col16_read_access(corner="ss", temp=125) -> float:
-    """The col16 read-access bench (benches/read_access), simulated here, in ns."""
-    ms = sweep.run_plan([("read_access", [(corner, temp)], {})])
-    got = [m.value for m in ms if m.block == "col16" and m.figure == "read_access"]
+def block_read_access(corner="ss", temp=125) -> float:
+    """The schematic 16x8 block's read access from its own deck (benches/block_timing: the pattern test's
+    deck on a short vector, RWL pin 50 % -> DOUT rising through 50 %, worst read of a 1), in ns."""
+    ms = block_timing.reduce(runner.run(block_timing.jobs(corner, temp)))
+    got = [m.value for m in ms if m.figure == "read_access"]
     assert len(got) == 1 and 0 < got[0] < 1e-8, got
     return got[0] * 1e9
 
 
+def at_slew(table_row_by_slew: list, slew: float) -> float:
+    """A .lib entry at `slew` (s), linear between the two slew rows around it (smallest load column)."""
+    s = liberty.SLEWS
+    k = max(i for i in range(len(s) - 1) if s[i] <= slew)
+    f = (slew - s[k]) / (s[k + 1] - s[k])
+    return table_row_by_slew[k][0] + f * (table_row_by_slew[k + 1][0] - table_row_by_slew[k][0])
+
+
 def test_read_access_matches_bench_at_spec_point():
-    """ss 125 C, slew 0.04 ns (the col16 bench's 50 ps 0-100% edge), the smallest load (the bench has only
-    the sense inverter's FO4 inside). The block differs from col16 by the twin-cell pitch (7.0 um instead
-    of 3.2 um: a word line 2.2x as long, driven by a chain sized for it) and by the twin cells' read stacks
-    on the bitline: the block read 8-9 % slower at tt 27 C and ss 125 C when this was written. 15 % leaves
-    room for re-sizing yet catches a wrong arc (the next slew column is ~10 % slower, the last ~35 %)."""
-    TOLERANCE = 0.15
+    """ss 125 C: the RWL -> DOUT rise entry of the .lib against the block's read access simulated by another
+    deck (block_timing: the pattern test's stimulus, whose RWL edges are 0.1 ns 0-100 %, i.e. a 0.08 ns slew,
+    and DOUT loaded only by the block's own sense stage: the smallest load column). The 8T column bench
+    (col16) is not the same circuit any more: its thin cells' read bitline is 16 x 1.06 um, the twin
+    block's 16 x 7.87 um. 3 % catches a wrong arc: the next slew row is 6 % slower, the next load column
+    7 %, and the PC -> DOUT fall entry at the same point 4 % faster (measured when this was written: .lib
+    0.552 ns, block 0.543 ns)."""
+    TOLERANCE = 0.03
     text = liberty.lib_path("ss_125C_1v80").read_text()
-    assert liberty.SLEWS[0] == pytest.approx(40e-12)
-    lib = max(t[0][0] for t in tables(text, "cell_rise"))
-    bench = col16_read_access()
-    assert abs(lib - bench) <= TOLERANCE * bench, f".lib {lib} ns vs col16 bench {bench} ns"
+    slew = (pattern.T_EDGE * 0.8)                   # 10-90 % of the pattern's linear 0-100 % edge
+    assert liberty.SLEWS[0] < slew < liberty.SLEWS[1]
+    rise = [at_slew(t, slew) for t in tables(text, "cell_rise")]
+    fall = [at_slew(t, slew) for t in tables(text, "cell_fall")]
+    lib = max(rise)                                 # both files: the worst, as the bench's worst read
+    bench = block_read_access()
+    assert abs(lib - bench) <= TOLERANCE * bench, f".lib {lib} ns vs block_timing {bench} ns"
+    # the edges this tolerance tells apart
+    assert abs(max(fall) - bench) > TOLERANCE * bench
+    assert abs(max(t[1][0] for t in tables(text, "cell_rise")) - bench) > TOLERANCE * bench

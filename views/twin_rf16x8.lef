@@ -4,15 +4,15 @@ VERSION 5.7 ;
 MACRO twin_rf
   CLASS BLOCK ;
   FOREIGN twin_rf ;
-  ORIGIN 18.070 25.200 ;
-  SIZE 54.915 BY 176.320 ;
+  ORIGIN 18.950 27.320 ;
+  SIZE 55.795 BY 180.560 ;
   PIN PC
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 3.024000 ;
     PORT
       LAYER met1 ;
-        RECT -18.070 135.350 -16.850 135.610 ;
+        RECT -18.950 137.470 -17.730 137.730 ;
     END
   END PC
   PIN TA2B
@@ -21,7 +21,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 3.024000 ;
     PORT
       LAYER met2 ;
-        RECT -15.920 -25.200 -15.620 5.165 ;
+        RECT -16.800 -27.320 -16.500 5.150 ;
     END
   END TA2B
   PIN TB2A
@@ -30,7 +30,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 3.024000 ;
     PORT
       LAYER met2 ;
-        RECT -15.320 -25.200 -15.020 2.445 ;
+        RECT -16.200 -27.320 -15.900 2.460 ;
     END
   END TB2A
   PIN RWL_A0
@@ -39,7 +39,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 2.480 -11.150 2.820 ;
+        RECT -18.950 2.480 -11.590 2.820 ;
     END
   END RWL_A0
   PIN RWL_A1
@@ -48,7 +48,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 12.920 -11.150 13.260 ;
+        RECT -18.950 12.920 -11.590 13.260 ;
     END
   END RWL_A1
   PIN RWL_A2
@@ -57,7 +57,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 18.220 -11.150 18.560 ;
+        RECT -18.950 18.220 -11.590 18.560 ;
     END
   END RWL_A2
   PIN RWL_A3
@@ -66,7 +66,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 28.660 -11.150 29.000 ;
+        RECT -18.950 28.660 -11.590 29.000 ;
     END
   END RWL_A3
   PIN RWL_A4
@@ -75,7 +75,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 33.960 -11.150 34.300 ;
+        RECT -18.950 33.960 -11.590 34.300 ;
     END
   END RWL_A4
   PIN RWL_A5
@@ -84,7 +84,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 44.400 -11.150 44.740 ;
+        RECT -18.950 44.400 -11.590 44.740 ;
     END
   END RWL_A5
   PIN RWL_A6
@@ -93,7 +93,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 49.700 -11.150 50.040 ;
+        RECT -18.950 49.700 -11.590 50.040 ;
     END
   END RWL_A6
   PIN RWL_A7
@@ -102,7 +102,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 60.140 -11.150 60.480 ;
+        RECT -18.950 60.140 -11.590 60.480 ;
     END
   END RWL_A7
   PIN RWL_A8
@@ -111,7 +111,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 65.440 -11.150 65.780 ;
+        RECT -18.950 65.440 -11.590 65.780 ;
     END
   END RWL_A8
   PIN RWL_A9
@@ -120,7 +120,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 75.880 -11.150 76.220 ;
+        RECT -18.950 75.880 -11.590 76.220 ;
     END
   END RWL_A9
   PIN RWL_A10
@@ -129,7 +129,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 81.180 -11.150 81.520 ;
+        RECT -18.950 81.180 -11.590 81.520 ;
     END
   END RWL_A10
   PIN RWL_A11
@@ -138,7 +138,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 91.620 -11.150 91.960 ;
+        RECT -18.950 91.620 -11.590 91.960 ;
     END
   END RWL_A11
   PIN RWL_A12
@@ -147,7 +147,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 96.920 -11.150 97.260 ;
+        RECT -18.950 96.920 -11.590 97.260 ;
     END
   END RWL_A12
   PIN RWL_A13
@@ -156,7 +156,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 107.360 -11.150 107.700 ;
+        RECT -18.950 107.360 -11.590 107.700 ;
     END
   END RWL_A13
   PIN RWL_A14
@@ -165,7 +165,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 112.660 -11.150 113.000 ;
+        RECT -18.950 112.660 -11.590 113.000 ;
     END
   END RWL_A14
   PIN RWL_A15
@@ -174,7 +174,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 123.100 -11.150 123.440 ;
+        RECT -18.950 123.100 -11.590 123.440 ;
     END
   END RWL_A15
   PIN RWL_B0
@@ -183,7 +183,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 5.050 -11.750 5.390 ;
+        RECT -18.950 5.050 -12.190 5.390 ;
     END
   END RWL_B0
   PIN RWL_B1
@@ -192,7 +192,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 10.350 -11.750 10.690 ;
+        RECT -18.950 10.350 -12.190 10.690 ;
     END
   END RWL_B1
   PIN RWL_B2
@@ -201,7 +201,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 20.790 -11.750 21.130 ;
+        RECT -18.950 20.790 -12.190 21.130 ;
     END
   END RWL_B2
   PIN RWL_B3
@@ -210,7 +210,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 26.090 -11.750 26.430 ;
+        RECT -18.950 26.090 -12.190 26.430 ;
     END
   END RWL_B3
   PIN RWL_B4
@@ -219,7 +219,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 36.530 -11.750 36.870 ;
+        RECT -18.950 36.530 -12.190 36.870 ;
     END
   END RWL_B4
   PIN RWL_B5
@@ -228,7 +228,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 41.830 -11.750 42.170 ;
+        RECT -18.950 41.830 -12.190 42.170 ;
     END
   END RWL_B5
   PIN RWL_B6
@@ -237,7 +237,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 52.270 -11.750 52.610 ;
+        RECT -18.950 52.270 -12.190 52.610 ;
     END
   END RWL_B6
   PIN RWL_B7
@@ -246,7 +246,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 57.570 -11.750 57.910 ;
+        RECT -18.950 57.570 -12.190 57.910 ;
     END
   END RWL_B7
   PIN RWL_B8
@@ -255,7 +255,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 68.010 -11.750 68.350 ;
+        RECT -18.950 68.010 -12.190 68.350 ;
     END
   END RWL_B8
   PIN RWL_B9
@@ -264,7 +264,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 73.310 -11.750 73.650 ;
+        RECT -18.950 73.310 -12.190 73.650 ;
     END
   END RWL_B9
   PIN RWL_B10
@@ -273,7 +273,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 83.750 -11.750 84.090 ;
+        RECT -18.950 83.750 -12.190 84.090 ;
     END
   END RWL_B10
   PIN RWL_B11
@@ -282,7 +282,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 89.050 -11.750 89.390 ;
+        RECT -18.950 89.050 -12.190 89.390 ;
     END
   END RWL_B11
   PIN RWL_B12
@@ -291,7 +291,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 99.490 -11.750 99.830 ;
+        RECT -18.950 99.490 -12.190 99.830 ;
     END
   END RWL_B12
   PIN RWL_B13
@@ -300,7 +300,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 104.790 -11.750 105.130 ;
+        RECT -18.950 104.790 -12.190 105.130 ;
     END
   END RWL_B13
   PIN RWL_B14
@@ -309,7 +309,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 115.230 -11.750 115.570 ;
+        RECT -18.950 115.230 -12.190 115.570 ;
     END
   END RWL_B14
   PIN RWL_B15
@@ -318,7 +318,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 120.530 -11.750 120.870 ;
+        RECT -18.950 120.530 -12.190 120.870 ;
     END
   END RWL_B15
   PIN WWL_A0
@@ -327,7 +327,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 1.820 -6.990 2.160 ;
+        RECT -18.950 1.820 -6.990 2.160 ;
     END
   END WWL_A0
   PIN WWL_A1
@@ -336,7 +336,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 13.580 -6.990 13.920 ;
+        RECT -18.950 13.580 -6.990 13.920 ;
     END
   END WWL_A1
   PIN WWL_A2
@@ -345,7 +345,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 17.560 -6.990 17.900 ;
+        RECT -18.950 17.560 -6.990 17.900 ;
     END
   END WWL_A2
   PIN WWL_A3
@@ -354,7 +354,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 29.320 -6.990 29.660 ;
+        RECT -18.950 29.320 -6.990 29.660 ;
     END
   END WWL_A3
   PIN WWL_A4
@@ -363,7 +363,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 33.300 -6.990 33.640 ;
+        RECT -18.950 33.300 -6.990 33.640 ;
     END
   END WWL_A4
   PIN WWL_A5
@@ -372,7 +372,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 45.060 -6.990 45.400 ;
+        RECT -18.950 45.060 -6.990 45.400 ;
     END
   END WWL_A5
   PIN WWL_A6
@@ -381,7 +381,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 49.040 -6.990 49.380 ;
+        RECT -18.950 49.040 -6.990 49.380 ;
     END
   END WWL_A6
   PIN WWL_A7
@@ -390,7 +390,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 60.800 -6.990 61.140 ;
+        RECT -18.950 60.800 -6.990 61.140 ;
     END
   END WWL_A7
   PIN WWL_A8
@@ -399,7 +399,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 64.780 -6.990 65.120 ;
+        RECT -18.950 64.780 -6.990 65.120 ;
     END
   END WWL_A8
   PIN WWL_A9
@@ -408,7 +408,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 76.540 -6.990 76.880 ;
+        RECT -18.950 76.540 -6.990 76.880 ;
     END
   END WWL_A9
   PIN WWL_A10
@@ -417,7 +417,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 80.520 -6.990 80.860 ;
+        RECT -18.950 80.520 -6.990 80.860 ;
     END
   END WWL_A10
   PIN WWL_A11
@@ -426,7 +426,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 92.280 -6.990 92.620 ;
+        RECT -18.950 92.280 -6.990 92.620 ;
     END
   END WWL_A11
   PIN WWL_A12
@@ -435,7 +435,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 96.260 -6.990 96.600 ;
+        RECT -18.950 96.260 -6.990 96.600 ;
     END
   END WWL_A12
   PIN WWL_A13
@@ -444,7 +444,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 108.020 -6.990 108.360 ;
+        RECT -18.950 108.020 -6.990 108.360 ;
     END
   END WWL_A13
   PIN WWL_A14
@@ -453,7 +453,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 112.000 -6.990 112.340 ;
+        RECT -18.950 112.000 -6.990 112.340 ;
     END
   END WWL_A14
   PIN WWL_A15
@@ -462,7 +462,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 123.760 -6.990 124.100 ;
+        RECT -18.950 123.760 -6.990 124.100 ;
     END
   END WWL_A15
   PIN WWL_B0
@@ -471,7 +471,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 5.710 -7.590 6.050 ;
+        RECT -18.950 5.710 -7.590 6.050 ;
     END
   END WWL_B0
   PIN WWL_B1
@@ -480,7 +480,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 9.690 -7.590 10.030 ;
+        RECT -18.950 9.690 -7.590 10.030 ;
     END
   END WWL_B1
   PIN WWL_B2
@@ -489,7 +489,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 21.450 -7.590 21.790 ;
+        RECT -18.950 21.450 -7.590 21.790 ;
     END
   END WWL_B2
   PIN WWL_B3
@@ -498,7 +498,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 25.430 -7.590 25.770 ;
+        RECT -18.950 25.430 -7.590 25.770 ;
     END
   END WWL_B3
   PIN WWL_B4
@@ -507,7 +507,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 37.190 -7.590 37.530 ;
+        RECT -18.950 37.190 -7.590 37.530 ;
     END
   END WWL_B4
   PIN WWL_B5
@@ -516,7 +516,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 41.170 -7.590 41.510 ;
+        RECT -18.950 41.170 -7.590 41.510 ;
     END
   END WWL_B5
   PIN WWL_B6
@@ -525,7 +525,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 52.930 -7.590 53.270 ;
+        RECT -18.950 52.930 -7.590 53.270 ;
     END
   END WWL_B6
   PIN WWL_B7
@@ -534,7 +534,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 56.910 -7.590 57.250 ;
+        RECT -18.950 56.910 -7.590 57.250 ;
     END
   END WWL_B7
   PIN WWL_B8
@@ -543,7 +543,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 68.670 -7.590 69.010 ;
+        RECT -18.950 68.670 -7.590 69.010 ;
     END
   END WWL_B8
   PIN WWL_B9
@@ -552,7 +552,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 72.650 -7.590 72.990 ;
+        RECT -18.950 72.650 -7.590 72.990 ;
     END
   END WWL_B9
   PIN WWL_B10
@@ -561,7 +561,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 84.410 -7.590 84.750 ;
+        RECT -18.950 84.410 -7.590 84.750 ;
     END
   END WWL_B10
   PIN WWL_B11
@@ -570,7 +570,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 88.390 -7.590 88.730 ;
+        RECT -18.950 88.390 -7.590 88.730 ;
     END
   END WWL_B11
   PIN WWL_B12
@@ -579,7 +579,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 100.150 -7.590 100.490 ;
+        RECT -18.950 100.150 -7.590 100.490 ;
     END
   END WWL_B12
   PIN WWL_B13
@@ -588,7 +588,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 104.130 -7.590 104.470 ;
+        RECT -18.950 104.130 -7.590 104.470 ;
     END
   END WWL_B13
   PIN WWL_B14
@@ -597,7 +597,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 115.890 -7.590 116.230 ;
+        RECT -18.950 115.890 -7.590 116.230 ;
     END
   END WWL_B14
   PIN WWL_B15
@@ -606,7 +606,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met3 ;
-        RECT -18.070 119.870 -7.590 120.210 ;
+        RECT -18.950 119.870 -7.590 120.210 ;
     END
   END WWL_B15
   PIN WE_A
@@ -615,7 +615,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 4.032000 ;
     PORT
       LAYER met1 ;
-        RECT -18.070 145.470 -16.350 145.730 ;
+        RECT -18.950 147.590 -17.230 147.850 ;
     END
   END WE_A
   PIN WE_B
@@ -624,7 +624,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 4.032000 ;
     PORT
       LAYER met1 ;
-        RECT -18.070 -19.810 -16.350 -19.550 ;
+        RECT -18.950 -21.930 -17.230 -21.670 ;
     END
   END WE_B
   PIN DIN_A0
@@ -633,7 +633,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 1.140 149.590 1.420 151.120 ;
+        RECT 1.140 151.710 1.420 153.240 ;
     END
   END DIN_A0
   PIN DIN_A1
@@ -642,7 +642,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 7.220 149.590 7.500 151.120 ;
+        RECT 7.220 151.710 7.500 153.240 ;
     END
   END DIN_A1
   PIN DIN_A2
@@ -651,7 +651,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 9.780 149.590 10.060 151.120 ;
+        RECT 9.780 151.710 10.060 153.240 ;
     END
   END DIN_A2
   PIN DIN_A3
@@ -660,7 +660,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 15.860 149.590 16.140 151.120 ;
+        RECT 15.860 151.710 16.140 153.240 ;
     END
   END DIN_A3
   PIN DIN_A4
@@ -669,7 +669,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 18.420 149.590 18.700 151.120 ;
+        RECT 18.420 151.710 18.700 153.240 ;
     END
   END DIN_A4
   PIN DIN_A5
@@ -678,7 +678,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 24.500 149.590 24.780 151.120 ;
+        RECT 24.500 151.710 24.780 153.240 ;
     END
   END DIN_A5
   PIN DIN_A6
@@ -687,7 +687,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 27.060 149.590 27.340 151.120 ;
+        RECT 27.060 151.710 27.340 153.240 ;
     END
   END DIN_A6
   PIN DIN_A7
@@ -696,7 +696,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 33.140 149.590 33.420 151.120 ;
+        RECT 33.140 151.710 33.420 153.240 ;
     END
   END DIN_A7
   PIN DIN_B0
@@ -705,7 +705,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 2.705 -25.200 2.985 -23.670 ;
+        RECT 2.705 -27.320 2.985 -25.790 ;
     END
   END DIN_B0
   PIN DIN_B1
@@ -714,7 +714,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 5.655 -25.200 5.935 -23.670 ;
+        RECT 5.655 -27.320 5.935 -25.790 ;
     END
   END DIN_B1
   PIN DIN_B2
@@ -723,7 +723,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 11.345 -25.200 11.625 -23.670 ;
+        RECT 11.345 -27.320 11.625 -25.790 ;
     END
   END DIN_B2
   PIN DIN_B3
@@ -732,7 +732,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 14.295 -25.200 14.575 -23.670 ;
+        RECT 14.295 -27.320 14.575 -25.790 ;
     END
   END DIN_B3
   PIN DIN_B4
@@ -741,7 +741,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 19.985 -25.200 20.265 -23.670 ;
+        RECT 19.985 -27.320 20.265 -25.790 ;
     END
   END DIN_B4
   PIN DIN_B5
@@ -750,7 +750,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 22.935 -25.200 23.215 -23.670 ;
+        RECT 22.935 -27.320 23.215 -25.790 ;
     END
   END DIN_B5
   PIN DIN_B6
@@ -759,7 +759,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 28.625 -25.200 28.905 -23.670 ;
+        RECT 28.625 -27.320 28.905 -25.790 ;
     END
   END DIN_B6
   PIN DIN_B7
@@ -768,7 +768,7 @@ MACRO twin_rf
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER met2 ;
-        RECT 31.575 -25.200 31.855 -23.670 ;
+        RECT 31.575 -27.320 31.855 -25.790 ;
     END
   END DIN_B7
   PIN DOUT_A0
@@ -778,7 +778,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 0.720 141.310 1.000 151.120 ;
+        RECT 0.720 143.430 1.000 153.240 ;
     END
   END DOUT_A0
   PIN DOUT_A1
@@ -788,7 +788,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 7.640 141.310 7.920 151.120 ;
+        RECT 7.640 143.430 7.920 153.240 ;
     END
   END DOUT_A1
   PIN DOUT_A2
@@ -798,7 +798,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 9.360 141.310 9.640 151.120 ;
+        RECT 9.360 143.430 9.640 153.240 ;
     END
   END DOUT_A2
   PIN DOUT_A3
@@ -808,7 +808,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 16.280 141.310 16.560 151.120 ;
+        RECT 16.280 143.430 16.560 153.240 ;
     END
   END DOUT_A3
   PIN DOUT_A4
@@ -818,7 +818,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 18.000 141.310 18.280 151.120 ;
+        RECT 18.000 143.430 18.280 153.240 ;
     END
   END DOUT_A4
   PIN DOUT_A5
@@ -828,7 +828,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 24.920 141.310 25.200 151.120 ;
+        RECT 24.920 143.430 25.200 153.240 ;
     END
   END DOUT_A5
   PIN DOUT_A6
@@ -838,7 +838,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 26.640 141.310 26.920 151.120 ;
+        RECT 26.640 143.430 26.920 153.240 ;
     END
   END DOUT_A6
   PIN DOUT_A7
@@ -848,7 +848,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 33.560 141.310 33.840 151.120 ;
+        RECT 33.560 143.430 33.840 153.240 ;
     END
   END DOUT_A7
   PIN DOUT_B0
@@ -858,7 +858,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 3.125 -25.200 3.405 -15.390 ;
+        RECT 3.125 -27.320 3.405 -17.510 ;
     END
   END DOUT_B0
   PIN DOUT_B1
@@ -868,7 +868,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 5.235 -25.200 5.515 -15.390 ;
+        RECT 5.235 -27.320 5.515 -17.510 ;
     END
   END DOUT_B1
   PIN DOUT_B2
@@ -878,7 +878,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 11.765 -25.200 12.045 -15.390 ;
+        RECT 11.765 -27.320 12.045 -17.510 ;
     END
   END DOUT_B2
   PIN DOUT_B3
@@ -888,7 +888,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 13.875 -25.200 14.155 -15.390 ;
+        RECT 13.875 -27.320 14.155 -17.510 ;
     END
   END DOUT_B3
   PIN DOUT_B4
@@ -898,7 +898,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 20.405 -25.200 20.685 -15.390 ;
+        RECT 20.405 -27.320 20.685 -17.510 ;
     END
   END DOUT_B4
   PIN DOUT_B5
@@ -908,7 +908,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 22.515 -25.200 22.795 -15.390 ;
+        RECT 22.515 -27.320 22.795 -17.510 ;
     END
   END DOUT_B5
   PIN DOUT_B6
@@ -918,7 +918,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 29.045 -25.200 29.325 -15.390 ;
+        RECT 29.045 -27.320 29.325 -17.510 ;
     END
   END DOUT_B6
   PIN DOUT_B7
@@ -928,7 +928,7 @@ MACRO twin_rf
     ANTENNADIFFAREA 0.487200 ;
     PORT
       LAYER met2 ;
-        RECT 31.155 -25.200 31.435 -15.390 ;
+        RECT 31.155 -27.320 31.435 -17.510 ;
     END
   END DOUT_B7
   PIN VDD
@@ -936,7 +936,7 @@ MACRO twin_rf
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT -17.370 -25.200 -17.070 -21.140 ;
+        RECT -18.250 -27.320 -17.950 -23.260 ;
     END
   END VDD
   PIN VSS
@@ -944,156 +944,156 @@ MACRO twin_rf
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT -17.870 -25.200 -17.570 -24.680 ;
+        RECT -18.750 -27.320 -18.450 -26.800 ;
     END
   END VSS
   OBS
       LAYER nwell ;
-        RECT -16.250 -22.500 36.845 148.420 ;
+        RECT -17.130 -24.620 36.845 150.540 ;
       LAYER li1 ;
-        RECT -16.070 -24.720 36.130 150.640 ;
+        RECT -16.950 -26.840 36.130 152.760 ;
       LAYER met1 ;
-        RECT -18.070 146.010 34.760 150.640 ;
-        RECT -16.070 145.190 34.760 146.010 ;
-        RECT -18.070 135.890 34.760 145.190 ;
-        RECT -16.570 135.070 34.760 135.890 ;
-        RECT -18.070 -19.270 34.760 135.070 ;
-        RECT -16.070 -20.090 34.760 -19.270 ;
-        RECT -18.070 -24.720 34.760 -20.090 ;
+        RECT -18.950 148.130 34.760 152.760 ;
+        RECT -16.950 147.310 34.760 148.130 ;
+        RECT -18.950 138.010 34.760 147.310 ;
+        RECT -17.450 137.190 34.760 138.010 ;
+        RECT -18.950 -21.390 34.760 137.190 ;
+        RECT -16.950 -22.210 34.760 -21.390 ;
+        RECT -18.950 -26.840 34.760 -22.210 ;
       LAYER met2 ;
-        RECT -17.870 141.030 0.440 151.120 ;
-        RECT 1.700 149.310 6.940 151.120 ;
-        RECT 1.280 141.030 7.360 149.310 ;
-        RECT 8.200 141.030 9.080 151.120 ;
-        RECT 10.340 149.310 15.580 151.120 ;
-        RECT 9.920 141.030 16.000 149.310 ;
-        RECT 16.840 141.030 17.720 151.120 ;
-        RECT 18.980 149.310 24.220 151.120 ;
-        RECT 18.560 141.030 24.640 149.310 ;
-        RECT 25.480 141.030 26.360 151.120 ;
-        RECT 27.620 149.310 32.860 151.120 ;
-        RECT 27.200 141.030 33.280 149.310 ;
-        RECT 34.120 141.030 34.440 151.120 ;
-        RECT -17.870 5.445 34.440 141.030 ;
-        RECT -17.870 -20.860 -16.200 5.445 ;
-        RECT -15.340 2.725 34.440 5.445 ;
-        RECT -17.870 -24.400 -17.650 -20.860 ;
-        RECT -16.790 -24.680 -16.200 -20.860 ;
-        RECT -14.740 -15.110 34.440 2.725 ;
-        RECT -14.740 -23.390 2.845 -15.110 ;
-        RECT -14.740 -24.680 2.425 -23.390 ;
-        RECT 3.685 -24.680 4.955 -15.110 ;
-        RECT 5.795 -23.390 11.485 -15.110 ;
-        RECT 6.215 -24.680 11.065 -23.390 ;
-        RECT 12.325 -24.680 13.595 -15.110 ;
-        RECT 14.435 -23.390 20.125 -15.110 ;
-        RECT 14.855 -24.680 19.705 -23.390 ;
-        RECT 20.965 -24.680 22.235 -15.110 ;
-        RECT 23.075 -23.390 28.765 -15.110 ;
-        RECT 23.495 -24.680 28.345 -23.390 ;
-        RECT 29.605 -24.680 30.875 -15.110 ;
-        RECT 31.715 -23.390 34.440 -15.110 ;
-        RECT 32.135 -24.680 34.440 -23.390 ;
+        RECT -18.750 143.150 0.440 153.240 ;
+        RECT 1.700 151.430 6.940 153.240 ;
+        RECT 1.280 143.150 7.360 151.430 ;
+        RECT 8.200 143.150 9.080 153.240 ;
+        RECT 10.340 151.430 15.580 153.240 ;
+        RECT 9.920 143.150 16.000 151.430 ;
+        RECT 16.840 143.150 17.720 153.240 ;
+        RECT 18.980 151.430 24.220 153.240 ;
+        RECT 18.560 143.150 24.640 151.430 ;
+        RECT 25.480 143.150 26.360 153.240 ;
+        RECT 27.620 151.430 32.860 153.240 ;
+        RECT 27.200 143.150 33.280 151.430 ;
+        RECT 34.120 143.150 34.440 153.240 ;
+        RECT -18.750 5.430 34.440 143.150 ;
+        RECT -18.750 -22.980 -17.080 5.430 ;
+        RECT -16.220 2.740 34.440 5.430 ;
+        RECT -18.750 -26.520 -18.530 -22.980 ;
+        RECT -17.670 -26.800 -17.080 -22.980 ;
+        RECT -15.620 -17.230 34.440 2.740 ;
+        RECT -15.620 -25.510 2.845 -17.230 ;
+        RECT -15.620 -26.800 2.425 -25.510 ;
+        RECT 3.685 -26.800 4.955 -17.230 ;
+        RECT 5.795 -25.510 11.485 -17.230 ;
+        RECT 6.215 -26.800 11.065 -25.510 ;
+        RECT 12.325 -26.800 13.595 -17.230 ;
+        RECT 14.435 -25.510 20.125 -17.230 ;
+        RECT 14.855 -26.800 19.705 -25.510 ;
+        RECT 20.965 -26.800 22.235 -17.230 ;
+        RECT 23.075 -25.510 28.765 -17.230 ;
+        RECT 23.495 -26.800 28.345 -25.510 ;
+        RECT 29.605 -26.800 30.875 -17.230 ;
+        RECT 31.715 -25.510 34.440 -17.230 ;
+        RECT 32.135 -26.800 34.440 -25.510 ;
       LAYER met3 ;
-        RECT -12.620 124.500 34.560 125.290 ;
+        RECT -13.060 124.500 34.560 125.290 ;
         RECT -6.590 123.360 34.560 124.500 ;
-        RECT -10.750 122.700 34.560 123.360 ;
-        RECT -12.620 121.270 34.560 122.700 ;
-        RECT -11.350 120.610 34.560 121.270 ;
+        RECT -11.190 122.700 34.560 123.360 ;
+        RECT -13.060 121.270 34.560 122.700 ;
+        RECT -11.790 120.610 34.560 121.270 ;
         RECT -7.190 119.470 34.560 120.610 ;
-        RECT -12.620 116.630 34.560 119.470 ;
+        RECT -13.060 116.630 34.560 119.470 ;
         RECT -7.190 115.490 34.560 116.630 ;
-        RECT -11.350 114.830 34.560 115.490 ;
-        RECT -12.620 113.400 34.560 114.830 ;
-        RECT -10.750 112.740 34.560 113.400 ;
+        RECT -11.790 114.830 34.560 115.490 ;
+        RECT -13.060 113.400 34.560 114.830 ;
+        RECT -11.190 112.740 34.560 113.400 ;
         RECT -6.590 111.600 34.560 112.740 ;
-        RECT -12.620 108.760 34.560 111.600 ;
+        RECT -13.060 108.760 34.560 111.600 ;
         RECT -6.590 107.620 34.560 108.760 ;
-        RECT -10.750 106.960 34.560 107.620 ;
-        RECT -12.620 105.530 34.560 106.960 ;
-        RECT -11.350 104.870 34.560 105.530 ;
+        RECT -11.190 106.960 34.560 107.620 ;
+        RECT -13.060 105.530 34.560 106.960 ;
+        RECT -11.790 104.870 34.560 105.530 ;
         RECT -7.190 103.730 34.560 104.870 ;
-        RECT -12.620 100.890 34.560 103.730 ;
+        RECT -13.060 100.890 34.560 103.730 ;
         RECT -7.190 99.750 34.560 100.890 ;
-        RECT -11.350 99.090 34.560 99.750 ;
-        RECT -12.620 97.660 34.560 99.090 ;
-        RECT -10.750 97.000 34.560 97.660 ;
+        RECT -11.790 99.090 34.560 99.750 ;
+        RECT -13.060 97.660 34.560 99.090 ;
+        RECT -11.190 97.000 34.560 97.660 ;
         RECT -6.590 95.860 34.560 97.000 ;
-        RECT -12.620 93.020 34.560 95.860 ;
+        RECT -13.060 93.020 34.560 95.860 ;
         RECT -6.590 91.880 34.560 93.020 ;
-        RECT -10.750 91.220 34.560 91.880 ;
-        RECT -12.620 89.790 34.560 91.220 ;
-        RECT -11.350 89.130 34.560 89.790 ;
+        RECT -11.190 91.220 34.560 91.880 ;
+        RECT -13.060 89.790 34.560 91.220 ;
+        RECT -11.790 89.130 34.560 89.790 ;
         RECT -7.190 87.990 34.560 89.130 ;
-        RECT -12.620 85.150 34.560 87.990 ;
+        RECT -13.060 85.150 34.560 87.990 ;
         RECT -7.190 84.010 34.560 85.150 ;
-        RECT -11.350 83.350 34.560 84.010 ;
-        RECT -12.620 81.920 34.560 83.350 ;
-        RECT -10.750 81.260 34.560 81.920 ;
+        RECT -11.790 83.350 34.560 84.010 ;
+        RECT -13.060 81.920 34.560 83.350 ;
+        RECT -11.190 81.260 34.560 81.920 ;
         RECT -6.590 80.120 34.560 81.260 ;
-        RECT -12.620 77.280 34.560 80.120 ;
+        RECT -13.060 77.280 34.560 80.120 ;
         RECT -6.590 76.140 34.560 77.280 ;
-        RECT -10.750 75.480 34.560 76.140 ;
-        RECT -12.620 74.050 34.560 75.480 ;
-        RECT -11.350 73.390 34.560 74.050 ;
+        RECT -11.190 75.480 34.560 76.140 ;
+        RECT -13.060 74.050 34.560 75.480 ;
+        RECT -11.790 73.390 34.560 74.050 ;
         RECT -7.190 72.250 34.560 73.390 ;
-        RECT -12.620 69.410 34.560 72.250 ;
+        RECT -13.060 69.410 34.560 72.250 ;
         RECT -7.190 68.270 34.560 69.410 ;
-        RECT -11.350 67.610 34.560 68.270 ;
-        RECT -12.620 66.180 34.560 67.610 ;
-        RECT -10.750 65.520 34.560 66.180 ;
+        RECT -11.790 67.610 34.560 68.270 ;
+        RECT -13.060 66.180 34.560 67.610 ;
+        RECT -11.190 65.520 34.560 66.180 ;
         RECT -6.590 64.380 34.560 65.520 ;
-        RECT -12.620 61.540 34.560 64.380 ;
+        RECT -13.060 61.540 34.560 64.380 ;
         RECT -6.590 60.400 34.560 61.540 ;
-        RECT -10.750 59.740 34.560 60.400 ;
-        RECT -12.620 58.310 34.560 59.740 ;
-        RECT -11.350 57.650 34.560 58.310 ;
+        RECT -11.190 59.740 34.560 60.400 ;
+        RECT -13.060 58.310 34.560 59.740 ;
+        RECT -11.790 57.650 34.560 58.310 ;
         RECT -7.190 56.510 34.560 57.650 ;
-        RECT -12.620 53.670 34.560 56.510 ;
+        RECT -13.060 53.670 34.560 56.510 ;
         RECT -7.190 52.530 34.560 53.670 ;
-        RECT -11.350 51.870 34.560 52.530 ;
-        RECT -12.620 50.440 34.560 51.870 ;
-        RECT -10.750 49.780 34.560 50.440 ;
+        RECT -11.790 51.870 34.560 52.530 ;
+        RECT -13.060 50.440 34.560 51.870 ;
+        RECT -11.190 49.780 34.560 50.440 ;
         RECT -6.590 48.640 34.560 49.780 ;
-        RECT -12.620 45.800 34.560 48.640 ;
+        RECT -13.060 45.800 34.560 48.640 ;
         RECT -6.590 44.660 34.560 45.800 ;
-        RECT -10.750 44.000 34.560 44.660 ;
-        RECT -12.620 42.570 34.560 44.000 ;
-        RECT -11.350 41.910 34.560 42.570 ;
+        RECT -11.190 44.000 34.560 44.660 ;
+        RECT -13.060 42.570 34.560 44.000 ;
+        RECT -11.790 41.910 34.560 42.570 ;
         RECT -7.190 40.770 34.560 41.910 ;
-        RECT -12.620 37.930 34.560 40.770 ;
+        RECT -13.060 37.930 34.560 40.770 ;
         RECT -7.190 36.790 34.560 37.930 ;
-        RECT -11.350 36.130 34.560 36.790 ;
-        RECT -12.620 34.700 34.560 36.130 ;
-        RECT -10.750 34.040 34.560 34.700 ;
+        RECT -11.790 36.130 34.560 36.790 ;
+        RECT -13.060 34.700 34.560 36.130 ;
+        RECT -11.190 34.040 34.560 34.700 ;
         RECT -6.590 32.900 34.560 34.040 ;
-        RECT -12.620 30.060 34.560 32.900 ;
+        RECT -13.060 30.060 34.560 32.900 ;
         RECT -6.590 28.920 34.560 30.060 ;
-        RECT -10.750 28.260 34.560 28.920 ;
-        RECT -12.620 26.830 34.560 28.260 ;
-        RECT -11.350 26.170 34.560 26.830 ;
+        RECT -11.190 28.260 34.560 28.920 ;
+        RECT -13.060 26.830 34.560 28.260 ;
+        RECT -11.790 26.170 34.560 26.830 ;
         RECT -7.190 25.030 34.560 26.170 ;
-        RECT -12.620 22.190 34.560 25.030 ;
+        RECT -13.060 22.190 34.560 25.030 ;
         RECT -7.190 21.050 34.560 22.190 ;
-        RECT -11.350 20.390 34.560 21.050 ;
-        RECT -12.620 18.960 34.560 20.390 ;
-        RECT -10.750 18.300 34.560 18.960 ;
+        RECT -11.790 20.390 34.560 21.050 ;
+        RECT -13.060 18.960 34.560 20.390 ;
+        RECT -11.190 18.300 34.560 18.960 ;
         RECT -6.590 17.160 34.560 18.300 ;
-        RECT -12.620 14.320 34.560 17.160 ;
+        RECT -13.060 14.320 34.560 17.160 ;
         RECT -6.590 13.180 34.560 14.320 ;
-        RECT -10.750 12.520 34.560 13.180 ;
-        RECT -12.620 11.090 34.560 12.520 ;
-        RECT -11.350 10.430 34.560 11.090 ;
+        RECT -11.190 12.520 34.560 13.180 ;
+        RECT -13.060 11.090 34.560 12.520 ;
+        RECT -11.790 10.430 34.560 11.090 ;
         RECT -7.190 9.290 34.560 10.430 ;
-        RECT -12.620 6.450 34.560 9.290 ;
+        RECT -13.060 6.450 34.560 9.290 ;
         RECT -7.190 5.310 34.560 6.450 ;
-        RECT -11.350 4.650 34.560 5.310 ;
-        RECT -12.620 3.220 34.560 4.650 ;
-        RECT -10.750 2.560 34.560 3.220 ;
+        RECT -11.790 4.650 34.560 5.310 ;
+        RECT -13.060 3.220 34.560 4.650 ;
+        RECT -11.190 2.560 34.560 3.220 ;
         RECT -6.590 1.420 34.560 2.560 ;
-        RECT -12.620 0.630 34.560 1.420 ;
+        RECT -13.060 0.630 34.560 1.420 ;
       LAYER met4 ;
-        RECT -12.430 0.630 -1.630 125.290 ;
+        RECT -12.870 0.630 -1.630 125.290 ;
   END
 END twin_rf
 END LIBRARY
