@@ -11,28 +11,28 @@ Floor plan: the twin array in the middle; left of every row its six driver chain
 | block 16x8: Magic drc(full) | PASS | magic drc(full): 0 errors (none) |
 | block 16x8: KLayout feol+beol | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | block 16x8: flat LVS (properties, pins) vs pattern.block_netlist(16, 8) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
-| block 16x8 with read_gate_open at row 9 col 3 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 1512 (layout) vs 1511 (schematic); twin_rf_flat: pins differ ['TB2A', 'TA2B', 'PC', 'WE_A', 'WE_B', 'RWL_B11', 'RWL_A11', 'RWL_A0', 'RWL_B0', 'RWL_B2', 'RWL... |
-| block 16x8: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_c.spice` (3.2 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); idle op (PC high, other inputs 0 V) I(VDD) 96.3 nA |
+| block 16x8 with read_gate_open at row 9 col 3 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 1512 (layout) vs 1511 (schematic); twin_rf_flat: pins differ ['TA2B', 'TB2A', 'PC', 'WE_B', 'WE_A', 'WWL_B9', 'WWL_A8', 'WWL_A10', 'WWL_B7', 'WWL_A14', 'WWL... |
+| block 16x8: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_c.spice` (3.2 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); idle op (PC high, other inputs 0 V) I(VDD) 109 nA |
 | block 16x8: RC extraction, subckt twin_rf, pins in order, devices | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_rc.spice` (4.0 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); op not run here (simulated by block-extracted and pattern) |
 | block 4x4: Magic drc(full) | PASS | magic drc(full): 0 errors (none) |
 | block 4x4: KLayout feol+beol | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | block 4x4: flat LVS (properties, pins) vs pattern.block_netlist(4, 4) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
-| block 4x4 with read_gate_open at row 3 col 1 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 312 (layout) vs 311 (schematic); twin_rf_flat: pins differ ['WWL_B2', 'WWL_A1', 'WWL_A0', 'WWL_B3', 'WWL_A3', 'WWL_A2', 'WWL_B0', 'WWL_B1', 'RWL_B2', 'RWL_A... |
-| block 4x4: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_c.spice` (0.5 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); idle op (PC high, other inputs 0 V) I(VDD) 22 nA |
-| block 4x4: RC extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_rc.spice` (0.6 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); idle op (PC high, other inputs 0 V) I(VDD) 22 nA |
+| block 4x4 with read_gate_open at row 3 col 1 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 312 (layout) vs 311 (schematic); twin_rf_flat: pins differ ['PC', 'WE_B', 'WE_A', 'RWL_A0', 'RWL_B0', 'RWL_B2', 'RWL_B1', 'RWL_B3', 'RWL_A3', 'RWL_A2', 'RWL... |
+| block 4x4: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_c.spice` (0.5 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); idle op (PC high, other inputs 0 V) I(VDD) 24.7 nA |
+| block 4x4: RC extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_4x4/twin_rf_4x4_rc.spice` (0.6 MB); pins in pattern.pins order: True; devices 648 (layout, parallel fingers merged) vs 648 (schematic); idle op (PC high, other inputs 0 V) I(VDD) 24.7 nA |
 
 ## Area (a twin cell holds 2 bits: the 16x8 block holds 256)
 
 | what | um x um | um2 | um2 per bit |
 |---|---|---|---|
-| block 16x8 (bounding box, periphery and buses) | 52.63 x 176.32 | 9280 | 36.25 |
-| block 4x4 (CI form) | 34.91 x 81.86 | 2858 | 89.30 |
+| block 16x8 (bounding box, periphery and buses) | 53.51 x 180.56 | 9662 | 37.74 |
+| block 4x4 (CI form) | 35.35 x 79.54 | 2812 | 87.87 |
 | array 16x8 alone (cell pitches) | | 4352 | 17.00 |
 | DFFRAM (standard-cell RAM, published) | | | 38.0 |
 | OpenRAM sky130 1 kB (published) | | | 21.5 |
 | sky130_fd_sc_hd dlxtp_1 latch (cell area, 1 bit) | | | 15.01 |
 
-The array is 47 % of the 16x8 block. Packing (this layout against the first one, 67.50 x 191.96 um = 50.6 um2/bit): row drivers pitch-matched in two half-row tiers with shared rails (row cell about half as wide), column tiers sharing rails (no tier gap), tighter bus pitch and chain gaps; per bit below DFFRAM (38.0), above OpenRAM sky130 1 kB (21.5), above sky130_fd_sc_hd dlxtp_1 latch (15.01). What is left: the column circuits are still one gate pair per tier at the 4.32 um pitch (six tiers, about 24 um per file); the corners (row-cell width x column height) are empty but inside the bounding box.
+The array is 45 % of the 16x8 block. Packing (this layout against the first one, 67.50 x 191.96 um = 50.6 um2/bit): row drivers pitch-matched in two half-row tiers with shared rails (row cell about half as wide), column tiers sharing rails (no tier gap), tighter bus pitch and chain gaps; per bit below DFFRAM (38.0), above OpenRAM sky130 1 kB (21.5), above sky130_fd_sc_hd dlxtp_1 latch (15.01). What is left: the column circuits are still one gate pair per tier at the 4.32 um pitch (six tiers, about 24 um per file); the corners (row-cell width x column height) are empty but inside the bounding box.
 
 ## Notes
 

@@ -11,19 +11,19 @@ Blocks: `cell10t` written cell (assist with the write); `cell10t_noassist` the s
 | cell10t | hold_snm | >= 400 mV | 706.8 mV | 721.7 mV | 703.6 mV | 692.5 mV | 669 mV | **632.9 mV** | 637.5 mV | 776.4 mV | 719.6 mV | PASS |
 | cell10t_colmate | hold_snm | >= 400 mV | 540 mV | 561 mV | 552 mV | 520.2 mV | 516.2 mV | 479.3 mV | **477.8 mV** | 601.9 mV | 560.8 mV | PASS |
 | cell10t_rowmate | half_select_snm | info | 706.8 mV | 721.7 mV | 703.6 mV | 692.5 mV | 669 mV | 632.9 mV | 637.5 mV | 776.4 mV | 719.6 mV | info |
-| cell10t | write_trip | >= 300 mV | 783.9 mV | 690 mV | 717.2 mV | 828.2 mV | 875.1 mV | 895.6 mV | 902.9 mV | **643.4 mV** | 692.5 mV | PASS |
-| cell10t_noassist | write_trip_noassist | info | 487.7 mV | 463.6 mV | 332.9 mV | 581.6 mV | 484.7 mV | 691.4 mV | 588.5 mV | 370.9 mV | 261.3 mV | info |
+| cell10t | write_trip | >= 300 mV | 783.6 mV | 689.9 mV | 717.1 mV | 828.1 mV | 873.4 mV | 894.4 mV | 902.2 mV | **643.2 mV** | 691.9 mV | PASS |
+| cell10t_noassist | write_trip_noassist | info | 487.7 mV | 464.5 mV | 333.2 mV | 581.2 mV | 484.7 mV | 691.3 mV | 588.5 mV | 371 mV | 260 mV | info |
 | col10t | colmate_retained | info | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | PASS |
-| col10t | colmate_min_diff | info | 1367 mV | 1444 mV | 1324 mV | 1388 mV | 1265 mV | 1458 mV | 1331 mV | 1382 mV | 1264 mV | info |
-| col10t | vvdd_min | info | 1361 mV | 1437 mV | 1319 mV | 1382 mV | 1258 mV | 1448 mV | 1325 mV | 1376 mV | 1259 mV | info |
-| col10t | write_time_assist | info | 0.06047 ns | 0.0689 ns | 0.09563 ns | 0.04417 ns | 0.05458 ns | 0.04623 ns | 0.05826 ns | 0.06572 ns | 0.08643 ns | info |
-| col10t_div | read_access | <= 2 ns | 0.2201 ns | 0.2527 ns | **0.2627 ns** | 0.1926 ns | 0.196 ns | 0.2219 ns | 0.2223 ns | 0.2152 ns | 0.2307 ns | PASS |
-| col16 | read_access | info | 0.218 ns | 0.2502 ns | 0.2677 ns | 0.184 ns | 0.1948 ns | 0.2137 ns | 0.2195 ns | 0.215 ns | 0.2342 ns | info |
+| col10t | colmate_min_diff | info | 1369 mV | 1446 mV | 1328 mV | 1389 mV | 1267 mV | 1460 mV | 1334 mV | 1383 mV | 1267 mV | info |
+| col10t | vvdd_min | info | 1364 mV | 1441 mV | 1323 mV | 1384 mV | 1262 mV | 1453 mV | 1329 mV | 1379 mV | 1262 mV | info |
+| col10t | write_time_assist | info | 0.06837 ns | 0.07823 ns | 0.112 ns | 0.04836 ns | 0.06131 ns | 0.05051 ns | 0.06564 ns | 0.07453 ns | 0.1012 ns | info |
+| col10t_div | read_access | <= 2 ns | 0.2926 ns | 0.3383 ns | **0.3559 ns** | 0.2522 ns | 0.2613 ns | 0.2914 ns | 0.2951 ns | 0.29 ns | 0.3128 ns | PASS |
+| col16 | read_access | info | 0.2781 ns | 0.3231 ns | 0.3444 ns | 0.2332 ns | 0.2464 ns | 0.2705 ns | 0.277 ns | 0.2778 ns | 0.3019 ns | info |
 | col10t_div | read1_ok | info | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | info |
-| col10t_div | read1_rbl_droop | info | 0.01 mV | 0.01 mV | 2.1 mV | 0 mV | 12.03 mV | 0 mV | 1.49 mV | -0.01 mV | 15.18 mV | info |
-| col16 | read1_rbl_droop | info | 3.65 mV | 5.17 mV | 7.9 mV | -0.86 mV | 5.21 mV | -1.3 mV | 1.24 mV | 4.93 mV | 11.86 mV | info |
-| cell10t | cell_leakage | <= 100 pA | **20.23 pA** | 18.17 pA | 428.4 pA | 16.94 pA | 3852 pA | 17.41 pA | 623.8 pA | 17.59 pA | 5631 pA | PASS |
-| cell10t | retention_voltage | <= 600 mV | 120 mV | 225 mV | 200 mV | 140 mV | 195 mV | 285 mV | 110 mV | 100 mV | **350 mV** | PASS |
+| col10t_div | read1_rbl_droop | info | 0 mV | 0 mV | 0.22 mV | 0 mV | 1.78 mV | 0 mV | 0.19 mV | 0 mV | 2.34 mV | info |
+| col16 | read1_rbl_droop | info | 37.52 mV | 40.03 mV | 49.95 mV | 29.34 mV | 34.3 mV | 27.67 mV | 32.7 mV | 40.47 mV | 50.8 mV | info |
+| cell10t | cell_leakage | <= 100 pA | **4.075 pA** | 2.297 pA | 457 pA | 0.9847 pA | 3891 pA | 1.576 pA | 662.2 pA | 1.599 pA | 5660 pA | PASS |
+| cell10t | retention_voltage | <= 600 mV | 120 mV | 125 mV | 200 mV | 50 mV | 195 mV | 170 mV | 110 mV | 195 mV | **350 mV** | PASS |
 
 Rows apply at the corners their spec row names (leakage tt 27 C, read access ss 125 C); elsewhere the figure is information. `colmate_retained` = 1: every column mate ends with its data and the written row flipped; `colmate_min_diff`: the smallest |Q - QB| of any mate during the write.
 
@@ -36,6 +36,8 @@ Rows apply at the corners their spec row names (leakage tt 27 C, read access ss 
 - drc_tile3x3_klayout_errors: 0
 - lvs_ok: 1
 - pex_simulates: 1
+- pex_rc_simulates: 1
+- layout_view_errors: 0 count
 - Magic: magic drc(full): 0 errors (none); KLayout: klayout sky130A_mr: 0 errors (none); 161 rule categories ran; LVS: Final result: Circuits match uniquely. No net, element, property, count or pin differences.
 - extracted, cell10t hold_snm tt 27 C: 706.8 mV
 - extracted, cell10t hold_snm_q0 tt 27 C: 706.8 mV
@@ -46,9 +48,9 @@ Rows apply at the corners their spec row names (leakage tt 27 C, read access ss 
 - extracted, cell10t write_trip tt 27 C: 783.4 mV
 - extracted, cell10t write_trip_q1to0 tt 27 C: 783.4 mV
 - extracted, cell10t write_trip_q0to1 tt 27 C: 783.5 mV
-- extracted, cell10t_noassist write_trip_noassist tt 27 C: 486.4 mV
-- extracted, cell10t_noassist write_trip_noassist_q1to0 tt 27 C: 486.4 mV
-- extracted, cell10t_noassist write_trip_noassist_q0to1 tt 27 C: 487.6 mV
+- extracted, cell10t_noassist write_trip_noassist tt 27 C: 486.1 mV
+- extracted, cell10t_noassist write_trip_noassist_q1to0 tt 27 C: 486.1 mV
+- extracted, cell10t_noassist write_trip_noassist_q0to1 tt 27 C: 486.9 mV
 
 ## Sizing (sizes.yaml cell10t, vvdd_switch)
 

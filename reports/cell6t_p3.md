@@ -10,16 +10,16 @@ Benches chosen by the read port (`cells.stability_benches('cell6t_p3')` = read_s
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | read_snm | >= 200 mV | 405.2 mV | 456.4 mV | 409.1 mV | 397 mV | 343.4 mV | 365.4 mV | **308.5 mV** | 479.7 mV | 432.1 mV | 308.5 mV | PASS |
 | hold_snm | >= 400 mV | 697.7 mV | 722.3 mV | 685.1 mV | 690.1 mV | 650.2 mV | 630.4 mV | **621.7 mV** | 767.9 mV | 697.3 mV | 621.7 mV | PASS |
-| write_trip | >= 300 mV | 681.3 mV | 618.8 mV | 598.2 mV | 741.5 mV | 729.8 mV | 826.4 mV | 817.5 mV | 545.3 mV | **533.4 mV** | 533.4 mV | PASS |
-| read_access | <= 2 ns | 0.2193 ns | 0.261 ns | **0.2778 ns** | 0.1838 ns | 0.1915 ns | 0.2121 ns | 0.2154 ns | 0.2256 ns | 0.241 ns | 0.2778 ns | PASS |
-| cell_leakage | <= 100 pA | **12.78 pA** | 12.87 pA | 136.6 pA | 11.11 pA | 1581 pA | 11.89 pA | 276.9 pA | 11.91 pA | 2837 pA | 12.78 pA | PASS |
-| retention_voltage | <= 600 mV | 90 mV | 230 mV | 165 mV | 130 mV | 175 mV | 300 mV | 75 mV | 85 mV | **335 mV** | 335 mV | PASS |
+| write_trip | >= 300 mV | 682.5 mV | 618.1 mV | 599.8 mV | 741.5 mV | 729.2 mV | 826.4 mV | 817.2 mV | 545.3 mV | **533.4 mV** | 533.4 mV | PASS |
+| read_access | <= 2 ns | 0.3237 ns | 0.3932 ns | **0.4174 ns** | 0.2613 ns | 0.2738 ns | 0.3036 ns | 0.3113 ns | 0.3371 ns | 0.358 ns | 0.4174 ns | PASS |
+| cell_leakage | <= 100 pA | **3.741 pA** | 3.827 pA | 159.1 pA | 2.073 pA | 1604 pA | 2.854 pA | 299.3 pA | 2.871 pA | 2860 pA | 3.741 pA | PASS |
+| retention_voltage | <= 600 mV | 90 mV | 145 mV | 165 mV | 50 mV | 175 mV | 195 mV | 85 mV | 200 mV | **335 mV** | 335 mV | PASS |
 | read1_ok | info | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | info |
-| read1_bl_droop | info | -25.44 mV | -24.51 mV | -21.82 mV | -26.53 mV | -11.41 mV | -25.92 mV | -23.55 mV | -25.11 mV | -7.38 mV | -26.53 mV | info |
+| read1_bl_droop | info | -12.03 mV | -11.39 mV | -11.02 mV | -12.8 mV | -10.23 mV | -12.53 mV | -12.07 mV | -11.63 mV | -8.83 mV | -12.8 mV | info |
 | read_snm_q0 | info | 405.2 mV | 456.4 mV | 409.1 mV | 397 mV | 343.4 mV | 365.4 mV | 308.5 mV | 479.7 mV | 432.1 mV | 308.5 mV | info |
 | read_snm_q1 | info | 405.2 mV | 456.4 mV | 409.1 mV | 397 mV | 343.4 mV | 365.4 mV | 308.5 mV | 479.7 mV | 432.1 mV | 308.5 mV | info |
-| write_trip_q1to0 | info | 681.3 mV | 618.8 mV | 598.2 mV | 741.5 mV | 731.1 mV | 826.4 mV | 817.5 mV | 545.3 mV | 533.4 mV | 533.4 mV | info |
-| write_trip_q0to1 | info | 682.5 mV | 619.5 mV | 598.2 mV | 742.1 mV | 729.8 mV | 826.4 mV | 817.5 mV | 545.7 mV | 533.6 mV | 533.6 mV | info |
+| write_trip_q1to0 | info | 682.5 mV | 619.1 mV | 599.8 mV | 741.8 mV | 729.2 mV | 826.4 mV | 817.5 mV | 545.3 mV | 533.4 mV | 533.4 mV | info |
+| write_trip_q0to1 | info | 682.5 mV | 618.1 mV | 599.8 mV | 741.5 mV | 729.6 mV | 826.4 mV | 817.2 mV | 545.3 mV | 535.4 mV | 535.4 mV | info |
 
 Rows apply at the corners their spec row names (leakage tt 27 C, read access ss 125 C); elsewhere the figure is reported for information.
 
@@ -32,9 +32,11 @@ Rows apply at the corners their spec row names (leakage tt 27 C, read access ss 
 - drc_tile3x3_klayout_errors: 0
 - lvs_ok: 1
 - pex_simulates: 1
+- pex_rc_simulates: 1
+- layout_view_errors: 0 count
 - tile pitch 2.920 x 2.570 um; Magic: magic drc(full): 0 errors (none); KLayout: klayout sky130A_mr: 0 errors (none); 161 rule categories ran; 3x3 tiling: magic drc(full): 0 errors (none) / klayout sky130A_mr: 0 errors (none); 161 rule categories ran; LVS: Final result: Circuits match uniquely. No net, element, property, count or pin differences.
 - C extraction: simulates (op); I(VDD) 9.13 pA with every other pin at 0 V
-- extracted (C) re-simulation: read_access ss 125 C = 0.4697 ns (schematic 0.2778 ns)
+- extracted (C) re-simulation: read_access ss 125 C = 0.5559 ns (schematic 0.4174 ns)
 - extracted (C) re-simulation: read_snm tt 27 C = 405.2 mV (schematic 405.2 mV)
 
 ## Sizing (ratios in W/L)

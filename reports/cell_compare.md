@@ -4,14 +4,14 @@
 
 | figure | 6T pseudo-3-port (cell6t_p3) | 8T (cell8t) | 10T (cell10t) |
 |---|---|---|---|
-| area per bit (layout tile pitch) | 7.504 um2 (layout) | 11.18 um2 (layout) | 13.27 um2 (layout) |
+| area per bit (layout tile pitch) | 7.504 um2 (layout) | 7.521 um2 (layout) | 13.27 um2 (layout) |
 | hold SNM | 621.7 mV (sf 125 C, cell6t_p3, worst of 9) | 654.7 mV (sf -40 C, cell8t, worst of 9) | 477.8 mV (sf 125 C, cell10t_colmate, worst of 18) |
 | read SNM (read butterfly; only a cell that reads through its storage node has one) | 308.5 mV (sf 125 C, cell6t_p3, worst of 9) | - | - |
 | write-port half-select SNM (decoupled-read cells' disturb) | - | 211.4 mV (sf 125 C, cell8t, worst of 9) | 632.9 mV (sf -40 C, cell10t_rowmate, worst of 9) |
-| write trip | 533.4 mV (fs 125 C, cell6t_p3, worst of 9) | 662.9 mV (fs 125 C, cell8t, worst of 9) | 643.4 mV (fs -40 C, cell10t, worst of 9) |
-| read access, 16 rows | 0.2778 ns (ss 125 C, cell6t_p3, worst of 9) | 0.2677 ns (ss 125 C, col16, worst of 9) | 0.2627 ns (ss 125 C, col10t_div, worst of 9) |
-| cell leakage at tt 27 C | 12.78 pA (tt 27 C, cell6t_p3) | 11.88 pA (tt 27 C, cell8t) | 20.23 pA (tt 27 C, cell10t) |
-| cell leakage, worst point | 2837 pA (fs 125 C, cell6t_p3, worst of 9) | 1598 pA (fs 125 C, cell8t, worst of 9) | 5631 pA (fs 125 C, cell10t, worst of 9) |
-| retention voltage | 335 mV (fs 125 C, cell6t_p3, worst of 9) | 300 mV (sf -40 C, cell8t, worst of 9) | 350 mV (fs 125 C, cell10t, worst of 9) |
+| write trip | 533.4 mV (fs 125 C, cell6t_p3, worst of 9) | 662.8 mV (fs 125 C, cell8t, worst of 9) | 643.2 mV (fs -40 C, cell10t, worst of 9) |
+| read access, 16 rows | 0.4174 ns (ss 125 C, cell6t_p3, worst of 9) | 0.3444 ns (ss 125 C, col16, worst of 9) | 0.3559 ns (ss 125 C, col10t_div, worst of 9) |
+| cell leakage at tt 27 C | 3.741 pA (tt 27 C, cell6t_p3) | 1.031 pA (tt 27 C, cell8t) | 4.075 pA (tt 27 C, cell10t) |
+| cell leakage, worst point | 2860 pA (fs 125 C, cell6t_p3, worst of 9) | 1622 pA (fs 125 C, cell8t, worst of 9) | 5660 pA (fs 125 C, cell10t, worst of 9) |
+| retention voltage | 335 mV (fs 125 C, cell6t_p3, worst of 9) | 295 mV (fs 125 C, cell8t, worst of 9) | 350 mV (fs 125 C, cell10t, worst of 9) |
 
 Read stability is measured by the cell's read port (`cells.stability_benches`): the 6T reads through its storage node, so its read butterfly is the figure; the 8T's (and 10T's) decoupled read stack cannot disturb the core, so the write-port half-select butterfly is the disturb they see.

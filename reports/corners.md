@@ -1,4 +1,4 @@
-# Corner sweep: 15 points, 990 figures, 619 s
+# Corner sweep: 15 points, 990 figures, 312 s
 
 Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes, no mismatch.
 
@@ -6,11 +6,11 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 11.06 pA | 11.88 pA | 394.4 pA |
-| ss | 11.08 pA | 11.23 pA | 124 pA |
-| ff | 11.07 pA | 17.02 pA | 1536 pA |
-| sf | 11.08 pA | 14.57 pA | 439.1 pA |
-| fs | 11.06 pA | 14.23 pA | **1598 pA** |
+| tt | 0.2143 pA | 1.031 pA | 418.8 pA |
+| ss | 0.2293 pA | 0.38 pA | 148.4 pA |
+| ff | 0.22 pA | 6.172 pA | 1560 pA |
+| sf | 0.227 pA | 3.72 pA | 463.5 pA |
+| fs | 0.2145 pA | 3.381 pA | **1622 pA** |
 
 **cell8t half_select_snm**
 
@@ -76,31 +76,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | **11.06 pA** | 11.76 pA | 365.3 pA |
-| ss | 11.08 pA | 11.22 pA | 116 pA |
-| ff | 11.07 pA | 15.8 pA | 1411 pA |
-| sf | 11.08 pA | 13.61 pA | 328 pA |
-| fs | 11.06 pA | 14.22 pA | 1590 pA |
+| tt | 0.2139 pA | 0.8527 pA | 396 pA |
+| ss | 0.2293 pA | 0.3498 pA | 144.1 pA |
+| ff | **0.2136 pA** | 4.827 pA | 1444 pA |
+| sf | 0.2227 pA | 2.659 pA | 359.9 pA |
+| fs | 0.2145 pA | 3.352 pA | 1619 pA |
 
 **cell8t leak_q1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | **11.06 pA** | 11.88 pA | 394.4 pA |
-| ss | 11.08 pA | 11.23 pA | 124 pA |
-| ff | 11.07 pA | 17.02 pA | 1536 pA |
-| sf | 11.08 pA | 14.57 pA | 439.1 pA |
-| fs | 11.06 pA | 14.23 pA | 1598 pA |
+| tt | **0.2143 pA** | 1.031 pA | 418.8 pA |
+| ss | 0.2293 pA | 0.38 pA | 148.4 pA |
+| ff | 0.22 pA | 6.172 pA | 1560 pA |
+| sf | 0.227 pA | 3.72 pA | 463.5 pA |
+| fs | 0.2145 pA | 3.381 pA | 1622 pA |
 
 **cell8t leak_vdd**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 5.632 pA | 6.057 pA | 322.2 pA |
-| ss | 5.648 pA | 5.728 pA | 99.66 pA |
-| ff | **5.625 pA** | 8.698 pA | 1252 pA |
-| sf | 5.637 pA | 6.811 pA | 177.5 pA |
-| fs | 5.634 pA | 8.732 pA | 1575 pA |
+| tt | 0.2079 pA | 0.634 pA | 338.9 pA |
+| ss | 0.2238 pA | 0.3053 pA | 116.4 pA |
+| ff | **0.2009 pA** | 3.276 pA | 1268 pA |
+| sf | 0.2122 pA | 1.388 pA | 194.1 pA |
+| fs | 0.209 pA | 3.309 pA | 1592 pA |
 
 **cell8t ncurve_crossings**
 
@@ -116,11 +116,11 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 215 mV | 70 mV | 155 mV |
-| ss | 260 mV | 75 mV | 150 mV |
-| ff | 170 mV | 65 mV | 160 mV |
-| sf | **300 mV** | 135 mV | 75 mV |
-| fs | 130 mV | 200 mV | 295 mV |
+| tt | 110 mV | 65 mV | 155 mV |
+| ss | 175 mV | 70 mV | 150 mV |
+| ff | 75 mV | 65 mV | 160 mV |
+| sf | 205 mV | 135 mV | 85 mV |
+| fs | 115 mV | 195 mV | **295 mV** |
 
 **cell8t sinm**
 
@@ -146,31 +146,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 774.1 mV | 769 mV | 754.4 mV |
-| ss | 739.5 mV | 738.1 mV | 725.2 mV |
-| ff | 813.9 mV | 806.5 mV | 785.2 mV |
-| sf | 864 mV | 860.7 mV | 847.9 mV |
-| fs | 685.9 mV | 679.5 mV | **662.9 mV** |
+| tt | 774.1 mV | 768.9 mV | 754.4 mV |
+| ss | 739.3 mV | 736.6 mV | 725.5 mV |
+| ff | 813.6 mV | 806.5 mV | 785.2 mV |
+| sf | 865.8 mV | 860.7 mV | 847.9 mV |
+| fs | 685.9 mV | 680.2 mV | **662.8 mV** |
 
 **cell8t write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 775.8 mV | 770.5 mV | 754.4 mV |
-| ss | 739.5 mV | 738.1 mV | 725.6 mV |
-| ff | 813.9 mV | 806.5 mV | 786.7 mV |
-| sf | 864.3 mV | 862.2 mV | 848.1 mV |
-| fs | 686.1 mV | 680.2 mV | **664.4 mV** |
+| tt | 774.3 mV | 769.4 mV | 754.4 mV |
+| ss | 739.8 mV | 738.1 mV | 725.5 mV |
+| ff | 813.9 mV | 806.5 mV | 785.2 mV |
+| sf | 865.8 mV | 860.7 mV | 849.7 mV |
+| fs | 687.7 mV | 680.2 mV | **662.9 mV** |
 
 **cell8t write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 774.1 mV | 769 mV | 754.4 mV |
-| ss | 739.8 mV | 738.1 mV | 725.2 mV |
-| ff | 813.9 mV | 806.5 mV | 785.2 mV |
-| sf | 864 mV | 860.7 mV | 847.9 mV |
-| fs | 685.9 mV | 679.5 mV | **662.9 mV** |
+| tt | 774.1 mV | 768.9 mV | 754.4 mV |
+| ss | 739.3 mV | 736.6 mV | 725.5 mV |
+| ff | 813.6 mV | 806.5 mV | 786.7 mV |
+| sf | 865.8 mV | 860.7 mV | 847.9 mV |
+| fs | 685.9 mV | 680.2 mV | **662.8 mV** |
 
 **cell8t wti**
 
@@ -206,21 +206,21 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 2.52 mV | 3.65 mV | 5.76 mV |
-| ss | 5.17 mV | 7.92 mV | 7.9 mV |
-| ff | -0.86 mV | **-1.97 mV** | 5.21 mV |
-| sf | -1.3 mV | -1.89 mV | 1.24 mV |
-| fs | 4.93 mV | 7.78 mV | 11.86 mV |
+| tt | 35.5 mV | 37.52 mV | 42.57 mV |
+| ss | 40.03 mV | 44.31 mV | 49.95 mV |
+| ff | 29.34 mV | 28.48 mV | 34.3 mV |
+| sf | 27.67 mV | **27.62 mV** | 32.7 mV |
+| fs | 40.47 mV | 44.66 mV | 50.8 mV |
 
 **col16 read_access** (limit <= 2 ns, brief 2 ns; applies at ss 125 C)
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.2125 ns | 0.218 ns | 0.2255 ns |
-| ss | 0.2502 ns | 0.2579 ns | **0.2677 ns** |
-| ff | 0.184 ns | 0.189 ns | 0.1948 ns |
-| sf | 0.2137 ns | 0.216 ns | 0.2195 ns |
-| fs | 0.215 ns | 0.2249 ns | 0.2342 ns |
+| tt | 0.2709 ns | 0.2781 ns | 0.2873 ns |
+| ss | 0.3231 ns | 0.3336 ns | **0.3444 ns** |
+| ff | 0.2332 ns | 0.2384 ns | 0.2464 ns |
+| sf | 0.2705 ns | 0.2734 ns | 0.277 ns |
+| fs | 0.2778 ns | 0.2898 ns | 0.3019 ns |
 
 **col16w write_ok**
 
@@ -236,11 +236,11 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.1469 ns | 0.1521 ns | 0.1608 ns |
-| ss | 0.1709 ns | 0.1778 ns | 0.1884 ns |
-| ff | **0.1308 ns** | 0.1339 ns | 0.1414 ns |
-| sf | 0.1485 ns | 0.1496 ns | 0.1537 ns |
-| fs | 0.1517 ns | 0.1606 ns | 0.1728 ns |
+| tt | 0.1799 ns | 0.1862 ns | 0.1972 ns |
+| ss | 0.211 ns | 0.2209 ns | 0.2338 ns |
+| ff | **0.1543 ns** | 0.1604 ns | 0.17 ns |
+| sf | 0.1771 ns | 0.1799 ns | 0.1864 ns |
+| fs | 0.1874 ns | 0.1985 ns | 0.2128 ns |
 
 **row8 a_unchanged**
 
@@ -272,35 +272,35 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 | sf | **1 bool** | **1 bool** | **1 bool** |
 | fs | **1 bool** | **1 bool** | **1 bool** |
 
-**row8 transfer_time** (limit <= 2 ns, brief 2 ns; applies at ss -40/125 C)
+**row8 transfer_time** (limit <= 2 ns, brief 2 ns; applies at ss -40/27/125 C)
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.3078 ns | 0.3194 ns | 0.3363 ns |
-| ss | 0.3597 ns | 0.3731 ns | **0.3951 ns** |
-| ff | 0.2669 ns | 0.2767 ns | 0.2919 ns |
-| sf | 0.3226 ns | 0.3238 ns | 0.3295 ns |
-| fs | 0.3093 ns | 0.3293 ns | 0.3589 ns |
+| tt | 0.3543 ns | 0.3686 ns | 0.3896 ns |
+| ss | 0.42 ns | 0.4362 ns | **0.463 ns** |
+| ff | 0.3044 ns | 0.315 ns | 0.3328 ns |
+| sf | 0.3671 ns | 0.3697 ns | 0.3758 ns |
+| fs | 0.3589 ns | 0.3834 ns | 0.4183 ns |
 
 **row8 transfer_time_a2b**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.3078 ns | 0.3194 ns | 0.3363 ns |
-| ss | 0.3597 ns | 0.3731 ns | 0.3951 ns |
-| ff | **0.2669 ns** | 0.2767 ns | 0.2919 ns |
-| sf | 0.3226 ns | 0.3238 ns | 0.3295 ns |
-| fs | 0.3093 ns | 0.3293 ns | 0.3589 ns |
+| tt | 0.3495 ns | 0.3636 ns | 0.3842 ns |
+| ss | 0.4136 ns | 0.4302 ns | 0.4557 ns |
+| ff | **0.2992 ns** | 0.3114 ns | 0.3285 ns |
+| sf | 0.3633 ns | 0.3647 ns | 0.3713 ns |
+| fs | 0.3533 ns | 0.3773 ns | 0.4126 ns |
 
 **row8 transfer_time_b2a**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.3078 ns | 0.3194 ns | 0.3363 ns |
-| ss | 0.3597 ns | 0.3731 ns | 0.3951 ns |
-| ff | **0.2669 ns** | 0.2767 ns | 0.2919 ns |
-| sf | 0.3226 ns | 0.3238 ns | 0.3295 ns |
-| fs | 0.3093 ns | 0.3293 ns | 0.3589 ns |
+| tt | 0.3543 ns | 0.3686 ns | 0.3896 ns |
+| ss | 0.42 ns | 0.4362 ns | 0.463 ns |
+| ff | **0.3044 ns** | 0.315 ns | 0.3328 ns |
+| sf | 0.3671 ns | 0.3697 ns | 0.3758 ns |
+| fs | 0.3589 ns | 0.3834 ns | 0.4183 ns |
 
 **twin_a half_select_snm**
 
@@ -376,11 +376,11 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 230 mV | 70 mV | 155 mV |
-| ss | 270 mV | 75 mV | 150 mV |
-| ff | 180 mV | 70 mV | 160 mV |
-| sf | **340 mV** | 160 mV | 90 mV |
-| fs | 140 mV | 200 mV | 295 mV |
+| tt | 130 mV | 70 mV | 145 mV |
+| ss | 185 mV | 70 mV | 135 mV |
+| ff | 105 mV | 70 mV | 155 mV |
+| sf | 240 mV | 155 mV | 100 mV |
+| fs | 105 mV | 200 mV | **295 mV** |
 
 **twin_a sinm**
 
@@ -406,31 +406,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.5 mV | 768.9 mV | 754.3 mV |
-| ss | 738.9 mV | 736.5 mV | 725.5 mV |
-| ff | 813.1 mV | 804.5 mV | 785.2 mV |
-| sf | 863.7 mV | 860.5 mV | 847.9 mV |
-| fs | 685.9 mV | 679 mV | **662.6 mV** |
+| tt | 773.4 mV | 768.7 mV | 752.8 mV |
+| ss | 739.2 mV | 736.5 mV | 725.5 mV |
+| ff | 813.4 mV | 804.4 mV | 785 mV |
+| sf | 863.4 mV | 859.9 mV | 847.9 mV |
+| fs | 685.9 mV | 678.7 mV | **662.6 mV** |
 
 **twin_a write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 775.3 mV | 770.5 mV | 754.4 mV |
-| ss | 738.9 mV | 738.1 mV | 725.5 mV |
-| ff | 813.9 mV | 806.5 mV | 786.7 mV |
-| sf | 863.7 mV | 860.7 mV | 847.9 mV |
-| fs | 685.9 mV | 680.2 mV | **664.9 mV** |
+| tt | 773.4 mV | 770.5 mV | 754.3 mV |
+| ss | 739.8 mV | 738.1 mV | 725.5 mV |
+| ff | 813.9 mV | 804.7 mV | 786.7 mV |
+| sf | 864.2 mV | 862.2 mV | 847.9 mV |
+| fs | 685.9 mV | 679.5 mV | **662.8 mV** |
 
 **twin_a write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.5 mV | 768.9 mV | 754.3 mV |
+| tt | 773.5 mV | 768.7 mV | 752.8 mV |
 | ss | 739.2 mV | 736.5 mV | 725.5 mV |
-| ff | 813.1 mV | 804.5 mV | 785.2 mV |
-| sf | 864 mV | 860.5 mV | 847.9 mV |
-| fs | 685.9 mV | 679 mV | **662.6 mV** |
+| ff | 813.4 mV | 804.4 mV | 785 mV |
+| sf | 863.4 mV | 859.9 mV | 847.9 mV |
+| fs | 685.9 mV | 678.7 mV | **662.6 mV** |
 
 **twin_a wti**
 
@@ -526,11 +526,11 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 230 mV | 70 mV | 155 mV |
-| ss | 270 mV | 75 mV | 150 mV |
-| ff | 180 mV | 70 mV | 160 mV |
-| sf | **340 mV** | 160 mV | 90 mV |
-| fs | 140 mV | 200 mV | 295 mV |
+| tt | 130 mV | 70 mV | 145 mV |
+| ss | 185 mV | 70 mV | 135 mV |
+| ff | 105 mV | 70 mV | 155 mV |
+| sf | 240 mV | 155 mV | 100 mV |
+| fs | 105 mV | 200 mV | **295 mV** |
 
 **twin_b sinm**
 
@@ -556,31 +556,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.4 mV | 768.7 mV | 754.3 mV |
-| ss | 738.9 mV | 736.3 mV | 725.5 mV |
-| ff | 813.1 mV | 804.7 mV | 785.2 mV |
-| sf | 864 mV | 860.2 mV | 847.6 mV |
-| fs | 685.9 mV | 679 mV | **662.6 mV** |
+| tt | 773.5 mV | 768.7 mV | 754.3 mV |
+| ss | 739.2 mV | 736.2 mV | 725.5 mV |
+| ff | 813.1 mV | 804.4 mV | 785 mV |
+| sf | 864 mV | 860.4 mV | 847.6 mV |
+| fs | 684.1 mV | 678.7 mV | **661.6 mV** |
 
 **twin_b write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 775.3 mV | 770.5 mV | 754.4 mV |
-| ss | 738.9 mV | 738.1 mV | 725.5 mV |
+| tt | 774 mV | 768.9 mV | 754.3 mV |
+| ss | 739.8 mV | 738.1 mV | 725.5 mV |
 | ff | 813.9 mV | 806.5 mV | 785.2 mV |
-| sf | 865.2 mV | 860.7 mV | 848.1 mV |
-| fs | 686.1 mV | 680.5 mV | **664.4 mV** |
+| sf | 865.8 mV | 860.7 mV | 847.9 mV |
+| fs | 685.9 mV | 680.2 mV | **662.8 mV** |
 
 **twin_b write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.4 mV | 768.7 mV | 754.3 mV |
-| ss | 739.8 mV | 736.3 mV | 725.5 mV |
-| ff | 813.1 mV | 804.7 mV | 785.2 mV |
-| sf | 864 mV | 860.2 mV | 847.6 mV |
-| fs | 685.9 mV | 679 mV | **662.6 mV** |
+| tt | 773.5 mV | 768.7 mV | 754.3 mV |
+| ss | 739.2 mV | 736.2 mV | 725.5 mV |
+| ff | 813.1 mV | 804.4 mV | 785 mV |
+| sf | 864 mV | 860.4 mV | 847.6 mV |
+| fs | 684.1 mV | 678.7 mV | **661.6 mV** |
 
 **twin_b wti**
 
@@ -606,58 +606,58 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 33.63 pA | 36.33 pA | 876.2 pA |
-| ss | 33.37 pA | 34.38 pA | 281.5 pA |
-| ff | 34 pA | 49.42 pA | **3389 pA** |
-| sf | 34.03 pA | 44.08 pA | 1186 pA |
-| fs | 33.27 pA | 40.33 pA | 3227 pA |
+| tt | 0.4421 pA | 2.492 pA | 1015 pA |
+| ss | 0.4708 pA | 0.8512 pA | 419.2 pA |
+| ff | 0.4658 pA | 15.33 pA | **3529 pA** |
+| sf | 0.4764 pA | 9.966 pA | 1325 pA |
+| fs | 0.4413 pA | 6.85 pA | 3365 pA |
 
 **twin_cell leak_q00**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 25.75 pA | 27.53 pA | 801.1 pA |
-| ss | 25.78 pA | 26.12 pA | 254.5 pA |
-| ff | 25.77 pA | 38.1 pA | 3105 pA |
-| sf | 25.78 pA | 33.17 pA | 915.8 pA |
-| fs | **25.75 pA** | 32.12 pA | 3202 pA |
+| tt | **0.4327 pA** | 2.105 pA | 915.1 pA |
+| ss | 0.4624 pA | 0.7763 pA | 365.9 pA |
+| ff | 0.4447 pA | 12.55 pA | 3220 pA |
+| sf | 0.4587 pA | 7.652 pA | 1031 pA |
+| fs | 0.433 pA | 6.778 pA | 3313 pA |
 
 **twin_cell leak_q01**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 33.63 pA | 36.33 pA | 876.2 pA |
-| ss | 33.37 pA | 34.38 pA | 281.5 pA |
-| ff | 34 pA | 49.42 pA | 3389 pA |
-| sf | 34.03 pA | 44.08 pA | 1186 pA |
-| fs | **33.27 pA** | 40.33 pA | 3227 pA |
+| tt | 0.4421 pA | 2.492 pA | 1015 pA |
+| ss | 0.4708 pA | 0.8512 pA | 419.2 pA |
+| ff | 0.4658 pA | 15.33 pA | 3529 pA |
+| sf | 0.4764 pA | 9.966 pA | 1325 pA |
+| fs | **0.4413 pA** | 6.85 pA | 3365 pA |
 
 **twin_cell leak_q10**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 33.63 pA | 36.33 pA | 876.2 pA |
-| ss | 33.37 pA | 34.38 pA | 281.5 pA |
-| ff | 34 pA | 49.42 pA | 3389 pA |
-| sf | 34.03 pA | 44.08 pA | 1186 pA |
-| fs | **33.27 pA** | 40.33 pA | 3227 pA |
+| tt | 0.4421 pA | 2.492 pA | 1015 pA |
+| ss | 0.4708 pA | 0.8512 pA | 419.2 pA |
+| ff | 0.4658 pA | 15.33 pA | 3529 pA |
+| sf | 0.4764 pA | 9.966 pA | 1325 pA |
+| fs | **0.4413 pA** | 6.85 pA | 3365 pA |
 
 **twin_cell leak_q11**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 25.75 pA | 27.77 pA | 859.3 pA |
-| ss | 25.78 pA | 26.14 pA | 270.6 pA |
-| ff | 25.77 pA | 40.55 pA | 3353 pA |
-| sf | 25.78 pA | 35.08 pA | 1138 pA |
-| fs | **25.75 pA** | 32.14 pA | 3217 pA |
+| tt | 0.4334 pA | 2.463 pA | 965.3 pA |
+| ss | 0.4624 pA | 0.8371 pA | 376.6 pA |
+| ff | 0.4575 pA | 15.24 pA | 3459 pA |
+| sf | 0.4674 pA | 9.774 pA | 1244 pA |
+| fs | **0.4329 pA** | 6.837 pA | 3323 pA |
 
 **twin_cell leak_vdd**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 28.2 pA | 30.62 pA | 833.1 pA |
-| ss | 27.94 pA | 28.89 pA | 265.2 pA |
-| ff | 28.55 pA | 42.33 pA | 3230 pA |
-| sf | 28.59 pA | 37.28 pA | 1035 pA |
-| fs | **27.84 pA** | 34.85 pA | 3212 pA |
+| tt | 0.4361 pA | 2.093 pA | 938.8 pA |
+| ss | 0.4654 pA | 0.7746 pA | 371.1 pA |
+| ff | 0.4532 pA | 12.43 pA | 3335 pA |
+| sf | 0.4659 pA | 8.694 pA | 1141 pA |
+| fs | **0.4359 pA** | 6.776 pA | 3318 pA |

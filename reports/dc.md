@@ -22,15 +22,15 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 | twin_b | half_select_snm | 283.3 mV | - | - | info |
 | twin_b | half_select_snm_q0 | 283.3 mV | - | - | info |
 | twin_b | half_select_snm_q1 | 283.3 mV | - | - | info |
-| cell8t | write_trip | 769 mV | >= 300 mV | 300 mV | PASS |
-| cell8t | write_trip_q1to0 | 769 mV | - | - | info |
-| cell8t | write_trip_q0to1 | 770.5 mV | - | - | info |
-| twin_a | write_trip | 768.9 mV | >= 300 mV | 300 mV | PASS |
-| twin_a | write_trip_q1to0 | 768.9 mV | - | - | info |
+| cell8t | write_trip | 768.9 mV | >= 300 mV | 300 mV | PASS |
+| cell8t | write_trip_q1to0 | 768.9 mV | - | - | info |
+| cell8t | write_trip_q0to1 | 769.4 mV | - | - | info |
+| twin_a | write_trip | 768.7 mV | >= 300 mV | 300 mV | PASS |
+| twin_a | write_trip_q1to0 | 768.7 mV | - | - | info |
 | twin_a | write_trip_q0to1 | 770.5 mV | - | - | info |
 | twin_b | write_trip | 768.7 mV | >= 300 mV | 300 mV | PASS |
 | twin_b | write_trip_q1to0 | 768.7 mV | - | - | info |
-| twin_b | write_trip_q0to1 | 770.5 mV | - | - | info |
+| twin_b | write_trip_q0to1 | 768.9 mV | - | - | info |
 | cell8t | svnm | 554.8 mV | - | - | info |
 | cell8t | sinm | 250.9 uA | - | - | info |
 | cell8t | wtv | 939.5 mV | - | - | info |
@@ -46,17 +46,17 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 | twin_b | wtv | 939.5 mV | - | - | info |
 | twin_b | wti | 30.34 uA | - | - | info |
 | twin_b | ncurve_crossings | 3 count | - | - | info |
-| cell8t | cell_leakage | 11.88 pA | <= 100 pA | 100 pA | PASS |
-| cell8t | leak_vdd | 6.057 pA | - | - | info |
-| cell8t | leak_q0 | 11.76 pA | - | - | info |
-| cell8t | leak_q1 | 11.88 pA | - | - | info |
-| twin_cell | cell_leakage | 36.33 pA | <= 100 pA | 100 pA | PASS |
-| twin_cell | leak_vdd | 30.62 pA | - | - | info |
-| twin_cell | leak_q00 | 27.53 pA | - | - | info |
-| twin_cell | leak_q01 | 36.33 pA | - | - | info |
-| twin_cell | leak_q10 | 36.33 pA | - | - | info |
-| twin_cell | leak_q11 | 27.77 pA | - | - | info |
-| cell8t | retention_voltage | 70 mV | <= 600 mV | 600 mV | PASS |
+| cell8t | cell_leakage | 1.031 pA | <= 100 pA | 100 pA | PASS |
+| cell8t | leak_vdd | 0.634 pA | - | - | info |
+| cell8t | leak_q0 | 0.8527 pA | - | - | info |
+| cell8t | leak_q1 | 1.031 pA | - | - | info |
+| twin_cell | cell_leakage | 2.492 pA | <= 100 pA | 100 pA | PASS |
+| twin_cell | leak_vdd | 2.093 pA | - | - | info |
+| twin_cell | leak_q00 | 2.105 pA | - | - | info |
+| twin_cell | leak_q01 | 2.492 pA | - | - | info |
+| twin_cell | leak_q10 | 2.492 pA | - | - | info |
+| twin_cell | leak_q11 | 2.463 pA | - | - | info |
+| cell8t | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
 | twin_a | retention_voltage | 70 mV | <= 600 mV | 600 mV | PASS |
 | twin_b | retention_voltage | 70 mV | <= 600 mV | 600 mV | PASS |
 

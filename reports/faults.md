@@ -4,12 +4,12 @@ Each fault is a variant of the real design (generator parameters or the generate
 
 | block | fault | check expected | caught | evidence |
 |---|---|---|---|---|
-| cell8t | write access shrunk (acc L 0.15 -> 0.60, W/L cut to a quarter) | spec check write_trip >= 300 mV | yes | cell8t fs 125C write_trip=255.6 mV |
-| row8 | transfer devices at minimum width (0.42) | spec check transfer_time <= 2 ns | yes | row8 ss 125C transfer_time=inf ns |
+| cell8t | write access shrunk (acc L 0.15 -> 0.60, W/L cut to a quarter) | spec check write_trip >= 300 mV | yes | cell8t fs 125C write_trip=255.4 mV |
+| row8 | transfer devices at minimum width (0.42) | spec check transfer_time <= 2 ns | yes | row8 ss 27C transfer_time=inf ns; row8 ss 125C transfer_time=inf ns |
 | cell10t | 10T assist switch mis-sized (keeper 1.00/0.50 -> 8.00/0.15) | spec check write_trip >= 300 mV | yes | cell10t fs 125C write_trip=247.5 mV |
-| cell8t | poly_spacing | magic and klayout | yes | magic drc(full): 10 errors (poly.1a x2, poly.2 x6, poly.4 x2) / klayout sky130A_mr: 3 errors (poly.1a x1, poly.2 x2); 161 rule categories ran |
-| cell8t | no_well_tap | magic and lvs | yes | magic drc(full): 4 errors (LU.3 x3, nwell.4 x1) / LVS: cell8t: 1 badnets; cell8t: nets 11 (layout) vs 10 (schematic); Final result: Netlists do not match. |
-| cell8t | read_gate_open | lvs | yes | LVS: cell8t: pins differ ['VDD', 'WBL', 'WBLB', 'RBL', 'VSS', 'WWL', '(no matching pin)'] vs ['VDD', 'WBL', 'WBLB', 'RBL', 'VSS', 'WWL', 'RWL']; Final result: Top level cell failed pin matching. |
+| cell8t | poly_spacing | magic and klayout | yes | magic drc(full): 1 errors (poly.2 x1) / klayout sky130A_mr: 1 errors (poly.2 x1); 161 rule categories ran |
+| cell8t | no_well_tap | magic and lvs | yes | magic drc(full): 5 errors (LU.3 x4, nwell.4 x1) / LVS: cell8t: 1 badnets; cell8t: nets 11 (layout) vs 10 (schematic); Final result: Netlists do not match. |
+| cell8t | read_gate_open | lvs | yes | LVS: cell8t: pins differ ['WBL', 'WBLB', 'RBL', 'VDD', 'VSS', 'WWL', '(no matching pin)'] vs ['WBL', 'WBLB', 'RBL', 'VDD', 'VSS', 'WWL', 'RWL']; Final result: Top level cell failed pin matching. |
 | cell8t | missized | lvs | yes | LVS: cell8t: property error [["sky130_fd_pr__nfet_01v8:6",[["w","0.94"]]],["sky130_fd_pr__nfet_01v8:pd1",[["w","0.84"]]]]; Property errors were found |
 | cell8t | short | lvs | yes | LVS: cell8t: 1 badnets; cell8t: 1 badelements; cell8t: devices [['sky130_fd_pr__nfet_01v8', 5], ['sky130_fd_pr__pfet_01v8', 1]] (layout) vs [['sky130_fd_pr__nfet_01v8', 6], ['sky130_fd_pr__pfet_01v8', 2]] (schematic); cell8t: nets 9 (layout) vs 10 (schematic); cell8t: pins differ ['VDD', 'VSS', 'WWL', 'WBL', 'WBLB', 'RBL', 'RWL', '(no matching pin)'] vs ['(no matching pin)', '(no matching pin)', 'WWL', '(no matching pin)', '(no matching pin)', 'RBL', 'RWL', 'VSS']; Final result: Top level cell failed pin matching. |
 | cell8t | open | lvs | yes | LVS: cell8t: 1 badnets; cell8t: nets 11 (layout) vs 10 (schematic); Final result: Netlists do not match. |

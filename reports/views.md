@@ -14,8 +14,8 @@ Cells: SIZE = tile pitch; block: SIZE = bounding box of its GDS (read by KLayout
 
 | LEF | macro | SIZE read (um) | pins | layout (um) | vs layout and pins doc |
 |---|---|---|---|---|---|
-| cell8t.lef | cell8t | 3.985 x 2.805 | 7 | 3.985 x 2.805 | match |
+| cell8t.lef | cell8t | 7.095 x 1.060 | 7 | 7.095 x 1.060 | match |
 | twin_cell.lef | twin_cell | 4.320 x 7.870 | 14 | 4.320 x 7.870 | match |
-| twin_rf16x8.lef | twin_rf | 54.915 x 176.320 | 103 | 54.915 x 176.320 | match |
+| twin_rf16x8.lef | twin_rf | 55.795 x 180.560 | 103 | 55.795 x 180.560 | match |
 
-The block's outline from layout.block is 52.630 x 176.320 um; its geometry reaches -18.070 .. 36.845 x -25.200 .. 151.120 um (wells and local interconnect of the edge cells past the outline), so the LEF box is the geometry's box.
+The block's outline from layout.block is 53.510 x 180.560 um; its geometry reaches -18.950 .. 36.845 x -27.320 .. 153.240 um (wells and local interconnect of the edge cells past the outline), so the LEF box is the geometry's box.
