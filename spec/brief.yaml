@@ -173,7 +173,7 @@ items:
     unbuilt: "no extraction corners paired with device corners yet (issue 21)"
   independent_figures:
     text: "each reported figure and each Liberty entry type compared with an independent simulation"
-    unbuilt: "only the Liberty read arc is compared with the col16 bench (issue 25)"
+    unbuilt: "only the Liberty read arc is compared, with the block's own read access from the block_timing deck (issue 25)"
   limits_by_count:
     text: "limits by count (steps, iterations, samples), never by seconds"
     tests: [tests/test_brief_rules.py::test_no_limit_by_seconds_and_no_tool_waits_on_input, tests/test_gates_views.py::test_search_needing_exactly_max_rounds_finishes, tests/test_gates_views.py::test_search_needing_one_round_more_raises_naming_it, tests/test_runner.py::test_nonconverging_deck_is_an_error_naming_bench_corner_and_log]
