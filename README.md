@@ -202,6 +202,16 @@ the other 6 nearly idle), 2026-12-16:
   1.2 V Monte Carlo 262 s); the ~380 edge tests add under a minute (the real-tool ones: the inverter's
   DRC at the poly.2 edge and four netgen runs). The same on 6 cores: 19.9 min. The final code (11e0b09) alone
   on cores 0-1: 615 passed, pytest 36.6 min, `.ci/run` 37.0 min, the short sign-off 27 min.
+- with the thin 8T and the benches that see the layout (issue 18, b2b30bb / 320f685), 2026-12-17: 659 passed,
+  pytest 58.0 min, `.ci/run` 58.7 min on cores 0-1 while the sign-off's pattern test and the 1.2 V runs
+  used cores 2-7; the short sign-off 34.6 min (hand 26 s, corners 190, layout 66, extracted 8T DC rows 52,
+  Monte Carlo 921, faults 159, 6T 72, 10T 85, 1.2 V benches 191, 1.2 V Monte Carlo 328 s). New beside it:
+  the Liberty read arc against the block_timing deck (176 s), the layout views re-measured
+  (tests/test_cellview.py). A second clean clone an hour later, alone on the machine, ran the same stages
+  about 1.7x slower (corners 6 min, Monte Carlo 25.5 min): this host's speed varies that much, so the
+  2-core time is at the 60-minute budget and the next issue should trim first: the per-cell view checks
+  of tests/test_cellview.py repeat the layout stage's (signoff.view_diffs), and the block_timing deck of
+  tests/test_liberty.py can run a shorter vector.
 If it grows past 60 minutes, trim `montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C,
 read access and transfer at ss -40 C). The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is
 what made 2 cores enough: before it, the Monte Carlo write trip cost ~17 s of CPU per sample instead of
