@@ -28,9 +28,11 @@ def test_clean_layout_stage_passes(own_folders):
 
 def test_a_drc_error_in_the_3x3_tile_fails_the_layout_stage(own_folders, monkeypatch):
     real = tiling.tile
-    # the tile is built from a cell with poly 0.15 um from a gate: the cell alone is the clean one
-    monkeypatch.setattr(tiling, "tile", lambda lay, nx, ny, out: real(
-        cell8t.build(own_folders / "faulty_cell", fault="poly_spacing"), nx, ny, out))
+    # the tile is built from a cell with poly 0.15 um from a gate: the cell alone is the clean one. Built
+    # once: the stage tiles from several threads at once (tile DRC, strap rows, the layout view), and
+    # rebuilding the faulty cell into one folder from each of them raced.
+    faulty = cell8t.build(own_folders / "faulty_cell", fault="poly_spacing")
+    monkeypatch.setattr(tiling, "tile", lambda lay, nx, ny, out: real(faulty, nx, ny, out))
     verdicts = layout_stage()
     with pytest.raises(AssertionError, match="CI stage 'layout sign-off' FAILED"):
         ci.assert_stage(verdicts, "layout sign-off")
