@@ -208,8 +208,9 @@ the other 6 nearly idle), 2026-12-16:
   Monte Carlo 921, faults 159, 6T 72, 10T 85, 1.2 V benches 191, 1.2 V Monte Carlo 328 s). New beside it:
   the Liberty read arc against the block_timing deck (176 s), the layout views re-measured
   (tests/test_cellview.py). A second clean clone an hour later, alone on the machine, ran the same stages
-  about 1.7x slower (corners 6 min, Monte Carlo 25.5 min): this host's speed varies that much, so the
-  2-core time is at the 60-minute budget and the next issue should trim first: the per-cell view checks
+  about 1.7x slower (corners 6 min, Monte Carlo 25.5 min; `.ci/run` 76.6 min; its one failure, a race in
+  test_ci_stages' tile-DRC test, is fixed in 0186ff6): this host's speed varies that much, so the
+  2-core time is at or past the 60-minute budget and the next issue should trim first: the per-cell view checks
   of tests/test_cellview.py repeat the layout stage's (signoff.view_diffs), and the block_timing deck of
   tests/test_liberty.py can run a shorter vector.
 If it grows past 60 minutes, trim `montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C,
