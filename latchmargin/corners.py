@@ -70,7 +70,11 @@ def run(points, name="corners", vdd: float = spec.NOMINAL_VDD, plan=None) -> lis
     plan: (bench, points, extra) instead of every bench at every point."""
     rows = spec.load(spec.path_for(vdd))
     t0 = time.time()
-    ms = sweep.run_plan(plan or [(b, points, {}) for b in sweep.DC + sweep.TRAN], vdd=vdd)
+    from latchmargin.benches import dc
+    # every bench, and the twin's halves while the other half is copied into or written (dc.TWIN_BUSY)
+    plan = plan or [(b, points, {}) for b in sweep.DC + sweep.TRAN] + \
+        [(b, points, {"blocks": dc.TWIN_BUSY}) for b in ("hold_snm", "half_select")]
+    ms = sweep.run_plan(plan, vdd=vdd)
     wall = time.time() - t0
     results.write(name, [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, vdd=vdd) for m in ms],
                   rows, results.folder_for(vdd))

@@ -114,7 +114,7 @@ def area_table(data: list[dict]) -> list[str]:
         if (d["figure"].startswith("area_") and d["corner"] == "layout" and d["figure"] != "area_per_bit"
                 and not d["figure"].endswith("_hand")):      # hand estimates are in hand_analysis.md
             m = re.match(r"block(\d+)x(\d+)$", d["block"])
-            bits = 2 * int(m[1]) * int(m[2]) if m else 2 if d["block"] == "twin_cell" else 1
+            bits = 2 * int(m[1]) * int(m[2]) if m else 2 if d["block"] in ("twin_cell", "twin6_cell") else 1
             v = float(d["value"])
             lines.append(f"| {d['block']} ({d['figure']}) | {v:.2f} | {bits} | {v / bits:.2f} | our layout, this run |")
     try:

@@ -1,10 +1,12 @@
 """Re-simulation of the DC and transient benches on the extracted cells, beside the schematic figures.
 
 The cells come from the layout step's C (+coupling) extraction (build/layout/extracted.json). Every DC bench
-(hold, half-select, write trip, N-curve, retention, leakage) runs on the 8T at all 15 corners; the twin's
-halves and the transient benches at the five points below. The periphery and the word/bit/transfer lines
-of the transient benches stay as in the schematic benches (the wire RC model of latchmargin/wires.py)
-until the block itself is extracted."""
+(hold, half-select, write trip, N-curve, retention, leakage) runs on the 8T at all 15 corners; the drawn
+twin's halves (twin6_cell, the six-device twin the block layout is still drawn on) and the read and write
+transient benches at the five points below. The twin cell (one transfer pair) is not drawn yet, so it has
+no extracted netlist and the transfer bench is not run here. The periphery and the word/bit lines of the
+transient benches stay as in the schematic benches (the wire RC model of latchmargin/wires.py) until the
+block itself is extracted."""
 from __future__ import annotations
 
 import time
@@ -14,15 +16,16 @@ from latchmargin import REPORTS, corners, results, spec, sweep
 from latchmargin.results import Figure
 
 POINTS = [("tt", 27), ("ss", 125), ("ss", -40), ("fs", 125), ("sf", -40)]
-BENCHES = ["hold_snm", "half_select", "write_trip", "leakage", "retention", "read_access", "transfer",
-           "write_time"]
-TWIN = ("twin_a", "twin_b")
+# no "transfer": the twin cell it runs on is not drawn, so not extracted
+BENCHES = ["hold_snm", "half_select", "write_trip", "leakage", "retention", "read_access", "write_time"]
+TWIN = ("twin6_a", "twin6_b")   # halves of the drawn twin (twin6_cell)
 
 
 def plan(points_8t=corners.ALL_POINTS, points=POINTS) -> list:
-    """(bench, points, extra): the 8T's DC benches at points_8t, the twin's and the transients at points."""
+    """(bench, points, extra): the 8T's DC benches at points_8t; the drawn twin's and the transients at
+    points."""
     out = [(b, points_8t, {"blocks": ("cell8t",)}) for b in sweep.DC]
-    out += [(b, points, {"blocks": ("twin_cell",) if b == "leakage" else TWIN}) for b in sweep.DC
+    out += [(b, points, {"blocks": ("twin6_cell",) if b == "leakage" else TWIN}) for b in sweep.DC
             if b in BENCHES]
     out += [(b, points, {}) for b in sweep.TRAN if b in BENCHES]
     return out

@@ -11,7 +11,12 @@ from latchmargin import REPORTS, cells, results, spec, sweep
 
 # Spec-check faults: (name, sizes mutation, bench, figure, points)
 WRITE_ACCESS_SHRUNK = {"cell8t": {"acc": {"l": 0.60}}}   # acc W/L cut to a quarter (0.84/0.60)
-TRANSFER_MIN_WIDTH = {"twin": {"xfer": {"w": 0.42}, "xfer_en": {"w": 0.42}}}
+# The brief's transfer fault, the transfer devices shrunk to minimum width, cannot be planted: the twin cell's
+# pair is drawn at minimum width (sizes.yaml twin.pass, 0.42 um; why there: a wider pair only adds source
+# disturb, T-line load and area). spec/brief.yaml lists it as not built. What the copy does depend on is its
+# window: the transfer control's delay line cut from 13 to 5 stages ends the window before the pair has
+# opened at every ss temperature (7 stages still copy there), so the copy never happens.
+COPY_WINDOW_CUT = {"xfer_ctl": {"delay": {"stages": 5}}}
 ACCESS_UPSIZED_6T = {"cell6t_p3": {"acc": {"w": 1.26}}}   # pseudo-3-port 6T cell ratio 2 -> 0.67
 # 10T: the VVDD switch's keeper drawn strong (1.00/0.50 -> 8.00/0.15): it beats the collapse path,
 # VVDD stays near VDD during a write and the cell, sized to need its assist, loses its write trip
@@ -76,8 +81,8 @@ def all_faults(layout_rows=None) -> list[Fault]:
     # write trip: typical and its worst corner (fs 125 C, from the corner sweep), on the 8T
     out = [spec_fault("write access shrunk (acc L 0.15 -> 0.60, W/L cut to a quarter)", WRITE_ACCESS_SHRUNK, "write_trip", "write_trip",
                       rows, points=[("tt", 27), ("fs", 125)], extra={"blocks": ("cell8t",)}),
-           spec_fault("transfer devices at minimum width (0.42)", TRANSFER_MIN_WIDTH, "transfer",
-                      "transfer_time", rows)]
+           spec_fault("copy window cut (transfer control's delay line 13 -> 5 stages)", COPY_WINDOW_CUT,
+                      "transfer", "transfer_time", rows)]
     out.append(assist_switch_fault())
     from latchmargin.layout import signoff
     for f in (layout_rows if layout_rows is not None else signoff.faults()):

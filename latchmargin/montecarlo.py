@@ -31,18 +31,19 @@ CI_PLAN = [
     ("write_trip", [("tt", 27), ("fs", 125), ("fs", -40)], {}),     # worst: fs 125, then fs -40
     ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {"blocks": ("cell8t",), "top": 0.65}),   # sf -40, fs 125
     ("read_access", [("tt", 27), ("ss", 125), ("ss", -40)], {}),    # worst: ss 125 (the spec corner), ss -40
-    ("transfer", [("ss", 125), ("ss", -40)], {}),                   # the two spec corners
+    # the copy: typical, its slowest (ss 125) and the least source margin (sf 125, the corner sweep)
+    ("transfer", [("tt", 27), ("ss", 125), ("sf", 125)], {}),
     ("write_time", [("ss", 125)], {}),      # per sample: the write completes (write_ok), where tran runs it
 ]
 # make mc / mc1000 / signoff (FULL_PLAN): the DC margins at all six DC_POINTS, retention on every block,
-# and the second and third transfer corners.
+# and the transfer's further spec corner (ss -40).
 FULL_PLAN = [
     ("hold_snm", DC_POINTS, {}),
     ("half_select", DC_POINTS, {}),
     ("write_trip", DC_POINTS, {}),
     ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {"top": 0.65}),
     ("read_access", [("tt", 27), ("ss", 125)], {}),
-    ("transfer", [("tt", 27), ("ss", 125), ("ss", -40)], {}),
+    ("transfer", [("tt", 27), ("ss", 125), ("ss", -40), ("sf", 125)], {}),
     ("write_time", [("tt", 27), ("ss", 125)], {}),
 ]
 K_SIGMA = 3.0
@@ -104,7 +105,7 @@ def _plots(stats, tag):
         by_fig[(s["block"], s["figure"])].append(s)
     for (block, fig), ss in by_fig.items():
         if fig.endswith("_ok") or fig not in ("hold_snm", "half_select_snm", "write_trip", "read_access",
-                                              "transfer_time", "retention_voltage"):
+                                              "transfer_time", "source_margin", "retention_voltage"):
             continue
         fig_, ax = plt.subplots(figsize=(4.2, 2.8), dpi=80)
         for s in ss:

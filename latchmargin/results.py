@@ -45,11 +45,14 @@ class Measured:
 
 
 # Functional figures, judged wherever they are measured (no spec row: the cell must work), by one rule for
-# every step: a half-selected cell keeps its data (SNM > 0, strictly: 0 is the flip point); a read, write or
+# every step: a half-selected cell keeps its data (SNM > 0, strictly: 0 is the flip point), so does a transfer's
+# source (source_margin > 0: its high node stayed above its low node throughout the copy; copy_hold_snm and
+# copy_half_select_snm > 0: its butterfly during the copy has both lobes); a read, write or
 # transfer did what it should (*_ok = 1); a transfer left its source unchanged (*_unchanged = 1); column
 # mates kept their data (*_retained = 1); a planted fault was caught (*_caught = 1); a count of wrong bits
 # or rule errors is zero (*_errors = 0). NaN (no figure) always fails.
-FUNCTIONAL_MIN = {"half_select_snm": 0.0}
+FUNCTIONAL_MIN = {"half_select_snm": 0.0, "source_margin": 0.0, "copy_hold_snm": 0.0,
+                  "copy_half_select_snm": 0.0}
 FUNCTIONAL_ONE = ("_ok", "_unchanged", "_retained", "_caught")
 FUNCTIONAL_ZERO = ("_errors",)
 

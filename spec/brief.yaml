@@ -16,7 +16,7 @@
 # is missing and is not named here, and on a row named here that now passes (delete it, so this file stays
 # true).
 known_misses:
-  twin_rf.yaml:area_twin: "34.0 um2 against 20: six transfer devices in a row of their own (issues 19 and 20: one transfer pair, thin halves)"
+  twin_rf.yaml:area_twin: "34.0 um2 against 20: measured on the drawn six-device twin (twin6_cell), the cell the block layout still uses; the twin cell (one transfer pair) is not drawn yet (issue 20)"
   twin_rf_1v2.yaml:area_twin: "the 1.8 V layout row: as twin_rf.yaml:area_twin"
   cell10t.yaml:area_10t: "13.27 um2 against the 8T's 9: drawn in the 8T's row style (issue 27)"
 
@@ -27,7 +27,12 @@ items:
     tests: [tests/test_dc_benches.py::test_clean_cell_passes_its_dc_rows_at_tt_27, tests/test_layout_signoff.py::test_cell8t_signoff_clean, tests/test_brief_rules.py::test_cells_use_only_the_logic_devices]
   twin_cell:
     text: "twin cell = two 8T halves with a transfer device pair"
-    unbuilt: "ours joins the halves with six transfer devices (two three-device stacks, latchmargin/cells/twin_cell.spice.j2), not one pair (issue 19 the circuit, issue 20 its layout)"
+    tests: [tests/test_tran_benches.py::test_the_twin_cell_is_two_8t_halves_and_one_transfer_pair, tests/test_tran_benches.py::test_nominal_transfer_passes_both_directions_and_the_source_is_unchanged, tests/test_pattern.py::test_pattern_passes_on_the_trimmed_block]
+    rows: [twin_rf.yaml:transfer_time]
+    measured: [row8/source_margin, twin_a/hold_snm, twin_b/hold_snm, twin_a_copy/copy_hold_snm, twin_b_copy/copy_hold_snm, twin_a_copy/copy_half_select_snm, twin_b_copy/copy_half_select_snm, twin_a_bwrite/hold_snm, twin_b_awrite/hold_snm, twin_a_bwrite/half_select_snm, twin_b_awrite/half_select_snm]
+  twin_cell_laid_out:
+    text: "the twin cell (one transfer pair) drawn, and the block laid out on it"
+    unbuilt: "the layout, its LVS and the block's extracted tests still use the six-device twin (twin6_cell, latchmargin/cells/twin6_cell.spice.j2): the twin cell is drawn by issue 20, the block relaid on it by issue 22"
   twin_rf:
     text: "twin register file: two files, each read and written by its own processor, each able to copy into the other in one clock phase"
     tests: [tests/test_pattern.py::test_pattern_passes_on_the_trimmed_block, tests/test_pattern.py::test_pattern_passes_on_the_extracted_block]
@@ -121,6 +126,9 @@ items:
   faults:
     text: "planted faults prove the checks can fail"
     faults: all
+  fault_transfer_min_width:
+    text: "the brief's fault: transfer devices shrunk to minimum width push the transfer time past 2 ns or fail the copy"
+    unbuilt: "cannot be planted: the twin cell's transfer pair is drawn at minimum width (0.42 um, sizes.yaml twin.pass: a wider pair only adds source disturb, T-line load and area) and the copy's time is the transfer control's (reports/tran.md width sweep); the copy-window fault (latchmargin/faults.py COPY_WINDOW_CUT) is what the transfer check is shown to catch"
 
   # ---- views -----------------------------------------------------------------------------------------
   view_symbol: {text: "xschem symbols", tests: [tests/test_views_symbol.py]}

@@ -8,7 +8,7 @@ from latchmargin import ROOT, corners, spec, sweep, tech
 from latchmargin.benches import pattern
 from latchmargin.layout import lvs
 
-SIGNED_OFF_CELLS = ("cell8t", "twin_cell", "cell10t", "cell6t_p3")
+SIGNED_OFF_CELLS = ("cell8t", "twin_cell", "twin6_cell", "cell10t", "cell6t_p3")
 # SPICE element letters that are ideal or behavioural: controlled sources, arbitrary (B) sources, ideal
 # switches, independent sources (stimulus belongs at a block's pins, in the bench), XSPICE models
 IDEAL = set("EGFHBSWVIA")

@@ -73,7 +73,7 @@ def test_every_brief_row_is_printed_beside_the_brief_figure(signoff):
 
 
 def test_layout_clean_in_drc_and_lvs(signoff):
-    for cell in ("cell8t", "twin_cell", "cell10t"):
+    for cell in ("cell8t", "twin6_cell", "cell10t"):
         rows = {d["figure"]: float(d["value"]) for d in signoff["rows"] if d["block"] == cell
                 and d["netlist"] == "layout"}
         for fig in ("drc_magic_errors", "drc_klayout_errors", "drc_tile3x3_magic_errors",
@@ -96,4 +96,4 @@ def test_every_miss_is_a_known_miss_and_listed(signoff):
     assert unmet.unexpected(status, brief) == []
     keys = {ln.key for ln in lines}
     assert set(brief["known_misses"]) <= keys
-    assert {"twin_rf.yaml:area_twin", "cell10t.yaml:area_10t", "twin_cell"} <= keys
+    assert {"twin_rf.yaml:area_twin", "cell10t.yaml:area_10t", "twin_cell_laid_out", "fault_transfer_min_width"} <= keys

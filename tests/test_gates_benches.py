@@ -215,19 +215,26 @@ def test_read1_ok_is_strictly_below_half_vdd(v_sout, ok):
 
 # ---- transfer (G21) -----------------------------------------------------------------------------------
 
-def xfer_measures(data, dst=None, src=None, t_q=1.0e-9, t_qb=1.1e-9, t_in=0.1e-9):
-    """Every node at its rail for `data` copied A -> B; dst / src: (hi, lo) of the far cell's B / A pair."""
-    m = {"t_in": t_in, "t_q": t_q, "t_qb": t_qb}
+ENDS = [f"{n}{k}" for k in transfer.TIMED for n in ("t_q", "t_qb")] + ["t_rail"]
+
+
+def xfer_measures(data, dst=None, src=None, t_in=0.1e-9, margins=None, **times):
+    """Every node at its rail for `data` copied A -> B; dst / src: (hi, lo) of the far cell's B / A pair;
+    times: the timed crossings (t_q7, t_qb8, t_rail, ...; default 1.0 ns for t_q8, 0.9 ns for the rest);
+    margins: the per-cell source margins (default 1.5 V each)."""
+    m = {"t_in": t_in, **{e: 0.9e-9 for e in ENDS}, "t_q%d" % transfer.BITS: 1.0e-9, **times}
     for k in range(1, transfer.BITS + 1):
         for f, pair in (("b", dst), ("a", src)):
             hi, lo = pair if pair and k == transfer.BITS else (VDD, 0.0)
             m[f"f{k}_q_{f}"], m[f"f{k}_qb_{f}"] = (hi, lo) if data else (lo, hi)
+        m[f"m{k}"] = (margins or [1.5] * transfer.BITS)[k - 1]
     return m
 
 
-def xfer_job(data):
-    return runner.Job("transfer", transfer.TEMPLATE, {"data": data, "direction": "a2b", "netlist": "schematic"},
-                      vdd=VDD)
+def xfer_job(data, direction="a2b"):
+    return runner.Job("transfer", transfer.TEMPLATE, {"data": [data] * transfer.BITS, "direction": direction,
+                                                      "netlist": "schematic", "bits": transfer.BITS,
+                                                      "timed": transfer.TIMED}, vdd=VDD)
 
 
 HI, LO = 0.9 * VDD, 0.1 * VDD
@@ -238,9 +245,9 @@ HI, LO = 0.9 * VDD, 0.1 * VDD
     ((HI + UV, LO - UV), True), ((HI - UV, 0.0), False), ((HI, 0.0), False),
     ((VDD, LO + UV), False), ((VDD, LO), False), ((math.nan, 0.0), False)])
 def test_transfer_destination_must_reach_90_and_10_percent(data, pair, held):
-    t, ok, unchanged = transfer._one(xfer_job(data), xfer_measures(data, dst=pair))
+    t, ok, unchanged, _ = transfer._one(xfer_job(data), xfer_measures(data, dst=pair))
     assert ok is held and unchanged
-    assert t == (pytest.approx(1.0e-9) if held else math.inf)
+    assert t == (pytest.approx(0.9e-9) if held else math.inf)
     assert ROWS["transfer_time"].passes(t) is held
 
 
@@ -248,32 +255,64 @@ def test_transfer_destination_must_reach_90_and_10_percent(data, pair, held):
 @pytest.mark.parametrize("pair, held", [((HI + UV, LO - UV), True), ((HI - UV, 0.0), False),
                                         ((VDD, LO + UV), False)])
 def test_transfer_source_unchanged_uses_the_same_window(data, pair, held):
-    _, ok, unchanged = transfer._one(xfer_job(data), xfer_measures(data, src=pair))
+    _, ok, unchanged, _ = transfer._one(xfer_job(data), xfer_measures(data, src=pair))
     assert ok and unchanged is held
 
 
-@pytest.mark.parametrize("which", ["t_q", "t_qb"])
+@pytest.mark.parametrize("which", ENDS)
 def test_transfer_time_nan_is_not_copied(which):
-    """A crossing printed empty (NaN) is a copy that never came: +inf, transfer_ok 0, whichever edge."""
-    t, ok, _ = transfer._one(xfer_job(1), xfer_measures(1, **{which: math.nan}))
+    """A crossing printed empty (NaN) is a copy that never came: +inf, transfer_ok 0, whichever edge of
+    either timed cell, or the destination's rail."""
+    t, ok, _, _ = transfer._one(xfer_job(1), xfer_measures(1, **{which: math.nan}))
     assert (t, ok) == (math.inf, False)
     figs = {m.figure: m.value for m in transfer.reduce([result(xfer_job(1), xfer_measures(1, **{which: math.nan}))])}
     assert figs["transfer_time"] == math.inf and figs["transfer_ok"] == 0.0
     assert results.fails(Measured("row8", "transfer_ok", "bool", figs["transfer_ok"]), ROWS)
 
 
-def test_transfer_time_never_printed_is_a_sim_error():
+@pytest.mark.parametrize("which", ENDS)
+def test_transfer_time_never_printed_is_a_sim_error(which):
     m = xfer_measures(1)
-    del m["t_qb"]
-    with pytest.raises(runner.SimError, match="t_qb not printed"):
+    del m[which]
+    with pytest.raises(runner.SimError, match=f"{which} not printed"):
         transfer.reduce([result(xfer_job(1), m)])
 
 
-def test_transfer_time_row_at_its_limit_passes_and_one_ps_past_fails():
+@pytest.mark.parametrize("which", ENDS)
+def test_transfer_time_row_at_its_limit_passes_and_one_ps_past_fails(which):
+    """Each timed event alone decides when it is the last (the others well inside): the limit passes, one
+    ps past it fails."""
     lim = ROWS["transfer_time"].limit
     for t, ok in ((lim, True), (lim + PS, False)):
-        got, copied, _ = transfer._one(xfer_job(1), xfer_measures(1, t_q=t, t_qb=0.5e-9, t_in=0.0))
-        assert copied and ROWS["transfer_time"].passes(got) is ok, (t, got)
+        times = {e: 0.5e-9 for e in ENDS}
+        times[which] = t
+        got, copied, _, _ = transfer._one(xfer_job(1), xfer_measures(1, t_in=0.0, **times))
+        assert copied and ROWS["transfer_time"].passes(got) is ok, (which, t, got)
+
+
+@pytest.mark.parametrize("margin, ok", [(UV, True), (0.0, False), (-UV, False), (math.nan, False)])
+@pytest.mark.parametrize("cell", [1, transfer.BITS])
+def test_source_margin_is_the_least_cell_and_must_stay_above_zero(margin, ok, cell):
+    """One cell's margin at, just above or below 0 (or NaN) while the others hold 1.5 V: that cell decides."""
+    ms = [1.5] * transfer.BITS
+    ms[cell - 1] = margin
+    _, _, _, got = transfer._one(xfer_job(1), xfer_measures(1, margins=ms))
+    assert (got == margin) if margin == margin else (got != got)
+    assert results.fails(Measured("row8", "source_margin", "V", got), ROWS) is (not ok)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 1.2), (1.2, 0.4)])
+def test_reduce_takes_the_least_margin_and_the_latest_time_of_both_directions(first, second):
+    """Unequal figures from the two directions, in both orders: the worst is reported (min margin, max
+    time), never the better one."""
+    a = result(xfer_job(1, "a2b"), xfer_measures(1, margins=[first] * transfer.BITS, t_in=0.0,
+                                                  t_rail=first * 1e-9))
+    b = result(xfer_job(1, "b2a"), xfer_measures(1, margins=[second] * transfer.BITS, t_in=0.0,
+                                                  t_rail=second * 1e-9))
+    figs = {m.figure: m.value for m in transfer.reduce([a, b])}
+    assert figs["source_margin"] == min(first, second)
+    assert figs["transfer_time"] == pytest.approx(max(first, second) * 1e-9)
+    assert figs["transfer_time_a2b"] == pytest.approx(max(first * 1e-9, 1.0e-9))
 
 
 # ---- write (G22) --------------------------------------------------------------------------------------

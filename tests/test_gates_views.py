@@ -486,7 +486,7 @@ def test_openroad_nonzero_exit_fails():
 # ---- G69 symbols: the netlisted instance's nodes are the subckt's pins, in order, and its name ----
 
 SUBCKTS = [("cell8t", ["WWL_A", "RWL_A", "WBL_A", "WBLB_A", "RBL_A", "VDD", "VSS"]),
-           ("twin_cell", ["WWL_A", "RWL_A", "WWL_B", "RWL_B", "TA2B", "TB2A", "VDD", "VSS"])]
+           ("twin_cell", ["WWL_A", "RWL_A", "WWL_B", "RWL_B", "T", "VSSA", "VSSB", "VDD", "VSS"])]
 SYMS = ["cell8t.sym", "twin_cell.sym"]
 
 

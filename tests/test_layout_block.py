@@ -1,7 +1,8 @@
 """The twin register file block laid out whole (latchmargin/layout/block.py), in its 4x4 CI form: DRC clean
 in both tools, flat LVS with properties and pins against pattern.block_netlist(4, 4), a read gate opened in
 one cell caught by that LVS, and the extracted block (pins in order, devices as the schematic's, simulates).
-The 16x8 sign-off is the `block` step. Also the driver chains one by one against the block netlist."""
+The 16x8 sign-off is the `block` step. Also the driver chains one by one against the block netlist. The
+block is drawn on the six-device twin, so its netlist is pattern's twin="twin6_cell" form (block.TWIN)."""
 import pytest
 
 from latchmargin import BUILD, cells
@@ -109,8 +110,8 @@ def block_spice():
     d = BUILD / "test_layout_block" / "periphery"
     d.mkdir(parents=True, exist_ok=True)
     path = d / "twin_rf_block.spice"
-    path.write_text(pattern.block_netlist(16, 8, wires_on=False))
-    return path, pattern.block_params(16, 8, wires_on=False)["blk"]
+    path.write_text(pattern.block_netlist(16, 8, wires_on=False, twin="twin6_cell"))
+    return path, pattern.block_params(16, 8, wires_on=False, twin="twin6_cell")["blk"]
 
 
 @pytest.mark.parametrize("name", sorted(CHAINS))
@@ -127,10 +128,10 @@ def test_driver_chain_drc_and_lvs(name, block_spice):
 def test_the_idle_op_starts_every_twin_cell_holding_data():
     """held_state: a .nodeset per storage node of every twin cell in an extracted block (Q low, QB high),
     so the op does not settle on the latch's metastable solution."""
-    text = ("X1 arr/twin_cell_0.Q_A arr/twin_cell_0.QB_A VSS VSS n\n"
-            "X2 arr/twin_cell_1.QB_B arr/twin_cell_1.Q_A VDD VDD p\nX3 a b c d n\n")
+    text = ("X1 arr/twin6_cell_0.Q_A arr/twin6_cell_0.QB_A VSS VSS n\n"
+            "X2 arr/twin6_cell_1.QB_B arr/twin6_cell_1.Q_A VDD VDD p\nX3 a b c d n\n")
     got = block.held_state(text)
-    assert got == {f"arr/twin_cell_{k}.{n}": v for k in (0, 1) for n, v in
+    assert got == {f"arr/twin6_cell_{k}.{n}": v for k in (0, 1) for n, v in
                    (("Q_A", 0.0), ("QB_A", 1.8), ("Q_B", 0.0), ("QB_B", 1.8))}
     assert block.held_state("X3 a b c d n\n") == {}
 
@@ -139,7 +140,7 @@ def test_the_idle_op_starts_every_twin_cell_holding_data():
 def test_write_driver_chain_fits_the_column(rows, folded):
     """The write driver is sized for its bitline (rows x the drawn pitch): on 16 rows its 2.0 um fingers
     make a chain wider than the column, so fit_rows draws fewer, taller fingers; on 4 rows it keeps 2.0."""
-    stages = pattern.block_params(rows, 8)["blk"]["wd_stages"]
+    stages = pattern.block_params(rows, 8, twin="twin6_cell")["blk"]["wd_stages"]
     w = twin_rf.cell_geometry(cells.nominal())["w"]
     edge = w - block.LI_SPACE / 2
     g = block.fit_rows(stages, 2.0, 0.2, w)

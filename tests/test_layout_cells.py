@@ -9,17 +9,17 @@ from latchmargin.layout import cell8t, drc, extract, magic, tiling
 
 
 CELLS = {"cell8t": (cell8t, ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"], 9.0)}
-try:
-    from latchmargin.layout import twin_cell
-    CELLS["twin_cell"] = (twin_cell, ["WBL_A", "WBLB_A", "RBL_A", "WWL_A", "RWL_A", "WBL_B", "WBLB_B",
-                                      "RBL_B", "WWL_B", "RWL_B", "TA2B", "TB2A", "VDD", "VSS"], 20.0)
+try:                         # the six-device twin, the drawn twin (the twin cell is not drawn yet)
+    from latchmargin.layout import twin6_cell
+    CELLS["twin6_cell"] = (twin6_cell, ["WBL_A", "WBLB_A", "RBL_A", "WWL_A", "RWL_A", "WBL_B", "WBLB_B",
+                                        "RBL_B", "WWL_B", "RWL_B", "TA2B", "TB2A", "VDD", "VSS"], 20.0)
 except ImportError:          # twin layout not written yet
     pass
 
 
 # internal nets named by non-port labels: the SPICE templates' node names
 INTERNAL = {"cell8t": ["Q", "QB", "RS"],
-            "twin_cell": ["Q_A", "QB_A", "RS_A", "Q_B", "QB_B", "RS_B", "XA2B", "XB2A"]}
+            "twin6_cell": ["Q_A", "QB_A", "RS_A", "Q_B", "QB_B", "RS_B", "XA2B", "XB2A"]}
 
 
 def out(*parts):

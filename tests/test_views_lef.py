@@ -5,7 +5,7 @@ import re
 import pytest
 
 from latchmargin.benches import pattern
-from latchmargin.layout import cell8t, twin_cell, twin_rf
+from latchmargin.layout import cell8t, twin6_cell, twin_rf
 from latchmargin.views import lef, symbol
 
 BLOCK_STEM = f"twin_rf{pattern.FULL[0]}x{pattern.FULL[1]}"
@@ -13,11 +13,11 @@ BLOCK_STEM = f"twin_rf{pattern.FULL[0]}x{pattern.FULL[1]}"
 
 @pytest.fixture(scope="module")
 def cells(tmp_path_factory):
-    """(lef written here, layout, view) of cell8t and twin_cell."""
+    """(lef written here, layout, view) of the drawn cells with a LEF: cell8t and twin6_cell."""
     d = tmp_path_factory.mktemp("lef_cells")
-    views = {v.subckt: v for v in symbol.views()}
+    views = {v.subckt: v for v in lef.cell_views()}
     out = []
-    for mod in (cell8t, twin_cell):
+    for mod in (cell8t, twin6_cell):
         lay = mod.build(d / mod.__name__.rsplit(".", 1)[1])
         v = views[lay.name]
         out.append((lef.write_view(lay, v, d / f"{v.stem}.lef", "-toplayer", lay.pitch_um), lay, v))

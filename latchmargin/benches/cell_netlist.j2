@@ -1,11 +1,16 @@
 {# The device under test, shared by the benches.
 
-   cell_netlist(cell): the subckt definition of "cell8t", "cell6t_p3" or "twin_cell": the schematic template, or, when
-   the job params carry extracted={"cell8t": path, "twin_cell": path}, an .include of the extracted netlist
-   (same subckt name and pins).
+   cell_netlist(cell): the subckt definition of "cell8t", "cell6t_p3", "twin_cell" or "twin6_cell" (the
+   six-device twin the block layout is still drawn on): the schematic template, or, when the job params
+   carry extracted={"cell8t": path, "twin6_cell": path}, an .include of the extracted netlist (same subckt
+   name and pins).
    dut(block, inst): one instance wired as a bench sees it: the block's ports on nodes
-   wbl wblb rbl wwl rwl (each + sfx), supply on vdd (+ sfx). For twin_a / twin_b the other half idles
-   (word lines off, bitlines at vdd) and both transfer enables are low.
+   wbl wblb rbl wwl rwl (each + sfx), supply on vdd (+ sfx). For twin_a / twin_b (the twin cell) the other
+   half idles (word lines off, bitlines at vdd), T is low and both core ground rails are at 0 V, as the
+   transfer control holds them outside a copy; twin_a_copy / twin_b_copy: that half as the source of a copy
+   into the other (T on, the other half's rail at VDD); twin_a_bwrite / twin_b_awrite: that half while the
+   other half's cell is written (its write word line on, its bitlines driven to write a 0, T off);
+   twin6_a / twin6_b: the halves of the six-device twin (both transfer enables low).
    node(block, inst, n): hierarchical name of internal node n ("q" / "qb") of the block's storage core;
    other(...): the same node in the idle half of a twin cell.
 
@@ -24,7 +29,7 @@
 {% endif %}
 {% endmacro %}
 
-{% macro subckt_of(block) %}{{ "cell10t" if block.startswith("cell10t") else block if block in ("cell8t", "cell6t_p3") else "twin_cell" }}{% endmacro %}
+{% macro subckt_of(block) %}{{ "cell10t" if block.startswith("cell10t") else block if block in ("cell8t", "cell6t_p3") else "twin6_cell" if block.startswith("twin6") else "twin_cell" }}{% endmacro %}
 
 {% macro sfxd(net, sfx) %}{{ net if net == "0" else net ~ sfx }}{% endmacro %}
 
@@ -50,13 +55,30 @@ X{{inst}} wbl{{sfx}} wblb{{sfx}} wwl{{sfx}} wwl{{sfx}} vdd{{sfx}} 0 cell6t_p3
 X{{inst}}sw {{ sfxd(wa, sfx) }} {{v}} vdd{{sfx}} 0 vvdd_switch
 X{{inst}} wbl{{sfx}} {{ sfxd(wblb, sfx) }} rbl{{sfx}} {{ sfxd(wwl, sfx) }} {{ sfxd(wcol, sfx) }} rwl{{sfx}} {{v}} vdd{{sfx}} 0 cell10t
 {% elif block == "twin_a" %}
-X{{inst}} {{p}} {{idle}} 0 0 vdd{{sfx}} 0 twin_cell
+X{{inst}} {{p}} {{idle}} 0 0 0 vdd{{sfx}} 0 twin_cell
 {% elif block == "twin_b" %}
-X{{inst}} {{idle}} {{p}} 0 0 vdd{{sfx}} 0 twin_cell
+X{{inst}} {{idle}} {{p}} 0 0 0 vdd{{sfx}} 0 twin_cell
+{% elif block == "twin_a_copy" %}
+{# file A is the source of a copy A->B: T on, B's core ground rail raised to VDD, B's ports idle #}
+X{{inst}} {{p}} {{idle}} vdd{{sfx}} 0 vdd{{sfx}} vdd{{sfx}} 0 twin_cell
+{% elif block == "twin_b_copy" %}
+X{{inst}} {{idle}} {{p}} vdd{{sfx}} vdd{{sfx}} 0 vdd{{sfx}} 0 twin_cell
+{% elif block == "twin_a_bwrite" %}
+{# file A while file B's cell is written to 0: B's write word line on, WBL_B low, WBLB_B high; T off #}
+X{{inst}} {{p}} 0 vdd{{sfx}} vdd{{sfx}} vdd{{sfx}} 0 0 0 0 vdd{{sfx}} 0 twin_cell
+{% elif block == "twin_b_awrite" %}
+X{{inst}} 0 vdd{{sfx}} vdd{{sfx}} vdd{{sfx}} 0 {{p}} 0 0 0 vdd{{sfx}} 0 twin_cell
+{% elif block == "twin6_a" %}
+X{{inst}} {{p}} {{idle}} 0 0 vdd{{sfx}} 0 twin6_cell
+{% elif block == "twin6_b" %}
+X{{inst}} {{idle}} {{p}} 0 0 vdd{{sfx}} 0 twin6_cell
 {% else %}
 {{ raise_unknown_block[block] }}
 {% endif %}
 {% endmacro %}
 
-{% macro node(block, inst, n) %}x{{inst}}.{{n}}{{ "" if block.startswith("cell10t") else {"cell8t": "", "cell6t_p3": "", "twin_a": "_a", "twin_b": "_b"}[block] }}{% endmacro %}
-{% macro other(block, inst, n) %}x{{inst}}.{{n}}{{ {"twin_a": "_b", "twin_b": "_a"}[block] }}{% endmacro %}
+{# the half of the twin each twin block tests #}
+{% set HALF = {"twin_a": "a", "twin_b": "b", "twin6_a": "a", "twin6_b": "b", "twin_a_copy": "a", "twin_b_copy": "b",
+               "twin_a_bwrite": "a", "twin_b_awrite": "b"} %}
+{% macro node(block, inst, n) %}x{{inst}}.{{n}}{{ "_" ~ HALF[block] if block in HALF else "" }}{% endmacro %}
+{% macro other(block, inst, n) %}x{{inst}}.{{n}}_{{ {"a": "b", "b": "a"}[HALF[block]] }}{% endmacro %}

@@ -2,6 +2,9 @@
 
 Figures per block: `hold_snm` (smaller lobe, spec row), `hold_snm_q0` / `hold_snm_q1` (the lobe of the
 state Q=0 / Q=1, info). half_select and retention reuse this deck and `curves`/`snm`.
+A twin half that is the source of a copy (blocks twin_a_copy / twin_b_copy, dc.TWIN_BUSY) reports its
+butterfly as `copy_hold_snm` / `copy_half_select_snm`: a copy is an operation, not the hold the spec row
+defines (word lines off, cell idle), so it is judged as a functional figure (> 0: the source keeps its data).
 """
 from __future__ import annotations
 
@@ -45,11 +48,12 @@ def lobes_figures(results, name):
     out = []
     for r in results:
         j = r.job
+        fig = "copy_" + name if j.params["block"].endswith("_copy") else name
         for k in dc.samples_of(j):
             q0, q1, _ = snm(j, k)[j.params["vdds"][0]]
-            out += [dc.measured(j, name, "V", min(q0, q1), k),
-                    dc.measured(j, f"{name}_q0", "V", q0, k),
-                    dc.measured(j, f"{name}_q1", "V", q1, k)]
+            out += [dc.measured(j, fig, "V", min(q0, q1), k),
+                    dc.measured(j, f"{fig}_q0", "V", q0, k),
+                    dc.measured(j, f"{fig}_q1", "V", q1, k)]
     return out
 
 

@@ -26,7 +26,7 @@ Rfqb fqb {{ node(block, "c", "qb") }} 1e15
 * deliberate skew: extra pull-up beside pu1 (output Q, input QB)
 Xskew {{ node(block, "c", "q") }} {{ node(block, "c", "qb") }} vdd vdd {{pfet}} w={{pu1_extra_w}} l={{sizes.cell8t.pu.l}}
 {% endif %}
-{% if block in ("twin_a", "twin_b") %}
+{% if block in ("twin_a", "twin_b", "twin6_a", "twin6_b") %}
 * the idle half of the twin holds a 1
 .nodeset v({{ other(block, "c", "q") }})={vdd} v({{ other(block, "c", "qb") }})=0
 {% endif %}

@@ -17,7 +17,7 @@ Vrbl{{sfx}} rbl{{sfx}} 0 {vdd}
 Vwwl{{sfx}} wwl{{sfx}} 0 0
 Vrwl{{sfx}} rwl{{sfx}} 0 0
 .nodeset v({{ node(block, "c" ~ sfx, "q") }})={{ qv * vdd }} v({{ node(block, "c" ~ sfx, "qb") }})={{ (1 - qv) * vdd }}
-{% if block in ("twin_a", "twin_b") %}
+{% if block in ("twin_a", "twin_b", "twin6_a", "twin6_b") %}
 .nodeset v({{ other(block, "c" ~ sfx, "q") }})={{ ov * vdd }} v({{ other(block, "c" ~ sfx, "qb") }})={{ (1 - ov) * vdd }}
 {% endif %}
 {% endfor %}
@@ -31,7 +31,7 @@ echo "LM ileak{{sfx}}=$&ileak{{sfx}}"
 echo "LM ivdd{{sfx}}=$&ivdd{{sfx}}"
 let vq{{sfx}} = v({{ node(block, "c" ~ sfx, "q") }})
 echo "LM q{{sfx}}=$&vq{{sfx}}"
-{% if block in ("twin_a", "twin_b") %}
+{% if block in ("twin_a", "twin_b", "twin6_a", "twin6_b") %}
 let vo{{sfx}} = v({{ other(block, "c" ~ sfx, "q") }})
 echo "LM o{{sfx}}=$&vo{{sfx}}"
 {% endif %}

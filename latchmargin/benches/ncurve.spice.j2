@@ -14,7 +14,7 @@ Vrbl rbl 0 {vdd}
 Vwwl wwl 0 {vdd}
 Vrwl rwl 0 0
 Vn {{ node(block, "c", "q") }} 0 0
-{% if block in ("twin_a", "twin_b") %}
+{% if block in ("twin_a", "twin_b", "twin6_a", "twin6_b") %}
 .nodeset v({{ other(block, "c", "q") }})={vdd} v({{ other(block, "c", "qb") }})=0
 {% endif %}
 {% endblock %}

@@ -30,40 +30,55 @@ T_EDGE = 0.1e-9
 NAND = {"wn": 0.84, "wp": 0.84}   # 2-high nfet stack at twice the minimum width: as strong as the 0.42 inverter
 
 
-def block_params(rows: int, cols: int, sizes: dict | None = None, wires_on: bool = True) -> dict:
+TWINS = ("twin_cell", "twin6_cell")   # the twin cell, and the six-device twin the block layout is drawn on
+
+
+def block_params(rows: int, cols: int, sizes: dict | None = None, wires_on: bool = True,
+                 twin: str = "twin_cell") -> dict:
     """Driver stages (logical effort, as the transient benches size them) and line wires of the block.
-    Also what a layout/LVS step needs to render cells/twin_rf.spice.j2 (wires_on=False for LVS)."""
+    Also what a layout/LVS step needs to render cells/twin_rf.spice.j2 (wires_on=False for LVS).
+    twin: the array's cell, "twin_cell" (the twin cell: one transfer pair, per-row core ground rails and
+    the transfer control) or "twin6_cell" (the six-device twin, with TA2B/TB2A lines through every row):
+    the block's layout is still drawn on twin6_cell until it is laid out again on the twin cell."""
+    if twin not in TWINS:
+        raise ValueError(f"twin must be one of {', '.join(TWINS)}, not {twin!r}")
     sizes = sizes or cells.nominal()
     g = tran.GATE_C_PER_UM
     c8 = sizes["cell8t"]
     # the twin cell's lines as drawn; where twin_rf.spice.j2 models several lines with one wire (both files'
     # word lines, both transfer lines, a bitline pair), the slowest of them
     def slowest(names, n_cells):
-        return tran.wire("twin_cell", wires.slowest_line("twin_cell", names), n_cells)
+        return tran.wire(twin, wires.slowest_line(twin, names), n_cells)
     rwl = slowest(("RWL_A", "RWL_B"), cols)
     wwl = slowest(("WWL_A", "WWL_B"), cols)
-    xline = slowest(("TA2B", "TB2A"), cols)
     rbl = slowest(("RBL_A", "RBL_B"), rows)
     wbl = slowest(("WBL_A", "WBLB_A", "WBL_B", "WBLB_B"), rows)
     blk = {
         "rwl_stages": tran.le_chain(cols * c8["ra"]["w"] * g + rwl["c_total"]),
         "wwl_stages": tran.le_chain(2 * cols * c8["acc"]["w"] * g + wwl["c_total"]),
-        "xfer_stages": tran.le_chain(cols * sizes["twin"]["xfer_en"]["w"] * g + xline["c_total"]),
         # access nfets' drain junctions estimated like gate load (as benches/write_time.py)
         "wd_stages": tran.le_chain(rows * c8["acc"]["w"] * g + wbl["c_total"]),
         "pre": read_access.PRECHARGE, "sen": read_access.SENSE, "nand": NAND,
         "din_inv": tran.inverter(0.42),
-        "rwl": rwl, "wwl": wwl, "xline": xline, "rbl": rbl, "wbl": wbl,
+        "rwl": rwl, "wwl": wwl, "rbl": rbl, "wbl": wbl,
     }
-    return {"rows": rows, "cols": cols, "sizes": sizes, "blk": blk, "wires": wires_on}
+    if twin == "twin_cell":
+        tline = tran.wire(twin, "T", cols)
+        blk.update(tline=tline, rail=slowest(("VSSA", "VSSB"), cols),
+                   xfer_ctl=tran.xfer_ctl(sizes, rows, cols, tline))
+    else:
+        xline = slowest(("TA2B", "TB2A"), cols)
+        blk.update(xline=xline,
+                   xfer_stages=tran.le_chain(cols * sizes["twin6"]["xfer_en"]["w"] * g + xline["c_total"]))
+    return {"rows": rows, "cols": cols, "sizes": sizes, "blk": blk, "wires": wires_on, "twin": twin}
 
 
 def block_netlist(rows: int = FULL[0], cols: int = FULL[1], wires_on: bool = False, sizes: dict | None = None,
-                  faults: dict | None = None) -> str:
+                  faults: dict | None = None, twin: str = "twin_cell") -> str:
     """The block's SPICE text alone (subckt twin_rf and the subckts it uses), e.g. for LVS (no wires)."""
     from latchmargin import tech
     return runner._env.get_template("twin_rf.spice.j2").render(
-        **block_params(rows, cols, sizes, wires_on), faults=faults or {}, nfet=tech.NFET, pfet=tech.PFET)
+        **block_params(rows, cols, sizes, wires_on, twin), faults=faults or {}, nfet=tech.NFET, pfet=tech.PFET)
 
 
 def pins(rows: int, cols: int) -> list[str]:
@@ -155,7 +170,7 @@ def _array_places(mag: Path) -> dict:
     for line in mag.read_text().splitlines():
         w = line.split()
         if w[:1] == ["use"]:
-            cur = {"inst": w[2]} if w[1].startswith("twin_cell") else None
+            cur = {"inst": w[2]} if w[1].startswith(TWINS) else None
         elif cur is not None and w[:1] == ["transform"]:
             cur["t"] = list(map(int, w[1:]))
         elif cur is not None and w[:1] == ["box"] and "t" in cur:
@@ -177,11 +192,11 @@ def extracted_nodes(path: Path, rows: int, cols: int):
     layout.block extracts the block flat: a cell's labels survive as `<array>/<cell instance>.Q_B`; which
     instance sits at (r, c) is read from the array's Magic file beside the extraction (layout/
     twin_rf_array.mag, as layout.block.extracted builds it). A file that keeps the twin cells as subckts
-    (instances ...c<r>_<c> of twin_cell, like the stand-in) is probed through them."""
+    (instances ...c<r>_<c> of twin_cell or twin6_cell, like the stand-in) is probed through them."""
     text = Path(path).read_text()
     inst = {(int(m.group(2)), int(m.group(3))): m.group(1).lower() for m in
-            re.finditer(r"^X(\S*?c(\d+)_(\d+))\s[^\n]*\btwin_cell\s*$", text, re.M | re.I)}
-    if len(inst) == rows * cols and re.search(r"^\.subckt\s+twin_cell\b", text, re.M | re.I):
+            re.finditer(r"^X(\S*?c(\d+)_(\d+))\s[^\n]*\btwin6?_cell\s*$", text, re.M | re.I)}
+    if len(inst) == rows * cols and re.search(r"^\.subckt\s+twin6?_cell\b", text, re.M | re.I):
         return lambda r, c, n: f"xrf.x{inst[r, c]}.{n}"
     mag = Path(path).parent / "layout" / "twin_rf_array.mag"
     places = _array_places(mag) if mag.exists() else {}

@@ -49,6 +49,16 @@ def wire(cell: str, line: str, n_cells: int, segments: int | None = None) -> dic
             "c_total": c * length_um}
 
 
+def xfer_ctl(sizes: dict, rows: int, cols: int, tline: dict) -> dict:
+    """The twin cell's transfer control (cells/periphery.spice.j2 xfer_ctl) for a block of rows x cols:
+    sizes.yaml's xfer_ctl, plus the pulse's output chain to the `rows` rail drivers it feeds (each a minimum
+    inverter's input) and each row's T chain to its line (`cols` cells x two pair gates, and the wire)."""
+    c = dict(sizes["xfer_ctl"])
+    c["pulse_out"] = le_chain(rows * inverter_cin(inverter(WN_MIN)))
+    c["t_out"] = le_chain(2 * cols * sizes["twin"]["pass"]["w"] * GATE_C_PER_UM + tline["c_total"])
+    return c
+
+
 def full_rail(hi: float, lo: float, vdd: float) -> bool:
     """A stored value has settled: its high node above 90 % and its low node below 10 % of VDD (strict;
     a NaN node is not settled). The transfer and write benches judge a copy or a write by it."""
@@ -116,7 +126,7 @@ def _plot_sweep(sweep_ms, limit, path):
         fails = [w for w, v in pts if not math.isfinite(v)]
         ax.plot(fails, [top] * len(fails), "rx", ms=9, label=f"ss {temp} C: copy fails" if fails else None)
     ax.axhline(limit * 1e9, color="k", lw=0.8, ls=":", label="limit")
-    ax.set_xlabel("transfer nfet width (um), data and enable")
+    ax.set_xlabel("transfer pair width (um)")
     ax.set_ylabel("transfer time (ns)")
     ax.set_ylim(0, top * 1.05)
     ax.legend(fontsize=6)
@@ -164,7 +174,7 @@ def main(args) -> bool:
     wall = time.time() - t0
 
     figs = [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit, vdd=vdd, netlist=m.netlist) for m in ms]
-    # the width sweep: informative rows (the minimum width is a planted fault, checked by the tests)
+    # the width sweep: informative rows (the pair is drawn at the minimum width; wider only adds load)
     figs += [Figure(f"row8_w{m.w:.2f}", "transfer_time_wsweep", m.corner, m.temp_c, m.value, m.unit, vdd=vdd)
              for m in sweep_ms]
     results.write("tran", figs, rows, results.folder_for(vdd))
@@ -176,8 +186,8 @@ def main(args) -> bool:
     c, t = WAVE_POINT
     _plot_waves(by_job[("read_access", c, t, "discharge")], ["RWL driver in", "RWL far end", "RBL at sense",
                 "sense out", "Q (selected)"], f"read, 16 rows, {c} {t} C", plots / "read_waveforms.png")
-    _plot_waves(by_job[("transfer", c, t, "a2b_d1")], ["TA2B driver in", "TA2B far end", "Q_B", "QB_B",
-                "Q_A"], f"transfer A->B (data 1), far cell, {c} {t} C", plots / "transfer_waveforms.png")
+    _plot_waves(by_job[("transfer", c, t, "a2b_d1")], ["TA2B pin", "VSSB far end", "T far end", "Q_B", "QB_B",
+                "Q_A", "QB_A"], f"transfer A->B (data 1), far cell, {c} {t} C", plots / "transfer_waveforms.png")
     _plot_waves(by_job[("write_time", c, t, "d1")], ["WWL driver in", "WWL far end", "WBL far", "WBLB far",
                 "Q", "QB"], f"write 1, 16 rows, {c} {t} C", plots / "write_waveforms.png")
     _plot_sweep(sweep_ms, rows["transfer_time"].limit, plots / "transfer_width_sweep.png")
@@ -243,11 +253,14 @@ def _report(ms, sweep_ms, rows, hand, wall, path, sizes):
               "end of wordline and bitline, 15 unselected rows holding 0). The \"1\" read: selected 0, the 15 "
               "others holding 1 (read drive on, RWL off, all leaking); read1_ok = sense output still low at "
               "RWL input + the read-access limit; read1_rbl_droop = bitline drop over that window. Transfer "
-              "time = enable-driver input 50% -> the far cell's destination nodes at 90%/10% of VDD, worst of "
-              "both data values; a copy that does not complete or does not hold 2 ns after the line falls is "
-              "+inf (transfer_ok 0); a_unchanged / b_unchanged: every source cell still holds its data. Write "
+              "time = TA2B / TB2A pin 50% -> the far cell's destination holding the copy on its own supply "
+              "(nodes in their final 90%/10% bands of VDD, its core ground rail back below 10%), worst of "
+              "both data values, through the block's transfer control (pulse, rail drivers, T driver); a copy "
+              "that does not complete or does not hold 1 ns after the phase is +inf (transfer_ok 0); "
+              "a_unchanged / b_unchanged: every source cell still holds its data; source_margin: the least "
+              "V(high) - V(low) of any source cell during the copy. Write "
               "time = WWL-driver input 50% -> Q/QB crossing of the far-end cell, worst of both values.", "",
-              "## Transfer width sweep (data and enable nfets of both stacks, ss)", "",
+              "## Transfer width sweep (the transfer pair, ss)", "",
               "| width (um) | " + " | ".join(f"ss {t} C" for t in SWEEP_TEMPS) + " |",
               "|---|" + "---|" * len(SWEEP_TEMPS)]
     for w in sorted({m.w for m in sweep_ms}):
@@ -255,7 +268,7 @@ def _report(ms, sweep_ms, rows, hand, wall, path, sizes):
         for t in SWEEP_TEMPS:
             v = [m.value for m in sweep_ms if m.w == w and m.temp_c == t][0]
             vals.append(results.fmt(v, "s") if math.isfinite(v) else "copy fails")
-        lines.append(f"| {w:.2f}{' (nominal)' if w == sizes['twin']['xfer']['w'] else ''} | "
+        lines.append(f"| {w:.2f}{' (nominal)' if w == sizes['twin']['pass']['w'] else ''} | "
                      + " | ".join(vals) + " |")
     lines += ["", "![read](plots/read_waveforms.png) ![transfer](plots/transfer_waveforms.png) "
               "![write](plots/write_waveforms.png) ![sweep](plots/transfer_width_sweep.png)", ""]

@@ -47,3 +47,44 @@ C{{prefix}}{{k}}a {{prefix}}{{k - 1}} 0 {{ "%.4g" % (w.c_seg / 2) }}
 C{{prefix}}{{k}}b {{prefix}}{{k}} 0 {{ "%.4g" % (w.c_seg / 2) }}
 {% endfor %}
 {% endmacro %}
+
+{# ---- transfer control of the twin cell (cells/twin_cell.spice.j2; sizes.yaml xfer_ctl) ----
+   xfer_pulse: IN (TA2B or TB2A at the block's pin) -> C, high for the copy window from IN's rise:
+     C = IN and not(IN through `delay` inverters): nand2, then an inverter and the `out` chain to the
+     rows' rail drivers. One per direction for the whole block.
+   rail_driver: C -> RAIL (a file's core ground rail of one row, VSSA_r / VSSB_r): two inverters, the last
+     sized `rail`; RAIL = C.
+   t_driver: T = VSSA_r or VSSB_r: a nor2 of the row's two rails, an inverter and the `out` chain to the
+     row's T line, so T opens only once a rail is up and closes only once both are down again. #}
+{% macro xfer_ctl(c) %}
+.subckt xfer_pulse IN C VDD VSS
+{% for k in range(1, c.delay.stages + 1) %}
+Xd{{k}}p d{{k}} {{ "IN" if k == 1 else "d" ~ (k - 1) }} VDD VDD {{pfet}} w={{c.delay.wp}} l={{c.delay.l}}
+Xd{{k}}n d{{k}} {{ "IN" if k == 1 else "d" ~ (k - 1) }} VSS VSS {{nfet}} w={{c.delay.wn}} l={{c.delay.l}}
+{% endfor %}
+Xgp1 CN IN VDD VDD {{pfet}} w={{c.nand.wp}} l=0.15
+Xgp2 CN d{{c.delay.stages}} VDD VDD {{pfet}} w={{c.nand.wp}} l=0.15
+Xgn1 CN IN gn VSS {{nfet}} w={{c.nand.wn}} l=0.15
+Xgn2 gn d{{c.delay.stages}} VSS VSS {{nfet}} w={{c.nand.wn}} l=0.15
+{{ inv("o0", "CN", "c0", {"wn": 0.42, "wp": 0.84}) }}
+{% for s in c.pulse_out %}
+{{ inv("o" ~ loop.index, "c" ~ (loop.index - 1), "C" if loop.last else "c" ~ loop.index, s) }}
+{% endfor %}
+.ends xfer_pulse
+
+.subckt rail_driver C RAIL VDD VSS
+{{ inv("r1", "C", "CB", {"wn": 0.42, "wp": 0.84}) }}
+{{ inv("r2", "CB", "RAIL", c.rail) }}
+.ends rail_driver
+
+.subckt t_driver RA RB T VDD VSS
+Xnp1 nm RA VDD VDD {{pfet}} w={{c.nor.wp}} l=0.15
+Xnp2 TN RB nm  VDD {{pfet}} w={{c.nor.wp}} l=0.15
+Xnn1 TN RA VSS VSS {{nfet}} w={{c.nor.wn}} l=0.15
+Xnn2 TN RB VSS VSS {{nfet}} w={{c.nor.wn}} l=0.15
+{{ inv("t0", "TN", "t0", {"wn": 0.42, "wp": 0.84}) }}
+{% for s in c.t_out %}
+{{ inv("t" ~ loop.index, "t" ~ (loop.index - 1), "T" if loop.last else "t" ~ loop.index, s) }}
+{% endfor %}
+.ends t_driver
+{% endmacro %}

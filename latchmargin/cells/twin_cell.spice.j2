@@ -1,29 +1,28 @@
-{# Twin register-file cell: two 8T cells (file A, file B) and two transfer stacks.
+{# Twin register-file cell, as the brief draws it: two 8T halves (file A, file B) and one transfer pair.
 
-   A->B (TA2B high): B is written from A's storage nodes, like a write whose "bitlines" are pull-down
-   stacks gated by A's data, so A only ever sees gate load and cannot be disturbed:
-        Q_B  --[ta_d1, gate QB_A]--+
-                                   XA2B --[ta_en, gate TA2B]-- VSS
-        QB_B --[ta_d2, gate Q_A ]--+
-   If Q_A = 1 the stack pulls QB_B low (B becomes 1); if Q_A = 0 it pulls Q_B low (B becomes 0).
-   B->A is the mirror (tb_*, TB2A). Each copy is a ratioed fight of a 2-device nfet stack against B's
-   pull-up pfet: at minimum width the stack loses at slow-n corners and the copy fails (a planted fault
-   of the brief); at the nominal width it wins with margin. #}
+        file A (8T)                         file B (8T)
+     Q_A  ---------[tp1, gate T]---------  Q_B
+     QB_A ---------[tp2, gate T]---------  QB_B
+     core pull-downs -> VSSA               core pull-downs -> VSSB
+
+   Each file's storage core returns to its own ground rail (VSSA, VSSB), driven per row by the transfer
+   control in the periphery (cells/periphery.spice.j2: xfer_pulse, rail_driver, t_driver); the read stacks,
+   the pull-ups and every body stay on VSS / VDD. Outside a copy both rails are at 0 V and T is low: two
+   independent 8T cells. A->B: the control raises VSSB to VDD (B's latch is unpowered and follows A through
+   the pair once T opens), then lowers it while T is still on (B regenerates from A's value), then T closes.
+   A keeps its full supply throughout and cannot be overwritten; its disturb is the pair's load.
+   Junctions: the halves are the thin 8T's devices as drawn (cells/cell8t_layout.yaml) and the pair is its
+   write-access device's geometry at the pair's width, until the twin itself is drawn (issue 20). #}
 {% from "cell8t_devices.j2" import cell8t_devices with context %}
 {% from "junctions.j2" import junction %}
-{% set t = sizes.twin %}
-{% set geom = sizes.junctions.twin_cell %}
-.subckt twin_cell WBL_A WBLB_A RBL_A WWL_A RWL_A WBL_B WBLB_B RBL_B WWL_B RWL_B TA2B TB2A VDD VSS
+{% set geom = sizes.junctions.cell8t %}
+{% set tp = sizes.twin.pass %}
+.subckt twin_cell WBL_A WBLB_A RBL_A WWL_A RWL_A WBL_B WBLB_B RBL_B WWL_B RWL_B T VSSA VSSB VDD VSS
 * file A
-{{ cell8t_devices(sizes.cell8t, "_A", geom, "_A") }}
+{{ cell8t_devices(sizes.cell8t, "_A", geom, "", "VSSA") }}
 * file B
-{{ cell8t_devices(sizes.cell8t, "_B", geom, "_B") }}
-* transfer A->B
-Xta_d1 Q_B  QB_A XA2B VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}} {{ junction(geom.ta_d1, t.xfer.w) }}
-Xta_d2 QB_B Q_A  XA2B VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}} {{ junction(geom.ta_d2, t.xfer.w) }}
-Xta_en XA2B TA2B VSS  VSS {{nfet}} w={{t.xfer_en.w}} l={{t.xfer_en.l}} {{ junction(geom.ta_en, t.xfer_en.w) }}
-* transfer B->A
-Xtb_d1 Q_A  QB_B XB2A VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}} {{ junction(geom.tb_d1, t.xfer.w) }}
-Xtb_d2 QB_A Q_B  XB2A VSS {{nfet}} w={{t.xfer.w}} l={{t.xfer.l}} {{ junction(geom.tb_d2, t.xfer.w) }}
-Xtb_en XB2A TB2A VSS  VSS {{nfet}} w={{t.xfer_en.w}} l={{t.xfer_en.l}} {{ junction(geom.tb_en, t.xfer_en.w) }}
+{{ cell8t_devices(sizes.cell8t, "_B", geom, "", "VSSB") }}
+* the transfer pair
+Xtp1 Q_A  T Q_B  VSS {{nfet}} w={{tp.w}} l={{tp.l}} {{ junction(geom.acc1, tp.w) }}
+Xtp2 QB_A T QB_B VSS {{nfet}} w={{tp.w}} l={{tp.l}} {{ junction(geom.acc2, tp.w) }}
 .ends twin_cell

@@ -1,6 +1,6 @@
 """Cell layouts: Python that writes Magic Tcl painting our own cells under sky130A logic rules.
 
-cell8t.build / twin_cell.build paint a cell from cells.nominal() sizes (optionally with a planted fault),
+cell8t.build / twin6_cell.build paint a cell from cells.nominal() sizes (optionally with a planted fault),
 tiling.tile arrays a built cell. Each returns a Layout; the sign-off (drc/lvs/extract) works on those.
 """
 from __future__ import annotations

@@ -1,6 +1,7 @@
 """The earlier row-style 8T, painted from cells.nominal() sizes (logic rules), as one standard-cell-like row.
-No longer signed off as the 8T (that is the thin cell, cell8t.py): the twin cell is drawn from two of these
-(draw, plant) and the 10T and pseudo three-port 6T reuse its painter and latch, until their own thin layouts.
+No longer signed off as the 8T (that is the thin cell, cell8t.py): the six-device twin (twin6_cell.py) is
+drawn from two of these (draw, plant) and the 10T and pseudo three-port 6T reuse its painter and latch, until
+their own thin layouts.
 
 Floor plan (y up; rows mirror at the top and bottom edges, columns at the left and right edges):
 

@@ -28,7 +28,7 @@ class LvsResult:
 
 
 def schematic(cell: str, out_dir: Path, sizes: dict | None = None) -> Path:
-    """Render the cell template (cell8t / twin_cell) alone, bodies tied as the template ties them."""
+    """Render the cell template (cell8t / twin6_cell ...) alone, bodies tied as the template ties them."""
     env = runner._env
     text = env.get_template(f"{cell}.spice.j2").render(nfet=tech.NFET, pfet=tech.PFET,
                                                        sizes=sizes or cells.nominal())

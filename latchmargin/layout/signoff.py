@@ -20,7 +20,8 @@ import yaml
 from latchmargin import BUILD, REPORTS, cells, rel, results, runner, spec
 from latchmargin.layout import cellview, drc, extract, lvs, peers
 
-CELLS = {"cell8t": "area_8t", "twin_cell": "area_twin", "cell10t": "area_10t"}
+# area_twin is measured on the drawn six-device twin (twin6_cell) until the twin cell (twin_cell) is drawn
+CELLS = {"cell8t": "area_8t", "twin6_cell": "area_twin", "cell10t": "area_10t"}
 # spec file of a cell whose area row is not in spec/twin_rf.yaml
 SPEC_FILES = {"cell10t": "cell10t.yaml"}
 OUT = BUILD / "layout"
@@ -291,7 +292,8 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
     for p in peers.peers():
         L.append(f"| {p.macro} ({p.what}) | {p.x_um:.3f} x {p.y_um:.3f} | {p.area_per_bit:.2f} | | "
                  f"`{p.lef}` |")
-    L += ["", "The twin cell holds one bit of each of the two files; its limit is per twin cell. The SRAM "
+    L += ["", "The twin cell holds one bit of each of the two files; its limit is per twin cell. The twin cell "
+          "(one transfer pair) is not drawn yet: area_twin is the drawn six-device twin's (twin6_cell). The SRAM "
           "bitcells use foundry SRAM rules, tighter than the logic rules our cells are drawn to.",
           "", "## DRC and LVS", "", "| cell | check | result | evidence |", "|---|---|---|---|"]
     for s in done:

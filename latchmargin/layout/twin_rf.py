@@ -1,5 +1,6 @@
-"""The twin register file's array: rows x cols twin cells (twin_cell.py) placed by Magic, with its lines brought
-to the boundary, and the netlist it must match (rows x cols twin_cell instances of the cell template).
+"""The twin register file's array: rows x cols six-device twins (twin6_cell.py, the cell the block layout is
+still drawn on) placed by Magic, with its lines brought to the boundary, and the netlist it must match (rows x
+cols twin6_cell instances of the cell template).
 
 Placement as tiling.tile: odd columns flipped left-right (shared VDD strap, mirrored taps), odd rows flipped
 top-bottom (shared VDD rails). Word lines (m1) and transfer lines (m3) run through the row and are carried
@@ -16,7 +17,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from latchmargin import cells
-from latchmargin.layout import Layout, drc, lvs, magic, twin_cell
+from latchmargin.layout import Layout, drc, lvs, magic, twin6_cell
 
 ROWS, COLS = 16, 8
 ROW_LINES = ["WWL_A", "RWL_A", "WWL_B", "RWL_B", "TA2B", "TB2A"]
@@ -33,9 +34,9 @@ def pins(rows: int = ROWS, cols: int = COLS) -> list[str]:
 
 
 def cell_geometry(sizes: dict) -> dict:
-    """From the twin cell's drawing: y span of each row line (m1/m3 through the cell), x centre of each
-    bitline, y centres of the VSS and VDD rails, and the pitch."""
-    d, w, h = twin_cell.draw(sizes)
+    """From the drawn twin's (twin6_cell) drawing: y span of each row line (m1/m3 through the cell), x centre
+    of each bitline, y centres of the VSS and VDD rails, and the pitch."""
+    d, w, h = twin6_cell.draw(sizes)
     port = {p.name: p for p in d.ports}
     rows = {}
     for name in ROW_LINES:
@@ -60,20 +61,20 @@ def _flip_x(x, i, w):
 
 def build(out_dir: Path, rows: int = ROWS, cols: int = COLS, sizes: dict | None = None,
           fault: tuple[str, int, int] | None = None, block: bool = False) -> Layout:
-    """Build cell twin_rf_array (rows x cols). fault = (name, row, col): that one cell is a twin_cell
-    drawn with a twin_cell fault (in its file A), e.g. ("read_gate_open", 3, 5). block=True: the form
+    """Build cell twin_rf_array (rows x cols). fault = (name, row, col): that one cell is a twin6_cell
+    drawn with a twin6_cell fault (in its file A), e.g. ("read_gate_open", 3, 5). block=True: the form
     placed in the block (block.py): no ports and no bitline stubs above the array (the block's column
     circuits take the bitlines from the array's edges)."""
     out_dir = Path(out_dir)
     sizes = sizes or cells.nominal()
-    cell = twin_cell.build(out_dir, sizes)
+    cell = twin6_cell.build(out_dir, sizes)
     bad = None
     if fault is not None:
         fname, fr, fc = fault
-        if fname not in twin_cell.FAULTS:
-            raise ValueError(f"unknown fault {fname!r}; known: {', '.join(twin_cell.FAULTS)}")
-        d, _, _ = twin_cell.draw(sizes, fname)
-        bad = f"twin_cell_{fname}"
+        if fname not in twin6_cell.FAULTS:
+            raise ValueError(f"unknown fault {fname!r}; known: {', '.join(twin6_cell.FAULTS)}")
+        d, _, _ = twin6_cell.draw(sizes, fname)
+        bad = f"twin6_cell_{fname}"
         magic.write_cell(d, bad, out_dir)
     g = cell_geometry(sizes)
     w, h = g["w"], g["h"]
@@ -109,13 +110,13 @@ def build(out_dir: Path, rows: int = ROWS, cols: int = COLS, sizes: dict | None 
             ports.append((f"{n}{j}", layer, (x0, a, x0 + 0.1, b)))
         for y in g["vss"]:
             yc = _flip_y(y, j, h)
-            box("metal1", X_VSS - 0.3, yc - twin_cell.RAIL, 0, yc + twin_cell.RAIL)
+            box("metal1", X_VSS - 0.3, yc - twin6_cell.RAIL, 0, yc + twin6_cell.RAIL)
             via1(X_VSS, yc)
     vss_ys = [_flip_y(y, j, h) for j in range(rows) for y in g["vss"]]
     box("metal2", X_VSS - 0.15, min(vss_ys) - PAD / 2, X_VSS + 0.15, max(vss_ys) + PAD / 2)
     # VDD: the bottom rail on to the left edge, where its pin is
-    box("metal1", x0, -twin_cell.RAIL, 0, twin_cell.RAIL)
-    ports.append(("VDD", "metal1", (x0, -twin_cell.RAIL, x0 + 0.1, twin_cell.RAIL)))
+    box("metal1", x0, -twin6_cell.RAIL, 0, twin6_cell.RAIL)
+    ports.append(("VDD", "metal1", (x0, -twin6_cell.RAIL, x0 + 0.1, twin6_cell.RAIL)))
     ports.append(("VSS", "metal2", (X_VSS - 0.15, min(vss_ys) - PAD / 2, X_VSS + 0.15, min(vss_ys))))
     hb = g["half_bl"]
     for i in range(cols if not block else 0):
@@ -136,16 +137,16 @@ def build(out_dir: Path, rows: int = ROWS, cols: int = COLS, sizes: dict | None 
 
 
 def array_netlist(out_dir: Path, rows: int = ROWS, cols: int = COLS, sizes: dict | None = None) -> Path:
-    """The array's schematic: the twin_cell template's subckt and rows x cols instances of it."""
+    """The array's schematic: the twin6_cell template's subckt and rows x cols instances of it."""
     out_dir = Path(out_dir)
-    cell_text = lvs.schematic("twin_cell", out_dir, sizes).read_text()
+    cell_text = lvs.schematic("twin6_cell", out_dir, sizes).read_text()
     out = [cell_text, f".subckt twin_rf_array {' '.join(pins(rows, cols))}"]
     for r in range(rows):
         for c in range(cols):
             bl = [f"{n}{c}" for n in COL_LINES]
             conn = bl[0:3] + [f"WWL_A{r}", f"RWL_A{r}"] + bl[3:6] + [f"WWL_B{r}", f"RWL_B{r}",
                                                                       f"TA2B{r}", f"TB2A{r}", "VDD", "VSS"]
-            out.append(f"Xc{r}_{c} {' '.join(conn)} twin_cell")
+            out.append(f"Xc{r}_{c} {' '.join(conn)} twin6_cell")
     out.append(".ends twin_rf_array\n")
     path = out_dir / f"twin_rf_array_{rows}x{cols}_schematic.spice"
     path.write_text("\n".join(out))

@@ -1,12 +1,13 @@
 """LEF views written by Magic (`lef write`) from our built layouts, then given each pin's direction and use.
 
-cell8t, twin_cell: `-toplayer` (each pin on the highest layer it reaches, lower layers as obstructions),
-SIZE = the tile pitch (FIXED_BBOX at the origin), since the cells abut at their pitch and their wells and
-rails overhang it. The block: `-hide` (pins where their labels are, everything else one obstruction per
-layer), SIZE = the layout's bounding box. Directions come from the pins doc / symbol.direction, not from
-Magic's port classes; VDD, VSS get USE POWER / GROUND.
+cell8t, twin6_cell (LEF_CELLS, the drawn cells; the twin cell, twin_cell, is not drawn yet): `-toplayer`
+(each pin on the highest layer it reaches, lower layers as obstructions), SIZE = the tile pitch (FIXED_BBOX
+at the origin), since the cells abut at their pitch and their wells and rails overhang it. The block: `-hide`
+(pins where their labels are, everything else one obstruction per layer), SIZE = the layout's bounding box.
+Directions come from the pins doc / symbol.direction, not from Magic's port classes; VDD, VSS get USE POWER /
+GROUND.
 
-    python -m latchmargin.views.lef     -> views/cell8t.lef, views/twin_cell.lef, views/twin_rf16x8.lef
+    python -m latchmargin.views.lef     -> views/cell8t.lef, views/twin6_cell.lef, views/twin_rf16x8.lef
 """
 from __future__ import annotations
 
@@ -20,6 +21,7 @@ from latchmargin.views import symbol
 
 LEF_DIRECTION = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT", "supply": "INOUT"}
 LEF_USE = {"VDD": "POWER", "VSS": "GROUND"}
+LEF_CELLS = ("cell8t", "twin6_cell")   # drawn cells (latchmargin.layout.<cell>) with a LEF
 
 
 def magic_lef(layout: Layout, out: Path, mode: str, size: tuple[float, float] | None = None) -> Path:
@@ -94,15 +96,18 @@ def block_view(rows: int, cols: int) -> symbol.View:
                        pattern.pins(rows, cols))
 
 
+def cell_views() -> list[symbol.View]:
+    """The views of LEF_CELLS, pins from their templates."""
+    return [symbol.cell_view(cell) for cell in LEF_CELLS]
+
+
 def write_cells(out_dir: Path = symbol.VIEWS) -> list[tuple[Path, Layout, symbol.View]]:
-    """LEFs of cell8t and twin_cell, built fresh in build/views/."""
-    from latchmargin.layout import cell8t, twin_cell
+    """LEFs of LEF_CELLS (cell8t, twin6_cell), built fresh in build/views/."""
+    from latchmargin.layout import cell8t, twin6_cell
+    build = {"cell8t": cell8t.build, "twin6_cell": twin6_cell.build}
     done = []
-    for v in symbol.views():
-        mod = {"cell8t": cell8t, "twin_cell": twin_cell}.get(v.subckt)
-        if mod is None:
-            continue
-        lay = mod.build(BUILD / "views" / v.stem)
+    for v in cell_views():
+        lay = build[v.subckt](BUILD / "views" / v.stem)
         done.append((write_view(lay, v, Path(out_dir) / f"{v.stem}.lef", "-toplayer", lay.pitch_um), lay, v))
     return done
 

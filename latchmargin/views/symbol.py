@@ -5,7 +5,7 @@ instance's nodes in exactly the subckt's order. Inputs on the left, outputs and 
 right, VDD on top, VSS at the bottom. type=subcircuit; spice_sym_def names the template that defines the
 subckt, so xschem does not look for a schematic of it.
 
-    python -m latchmargin.views.symbol      -> views/twin_rf16x8.sym, views/cell8t.sym, views/twin_cell.sym
+    python -m latchmargin.views.symbol      -> views/cell8t.sym, views/twin_cell.sym, views/twin_rf16x8.sym
 """
 from __future__ import annotations
 
@@ -45,8 +45,13 @@ def block_doc_directions(doc: Path = PINS_DOC) -> dict[str, str]:
     return dirs
 
 
-# The cells' pins: word and transfer lines are driven into the cell; bitlines are driven or read.
-CELL_DIRECTIONS = {"WWL": "in", "RWL": "in", "TA2B": "in", "TB2A": "in", "VDD": "supply", "VSS": "supply"}
+# The cells' pins: word and transfer lines are driven into the cell; bitlines are driven or read. T: the twin
+# cell's transfer gate line; VSSA / VSSB: its per-file core ground rails, driven low or raised for a copy.
+# TA2B / TB2A: the six-device twin's transfer enables (its LEF, lef.LEF_CELLS).
+CELL_DIRECTIONS = {"WWL": "in", "RWL": "in", "T": "in", "VSSA": "inout", "VSSB": "inout",
+                   "TA2B": "in", "TB2A": "in", "VDD": "supply", "VSS": "supply"}
+# the cells with a symbol: the 8T and the twin cell (its pins from its template; no layout needed)
+SYMBOL_CELLS = ("cell8t", "twin_cell")
 
 
 def direction(view: View, pin: str) -> str:
@@ -56,12 +61,15 @@ def direction(view: View, pin: str) -> str:
     return CELL_DIRECTIONS.get(re.sub(r"_[AB]$", "", pin), "inout")
 
 
+def cell_view(cell: str) -> View:
+    """The view of one cell, its pins read from its rendered template (not from a hand-kept list)."""
+    text = lvs.schematic(cell, BUILD / "views").read_text()
+    return View(cell, cell, f"latchmargin/cells/{cell}.spice.j2", extract.subckt_pins(text, cell))
+
+
 def views() -> list[View]:
-    """The three views, pins read from the rendered templates (not from a hand-kept list)."""
-    out = []
-    for cell in ("cell8t", "twin_cell"):
-        text = lvs.schematic(cell, BUILD / "views").read_text()
-        out.append(View(cell, cell, f"latchmargin/cells/{cell}.spice.j2", extract.subckt_pins(text, cell)))
+    """The symbols' views: SYMBOL_CELLS and the block, pins read from the rendered templates."""
+    out = [cell_view(cell) for cell in SYMBOL_CELLS]
     rows, cols = BLOCK
     text = pattern.block_netlist(rows, cols)
     out.append(View(f"twin_rf{rows}x{cols}", pattern.BLOCK, "latchmargin/cells/twin_rf.spice.j2",

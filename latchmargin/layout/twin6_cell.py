@@ -1,5 +1,6 @@
-"""The twin register-file cell: two row-style 8T cells from cell8t_row.draw (A rotated 180 degrees at the
-bottom, B upright at the top) with a transfer row T between their VSS edges.
+"""The six-device twin (twin6_cell, cells/twin6_cell.spice.j2), the cell the block layout is still drawn
+on: two row-style 8T cells from cell8t_row.draw (A rotated 180 degrees at the bottom, B upright at the top)
+with a transfer row T between their VSS edges.
 
 Floor plan (y up):
     B (cell8t_row as drawn: VSS at the bottom of B, VDD on the twin's top edge)
@@ -48,7 +49,7 @@ def _box(rect, f):
 
 
 def draw(sizes: dict, fault: str | None = None) -> tuple[Drawing, float, float]:
-    s8, t = sizes["cell8t"], sizes["twin"]
+    s8, t = sizes["cell8t"], sizes["twin6"]
     a, W, H = cell8t_row.draw(s8)
     cell8t_row.plant(a, fault)
     b, _, _ = cell8t_row.draw(s8)
@@ -218,5 +219,5 @@ def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) ->
     if fault is not None and fault not in FAULTS:
         raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
     d, W, H = draw(sizes or cells.nominal(), fault)
-    mag, gds = magic.write_cell(d, "twin_cell", Path(out_dir))
-    return Layout("twin_cell", mag, gds, (W, H), list(PINS))
+    mag, gds = magic.write_cell(d, "twin6_cell", Path(out_dir))
+    return Layout("twin6_cell", mag, gds, (W, H), list(PINS))

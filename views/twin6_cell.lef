@@ -1,9 +1,9 @@
 VERSION 5.7 ;
   DIVIDERCHAR "/" ;
   BUSBITCHARS "[]" ;
-MACRO twin_cell
+MACRO twin6_cell
   CLASS BLOCK ;
-  FOREIGN twin_cell ;
+  FOREIGN twin6_cell ;
   ORIGIN 0.000 0.000 ;
   SIZE 4.320 BY 7.870 ;
   PIN WBL_A
@@ -235,6 +235,6 @@ MACRO twin_cell
         RECT 1.850 4.375 2.130 4.745 ;
         RECT 3.200 3.125 3.480 3.495 ;
   END
-END twin_cell
+END twin6_cell
 END LIBRARY
 
