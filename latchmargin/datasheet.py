@@ -138,7 +138,7 @@ def render(data: list[dict], rows: dict) -> tuple[list[str], list[str]]:
             "every figure was produced by a simulation, extraction or check of that run.", "",
             "Two register files (A, B), each read and written by its own processor through its own ports, each "
             "able to copy all of its words into the other in one clock phase (transfer overlapped with "
-            "precharge). Cell: two 8T cells (decoupled read stack) joined by data-gated transfer stacks.", "",
+            "precharge). Cell: two 8T cells (decoupled read stack) joined by one transfer pair, the copy's direction set by raising the destination file's core ground rail (README, The twin cell).", "",
             f"Specification rows failing or not measured in this run: {', '.join(fails) if fails else 'none'}.", "",
             "## Function, pins and timing", "", *_pins_doc(), "",
             "## Specification: every row at every corner, beside the limit and the brief's figure", "",

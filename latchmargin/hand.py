@@ -364,7 +364,7 @@ def low_supply_limits(vts: dict, sizes: dict | None = None, nominal: dict | None
                          f"{w18 * 1e3:.0f} mV at 1.8 V, {w12 * 1e3:.0f} mV at 1.2 V; the 1.8 V floor scaled "
                          f"by {w12 / w18:.3f}")
     for name, why in (("read_access", "read stack and sense (nfet), wordline driver pull-up (pfet)"),
-                      ("transfer_time", "nfet transfer stack against the pfet pull-up")):
+                      ("transfer_time", "the transfer control's gates and rail drivers, nfet and pfet")):
         r = rows[name]
         f = {(c, t, k): delay_factor(vts[(c, t)][k], t) for c in r.corners for t in r.temps
              for k in ("pd", "pu")}

@@ -45,7 +45,7 @@ rows:
     unit: s
     corners: [ss]
     temps: [-40, 27, 125]   # the brief says "at ss": every temperature of the sweep (was -40/125 only)
-    revised_because: 't ~ C V / Ion(V), alpha-power law (alpha 1.3): nfet transfer stack against the pfet pull-up; the slowest factor over the row''s corners is the pfet at ss -40 C (Vt 0.987 V): x3.98 on the 1.8 V limit'
+    revised_because: 't ~ C V / Ion(V), alpha-power law (alpha 1.3): the transfer control''s gates and rail drivers, nfet and pfet; the slowest factor over the row''s corners is the pfet at ss -40 C (Vt 0.987 V): x3.98 on the 1.8 V limit'
   retention_voltage:
     description: lowest supply at which the cell still holds both states (hold SNM > 0)
     sense: max

@@ -53,7 +53,8 @@ def test_monte_carlo_ran_exactly_the_ci_plan_points_and_says_so(signoff):
 
 def test_monte_carlo_checks_write_and_source_per_sample(signoff):
     """Every sample's write completed (write_ok) and every transfer left its source unchanged
-    (a_unchanged, b_unchanged), at each point of the plan, and a sample saying otherwise is a failure."""
+    (a_unchanged, b_unchanged) with its least margin during the copy above 0 (source_margin), at each point
+    of the plan, and a sample saying otherwise is a failure."""
     mc = [d for d in signoff["rows"] if int(d["samples"] or 1) == 40]
     for fig, bench in (("write_ok", "write_time"), ("a_unchanged", "transfer"), ("b_unchanged", "transfer")):
         points = next(p for b, p, _ in montecarlo.CI_PLAN if b == bench)
@@ -63,6 +64,12 @@ def test_monte_carlo_checks_write_and_source_per_sample(signoff):
     for fig in ("write_ok", "a_unchanged", "b_unchanged", "transfer_ok"):
         assert montecarlo.sample_fails(results.Measured("row8", fig, "bool", 0.0, 7, "ss", 125), rows)
         assert not montecarlo.sample_fails(results.Measured("row8", fig, "bool", 1.0, 7, "ss", 125), rows)
+    # the source's least margin during the copy: the worst of the 40 samples above 0 at every transfer point
+    points = next(p for b, p, _ in montecarlo.CI_PLAN if b == "transfer")
+    got = {(d["corner"], float(d["temp_c"])): float(d["value"]) for d in mc if d["figure"] == "source_margin"}
+    assert set(got) == {(c, float(t)) for c, t in points} and all(v > 0 for v in got.values()), got
+    assert montecarlo.sample_fails(results.Measured("row8", "source_margin", "V", 0.0, 7, "sf", 125), rows)
+    assert not montecarlo.sample_fails(results.Measured("row8", "source_margin", "V", 1e-6, 7, "sf", 125), rows)
 
 
 def test_every_brief_row_is_printed_beside_the_brief_figure(signoff):

@@ -81,8 +81,9 @@ def test_low_supply_reads_slower(corner):
 
 def block_read_access(corner="ss", temp=125) -> float:
     """The schematic 16x8 block's read access from its own deck (benches/block_timing: the pattern test's
-    deck on a short vector, RWL pin 50 % -> DOUT rising through 50 %, worst read of a 1), in ns."""
-    ms = block_timing.reduce(runner.run(block_timing.jobs(corner, temp)))
+    deck on a short vector, RWL pin 50 % -> DOUT rising through 50 %, worst read of a 1), in ns; the block of
+    the views' cell (liberty.TWIN, the block as laid out)."""
+    ms = block_timing.reduce(runner.run(block_timing.jobs(corner, temp, twin=liberty.TWIN)))
     got = [m.value for m in ms if m.figure == "read_access"]
     assert len(got) == 1 and 0 < got[0] < 1e-8, got
     return got[0] * 1e9

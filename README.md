@@ -48,14 +48,14 @@ measured reason), and fails on any other (`tests/test_ci_signoff.py`), or on a k
 |---|---|
 | specification tables (the one place for limits) | `spec/twin_rf.yaml` (1.8 V, the brief), `spec/twin_rf_1v2.yaml` (1.2 V mode, limits from `hand.low_supply_limits`), `spec/cell6t_p3.yaml`, `spec/cell10t.yaml` |
 | the brief's checklist and the known misses; the unmet list | `spec/brief.yaml`; `latchmargin/unmet.py` |
-| cells (SPICE templates) and their sizes | `latchmargin/cells/` (`cell8t`, `twin_cell`, `cell6t_p3`, `cell10t` + `vvdd_switch`, `sizes.yaml`, `periphery`, `twin_rf` block) |
+| cells (SPICE templates) and their sizes | `latchmargin/cells/` (`cell8t`, `twin_cell`, `twin6_cell` (the six-device twin the block layout is still drawn on), `cell6t_p3`, `cell10t` + `vvdd_switch`, `sizes.yaml`, `periphery` (drivers and the twin's transfer control), `twin_rf` block) |
 | what the benches know of the layout: each array cell's measured view (pitch, ad/as/pd/ps per device, R and C per um with coupling of each array line), generated, committed, checked | `latchmargin/cells/<cell>_layout.yaml` from `latchmargin/layout/cellview.py` (`python -m latchmargin.layout.cellview [--check]`); read by `wires.py` and the cell templates (`cells/junctions.j2`) |
 | benches: one module + one template each | `latchmargin/benches/` (hold_snm, half_select, write_trip, ncurve, leakage, retention, read_disturb, oppoint, read_access, transfer, write_time, pattern, block_timing, mismatch, read_snm, assist_column, read_divided) |
 | the ngspice runner | `latchmargin/runner.py` |
 | corners, Monte Carlo, extracted re-simulation | `latchmargin/corners.py`, `montecarlo.py`, `extracted.py` (all through `sweep.py`) |
 | results and the check | `latchmargin/results.py` -> `build/results/*.csv`; `latchmargin check` |
 | hand analysis | `latchmargin/hand.py`, `wires.py` -> `reports/hand_analysis.md` |
-| layout generators (Python writing Magic Tcl) | `latchmargin/layout/` (`cell8t.py` the thin-cell 8T and its tap strap row, `cell8t_row.py` the earlier row-style 8T that the twin cell, 10T and 6T are still drawn on, `twin_cell.py`, `cell6t_p3.py`, `cell10t.py`, `tiling.py`, `twin_rf.py` array, `periphery.py`, `block.py` the whole block) |
+| layout generators (Python writing Magic Tcl) | `latchmargin/layout/` (`cell8t.py` the thin-cell 8T and its tap strap row, `cell8t_row.py` the earlier row-style 8T that the six-device twin, 10T and 6T are still drawn on, `twin6_cell.py` the six-device twin, `cell6t_p3.py`, `cell10t.py`, `tiling.py`, `twin_rf.py` array, `periphery.py`, `block.py` the whole block) |
 | layout sign-off (Magic/KLayout DRC, netgen LVS, extraction, peers) | `latchmargin/layout/{drc,lvs,extract,peers,signoff}.py` |
 | planted faults | `latchmargin/faults.py` -> `reports/faults.md` |
 | the short sign-off CI runs | `latchmargin/ci.py` (its stages), `tests/test_ci_signoff.py`, planted stage failures `tests/test_ci_stages.py` |
@@ -70,7 +70,7 @@ Generated data (GDS, extraction, waveforms, logs) goes to `build/`, never into g
 ## The sign-off steps (`make signoff` runs them in this order, then `latchmargin check`)
 
 `dc` (hold/half-select butterflies, write trip, N-curve, leakage, retention at tt 27 C) · `tran` (read
-on 16 rows, transfer on a row of 8, write on 16 rows, transfer-width sweep) · `hand` (eq. 4.3 read delay
+on 16 rows, transfer on a row of 8 through the transfer control, write on 16 rows, transfer-pair width sweep) · `hand` (eq. 4.3 read delay
 beside the transient read, read-disturb divider, the 1.2 V limits' derivation) · `corners` (every bench at tt/ss/ff/sf/fs x -40/27/125 C) · `mc` (40 samples, fixed seeds, margin figures at
 their worst corners) · `layout` (the cells: DRC both tools, LVS with properties, 3x3 tiling, C and R+C
 extraction, area vs peers; the tapless thin 8T is signed off as one cell over its tap strap, tiled with the
@@ -120,7 +120,8 @@ this table to the tests: each row names tests that exist and run in `make test`.
 | leakage state held | window: node within 0.1 VDD of its value, both sides | `benches.leakage.reduce` | `test_gates_benches.py::test_leakage_state_held_window`<br>`test_gates_benches.py::test_leakage_other_half_of_the_twin_cell_uses_the_same_window` |
 | write trip | NaN polarity gives NaN (fails); smaller polarity >= 300 mV | `benches.write_trip.reduce` | `test_gates_benches.py::test_write_trip_nan_polarity_gives_nan_which_fails_its_row`<br>`test_gates_benches.py::test_write_trip_smaller_polarity_at_its_limit_passes_and_just_under_fails`<br>`test_gates_benches.py::test_write_trip_missing_measure_is_a_sim_error` |
 | read '1' holds | sense node < VDD/2 (strict) | `benches.read_access.read1_ok` | `test_gates_benches.py::test_read1_ok_is_strictly_below_half_vdd` |
-| transfer and write complete | window: high node > 90 %, low < 10 % VDD; not copied or a NaN time is +inf; <= 2 ns | `benches.tran.full_rail, transfer._one, write_time.reduce` | `test_gates_benches.py::test_transfer_destination_must_reach_90_and_10_percent`<br>`test_gates_benches.py::test_transfer_source_unchanged_uses_the_same_window`<br>`test_gates_benches.py::test_transfer_time_nan_is_not_copied`<br>`test_gates_benches.py::test_transfer_time_row_at_its_limit_passes_and_one_ps_past_fails`<br>`test_gates_benches.py::test_write_must_reach_90_and_10_percent`<br>`test_gates_benches.py::test_full_rail_window_is_strict_on_both_nodes` |
+| transfer and write complete | window: high node > 90 %, low < 10 % VDD (a copy: and the destination's rail < 10 % VDD, each timed event alone deciding); not copied or a NaN time is +inf; <= 2 ns | `benches.tran.full_rail, transfer._one, write_time.reduce` | `test_gates_benches.py::test_transfer_destination_must_reach_90_and_10_percent`<br>`test_gates_benches.py::test_transfer_source_unchanged_uses_the_same_window`<br>`test_gates_benches.py::test_transfer_time_nan_is_not_copied`<br>`test_gates_benches.py::test_transfer_time_never_printed_is_a_sim_error`<br>`test_gates_benches.py::test_transfer_time_row_at_its_limit_passes_and_one_ps_past_fails`<br>`test_gates_benches.py::test_write_must_reach_90_and_10_percent`<br>`test_gates_benches.py::test_full_rail_window_is_strict_on_both_nodes` |
+| transfer source kept | source_margin > 0 (0 fails): the least V(high) - V(low) of any source cell during the copy, NaN fails; worst of both directions; copy_hold_snm / copy_half_select_snm > 0 | `transfer._one, transfer.reduce, results.functional_fails` | `test_gates_benches.py::test_source_margin_is_the_least_cell_and_must_stay_above_zero`<br>`test_gates_benches.py::test_reduce_takes_the_least_margin_and_the_latest_time_of_both_directions` |
 | 10T column mates kept | mate > 0.5 VDD and written node < 0.1 VDD | `benches.assist_column._figures` | `test_gates_benches.py::test_colmate_retained_thresholds` |
 | dc and tran steps | something measured, nothing fails results.fails | `benches.dc.verdict, benches.tran._passes` | `test_gates_benches.py::test_dc_verdict_rows_at_their_limit_and_half_select_above_zero`<br>`test_gates_benches.py::test_tran_passes_bool_flags_by_the_check_rule`<br>`test_gates_benches.py::test_tran_passes_a_row_at_its_limit_and_fails_one_ps_past_where_the_row_applies` |
 | pattern test | DOUT > VDD/2 reads 1; one wrong bit fails; bits checked > 0; worst read and transfer within their spec rows (2.000 ns passes, 2.001 fails) | `benches.pattern.check, pattern.verdict` | `test_gates_benches.py::test_pattern_check_one_wrong_bit_is_one_mismatch_at_its_address`<br>`test_gates_benches.py::test_pattern_bit_at_half_vdd_reads_0_and_one_mv_above_reads_1`<br>`test_gates_benches.py::test_pattern_verdict_delay_at_the_spec_limit_passes_and_1_ps_past_fails`<br>`test_gates_benches.py::test_pattern_verdict_fails_on_a_wrong_bit_no_bits_or_an_untimed_read` |
@@ -158,17 +159,34 @@ extracted run, never share a folder; two jobs of one run with one folder stop be
 
 ## The twin cell
 
-Two 8T cells (file A, file B; each a 6T core written through two nfets on WWL plus a read stack on RBL)
-joined by two transfer stacks, one per direction (`latchmargin/cells/twin_cell.spice.j2`):
+As the brief draws it: two 8T cells (file A, file B; each a 6T core written through two nfets on WWL plus
+a read stack on RBL) and one transfer pair, two nfets on one gate line T joining Q_A-Q_B and QB_A-QB_B
+(`latchmargin/cells/twin_cell.spice.j2`). Each file's core pull-downs return to that file's own ground
+rail, VSSA or VSSB, one per row; the read stacks, pull-ups and bodies stay on VSS / VDD.
 
-      Q_B  --[ta_d1, gate QB_A]--+
-                                 XA2B --[ta_en, gate TA2B]-- VSS        (B->A: the mirror, TB2A)
-      QB_B --[ta_d2, gate Q_A ]--+
+      Q_A  --[tp1, gate T]--  Q_B          file A core -> VSSA_r      file B core -> VSSB_r
+      QB_A --[tp2, gate T]--  QB_B
 
-Raising TA2B copies A into B in one phase: the stack pulls down whichever node of B must become 0, like a
-write whose bitlines are gated by A's data. A sees only gate load, so it cannot be disturbed. The copy is
-a ratioed fight of a 2-high nfet stack against B's pull-up, so the transfer time depends on the transfer
-width; at minimum width the copy fails at slow-n corners, a planted fault the benches keep.
+The transfer control (`periphery.spice.j2`, `xfer_ctl`; sizes in `sizes.yaml`) sets the direction:
+TA2B's rise starts a pulse (the pin and the pin through a 13-stage delay line) that raises VSSB of every
+row to VDD; each row's T = VSSA or VSSB, so the pair opens only once the destination's rail is up. B's
+latch, unpowered, follows A through the pair; at the pulse's end VSSB falls while T is still on, B
+regenerates from A's value, then T closes. A keeps its full supply throughout: the copy's only effect on it
+is the divider of its low node's pull-down against B's pull-down fed from the raised rail. TB2A is the
+mirror. The row8 bench (`benches/transfer.py`) times the copy from the pin to the far cell holding it on
+its own supply (nodes in their final 90 %/10 % bands, rail back below 10 %) and reports the source's least
+margin during it (`source_margin`); the corner sweep also runs each half's butterflies while the other
+half is copied into or written (`dc.TWIN_BUSY`: `copy_hold_snm`, `copy_half_select_snm`).
+
+The pair is drawn at minimum width (0.42 um): a wider pair only adds source disturb, T-line load and area,
+and the copy's time is the control's. So the brief's fault "transfer devices shrunk to minimum width"
+cannot be planted (it is on the unmet list, `spec/brief.yaml`); the planted transfer fault is the copy
+window cut (the delay line 13 -> 5 stages), which the transfer check catches.
+
+The block's layout, its LVS and its extracted tests still use the earlier six-device twin, kept as the
+named variant `twin6_cell` (`cells/twin6_cell.spice.j2`, `layout/twin6_cell.py`; `pattern.block_netlist(...,
+twin="twin6_cell")`) until the twin cell is drawn (issue 20) and the block laid out on it (issue 22); the
+twin cell's benches use a view estimated from the thin 8T's until then (`cells.prelayout_view`).
 
 ## Traps found here (beyond shared/notes/TOOLCHAIN.md)
 
