@@ -78,7 +78,7 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: 15% or
 | retention_voltage | <= 600 mV | 600 mV | - | confirmed |
 | cell_leakage | <= 100 pA | 100 pA | - | confirmed |
 | area_8t | <= 9 um2 | 9 um2 | 7.52 um2 (drawn pitch, cells/cell8t_layout.yaml) | confirmed |
-| area_twin | <= 20 um2 | 20 um2 | 34.00 um2 (drawn pitch, cells/twin_cell_layout.yaml) | confirmed |
+| area_twin | <= 20 um2 | 20 um2 | 34.00 um2 (the six-device twin as drawn, cells/twin6_cell_layout.yaml) | confirmed |
 | mc_margin_failures | <= 0 count | 0 count | - | confirmed |
 
 ## 1.2 V low-supply mode: limits of spec/twin_rf_1v2.yaml (issue 10)
@@ -105,7 +105,7 @@ printed beside, never copied into the yaml. Thresholds at the sizes of the freez
 | hold_snm | >= 400 mV | >= 286 mV | 286 mV | >= 286 mV | hand-model butterfly of the cell's inverter (tt 27 C Vt pd 0.678 V, pu 0.801 V): SNM 683 mV at 1.8 V, 488 mV at 1.2 V; the 1.8 V floor scaled by that ratio 0.714 (supply and inverter gain together) |
 | write_trip | >= 300 mV | >= 192 mV | 192 mV | >= 189 mV | hand-model ratioed write (acc against pu at the other inverter's VM, tt 27 C): 445 mV at 1.8 V, 285 mV at 1.2 V; the 1.8 V floor scaled by 0.639 |
 | read_access | <= 2 ns | <= 3.61 ns | 3.61 ns | <= 3.61 ns | t ~ C V / Ion(V), alpha-power law (alpha 1.3): read stack and sense (nfet), wordline driver pull-up (pfet); the slowest factor over the row's corners is the nfet at ss 125 C (Vt 0.638 V): x1.81 on the 1.8 V limit |
-| transfer_time | <= 2 ns | <= 7.96 ns | 7.96 ns | <= 7.96 ns | t ~ C V / Ion(V), alpha-power law (alpha 1.3): nfet transfer stack against the pfet pull-up; the slowest factor over the row's corners is the pfet at ss -40 C (Vt 0.987 V): x3.98 on the 1.8 V limit |
+| transfer_time | <= 2 ns | <= 7.96 ns | 7.96 ns | <= 7.96 ns | t ~ C V / Ion(V), alpha-power law (alpha 1.3): the transfer control's gates and rail drivers, nfet and pfet; the slowest factor over the row's corners is the pfet at ss -40 C (Vt 0.987 V): x3.98 on the 1.8 V limit |
 | retention_voltage | <= 600 mV | <= 600 mV | 600 mV | <= 600 mV | unchanged: the lowest supply that holds data does not depend on the nominal one |
 | cell_leakage | <= 100 pA | <= 37 pA | 37 pA | <= 37 pA | subthreshold off-current with DIBL (eta 0.06 V/V, S 83 mV/dec at 27 C): x0.37 for 0.6 V less drain bias; the 1.8 V limit scaled by it (same leakage share of the budget) |
 | area_8t | <= 9 um2 | <= 9 um2 | 9 um2 | <= 9 um2 | unchanged: layout, independent of the supply |
