@@ -186,7 +186,7 @@ def main(args) -> bool:
     c, t = WAVE_POINT
     _plot_waves(by_job[("read_access", c, t, "discharge")], ["RWL driver in", "RWL far end", "RBL at sense",
                 "sense out", "Q (selected)"], f"read, 16 rows, {c} {t} C", plots / "read_waveforms.png")
-    _plot_waves(by_job[("transfer", c, t, "a2b_d1")], ["TA2B pin", "VSSB far end", "T far end", "Q_B", "QB_B",
+    _plot_waves(by_job[("transfer", c, t, "a2b")], ["TA2B pin", "VSSB far end", "T far end", "Q_B", "QB_B",
                 "Q_A", "QB_A"], f"transfer A->B (data 1), far cell, {c} {t} C", plots / "transfer_waveforms.png")
     _plot_waves(by_job[("write_time", c, t, "d1")], ["WWL driver in", "WWL far end", "WBL far", "WBLB far",
                 "Q", "QB"], f"write 1, 16 rows, {c} {t} C", plots / "write_waveforms.png")
@@ -256,7 +256,8 @@ def _report(ms, sweep_ms, rows, hand, wall, path, sizes):
               "time = TA2B / TB2A pin 50% -> the far cell's destination holding the copy on its own supply "
               "(nodes in their final 90%/10% bands of VDD, its core ground rail back below 10%), worst of "
               "both data values, through the block's transfer control (pulse, rail drivers, T driver); a copy "
-              "that does not complete or does not hold 1 ns after the phase is +inf (transfer_ok 0); "
+              "that does not complete, or does not hold 0.3 ns after the phase (as long as the row's limit), "
+              "is +inf (transfer_ok 0); "
               "a_unchanged / b_unchanged: every source cell still holds its data; source_margin: the least "
               "V(high) - V(low) of any source cell during the copy. Write "
               "time = WWL-driver input 50% -> Q/QB crossing of the far-end cell, worst of both values.", "",

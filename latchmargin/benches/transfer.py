@@ -19,8 +19,10 @@ TEMPLATE = "transfer.spice.j2"
 BLOCK = "row8"
 BITS = 8
 ROWS = 16       # rows of the 16x8 block: the pulse generator drives one rail driver per row
-T_X, T_EDGE, T_AFTER = 0.3e-9, 50e-12, 0.5e-9
-PHASE_PAST_LIMIT = 0.5e-9   # the phase lasts the row's limit and this: a slower copy fails anyway
+# The phase lasts the row's limit: the copy is self-timed well inside it, and a copy still running when the
+# pin falls is cut there (then late or lost: it fails either way). T_AFTER: how long after the phase every
+# cell must still hold what it holds (the nodes are read at the end).
+T_X, T_EDGE, T_AFTER = 0.3e-9, 50e-12, 0.3e-9
 DIRECTIONS = ("a2b", "b2a")
 # the data along the row (cell 1 nearest the drivers): both values, the far cell a 1 and the one before it
 # a 0, so each value is timed where the T line and the rails arrive last
@@ -41,7 +43,7 @@ def deck_params(sizes: dict, vdd: float = spec.NOMINAL_VDD) -> dict:
     transfer control sized for the 16-row block, and the timing."""
     tline = tran.wire("twin_cell", "T", BITS)
     rail = tran.wire("twin_cell", "VSSA", BITS)
-    t_phase = spec.load(spec.path_for(vdd))["transfer_time"].limit + PHASE_PAST_LIMIT
+    t_phase = spec.load(spec.path_for(vdd))["transfer_time"].limit
     return {"ctl": tran.xfer_ctl(sizes, ROWS, BITS, tline), "tline": tline, "rail": rail, "rows": ROWS,
             "bits": BITS, "t_x": T_X, "t_edge": T_EDGE, "t_phase": t_phase,
             "t_stop": T_X + t_phase + 2 * T_EDGE + T_AFTER}

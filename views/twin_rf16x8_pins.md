@@ -21,8 +21,9 @@ block: word lines are one-hot at the pins. All pins are CMOS levels, VDD = 1.8 V
 | DOUT_A0..DOUT_A7, DOUT_B0..DOUT_B7 | out | read data (sense inverter on the read bitline), valid at the end of P2, low in P1 |
 | VDD, VSS | supply | 1.8 V, 0 V; all bodies tied to them |
 
-Inside, per row and file: read and write word-line driver chains; per row: one TA2B and one TB2A line
-driver chain (their inputs are the shared TA2B/TB2A pins); per column and file: precharge pfet with its
+Inside, per row and file: read and write word-line driver chains; the transfer control: one pulse
+generator per direction at the TA2B/TB2A pins (the copy window), and per row the two files' core ground
+rail drivers and the T-line driver (T = either rail up), README "The twin cell"; per column and file: precharge pfet with its
 driver, high-skewed sense inverter (fan-out-of-4 load), write driver (NAND with WE, then a driver chain,
 onto WBL and WBLB). Sizes: `latchmargin/benches/pattern.py:block_params` (logical effort, as the
 transient benches).
@@ -41,7 +42,11 @@ One cycle is two non-overlapping phases of equal length `tp` (pattern test: tp =
 - Every control rises 0.4 ns after its phase starts and falls 0.4 ns before it ends (the non-overlap
   lets the word lines fall before the precharge returns); edges 0.1 ns.
 - P1 = the thesis' P1s.P1f: bitline precharge, and the transfer overlapped with it (the word lines are
-  low, so the copy only fights the destination cells' own pull-ups).
+  low). The copy is self-timed from TA2B's (TB2A's) rise: the destination file's core rails go up for the
+  copy window and come down again with the pair still on; the pin must stay high past the window (the row8
+  bench's transfer_time, reports/tran.md), and the destination is not read in the phase of its copy.
+- The block's layout (and its LEF and Liberty views) is still the earlier six-device twin, whose TA2B/TB2A
+  lines run through every row (`pattern.block_netlist(..., twin="twin6_cell")`), until it is relaid.
 - P2 = the thesis' read and write phases in one: the 8T cell's read port (RBL) and write port (WBL/WBLB)
   are separate, so one word of each file can be read and another written in the same phase.
 - So in cycle k a read returns the data after cycle k's transfer and all writes of cycles < k. Reading
