@@ -301,8 +301,9 @@ def report(runs, full: bool) -> None:
         "(write trip above).",
         f"- pull-up L = {s['pu']['l']} um, W = {s['pu']['w']} um: at L = 0.15 the off pull-up pfet alone "
         "leaks about 125 pA at tt 27 C (over the 100 pA row); at L = 0.20 short-channel leakage drops by "
-        "about 50x, and W = 0.90 keeps the on-current at or above the old 0.64/0.15 device at ss/fs 125 C, "
-        "so the transfer stack still fights a pull-up at least as strong (the transfer planted fault).",
+        "about 50x, and W = 0.90 keeps the on-current at or above the old 0.64/0.15 device at ss/fs 125 C "
+        "(chosen when the six-device twin's transfer stack had to overpower it; the twin cell's copy "
+        "does not fight it: the destination's latch is unpowered during the copy).",
         "- planted fault kept as a test: write access shrunk to W 0.42 / L 0.5 um (tests/test_dc_benches.py) "
         "drops the write trip below 300 mV and the check fails.", ""]
     (REPORTS / "dc.md").write_text("\n".join(lines))

@@ -231,6 +231,16 @@ the other 6 nearly idle), 2026-12-16:
   2-core time is at or past the 60-minute budget and the next issue should trim first: the per-cell view checks
   of tests/test_cellview.py repeat the layout stage's (signoff.view_diffs), and the block_timing deck of
   tests/test_liberty.py can run a shorter vector.
+- with the twin cell (issue 19, 70d2e9a), 2026-12-17: 682 passed, pytest 59.5 min on cores 0-1 while a
+  `make signoff` ran on cores 2-7; the short sign-off 39.5 min (hand 31 s, corners 300, layout 84, extracted
+  8T DC rows 56, Monte Carlo 1079, faults 153, 6T 71, 10T 82, 1.2 V benches 201, 1.2 V Monte Carlo 313 s).
+  New in it: the transfer's Monte Carlo at three points (tt 27, ss 125, sf 125 C) on a row deck that now
+  holds the transfer control, and each twin half's butterflies while the other is copied into or written at
+  the corner points. A second clean clone of 24375f8 (the row deck's phase cut to the row's limit), cores
+  0-1 beside a Liberty characterization, the 1.2 V sweep and Monte Carlo and the extracted 16x8 pattern test
+  on cores 2-7: 682 passed, pytest 76.5 min, every stage about 1.4x slower than the first (hand 52 s,
+  corners 416, layout 130, Monte Carlo 1512 s): the host's load, not the code. At or past the 60-minute
+  budget: issue 37 trims.
 If it grows past 60 minutes, trim `montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C,
 read access and transfer at ss -40 C). The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is
 what made 2 cores enough: before it, the Monte Carlo write trip cost ~17 s of CPU per sample instead of

@@ -12,8 +12,8 @@ Floor plan: the twin array in the middle; left of every row its six driver chain
 | block 16x8: KLayout feol+beol | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | block 16x8: flat LVS (properties, pins) vs pattern.block_netlist(16, 8) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |
 | block 16x8 with read_gate_open at row 9 col 3 (A): LVS must fail | PASS | twin_rf_flat: 1 badnets; twin_rf_flat: nets 1512 (layout) vs 1511 (schematic); twin_rf_flat: pins differ ['TA2B', 'TB2A', 'PC', 'WE_B', 'WE_A', 'WWL_B9', 'WWL_A8', 'WWL_A10', 'WWL_B7', 'WWL_A14', 'WWL... |
-| block 16x8: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_c.spice` (3.2 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); idle op (PC high, other inputs 0 V) I(VDD) 109 nA |
-| block 16x8: RC extraction, subckt twin_rf, pins in order, devices | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_rc.spice` (4.0 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); op not run here (simulated by block-extracted and pattern) |
+| block 16x8: C extraction, subckt twin_rf, pins in order, devices, op | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_c.spice` (3.3 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); idle op (PC high, other inputs 0 V) I(VDD) 109 nA |
+| block 16x8: RC extraction, subckt twin_rf, pins in order, devices | PASS | `build/layout_block/report/pex_16x8/twin_rf_16x8_rc.spice` (4.1 MB); pins in pattern.pins order: True; devices 3600 (layout, parallel fingers merged) vs 3600 (schematic); op not run here (simulated by block-extracted and pattern) |
 | block 4x4: Magic drc(full) | PASS | magic drc(full): 0 errors (none) |
 | block 4x4: KLayout feol+beol | PASS | klayout sky130A_mr: 0 errors (none); 161 rule categories ran |
 | block 4x4: flat LVS (properties, pins) vs pattern.block_netlist(4, 4) | PASS | Final result: Circuits match uniquely. No net, element, property, count or pin differences. |

@@ -50,7 +50,7 @@ Rows apply at the corners their spec row names (leakage tt 27 C, read access ss 
 - extracted, cell10t write_trip_q0to1 tt 27 C: 783.5 mV
 - extracted, cell10t_noassist write_trip_noassist tt 27 C: 486.1 mV
 - extracted, cell10t_noassist write_trip_noassist_q1to0 tt 27 C: 486.1 mV
-- extracted, cell10t_noassist write_trip_noassist_q0to1 tt 27 C: 486.9 mV
+- extracted, cell10t_noassist write_trip_noassist_q0to1 tt 27 C: 488 mV
 
 ## Sizing (sizes.yaml cell10t, vvdd_switch)
 

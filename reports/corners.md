@@ -1,4 +1,4 @@
-# Corner sweep: 15 points, 990 figures, 312 s
+# Corner sweep: 15 points, 1365 figures, 505 s
 
 Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes, no mismatch.
 
@@ -262,6 +262,16 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 | sf | **1 bool** | **1 bool** | **1 bool** |
 | fs | **1 bool** | **1 bool** | **1 bool** |
 
+**row8 source_margin**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 1487 mV | 1458 mV | 1423 mV |
+| ss | 1519 mV | 1494 mV | 1463 mV |
+| ff | 1462 mV | 1432 mV | 1396 mV |
+| sf | 1485 mV | 1436 mV | **1387 mV** |
+| fs | 1521 mV | 1498 mV | 1467 mV |
+
 **row8 transfer_ok**
 
 | corner | -40 C | 27 C | 125 C |
@@ -276,31 +286,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.3543 ns | 0.3686 ns | 0.3896 ns |
-| ss | 0.42 ns | 0.4362 ns | **0.463 ns** |
-| ff | 0.3044 ns | 0.315 ns | 0.3328 ns |
-| sf | 0.3671 ns | 0.3697 ns | 0.3758 ns |
-| fs | 0.3589 ns | 0.3834 ns | 0.4183 ns |
+| tt | 0.8896 ns | 0.9295 ns | 0.9823 ns |
+| ss | 1.049 ns | 1.09 ns | **1.145 ns** |
+| ff | 0.7712 ns | 0.8067 ns | 0.8537 ns |
+| sf | 0.9253 ns | 0.9472 ns | 0.9796 ns |
+| fs | 0.8789 ns | 0.9329 ns | 1.001 ns |
 
 **row8 transfer_time_a2b**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.3495 ns | 0.3636 ns | 0.3842 ns |
-| ss | 0.4136 ns | 0.4302 ns | 0.4557 ns |
-| ff | **0.2992 ns** | 0.3114 ns | 0.3285 ns |
-| sf | 0.3633 ns | 0.3647 ns | 0.3713 ns |
-| fs | 0.3533 ns | 0.3773 ns | 0.4126 ns |
+| tt | 0.8883 ns | 0.9285 ns | 0.9812 ns |
+| ss | 1.046 ns | 1.088 ns | 1.143 ns |
+| ff | **0.7701 ns** | 0.806 ns | 0.8529 ns |
+| sf | 0.924 ns | 0.9462 ns | 0.9789 ns |
+| fs | 0.8768 ns | 0.9308 ns | 0.9991 ns |
 
 **row8 transfer_time_b2a**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.3543 ns | 0.3686 ns | 0.3896 ns |
-| ss | 0.42 ns | 0.4362 ns | 0.463 ns |
-| ff | **0.3044 ns** | 0.315 ns | 0.3328 ns |
-| sf | 0.3671 ns | 0.3697 ns | 0.3758 ns |
-| fs | 0.3589 ns | 0.3834 ns | 0.4183 ns |
+| tt | 0.8896 ns | 0.9295 ns | 0.9823 ns |
+| ss | 1.049 ns | 1.09 ns | 1.145 ns |
+| ff | **0.7712 ns** | 0.8067 ns | 0.8537 ns |
+| sf | 0.9253 ns | 0.9472 ns | 0.9796 ns |
+| fs | 0.8789 ns | 0.9329 ns | 1.001 ns |
 
 **twin_a half_select_snm**
 
@@ -376,11 +386,11 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 130 mV | 70 mV | 145 mV |
-| ss | 185 mV | 70 mV | 135 mV |
-| ff | 105 mV | 70 mV | 155 mV |
-| sf | 240 mV | 155 mV | 100 mV |
-| fs | 105 mV | 200 mV | **295 mV** |
+| tt | 115 mV | 65 mV | 155 mV |
+| ss | 180 mV | 70 mV | 150 mV |
+| ff | 85 mV | 65 mV | 160 mV |
+| sf | 220 mV | 135 mV | 85 mV |
+| fs | 105 mV | 195 mV | **295 mV** |
 
 **twin_a sinm**
 
@@ -406,31 +416,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.4 mV | 768.7 mV | 752.8 mV |
+| tt | 773.5 mV | 770.5 mV | 754 mV |
 | ss | 739.2 mV | 736.5 mV | 725.5 mV |
-| ff | 813.4 mV | 804.4 mV | 785 mV |
-| sf | 863.4 mV | 859.9 mV | 847.9 mV |
-| fs | 685.9 mV | 678.7 mV | **662.6 mV** |
+| ff | 813.9 mV | 806.5 mV | 786.7 mV |
+| sf | 864.2 mV | 860.7 mV | 847.6 mV |
+| fs | 685.9 mV | 680.5 mV | **662.8 mV** |
 
 **twin_a write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.4 mV | 770.5 mV | 754.3 mV |
-| ss | 739.8 mV | 738.1 mV | 725.5 mV |
-| ff | 813.9 mV | 804.7 mV | 786.7 mV |
-| sf | 864.2 mV | 862.2 mV | 847.9 mV |
-| fs | 685.9 mV | 679.5 mV | **662.8 mV** |
+| tt | 774.3 mV | 770.5 mV | 754.4 mV |
+| ss | 739.8 mV | 737.5 mV | 725.5 mV |
+| ff | 813.9 mV | 806.5 mV | 786.7 mV |
+| sf | 865.3 mV | 862.2 mV | 848.1 mV |
+| fs | 687.7 mV | 680.5 mV | **664.4 mV** |
 
 **twin_a write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.5 mV | 768.7 mV | 752.8 mV |
+| tt | 773.5 mV | 770.5 mV | 754 mV |
 | ss | 739.2 mV | 736.5 mV | 725.5 mV |
-| ff | 813.4 mV | 804.4 mV | 785 mV |
-| sf | 863.4 mV | 859.9 mV | 847.9 mV |
-| fs | 685.9 mV | 678.7 mV | **662.6 mV** |
+| ff | 813.9 mV | 806.5 mV | 786.7 mV |
+| sf | 864.2 mV | 860.7 mV | 847.6 mV |
+| fs | 685.9 mV | 680.5 mV | **662.8 mV** |
 
 **twin_a wti**
 
@@ -451,6 +461,126 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 | ff | 828 mV | 932 mV | 912.6 mV |
 | sf | **724.7 mV** | 773.8 mV | 933.7 mV |
 | fs | 934.5 mV | 918.5 mV | 892.1 mV |
+
+**twin_a_bwrite half_select_snm**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 296.3 mV | 283.3 mV | 267.2 mV |
+| ss | 317.2 mV | 305.7 mV | 288.8 mV |
+| ff | 268.9 mV | 256.5 mV | 242.7 mV |
+| sf | 243.4 mV | 228.9 mV | **211.4 mV** |
+| fs | 345.7 mV | 333.3 mV | 318.3 mV |
+
+**twin_a_bwrite half_select_snm_q0**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 296.3 mV | 283.3 mV | 267.2 mV |
+| ss | 317.2 mV | 305.7 mV | 288.8 mV |
+| ff | 268.9 mV | 256.5 mV | 242.7 mV |
+| sf | 243.4 mV | 228.9 mV | **211.4 mV** |
+| fs | 345.7 mV | 333.3 mV | 318.3 mV |
+
+**twin_a_bwrite half_select_snm_q1**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 296.3 mV | 283.3 mV | 267.2 mV |
+| ss | 317.2 mV | 305.7 mV | 288.8 mV |
+| ff | 268.9 mV | 256.5 mV | 242.7 mV |
+| sf | 243.4 mV | 228.9 mV | **211.4 mV** |
+| fs | 345.7 mV | 333.3 mV | 318.3 mV |
+
+**twin_a_bwrite hold_snm** (limit >= 400 mV, brief 400 mV; applies at tt/ss/ff/sf/fs -40/27/125 C)
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 723.8 mV | 721.2 mV | 690.7 mV |
+| ss | 736 mV | 737.5 mV | 708.3 mV |
+| ff | 707.7 mV | 700.1 mV | 670.8 mV |
+| sf | **654.7 mV** | 662.5 mV | 655.7 mV |
+| fs | 781.2 mV | 754.1 mV | 708.4 mV |
+
+**twin_a_bwrite hold_snm_q0**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 723.8 mV | 721.2 mV | 690.7 mV |
+| ss | 736 mV | 737.5 mV | 708.3 mV |
+| ff | 707.7 mV | 700.1 mV | 670.8 mV |
+| sf | **654.7 mV** | 662.5 mV | 655.7 mV |
+| fs | 781.2 mV | 754.1 mV | 708.4 mV |
+
+**twin_a_bwrite hold_snm_q1**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 723.8 mV | 721.2 mV | 690.7 mV |
+| ss | 736 mV | 737.5 mV | 708.3 mV |
+| ff | 707.7 mV | 700.1 mV | 670.8 mV |
+| sf | **654.7 mV** | 662.5 mV | 655.7 mV |
+| fs | 781.2 mV | 754.1 mV | 708.4 mV |
+
+**twin_a_copy copy_half_select_snm**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 245.4 mV | 232.2 mV | 215.5 mV |
+| ss | 276 mV | 263.7 mV | 245.9 mV |
+| ff | 210.5 mV | 198.3 mV | 185.1 mV |
+| sf | 175.8 mV | 164.1 mV | **147.5 mV** |
+| fs | 312.3 mV | 298 mV | 280.6 mV |
+
+**twin_a_copy copy_half_select_snm_q0**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 245.4 mV | 232.2 mV | 215.5 mV |
+| ss | 276 mV | 263.7 mV | 245.9 mV |
+| ff | 210.5 mV | 198.3 mV | 185.1 mV |
+| sf | 175.8 mV | 164.1 mV | **147.5 mV** |
+| fs | 312.3 mV | 298 mV | 280.6 mV |
+
+**twin_a_copy copy_half_select_snm_q1**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 245.4 mV | 232.2 mV | 215.5 mV |
+| ss | 276 mV | 263.7 mV | 245.9 mV |
+| ff | 210.5 mV | 198.3 mV | 185.1 mV |
+| sf | 175.8 mV | 164.1 mV | **147.5 mV** |
+| fs | 312.3 mV | 298 mV | 280.6 mV |
+
+**twin_a_copy copy_hold_snm**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 489.1 mV | 477.6 mV | 465.1 mV |
+| ss | 510.7 mV | 503 mV | 493.3 mV |
+| ff | 467.8 mV | 455.2 mV | 441.8 mV |
+| sf | 430.6 mV | 420 mV | **408.9 mV** |
+| fs | 534.9 mV | 526.4 mV | 511.4 mV |
+
+**twin_a_copy copy_hold_snm_q0**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 489.1 mV | 477.6 mV | 465.1 mV |
+| ss | 510.7 mV | 503 mV | 493.3 mV |
+| ff | 467.8 mV | 455.2 mV | 441.8 mV |
+| sf | 430.6 mV | 420 mV | **408.9 mV** |
+| fs | 534.9 mV | 526.4 mV | 511.4 mV |
+
+**twin_a_copy copy_hold_snm_q1**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 489.1 mV | 477.6 mV | 465.1 mV |
+| ss | 510.7 mV | 503 mV | 493.3 mV |
+| ff | 467.8 mV | 455.2 mV | 441.8 mV |
+| sf | 430.6 mV | 420 mV | **409.1 mV** |
+| fs | 534.9 mV | 526.4 mV | 511.4 mV |
 
 **twin_b half_select_snm**
 
@@ -526,11 +656,11 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 130 mV | 70 mV | 145 mV |
-| ss | 185 mV | 70 mV | 135 mV |
-| ff | 105 mV | 70 mV | 155 mV |
-| sf | 240 mV | 155 mV | 100 mV |
-| fs | 105 mV | 200 mV | **295 mV** |
+| tt | 115 mV | 65 mV | 155 mV |
+| ss | 180 mV | 65 mV | 150 mV |
+| ff | 85 mV | 65 mV | 160 mV |
+| sf | 210 mV | 135 mV | 85 mV |
+| fs | 105 mV | 195 mV | **295 mV** |
 
 **twin_b sinm**
 
@@ -556,31 +686,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.5 mV | 768.7 mV | 754.3 mV |
-| ss | 739.2 mV | 736.2 mV | 725.5 mV |
-| ff | 813.1 mV | 804.4 mV | 785 mV |
-| sf | 864 mV | 860.4 mV | 847.6 mV |
-| fs | 684.1 mV | 678.7 mV | **661.6 mV** |
+| tt | 774.1 mV | 768.9 mV | 754 mV |
+| ss | 739.6 mV | 738.1 mV | 725.2 mV |
+| ff | 813.7 mV | 806.5 mV | 785.2 mV |
+| sf | 863.7 mV | 860.4 mV | 847.9 mV |
+| fs | 685.9 mV | 680.5 mV | **662.8 mV** |
 
 **twin_b write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 774 mV | 768.9 mV | 754.3 mV |
+| tt | 774.3 mV | 769.4 mV | 754.4 mV |
 | ss | 739.8 mV | 738.1 mV | 725.5 mV |
-| ff | 813.9 mV | 806.5 mV | 785.2 mV |
-| sf | 865.8 mV | 860.7 mV | 847.9 mV |
-| fs | 685.9 mV | 680.2 mV | **662.8 mV** |
+| ff | 813.9 mV | 806.5 mV | 786.7 mV |
+| sf | 863.7 mV | 862.2 mV | 848.1 mV |
+| fs | 686.1 mV | 680.5 mV | **662.9 mV** |
 
 **twin_b write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.5 mV | 768.7 mV | 754.3 mV |
-| ss | 739.2 mV | 736.2 mV | 725.5 mV |
-| ff | 813.1 mV | 804.4 mV | 785 mV |
-| sf | 864 mV | 860.4 mV | 847.6 mV |
-| fs | 684.1 mV | 678.7 mV | **661.6 mV** |
+| tt | 774.1 mV | 768.9 mV | 754 mV |
+| ss | 739.6 mV | 738.1 mV | 725.2 mV |
+| ff | 813.7 mV | 806.5 mV | 785.2 mV |
+| sf | 864.2 mV | 860.4 mV | 847.9 mV |
+| fs | 685.9 mV | 680.5 mV | **662.8 mV** |
 
 **twin_b wti**
 
@@ -602,62 +732,182 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 | sf | **724.7 mV** | 773.8 mV | 933.7 mV |
 | fs | 934.5 mV | 918.5 mV | 892.1 mV |
 
+**twin_b_awrite half_select_snm**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 296.3 mV | 283.3 mV | 267.2 mV |
+| ss | 317.2 mV | 305.7 mV | 288.8 mV |
+| ff | 268.9 mV | 256.5 mV | 242.7 mV |
+| sf | 243.4 mV | 228.9 mV | **211.4 mV** |
+| fs | 345.7 mV | 333.3 mV | 318.3 mV |
+
+**twin_b_awrite half_select_snm_q0**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 296.3 mV | 283.3 mV | 267.2 mV |
+| ss | 317.2 mV | 305.7 mV | 288.8 mV |
+| ff | 268.9 mV | 256.5 mV | 242.7 mV |
+| sf | 243.4 mV | 228.9 mV | **211.4 mV** |
+| fs | 345.7 mV | 333.3 mV | 318.3 mV |
+
+**twin_b_awrite half_select_snm_q1**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 296.3 mV | 283.3 mV | 267.2 mV |
+| ss | 317.2 mV | 305.7 mV | 288.8 mV |
+| ff | 268.9 mV | 256.5 mV | 242.7 mV |
+| sf | 243.4 mV | 228.9 mV | **211.4 mV** |
+| fs | 345.7 mV | 333.3 mV | 318.3 mV |
+
+**twin_b_awrite hold_snm** (limit >= 400 mV, brief 400 mV; applies at tt/ss/ff/sf/fs -40/27/125 C)
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 723.8 mV | 721.2 mV | 690.7 mV |
+| ss | 736 mV | 737.5 mV | 708.3 mV |
+| ff | 707.7 mV | 700.1 mV | 670.8 mV |
+| sf | **654.7 mV** | 662.5 mV | 655.7 mV |
+| fs | 781.2 mV | 754.1 mV | 708.4 mV |
+
+**twin_b_awrite hold_snm_q0**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 723.8 mV | 721.2 mV | 690.7 mV |
+| ss | 736 mV | 737.5 mV | 708.3 mV |
+| ff | 707.7 mV | 700.1 mV | 670.8 mV |
+| sf | **654.7 mV** | 662.5 mV | 655.7 mV |
+| fs | 781.2 mV | 754.1 mV | 708.4 mV |
+
+**twin_b_awrite hold_snm_q1**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 723.8 mV | 721.2 mV | 690.7 mV |
+| ss | 736 mV | 737.5 mV | 708.3 mV |
+| ff | 707.7 mV | 700.1 mV | 670.8 mV |
+| sf | **654.7 mV** | 662.5 mV | 655.7 mV |
+| fs | 781.2 mV | 754.1 mV | 708.4 mV |
+
+**twin_b_copy copy_half_select_snm**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 245.4 mV | 232.2 mV | 215.5 mV |
+| ss | 276 mV | 263.7 mV | 245.9 mV |
+| ff | 210.5 mV | 198.3 mV | 185.1 mV |
+| sf | 175.8 mV | 164.1 mV | **147.5 mV** |
+| fs | 312.3 mV | 298 mV | 280.6 mV |
+
+**twin_b_copy copy_half_select_snm_q0**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 245.4 mV | 232.2 mV | 215.5 mV |
+| ss | 276 mV | 263.7 mV | 245.9 mV |
+| ff | 210.5 mV | 198.3 mV | 185.1 mV |
+| sf | 175.8 mV | 164.1 mV | **147.5 mV** |
+| fs | 312.3 mV | 298 mV | 280.6 mV |
+
+**twin_b_copy copy_half_select_snm_q1**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 245.4 mV | 232.2 mV | 215.5 mV |
+| ss | 276 mV | 263.7 mV | 245.9 mV |
+| ff | 210.5 mV | 198.3 mV | 185.1 mV |
+| sf | 175.8 mV | 164.1 mV | **147.5 mV** |
+| fs | 312.3 mV | 298 mV | 280.6 mV |
+
+**twin_b_copy copy_hold_snm**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 489.1 mV | 477.6 mV | 465.1 mV |
+| ss | 510.7 mV | 503 mV | 493.3 mV |
+| ff | 467.8 mV | 455.2 mV | 441.8 mV |
+| sf | 430.6 mV | 420 mV | **408.9 mV** |
+| fs | 534.9 mV | 526.4 mV | 511.4 mV |
+
+**twin_b_copy copy_hold_snm_q0**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 489.1 mV | 477.6 mV | 465.1 mV |
+| ss | 510.7 mV | 503 mV | 493.3 mV |
+| ff | 467.8 mV | 455.2 mV | 441.8 mV |
+| sf | 430.6 mV | 420 mV | **408.9 mV** |
+| fs | 534.9 mV | 526.4 mV | 511.4 mV |
+
+**twin_b_copy copy_hold_snm_q1**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 489.1 mV | 477.6 mV | 465.1 mV |
+| ss | 510.7 mV | 503 mV | 493.3 mV |
+| ff | 467.8 mV | 455.2 mV | 441.8 mV |
+| sf | 430.6 mV | 420 mV | **409.1 mV** |
+| fs | 534.9 mV | 526.4 mV | 511.4 mV |
+
 **twin_cell cell_leakage** (limit <= 100 pA, brief 100 pA; applies at tt 27 C)
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.4421 pA | 2.492 pA | 1015 pA |
-| ss | 0.4708 pA | 0.8512 pA | 419.2 pA |
-| ff | 0.4658 pA | 15.33 pA | **3529 pA** |
-| sf | 0.4764 pA | 9.966 pA | 1325 pA |
-| fs | 0.4413 pA | 6.85 pA | 3365 pA |
+| tt | 0.4324 pA | 2.067 pA | 844.4 pA |
+| ss | 0.4623 pA | 0.7644 pA | 303.6 pA |
+| ff | 0.4439 pA | 12.35 pA | 3139 pA |
+| sf | 0.4586 pA | 7.873 pA | 1024 pA |
+| fs | 0.4328 pA | 6.767 pA | **3251 pA** |
 
 **twin_cell leak_q00**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | **0.4327 pA** | 2.105 pA | 915.1 pA |
-| ss | 0.4624 pA | 0.7763 pA | 365.9 pA |
-| ff | 0.4447 pA | 12.55 pA | 3220 pA |
-| sf | 0.4587 pA | 7.652 pA | 1031 pA |
-| fs | 0.433 pA | 6.778 pA | 3313 pA |
+| tt | 0.4317 pA | 1.71 pA | 798.8 pA |
+| ss | 0.4623 pA | 0.704 pA | 295 pA |
+| ff | **0.431 pA** | 9.659 pA | 2894 pA |
+| sf | 0.4492 pA | 5.322 pA | 726.5 pA |
+| fs | 0.4328 pA | 6.709 pA | 3244 pA |
 
 **twin_cell leak_q01**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.4421 pA | 2.492 pA | 1015 pA |
-| ss | 0.4708 pA | 0.8512 pA | 419.2 pA |
-| ff | 0.4658 pA | 15.33 pA | 3529 pA |
-| sf | 0.4764 pA | 9.966 pA | 1325 pA |
-| fs | **0.4413 pA** | 6.85 pA | 3365 pA |
+| tt | **0.4322 pA** | 1.959 pA | 841 pA |
+| ss | 0.4623 pA | 0.7353 pA | 300.2 pA |
+| ff | 0.4396 pA | 11.81 pA | 3139 pA |
+| sf | 0.4586 pA | 7.873 pA | 1024 pA |
+| fs | 0.4328 pA | 6.741 pA | 3250 pA |
 
 **twin_cell leak_q10**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.4421 pA | 2.492 pA | 1015 pA |
-| ss | 0.4708 pA | 0.8512 pA | 419.2 pA |
-| ff | 0.4658 pA | 15.33 pA | 3529 pA |
-| sf | 0.4764 pA | 9.966 pA | 1325 pA |
-| fs | **0.4413 pA** | 6.85 pA | 3365 pA |
+| tt | **0.4321 pA** | 1.959 pA | 841 pA |
+| ss | 0.4623 pA | 0.7353 pA | 300.2 pA |
+| ff | 0.4396 pA | 11.81 pA | 3139 pA |
+| sf | 0.4586 pA | 7.873 pA | 1024 pA |
+| fs | 0.4328 pA | 6.741 pA | 3250 pA |
 
 **twin_cell leak_q11**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.4334 pA | 2.463 pA | 965.3 pA |
-| ss | 0.4624 pA | 0.8371 pA | 376.6 pA |
-| ff | 0.4575 pA | 15.24 pA | 3459 pA |
-| sf | 0.4674 pA | 9.774 pA | 1244 pA |
-| fs | **0.4329 pA** | 6.837 pA | 3323 pA |
+| tt | **0.4324 pA** | 2.067 pA | 844.4 pA |
+| ss | 0.4623 pA | 0.7644 pA | 303.6 pA |
+| ff | 0.4439 pA | 12.35 pA | 3127 pA |
+| sf | 0.4579 pA | 7.444 pA | 933.8 pA |
+| fs | 0.4328 pA | 6.767 pA | 3251 pA |
 
 **twin_cell leak_vdd**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.4361 pA | 2.093 pA | 938.8 pA |
-| ss | 0.4654 pA | 0.7746 pA | 371.1 pA |
-| ff | 0.4532 pA | 12.43 pA | 3335 pA |
-| sf | 0.4659 pA | 8.694 pA | 1141 pA |
-| fs | **0.4359 pA** | 6.776 pA | 3318 pA |
+| tt | 0.4261 pA | 1.67 pA | 764.5 pA |
+| ss | 0.4569 pA | 0.6897 pA | 271.5 pA |
+| ff | **0.4248 pA** | 9.453 pA | 2964 pA |
+| sf | 0.4481 pA | 6.602 pA | 858.8 pA |
+| fs | 0.4274 pA | 6.695 pA | 3221 pA |

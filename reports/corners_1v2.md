@@ -1,4 +1,4 @@
-# Corner sweep: 15 points, 948 figures, 386 s
+# Corner sweep: 15 points, 963 figures, 830 s
 
 Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes, no mismatch.
 
@@ -262,6 +262,16 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 | sf | **1 bool** | **1 bool** | **1 bool** |
 | fs | **1 bool** | **1 bool** | **1 bool** |
 
+**row8 source_margin**
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 1083 mV | 1054 mV | 1017 mV |
+| ss | 1102 mV | 1076 mV | 1044 mV |
+| ff | 1063 mV | 1033 mV | 1002 mV |
+| sf | 1104 mV | 1052 mV | **992.7 mV** |
+| fs | 1102 mV | 1078 mV | 1040 mV |
+
 **row8 transfer_ok**
 
 | corner | -40 C | 27 C | 125 C |
@@ -276,31 +286,31 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.327 ns | 1.015 ns | 0.8821 ns |
-| ss | 1.854 ns | 1.331 ns | 1.127 ns |
-| ff | 0.9749 ns | 0.7919 ns | 0.7081 ns |
-| sf | **2 ns** | 1.155 ns | 0.8301 ns |
-| fs | 1.249 ns | 1.193 ns | 1.268 ns |
+| tt | 3.296 ns | 2.498 ns | 2.041 ns |
+| ss | 4.528 ns | 3.201 ns | 2.504 ns |
+| ff | 2.518 ns | 2.002 ns | 1.693 ns |
+| sf | **5.536 ns** | 2.96 ns | 2.138 ns |
+| fs | 2.767 ns | 2.36 ns | 2.114 ns |
 
 **row8 transfer_time_a2b**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.306 ns | 1 ns | 0.87 ns |
-| ss | 1.823 ns | 1.31 ns | 1.111 ns |
-| ff | 0.9606 ns | 0.7804 ns | **0.6981 ns** |
-| sf | 1.974 ns | 1.14 ns | 0.8187 ns |
-| fs | 1.228 ns | 1.177 ns | 1.254 ns |
+| tt | 3.293 ns | 2.497 ns | 2.039 ns |
+| ss | 4.522 ns | 3.198 ns | 2.502 ns |
+| ff | 2.517 ns | 2.001 ns | **1.692 ns** |
+| sf | 5.536 ns | 2.959 ns | 2.137 ns |
+| fs | 2.763 ns | 2.35 ns | 2.101 ns |
 
 **row8 transfer_time_b2a**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.327 ns | 1.015 ns | 0.8821 ns |
-| ss | 1.854 ns | 1.331 ns | 1.127 ns |
-| ff | 0.9749 ns | 0.7919 ns | **0.7081 ns** |
-| sf | 2 ns | 1.155 ns | 0.8301 ns |
-| fs | 1.249 ns | 1.193 ns | 1.268 ns |
+| tt | 3.296 ns | 2.498 ns | 2.041 ns |
+| ss | 4.528 ns | 3.201 ns | 2.504 ns |
+| ff | 2.518 ns | 2.002 ns | **1.693 ns** |
+| sf | 5.426 ns | 2.96 ns | 2.138 ns |
+| fs | 2.767 ns | 2.36 ns | 2.114 ns |
 
 **twin_a half_select_snm**
 
@@ -396,31 +406,31 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 393.9 mV | 385 mV | 367.9 mV |
-| ss | 367.4 mV | 361.4 mV | 349.6 mV |
-| ff | 423.2 mV | 410.6 mV | 386.5 mV |
-| sf | 499.1 mV | 486.3 mV | 461.1 mV |
-| fs | 294.8 mV | 293.1 mV | **280.9 mV** |
+| tt | 395.3 mV | 386.6 mV | 369.3 mV |
+| ss | 369 mV | 362.4 mV | 350.3 mV |
+| ff | 424.4 mV | 410.8 mV | 386.6 mV |
+| sf | 502.5 mV | 487.7 mV | 462.5 mV |
+| fs | 295.2 mV | 293.3 mV | **282.1 mV** |
 
 **twin_a write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 395.5 mV | 386.3 mV | 369.1 mV |
-| ss | 369.2 mV | 362.4 mV | 350.1 mV |
-| ff | 424.7 mV | 410.6 mV | 387.6 mV |
-| sf | 503.1 mV | 488 mV | 461.5 mV |
-| fs | 295.2 mV | 293.2 mV | **282.1 mV** |
+| tt | 396.4 mV | 386.6 mV | 369.3 mV |
+| ss | 370.4 mV | 362.7 mV | 351.1 mV |
+| ff | 425.5 mV | 410.9 mV | 387.7 mV |
+| sf | 505.6 mV | 488.9 mV | 462.7 mV |
+| fs | 295.4 mV | 293.3 mV | **282.1 mV** |
 
 **twin_a write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 393.9 mV | 385 mV | 367.9 mV |
-| ss | 367.4 mV | 361.4 mV | 349.6 mV |
-| ff | 423.2 mV | 410.6 mV | 386.5 mV |
-| sf | 499.1 mV | 486.3 mV | 461.1 mV |
-| fs | 294.8 mV | 293.1 mV | **280.9 mV** |
+| tt | 395.3 mV | 386.6 mV | 369.7 mV |
+| ss | 369 mV | 362.4 mV | 350.3 mV |
+| ff | 424.4 mV | 410.8 mV | 386.6 mV |
+| sf | 502.5 mV | 487.7 mV | 462.5 mV |
+| fs | 295.2 mV | 294 mV | **282.1 mV** |
 
 **twin_a wti**
 
@@ -536,31 +546,31 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 393.9 mV | 385 mV | 367.9 mV |
-| ss | 367.4 mV | 361.4 mV | 349.6 mV |
-| ff | 423.2 mV | 410.6 mV | 386.5 mV |
-| sf | 499.1 mV | 486.3 mV | 461.1 mV |
-| fs | 294.8 mV | 293.1 mV | **280.9 mV** |
+| tt | 395.3 mV | 386.6 mV | 368.8 mV |
+| ss | 369 mV | 362.4 mV | 349.9 mV |
+| ff | 424.4 mV | 410.8 mV | 387.7 mV |
+| sf | 502.4 mV | 487.7 mV | 461.8 mV |
+| fs | 295.2 mV | 293.2 mV | **282.1 mV** |
 
 **twin_b write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 395.5 mV | 386.3 mV | 369.1 mV |
-| ss | 369.2 mV | 362.4 mV | 350.1 mV |
-| ff | 424.7 mV | 410.6 mV | 387.6 mV |
-| sf | 503.1 mV | 488 mV | 461.5 mV |
-| fs | 295.2 mV | 293.2 mV | **281.1 mV** |
+| tt | 396.4 mV | 386.6 mV | 368.8 mV |
+| ss | 370.4 mV | 363.6 mV | 351.1 mV |
+| ff | 425.5 mV | 410.9 mV | 387.7 mV |
+| sf | 505.5 mV | 488.9 mV | 461.8 mV |
+| fs | 295.4 mV | 293.3 mV | **282.1 mV** |
 
 **twin_b write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 393.9 mV | 385 mV | 367.9 mV |
-| ss | 367.4 mV | 361.4 mV | 349.6 mV |
-| ff | 423.2 mV | 410.6 mV | 386.5 mV |
-| sf | 499.1 mV | 486.3 mV | 461.1 mV |
-| fs | 294.8 mV | 293.1 mV | **280.9 mV** |
+| tt | 395.3 mV | 386.6 mV | 369.2 mV |
+| ss | 369 mV | 362.4 mV | 349.9 mV |
+| ff | 424.4 mV | 410.8 mV | 387.7 mV |
+| sf | 502.4 mV | 487.7 mV | 463.2 mV |
+| fs | 295.2 mV | 293.2 mV | **282.1 mV** |
 
 **twin_b wti**
 
@@ -586,58 +596,58 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.02531 pA | 1.207 pA | 736 pA |
-| ss | 0.02324 pA | 0.2519 pA | 343.6 pA |
-| ff | 0.05092 pA | 8.119 pA | 2281 pA |
-| sf | 0.04342 pA | 5.533 pA | 905.3 pA |
-| fs | 0.02492 pA | 3.953 pA | **2444 pA** |
+| tt | 0.01937 pA | 0.958 pA | 593.9 pA |
+| ss | 0.018 pA | 0.1975 pA | 236.3 pA |
+| ff | 0.03869 pA | 6.457 pA | 2012 pA |
+| sf | 0.03311 pA | 4.321 pA | 683.5 pA |
+| fs | 0.01968 pA | 3.902 pA | **2338 pA** |
 
 **twin_cell leak_q00**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.01952 pA | 0.9927 pA | 662.1 pA |
-| ss | **0.01804 pA** | 0.2088 pA | 296.8 pA |
-| ff | 0.03942 pA | 6.642 pA | 2088 pA |
-| sf | 0.0333 pA | 4.236 pA | 712.8 pA |
-| fs | 0.01974 pA | 3.912 pA | 2398 pA |
+| tt | 0.01905 pA | 0.7701 pA | 570.1 pA |
+| ss | **0.018 pA** | 0.1671 pA | 232.3 pA |
+| ff | 0.03267 pA | 5.057 pA | 1872 pA |
+| sf | 0.02839 pA | 2.898 pA | 502.6 pA |
+| fs | 0.01968 pA | 3.872 pA | 2335 pA |
 
 **twin_cell leak_q01**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.02531 pA | 1.207 pA | 736 pA |
-| ss | **0.02324 pA** | 0.2519 pA | 343.6 pA |
-| ff | 0.0509 pA | 8.119 pA | 2281 pA |
-| sf | 0.0434 pA | 5.533 pA | 905.3 pA |
-| fs | 0.02492 pA | 3.953 pA | 2444 pA |
+| tt | 0.01925 pA | 0.9024 pA | 593.8 pA |
+| ss | **0.01794 pA** | 0.1829 pA | 234.9 pA |
+| ff | 0.03677 pA | 6.191 pA | 2012 pA |
+| sf | 0.03308 pA | 4.321 pA | 683.5 pA |
+| fs | 0.01964 pA | 3.889 pA | 2338 pA |
 
 **twin_cell leak_q10**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.02531 pA | 1.206 pA | 736 pA |
-| ss | **0.02313 pA** | 0.2519 pA | 343.6 pA |
-| ff | 0.05092 pA | 8.119 pA | 2281 pA |
-| sf | 0.04342 pA | 5.533 pA | 905.3 pA |
-| fs | 0.02487 pA | 3.953 pA | 2444 pA |
+| tt | 0.01926 pA | 0.9023 pA | 593.8 pA |
+| ss | **0.01793 pA** | 0.1829 pA | 234.9 pA |
+| ff | 0.03674 pA | 6.191 pA | 2012 pA |
+| sf | 0.03311 pA | 4.321 pA | 683.5 pA |
+| fs | 0.01966 pA | 3.889 pA | 2338 pA |
 
 **twin_cell leak_q11**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.01985 pA | 1.181 pA | 689.1 pA |
-| ss | **0.01801 pA** | 0.2398 pA | 302 pA |
-| ff | 0.04547 pA | 8.043 pA | 2220 pA |
-| sf | 0.03756 pA | 5.384 pA | 835.3 pA |
-| fs | 0.0197 pA | 3.942 pA | 2403 pA |
+| tt | 0.01937 pA | 0.958 pA | 593.9 pA |
+| ss | **0.01798 pA** | 0.1975 pA | 236.3 pA |
+| ff | 0.03869 pA | 6.457 pA | 1999 pA |
+| sf | 0.03264 pA | 4.045 pA | 620.2 pA |
+| fs | 0.01968 pA | 3.902 pA | 2338 pA |
 
 **twin_cell leak_vdd**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.02141 pA | 1.076 pA | 673.8 pA |
-| ss | **0.01961 pA** | 0.2079 pA | 300.1 pA |
-| ff | 0.04058 pA | 6.531 pA | 2145 pA |
-| sf | 0.0349 pA | 4.767 pA | 771.1 pA |
-| fs | 0.02129 pA | 3.926 pA | 2401 pA |
+| tt | 0.01529 pA | 0.7349 pA | 539.6 pA |
+| ss | **0.01436 pA** | 0.1554 pA | 211.6 pA |
+| ff | 0.02834 pA | 4.871 pA | 1895 pA |
+| sf | 0.02459 pA | 3.556 pA | 568.1 pA |
+| fs | 0.01604 pA | 3.861 pA | 2315 pA |

@@ -73,5 +73,5 @@ Plots: `plots/butterfly_*.png`, `plots/ncurve_cell8t.png`, `plots/write_trip_cel
 ## Sizing (latchmargin/cells/sizes.yaml)
 - cell ratio (half-select disturb) pd/acc = (W/L) 5.60 / 5.60 = 1.00: the access nfet pulls a stored 0 up only a fraction of the pull-down's trip point (N-curve point A above), so the half-selected cell keeps its data.
 - pull-up ratio (write) pu/acc = 4.50 / 5.60 = 0.80 in W/L; with hole mobility about a third of electrons' the pfet is roughly half as strong as the access nfet, so a bitline at a few hundred mV overpowers it (write trip above).
-- pull-up L = 0.2 um, W = 0.9 um: at L = 0.15 the off pull-up pfet alone leaks about 125 pA at tt 27 C (over the 100 pA row); at L = 0.20 short-channel leakage drops by about 50x, and W = 0.90 keeps the on-current at or above the old 0.64/0.15 device at ss/fs 125 C, so the transfer stack still fights a pull-up at least as strong (the transfer planted fault).
+- pull-up L = 0.2 um, W = 0.9 um: at L = 0.15 the off pull-up pfet alone leaks about 125 pA at tt 27 C (over the 100 pA row); at L = 0.20 short-channel leakage drops by about 50x, and W = 0.90 keeps the on-current at or above the old 0.64/0.15 device at ss/fs 125 C (chosen when the six-device twin's transfer stack had to overpower it; the twin cell's copy does not fight it: the destination's latch is unpowered during the copy).
 - planted fault kept as a test: write access shrunk to W 0.42 / L 0.5 um (tests/test_dc_benches.py) drops the write trip below 300 mV and the check fails.

@@ -1,10 +1,12 @@
-# Extracted cells against schematic (304 s)
+# Extracted cells against schematic (912 s)
 
 The cells come from the layout step's C (+coupling) extraction (build/layout/extracted.json). Every DC bench
-(hold, half-select, write trip, N-curve, retention, leakage) runs on the 8T at all 15 corners; the twin's
-halves and the transient benches at the five points below. The periphery and the word/bit/transfer lines
-of the transient benches stay as in the schematic benches (the wire RC model of latchmargin/wires.py)
-until the block itself is extracted.
+(hold, half-select, write trip, N-curve, retention, leakage) runs on the 8T at all 15 corners; the drawn
+twin's halves (twin6_cell, the six-device twin the block layout is still drawn on) and the read and write
+transient benches at the five points below. The twin cell (one transfer pair) is not drawn yet, so it has
+no extracted netlist and the transfer bench is not run here. The periphery and the word/bit lines of the
+transient benches stay as in the schematic benches (the wire RC model of latchmargin/wires.py) until the
+block itself is extracted.
 
 | block | figure | corner | temp | schematic | extracted | change | limit (brief) | extracted result |
 |---|---|---|---|---|---|---|---|---|
@@ -218,9 +220,9 @@ until the block itself is extracted.
 | cell8t | svnm | tt | -40 | 498.4 mV | 498.4 mV | +0.0% | - | info |
 | cell8t | svnm | tt | 125 | 544 mV | 544 mV | +0.0% | - | info |
 | cell8t | svnm | tt | 27 | 554.8 mV | 554.8 mV | +0.0% | - | info |
-| cell8t | write_trip | ff | -40 | 813.6 mV | 813.7 mV | +0.0% | >= 300 mV (300 mV) | PASS |
+| cell8t | write_trip | ff | -40 | 813.6 mV | 813.2 mV | -0.1% | >= 300 mV (300 mV) | PASS |
 | cell8t | write_trip | ff | 125 | 785.2 mV | 785.2 mV | -0.0% | >= 300 mV (300 mV) | PASS |
-| cell8t | write_trip | ff | 27 | 806.5 mV | 804.9 mV | -0.2% | >= 300 mV (300 mV) | PASS |
+| cell8t | write_trip | ff | 27 | 806.5 mV | 804.4 mV | -0.3% | >= 300 mV (300 mV) | PASS |
 | cell8t | write_trip | fs | -40 | 685.9 mV | 685.9 mV | -0.0% | >= 300 mV (300 mV) | PASS |
 | cell8t | write_trip | fs | 125 | 662.8 mV | 662.6 mV | -0.0% | >= 300 mV (300 mV) | PASS |
 | cell8t | write_trip | fs | 27 | 680.2 mV | 680.5 mV | +0.0% | >= 300 mV (300 mV) | PASS |
@@ -229,28 +231,28 @@ until the block itself is extracted.
 | cell8t | write_trip | sf | 27 | 860.7 mV | 860.5 mV | -0.0% | >= 300 mV (300 mV) | PASS |
 | cell8t | write_trip | ss | -40 | 739.3 mV | 739.8 mV | +0.1% | >= 300 mV (300 mV) | PASS |
 | cell8t | write_trip | ss | 125 | 725.5 mV | 724 mV | -0.2% | >= 300 mV (300 mV) | PASS |
-| cell8t | write_trip | ss | 27 | 736.6 mV | 736.5 mV | -0.0% | >= 300 mV (300 mV) | PASS |
+| cell8t | write_trip | ss | 27 | 736.6 mV | 737.8 mV | +0.2% | >= 300 mV (300 mV) | PASS |
 | cell8t | write_trip | tt | -40 | 774.1 mV | 773.5 mV | -0.1% | >= 300 mV (300 mV) | PASS |
-| cell8t | write_trip | tt | 125 | 754.4 mV | 754.3 mV | -0.0% | >= 300 mV (300 mV) | PASS |
+| cell8t | write_trip | tt | 125 | 754.4 mV | 754 mV | -0.0% | >= 300 mV (300 mV) | PASS |
 | cell8t | write_trip | tt | 27 | 768.9 mV | 768.9 mV | -0.0% | >= 300 mV (300 mV) | PASS |
 | cell8t | write_trip_q0to1 | ff | -40 | 813.9 mV | 815.4 mV | +0.2% | - | info |
 | cell8t | write_trip_q0to1 | ff | 125 | 785.2 mV | 786.7 mV | +0.2% | - | info |
-| cell8t | write_trip_q0to1 | ff | 27 | 806.5 mV | 804.9 mV | -0.2% | - | info |
+| cell8t | write_trip_q0to1 | ff | 27 | 806.5 mV | 806.5 mV | -0.0% | - | info |
 | cell8t | write_trip_q0to1 | fs | -40 | 687.7 mV | 685.9 mV | -0.3% | - | info |
-| cell8t | write_trip_q0to1 | fs | 125 | 662.9 mV | 662.8 mV | -0.0% | - | info |
+| cell8t | write_trip_q0to1 | fs | 125 | 662.9 mV | 664.4 mV | +0.2% | - | info |
 | cell8t | write_trip_q0to1 | fs | 27 | 680.2 mV | 680.5 mV | +0.0% | - | info |
-| cell8t | write_trip_q0to1 | sf | -40 | 865.8 mV | 865.8 mV | -0.0% | - | info |
+| cell8t | write_trip_q0to1 | sf | -40 | 865.8 mV | 863.7 mV | -0.2% | - | info |
 | cell8t | write_trip_q0to1 | sf | 125 | 849.7 mV | 847.9 mV | -0.2% | - | info |
 | cell8t | write_trip_q0to1 | sf | 27 | 860.7 mV | 860.7 mV | -0.0% | - | info |
 | cell8t | write_trip_q0to1 | ss | -40 | 739.8 mV | 739.8 mV | -0.0% | - | info |
 | cell8t | write_trip_q0to1 | ss | 125 | 725.5 mV | 725.5 mV | -0.0% | - | info |
-| cell8t | write_trip_q0to1 | ss | 27 | 738.1 mV | 737.5 mV | -0.1% | - | info |
+| cell8t | write_trip_q0to1 | ss | 27 | 738.1 mV | 737.8 mV | -0.0% | - | info |
 | cell8t | write_trip_q0to1 | tt | -40 | 774.3 mV | 773.5 mV | -0.1% | - | info |
-| cell8t | write_trip_q0to1 | tt | 125 | 754.4 mV | 754.4 mV | -0.0% | - | info |
-| cell8t | write_trip_q0to1 | tt | 27 | 769.4 mV | 769 mV | -0.1% | - | info |
-| cell8t | write_trip_q1to0 | ff | -40 | 813.6 mV | 813.7 mV | +0.0% | - | info |
+| cell8t | write_trip_q0to1 | tt | 125 | 754.4 mV | 754 mV | -0.0% | - | info |
+| cell8t | write_trip_q0to1 | tt | 27 | 769.4 mV | 770.5 mV | +0.1% | - | info |
+| cell8t | write_trip_q1to0 | ff | -40 | 813.6 mV | 813.2 mV | -0.1% | - | info |
 | cell8t | write_trip_q1to0 | ff | 125 | 786.7 mV | 785.2 mV | -0.2% | - | info |
-| cell8t | write_trip_q1to0 | ff | 27 | 806.5 mV | 804.9 mV | -0.2% | - | info |
+| cell8t | write_trip_q1to0 | ff | 27 | 806.5 mV | 804.4 mV | -0.3% | - | info |
 | cell8t | write_trip_q1to0 | fs | -40 | 685.9 mV | 685.9 mV | -0.0% | - | info |
 | cell8t | write_trip_q1to0 | fs | 125 | 662.8 mV | 662.6 mV | -0.0% | - | info |
 | cell8t | write_trip_q1to0 | fs | 27 | 680.2 mV | 680.5 mV | +0.0% | - | info |
@@ -259,8 +261,8 @@ until the block itself is extracted.
 | cell8t | write_trip_q1to0 | sf | 27 | 860.7 mV | 860.5 mV | -0.0% | - | info |
 | cell8t | write_trip_q1to0 | ss | -40 | 739.3 mV | 739.8 mV | +0.1% | - | info |
 | cell8t | write_trip_q1to0 | ss | 125 | 725.5 mV | 724 mV | -0.2% | - | info |
-| cell8t | write_trip_q1to0 | ss | 27 | 736.6 mV | 736.5 mV | -0.0% | - | info |
-| cell8t | write_trip_q1to0 | tt | -40 | 774.1 mV | 774.1 mV | -0.0% | - | info |
+| cell8t | write_trip_q1to0 | ss | 27 | 736.6 mV | 738.1 mV | +0.2% | - | info |
+| cell8t | write_trip_q1to0 | tt | -40 | 774.1 mV | 773.8 mV | -0.0% | - | info |
 | cell8t | write_trip_q1to0 | tt | 125 | 754.4 mV | 754.3 mV | -0.0% | - | info |
 | cell8t | write_trip_q1to0 | tt | 27 | 768.9 mV | 768.9 mV | -0.0% | - | info |
 | cell8t | wti | ff | -40 | 2.936e+07 pA | 2.936e+07 pA | +0.0% | - | info |
@@ -303,53 +305,48 @@ until the block itself is extracted.
 | col16w | write_time | ss | -40 | 0.211 ns | 0.2627 ns | +24.5% | - | info |
 | col16w | write_time | ss | 125 | 0.2338 ns | 0.2865 ns | +22.5% | - | info |
 | col16w | write_time | tt | 27 | 0.1862 ns | 0.2301 ns | +23.6% | - | info |
-| row8 | transfer_time | fs | 125 | 0.4183 ns | 0.5294 ns | +26.6% | <= 2 ns (2 ns) | info |
-| row8 | transfer_time | sf | -40 | 0.3671 ns | 0.4849 ns | +32.1% | <= 2 ns (2 ns) | info |
-| row8 | transfer_time | ss | -40 | 0.42 ns | 0.5451 ns | +29.8% | <= 2 ns (2 ns) | PASS |
-| row8 | transfer_time | ss | 125 | 0.463 ns | 0.5885 ns | +27.1% | <= 2 ns (2 ns) | PASS |
-| row8 | transfer_time | tt | 27 | 0.3686 ns | 0.4745 ns | +28.7% | <= 2 ns (2 ns) | info |
-| twin_a | half_select_snm | fs | 125 | 318.3 mV | 318.3 mV | +0.0% | - | info |
-| twin_a | half_select_snm | sf | -40 | 243.4 mV | 243.4 mV | +0.0% | - | info |
-| twin_a | half_select_snm | ss | -40 | 317.2 mV | 317.2 mV | +0.0% | - | info |
-| twin_a | half_select_snm | ss | 125 | 288.8 mV | 288.8 mV | +0.0% | - | info |
-| twin_a | half_select_snm | tt | 27 | 283.3 mV | 283.3 mV | +0.0% | - | info |
-| twin_a | hold_snm | fs | 125 | 708.4 mV | 708.4 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_a | hold_snm | sf | -40 | 654.7 mV | 654.7 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_a | hold_snm | ss | -40 | 736 mV | 736 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_a | hold_snm | ss | 125 | 708.3 mV | 708.3 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_a | hold_snm | tt | 27 | 721.2 mV | 721.2 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_a | retention_voltage | fs | 125 | 295 mV | 295 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_a | retention_voltage | sf | -40 | 240 mV | 240 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_a | retention_voltage | ss | -40 | 185 mV | 185 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_a | retention_voltage | ss | 125 | 135 mV | 135 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_a | retention_voltage | tt | 27 | 70 mV | 70 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_a | write_trip | fs | 125 | 662.6 mV | 662.6 mV | -0.0% | >= 300 mV (300 mV) | PASS |
-| twin_a | write_trip | sf | -40 | 863.4 mV | 863.3 mV | -0.0% | >= 300 mV (300 mV) | PASS |
-| twin_a | write_trip | ss | -40 | 739.2 mV | 737.4 mV | -0.2% | >= 300 mV (300 mV) | PASS |
-| twin_a | write_trip | ss | 125 | 725.5 mV | 723.8 mV | -0.2% | >= 300 mV (300 mV) | PASS |
-| twin_a | write_trip | tt | 27 | 768.7 mV | 768.7 mV | -0.0% | >= 300 mV (300 mV) | PASS |
-| twin_b | half_select_snm | fs | 125 | 318.3 mV | 318.3 mV | +0.0% | - | info |
-| twin_b | half_select_snm | sf | -40 | 243.4 mV | 243.4 mV | +0.0% | - | info |
-| twin_b | half_select_snm | ss | -40 | 317.2 mV | 317.2 mV | +0.0% | - | info |
-| twin_b | half_select_snm | ss | 125 | 288.8 mV | 288.8 mV | +0.0% | - | info |
-| twin_b | half_select_snm | tt | 27 | 283.3 mV | 283.3 mV | +0.0% | - | info |
-| twin_b | hold_snm | fs | 125 | 708.4 mV | 708.4 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_b | hold_snm | sf | -40 | 654.7 mV | 654.7 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_b | hold_snm | ss | -40 | 736 mV | 736 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_b | hold_snm | ss | 125 | 708.3 mV | 708.3 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_b | hold_snm | tt | 27 | 721.2 mV | 721.2 mV | +0.0% | >= 400 mV (400 mV) | PASS |
-| twin_b | retention_voltage | fs | 125 | 295 mV | 295 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_b | retention_voltage | sf | -40 | 240 mV | 240 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_b | retention_voltage | ss | -40 | 185 mV | 185 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_b | retention_voltage | ss | 125 | 135 mV | 135 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_b | retention_voltage | tt | 27 | 70 mV | 70 mV | +0.0% | <= 600 mV (600 mV) | PASS |
-| twin_b | write_trip | fs | 125 | 661.6 mV | 662.6 mV | +0.2% | >= 300 mV (300 mV) | PASS |
-| twin_b | write_trip | sf | -40 | 864 mV | 863.3 mV | -0.1% | >= 300 mV (300 mV) | PASS |
-| twin_b | write_trip | ss | -40 | 739.2 mV | 737.4 mV | -0.2% | >= 300 mV (300 mV) | PASS |
-| twin_b | write_trip | ss | 125 | 725.5 mV | 723.8 mV | -0.2% | >= 300 mV (300 mV) | PASS |
-| twin_b | write_trip | tt | 27 | 768.7 mV | 768.7 mV | -0.0% | >= 300 mV (300 mV) | PASS |
-| twin_cell | cell_leakage | fs | 125 | 3365 pA | 3365 pA | +0.0% | <= 100 pA (100 pA) | info |
-| twin_cell | cell_leakage | sf | -40 | 0.4764 pA | 0.4764 pA | -0.0% | <= 100 pA (100 pA) | info |
-| twin_cell | cell_leakage | ss | -40 | 0.4708 pA | 0.4708 pA | +0.0% | <= 100 pA (100 pA) | info |
-| twin_cell | cell_leakage | ss | 125 | 419.2 pA | 419.2 pA | +0.0% | <= 100 pA (100 pA) | info |
-| twin_cell | cell_leakage | tt | 27 | 2.492 pA | 2.492 pA | +0.0% | <= 100 pA (100 pA) | PASS |
+| twin6_a | half_select_snm | fs | 125 | 318.3 mV | 318.3 mV | +0.0% | - | info |
+| twin6_a | half_select_snm | sf | -40 | 243.4 mV | 243.4 mV | +0.0% | - | info |
+| twin6_a | half_select_snm | ss | -40 | 317.2 mV | 317.2 mV | +0.0% | - | info |
+| twin6_a | half_select_snm | ss | 125 | 288.8 mV | 288.8 mV | +0.0% | - | info |
+| twin6_a | half_select_snm | tt | 27 | 283.3 mV | 283.3 mV | +0.0% | - | info |
+| twin6_a | hold_snm | fs | 125 | 708.4 mV | 708.4 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_a | hold_snm | sf | -40 | 654.7 mV | 654.7 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_a | hold_snm | ss | -40 | 736 mV | 736 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_a | hold_snm | ss | 125 | 708.3 mV | 708.3 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_a | hold_snm | tt | 27 | 721.2 mV | 721.2 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_a | retention_voltage | fs | 125 | 295 mV | 295 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_a | retention_voltage | sf | -40 | 240 mV | 240 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_a | retention_voltage | ss | -40 | 185 mV | 185 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_a | retention_voltage | ss | 125 | 135 mV | 135 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_a | retention_voltage | tt | 27 | 70 mV | 70 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_a | write_trip | fs | 125 | 662.6 mV | 662.3 mV | -0.1% | >= 300 mV (300 mV) | PASS |
+| twin6_a | write_trip | sf | -40 | 863.4 mV | 863.3 mV | -0.0% | >= 300 mV (300 mV) | PASS |
+| twin6_a | write_trip | ss | -40 | 739.2 mV | 737.4 mV | -0.2% | >= 300 mV (300 mV) | PASS |
+| twin6_a | write_trip | ss | 125 | 725.5 mV | 723.8 mV | -0.2% | >= 300 mV (300 mV) | PASS |
+| twin6_a | write_trip | tt | 27 | 768.7 mV | 768.7 mV | -0.0% | >= 300 mV (300 mV) | PASS |
+| twin6_b | half_select_snm | fs | 125 | 318.3 mV | 318.3 mV | +0.0% | - | info |
+| twin6_b | half_select_snm | sf | -40 | 243.4 mV | 243.4 mV | +0.0% | - | info |
+| twin6_b | half_select_snm | ss | -40 | 317.2 mV | 317.2 mV | +0.0% | - | info |
+| twin6_b | half_select_snm | ss | 125 | 288.8 mV | 288.8 mV | +0.0% | - | info |
+| twin6_b | half_select_snm | tt | 27 | 283.3 mV | 283.3 mV | +0.0% | - | info |
+| twin6_b | hold_snm | fs | 125 | 708.4 mV | 708.4 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_b | hold_snm | sf | -40 | 654.7 mV | 654.7 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_b | hold_snm | ss | -40 | 736 mV | 736 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_b | hold_snm | ss | 125 | 708.3 mV | 708.3 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_b | hold_snm | tt | 27 | 721.2 mV | 721.2 mV | +0.0% | >= 400 mV (400 mV) | PASS |
+| twin6_b | retention_voltage | fs | 125 | 295 mV | 295 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_b | retention_voltage | sf | -40 | 240 mV | 240 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_b | retention_voltage | ss | -40 | 185 mV | 185 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_b | retention_voltage | ss | 125 | 135 mV | 135 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_b | retention_voltage | tt | 27 | 70 mV | 70 mV | +0.0% | <= 600 mV (600 mV) | PASS |
+| twin6_b | write_trip | fs | 125 | 661.6 mV | 662.6 mV | +0.2% | >= 300 mV (300 mV) | PASS |
+| twin6_b | write_trip | sf | -40 | 864 mV | 863.4 mV | -0.1% | >= 300 mV (300 mV) | PASS |
+| twin6_b | write_trip | ss | -40 | 739.2 mV | 737.4 mV | -0.2% | >= 300 mV (300 mV) | PASS |
+| twin6_b | write_trip | ss | 125 | 725.5 mV | 723.8 mV | -0.2% | >= 300 mV (300 mV) | PASS |
+| twin6_b | write_trip | tt | 27 | 768.7 mV | 768.7 mV | -0.0% | >= 300 mV (300 mV) | PASS |
+| twin6_cell | cell_leakage | fs | 125 | 3365 pA | 3365 pA | +0.0% | <= 100 pA (100 pA) | info |
+| twin6_cell | cell_leakage | sf | -40 | 0.4764 pA | 0.4764 pA | -0.0% | <= 100 pA (100 pA) | info |
+| twin6_cell | cell_leakage | ss | -40 | 0.4708 pA | 0.4708 pA | +0.0% | <= 100 pA (100 pA) | info |
+| twin6_cell | cell_leakage | ss | 125 | 419.2 pA | 419.2 pA | +0.0% | <= 100 pA (100 pA) | info |
+| twin6_cell | cell_leakage | tt | 27 | 2.492 pA | 2.492 pA | +0.0% | <= 100 pA (100 pA) | PASS |

@@ -5,7 +5,7 @@ Each fault is a variant of the real design (generator parameters or the generate
 | block | fault | check expected | caught | evidence |
 |---|---|---|---|---|
 | cell8t | write access shrunk (acc L 0.15 -> 0.60, W/L cut to a quarter) | spec check write_trip >= 300 mV | yes | cell8t fs 125C write_trip=255.4 mV |
-| row8 | transfer devices at minimum width (0.42) | spec check transfer_time <= 2 ns | yes | row8 ss 27C transfer_time=inf ns; row8 ss 125C transfer_time=inf ns |
+| row8 | copy window cut (transfer control's delay line 13 -> 5 stages) | spec check transfer_time <= 2 ns | yes | row8 ss -40C transfer_time=inf ns; row8 ss 27C transfer_time=inf ns; row8 ss 125C transfer_time=inf ns |
 | cell10t | 10T assist switch mis-sized (keeper 1.00/0.50 -> 8.00/0.15) | spec check write_trip >= 300 mV | yes | cell10t fs 125C write_trip=247.5 mV |
 | cell8t | poly_spacing | magic and klayout | yes | magic drc(full): 1 errors (poly.2 x1) / klayout sky130A_mr: 1 errors (poly.2 x1); 161 rule categories ran |
 | cell8t | no_well_tap | magic and lvs | yes | magic drc(full): 5 errors (LU.3 x4, nwell.4 x1) / LVS: cell8t: 1 badnets; cell8t: nets 11 (layout) vs 10 (schematic); Final result: Netlists do not match. |
@@ -13,12 +13,12 @@ Each fault is a variant of the real design (generator parameters or the generate
 | cell8t | missized | lvs | yes | LVS: cell8t: property error [["sky130_fd_pr__nfet_01v8:6",[["w","0.94"]]],["sky130_fd_pr__nfet_01v8:pd1",[["w","0.84"]]]]; Property errors were found |
 | cell8t | short | lvs | yes | LVS: cell8t: 1 badnets; cell8t: 1 badelements; cell8t: devices [['sky130_fd_pr__nfet_01v8', 5], ['sky130_fd_pr__pfet_01v8', 1]] (layout) vs [['sky130_fd_pr__nfet_01v8', 6], ['sky130_fd_pr__pfet_01v8', 2]] (schematic); cell8t: nets 9 (layout) vs 10 (schematic); cell8t: pins differ ['VDD', 'VSS', 'WWL', 'WBL', 'WBLB', 'RBL', 'RWL', '(no matching pin)'] vs ['(no matching pin)', '(no matching pin)', 'WWL', '(no matching pin)', '(no matching pin)', 'RBL', 'RWL', 'VSS']; Final result: Top level cell failed pin matching. |
 | cell8t | open | lvs | yes | LVS: cell8t: 1 badnets; cell8t: nets 11 (layout) vs 10 (schematic); Final result: Netlists do not match. |
-| twin_cell | poly_spacing | magic and klayout | yes | magic drc(full): 7 errors (poly.1a x2, poly.2 x3, poly.4 x2) / klayout sky130A_mr: 3 errors (poly.1a x1, poly.2 x2); 161 rule categories ran |
-| twin_cell | no_well_tap | magic and lvs | yes | magic drc(full): 4 errors (LU.3 x3, nwell.4 x1) / LVS: twin_cell: 1 badnets; twin_cell: nets 23 (layout) vs 22 (schematic); twin_cell: pins differ ['VDD', 'WWL_A', 'WWL_B', 'WBL_B', 'WBL_A', 'WBLB_B', 'WBLB_A', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'TB2A', 'TA2B', 'VSS'] vs ['VDD', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', '(no matching pin)', '(no matching pin)', 'VSS']; Final result: Top level cell failed pin matching. |
-| twin_cell | read_gate_open | lvs | yes | LVS: twin_cell: pins differ ['WBL_A', 'WBL_B', 'WBLB_A', 'WBLB_B', 'RBL_A', 'RBL_B', 'RWL_B', 'TA2B', 'TB2A', 'WWL_A', 'WWL_B', 'VSS', 'VDD', '(no matching pin)'] vs ['WBL_A', 'WBL_B', 'WBLB_A', 'WBLB_B', 'RBL_A', 'RBL_B', 'RWL_B', 'TA2B', 'TB2A', 'WWL_A', 'WWL_B', 'VSS', 'VDD', 'RWL_A']; Final result: Top level cell failed pin matching. |
-| twin_cell | missized | lvs | yes | LVS: twin_cell: property error [["sky130_fd_pr__nfet_01v8:10",[["w","0.94"]]],["sky130_fd_pr__nfet_01v8:pd1_A",[["w","0.84"]]]]; Property errors were found |
-| twin_cell | short | lvs | yes | LVS: twin_cell: 1 badnets; twin_cell: 1 badelements; twin_cell: devices [['sky130_fd_pr__nfet_01v8', 17], ['sky130_fd_pr__pfet_01v8', 3]] (layout) vs [['sky130_fd_pr__nfet_01v8', 18], ['sky130_fd_pr__pfet_01v8', 4]] (schematic); twin_cell: nets 21 (layout) vs 22 (schematic); twin_cell: pins differ ['VSS', 'VDD', 'WBL_B', 'WBLB_B', 'WBLB_A', 'WBL_A', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'TB2A', 'TA2B', 'WWL_B', 'WWL_A', '(no matching pin)'] vs ['(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'VSS']; Final result: Top level cell failed pin matching. |
-| twin_cell | open | lvs | yes | LVS: twin_cell: 1 badnets; twin_cell: nets 23 (layout) vs 22 (schematic); twin_cell: pins differ ['VSS', 'WWL_A', 'WWL_B', 'WBL_B', 'WBL_A', 'WBLB_B', 'WBLB_A', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'TB2A', 'TA2B', 'VDD'] vs ['VSS', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', '(no matching pin)', '(no matching pin)', 'VDD']; Final result: Top level cell failed pin matching. |
+| twin6_cell | poly_spacing | magic and klayout | yes | magic drc(full): 7 errors (poly.1a x2, poly.2 x3, poly.4 x2) / klayout sky130A_mr: 3 errors (poly.1a x1, poly.2 x2); 161 rule categories ran |
+| twin6_cell | no_well_tap | magic and lvs | yes | magic drc(full): 4 errors (LU.3 x3, nwell.4 x1) / LVS: twin6_cell: 1 badnets; twin6_cell: nets 23 (layout) vs 22 (schematic); twin6_cell: pins differ ['VDD', 'WWL_A', 'WWL_B', 'WBL_B', 'WBL_A', 'WBLB_B', 'WBLB_A', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'TB2A', 'TA2B', 'VSS'] vs ['VDD', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', '(no matching pin)', '(no matching pin)', 'VSS']; Final result: Top level cell failed pin matching. |
+| twin6_cell | read_gate_open | lvs | yes | LVS: twin6_cell: pins differ ['WBL_A', 'WBL_B', 'WBLB_A', 'WBLB_B', 'RBL_A', 'RBL_B', 'RWL_B', 'TA2B', 'TB2A', 'WWL_A', 'WWL_B', 'VSS', 'VDD', '(no matching pin)'] vs ['WBL_A', 'WBL_B', 'WBLB_A', 'WBLB_B', 'RBL_A', 'RBL_B', 'RWL_B', 'TA2B', 'TB2A', 'WWL_A', 'WWL_B', 'VSS', 'VDD', 'RWL_A']; Final result: Top level cell failed pin matching. |
+| twin6_cell | missized | lvs | yes | LVS: twin6_cell: property error [["sky130_fd_pr__nfet_01v8:10",[["w","0.94"]]],["sky130_fd_pr__nfet_01v8:pd1_A",[["w","0.84"]]]]; Property errors were found |
+| twin6_cell | short | lvs | yes | LVS: twin6_cell: 1 badnets; twin6_cell: 1 badelements; twin6_cell: devices [['sky130_fd_pr__nfet_01v8', 17], ['sky130_fd_pr__pfet_01v8', 3]] (layout) vs [['sky130_fd_pr__nfet_01v8', 18], ['sky130_fd_pr__pfet_01v8', 4]] (schematic); twin6_cell: nets 21 (layout) vs 22 (schematic); twin6_cell: pins differ ['VSS', 'VDD', 'WBL_B', 'WBLB_B', 'WBLB_A', 'WBL_A', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'TB2A', 'TA2B', 'WWL_B', 'WWL_A', '(no matching pin)'] vs ['(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'VSS']; Final result: Top level cell failed pin matching. |
+| twin6_cell | open | lvs | yes | LVS: twin6_cell: 1 badnets; twin6_cell: nets 23 (layout) vs 22 (schematic); twin6_cell: pins differ ['VSS', 'WWL_A', 'WWL_B', 'WBL_B', 'WBL_A', 'WBLB_B', 'WBLB_A', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'TB2A', 'TA2B', 'VDD'] vs ['VSS', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', '(no matching pin)', '(no matching pin)', 'VDD']; Final result: Top level cell failed pin matching. |
 | cell10t | vvdd_cut | lvs | yes | LVS: cell10t: pins differ ['WBL', 'WBLB', 'RBL', 'RWL', 'VSS', 'VDD', 'WCOL', 'WWL', '(no matching pin)'] vs ['WBL', 'WBLB', 'RBL', 'RWL', 'VSS', 'VDD', 'WCOL', 'WWL', 'VVDD']; Final result: Top level cell failed pin matching. |
 | cell6t_p3 | access nfets upsized (acc W 0.42 -> 1.26, cell ratio 2 -> 0.67) | spec check read_snm >= 200 mV | yes | cell6t_p3 tt 27C read_snm=170.7 mV; cell6t_p3 sf -40C read_snm=127.6 mV |
 | twin_rf 4x4 | read-stack gate opened (block netlist) | pattern test | yes | 2 wrong reads, all at file A row 1 bit 2 |

@@ -1,8 +1,8 @@
 # Monte Carlo: 40 samples per point (seeds 1..40, sample k = seed k), VDD 1.8 V
 
-full plan: hold_snm at tt 27, ss 125, ff -40, sf -40, fs 125, sf 125 C; half_select at tt 27, ss 125, ff -40, sf -40, fs 125, sf 125 C; write_trip at tt 27, ss 125, ff -40, sf -40, fs 125, sf 125 C; retention at tt 27, sf -40, fs 125 C; read_access at tt 27, ss 125 C; transfer at tt 27, ss 125, ss -40 C; write_time at tt 27, ss 125 C.
+full plan: hold_snm at tt 27, ss 125, ff -40, sf -40, fs 125, sf 125 C; half_select at tt 27, ss 125, ff -40, sf -40, fs 125, sf 125 C; write_trip at tt 27, ss 125, ff -40, sf -40, fs 125, sf 125 C; retention at tt 27, sf -40, fs 125 C; read_access at tt 27, ss 125 C; transfer at tt 27, ss 125, ss -40, sf 125 C; write_time at tt 27, ss 125 C.
 
-Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed k; reset). Wall time 549 s, 0.51 point-samples per second on 6 workers.
+Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed k; reset). Wall time 642 s, 0.44 point-samples per second on 6 workers.
 
 | block | figure | corner | temp | N | mean | sigma | min | max | worst (seed) | mean -/+ 3 sigma | limit (brief) | failures |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -73,24 +73,34 @@ Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed
 | col16w | write_ok | tt | 27 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | col16w | write_time | ss | 125 | 40 | 0.236 ns | 0.008461 ns | 0.2192 ns | 0.2578 ns | 0.2578 ns (7) | 0.2614 ns | - | 0 |
 | col16w | write_time | tt | 27 | 40 | 0.1876 ns | 0.005616 ns | 0.1766 ns | 0.2027 ns | 0.2027 ns (7) | 0.2044 ns | - | 0 |
+| row8 | a_unchanged | sf | 125 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | a_unchanged | ss | -40 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | a_unchanged | ss | 125 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | a_unchanged | tt | 27 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
+| row8 | b_unchanged | sf | 125 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | b_unchanged | ss | -40 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | b_unchanged | ss | 125 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | b_unchanged | tt | 27 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
+| row8 | source_margin | sf | 125 | 40 | 1378 mV | 6.564 mV | 1364 mV | 1389 mV | 1364 mV (13) | 1358 mV | > 0 (cell keeps data) | 0 |
+| row8 | source_margin | ss | -40 | 40 | 1511 mV | 7.202 mV | 1493 mV | 1525 mV | 1493 mV (5) | 1489 mV | > 0 (cell keeps data) | 0 |
+| row8 | source_margin | ss | 125 | 40 | 1452 mV | 7.78 mV | 1433 mV | 1466 mV | 1433 mV (5) | 1428 mV | > 0 (cell keeps data) | 0 |
+| row8 | source_margin | tt | 27 | 40 | 1449 mV | 7.051 mV | 1434 mV | 1462 mV | 1434 mV (5) | 1428 mV | > 0 (cell keeps data) | 0 |
+| row8 | transfer_ok | sf | 125 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | transfer_ok | ss | -40 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | transfer_ok | ss | 125 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | transfer_ok | tt | 27 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
-| row8 | transfer_time | ss | -40 | 40 | 0.4233 ns | 0.006791 ns | 0.4098 ns | 0.4352 ns | 0.4352 ns (15) | 0.4436 ns | <= 2 ns (2 ns) | 0 |
-| row8 | transfer_time | ss | 125 | 40 | 0.4679 ns | 0.008725 ns | 0.4525 ns | 0.4875 ns | 0.4875 ns (6) | 0.4941 ns | <= 2 ns (2 ns) | 0 |
-| row8 | transfer_time | tt | 27 | 40 | 0.3711 ns | 0.005746 ns | 0.3588 ns | 0.3833 ns | 0.3833 ns (15) | 0.3883 ns | <= 2 ns (2 ns) | 0 |
-| row8 | transfer_time_a2b | ss | -40 | 40 | 0.4179 ns | 0.008322 ns | 0.3975 ns | 0.4347 ns | 0.4347 ns (6) | 0.4429 ns | - | 0 |
-| row8 | transfer_time_a2b | ss | 125 | 40 | 0.4611 ns | 0.009363 ns | 0.4403 ns | 0.4875 ns | 0.4875 ns (6) | 0.4892 ns | - | 0 |
-| row8 | transfer_time_a2b | tt | 27 | 40 | 0.3666 ns | 0.006546 ns | 0.3507 ns | 0.3831 ns | 0.3831 ns (6) | 0.3862 ns | - | 0 |
-| row8 | transfer_time_b2a | ss | -40 | 40 | 0.42 ns | 0.007363 ns | 0.4048 ns | 0.4352 ns | 0.4352 ns (15) | 0.4421 ns | - | 0 |
-| row8 | transfer_time_b2a | ss | 125 | 40 | 0.4638 ns | 0.009581 ns | 0.4457 ns | 0.487 ns | 0.487 ns (15) | 0.4925 ns | - | 0 |
-| row8 | transfer_time_b2a | tt | 27 | 40 | 0.3685 ns | 0.006127 ns | 0.357 ns | 0.3833 ns | 0.3833 ns (15) | 0.3869 ns | - | 0 |
+| row8 | transfer_time | sf | 125 | 40 | 0.9855 ns | 0.005228 ns | 0.973 ns | 0.9971 ns | 0.9971 ns (33) | 1.001 ns | <= 2 ns (2 ns) | 0 |
+| row8 | transfer_time | ss | -40 | 40 | 1.054 ns | 0.006484 ns | 1.04 ns | 1.069 ns | 1.069 ns (33) | 1.074 ns | <= 2 ns (2 ns) | 0 |
+| row8 | transfer_time | ss | 125 | 40 | 1.152 ns | 0.006144 ns | 1.138 ns | 1.167 ns | 1.167 ns (33) | 1.17 ns | <= 2 ns (2 ns) | 0 |
+| row8 | transfer_time | tt | 27 | 40 | 0.9354 ns | 0.005141 ns | 0.9232 ns | 0.9477 ns | 0.9477 ns (33) | 0.9508 ns | <= 2 ns (2 ns) | 0 |
+| row8 | transfer_time_a2b | sf | 125 | 40 | 0.9813 ns | 0.007057 ns | 0.9667 ns | 0.9971 ns | 0.9971 ns (33) | 1.003 ns | - | 0 |
+| row8 | transfer_time_a2b | ss | -40 | 40 | 1.049 ns | 0.008689 ns | 1.032 ns | 1.069 ns | 1.069 ns (33) | 1.075 ns | - | 0 |
+| row8 | transfer_time_a2b | ss | 125 | 40 | 1.146 ns | 0.008944 ns | 1.127 ns | 1.167 ns | 1.167 ns (33) | 1.173 ns | - | 0 |
+| row8 | transfer_time_a2b | tt | 27 | 40 | 0.931 ns | 0.00711 ns | 0.9163 ns | 0.9477 ns | 0.9477 ns (33) | 0.9524 ns | - | 0 |
+| row8 | transfer_time_b2a | sf | 125 | 40 | 0.9799 ns | 0.006941 ns | 0.9654 ns | 0.9953 ns | 0.9953 ns (20) | 1.001 ns | - | 0 |
+| row8 | transfer_time_b2a | ss | -40 | 40 | 1.049 ns | 0.007567 ns | 1.032 ns | 1.065 ns | 1.065 ns (20) | 1.072 ns | - | 0 |
+| row8 | transfer_time_b2a | ss | 125 | 40 | 1.145 ns | 0.008715 ns | 1.126 ns | 1.165 ns | 1.165 ns (20) | 1.172 ns | - | 0 |
+| row8 | transfer_time_b2a | tt | 27 | 40 | 0.9303 ns | 0.006711 ns | 0.9156 ns | 0.945 ns | 0.945 ns (20) | 0.9504 ns | - | 0 |
 | twin_a | half_select_snm | ff | -40 | 40 | 254.7 mV | 12.38 mV | 215.4 mV | 274.1 mV | 215.4 mV (39) | 217.5 mV | > 0 (cell keeps data) | 0 |
 | twin_a | half_select_snm | fs | 125 | 40 | 303 mV | 13.22 mV | 261.5 mV | 324.3 mV | 261.5 mV (39) | 263.3 mV | > 0 (cell keeps data) | 0 |
 | twin_a | half_select_snm | sf | -40 | 40 | 229.1 mV | 11.91 mV | 192.1 mV | 247.5 mV | 192.1 mV (39) | 193.4 mV | > 0 (cell keeps data) | 0 |
@@ -110,44 +120,44 @@ Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed
 | twin_a | half_select_snm_q1 | ss | 125 | 40 | 290.5 mV | 20.95 mV | 252.5 mV | 341.9 mV | 252.5 mV (28) | 227.6 mV | - | 0 |
 | twin_a | half_select_snm_q1 | tt | 27 | 40 | 284.9 mV | 20.38 mV | 248.6 mV | 334.3 mV | 248.6 mV (28) | 223.7 mV | - | 0 |
 | twin_a | hold_snm | ff | -40 | 40 | 701.3 mV | 11.25 mV | 665 mV | 729.3 mV | 665 mV (39) | 667.5 mV | >= 400 mV (400 mV) | 0 |
-| twin_a | hold_snm | fs | 125 | 40 | 700.2 mV | 9.098 mV | 670.4 mV | 715.5 mV | 670.4 mV (39) | 672.9 mV | >= 400 mV (400 mV) | 0 |
-| twin_a | hold_snm | sf | -40 | 40 | 648.1 mV | 10.55 mV | 616.5 mV | 676.6 mV | 616.5 mV (39) | 616.5 mV | >= 400 mV (400 mV) | 0 |
+| twin_a | hold_snm | fs | 125 | 40 | 700.4 mV | 9.283 mV | 670.4 mV | 715.5 mV | 670.4 mV (39) | 672.6 mV | >= 400 mV (400 mV) | 0 |
+| twin_a | hold_snm | sf | -40 | 40 | 648.2 mV | 10.47 mV | 616.5 mV | 676.6 mV | 616.5 mV (39) | 616.8 mV | >= 400 mV (400 mV) | 0 |
 | twin_a | hold_snm | sf | 125 | 40 | 648.1 mV | 10.95 mV | 612.5 mV | 669.8 mV | 612.5 mV (39) | 615.3 mV | >= 400 mV (400 mV) | 0 |
 | twin_a | hold_snm | ss | 125 | 40 | 700.7 mV | 9.964 mV | 667.6 mV | 717.2 mV | 667.6 mV (39) | 670.8 mV | >= 400 mV (400 mV) | 0 |
 | twin_a | hold_snm | tt | 27 | 40 | 713 mV | 10.65 mV | 678.4 mV | 735.1 mV | 678.4 mV (39) | 681 mV | >= 400 mV (400 mV) | 0 |
 | twin_a | hold_snm_q0 | ff | -40 | 40 | 707.8 mV | 15.66 mV | 665 mV | 750 mV | 665 mV (39) | 660.8 mV | - | 0 |
 | twin_a | hold_snm_q0 | fs | 125 | 40 | 707.5 mV | 13.23 mV | 670.4 mV | 741.3 mV | 670.4 mV (39) | 667.8 mV | - | 0 |
-| twin_a | hold_snm_q0 | sf | -40 | 40 | 653.9 mV | 14.8 mV | 616.5 mV | 696.9 mV | 616.5 mV (39) | 609.5 mV | - | 0 |
+| twin_a | hold_snm_q0 | sf | -40 | 40 | 654.1 mV | 14.82 mV | 616.5 mV | 696.9 mV | 616.5 mV (39) | 609.7 mV | - | 0 |
 | twin_a | hold_snm_q0 | sf | 125 | 40 | 654.9 mV | 15.41 mV | 612.5 mV | 695.8 mV | 612.5 mV (39) | 608.7 mV | - | 0 |
 | twin_a | hold_snm_q0 | ss | 125 | 40 | 707.5 mV | 14.2 mV | 667.6 mV | 744.6 mV | 667.6 mV (39) | 664.9 mV | - | 0 |
 | twin_a | hold_snm_q0 | tt | 27 | 40 | 719.7 mV | 15.15 mV | 678.4 mV | 760.9 mV | 678.4 mV (39) | 674.2 mV | - | 0 |
 | twin_a | hold_snm_q1 | ff | -40 | 40 | 710.1 mV | 13.22 mV | 690.4 mV | 749.3 mV | 690.4 mV (28) | 670.4 mV | - | 0 |
-| twin_a | hold_snm_q1 | fs | 125 | 40 | 710 mV | 11.66 mV | 679.7 mV | 743.4 mV | 679.7 mV (5) | 675 mV | - | 0 |
-| twin_a | hold_snm_q1 | sf | -40 | 40 | 656.4 mV | 12.91 mV | 636.6 mV | 693.8 mV | 636.6 mV (16) | 617.7 mV | - | 0 |
+| twin_a | hold_snm_q1 | fs | 125 | 40 | 710.3 mV | 11.56 mV | 679.7 mV | 743.4 mV | 679.7 mV (5) | 675.6 mV | - | 0 |
+| twin_a | hold_snm_q1 | sf | -40 | 40 | 656.5 mV | 12.93 mV | 636.6 mV | 693.8 mV | 636.6 mV (16) | 617.7 mV | - | 0 |
 | twin_a | hold_snm_q1 | sf | 125 | 40 | 657.7 mV | 12.89 mV | 635.4 mV | 697.9 mV | 635.4 mV (5) | 619 mV | - | 0 |
 | twin_a | hold_snm_q1 | ss | 125 | 40 | 710.2 mV | 11.99 mV | 684.3 mV | 747 mV | 684.3 mV (5) | 674.2 mV | - | 0 |
 | twin_a | hold_snm_q1 | tt | 27 | 40 | 722.3 mV | 12.68 mV | 700.6 mV | 761.9 mV | 700.6 mV (5) | 684.2 mV | - | 0 |
-| twin_a | retention_voltage | fs | 125 | 40 | 311.2 mV | 25.26 mV | 275 mV | 380 mV | 380 mV (5) | 387 mV | <= 600 mV (600 mV) | 0 |
-| twin_a | retention_voltage | sf | -40 | 40 | 247 mV | 14.13 mV | 210 mV | 280 mV | 280 mV (39) | 289.4 mV | <= 600 mV (600 mV) | 0 |
-| twin_a | retention_voltage | tt | 27 | 40 | 90.25 mV | 18.15 mV | 70 mV | 140 mV | 140 mV (5) | 144.7 mV | <= 600 mV (600 mV) | 0 |
-| twin_a | write_trip | ff | -40 | 40 | 804.5 mV | 20.63 mV | 763.2 mV | 844.2 mV | 763.2 mV (25) | 742.6 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | fs | 125 | 40 | 653.7 mV | 21.68 mV | 610.7 mV | 694.7 mV | 610.7 mV (25) | 588.7 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | sf | -40 | 40 | 854.6 mV | 20.71 mV | 813.9 mV | 894.6 mV | 813.9 mV (25) | 792.5 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | sf | 125 | 40 | 839.6 mV | 21.38 mV | 797.5 mV | 878.7 mV | 797.5 mV (25) | 775.5 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | ss | 125 | 40 | 716 mV | 21.63 mV | 673.4 mV | 756.4 mV | 673.4 mV (25) | 651.1 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | tt | 27 | 40 | 760.1 mV | 20.98 mV | 718.3 mV | 799.5 mV | 718.3 mV (25) | 697.2 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip_q0to1 | ff | -40 | 40 | 814.9 mV | 21.37 mV | 768.4 mV | 857.1 mV | 768.4 mV (33) | 750.7 mV | - | 0 |
-| twin_a | write_trip_q0to1 | fs | 125 | 40 | 663.9 mV | 22.03 mV | 617.6 mV | 707.6 mV | 617.6 mV (33) | 597.9 mV | - | 0 |
-| twin_a | write_trip_q0to1 | sf | -40 | 40 | 865.3 mV | 21.42 mV | 818.4 mV | 908.3 mV | 818.4 mV (33) | 801.1 mV | - | 0 |
-| twin_a | write_trip_q0to1 | sf | 125 | 40 | 849.6 mV | 21.99 mV | 805 mV | 892.9 mV | 805 mV (33) | 783.6 mV | - | 0 |
-| twin_a | write_trip_q0to1 | ss | 125 | 40 | 726.4 mV | 22.11 mV | 679 mV | 768.7 mV | 679 mV (33) | 660 mV | - | 0 |
-| twin_a | write_trip_q0to1 | tt | 27 | 40 | 770.5 mV | 21.61 mV | 723.9 mV | 813.7 mV | 723.9 mV (33) | 705.7 mV | - | 0 |
-| twin_a | write_trip_q1to0 | ff | -40 | 40 | 813.3 mV | 23.63 mV | 763.2 mV | 867.1 mV | 763.2 mV (25) | 742.4 mV | - | 0 |
-| twin_a | write_trip_q1to0 | fs | 125 | 40 | 662.1 mV | 24.63 mV | 610.7 mV | 718.4 mV | 610.7 mV (25) | 588.3 mV | - | 0 |
-| twin_a | write_trip_q1to0 | sf | -40 | 40 | 863.6 mV | 23.55 mV | 813.9 mV | 917.3 mV | 813.9 mV (25) | 793 mV | - | 0 |
-| twin_a | write_trip_q1to0 | sf | 125 | 40 | 847.6 mV | 24.13 mV | 797.5 mV | 903.7 mV | 797.5 mV (25) | 775.2 mV | - | 0 |
-| twin_a | write_trip_q1to0 | ss | 125 | 40 | 724.4 mV | 24.42 mV | 673.4 mV | 781.3 mV | 673.4 mV (25) | 651.1 mV | - | 0 |
-| twin_a | write_trip_q1to0 | tt | 27 | 40 | 768.6 mV | 23.75 mV | 718.3 mV | 822.9 mV | 718.3 mV (25) | 697.4 mV | - | 0 |
+| twin_a | retention_voltage | fs | 125 | 40 | 311.5 mV | 24.81 mV | 280 mV | 380 mV | 380 mV (5) | 385.9 mV | <= 600 mV (600 mV) | 0 |
+| twin_a | retention_voltage | sf | -40 | 40 | 245 mV | 25.29 mV | 205 mV | 315 mV | 315 mV (6) | 320.9 mV | <= 600 mV (600 mV) | 0 |
+| twin_a | retention_voltage | tt | 27 | 40 | 88 mV | 20.78 mV | 60 mV | 140 mV | 140 mV (5) | 150.3 mV | <= 600 mV (600 mV) | 0 |
+| twin_a | write_trip | ff | -40 | 40 | 804.7 mV | 20.59 mV | 763.3 mV | 844.2 mV | 763.3 mV (25) | 742.9 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | fs | 125 | 40 | 654.2 mV | 21.58 mV | 612.2 mV | 695 mV | 612.2 mV (25) | 589.5 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | sf | -40 | 40 | 855 mV | 20.38 mV | 813.9 mV | 894.1 mV | 813.9 mV (25) | 793.9 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | sf | 125 | 40 | 840 mV | 21.27 mV | 797.5 mV | 880.3 mV | 797.5 mV (25) | 776.2 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | ss | 125 | 40 | 716.5 mV | 21.76 mV | 673.6 mV | 757.9 mV | 673.6 mV (25) | 651.3 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | tt | 27 | 40 | 760.7 mV | 20.94 mV | 720.1 mV | 801.1 mV | 720.1 mV (25) | 697.8 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip_q0to1 | ff | -40 | 40 | 815.1 mV | 21.27 mV | 769.2 mV | 858.6 mV | 769.2 mV (33) | 751.3 mV | - | 0 |
+| twin_a | write_trip_q0to1 | fs | 125 | 40 | 664.3 mV | 22.06 mV | 617.6 mV | 707.6 mV | 617.6 mV (33) | 598.1 mV | - | 0 |
+| twin_a | write_trip_q0to1 | sf | -40 | 40 | 865.5 mV | 21.21 mV | 820.8 mV | 908.3 mV | 820.8 mV (33) | 801.9 mV | - | 0 |
+| twin_a | write_trip_q0to1 | sf | 125 | 40 | 849.8 mV | 21.67 mV | 806.5 mV | 891.3 mV | 806.5 mV (33) | 784.8 mV | - | 0 |
+| twin_a | write_trip_q0to1 | ss | 125 | 40 | 726.6 mV | 22.07 mV | 680.6 mV | 769 mV | 680.6 mV (33) | 660.4 mV | - | 0 |
+| twin_a | write_trip_q0to1 | tt | 27 | 40 | 770.8 mV | 21.43 mV | 725.5 mV | 813.4 mV | 725.5 mV (33) | 706.5 mV | - | 0 |
+| twin_a | write_trip_q1to0 | ff | -40 | 40 | 813.8 mV | 23.62 mV | 763.3 mV | 867.6 mV | 763.3 mV (25) | 743 mV | - | 0 |
+| twin_a | write_trip_q1to0 | fs | 125 | 40 | 662.8 mV | 24.63 mV | 612.2 mV | 718.4 mV | 612.2 mV (25) | 588.9 mV | - | 0 |
+| twin_a | write_trip_q1to0 | sf | -40 | 40 | 864.1 mV | 23.44 mV | 813.9 mV | 917.4 mV | 813.9 mV (25) | 793.8 mV | - | 0 |
+| twin_a | write_trip_q1to0 | sf | 125 | 40 | 848 mV | 23.96 mV | 797.5 mV | 903.7 mV | 797.5 mV (25) | 776.1 mV | - | 0 |
+| twin_a | write_trip_q1to0 | ss | 125 | 40 | 724.9 mV | 24.53 mV | 673.6 mV | 781.3 mV | 673.6 mV (25) | 651.4 mV | - | 0 |
+| twin_a | write_trip_q1to0 | tt | 27 | 40 | 769.3 mV | 23.9 mV | 720.1 mV | 824.5 mV | 720.1 mV (25) | 697.6 mV | - | 0 |
 | twin_b | half_select_snm | ff | -40 | 40 | 258.1 mV | 13.5 mV | 228.3 mV | 282.4 mV | 228.3 mV (1) | 217.6 mV | > 0 (cell keeps data) | 0 |
 | twin_b | half_select_snm | fs | 125 | 40 | 306.7 mV | 14.13 mV | 275.7 mV | 331.7 mV | 275.7 mV (1) | 264.2 mV | > 0 (cell keeps data) | 0 |
 | twin_b | half_select_snm | sf | -40 | 40 | 232.2 mV | 13.56 mV | 201.6 mV | 258.4 mV | 201.6 mV (1) | 191.5 mV | > 0 (cell keeps data) | 0 |
@@ -167,44 +177,44 @@ Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed
 | twin_b | half_select_snm_q1 | ss | 125 | 40 | 291.1 mV | 16.82 mV | 252.8 mV | 332.2 mV | 252.8 mV (10) | 240.7 mV | - | 0 |
 | twin_b | half_select_snm_q1 | tt | 27 | 40 | 285.5 mV | 16.4 mV | 248 mV | 325.3 mV | 248 mV (10) | 236.3 mV | - | 0 |
 | twin_b | hold_snm | ff | -40 | 40 | 701.8 mV | 16.07 mV | 670.4 mV | 732.9 mV | 670.4 mV (10) | 653.6 mV | >= 400 mV (400 mV) | 0 |
-| twin_b | hold_snm | fs | 125 | 40 | 700.1 mV | 9.566 mV | 677.6 mV | 718.3 mV | 677.6 mV (10) | 671.4 mV | >= 400 mV (400 mV) | 0 |
-| twin_b | hold_snm | sf | -40 | 40 | 648 mV | 15.87 mV | 615.1 mV | 675.3 mV | 615.1 mV (10) | 600.4 mV | >= 400 mV (400 mV) | 0 |
+| twin_b | hold_snm | fs | 125 | 40 | 700.5 mV | 9.771 mV | 677.6 mV | 718.3 mV | 677.6 mV (10) | 671.2 mV | >= 400 mV (400 mV) | 0 |
+| twin_b | hold_snm | sf | -40 | 40 | 648.2 mV | 15.81 mV | 615.1 mV | 675.3 mV | 615.1 mV (10) | 600.7 mV | >= 400 mV (400 mV) | 0 |
 | twin_b | hold_snm | sf | 125 | 40 | 648.9 mV | 14.7 mV | 618.2 mV | 679.6 mV | 618.2 mV (10) | 604.8 mV | >= 400 mV (400 mV) | 0 |
-| twin_b | hold_snm | ss | 125 | 40 | 700.9 mV | 12.48 mV | 673.8 mV | 726.3 mV | 673.8 mV (10) | 663.5 mV | >= 400 mV (400 mV) | 0 |
+| twin_b | hold_snm | ss | 125 | 40 | 700.9 mV | 12.47 mV | 673.8 mV | 726.3 mV | 673.8 mV (10) | 663.5 mV | >= 400 mV (400 mV) | 0 |
 | twin_b | hold_snm | tt | 27 | 40 | 713.3 mV | 14.66 mV | 682.5 mV | 742.1 mV | 682.5 mV (10) | 669.4 mV | >= 400 mV (400 mV) | 0 |
 | twin_b | hold_snm_q0 | ff | -40 | 40 | 711.2 mV | 17.88 mV | 673.7 mV | 744.1 mV | 673.7 mV (1) | 657.5 mV | - | 0 |
 | twin_b | hold_snm_q0 | fs | 125 | 40 | 710.1 mV | 13.48 mV | 684.1 mV | 736.1 mV | 684.1 mV (19) | 669.6 mV | - | 0 |
-| twin_b | hold_snm_q0 | sf | -40 | 40 | 657.2 mV | 17.09 mV | 619.1 mV | 685.5 mV | 619.1 mV (1) | 605.9 mV | - | 0 |
+| twin_b | hold_snm_q0 | sf | -40 | 40 | 657.2 mV | 17.06 mV | 619.1 mV | 685.5 mV | 619.1 mV (1) | 606 mV | - | 0 |
 | twin_b | hold_snm_q0 | sf | 125 | 40 | 658.4 mV | 16.93 mV | 623.9 mV | 688.6 mV | 623.9 mV (1) | 607.6 mV | - | 0 |
-| twin_b | hold_snm_q0 | ss | 125 | 40 | 710.3 mV | 15.5 mV | 680 mV | 739 mV | 680 mV (1) | 663.8 mV | - | 0 |
+| twin_b | hold_snm_q0 | ss | 125 | 40 | 710.6 mV | 15.28 mV | 680 mV | 739 mV | 680 mV (1) | 664.7 mV | - | 0 |
 | twin_b | hold_snm_q0 | tt | 27 | 40 | 722.9 mV | 16.77 mV | 687.1 mV | 752.8 mV | 687.1 mV (1) | 672.6 mV | - | 0 |
 | twin_b | hold_snm_q1 | ff | -40 | 40 | 710.4 mV | 17.98 mV | 670.4 mV | 747 mV | 670.4 mV (10) | 656.4 mV | - | 0 |
-| twin_b | hold_snm_q1 | fs | 125 | 40 | 708.3 mV | 12.66 mV | 677.6 mV | 737.4 mV | 677.6 mV (10) | 670.3 mV | - | 0 |
-| twin_b | hold_snm_q1 | sf | -40 | 40 | 656.5 mV | 17.94 mV | 615.1 mV | 690.1 mV | 615.1 mV (10) | 602.7 mV | - | 0 |
+| twin_b | hold_snm_q1 | fs | 125 | 40 | 709.1 mV | 12.47 mV | 677.6 mV | 737.4 mV | 677.6 mV (10) | 671.7 mV | - | 0 |
+| twin_b | hold_snm_q1 | sf | -40 | 40 | 656.6 mV | 17.85 mV | 615.1 mV | 690.1 mV | 615.1 mV (10) | 603 mV | - | 0 |
 | twin_b | hold_snm_q1 | sf | 125 | 40 | 657.5 mV | 16.51 mV | 618.2 mV | 691.8 mV | 618.2 mV (10) | 608 mV | - | 0 |
 | twin_b | hold_snm_q1 | ss | 125 | 40 | 709.6 mV | 14.6 mV | 673.8 mV | 740.3 mV | 673.8 mV (10) | 665.8 mV | - | 0 |
 | twin_b | hold_snm_q1 | tt | 27 | 40 | 722 mV | 16.48 mV | 682.5 mV | 755.2 mV | 682.5 mV (10) | 672.5 mV | - | 0 |
-| twin_b | retention_voltage | fs | 125 | 40 | 318.3 mV | 25.36 mV | 270 mV | 365 mV | 365 mV (22) | 394.3 mV | <= 600 mV (600 mV) | 0 |
-| twin_b | retention_voltage | sf | -40 | 40 | 256.8 mV | 19.73 mV | 215 mV | 300 mV | 300 mV (7) | 315.9 mV | <= 600 mV (600 mV) | 0 |
-| twin_b | retention_voltage | tt | 27 | 40 | 97.75 mV | 17.13 mV | 65 mV | 135 mV | 135 mV (7) | 149.1 mV | <= 600 mV (600 mV) | 0 |
-| twin_b | write_trip | ff | -40 | 40 | 804.1 mV | 22.96 mV | 752.8 mV | 855.3 mV | 752.8 mV (25) | 735.3 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | fs | 125 | 40 | 653.4 mV | 24.1 mV | 601.4 mV | 707.6 mV | 601.4 mV (25) | 581.1 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | sf | -40 | 40 | 854.3 mV | 23.04 mV | 804.6 mV | 906.7 mV | 804.6 mV (25) | 785.2 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | sf | 125 | 40 | 838.8 mV | 24.13 mV | 786.7 mV | 894.7 mV | 786.7 mV (25) | 766.4 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | ss | 125 | 40 | 715.6 mV | 24.25 mV | 661.1 mV | 770.5 mV | 661.1 mV (25) | 642.9 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | tt | 27 | 40 | 759.8 mV | 23.58 mV | 707.8 mV | 813.6 mV | 707.8 mV (25) | 689.1 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip_q0to1 | ff | -40 | 40 | 811 mV | 23.92 mV | 756.1 mV | 855.3 mV | 756.1 mV (13) | 739.2 mV | - | 0 |
-| twin_b | write_trip_q0to1 | fs | 125 | 40 | 660.2 mV | 24.98 mV | 602.9 mV | 707.6 mV | 602.9 mV (13) | 585.3 mV | - | 0 |
-| twin_b | write_trip_q0to1 | sf | -40 | 40 | 861.3 mV | 24.01 mV | 806 mV | 906.7 mV | 806 mV (13) | 789.2 mV | - | 0 |
-| twin_b | write_trip_q0to1 | sf | 125 | 40 | 845.6 mV | 25.05 mV | 788.2 mV | 894.7 mV | 788.2 mV (13) | 770.5 mV | - | 0 |
-| twin_b | write_trip_q0to1 | ss | 125 | 40 | 722.3 mV | 24.99 mV | 666.1 mV | 770.5 mV | 666.1 mV (13) | 647.4 mV | - | 0 |
-| twin_b | write_trip_q0to1 | tt | 27 | 40 | 766.6 mV | 24.36 mV | 711.1 mV | 813.6 mV | 711.1 mV (13) | 693.5 mV | - | 0 |
-| twin_b | write_trip_q1to0 | ff | -40 | 40 | 817.7 mV | 22.87 mV | 752.8 mV | 879.6 mV | 752.8 mV (25) | 749.1 mV | - | 0 |
-| twin_b | write_trip_q1to0 | fs | 125 | 40 | 666.7 mV | 23.83 mV | 601.4 mV | 731 mV | 601.4 mV (25) | 595.2 mV | - | 0 |
-| twin_b | write_trip_q1to0 | sf | -40 | 40 | 868.1 mV | 23.1 mV | 804.6 mV | 930.9 mV | 804.6 mV (25) | 798.7 mV | - | 0 |
-| twin_b | write_trip_q1to0 | sf | 125 | 40 | 851.8 mV | 23.69 mV | 786.7 mV | 918 mV | 786.7 mV (25) | 780.7 mV | - | 0 |
-| twin_b | write_trip_q1to0 | ss | 125 | 40 | 728.9 mV | 24.02 mV | 661.1 mV | 793.9 mV | 661.1 mV (25) | 656.8 mV | - | 0 |
-| twin_b | write_trip_q1to0 | tt | 27 | 40 | 773.3 mV | 23.35 mV | 707.8 mV | 837 mV | 707.8 mV (25) | 703.2 mV | - | 0 |
+| twin_b | retention_voltage | fs | 125 | 40 | 318.5 mV | 25.04 mV | 270 mV | 365 mV | 365 mV (22) | 393.6 mV | <= 600 mV (600 mV) | 0 |
+| twin_b | retention_voltage | sf | -40 | 40 | 247.1 mV | 24.73 mV | 200 mV | 315 mV | 315 mV (6) | 321.3 mV | <= 600 mV (600 mV) | 0 |
+| twin_b | retention_voltage | tt | 27 | 40 | 95.5 mV | 16.52 mV | 60 mV | 135 mV | 135 mV (22) | 145.1 mV | <= 600 mV (600 mV) | 0 |
+| twin_b | write_trip | ff | -40 | 40 | 804.5 mV | 23.07 mV | 754 mV | 855.8 mV | 754 mV (25) | 735.3 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | fs | 125 | 40 | 653.8 mV | 24.28 mV | 601.4 mV | 707.8 mV | 601.4 mV (25) | 580.9 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | sf | -40 | 40 | 854.6 mV | 23.2 mV | 803.1 mV | 906.7 mV | 803.1 mV (25) | 785 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | sf | 125 | 40 | 839.1 mV | 24.19 mV | 786.4 mV | 894.9 mV | 786.4 mV (25) | 766.5 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | ss | 125 | 40 | 716.1 mV | 24.13 mV | 662.3 mV | 770.5 mV | 662.3 mV (25) | 643.8 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | tt | 27 | 40 | 760.1 mV | 23.47 mV | 707.8 mV | 813.6 mV | 707.8 mV (25) | 689.7 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip_q0to1 | ff | -40 | 40 | 811.2 mV | 23.96 mV | 756.7 mV | 855.8 mV | 756.7 mV (13) | 739.3 mV | - | 0 |
+| twin_b | write_trip_q0to1 | fs | 125 | 40 | 660.4 mV | 25.1 mV | 602.9 mV | 707.8 mV | 602.9 mV (13) | 585.1 mV | - | 0 |
+| twin_b | write_trip_q0to1 | sf | -40 | 40 | 861.5 mV | 24.01 mV | 806.3 mV | 906.7 mV | 806.3 mV (13) | 789.5 mV | - | 0 |
+| twin_b | write_trip_q0to1 | sf | 125 | 40 | 845.9 mV | 25.21 mV | 788.8 mV | 894.9 mV | 788.8 mV (13) | 770.3 mV | - | 0 |
+| twin_b | write_trip_q0to1 | ss | 125 | 40 | 722.8 mV | 24.84 mV | 666.2 mV | 770.5 mV | 666.2 mV (13) | 648.3 mV | - | 0 |
+| twin_b | write_trip_q0to1 | tt | 27 | 40 | 767 mV | 24.39 mV | 710.8 mV | 813.6 mV | 710.8 mV (13) | 693.8 mV | - | 0 |
+| twin_b | write_trip_q1to0 | ff | -40 | 40 | 818.2 mV | 23.11 mV | 754 mV | 881.5 mV | 754 mV (25) | 748.9 mV | - | 0 |
+| twin_b | write_trip_q1to0 | fs | 125 | 40 | 667.2 mV | 23.72 mV | 601.4 mV | 731.2 mV | 601.4 mV (25) | 596.1 mV | - | 0 |
+| twin_b | write_trip_q1to0 | sf | -40 | 40 | 868.5 mV | 23.27 mV | 803.1 mV | 931.7 mV | 803.1 mV (25) | 798.7 mV | - | 0 |
+| twin_b | write_trip_q1to0 | sf | 125 | 40 | 852.3 mV | 23.93 mV | 786.4 mV | 918 mV | 786.4 mV (25) | 780.5 mV | - | 0 |
+| twin_b | write_trip_q1to0 | ss | 125 | 40 | 729.4 mV | 24.09 mV | 662.3 mV | 794.2 mV | 662.3 mV (25) | 657.2 mV | - | 0 |
+| twin_b | write_trip_q1to0 | tt | 27 | 40 | 773.7 mV | 23.26 mV | 707.8 mV | 836.5 mV | 707.8 mV (25) | 703.9 mV | - | 0 |
 
 Margin failures: 0 (limit 0, brief 0).
 
@@ -213,6 +223,7 @@ Margin failures: 0 (limit 0, brief 0).
 ![mc_cell8t_retention_voltage](plots/mc_cell8t_retention_voltage.png)
 ![mc_cell8t_write_trip](plots/mc_cell8t_write_trip.png)
 ![mc_col16_read_access](plots/mc_col16_read_access.png)
+![mc_row8_source_margin](plots/mc_row8_source_margin.png)
 ![mc_row8_transfer_time](plots/mc_row8_transfer_time.png)
 ![mc_twin_a_half_select_snm](plots/mc_twin_a_half_select_snm.png)
 ![mc_twin_a_hold_snm](plots/mc_twin_a_hold_snm.png)

@@ -5,7 +5,7 @@
 | symbol | pins | netlisted instance vs subckt |
 |---|---|---|
 | cell8t.sym | 7 | match |
-| twin_cell.sym | 14 | match |
+| twin_cell.sym | 15 | match |
 | twin_rf16x8.sym | 103 | match |
 
 ## LEF (Magic `lef write`), read back by OpenROAD `read_lef`
@@ -15,7 +15,7 @@ Cells: SIZE = tile pitch; block: SIZE = bounding box of its GDS (read by KLayout
 | LEF | macro | SIZE read (um) | pins | layout (um) | vs layout and pins doc |
 |---|---|---|---|---|---|
 | cell8t.lef | cell8t | 7.095 x 1.060 | 7 | 7.095 x 1.060 | match |
-| twin_cell.lef | twin_cell | 4.320 x 7.870 | 14 | 4.320 x 7.870 | match |
+| twin6_cell.lef | twin6_cell | 4.320 x 7.870 | 14 | 4.320 x 7.870 | match |
 | twin_rf16x8.lef | twin_rf | 55.795 x 180.560 | 103 | 55.795 x 180.560 | match |
 
 The block's outline from layout.block is 53.510 x 180.560 um; its geometry reaches -18.950 .. 36.845 x -27.320 .. 153.240 um (wells and local interconnect of the edge cells past the outline), so the LEF box is the geometry's box.
