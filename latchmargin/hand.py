@@ -2,7 +2,7 @@
 filled with sky130 operating points measured now by ngspice (benches/oppoint) and wire R, C read from the
 PDK (wires.py). Writes reports/hand_analysis.md and build/results/hand.csv (informative rows).
 
-Eq. 4.3 (Shah 1992, ../shared/references/000_*.txt):
+Eq. 4.3 (M. Shah, VLSI Design of a Twin Register File, MS thesis, 1992, Ch. IV "Read Operation", eq. 4.3):
     Trd ~ (Rwdr + Rwl) (2 b Cgm2 + Cwl) + (Rm2 + Ri1pd + Rbt) (n/2 Cdm2 + Cbt)
 For our 8T read port, filled as (assumptions, each stated once here):
   - Rwdr: the read-wordline driver's pull-up, a pfet of W = oppoint.DRIVER_PFET_W (switching resistance).
