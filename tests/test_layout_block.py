@@ -2,7 +2,7 @@
 in both tools, flat LVS with properties and pins against pattern.block_netlist(4, 4), a read gate opened in
 one cell caught by that LVS, and the extracted block (pins in order, devices as the schematic's, simulates).
 The 16x8 sign-off is the `block` step. Also the driver chains one by one against the block netlist. The
-block is drawn on the six-device twin, so its netlist is pattern's twin="twin6_cell" form (block.TWIN)."""
+block is drawn on the six-device twin, so its netlist is pattern's twin="twin6_cell" form (pattern.LAID_OUT)."""
 import pytest
 
 from latchmargin import BUILD, cells

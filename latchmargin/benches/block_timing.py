@@ -98,9 +98,6 @@ def timing_at(vecs, rows, cols, node, t_phase):
     return out, deadline
 
 
-LAID_OUT = "twin6_cell"   # the cell the block's layout is drawn on until it is relaid on the twin cell (issue 22)
-
-
 def jobs(corner="tt", temp=27, rows=pattern.FULL[0], cols=pattern.FULL[1], block=None, netlist="schematic",
          t_phase=pattern.T_PHASE, tag="", twin="twin_cell"):
     """block: the extracted block's SPICE file (netlist "extracted"); None: the schematic block, of cell
@@ -191,7 +188,7 @@ def main(argv=None) -> bool:
     except ImportError as e:
         missing = f"extracted block not available ({e})"
     for corner, temp in POINTS:   # the schematic of the block as laid out (the six-device twin, for now)
-        js += jobs(corner, temp, rows, cols, twin=LAID_OUT)
+        js += jobs(corner, temp, rows, cols, twin=pattern.LAID_OUT)
     t0 = time.time()
     res = runner.run(js)
     wall = time.time() - t0
@@ -205,7 +202,7 @@ def main(argv=None) -> bool:
              f"({', '.join(f'{r.job.name}: {r.seconds:.0f} s' for r in res)}) on {runner.workers()} cores. "
              f"The {rows} x {cols} block, extracted with {'R+C' if mode == 'rc' else 'C'} from its layout "
              "(`latchmargin.layout.block.extracted`), beside the schematic of the same block (`cells/twin_rf.spice.j2`, "
-             f"twin={LAID_OUT!r}: the block is still laid out on the six-device twin; RC line models), driven at its pins only by a short vector (`benches/block_timing.py`: write "
+             f"twin={pattern.LAID_OUT!r}: the block is still laid out on the six-device twin; RC line models), driven at its pins only by a short vector (`benches/block_timing.py`: write "
              "words and their complements in rows 0 and 15, read them, copy A->B, read B back, copy B->A, read A "
              f"back; phase {pattern.T_PHASE * 1e9:g} ns). Every delay from the driving pin's 50 % point: read "
              "to DOUT 50 %; transfer to the destination's nodes at 90 % / 10 % (the later), worst cell of every "

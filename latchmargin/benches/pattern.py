@@ -31,6 +31,9 @@ NAND = {"wn": 0.84, "wp": 0.84}   # 2-high nfet stack at twice the minimum width
 
 
 TWINS = ("twin_cell", "twin6_cell")   # the twin cell, and the six-device twin the block layout is drawn on
+# the cell the block's layout (its LVS, extraction, LEF and Liberty views) is drawn on, until it is relaid
+# on the twin cell (issue 22): every step that must match the layout renders the block with twin=LAID_OUT
+LAID_OUT = "twin6_cell"
 
 
 def block_params(rows: int, cols: int, sizes: dict | None = None, wires_on: bool = True,

@@ -2,7 +2,7 @@
 its periphery drawn by us (periphery.py gates), power straps, taps and pins on the boundary, in the pin
 order of benches/pattern.pins; sign-off (DRC both tools, flat LVS against pattern.block_netlist) and
 C / R+C extraction. The array is still drawn on the six-device twin (twin6_cell), so every schematic and
-driver size here is pattern's twin="twin6_cell" form (TWIN).
+driver size here is pattern's twin=pattern.LAID_OUT form.
 
 Floor plan (x right, y up; array origin at 0, 0):
 
@@ -39,7 +39,6 @@ from latchmargin.layout import Layout, drc, extract, lvs, magic, periphery, twin
 from latchmargin.layout.magic import Drawing, Rect
 
 ROWS, COLS = twin_rf.ROWS, twin_rf.COLS
-TWIN = "twin6_cell"        # the cell the array is drawn on (pattern.block_params / block_netlist twin=)
 HALF, TAP = periphery.HALF, periphery.TAP
 M2W = 0.28                 # m2 lane width (a via1 pad's width)
 GAP = 0.25                 # between chains of a row tier
@@ -66,7 +65,7 @@ def _pins(rows, cols):
 
 def _params(rows, cols):
     from latchmargin.benches import pattern
-    return pattern.block_params(rows, cols, wires_on=False, twin=TWIN)["blk"]
+    return pattern.block_params(rows, cols, wires_on=False, twin=pattern.LAID_OUT)["blk"]
 
 
 # ---- small painting helpers (Drawing coordinates in um)
@@ -461,7 +460,7 @@ def block_netlist(out_dir: Path, rows: int = ROWS, cols: int = COLS) -> Path:
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"twin_rf_{rows}x{cols}_schematic.spice"
-    path.write_text(pattern.block_netlist(rows, cols, wires_on=False, twin=TWIN))
+    path.write_text(pattern.block_netlist(rows, cols, wires_on=False, twin=pattern.LAID_OUT))
     return path
 
 
@@ -487,7 +486,7 @@ def _stamp(rows: int, cols: int, fault) -> str:
     sizes and lines from pattern.block_params: the sizes, the cells' layout views, the wire model)."""
     from latchmargin.benches import pattern
     h = hashlib.sha1(_SOURCE_TEXT)
-    h.update(repr((rows, cols, fault, pattern.block_params(rows, cols, twin=TWIN)["blk"])).encode())
+    h.update(repr((rows, cols, fault, pattern.block_params(rows, cols, twin=pattern.LAID_OUT)["blk"])).encode())
     return h.hexdigest()
 
 
@@ -638,7 +637,7 @@ def device_counts(extracted_spice: Path, rows: int, cols: int) -> tuple[dict, di
     got: dict = {}
     for g in groups:
         got[g[0]] = got.get(g[0], 0) + 1
-    return got, _expand(pattern.block_netlist(rows, cols, wires_on=False, twin=TWIN), "twin_rf")
+    return got, _expand(pattern.block_netlist(rows, cols, wires_on=False, twin=pattern.LAID_OUT), "twin_rf")
 
 
 def figures(rows: int, cols: int, lay: Layout, m: drc.DrcResult, k: drc.DrcResult, v: lvs.LvsResult,

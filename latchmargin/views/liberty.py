@@ -41,7 +41,7 @@ ROWS, COLS = pattern.FULL
 # The views describe the block as it is laid out (its LEF, views/twin_rf16x8.lef): still on the six-device
 # twin until the block is laid out on the twin cell (issue 22), so the Liberty views are characterized on
 # that netlist, pattern.block_params(..., twin="twin6_cell"), and re-characterized with the relaid block.
-TWIN = "twin6_cell"
+TWIN = pattern.LAID_OUT
 CELL = "twin_rf16x8"
 VIEWS = ROOT / "views"
 VDD = spec.NOMINAL_VDD                        # the default supply (V); every function takes its own vdd
