@@ -1,39 +1,49 @@
 """Re-simulation of the DC and transient benches on the extracted cells, beside the schematic figures.
 
 The cells come from the layout step's C (+coupling) extraction (build/layout/extracted.json). Every DC bench
-(hold, half-select, write trip, N-curve, retention, leakage) runs on the 8T at all 15 corners; the drawn
-twin's halves (twin6_cell, the six-device twin the block layout is still drawn on) and the read and write
-transient benches at the five points below. The twin cell (one transfer pair) is not drawn yet, so it has
-no extracted netlist and the transfer bench is not run here. The periphery and the word/bit lines of the
-transient benches stay as in the schematic benches (the wire RC model of latchmargin/wires.py) until the
-block itself is extracted."""
+(hold, half-select, write trip, N-curve, retention, leakage) runs on the 8T at all 15 corners; every DC row
+of the twin cell's two halves (hold, half-select, write trip, retention; leakage of the whole twin), the
+halves while the other is copied into or written, and the copy itself (a row of eight extracted twins, both
+directions, both data values: the transfer bench) at all 15 corners too; the six-device twin's halves
+(twin6_cell, the cell the block layout is still drawn on) and the read and write transient benches at the
+five points below. The periphery and the word/bit lines of the transient benches stay as in the schematic
+benches (the wire RC model of latchmargin/wires.py, read from the cells' layout views) until the block
+itself is extracted."""
 from __future__ import annotations
 
 import time
 from collections import defaultdict
 
 from latchmargin import REPORTS, corners, results, spec, sweep
+from latchmargin.benches import dc
 from latchmargin.results import Figure
 
 POINTS = [("tt", 27), ("ss", 125), ("ss", -40), ("fs", 125), ("sf", -40)]
-# no "transfer": the twin cell it runs on is not drawn, so not extracted
 BENCHES = ["hold_snm", "half_select", "write_trip", "leakage", "retention", "read_access", "write_time"]
-TWIN = ("twin6_a", "twin6_b")   # halves of the drawn twin (twin6_cell)
+TWIN6 = ("twin6_a", "twin6_b")   # halves of the six-device twin (twin6_cell)
+# the twin cell: its halves, and the halves while the other half is copied into or written (dc.TWIN_BUSY,
+# hold and half-select: the benches that run them)
+TWIN = ("twin_a", "twin_b")
+TWIN_DC = {"hold_snm": TWIN + dc.TWIN_BUSY, "half_select": TWIN + dc.TWIN_BUSY, "write_trip": TWIN,
+           "retention": TWIN, "leakage": ("twin_cell",)}
 
 
-def plan(points_8t=corners.ALL_POINTS, points=POINTS) -> list:
-    """(bench, points, extra): the 8T's DC benches at points_8t; the drawn twin's and the transients at
-    points."""
+def plan(points_8t=corners.ALL_POINTS, points=POINTS, points_twin=None) -> list:
+    """(bench, points, extra): the 8T's DC benches at points_8t; the twin cell's DC rows and its copy at
+    points_twin (default points_8t); the six-device twin's and the read and write transients at points."""
+    points_twin = points_8t if points_twin is None else points_twin
     out = [(b, points_8t, {"blocks": ("cell8t",)}) for b in sweep.DC]
-    out += [(b, points, {"blocks": ("twin6_cell",) if b == "leakage" else TWIN}) for b in sweep.DC
+    out += [(b, points_twin, {"blocks": TWIN_DC[b]}) for b in sweep.DC if b in TWIN_DC]
+    out += [("transfer", points_twin, {})]
+    out += [(b, points, {"blocks": ("twin6_cell",) if b == "leakage" else TWIN6}) for b in sweep.DC
             if b in BENCHES]
     out += [(b, points, {}) for b in sweep.TRAN if b in BENCHES]
-    return out
+    return [p for p in out if p[1]]
 
 
 def dc_8t(points) -> bool:
     """The short form (CI): every DC row of the extracted 8T at `points`, judged where each row applies."""
-    ms = sweep.run_plan([p for p in plan(points, []) if p[1]], netlist="extracted")
+    ms = sweep.run_plan(plan(points, [], []), netlist="extracted")
     results.write("extracted_dc_8t", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit,
                                              netlist="extracted") for m in ms], spec.load())
     return corners.verdict(ms, spec.load(), points=points)

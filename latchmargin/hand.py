@@ -126,10 +126,10 @@ def main(args=None) -> bool:
         figs += [results.Figure("cell8t", f"disturb_ratio{r}_hand", "tt", 27, row["hand"], "V"),
                  results.Figure("cell8t", f"disturb_ratio{r}_sim", "tt", 27, row["sim"], "V"),
                  results.Figure("cell8t", f"switch_ratio{r}_sim", "tt", 27, row["vm"], "V")]
-    # area_twin_hand: the six-device twin as drawn (twin6_cell) until the twin cell is drawn
-    area = {k: math.prod(wires.cell_pitch(k)) for k in ("cell8t", "twin6_cell")}
+    # the drawn pitches (the cells' layout views)
+    area = {k: math.prod(wires.cell_pitch(k)) for k in ("cell8t", "twin_cell")}
     figs += [results.Figure("cell8t", "area_8t_hand", "layout", 27, area["cell8t"], "um2"),
-             results.Figure("twin", "area_twin_hand", "layout", 27, area["twin6_cell"], "um2")]
+             results.Figure("twin", "area_twin_hand", "layout", 27, area["twin_cell"], "um2")]
     results.write("hand", figs)
 
     # --- report
@@ -144,8 +144,7 @@ def main(args=None) -> bool:
                  f"{(r['vm'] - r['sim']) * 1e3:.0f}"] for r in table]
     hand_fig = {"read_access": f"{t['T_read'] * 1e9:.3f} ns (eq. 4.3, ss 125 C); transient: {_tran_read_access()}",
                 "area_8t": f"{area['cell8t']:.2f} um2 (drawn pitch, cells/cell8t_layout.yaml)",
-                "area_twin": f"{area['twin6_cell']:.2f} um2 (the six-device twin as drawn, "
-                             "cells/twin6_cell_layout.yaml)"}
+                "area_twin": f"{area['twin_cell']:.2f} um2 (drawn pitch, cells/twin_cell_layout.yaml)"}
     spec_rows = []
     for name, row in spec.load().items():
         status = f"revised: {row.revised_because}" if row.revised_because else "confirmed"

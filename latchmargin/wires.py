@@ -11,7 +11,7 @@ $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (tech.PDK_DIR), the file Magic ex
   - `extract` section, `style ngspice`, block `variants (),(orig),(si)` (typical; hrhc/lrlc... are the
     high/low R and C corners):
       resist (allli)/locali 12800      sheet resistance, milliohm per square
-      resist (allm1)/metal1 125        (metal2 125, metal3 47)
+      resist (allm1)/metal1 125        (metal2 125, metal3 47; poly: (allpolynonres)/active 48200)
       defaultareacap   allli locali 36.99  / allm1 metal1 25.78 / allm2 metal2 17.5   (aF/um^2 to substrate)
       defaultperimeter allli locali 40.70  / allm1 metal1 40.57 / allm2 metal2 37.76  (aF/um of edge, fringe)
   - `drc` section, minimum widths (nm): `width *li 170 (li.1)`, `width *m1,rm1 140 (met1.1)`,
@@ -35,9 +35,12 @@ LAYERS = {
     "met1": ("allm1", "metal1", "met1.1"),
     "met2": ("allm2", "metal2", "met2.1"),
     "met3": ("allm3", "metal3", "met3.1"),
+    "poly": ("allpolynonres", "active", "poly.1a"),   # a gate line (the twin's T)
 }
-# Magic's plane name (the layer a view's line is drawn on) -> our name
-MAGIC_LAYERS = {plane: name for name, (_, plane, _) in LAYERS.items()}
+# the area and fringe capacitance entries name poly by another type list than its resistance does
+CAP_TYPES = {"poly": "*poly"}
+# Magic's layer a view's line is drawn on -> our name
+MAGIC_LAYERS = {plane: name for name, (_, plane, _) in LAYERS.items() if plane != "active"} | {"poly": "poly"}
 
 
 def cell_pitch(cell: str) -> tuple[float, float]:
@@ -131,8 +134,9 @@ def rc_per_um(layer: str, width_um: float | None = None, variant: str = "",
     block = _extract_block(path.read_text().splitlines(), variant)
     w = width_um if width_um is not None else min_width_um(layer, path)
     rsheet = _value(block, "resist", types, plane, path) * 1e-3          # milliohm/sq -> ohm/sq
-    carea = _value(block, "defaultareacap", types, plane, path) * 1e-18  # aF/um^2 -> F/um^2
-    cfringe = _value(block, "defaultperimeter", types, plane, path) * 1e-18  # aF/um -> F/um
+    ctypes = CAP_TYPES.get(layer, types)
+    carea = _value(block, "defaultareacap", ctypes, plane, path) * 1e-18  # aF/um^2 -> F/um^2
+    cfringe = _value(block, "defaultperimeter", ctypes, plane, path) * 1e-18  # aF/um -> F/um
     return rsheet / w, carea * w + 2 * cfringe
 
 

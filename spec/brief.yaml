@@ -16,8 +16,6 @@
 # is missing and is not named here, and on a row named here that now passes (delete it, so this file stays
 # true).
 known_misses:
-  twin_rf.yaml:area_twin: "34.0 um2 against 20: measured on the drawn six-device twin (twin6_cell), the cell the block layout still uses; the twin cell (one transfer pair) is not drawn yet (issue 20)"
-  twin_rf_1v2.yaml:area_twin: "the 1.8 V layout row: as twin_rf.yaml:area_twin"
   cell10t.yaml:area_10t: "13.27 um2 against the 8T's 9: drawn in the 8T's row style (issue 27)"
 
 items:
@@ -31,8 +29,12 @@ items:
     rows: [twin_rf.yaml:transfer_time]
     measured: [row8/source_margin, twin_a/hold_snm, twin_b/hold_snm, twin_a_copy/copy_hold_snm, twin_b_copy/copy_hold_snm, twin_a_copy/copy_half_select_snm, twin_b_copy/copy_half_select_snm, twin_a_bwrite/hold_snm, twin_b_awrite/hold_snm, twin_a_bwrite/half_select_snm, twin_b_awrite/half_select_snm]
   twin_cell_laid_out:
-    text: "the twin cell (one transfer pair) drawn, and the block laid out on it"
-    unbuilt: "the layout, its LVS and the block's extracted tests still use the six-device twin (twin6_cell, latchmargin/cells/twin6_cell.spice.j2): the twin cell is drawn by issue 20, the block relaid on it by issue 22"
+    text: "the twin cell (one transfer pair) drawn: DRC (both tools, alone and tiled with its straps), LVS, C and R+C extraction, its layout faults caught, every DC row of both halves and the copy on the extracted cell"
+    tests: [tests/test_layout_signoff.py::test_twin_cell_signoff_clean, tests/test_layout_cells.py::test_3x3_tile_klayout_feol_beol_clean[twin_cell], tests/test_layout_cells.py::test_3x3_tile_magic_drc_full_clean[twin_cell]]
+    rows: [twin_rf.yaml:area_twin]
+  block_on_twin_cell:
+    text: "the 16x8 block laid out on the twin cell"
+    unbuilt: "the block's layout, its LVS and the block's extracted tests still use the six-device twin (twin6_cell, latchmargin/cells/twin6_cell.spice.j2), which is signed off beside the twin cell for it; the block is relaid on the twin cell by issue 22"
   twin_rf:
     text: "twin register file: two files, each read and written by its own processor, each able to copy into the other in one clock phase"
     tests: [tests/test_pattern.py::test_pattern_passes_on_the_trimmed_block, tests/test_pattern.py::test_pattern_passes_on_the_extracted_block]

@@ -1,24 +1,25 @@
 """Cell layouts: each cell builds from the nominal sizes, has the schematic's pins and a positive pitch,
 is clean in Magic drc(full) alone and as a mirrored 3x3 tile (Magic and KLayout), and the DRC-visible faults show up."""
+import re
+
 import pytest
 
 from latchmargin import BUILD
-import re
-
 from latchmargin.layout import cell8t, drc, extract, magic, tiling
 
 
-CELLS = {"cell8t": (cell8t, ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"], 9.0)}
-try:                         # the six-device twin, the drawn twin (the twin cell is not drawn yet)
-    from latchmargin.layout import twin6_cell
-    CELLS["twin6_cell"] = (twin6_cell, ["WBL_A", "WBLB_A", "RBL_A", "WWL_A", "RWL_A", "WBL_B", "WBLB_B",
-                                        "RBL_B", "WWL_B", "RWL_B", "TA2B", "TB2A", "VDD", "VSS"], 20.0)
-except ImportError:          # twin layout not written yet
-    pass
+from latchmargin.layout import twin6_cell, twin_cell  # noqa: E402
 
+CELLS = {"cell8t": (cell8t, ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"], 9.0),
+         "twin_cell": (twin_cell, ["WBL_A", "WBLB_A", "RBL_A", "WWL_A", "RWL_A", "WBL_B", "WBLB_B", "RBL_B",
+                                   "WWL_B", "RWL_B", "T", "VSSA", "VSSB", "VDD", "VSS"], 20.0),
+         # the six-device twin, the cell the block layout is still drawn on
+         "twin6_cell": (twin6_cell, ["WBL_A", "WBLB_A", "RBL_A", "WWL_A", "RWL_A", "WBL_B", "WBLB_B",
+                                     "RBL_B", "WWL_B", "RWL_B", "TA2B", "TB2A", "VDD", "VSS"], 20.0)}
 
 # internal nets named by non-port labels: the SPICE templates' node names
 INTERNAL = {"cell8t": ["Q", "QB", "RS"],
+            "twin_cell": ["Q_A", "QB_A", "RS_A", "Q_B", "QB_B", "RS_B"],
             "twin6_cell": ["Q_A", "QB_A", "RS_A", "Q_B", "QB_B", "RS_B", "XA2B", "XB2A"]}
 
 
@@ -59,11 +60,12 @@ def test_cell_magic_drc_full_clean(built):
     assert magic.drc_count(d, lay.name) == {}
 
 
-def test_tapless_8t_bit_cell_alone_shows_the_tap_rules_its_strap_answers():
-    """The thin 8T has no taps: alone it fails exactly the latch-up and well-tap rules (so the strap row is
-    what makes the signed-off unit clean), and nothing else."""
-    d = out("cell8t", "bit_alone")
-    lay = cell8t.build(d)
+@pytest.mark.parametrize("cell", ["cell8t", "twin_cell"])
+def test_tapless_bit_cell_alone_shows_the_tap_rules_its_strap_answers(cell):
+    """The thin 8T and the thin twin have no taps: alone each fails exactly the latch-up and well-tap rules
+    (so the strap row is what makes the signed-off unit clean), and nothing else."""
+    d = out(cell, "bit_alone")
+    lay = CELLS[cell][0].build(d)
     counts = magic.drc_count(lay.bit.mag.parent, lay.bit.name)
     rules = {re.search(r"\(([^()]+)\)\s*$", why).group(1) for why in counts}
     assert rules == {"LU.2", "LU.3", "nwell.4"}, counts

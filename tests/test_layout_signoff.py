@@ -104,14 +104,16 @@ def test_peers_read_from_pdk_lef():
 
 # ---- the real cells ---------------------------------------------------------------------------------
 
-def _cell8t():
-    build = signoff.generator("cell8t")
-    assert build is not None, "latchmargin.layout.cell8t (the cell generator) is missing"
+def _build(cell):
+    build = signoff.generator(cell)
+    assert build is not None, f"latchmargin.layout.{cell} (the cell generator) is missing"
     return build
 
 
-def test_cell8t_signoff_clean():
-    s = signoff.signoff_cell("cell8t", _cell8t(), OUT / "cell8t")
+def _thin_cell_signoff(cell: str, area_name: str, limit: float):
+    """A tapless thin cell signed off as one cell over its strap: both DRCs alone and tiled, LVS, C and R+C
+    extraction, the strap spacing, its area and its layout view; the report names its pitch and netlist."""
+    s = signoff.signoff_cell(cell, _build(cell), OUT / cell)
     assert s.magic.ok, s.magic.evidence
     assert s.klayout.ok, s.klayout.evidence
     assert s.lvs.ok, s.lvs.line
@@ -124,29 +126,40 @@ def test_cell8t_signoff_clean():
     assert s.strap_rows_past is not None and {"LU.2", "LU.3"} <= set(s.strap_rows_past.errors), \
         s.strap_rows_past.evidence
     assert s.ok
-    figs = {f.figure: f.value for f in signoff.cell_figures(s, "area_8t")}
+    figs = {f.figure: f.value for f in signoff.cell_figures(s, area_name)}
     w, h = s.layout.pitch_um
-    assert figs["area_8t"] == round(w * h, 6) <= 9.0
-    assert figs["area_8t_with_strap"] == pytest.approx(w * (h + s.layout.strap.pitch_um[1] / s.layout.strap_every))
+    assert figs[area_name] == round(w * h, 6) <= limit
+    assert figs[f"{area_name}_with_strap"] == pytest.approx(w * (h + s.layout.strap.pitch_um[1] /
+                                                                    s.layout.strap_every))
     assert figs["layout_view_errors"] == 0
     # the report goes to its own file and leaves the extracted netlists as they were
     rc_text = s.pex_rc.read_text()
-    md = OUT / "cell8t_report" / "layout.md"
+    md = OUT / f"{cell}_report" / "layout.md"
     signoff.report([s], {}, [], md)
     text = md.read_text()
-    assert f"| cell8t (ours, logic rules) | {w:.3f} x {h:.3f} |" in text and f"`{rel(s.pex_rc)}`" in text
+    assert f"| {cell} (ours, logic rules) | {w:.3f} x {h:.3f} |" in text and f"`{rel(s.pex_rc)}`" in text
     assert s.pex_rc.read_text() == rc_text
 
 
-@pytest.fixture(scope="module")
-def cell8t_clean():
-    build = _cell8t()
-    schem = lvs.schematic("cell8t", OUT / "cell8t_faults")
-    return build, schem, signoff.baseline(build, schem, "cell8t", OUT / "cell8t_faults" / "clean")
+def test_cell8t_signoff_clean():
+    _thin_cell_signoff("cell8t", "area_8t", 9.0)
+
+
+def test_twin_cell_signoff_clean():
+    """The twin cell (two thin 8T halves and one transfer pair) over its strap, within the brief's 20 um2."""
+    _thin_cell_signoff("twin_cell", "area_twin", 20.0)
+
+
+@pytest.fixture(scope="module", params=["cell8t", "twin_cell"])
+def thin_clean(request):
+    cell = request.param
+    build = _build(cell)
+    schem = lvs.schematic(cell, OUT / f"{cell}_faults")
+    return cell, build, schem, signoff.baseline(build, schem, cell, OUT / f"{cell}_faults" / "clean")
 
 
 @pytest.mark.parametrize("fault", list(signoff.EXPECT))
-def test_cell8t_fault_is_caught(fault, cell8t_clean):
-    build, schem, clean = cell8t_clean
-    row = signoff.check_fault(build, fault, schem, "cell8t", OUT / "cell8t_faults" / fault, clean)
+def test_thin_cell_fault_is_caught(fault, thin_clean):
+    cell, build, schem, clean = thin_clean
+    row = signoff.check_fault(build, fault, schem, cell, OUT / f"{cell}_faults" / fault, clean)
     assert row.caught, row.evidence

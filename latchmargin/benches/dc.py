@@ -63,7 +63,7 @@ def gmin_ok(deck: str, limit: float = GMIN_LIMIT) -> bool:
 def extracted_netlists() -> dict:
     """Default extracted netlists for netlist="extracted": the ones the layout step just wrote
     (build/layout/extracted.json, cell -> subckt file, keyed by the drawn cells' names: cell8t, twin6_cell,
-    cell10t as layout/signoff.CELLS; the twin cell, twin_cell, is not drawn yet, so it has none)."""
+    twin_cell, cell10t as layout/signoff.CELLS)."""
     import json
     index = BUILD / "layout" / "extracted.json"
     if not index.exists():

@@ -39,7 +39,7 @@ def with_transfer_width(w: float) -> dict:
 
 
 def deck_params(sizes: dict, vdd: float = spec.NOMINAL_VDD) -> dict:
-    """The row's lines (estimated from the thin 8T until the twin is drawn: cells.prelayout_view), the
+    """The row's lines (T on poly and the core ground rail on m3, as the twin is drawn: its layout view), the
     transfer control sized for the 16-row block, and the timing."""
     tline = tran.wire("twin_cell", "T", BITS)
     rail = tran.wire("twin_cell", "VSSA", BITS)
@@ -51,9 +51,6 @@ def deck_params(sizes: dict, vdd: float = spec.NOMINAL_VDD) -> dict:
 
 def jobs(corner="tt", temp=27, samples=None, sizes=None, full=False, netlist="schematic",
          extracted=None, wave=False, tag="", vdd=1.8):
-    if netlist != "schematic":
-        raise ValueError("transfer: the twin cell is not drawn yet (issue 20), so there is no extracted twin "
-                         "to run the transfer on; netlist must be 'schematic'")
     sizes = sizes or cells.nominal()
     base = {**tran.cell_netlist_params(netlist, extracted), "sizes": sizes, "wave": wave,
             **deck_params(sizes, vdd)}

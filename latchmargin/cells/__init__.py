@@ -8,11 +8,9 @@ from pathlib import Path
 import yaml
 
 SIZES_FILE = Path(__file__).with_name("sizes.yaml")
-# the array cells: each is drawn (latchmargin/layout/<cell>.py) and has a committed layout view. The twin cell
-# (twin_cell) is not drawn yet (issue 20): its view is estimated from the thin 8T's (prelayout_view);
-# twin6_cell is the six-device twin the block layout is still drawn on.
-VIEW_CELLS = ("cell8t", "twin6_cell", "cell6t_p3", "cell10t")
-PRELAYOUT = ("twin_cell",)
+# the array cells: each is drawn (latchmargin/layout/<cell>.py) and has a committed layout view. twin6_cell
+# is the six-device twin the block layout is still drawn on (until the block is laid out on twin_cell).
+VIEW_CELLS = ("cell8t", "twin_cell", "twin6_cell", "cell6t_p3", "cell10t")
 
 
 def view_path(cell: str) -> Path:
@@ -39,37 +37,12 @@ def _load_view(path: str, mtime_ns: int) -> dict:   # mtime in the key: a rewrit
 
 
 def view(cell: str) -> dict:
-    """The committed layout view of `cell` (a copy); a cell without one is an error naming the file, but for
-    a cell not drawn yet (PRELAYOUT), whose view is estimated (prelayout_view)."""
+    """The committed layout view of `cell` (a copy); a cell without one is an error naming the file."""
     path = view_path(cell)
-    if not path.exists() and cell in PRELAYOUT:
-        return prelayout_view(cell)
     if not path.exists():
         raise FileNotFoundError(f"{path}: no layout view of {cell} (generate it from the drawn cell: "
                                 f"python -m latchmargin.layout.cellview {cell})")
     return copy.deepcopy(_load_view(str(path), path.stat().st_mtime_ns))
-
-
-def prelayout_view(cell: str = "twin_cell") -> dict:
-    """The twin cell's view before it is drawn, estimated from the thin 8T's drawn view (cell8t_layout.yaml):
-    pitch x = the 8T's plus one diffusion strip for the pair (the 8T's five strips N1|P1|P2|N2|R share its
-    width), pitch y = two 8T rows (file A and file B mirrored about their shared edge); each file's lines
-    per um as the 8T's (same layers and neighbours); T and the core ground rails VSSA/VSSB as the 8T's write
-    word line (metal1 along the row, the most heavily loaded row line). Marked `estimated`: the layout issue
-    (20) replaces it with the drawn twin's generated view."""
-    if cell != "twin_cell":
-        raise KeyError(f"no pre-layout estimate for {cell!r}")
-    v8 = view("cell8t")
-    x8, y8 = (float(a) for a in v8["pitch_um"])
-    lines = {}
-    for f in ("A", "B"):
-        for n in ("WBL", "WBLB", "RBL", "WWL", "RWL"):
-            lines[f"{n}_{f}"] = dict(v8["lines"][n])
-        lines[f"VSS{f}"] = dict(v8["lines"]["WWL"])
-    lines["T"] = dict(v8["lines"]["WWL"])
-    return {"cell": cell, "estimated": "from cells/cell8t_layout.yaml (cells.prelayout_view): not drawn yet",
-            "pitch_um": [round(x8 * 6 / 5, 4), round(2 * y8, 4)], "devices": {}, "lines": lines,
-            "body_nets": list(v8.get("body_nets", ["VDD", "VSS"]))}
 
 
 def junctions() -> dict:

@@ -11,18 +11,18 @@
    independent 8T cells. A->B: the control raises VSSB to VDD (B's latch is unpowered and follows A through
    the pair once T opens), then lowers it while T is still on (B regenerates from A's value), then T closes.
    A keeps its full supply throughout and cannot be overwritten; its disturb is the pair's load.
-   Junctions: the halves are the thin 8T's devices as drawn (cells/cell8t_layout.yaml) and the pair is its
-   write-access device's geometry at the pair's width, until the twin itself is drawn (issue 20). #}
+   Junctions: every device's ad/as/pd/ps as drawn in the twin's own layout (cells/twin_cell_layout.yaml,
+   generated from latchmargin/layout/twin_cell.py). #}
 {% from "cell8t_devices.j2" import cell8t_devices with context %}
 {% from "junctions.j2" import junction %}
-{% set geom = sizes.junctions.cell8t %}
+{% set geom = sizes.junctions.twin_cell %}
 {% set tp = sizes.twin.pass %}
 .subckt twin_cell WBL_A WBLB_A RBL_A WWL_A RWL_A WBL_B WBLB_B RBL_B WWL_B RWL_B T VSSA VSSB VDD VSS
 * file A
-{{ cell8t_devices(sizes.cell8t, "_A", geom, "", "VSSA") }}
+{{ cell8t_devices(sizes.cell8t, "_A", geom, "_A", "VSSA") }}
 * file B
-{{ cell8t_devices(sizes.cell8t, "_B", geom, "", "VSSB") }}
+{{ cell8t_devices(sizes.cell8t, "_B", geom, "_B", "VSSB") }}
 * the transfer pair
-Xtp1 Q_A  T Q_B  VSS {{nfet}} w={{tp.w}} l={{tp.l}} {{ junction(geom.acc1, tp.w) }}
-Xtp2 QB_A T QB_B VSS {{nfet}} w={{tp.w}} l={{tp.l}} {{ junction(geom.acc2, tp.w) }}
+Xtp1 Q_A  T Q_B  VSS {{nfet}} w={{tp.w}} l={{tp.l}} {{ junction(geom.tp1, tp.w) }}
+Xtp2 QB_A T QB_B VSS {{nfet}} w={{tp.w}} l={{tp.l}} {{ junction(geom.tp2, tp.w) }}
 .ends twin_cell

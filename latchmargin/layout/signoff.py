@@ -1,7 +1,8 @@
 """`latchmargin layout`: build each cell, DRC it with two tools, LVS it, tile it 3x3 (mirrored as in the
 array), extract it, report.
 
-Rows go to build/results/layout.csv (area_8t / area_twin against the spec; DRC/LVS as info rows) and the
+Rows go to build/results/layout.csv (area_8t / area_twin against the spec; the six-device twin's area, DRC and
+LVS as info rows) and the
 evidence to reports/layout.md. faults() plants each layout fault and runs the check that must catch it.
 """
 from __future__ import annotations
@@ -20,8 +21,9 @@ import yaml
 from latchmargin import BUILD, REPORTS, cells, rel, results, runner, spec
 from latchmargin.layout import cellview, drc, extract, lvs, peers
 
-# area_twin is measured on the drawn six-device twin (twin6_cell) until the twin cell (twin_cell) is drawn
-CELLS = {"cell8t": "area_8t", "twin6_cell": "area_twin", "cell10t": "area_10t"}
+# cell -> its area figure. twin6_cell, the six-device twin the block layout is still drawn on (until the block
+# is laid out on the twin cell), is signed off beside it; its area is an info row (no spec row limits it).
+CELLS = {"cell8t": "area_8t", "twin_cell": "area_twin", "twin6_cell": "area_twin6", "cell10t": "area_10t"}
 # spec file of a cell whose area row is not in spec/twin_rf.yaml
 SPEC_FILES = {"cell10t": "cell10t.yaml"}
 OUT = BUILD / "layout"
@@ -279,10 +281,11 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
          "measured by this run (Magic, KLayout, netgen, ngspice).", "", "## Area", "",
          "| cell / peer | pitch x by y (um) | area per cell (um2) | limit (brief) | source |", "|---|---|---|---|---|"]
     for s in done:
-        r = rows[CELLS[s.cell]]
+        r = rows.get(CELLS[s.cell])
         a = area(s)
+        lim = f"{r.op} {r.limit} ({r.brief_limit})" if r else "(info: the block's cell until it is relaid)"
         L.append(f"| {s.cell} (ours, logic rules) | {s.layout.pitch_um[0]:.3f} x {s.layout.pitch_um[1]:.3f} | "
-                 f"{a:.4f} | {r.op} {r.limit} ({r.brief_limit}) | layout tile pitch |")
+                 f"{a:.4f} | {lim} | layout tile pitch |")
         if s.layout.strap is not None:
             w, hs, n = s.layout.pitch_um[0], s.layout.strap.pitch_um[1], s.layout.strap_every
             L.append(f"| {s.cell} with its tap strap ({w:.3f} x {hs:.3f} every {n} rows) | {w:.3f} x "
@@ -292,9 +295,10 @@ def report(done: list[CellSignoff], failed: dict, fault_rows: list[FaultRow], pa
     for p in peers.peers():
         L.append(f"| {p.macro} ({p.what}) | {p.x_um:.3f} x {p.y_um:.3f} | {p.area_per_bit:.2f} | | "
                  f"`{p.lef}` |")
-    L += ["", "The twin cell holds one bit of each of the two files; its limit is per twin cell. The twin cell "
-          "(one transfer pair) is not drawn yet: area_twin is the drawn six-device twin's (twin6_cell). The SRAM "
-          "bitcells use foundry SRAM rules, tighter than the logic rules our cells are drawn to.",
+    L += ["", "The twin cell holds one bit of each of the two files; its limit is per twin cell (area_twin, on "
+          "twin_cell: two thin 8T halves and one transfer pair). twin6_cell is the six-device twin the 16x8 block "
+          "is still laid out on; its area is information only. The SRAM bitcells use foundry SRAM rules, tighter "
+          "than the logic rules our cells are drawn to.",
           "", "## DRC and LVS", "", "| cell | check | result | evidence |", "|---|---|---|---|"]
     for s in done:
         for what, r in [("Magic drc(full)", s.magic), ("KLayout sky130A_mr feol+beol", s.klayout),

@@ -405,10 +405,16 @@ def unit(bit: Drawing, strap: Drawing, Hs: float) -> Drawing:
     return cell8t.unit(bit, strap, Hs)
 
 
-def strap_every(H: float, tech_file: Path | None = None) -> int:
-    """Twin rows between straps: the most, even, with the farthest diffusion of a group within the latch-up
-    distance of the strap's taps (cell8t.strap_every's rule at the twin's pitch)."""
-    return cell8t.strap_every(H, tech_file)
+def strap_every(H: float, Hs: float, y_t: float, tech_file: Path | None = None) -> int:
+    """Twin rows between straps: the most, even (so a strap always meets A's edge), for which the farthest
+    diffusion of a group, N rows plus its edge contact's overhang from the strap, is within the latch-up
+    distance (LU.2, read from the tech file) of the far edge of the strap's tap contacts (at y_t in a strap
+    of height Hs), even with a strap on one side only (an array's end group). Measured to the contact's far
+    edge, not the tap's near edge as cell8t.strap_every does: at the twin's pitch that edge is what Magic
+    drc(full) holds (six rows, 14.96 um to the tap's edge, fail LU.2 and LU.3)."""
+    e = HALF + DIFF_CT
+    n = int((cell8t.lu_distance_um(tech_file) - e - (Hs - y_t + HALF)) // H)
+    return n - n % 2
 
 
 def plant(d: Drawing, fault: str | None) -> None:
@@ -453,4 +459,5 @@ def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) ->
     mag, gds = magic.write_cell(u, "twin_cell", out_dir)
     return Layout("twin_cell", mag, gds, (W, H), list(PINS),
                   bit=Layout("twin_cell_bit", bmag, bgds, (W, H), list(PINS)),
-                  strap=Layout("twin_cell_strap", smag, sgds, (W, Hs), []), strap_every=strap_every(H))
+                  strap=Layout("twin_cell_strap", smag, sgds, (W, Hs), []),
+                  strap_every=strap_every(H, Hs, strap.meta["y_t"]))

@@ -1,6 +1,6 @@
 """LEF views written by Magic (`lef write`) from our built layouts, then given each pin's direction and use.
 
-cell8t, twin6_cell (LEF_CELLS, the drawn cells; the twin cell, twin_cell, is not drawn yet): `-toplayer`
+cell8t, twin6_cell (LEF_CELLS; the twin cell's LEF is not written yet, the views issue's): `-toplayer`
 (each pin on the highest layer it reaches, lower layers as obstructions), SIZE = the tile pitch (FIXED_BBOX
 at the origin), since the cells abut at their pitch and their wells and rails overhang it. The block: `-hide`
 (pins where their labels are, everything else one obstruction per layer), SIZE = the layout's bounding box.
