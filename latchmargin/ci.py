@@ -2,8 +2,9 @@
 
 Same steps as `make signoff`, short forms, so that every row of every spec file is measured at least at one
 point where it applies: the hand analysis; every DC and transient bench at typical and the extreme corners
-(corners.SHORT_POINTS); the cell layouts through DRC, LVS, tiling and extraction, and every DC row of the
-extracted 8T at the same points; 40 Monte Carlo samples of
+(corners.SHORT_POINTS); the cell layouts through DRC, LVS, tiling and extraction, every DC row of the
+extracted 8T and of the extracted twin cell's halves at the same points and the copy on a row of extracted
+twins at ss 125 C (extracted.short); 40 Monte Carlo samples of
 the margin figures at tt 27 C and each margin's two worst corners (montecarlo.CI_PLAN), each sample's write
 and transfer checked too; every planted fault through its check; the 6T and 10T cells at tt 27 and ss 125 C;
 the 1.2 V mode at the same corners and its Monte Carlo at its worst corners; then every spec row against the
@@ -60,7 +61,7 @@ STAGES = [
     ("hand analysis", lambda s: hand.main(argparse.Namespace(full=False))),
     ("benches at corners", lambda s: _corners()),
     ("layout sign-off", _layout),
-    ("extracted 8T DC rows", lambda s: extracted.dc_8t(corners.SHORT_POINTS)),
+    ("extracted cells", lambda s: extracted.short(corners.SHORT_POINTS)),
     ("monte carlo 40", lambda s: montecarlo.main(argparse.Namespace(samples=40, executor="", full=False,
                                                                     plan=montecarlo.CI_PLAN))),
     ("planted faults", lambda s: faults.main(layout_rows=s.get("fault_rows"))),

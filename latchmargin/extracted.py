@@ -41,12 +41,29 @@ def plan(points_8t=corners.ALL_POINTS, points=POINTS, points_twin=None) -> list:
     return [p for p in out if p[1]]
 
 
-def dc_8t(points) -> bool:
-    """The short form (CI): every DC row of the extracted 8T at `points`, judged where each row applies."""
-    ms = sweep.run_plan(plan(points, [], []), netlist="extracted")
-    results.write("extracted_dc_8t", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit,
+# figures without a spec row shown beside the rows: the half-select margin, the write time, the copy's
+# per-direction times and the source's margin, the halves' margins while the other is copied into
+SHOWN = ("half_select_snm", "write_time", "transfer_time_a2b", "transfer_time_b2a", "source_margin",
+         "copy_hold_snm", "copy_half_select_snm")
+# the short form (CI): the twin cell's halves without the busy-half blocks (which the full run adds), and
+# the copy at the corner its row is signed off at
+SHORT_TWIN_DC = {b: TWIN if b != "leakage" else ("twin_cell",) for b in TWIN_DC}
+SHORT_COPY_POINTS = [("ss", 125)]
+
+
+def short(points) -> bool:
+    """The short form (CI): every DC row of the extracted 8T and of the extracted twin cell's two halves at
+    `points`, and the copy on a row of extracted twins at SHORT_COPY_POINTS, judged where each row applies."""
+    todo = [(b, points, {"blocks": ("cell8t",)}) for b in sweep.DC]
+    todo += [(b, points, {"blocks": SHORT_TWIN_DC[b]}) for b in sweep.DC if b in SHORT_TWIN_DC]
+    todo += [("transfer", SHORT_COPY_POINTS, {})]
+    ms = sweep.run_plan(todo, netlist="extracted")
+    results.write("extracted_short", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit,
                                              netlist="extracted") for m in ms], spec.load())
-    return corners.verdict(ms, spec.load(), points=points)
+    rows = spec.load()
+    copy = [m for m in ms if m.block == "row8"]
+    return (corners.verdict([m for m in ms if m.block != "row8"], rows, points=points)
+            and corners.verdict(copy, rows, points=SHORT_COPY_POINTS))
 
 
 def main(args=None) -> bool:
@@ -65,7 +82,7 @@ def main(args=None) -> bool:
              "| block | figure | corner | temp | schematic | extracted | change | limit (brief) | extracted result |",
              "|---|---|---|---|---|---|---|---|---|"]
     for (block, fig, corner, temp, unit), v in sorted(pair.items(), key=lambda kv: str(kv[0])):
-        if fig not in rows and fig not in ("half_select_snm", "write_time") and block != "cell8t":
+        if fig not in rows and fig not in SHOWN and block != "cell8t":
             continue
         s, e = v.get("schematic", float("nan")), v.get("extracted", float("nan"))
         r = rows.get(fig)

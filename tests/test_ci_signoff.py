@@ -80,7 +80,7 @@ def test_every_brief_row_is_printed_beside_the_brief_figure(signoff):
 
 
 def test_layout_clean_in_drc_and_lvs(signoff):
-    for cell in ("cell8t", "twin6_cell", "cell10t"):
+    for cell in ("cell8t", "twin_cell", "twin6_cell", "cell10t"):
         rows = {d["figure"]: float(d["value"]) for d in signoff["rows"] if d["block"] == cell
                 and d["netlist"] == "layout"}
         for fig in ("drc_magic_errors", "drc_klayout_errors", "drc_tile3x3_magic_errors",
@@ -91,7 +91,7 @@ def test_layout_clean_in_drc_and_lvs(signoff):
 
 def test_every_planted_fault_caught(signoff):
     faults = unmet.fault_rows()
-    assert len(faults) >= 19, [d["block"] for d in faults]      # 19 planted faults when this was written
+    assert len(faults) >= 25, [d["block"] for d in faults]      # 25 planted faults when this was written
     missed = [d["block"] for d in faults if float(d["value"]) != 1]
     assert not missed, missed
 
@@ -103,4 +103,5 @@ def test_every_miss_is_a_known_miss_and_listed(signoff):
     assert unmet.unexpected(status, brief) == []
     keys = {ln.key for ln in lines}
     assert set(brief["known_misses"]) <= keys
-    assert {"twin_rf.yaml:area_twin", "cell10t.yaml:area_10t", "twin_cell_laid_out", "fault_transfer_min_width"} <= keys
+    assert {"cell10t.yaml:area_10t", "block_on_twin_cell", "fault_transfer_min_width"} <= keys
+    assert "twin_rf.yaml:area_twin" not in keys and "twin_cell_laid_out" not in keys     # measured and met

@@ -305,3 +305,13 @@ def test_strap_every_without_the_rule_in_the_tech_file_raises(tmp_path):
     path.write_text(tech.MAGIC_TECH.read_text().replace("(LU.2)", "(LU.x)"))
     with pytest.raises(ValueError, match="LU.2"):
         cell8t.strap_every(1.06, path)
+
+
+@pytest.mark.parametrize("lu, rows", [(15.23, 6), (15.225, 4), (15.0, 4)])
+def test_twin_strap_every_counts_to_the_far_edge_of_the_tap_contacts(tmp_path, lu, rows):
+    """The twin's strap spacing: N twin rows (2.40 um), the far row's edge-contact overhang (0.145) and the
+    strap's tap contact out to its far edge (a 1.20 um strap, taps at 0.60: 0.60 + 0.085) within LU.2, N
+    even: 6 rows reach 14.40 + 0.145 + 0.685 = 15.23 um, so 6 rows at a 15.23 um rule and 4 at 15.225 um
+    (5, rounded down to even); the tech file's 15 um gives 4 (6 rows fail Magic's LU.2 there)."""
+    from latchmargin.layout import twin_cell
+    assert twin_cell.strap_every(2.4, 1.2, 0.6, _tech_with_lu(tmp_path, lu)) == rows

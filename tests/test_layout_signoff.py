@@ -145,12 +145,9 @@ def test_cell8t_signoff_clean():
     _thin_cell_signoff("cell8t", "area_8t", 9.0)
 
 
-def test_twin_cell_signoff_clean():
-    """The twin cell (two thin 8T halves and one transfer pair) over its strap, within the brief's 20 um2."""
-    _thin_cell_signoff("twin_cell", "area_twin", 20.0)
-
-
-@pytest.fixture(scope="module", params=["cell8t", "twin_cell"])
+# the twin cell is signed off and its faults planted by the CI layout and planted-fault stages
+# (tests/test_ci_signoff.py): the same checks, not run twice
+@pytest.fixture(scope="module", params=["cell8t"])
 def thin_clean(request):
     cell = request.param
     build = _build(cell)

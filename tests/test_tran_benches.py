@@ -95,6 +95,13 @@ def test_extracted_netlist_swaps_the_cell_for_an_include(tmp_path):
     assert f".include {paths['cell8t']}" in deck and "Xacc1 " not in deck
 
 
-def test_the_transfer_bench_refuses_an_extracted_twin_until_the_twin_is_drawn():
-    with pytest.raises(ValueError, match="not drawn"):
-        transfer.jobs("tt", 27, netlist="extracted", extracted={})
+def test_the_transfer_bench_runs_its_row_on_the_extracted_twin(tmp_path):
+    """netlist="extracted": the row of twins is the extracted twin cell's subckt (an .include), not the
+    template's devices; an unknown netlist kind is an error."""
+    cell = tmp_path / "twin_cell_pex_c.spice"
+    cell.write_text(".subckt twin_cell\n.ends\n")
+    job = transfer.jobs("tt", 27, netlist="extracted", extracted={"twin_cell": str(cell)})[0]
+    deck = runner.render(job, tmp_path)
+    assert f".include {cell}" in deck and "Xtp1 " not in deck and "twin_cell" in deck
+    with pytest.raises(ValueError):
+        transfer.jobs("tt", 27, netlist="layout")

@@ -90,11 +90,11 @@ def test_a_row_outside_its_corners_is_missing(build):
 
 def test_a_known_miss_that_now_passes_fails_ci(build):
     fails = known_fail()
-    del fails["twin_rf.yaml:area_twin"]        # the twin cell meets its 20 um2: the known list must say so
+    del fails["cell10t.yaml:area_10t"]         # the 10T meets its area: the known list must say so
     build(fails)
     _, status, brief = unmet.collect(outcomes={})
     assert unmet.unexpected(status, brief) == [
-        "twin_rf.yaml:area_twin now passes: delete it from known_misses in spec/brief.yaml"]
+        "cell10t.yaml:area_10t now passes: delete it from known_misses in spec/brief.yaml"]
 
 
 def test_a_stale_verdict_in_a_csv_is_rejudged(build):
@@ -120,7 +120,7 @@ def brief_with(tmp_path, items, known=None):
 
 
 def test_brief_items_are_listed_unless_every_proof_holds(build, tmp_path):
-    build(known_fail())
+    build({**known_fail(), "twin_rf.yaml:area_twin": 21.0})
     results.write("faults", [results.Figure("cell8t: short", "fault_caught", "fault", 27, 1.0, "bool")])
     items = {
         "proven": {"text": "t", "tests": ["tests/test_a.py::test_x"], "rows": ["twin_rf.yaml:hold_snm"],
@@ -129,7 +129,7 @@ def test_brief_items_are_listed_unless_every_proof_holds(build, tmp_path):
         "no_proof": {"text": "t"},
         "test_failed": {"text": "t", "tests": ["tests/test_a.py::test_y"]},
         "test_not_run": {"text": "t", "tests": ["tests/test_a.py::test_z"]},
-        "row_known_miss": {"text": "t", "rows": ["twin_rf.yaml:area_twin"]},
+        "row_known_miss": {"text": "t", "rows": ["twin_rf.yaml:area_twin"]},   # failed by the build below
         "rows_star": {"text": "t", "rows": ["cell10t.yaml:*"]},
         "not_measured": {"text": "t", "measured": ["col16/write_time"]},
     }

@@ -55,7 +55,7 @@ measured reason), and fails on any other (`tests/test_ci_signoff.py`), or on a k
 | corners, Monte Carlo, extracted re-simulation | `latchmargin/corners.py`, `montecarlo.py`, `extracted.py` (all through `sweep.py`) |
 | results and the check | `latchmargin/results.py` -> `build/results/*.csv`; `latchmargin check` |
 | hand analysis | `latchmargin/hand.py`, `wires.py` -> `reports/hand_analysis.md` |
-| layout generators (Python writing Magic Tcl) | `latchmargin/layout/` (`cell8t.py` the thin-cell 8T and its tap strap row, `cell8t_row.py` the earlier row-style 8T that the six-device twin, 10T and 6T are still drawn on, `twin6_cell.py` the six-device twin, `cell6t_p3.py`, `cell10t.py`, `tiling.py`, `twin_rf.py` array, `periphery.py`, `block.py` the whole block) |
+| layout generators (Python writing Magic Tcl) | `latchmargin/layout/` (`cell8t.py` the thin-cell 8T and its tap strap row, `twin_cell.py` the thin twin cell (two thin 8T halves, one transfer pair) and its strap row, `cell8t_row.py` the earlier row-style 8T that the six-device twin, 10T and 6T are still drawn on, `twin6_cell.py` the six-device twin, `cell6t_p3.py`, `cell10t.py`, `tiling.py`, `twin_rf.py` array, `periphery.py`, `block.py` the whole block) |
 | layout sign-off (Magic/KLayout DRC, netgen LVS, extraction, peers) | `latchmargin/layout/{drc,lvs,extract,peers,signoff}.py` |
 | planted faults | `latchmargin/faults.py` -> `reports/faults.md` |
 | the short sign-off CI runs | `latchmargin/ci.py` (its stages), `tests/test_ci_signoff.py`, planted stage failures `tests/test_ci_stages.py` |
@@ -73,13 +73,15 @@ Generated data (GDS, extraction, waveforms, logs) goes to `build/`, never into g
 on 16 rows, transfer on a row of 8 through the transfer control, write on 16 rows, transfer-pair width sweep) · `hand` (eq. 4.3 read delay
 beside the transient read, read-disturb divider, the 1.2 V limits' derivation) · `corners` (every bench at tt/ss/ff/sf/fs x -40/27/125 C) · `mc` (40 samples, fixed seeds, margin figures at
 their worst corners) · `layout` (the cells: DRC both tools, LVS with properties, 3x3 tiling, C and R+C
-extraction, area vs peers; the tapless thin 8T is signed off as one cell over its tap strap, tiled with the
-strap under the first row, and its strap spacing (every 12 rows, from LU.2's 15 um) checked one-sided) · `block` (the whole 16x8 block: DRC both tools, LVS with properties, read-gate fault, C and
+extraction, area vs peers; the tapless thin 8T and thin twin cell are each signed off as one cell over its
+tap strap, tiled with the strap under the first row, and the strap spacing (every 12 8T rows, every 4 twin
+rows, from LU.2's 15 um) checked one-sided) · `block` (the whole 16x8 block: DRC both tools, LVS with properties, read-gate fault, C and
 R+C extraction (resistance on the word, bit and transfer lines, C with coupling on every net), area per bit) ·
 `liberty` (the 16x8 block characterized per corner -> `views/*.lib`, its area from `block`) · `views` (xschem symbols, LEF) · `block-extracted` (read access, transfer,
 write from the block's pins on the extracted block beside schematic) · `extracted` (every DC bench of the
-extracted 8T at all 15 corners, the twin's halves and the transient benches at five points, beside
-schematic) · `pattern` (transistor-level pattern test: schematic 4x4 tt 27 C, extracted 4x4 and the
+extracted 8T, every DC row of the extracted twin cell's halves (also while the other half is copied into or
+written) and the copy on a row of eight extracted twins, at all 15 corners; the six-device twin's halves and
+the read and write transients at five points; beside schematic) · `pattern` (transistor-level pattern test: schematic 4x4 tt 27 C, extracted 4x4 and the
 full R+C-extracted 16x8 at ss 125 C and tt 27 C) · `cell6t`, `cell10t`, `compare` (the next-release cells) ·
 `faults` (every planted fault through its check) · `report` · `datasheet`. `make lowvdd` runs the 1.2 V mode (every
 bench, Monte Carlo, and the 1.2 V Liberty views: `python -m latchmargin liberty --vdd 1.2`).
@@ -183,10 +185,22 @@ and the copy's time is the control's. So the brief's fault "transfer devices shr
 cannot be planted (it is on the unmet list, `spec/brief.yaml`); the planted transfer fault is the copy
 window cut (the delay line 13 -> 5 stages), which the transfer check catches.
 
+The twin cell is drawn as a thin cell (`latchmargin/layout/twin_cell.py`, Python writing Magic Tcl from
+the same `sizes.yaml`): file A's thin 8T at the bottom, file B's mirrored above it, T a poly line along the
+seam between them, and the pair in two edge columns that cross the seam (tp1 at the left edge beside N1,
+tp2 between N2 and the read stack). The 8T's edge that meets the seam would share contacts (WBL, the core
+ground rail) across files, so every strip stops at a contact 0.275 um from the seam. Word lines: WWL on
+m1, RWL on m3 (one per half); the core ground rails VSSA / VSSB on m3 along the twin's outer edges, which
+two mirrored rows of the same file share (so in an array the rails of two rows are one net: both are raised
+together in every copy); six bitlines, VDD and VSS on m2. Its tap strap goes between two A edges every 4
+twin rows (LU.2's 15 um to the far edge of the tap contacts: 6 rows fail it). Its layout view
+(`cells/twin_cell_layout.yaml`) gives the benches its pitch, every device's junctions and each line's
+R and C; T on poly is 321 ohm/um. Area: the `layout` step's report (`reports/layout.md`).
+
 The block's layout, its LVS and its extracted tests still use the earlier six-device twin, kept as the
 named variant `twin6_cell` (`cells/twin6_cell.spice.j2`, `layout/twin6_cell.py`; `pattern.block_netlist(...,
-twin="twin6_cell")`) until the twin cell is drawn (issue 20) and the block laid out on it (issue 22); the
-twin cell's benches use a view estimated from the thin 8T's until then (`cells.prelayout_view`).
+twin="twin6_cell")`) until the block is laid out on the twin cell (issue 22); `twin6_cell` is signed off
+beside it (its area an information row) and the unmet list names the block (`block_on_twin_cell`).
 
 ## Traps found here (beyond shared/notes/TOOLCHAIN.md)
 
