@@ -222,3 +222,31 @@ def test_signoff_reports_a_view_it_cannot_measure_as_a_difference(monkeypatch):
     monkeypatch.setattr(cellview, "measure", broken)
     diffs = signoff.view_diffs(EDGE_CELL, object(), None, out("broken"))
     assert len(diffs) == 1 and "could not be measured" in diffs[0] and "flat tile" in diffs[0]
+
+
+# ---- a line two mirrored rows share (the twin's core ground rails) ---------------------------------------
+
+def _shared_rail_tile():
+    """A 1-column, 3-row tile whose rows 1 and 2 share a rail (Magic names it after row 2's instance) and
+    row 0 has its own; the middle row's pull-down sits on the shared one."""
+    where = {"c_0": (1, 0), "c_1": (1, 1), "c_2": (1, 2)}
+    caps = [("c_2.VSSA", "VSUBS", 3e-15), ("c_0.VSSA", "VSUBS", 1e-15)]
+    devs = [cellview.Device("M1", "c_1.Q_A", "c_1.QB_A", "c_2.VSSA", "VSUBS", "nfet", {}),
+            cellview.Device("M2", "c_0.Q_A", "c_0.QB_A", "c_0.VSSA", "VSUBS", "nfet", {})]
+    return caps, where, devs
+
+
+def test_a_shared_row_line_is_the_net_the_middle_rows_devices_use():
+    caps, where, devs = _shared_rail_tile()
+    lines = {"VSSA": {"direction": "horizontal"}}
+    got = cellview.line_capacitance(caps, {"VSUBS"}, where, (2.0, 6.0), lines, devs)["VSSA"]
+    assert got["c_fF_per_um"] == pytest.approx(3e-15 / 2.0 * 1e15)
+
+
+def test_a_shared_row_line_no_middle_device_touches_is_an_error():
+    caps, where, devs = _shared_rail_tile()
+    lines = {"VSSA": {"direction": "horizontal"}}
+    with pytest.raises(cellview.ToolError, match="VSSA"):
+        cellview.line_capacitance(caps, {"VSUBS"}, where, (2.0, 6.0), lines, devs[1:])
+    with pytest.raises(cellview.ToolError, match="VSSA"):
+        cellview.line_capacitance(caps, {"VSUBS"}, where, (2.0, 6.0), lines)

@@ -49,6 +49,22 @@ def test_rc_per_um_is_positive_and_read_from_the_pdk_file(tmp_path):
     assert wires.rc_per_um("li1", tech_file=changed) == wires.rc_per_um("li1")
 
 
+def test_poly_sheet_resistance_is_read_from_the_pdk_file(tmp_path):
+    """Poly (the twin's T line) names its resistance by another type list than its capacitance; each is read
+    from its own entry: the typical style's poly resistance doubled doubles R and leaves C."""
+    r0, c0 = wires.rc_per_um("poly")
+    assert r0 == pytest.approx(wires.sheet_ohm("poly") / wires.min_width_um("poly")) and c0 > 0
+    text = wires.TECH_FILE.read_text()
+    typical = text.index("variants (),(orig),(si)")
+    head, tail = text[:typical], text[typical:]
+    assert "resist (allpolynonres)/active   48200" in tail
+    changed = tmp_path / "sky130A.tech"
+    changed.write_text(head + tail.replace("resist (allpolynonres)/active   48200",
+                                           "resist (allpolynonres)/active   96400", 1))
+    r1, c1 = wires.rc_per_um("poly", tech_file=changed)
+    assert math.isclose(r1, 2 * r0) and c1 == c0
+
+
 def test_rc_per_um_fails_on_a_file_without_the_entry(tmp_path):
     bad = tmp_path / "empty.tech"
     bad.write_text("tech\nend\nextract\n style ngspice\nend\n")

@@ -263,13 +263,13 @@ def draw(s: dict) -> tuple[Drawing, float, float]:
     return d, W, H
 
 
-def draw_strap(p: dict) -> tuple[Drawing, float]:
-    """The tap strap row under a bit cell of plan p: its top edge is the bit cell's bottom edge, its bottom
-    edge another row's bottom edge (mirrored), so both see the same edge shapes. It holds a p-substrate tap
-    on either side of the n-well column and an n-well tap inside it, each contacted, and two m1 rails across
-    the row: VSS (joining the p-taps and the column's two VSS lines) and VDD (the n-tap and the VDD line);
-    the bitlines pass through in m2. Returns (drawing with lower-left at the origin, height)."""
-    x, W = p["x"], p["W"]
+def tap_row(W: float, nwell: tuple, ptaps: list, ntap: tuple, vss_at: list, vdd_at: list, vss_vias: list,
+            vdd_vias: list, bitlines: list, supplies: list) -> tuple[Drawing, float]:
+    """A tap strap row of width W between two rows' edges (both see the same edge shapes): p-substrate taps
+    (ptaps: x spans) beside the n-well (nwell: x span) and an n-well tap in it (ntap: x span), contacted at
+    vss_at / vdd_at and joined to two m1 rails across the row, VSS above VDD; via1 from the rails to the
+    column's supply lines at vss_vias / vdd_vias; the bitlines (x) pass through on m2, the supply lines (x)
+    as wide as their vias' pads (no notches). Returns (drawing with lower-left at the origin, height)."""
     d = Drawing()
     P = Painter(d)
     e = HALF + DIFF_CT
@@ -284,33 +284,46 @@ def draw_strap(p: dict) -> tuple[Drawing, float]:
     if t_hi - t_lo < CT + 2 * DIFF_CT:
         raise ValueError(f"strap height {Hs} leaves no room for a contacted tap")
     y_t = (t_lo + t_hi) / 2
-    nw_l, nw_r = x["p1l"] - NW_PDIFF, x["p2r"] + NW_PDIFF
-    d.box("nwell", nw_l, 0, nw_r, Hs, "strap_nwell")
-    # implants (Magic adds them 0.125 around each diffusion) of one type stay 0.38 apart (nsdm.2, psdm.2):
-    # the n-tap keeps clear of the n-strips' ends, the right p-tap of P2's end (on the rows' edge)
-    sdm = 2 * 0.125 + 0.38
-    d.box("psubdiff", -0.2, t_lo, nw_l - NW_PTAP, t_hi, "ptap")
-    d.box("psubdiff", max(nw_r + NW_PTAP, x["p2r"] + sdm), t_lo, W + 0.2, t_hi, "ptap")
-    d.box("nsubdiff", max(nw_l + NW_NTAP, x["n1r"] + sdm), t_lo, min(nw_r - NW_NTAP, x["n2l"] - sdm), t_hi,
-          "ntap")
+    d.box("nwell", nwell[0], 0, nwell[1], Hs, "strap_nwell")
+    for x1, x2 in ptaps:
+        d.box("psubdiff", x1, t_lo, x2, t_hi, "ptap")
+    d.box("nsubdiff", ntap[0], t_lo, ntap[1], t_hi, "ntap")
     d.box("metal1", -0.2, y_vss - rail / 2, W + 0.2, y_vss + rail / 2, "vss_rail")
     d.box("metal1", -0.2, y_vdd - rail / 2, W + 0.2, y_vdd + rail / 2, "vdd_rail")
-    for xc in (x["n1"], x["nr"], x["r"]):          # p-taps up to the VSS rail
+    for xc in vss_at:                             # p-taps up to the VSS rail
         P.dcont("psubdiffcont", xc, y_t, "ptap_c")
         P.vli(xc, y_t, y_vss, "ptap_li")
         P.mcon(xc, y_vss)
-    for xc in (x["p1"], x["p2"]):                  # n-taps down to the VDD rail
+    for xc in vdd_at:                             # n-taps down to the VDD rail
         P.dcont("nsubdiffcont", xc, y_t, "ntap_c")
         P.vli(xc, y_vdd, y_t, "ntap_li")
         P.mcon(xc, y_vdd)
-    for xc, yc in ((x["vss"], y_vss), (x["nr"], y_vss), (x["p1"], y_vdd)):
+    for xc, yc in [(xv, y_vss) for xv in vss_vias] + [(xv, y_vdd) for xv in vdd_vias]:
         P.via(xc, yc)
-    for xc in (x["wbl"], x["n2"], x["r"]):         # the bitlines run on
+    for xc in bitlines:
         d.box("metal2", xc - M2_W / 2, 0, xc + M2_W / 2, Hs)
-    for xc in (x["vss"], x["nr"], x["p1"]):        # supply lines as wide as their vias' pads (no notches)
+    for xc in supplies:
         d.box("metal2", xc - b / 2, 0, xc + b / 2, Hs)
     d.meta = dict(kind="strap", Hs=Hs, y_vss=y_vss, y_vdd=y_vdd, y_t=y_t)
     return d, Hs
+
+
+def draw_strap(p: dict) -> tuple[Drawing, float]:
+    """The tap strap row under a bit cell of plan p: its top edge is the bit cell's bottom edge, its bottom
+    edge another row's bottom edge (mirrored), so both see the same edge shapes. It holds a p-substrate tap
+    on either side of the n-well column and an n-well tap inside it, each contacted, and two m1 rails across
+    the row: VSS (joining the p-taps and the column's two VSS lines) and VDD (the n-tap and the VDD line);
+    the bitlines pass through in m2. Returns (drawing with lower-left at the origin, height)."""
+    x, W = p["x"], p["W"]
+    nw_l, nw_r = x["p1l"] - NW_PDIFF, x["p2r"] + NW_PDIFF
+    # implants (Magic adds them 0.125 around each diffusion) of one type stay 0.38 apart (nsdm.2, psdm.2):
+    # the n-tap keeps clear of the n-strips' ends, the right p-tap of P2's end (on the rows' edge)
+    sdm = 2 * 0.125 + 0.38
+    return tap_row(W, (nw_l, nw_r), [(-0.2, nw_l - NW_PTAP), (max(nw_r + NW_PTAP, x["p2r"] + sdm), W + 0.2)],
+                   (max(nw_l + NW_NTAP, x["n1r"] + sdm), min(nw_r - NW_NTAP, x["n2l"] - sdm)),
+                   vss_at=[x["n1"], x["nr"], x["r"]], vdd_at=[x["p1"], x["p2"]],
+                   vss_vias=[x["vss"], x["nr"]], vdd_vias=[x["p1"]], bitlines=[x["wbl"], x["n2"], x["r"]],
+                   supplies=[x["vss"], x["nr"], x["p1"]])
 
 
 def lu_distance_um(tech_file: Path | None = None) -> float:

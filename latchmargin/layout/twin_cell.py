@@ -352,52 +352,21 @@ def draw(s: dict, t: dict) -> tuple[Drawing, float, float]:
 
 def draw_strap(p: dict) -> tuple[Drawing, float]:
     """The tap strap row between two twins' A edges (its top edge is the twin's bottom edge, its bottom edge
-    the mirrored twin's): a p-substrate tap on either side of the n-well column and an n-well tap in it, each
-    contacted, an m1 VSS rail (p-taps, the VSS line) and VDD rail (n-taps, the VDD lines); the bitlines
-    pass through on m2 and the two A edges' core ground rails are one m3 band across it (A's rails of the
-    two rows are one net there, as at every A edge the rows share). Returns (drawing, height)."""
+    the mirrored twin's): cell8t.tap_row's taps and m1 VSS / VDD rails, the bitlines through on m2, and the
+    two A edges' core ground rails as one m3 band across it (A's rails of the two rows are one net there, as
+    at every A edge the rows share). Returns (drawing, height)."""
     x, W = p["x"], p["W"]
-    d = Drawing()
-    P = Painter(d)
-    e = HALF + DIFF_CT
-    a, b = VIA_PAD
-    rail = b
-    edge_m1 = b / 2 + M1_SP
-    Hs = magic.snap(2 * edge_m1 + 2 * rail + M1_SP)
-    y_vss = Hs - edge_m1 - rail / 2
-    y_vdd = edge_m1 + rail / 2
-    t_lo, t_hi = e + DIFF_SP, Hs - e - DIFF_SP
-    if t_hi - t_lo < CT + 2 * DIFF_CT:
-        raise ValueError(f"strap height {Hs} leaves no room for a contacted tap")
-    y_t = (t_lo + t_hi) / 2
     nw_l, nw_r = x["p1l"] - NW_PDIFF, x["p2r"] + NW_PDIFF
-    d.box("nwell", nw_l, 0, nw_r, Hs, "strap_nwell")
     # implants (Magic adds them 0.125 around each diffusion) of one type stay 0.38 apart (nsdm.2, psdm.2):
     # the left p-tap keeps clear of P1's end (on A's edge), the n-tap of the n-strips' ends
     sdm = 2 * 0.125 + 0.38
-    d.box("psubdiff", -0.2, t_lo, min(nw_l - NW_PTAP, x["p1l"] - sdm), t_hi, "ptap")
-    d.box("psubdiff", nw_r + NW_PTAP, t_lo, W + 0.2, t_hi, "ptap")
-    d.box("nsubdiff", max(nw_l + NW_NTAP, x["n1r"] + sdm), t_lo, min(nw_r - NW_NTAP, x["n2l"] - sdm), t_hi,
-          "ntap")
-    d.box("metal1", -0.2, y_vss - rail / 2, W + 0.2, y_vss + rail / 2, "vss_rail")
-    d.box("metal1", -0.2, y_vdd - rail / 2, W + 0.2, y_vdd + rail / 2, "vdd_rail")
-    for xc in (x["t1"], x["n1"], x["t2"], x["r"]):     # p-taps up to the VSS rail
-        P.dcont("psubdiffcont", xc, y_t, "ptap_c")
-        P.vli(xc, y_t, y_vss, "ptap_li")
-        P.mcon(xc, y_vss)
-    for xc in (x["p1"], x["p2"]):                      # n-taps down to the VDD rail
-        P.dcont("nsubdiffcont", xc, y_t, "ntap_c")
-        P.vli(xc, y_vdd, y_t, "ntap_li")
-        P.mcon(xc, y_vdd)
-    for xc, yc in ((x["t2"], y_vss), (x["p1"], y_vdd), (x["p2"], y_vdd)):
-        P.via(xc, yc)
-    for sg in (-1, 1):                                 # the bitlines run on
-        for xc in (x["n1"] + sg * M2_OFF, x["n2"] + sg * M2_OFF, x["r"] + sg * 0.2):
-            d.box("metal2", xc - M2_W / 2, 0, xc + M2_W / 2, Hs)
-    for xc in (x["t2"], x["p1"], x["p2"]):             # supply lines as wide as their vias' pads
-        d.box("metal2", xc - b / 2, 0, xc + b / 2, Hs)
+    bitlines = [x[k] + sg * off for sg in (-1, 1) for k, off in (("n1", M2_OFF), ("n2", M2_OFF), ("r", 0.2))]
+    d, Hs = cell8t.tap_row(W, (nw_l, nw_r), [(-0.2, min(nw_l - NW_PTAP, x["p1l"] - sdm)), (nw_r + NW_PTAP, W + 0.2)],
+                           (max(nw_l + NW_NTAP, x["n1r"] + sdm), min(nw_r - NW_NTAP, x["n2l"] - sdm)),
+                           vss_at=[x["t1"], x["n1"], x["t2"], x["r"]], vdd_at=[x["p1"], x["p2"]],
+                           vss_vias=[x["t2"]], vdd_vias=[x["p1"], x["p2"]], bitlines=bitlines,
+                           supplies=[x["t2"], x["p1"], x["p2"]])
     d.box("metal3", -0.2, -M3_W / 2, W + 0.2, Hs + M3_W / 2, "vssa_band")
-    d.meta = dict(kind="strap", Hs=Hs, y_vss=y_vss, y_vdd=y_vdd, y_t=y_t)
     return d, Hs
 
 
