@@ -39,8 +39,8 @@ from pathlib import Path
 from latchmargin import cells
 from latchmargin.layout import Layout, cell8t, magic
 from latchmargin.layout.cell8t import (CT, DIFF_CT, DIFF_SP, ENDCAP, GATE_CT, HALF, LI_X, M1_CT, M1_CT_X, M1_SP,
-                                       M2_W, NW_NDIFF, NW_NTAP, NW_PDIFF, NW_PTAP, PC_NDIFF, PC_PDIFF, POLY_SP,
-                                       VIA_PAD, Painter)
+                                       M2_W, NW_NDIFF, NW_NTAP, NW_PDIFF, NW_PTAP, PC_NDIFF, PC_PDIFF, PC_POLY,
+                                       PC_POLY_X, POLY_SP, VIA_PAD, Painter)
 from latchmargin.layout.magic import Drawing, Port
 
 PINS = ["WBL_A", "WBLB_A", "RBL_A", "WWL_A", "RWL_A", "WBL_B", "WBLB_B", "RBL_B", "WWL_B", "RWL_B", "T",
@@ -80,9 +80,9 @@ def plan(s: dict, t: dict) -> dict:
     bar_lo = y["s0"] + HALF + 0.17
     y["bar"] = (bar_lo, bar_lo + CT)
     y["r2"] = max(y["mid"] + nf, y["bar"][1] + 0.17 + HALF,
-                  y["r1"] + Lp / 2 + POLY_SP + HALF + 0.05)   # row 2's poly contacts clear pu2's gate
+                  y["r1"] + Lp / 2 + POLY_SP + HALF + PC_POLY)   # row 2's poly contacts clear pu2's gate
     y["p1d"] = y["r2"] - pf                # P1's drain (Q)
-    y["yq"] = y["r2"] - 2 * (HALF + 0.05) - POLY_SP   # Q's poly contact, below QB's (poly pads 0.21 apart)
+    y["yq"] = y["r2"] - 2 * (HALF + PC_POLY) - POLY_SP   # Q's poly contact, below QB's (pads 0.21 apart)
     Hh = y["r2"] + max(nf, pf)
     Hh = magic.snap(math.ceil(Hh / magic.GRID - 1e-6) * magic.GRID)
     y["Hh"] = Hh
@@ -140,7 +140,7 @@ class Half:
         self.box("locali", x - HALF - LI_X, y - HALF, x + HALF + LI_X, y + HALF, tag + "_li" if tag else "")
 
     def pcont(self, x, y, tag=""):
-        self.box("poly", x - HALF - 0.08, y - HALF - 0.05, x + HALF + 0.08, y + HALF + 0.05,
+        self.box("poly", x - HALF - PC_POLY_X, y - HALF - PC_POLY, x + HALF + PC_POLY_X, y + HALF + PC_POLY,
                  tag + "_poly" if tag else "")
         self.cut("polycont", x, y, tag + "_pc" if tag else "")
         self.box("locali", x - HALF - LI_X, y - HALF, x + HALF + LI_X, y + HALF, tag + "_li" if tag else "")
