@@ -52,6 +52,7 @@ END_CT = 0.04             # diffusion past a contact at a strip's end (licon.5a;
 VIA2, M3_PAD, M3_W = 0.28, 0.34, 0.30   # via2 as Magic draws it (cut + border), m3 pad, m3 line (met3.1)
 VIA2_M2 = (0.28, 0.37)    # m2 pad around via2 (0.04 and 0.085 on one axis)
 M2_OFF = 0.42             # a bitline's m2 beside a strip's centre line, clear of a via2 pad on the centre
+VDD2_OFF = HALF + 0.17 + HALF   # P2's VDD line: left of its centre, over its seam contact's mcon (clear of QB's bar)
 
 
 def plan(s: dict, t: dict) -> dict:
@@ -83,6 +84,8 @@ def plan(s: dict, t: dict) -> dict:
                   y["r1"] + Lp / 2 + POLY_SP + HALF + PC_POLY)   # row 2's poly contacts clear pu2's gate
     y["p1d"] = y["r2"] - pf                # P1's drain (Q)
     y["yq"] = y["r2"] - 2 * (HALF + PC_POLY) - POLY_SP   # Q's poly contact, below QB's (pads 0.21 apart)
+    # the seam-side contacts reach m1 at y_pad, their pads clear of T's m1 strap along the seam
+    y["pad"] = max(y["s0"], 0.07 + M1_SP + VIA_PAD[1] / 2)
     Hh = y["r2"] + max(nf, pf)
     Hh = magic.snap(math.ceil(Hh / magic.GRID - 1e-6) * magic.GRID)
     y["Hh"] = Hh
@@ -277,13 +280,30 @@ def draw_half(d: Drawing, p: dict, side: str) -> None:
     h.via(xb, Hh, "wblb_via")
     h.mcon(x["r"] + off, Hh, "rbl_mc")
     h.via(x["r"] + off, Hh, "rbl_via")
-    # seam side: WBL (N1, jogged to its m2 line), core ground (N2: a short m2 line out to the rail's via2)
+    # seam side, each contact's li up (or over and up) to an mcon at y_pad, clear of T's m1 strap: WBL (N1,
+    # jogged on m1 to its m2 line), VDD (P2: over to the left of QB's bar, the VDD line above it), VSS (R: on
+    # m1 over to the VSS line above tp2), core ground (N2: over to the right of QB's bar, back on m1 to a
+    # short m2 line out to the rail's via2)
+    yp, jog = y["pad"], VDD2_OFF                            # an mcon one li space beside QB's bar
     xw2 = x["n1"] + moff
-    h.mcon(x["n1"] + off, s0, "wbl_mc")
-    h.via(xw2, s0, "wbl_via")
-    h.mcon(x["n2"], s0, "vssx_n2_mc")
-    h.via(x["n2"], s0, "vssx_n2_via")
-    h.box("metal2", x["n2"] - M2_W / 2, s0, x["n2"] + M2_W / 2, Hh, "vssx_m2")
+    h.vli(x["n1"] + off, s0, yp, "wbl_up")
+    h.mcon(x["n1"] + off, yp, "wbl_mc")
+    h.via(xw2, yp, "wbl_via")
+    h.box("locali", x["p2"] - jog - HALF, s0 - HALF, x["p2"], s0 + HALF, "vdd_p2_over")
+    h.vli(x["p2"] - jog, s0, yp, "vdd_p2_up")
+    h.mcon(x["p2"] - jog, yp, "vdd_p2_mc")
+    h.via(x["p2"] - jog, yp, "vdd_p2_via")
+    h.vli(x["r"], s0, yp, "vss_r_up")
+    h.mcon(x["r"], yp, "vss_r_mc")
+    a, b = VIA_PAD
+    h.box("metal1", x["t2"] - a / 2, yp - b / 2, x["r"] + HALF + M1_CT_X, yp + b / 2, "vss_bar")
+    h.via(x["t2"], yp, "vss_via")
+    h.box("locali", x["n2"], s0 - HALF, x["n2"] + jog + HALF, s0 + HALF, "vssx_n2_over")
+    h.vli(x["n2"] + jog, s0, yp, "vssx_n2_up")
+    h.mcon(x["n2"] + jog, yp, "vssx_n2_mc")
+    h.via(x["n2"], yp, "vssx_n2_via")
+    h.box("metal1", x["n2"], yp - b / 2, x["n2"] + jog, yp + b / 2, "vssx_n2_m1")
+    h.box("metal2", x["n2"] - M2_W / 2, yp, x["n2"] + M2_W / 2, Hh, "vssx_m2")
     h.via2(x["n2"], Hh, "vssx_n2_via2")
 
 
@@ -302,18 +322,13 @@ def draw(s: dict, t: dict) -> tuple[Drawing, float, float]:
     Lt, yt = p["Lt"], y["t"]
     for k, tag in (("t1", "tp1"), ("t2", "tp2")):
         d.box("ndiff", x[k + "l"], Hh - yt - e_end, x[k + "r"], Hh + yt + e_end, tag + "_diff")
+    # T: the pair's gates on a poly line along the seam, strapped by an m1 line over it (a poly line across
+    # a row of twins would be tens of kilohms), joined at one poly contact per twin in the column between
+    # P1 and P2
     d.box("poly", 0, Hh - Lt / 2, W, Hh + Lt / 2, "t_poly")
-    # seam-side supplies: P2's VDD contacts (A's and B's) joined across T on li, up to the VDD line over P2;
-    # R's VSS contacts the same way, over on m1 to the VSS line over tp2
-    s0 = y["s0"]
-    P.vli(x["p2"], Hh - s0, Hh + s0, "vdd_p2_join")
-    P.mcon(x["p2"], Hh, "vdd_p2_mc")
-    P.via(x["p2"], Hh, "vdd_p2_via")
-    P.vli(x["r"], Hh - s0, Hh + s0, "vss_r_join")
-    P.mcon(x["r"], Hh, "vss_r_mc")
-    a, b = VIA_PAD
-    d.box("metal1", x["t2"] - a / 2, Hh - b / 2, x["r"] + HALF + M1_CT_X, Hh + b / 2, "vss_bar")
-    P.via(x["t2"], Hh, "vss_via")
+    P.pcont(x["pc"], Hh, "t")
+    P.mcon(x["pc"], Hh, "t_mc")
+    d.box("metal1", -0.2, Hh - 0.07, W + 0.2, Hh + 0.07, "t_m1")
 
     # vertical m2: bitlines of both files, VDD over P1 and P2, VSS over tp2
     def m2_line(xc, tag, w=M2_W):
@@ -323,7 +338,7 @@ def draw(s: dict, t: dict) -> tuple[Drawing, float, float]:
         m2_line(x["n2"] + sg * M2_OFF, "wblb_m2_" + side)
         m2_line(x["r"] + sg * 0.2, "rbl_m2_" + side)
     m2_line(x["p1"], "vdd_m2_p1")
-    m2_line(x["p2"], "vdd_m2_p2")
+    m2_line(x["p2"] - VDD2_OFF, "vdd_m2_p2")
     m2_line(x["t2"], "vss_m2")
 
     # ports: bitlines on m2 in each half, word lines, T on its poly, rails on m3, supplies on m2
@@ -341,7 +356,7 @@ def draw(s: dict, t: dict) -> tuple[Drawing, float, float]:
         yv = Hh + sg * Hh
         ports.append(Port(f"VSS{side}", "metal3", (xm - 0.1, yv - 0.1, xm + 0.1, yv + 0.1), "inout", "ground"))
     xm = (x["p1r"] + x["p2l"]) / 2
-    ports.append(Port("T", "poly", (xm - 0.1, Hh - Lt / 2, xm + 0.1, Hh + Lt / 2), "input"))
+    ports.append(Port("T", "metal1", (xm - 0.1, Hh - 0.07, xm + 0.1, Hh + 0.07), "input"))
     ports.append(Port("VDD", "metal2", (x["p1"] - 0.07, Hh - 0.1, x["p1"] + 0.07, Hh + 0.1), "inout", "power"))
     ports.append(Port("VSS", "metal2", (x["t2"] - 0.07, Hh / 2 - 0.1, x["t2"] + 0.07, Hh / 2 + 0.1), "inout",
                       "ground"))
@@ -364,8 +379,8 @@ def draw_strap(p: dict) -> tuple[Drawing, float]:
     d, Hs = cell8t.tap_row(W, (nw_l, nw_r), [(-0.2, min(nw_l - NW_PTAP, x["p1l"] - sdm)), (nw_r + NW_PTAP, W + 0.2)],
                            (max(nw_l + NW_NTAP, x["n1r"] + sdm), min(nw_r - NW_NTAP, x["n2l"] - sdm)),
                            vss_at=[x["t1"], x["n1"], x["t2"], x["r"]], vdd_at=[x["p1"], x["p2"]],
-                           vss_vias=[x["t2"]], vdd_vias=[x["p1"], x["p2"]], bitlines=bitlines,
-                           supplies=[x["t2"], x["p1"], x["p2"]])
+                           vss_vias=[x["t2"]], vdd_vias=[x["p1"], x["p2"] - VDD2_OFF], bitlines=bitlines,
+                           supplies=[x["t2"], x["p1"], x["p2"] - VDD2_OFF])
     d.box("metal3", -0.2, -M3_W / 2, W + 0.2, Hs + M3_W / 2, "vssa_band")
     return d, Hs
 
