@@ -22,8 +22,8 @@ Strips of one half, left to right (seam side | gate row 1 | middle | gate row 2 
 the next row's A, B's the next row's B: only same-file nets are shared there); columns mirror at the left
 and right edges. Metal: the word lines WWL on m1 (one per half), RWL on m3 (one per half, over the half),
 the core ground rails VSSA / VSSB on m3 along the twin's outer edges (shared with the mirrored row, whose
-rail is the same file's), T on poly; vertically on m2 the six bitlines, VDD (over P1 and P2), VSS (over
-tp2) and a short VSSx line from N2's seam-side contact to its rail.
+rail is the same file's), T on poly strapped by m1 along the seam; vertically on m2 the six bitlines, VDD
+(over P1 and beside P2), VSS (over tp2) and a short VSSx line from N2's seam-side contact to its rail.
 
 No taps in the cell: a strap row (draw_strap) with p-substrate and n-well taps and m1 VSS / VDD rails goes
 between two A edges every STRAP_EVERY twin rows (an even number, so a strap always meets A's outer edge),

@@ -187,15 +187,17 @@ window cut (the delay line 13 -> 5 stages), which the transfer check catches.
 
 The twin cell is drawn as a thin cell (`latchmargin/layout/twin_cell.py`, Python writing Magic Tcl from
 the same `sizes.yaml`): file A's thin 8T at the bottom, file B's mirrored above it, T a poly line along the
-seam between them, and the pair in two edge columns that cross the seam (tp1 at the left edge beside N1,
-tp2 between N2 and the read stack). The 8T's edge that meets the seam would share contacts (WBL, the core
+seam between them strapped by an m1 line over it (one poly contact per twin), and the pair in two edge
+columns that cross the seam (tp1 at the left edge beside N1, tp2 between N2 and the read stack). The 8T's edge that meets the seam would share contacts (WBL, the core
 ground rail) across files, so every strip stops at a contact 0.275 um from the seam. Word lines: WWL on
 m1, RWL on m3 (one per half); the core ground rails VSSA / VSSB on m3 along the twin's outer edges, which
 two mirrored rows of the same file share (so in an array the rails of two rows are one net: both are raised
 together in every copy); six bitlines, VDD and VSS on m2. Its tap strap goes between two A edges every 4
 twin rows (LU.2's 15 um to the far edge of the tap contacts: 6 rows fail it). Its layout view
 (`cells/twin_cell_layout.yaml`) gives the benches its pitch, every device's junctions and each line's
-R and C; T on poly is 321 ohm/um. Area: the `layout` step's report (`reports/layout.md`).
+R and C. Area: the `layout` step's report (`reports/layout.md`). T was first drawn on poly alone (321
+ohm/um, about 21 kohm across a row of eight): the copy on a row of extracted twins then failed at fs (every
+temperature) and at -40 C, T reaching the far cells too late in the copy window; the m1 strap fixed it.
 
 The block's layout, its LVS and its extracted tests still use the earlier six-device twin, kept as the
 named variant `twin6_cell` (`cells/twin6_cell.spice.j2`, `layout/twin6_cell.py`; `pattern.block_netlist(...,
