@@ -2,9 +2,10 @@
 
 Same steps as `make signoff`, short forms, so that every row of every spec file is measured at least at one
 point where it applies: the hand analysis; every DC and transient bench at typical and the extreme corners
-(corners.SHORT_POINTS); the cell layouts through DRC, LVS, tiling and extraction, every DC row of the
-extracted 8T and of the extracted twin cell's halves at the same points and the copy on a row of extracted
-twins at ss 125 C (extracted.short); 40 Monte Carlo samples of
+(corners.SHORT_POINTS; the twin's busy-half blocks of file A only); the cell layouts through DRC, LVS,
+tiling and extraction, every DC row of the extracted 8T, the extracted twin's hold, write trip and leakage
+at the same points and the copy on a row of extracted twins at ss 125 C (extracted.short); 40 Monte Carlo
+samples of
 the margin figures at tt 27 C and each margin's two worst corners (montecarlo.CI_PLAN), each sample's write
 and transfer checked too; every planted fault through its check; the 6T and 10T cells at tt 27 and ss 125 C;
 the 1.2 V mode at the same corners and its Monte Carlo at its worst corners; then every spec row against the
@@ -28,6 +29,15 @@ def _layout(state):
     ok = layout_signoff.main(argparse.Namespace(full=False))
     state["fault_rows"] = getattr(layout_signoff.main, "fault_rows", None)
     return ok
+
+
+def _corners_plan(points):
+    """Every bench at the short points, and file A's half while file B is copied into or written (B's, the
+    mirror, measures the same in the schematic: dc.TWIN_BUSY_A)."""
+    from latchmargin import sweep
+    from latchmargin.benches import dc
+    return [(b, points, {}) for b in sweep.DC + sweep.TRAN] + \
+        [(b, points, {"blocks": dc.TWIN_BUSY_A}) for b in ("hold_snm", "half_select")]
 
 
 def _corners(vdd=spec.NOMINAL_VDD, plan=None, name="corners_ci"):
@@ -59,7 +69,7 @@ def _spec_rows(state):
 
 STAGES = [
     ("hand analysis", lambda s: hand.main(argparse.Namespace(full=False))),
-    ("benches at corners", lambda s: _corners()),
+    ("benches at corners", lambda s: _corners(plan=_corners_plan(corners.SHORT_POINTS))),
     ("layout sign-off", _layout),
     ("extracted cells", lambda s: extracted.short(corners.SHORT_POINTS)),
     ("monte carlo 40", lambda s: montecarlo.main(argparse.Namespace(samples=40, executor="", full=False,

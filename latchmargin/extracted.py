@@ -45,14 +45,15 @@ def plan(points_8t=corners.ALL_POINTS, points=POINTS, points_twin=None) -> list:
 # per-direction times and the source's margin, the halves' margins while the other is copied into
 SHOWN = ("half_select_snm", "write_time", "transfer_time_a2b", "transfer_time_b2a", "source_margin",
          "copy_hold_snm", "copy_half_select_snm")
-# the short form (CI): the twin cell's halves without the busy-half blocks (which the full run adds), and
-# the copy at the corner its row is signed off at
-SHORT_TWIN_DC = {b: TWIN if b != "leakage" else ("twin_cell",) for b in TWIN_DC}
+# the short form (CI): the twin cell's halves' hold and write trip and the whole twin's leakage (the full run
+# adds half-select, retention and the busy-half blocks: on a C-extracted cell a DC figure moves only with
+# the drawn devices), and the copy, where the layout's wires show, at the corner its row is signed off at
+SHORT_TWIN_DC = {"hold_snm": TWIN, "write_trip": TWIN, "leakage": ("twin_cell",)}
 SHORT_COPY_POINTS = [("ss", 125)]
 
 
 def short(points) -> bool:
-    """The short form (CI): every DC row of the extracted 8T and of the extracted twin cell's two halves at
+    """The short form (CI): every DC row of the extracted 8T, the extracted twin's SHORT_TWIN_DC rows at
     `points`, and the copy on a row of extracted twins at SHORT_COPY_POINTS, judged where each row applies."""
     todo = [(b, points, {"blocks": ("cell8t",)}) for b in sweep.DC]
     todo += [(b, points, {"blocks": SHORT_TWIN_DC[b]}) for b in sweep.DC if b in SHORT_TWIN_DC]

@@ -27,7 +27,7 @@ items:
     text: "twin cell = two 8T halves with a transfer device pair"
     tests: [tests/test_tran_benches.py::test_the_twin_cell_is_two_8t_halves_and_one_transfer_pair, tests/test_tran_benches.py::test_nominal_transfer_passes_both_directions_and_the_source_is_unchanged, tests/test_pattern.py::test_pattern_passes_on_the_trimmed_block]
     rows: [twin_rf.yaml:transfer_time]
-    measured: [row8/source_margin, twin_a/hold_snm, twin_b/hold_snm, twin_a_copy/copy_hold_snm, twin_b_copy/copy_hold_snm, twin_a_copy/copy_half_select_snm, twin_b_copy/copy_half_select_snm, twin_a_bwrite/hold_snm, twin_b_awrite/hold_snm, twin_a_bwrite/half_select_snm, twin_b_awrite/half_select_snm]
+    measured: [row8/source_margin, twin_a/hold_snm, twin_b/hold_snm, twin_a_copy/copy_hold_snm, twin_a_copy/copy_half_select_snm, twin_a_bwrite/hold_snm, twin_a_bwrite/half_select_snm]
   twin_cell_laid_out:
     text: "the twin cell (one transfer pair) drawn: DRC (both tools, alone and tiled with its straps), LVS, C and R+C extraction, its layout faults caught, every DC row of both halves and the copy on the extracted cell"
     tests: [tests/test_ci_signoff.py::test_stage_passed, tests/test_ci_signoff.py::test_layout_clean_in_drc_and_lvs, tests/test_ci_signoff.py::test_every_planted_fault_caught, tests/test_layout_cells.py::test_3x3_tile_magic_drc_full_clean, tests/test_layout_cells.py::test_3x3_tile_klayout_feol_beol_clean]

@@ -10,7 +10,7 @@ import yaml
 
 from latchmargin import BUILD, cells, runner, tech, wires
 from latchmargin.benches import tran
-from latchmargin.layout import cellview
+from latchmargin.layout import cellview, signoff
 
 
 def out(*parts):
@@ -19,7 +19,9 @@ def out(*parts):
 
 # ---- each committed view is current --------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", cells.VIEW_CELLS)
+# the cells the layout sign-off does not draw: the CI layout stage fails a stale view of the others
+# (layout.signoff.view_diffs, layout_view_errors)
+@pytest.mark.parametrize("cell", [c for c in cells.VIEW_CELLS if c not in signoff.CELLS])
 def test_the_committed_view_is_what_the_drawn_cell_measures(cell):
     diffs = cellview.check(cell, out("check", cell))
     assert not diffs, f"{cell}: the committed view is stale (regenerate: python -m latchmargin.layout.cellview " \
@@ -250,3 +252,12 @@ def test_a_shared_row_line_no_middle_device_touches_is_an_error():
         cellview.line_capacitance(caps, {"VSUBS"}, where, (2.0, 6.0), lines, devs[1:])
     with pytest.raises(cellview.ToolError, match="VSSA"):
         cellview.line_capacitance(caps, {"VSUBS"}, where, (2.0, 6.0), lines)
+
+
+def test_the_twin_halves_are_drawn_alike():
+    """File B's half is file A's mirrored: every device of one has the other's model, W, L and junctions, so
+    the schematic benches of one half stand for both (dc.TWIN_BUSY_A in the short sign-off)."""
+    dev = cells.view("twin_cell")["devices"]
+    a = {k[:-2]: v for k, v in dev.items() if k.endswith("_A")}
+    b = {k[:-2]: v for k, v in dev.items() if k.endswith("_B")}
+    assert len(a) == 8 and a == b

@@ -145,18 +145,5 @@ def test_cell8t_signoff_clean():
     _thin_cell_signoff("cell8t", "area_8t", 9.0)
 
 
-# the twin cell is signed off and its faults planted by the CI layout and planted-fault stages
-# (tests/test_ci_signoff.py): the same checks, not run twice
-@pytest.fixture(scope="module", params=["cell8t"])
-def thin_clean(request):
-    cell = request.param
-    build = _build(cell)
-    schem = lvs.schematic(cell, OUT / f"{cell}_faults")
-    return cell, build, schem, signoff.baseline(build, schem, cell, OUT / f"{cell}_faults" / "clean")
-
-
-@pytest.mark.parametrize("fault", list(signoff.EXPECT))
-def test_thin_cell_fault_is_caught(fault, thin_clean):
-    cell, build, schem, clean = thin_clean
-    row = signoff.check_fault(build, fault, schem, cell, OUT / f"{cell}_faults" / fault, clean)
-    assert row.caught, row.evidence
+# Each cell's planted layout faults run in the CI's planted-fault stage (layout.signoff.faults over every
+# signed-off cell, the same check_fault; tests/test_ci_signoff.py::test_every_planted_fault_caught), not here.

@@ -23,6 +23,9 @@ BLOCKS = ("cell8t", "twin_a", "twin_b")
 # each twin half while the other half is busy: the source of a copy into the other (its butterfly is
 # copy_hold_snm / copy_half_select_snm), and beside the other half's cell being written
 TWIN_BUSY = ("twin_a_copy", "twin_b_copy", "twin_a_bwrite", "twin_b_awrite")
+# file A's alone: the short sign-off's (the twin's halves are drawn alike, so B's schematic figures are A's:
+# tests/test_cellview.py::test_the_twin_halves_are_drawn_alike)
+TWIN_BUSY_A = ("twin_a_copy", "twin_a_bwrite")
 PLOTS = REPORTS / "plots"
 
 # gmin of the DC decks. ngspice puts gmin across every pn junction of every device; its default, 1e-12 S, is
