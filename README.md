@@ -195,9 +195,19 @@ two mirrored rows of the same file share (so in an array the rails of two rows a
 together in every copy); six bitlines, VDD and VSS on m2. Its tap strap goes between two A edges every 4
 twin rows (LU.2's 15 um to the far edge of the tap contacts: 6 rows fail it). Its layout view
 (`cells/twin_cell_layout.yaml`) gives the benches its pitch, every device's junctions and each line's
-R and C. Area: the `layout` step's report (`reports/layout.md`). T was first drawn on poly alone (321
-ohm/um, about 21 kohm across a row of eight): the copy on a row of extracted twins then failed at fs (every
-temperature) and at -40 C, T reaching the far cells too late in the copy window; the m1 strap fixed it.
+R and C. T was first drawn on poly alone (321 ohm/um, about 21 kohm across a row of eight): the copy on a
+row of extracted twins then failed at fs (every temperature) and at -40 C, T reaching the far cells too late
+in the copy window; the m1 strap fixed it.
+
+Measured by the `layout`, `extracted` and `tran` steps (`python -m latchmargin STEP`) run one by one from
+85283ae (the later commits change no figure), 2026-12-17 (`reports/layout.md`, `extracted.md`, `tran.md`): pitch 8.255 x 2.400 um =
+19.81 um2 per twin (9.91 um2 per bit) against the brief's 20; with its strap (1.2 um every 4 rows) 8.255 x
+2.700 = 22.29 um2. Magic drc(full) and KLayout clean on the unit and the 3x3 tile, LVS matched with
+properties, all six layout faults caught. On the C-extracted cell every DC row of both halves passes at all
+15 corners, and the copy on a row of eight extracted twins passes both directions and both values at all
+15 corners (slowest ss 125 C, 1.251 ns against 2 ns; schematic 1.161 ns). The issue's 18 um2 target is not
+reached: the two P strips carry the 8T's 0.90 um pull-ups (`sizes.yaml`); by arithmetic only (not drawn),
+0.42 um pull-ups would take 0.96 um off the width, 7.295 x 2.400 = 17.5 um2.
 
 The block's layout, its LVS and its extracted tests still use the earlier six-device twin, kept as the
 named variant `twin6_cell` (`cells/twin6_cell.spice.j2`, `layout/twin6_cell.py`; `pattern.block_netlist(...,

@@ -1,4 +1,4 @@
-# Corner sweep: 15 points, 1365 figures, 505 s
+# Corner sweep: 15 points, 1365 figures, 589 s
 
 Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes, no mismatch.
 
@@ -266,11 +266,11 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1487 mV | 1458 mV | 1423 mV |
-| ss | 1519 mV | 1494 mV | 1463 mV |
-| ff | 1462 mV | 1432 mV | 1396 mV |
-| sf | 1485 mV | 1436 mV | **1387 mV** |
-| fs | 1521 mV | 1498 mV | 1467 mV |
+| tt | 1498 mV | 1469 mV | 1433 mV |
+| ss | 1530 mV | 1504 mV | 1472 mV |
+| ff | 1472 mV | 1442 mV | 1405 mV |
+| sf | 1485 mV | 1442 mV | **1396 mV** |
+| fs | 1533 mV | 1509 mV | 1476 mV |
 
 **row8 transfer_ok**
 
@@ -286,31 +286,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.8896 ns | 0.9295 ns | 0.9823 ns |
-| ss | 1.049 ns | 1.09 ns | **1.145 ns** |
-| ff | 0.7712 ns | 0.8067 ns | 0.8537 ns |
-| sf | 0.9253 ns | 0.9472 ns | 0.9796 ns |
-| fs | 0.8789 ns | 0.9329 ns | 1.001 ns |
+| tt | 0.9009 ns | 0.9406 ns | 0.9946 ns |
+| ss | 1.064 ns | 1.105 ns | **1.161 ns** |
+| ff | 0.779 ns | 0.8148 ns | 0.8632 ns |
+| sf | 0.9345 ns | 0.9561 ns | 0.9893 ns |
+| fs | 0.8909 ns | 0.9459 ns | 1.016 ns |
 
 **row8 transfer_time_a2b**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.8883 ns | 0.9285 ns | 0.9812 ns |
-| ss | 1.046 ns | 1.088 ns | 1.143 ns |
-| ff | **0.7701 ns** | 0.806 ns | 0.8529 ns |
-| sf | 0.924 ns | 0.9462 ns | 0.9789 ns |
-| fs | 0.8768 ns | 0.9308 ns | 0.9991 ns |
+| tt | 0.898 ns | 0.9383 ns | 0.9925 ns |
+| ss | 1.06 ns | 1.101 ns | 1.158 ns |
+| ff | **0.7773 ns** | 0.8133 ns | 0.8617 ns |
+| sf | 0.932 ns | 0.9543 ns | 0.9881 ns |
+| fs | 0.8885 ns | 0.9434 ns | 1.013 ns |
 
 **row8 transfer_time_b2a**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.8896 ns | 0.9295 ns | 0.9823 ns |
-| ss | 1.049 ns | 1.09 ns | 1.145 ns |
-| ff | **0.7712 ns** | 0.8067 ns | 0.8537 ns |
-| sf | 0.9253 ns | 0.9472 ns | 0.9796 ns |
-| fs | 0.8789 ns | 0.9329 ns | 1.001 ns |
+| tt | 0.9009 ns | 0.9406 ns | 0.9946 ns |
+| ss | 1.064 ns | 1.105 ns | 1.161 ns |
+| ff | **0.779 ns** | 0.8148 ns | 0.8632 ns |
+| sf | 0.9345 ns | 0.9561 ns | 0.9893 ns |
+| fs | 0.8909 ns | 0.9459 ns | 1.016 ns |
 
 **twin_a half_select_snm**
 
@@ -389,7 +389,7 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 | tt | 115 mV | 65 mV | 155 mV |
 | ss | 180 mV | 70 mV | 150 mV |
 | ff | 85 mV | 65 mV | 160 mV |
-| sf | 220 mV | 135 mV | 85 mV |
+| sf | 210 mV | 135 mV | 85 mV |
 | fs | 105 mV | 195 mV | **295 mV** |
 
 **twin_a sinm**
@@ -416,31 +416,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.5 mV | 770.5 mV | 754 mV |
+| tt | 773.5 mV | 770.5 mV | 754.4 mV |
 | ss | 739.2 mV | 736.5 mV | 725.5 mV |
-| ff | 813.9 mV | 806.5 mV | 786.7 mV |
-| sf | 864.2 mV | 860.7 mV | 847.6 mV |
-| fs | 685.9 mV | 680.5 mV | **662.8 mV** |
+| ff | 813.9 mV | 804.9 mV | 785.2 mV |
+| sf | 863.4 mV | 862.2 mV | 847.9 mV |
+| fs | 685.6 mV | 680.5 mV | **662.8 mV** |
 
 **twin_a write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
 | tt | 774.3 mV | 770.5 mV | 754.4 mV |
-| ss | 739.8 mV | 737.5 mV | 725.5 mV |
-| ff | 813.9 mV | 806.5 mV | 786.7 mV |
-| sf | 865.3 mV | 862.2 mV | 848.1 mV |
-| fs | 687.7 mV | 680.5 mV | **664.4 mV** |
+| ss | 739.8 mV | 737.8 mV | 725.5 mV |
+| ff | 813.9 mV | 806.5 mV | 785.2 mV |
+| sf | 864.2 mV | 862.2 mV | 849.7 mV |
+| fs | 686.1 mV | 680.5 mV | **662.9 mV** |
 
 **twin_a write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 773.5 mV | 770.5 mV | 754 mV |
+| tt | 773.5 mV | 770.5 mV | 754.4 mV |
 | ss | 739.2 mV | 736.5 mV | 725.5 mV |
-| ff | 813.9 mV | 806.5 mV | 786.7 mV |
-| sf | 864.2 mV | 860.7 mV | 847.6 mV |
-| fs | 685.9 mV | 680.5 mV | **662.8 mV** |
+| ff | 813.9 mV | 804.9 mV | 786.7 mV |
+| sf | 863.4 mV | 862.2 mV | 847.9 mV |
+| fs | 685.6 mV | 680.5 mV | **662.8 mV** |
 
 **twin_a wti**
 
@@ -657,9 +657,9 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
 | tt | 115 mV | 65 mV | 155 mV |
-| ss | 180 mV | 65 mV | 150 mV |
+| ss | 180 mV | 70 mV | 150 mV |
 | ff | 85 mV | 65 mV | 160 mV |
-| sf | 210 mV | 135 mV | 85 mV |
+| sf | 220 mV | 135 mV | 85 mV |
 | fs | 105 mV | 195 mV | **295 mV** |
 
 **twin_b sinm**
@@ -686,31 +686,31 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 774.1 mV | 768.9 mV | 754 mV |
-| ss | 739.6 mV | 738.1 mV | 725.2 mV |
-| ff | 813.7 mV | 806.5 mV | 785.2 mV |
-| sf | 863.7 mV | 860.4 mV | 847.9 mV |
-| fs | 685.9 mV | 680.5 mV | **662.8 mV** |
+| tt | 773.5 mV | 768.9 mV | 754.4 mV |
+| ss | 739.5 mV | 736.5 mV | 725.5 mV |
+| ff | 813.9 mV | 804.9 mV | 785.2 mV |
+| sf | 864.2 mV | 862.2 mV | 847.9 mV |
+| fs | 685.9 mV | 679.5 mV | **662.8 mV** |
 
 **twin_b write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 774.3 mV | 769.4 mV | 754.4 mV |
-| ss | 739.8 mV | 738.1 mV | 725.5 mV |
-| ff | 813.9 mV | 806.5 mV | 786.7 mV |
-| sf | 863.7 mV | 862.2 mV | 848.1 mV |
-| fs | 686.1 mV | 680.5 mV | **662.9 mV** |
+| tt | 774.3 mV | 770.2 mV | 754.4 mV |
+| ss | 739.5 mV | 738.1 mV | 725.5 mV |
+| ff | 813.9 mV | 805 mV | 787.4 mV |
+| sf | 865.8 mV | 862.2 mV | 848.1 mV |
+| fs | 686.1 mV | 680.2 mV | **662.9 mV** |
 
 **twin_b write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 774.1 mV | 768.9 mV | 754 mV |
-| ss | 739.6 mV | 738.1 mV | 725.2 mV |
-| ff | 813.7 mV | 806.5 mV | 785.2 mV |
-| sf | 864.2 mV | 860.4 mV | 847.9 mV |
-| fs | 685.9 mV | 680.5 mV | **662.8 mV** |
+| tt | 773.5 mV | 768.9 mV | 754.4 mV |
+| ss | 739.6 mV | 736.5 mV | 725.5 mV |
+| ff | 813.9 mV | 804.9 mV | 785.2 mV |
+| sf | 864.2 mV | 862.2 mV | 847.9 mV |
+| fs | 685.9 mV | 679.5 mV | **662.8 mV** |
 
 **twin_b wti**
 
@@ -856,58 +856,58 @@ Worst value of each figure in bold. VDD 1.8 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.4324 pA | 2.067 pA | 844.4 pA |
-| ss | 0.4623 pA | 0.7644 pA | 303.6 pA |
-| ff | 0.4439 pA | 12.35 pA | 3139 pA |
-| sf | 0.4586 pA | 7.873 pA | 1024 pA |
-| fs | 0.4328 pA | 6.767 pA | **3251 pA** |
+| tt | 0.4324 pA | 2.069 pA | 858 pA |
+| ss | 0.4623 pA | 0.7656 pA | 317.1 pA |
+| ff | 0.4439 pA | 12.35 pA | 3150 pA |
+| sf | 0.4586 pA | 7.874 pA | 1036 pA |
+| fs | 0.4328 pA | 6.768 pA | **3265 pA** |
 
 **twin_cell leak_q00**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.4317 pA | 1.71 pA | 798.8 pA |
-| ss | 0.4623 pA | 0.704 pA | 295 pA |
-| ff | **0.431 pA** | 9.659 pA | 2894 pA |
-| sf | 0.4492 pA | 5.322 pA | 726.5 pA |
-| fs | 0.4328 pA | 6.709 pA | 3244 pA |
+| tt | 0.4317 pA | 1.711 pA | 809 pA |
+| ss | 0.4623 pA | 0.7047 pA | 307.1 pA |
+| ff | **0.431 pA** | 9.659 pA | 2903 pA |
+| sf | 0.4492 pA | 5.323 pA | 735.5 pA |
+| fs | 0.4328 pA | 6.709 pA | 3256 pA |
 
 **twin_cell leak_q01**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | **0.4322 pA** | 1.959 pA | 841 pA |
-| ss | 0.4623 pA | 0.7353 pA | 300.2 pA |
-| ff | 0.4396 pA | 11.81 pA | 3139 pA |
-| sf | 0.4586 pA | 7.873 pA | 1024 pA |
-| fs | 0.4328 pA | 6.741 pA | 3250 pA |
+| tt | **0.4322 pA** | 1.96 pA | 852.9 pA |
+| ss | 0.4623 pA | 0.7363 pA | 313 pA |
+| ff | 0.4396 pA | 11.82 pA | 3150 pA |
+| sf | 0.4586 pA | 7.874 pA | 1036 pA |
+| fs | 0.4328 pA | 6.742 pA | 3263 pA |
 
 **twin_cell leak_q10**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | **0.4321 pA** | 1.959 pA | 841 pA |
-| ss | 0.4623 pA | 0.7353 pA | 300.2 pA |
-| ff | 0.4396 pA | 11.81 pA | 3139 pA |
-| sf | 0.4586 pA | 7.873 pA | 1024 pA |
-| fs | 0.4328 pA | 6.741 pA | 3250 pA |
+| tt | **0.4321 pA** | 1.96 pA | 852.9 pA |
+| ss | 0.4623 pA | 0.7362 pA | 313 pA |
+| ff | 0.4396 pA | 11.82 pA | 3150 pA |
+| sf | 0.4586 pA | 7.874 pA | 1036 pA |
+| fs | 0.4328 pA | 6.742 pA | 3263 pA |
 
 **twin_cell leak_q11**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | **0.4324 pA** | 2.067 pA | 844.4 pA |
-| ss | 0.4623 pA | 0.7644 pA | 303.6 pA |
-| ff | 0.4439 pA | 12.35 pA | 3127 pA |
-| sf | 0.4579 pA | 7.444 pA | 933.8 pA |
-| fs | 0.4328 pA | 6.767 pA | 3251 pA |
+| tt | **0.4324 pA** | 2.069 pA | 858 pA |
+| ss | 0.4623 pA | 0.7656 pA | 317.1 pA |
+| ff | 0.4439 pA | 12.35 pA | 3140 pA |
+| sf | 0.4579 pA | 7.445 pA | 947.3 pA |
+| fs | 0.4328 pA | 6.768 pA | 3265 pA |
 
 **twin_cell leak_vdd**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.4261 pA | 1.67 pA | 764.5 pA |
-| ss | 0.4569 pA | 0.6897 pA | 271.5 pA |
-| ff | **0.4248 pA** | 9.453 pA | 2964 pA |
-| sf | 0.4481 pA | 6.602 pA | 858.8 pA |
-| fs | 0.4274 pA | 6.695 pA | 3221 pA |
+| tt | 0.4261 pA | 1.671 pA | 770.9 pA |
+| ss | 0.4568 pA | 0.6903 pA | 278 pA |
+| ff | **0.4248 pA** | 9.453 pA | 2970 pA |
+| sf | 0.4481 pA | 5.542 pA | 865.2 pA |
+| fs | 0.4274 pA | 6.696 pA | 3227 pA |

@@ -30,7 +30,7 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 | twin_a | write_trip_q0to1 | 770.5 mV | - | - | info |
 | twin_b | write_trip | 768.9 mV | >= 300 mV | 300 mV | PASS |
 | twin_b | write_trip_q1to0 | 768.9 mV | - | - | info |
-| twin_b | write_trip_q0to1 | 769.4 mV | - | - | info |
+| twin_b | write_trip_q0to1 | 770.2 mV | - | - | info |
 | cell8t | svnm | 554.8 mV | - | - | info |
 | cell8t | sinm | 250.9 uA | - | - | info |
 | cell8t | wtv | 939.5 mV | - | - | info |
@@ -50,12 +50,12 @@ Corner tt, 27 C, VDD 1.8 V, schematic netlist, one nominal sample (no mismatch);
 | cell8t | leak_vdd | 0.634 pA | - | - | info |
 | cell8t | leak_q0 | 0.8527 pA | - | - | info |
 | cell8t | leak_q1 | 1.031 pA | - | - | info |
-| twin_cell | cell_leakage | 2.067 pA | <= 100 pA | 100 pA | PASS |
-| twin_cell | leak_vdd | 1.67 pA | - | - | info |
-| twin_cell | leak_q00 | 1.71 pA | - | - | info |
-| twin_cell | leak_q01 | 1.959 pA | - | - | info |
-| twin_cell | leak_q10 | 1.959 pA | - | - | info |
-| twin_cell | leak_q11 | 2.067 pA | - | - | info |
+| twin_cell | cell_leakage | 2.069 pA | <= 100 pA | 100 pA | PASS |
+| twin_cell | leak_vdd | 1.671 pA | - | - | info |
+| twin_cell | leak_q00 | 1.711 pA | - | - | info |
+| twin_cell | leak_q01 | 1.96 pA | - | - | info |
+| twin_cell | leak_q10 | 1.96 pA | - | - | info |
+| twin_cell | leak_q11 | 2.069 pA | - | - | info |
 | cell8t | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
 | twin_a | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |
 | twin_b | retention_voltage | 65 mV | <= 600 mV | 600 mV | PASS |

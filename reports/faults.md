@@ -13,6 +13,12 @@ Each fault is a variant of the real design (generator parameters or the generate
 | cell8t | missized | lvs | yes | LVS: cell8t: property error [["sky130_fd_pr__nfet_01v8:6",[["w","0.94"]]],["sky130_fd_pr__nfet_01v8:pd1",[["w","0.84"]]]]; Property errors were found |
 | cell8t | short | lvs | yes | LVS: cell8t: 1 badnets; cell8t: 1 badelements; cell8t: devices [['sky130_fd_pr__nfet_01v8', 5], ['sky130_fd_pr__pfet_01v8', 1]] (layout) vs [['sky130_fd_pr__nfet_01v8', 6], ['sky130_fd_pr__pfet_01v8', 2]] (schematic); cell8t: nets 9 (layout) vs 10 (schematic); cell8t: pins differ ['VDD', 'VSS', 'WWL', 'WBL', 'WBLB', 'RBL', 'RWL', '(no matching pin)'] vs ['(no matching pin)', '(no matching pin)', 'WWL', '(no matching pin)', '(no matching pin)', 'RBL', 'RWL', 'VSS']; Final result: Top level cell failed pin matching. |
 | cell8t | open | lvs | yes | LVS: cell8t: 1 badnets; cell8t: nets 11 (layout) vs 10 (schematic); Final result: Netlists do not match. |
+| twin_cell | poly_spacing | magic and klayout | yes | magic drc(full): 1 errors (poly.2 x1) / klayout sky130A_mr: 1 errors (poly.2 x1); 161 rule categories ran |
+| twin_cell | no_well_tap | magic and lvs | yes | magic drc(full): 9 errors (LU.3 x8, nwell.4 x1) / LVS: twin_cell: 1 badnets; twin_cell: nets 22 (layout) vs 21 (schematic); twin_cell: pins differ ['VDD', 'WBL_B', 'WBL_A', 'WBLB_B', 'WBLB_A', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'VSS', 'VSSB', 'VSSA', 'WWL_B', 'WWL_A', 'T'] vs ['VDD', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'VSS', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'T']; Final result: Top level cell failed pin matching. |
+| twin_cell | read_gate_open | lvs | yes | LVS: twin_cell: pins differ ['VDD', 'WBL_A', 'WBL_B', 'WBLB_A', 'WBLB_B', 'RBL_A', 'RBL_B', 'RWL_B', 'VSS', 'VSSA', 'VSSB', 'WWL_A', 'WWL_B', 'T', '(no matching pin)'] vs ['VDD', 'WBL_A', 'WBL_B', 'WBLB_A', 'WBLB_B', 'RBL_A', 'RBL_B', 'RWL_B', 'VSS', 'VSSA', 'VSSB', 'WWL_A', 'WWL_B', 'T', 'RWL_A']; Final result: Top level cell failed pin matching. |
+| twin_cell | missized | lvs | yes | LVS: twin_cell: property error [["sky130_fd_pr__nfet_01v8:4",[["w","0.94"]]],["sky130_fd_pr__nfet_01v8:pd1_A",[["w","0.84"]]]]; Property errors were found |
+| twin_cell | short | lvs | yes | LVS: twin_cell: 2 badnets; twin_cell: 1 badelements; twin_cell: devices [['sky130_fd_pr__nfet_01v8', 13], ['sky130_fd_pr__pfet_01v8', 3]] (layout) vs [['sky130_fd_pr__nfet_01v8', 14], ['sky130_fd_pr__pfet_01v8', 4]] (schematic); twin_cell: nets 20 (layout) vs 21 (schematic); twin_cell: pins differ ['VSSB', 'WWL_A', 'VSS', 'WBL_B', 'VSSA', 'WBLB_A', 'WBL_A', 'WBLB_B', 'RBL_B', 'RBL_A', 'RWL_A', 'RWL_B', 'WWL_B', 'T', 'VDD', '(no matching pin)', '(no matching pin)', '(no matching pin)'] vs ['(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'WBLB_B', 'RBL_B', 'RBL_A', 'RWL_A', 'RWL_B', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'T', 'VDD', 'VSS']; Final result: Top level cell failed pin matching. |
+| twin_cell | open | lvs | yes | LVS: twin_cell: 1 badnets; twin_cell: nets 22 (layout) vs 21 (schematic); twin_cell: pins differ ['VDD', 'WBLB_B', 'WBLB_A', 'WBL_B', 'WBL_A', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'VSS', 'VSSA', 'VSSB', 'WWL_A', 'WWL_B', 'T'] vs ['VDD', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'VSS', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'T']; Final result: Top level cell failed pin matching. |
 | twin6_cell | poly_spacing | magic and klayout | yes | magic drc(full): 7 errors (poly.1a x2, poly.2 x3, poly.4 x2) / klayout sky130A_mr: 3 errors (poly.1a x1, poly.2 x2); 161 rule categories ran |
 | twin6_cell | no_well_tap | magic and lvs | yes | magic drc(full): 4 errors (LU.3 x3, nwell.4 x1) / LVS: twin6_cell: 1 badnets; twin6_cell: nets 23 (layout) vs 22 (schematic); twin6_cell: pins differ ['VDD', 'WWL_A', 'WWL_B', 'WBL_B', 'WBL_A', 'WBLB_B', 'WBLB_A', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', 'TB2A', 'TA2B', 'VSS'] vs ['VDD', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', '(no matching pin)', 'RBL_A', 'RBL_B', 'RWL_A', 'RWL_B', '(no matching pin)', '(no matching pin)', 'VSS']; Final result: Top level cell failed pin matching. |
 | twin6_cell | read_gate_open | lvs | yes | LVS: twin6_cell: pins differ ['WBL_A', 'WBL_B', 'WBLB_A', 'WBLB_B', 'RBL_A', 'RBL_B', 'RWL_B', 'TA2B', 'TB2A', 'WWL_A', 'WWL_B', 'VSS', 'VDD', '(no matching pin)'] vs ['WBL_A', 'WBL_B', 'WBLB_A', 'WBLB_B', 'RBL_A', 'RBL_B', 'RWL_B', 'TA2B', 'TB2A', 'WWL_A', 'WWL_B', 'VSS', 'VDD', 'RWL_A']; Final result: Top level cell failed pin matching. |
@@ -24,4 +30,4 @@ Each fault is a variant of the real design (generator parameters or the generate
 | twin_rf 4x4 | read-stack gate opened (block netlist) | pattern test | yes | 2 wrong reads, all at file A row 1 bit 2 |
 | twin_rf 4x4 | read-stack gate opened (block layout, extracted) | pattern test (extracted) | yes | 1 wrong reads, all at file A row 1 bit 2 |
 
-19 of 19 caught.
+25 of 25 caught.

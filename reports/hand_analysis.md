@@ -78,7 +78,7 @@ resistor), the current balance does not. Agreement tolerance hand vs sim: 15% or
 | retention_voltage | <= 600 mV | 600 mV | - | confirmed |
 | cell_leakage | <= 100 pA | 100 pA | - | confirmed |
 | area_8t | <= 9 um2 | 9 um2 | 7.52 um2 (drawn pitch, cells/cell8t_layout.yaml) | confirmed |
-| area_twin | <= 20 um2 | 20 um2 | 34.00 um2 (the six-device twin as drawn, cells/twin6_cell_layout.yaml) | confirmed |
+| area_twin | <= 20 um2 | 20 um2 | 19.81 um2 (drawn pitch, cells/twin_cell_layout.yaml) | confirmed |
 | mc_margin_failures | <= 0 count | 0 count | - | confirmed |
 
 ## 1.2 V low-supply mode: limits of spec/twin_rf_1v2.yaml (issue 10)

@@ -2,7 +2,7 @@
 
 full plan: hold_snm at tt 27, ss 125, ff -40, sf -40, fs 125, sf 125 C; half_select at tt 27, ss 125, ff -40, sf -40, fs 125, sf 125 C; write_trip at tt 27, ss 125, ff -40, sf -40, fs 125, sf 125 C; retention at tt 27, sf -40, fs 125 C; read_access at tt 27, ss 125 C; transfer at tt 27, ss 125, ss -40, sf 125 C; write_time at tt 27, ss 125 C.
 
-Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed k; reset). Wall time 642 s, 0.44 point-samples per second on 6 workers.
+Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed k; reset). Wall time 771 s, 0.36 point-samples per second on 6 workers.
 
 | block | figure | corner | temp | N | mean | sigma | min | max | worst (seed) | mean -/+ 3 sigma | limit (brief) | failures |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -81,26 +81,26 @@ Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed
 | row8 | b_unchanged | ss | -40 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | b_unchanged | ss | 125 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | b_unchanged | tt | 27 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
-| row8 | source_margin | sf | 125 | 40 | 1378 mV | 6.564 mV | 1364 mV | 1389 mV | 1364 mV (13) | 1358 mV | > 0 (cell keeps data) | 0 |
-| row8 | source_margin | ss | -40 | 40 | 1511 mV | 7.202 mV | 1493 mV | 1525 mV | 1493 mV (5) | 1489 mV | > 0 (cell keeps data) | 0 |
-| row8 | source_margin | ss | 125 | 40 | 1452 mV | 7.78 mV | 1433 mV | 1466 mV | 1433 mV (5) | 1428 mV | > 0 (cell keeps data) | 0 |
-| row8 | source_margin | tt | 27 | 40 | 1449 mV | 7.051 mV | 1434 mV | 1462 mV | 1434 mV (5) | 1428 mV | > 0 (cell keeps data) | 0 |
+| row8 | source_margin | sf | 125 | 40 | 1385 mV | 5.944 mV | 1374 mV | 1397 mV | 1374 mV (13) | 1367 mV | > 0 (cell keeps data) | 0 |
+| row8 | source_margin | ss | -40 | 40 | 1520 mV | 6.641 mV | 1503 mV | 1533 mV | 1503 mV (5) | 1500 mV | > 0 (cell keeps data) | 0 |
+| row8 | source_margin | ss | 125 | 40 | 1459 mV | 7.41 mV | 1442 mV | 1474 mV | 1442 mV (5) | 1437 mV | > 0 (cell keeps data) | 0 |
+| row8 | source_margin | tt | 27 | 40 | 1458 mV | 6.471 mV | 1444 mV | 1471 mV | 1444 mV (5) | 1439 mV | > 0 (cell keeps data) | 0 |
 | row8 | transfer_ok | sf | 125 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | transfer_ok | ss | -40 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | transfer_ok | ss | 125 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
 | row8 | transfer_ok | tt | 27 | 40 | 1 bool | 0 bool | 1 bool | 1 bool | 1 bool (1) | 1 bool | = 1 | 0 |
-| row8 | transfer_time | sf | 125 | 40 | 0.9855 ns | 0.005228 ns | 0.973 ns | 0.9971 ns | 0.9971 ns (33) | 1.001 ns | <= 2 ns (2 ns) | 0 |
-| row8 | transfer_time | ss | -40 | 40 | 1.054 ns | 0.006484 ns | 1.04 ns | 1.069 ns | 1.069 ns (33) | 1.074 ns | <= 2 ns (2 ns) | 0 |
-| row8 | transfer_time | ss | 125 | 40 | 1.152 ns | 0.006144 ns | 1.138 ns | 1.167 ns | 1.167 ns (33) | 1.17 ns | <= 2 ns (2 ns) | 0 |
-| row8 | transfer_time | tt | 27 | 40 | 0.9354 ns | 0.005141 ns | 0.9232 ns | 0.9477 ns | 0.9477 ns (33) | 0.9508 ns | <= 2 ns (2 ns) | 0 |
-| row8 | transfer_time_a2b | sf | 125 | 40 | 0.9813 ns | 0.007057 ns | 0.9667 ns | 0.9971 ns | 0.9971 ns (33) | 1.003 ns | - | 0 |
-| row8 | transfer_time_a2b | ss | -40 | 40 | 1.049 ns | 0.008689 ns | 1.032 ns | 1.069 ns | 1.069 ns (33) | 1.075 ns | - | 0 |
-| row8 | transfer_time_a2b | ss | 125 | 40 | 1.146 ns | 0.008944 ns | 1.127 ns | 1.167 ns | 1.167 ns (33) | 1.173 ns | - | 0 |
-| row8 | transfer_time_a2b | tt | 27 | 40 | 0.931 ns | 0.00711 ns | 0.9163 ns | 0.9477 ns | 0.9477 ns (33) | 0.9524 ns | - | 0 |
-| row8 | transfer_time_b2a | sf | 125 | 40 | 0.9799 ns | 0.006941 ns | 0.9654 ns | 0.9953 ns | 0.9953 ns (20) | 1.001 ns | - | 0 |
-| row8 | transfer_time_b2a | ss | -40 | 40 | 1.049 ns | 0.007567 ns | 1.032 ns | 1.065 ns | 1.065 ns (20) | 1.072 ns | - | 0 |
-| row8 | transfer_time_b2a | ss | 125 | 40 | 1.145 ns | 0.008715 ns | 1.126 ns | 1.165 ns | 1.165 ns (20) | 1.172 ns | - | 0 |
-| row8 | transfer_time_b2a | tt | 27 | 40 | 0.9303 ns | 0.006711 ns | 0.9156 ns | 0.945 ns | 0.945 ns (20) | 0.9504 ns | - | 0 |
+| row8 | transfer_time | sf | 125 | 40 | 0.9949 ns | 0.004997 ns | 0.9831 ns | 1.006 ns | 1.006 ns (33) | 1.01 ns | <= 2 ns (2 ns) | 0 |
+| row8 | transfer_time | ss | -40 | 40 | 1.068 ns | 0.006263 ns | 1.055 ns | 1.083 ns | 1.083 ns (33) | 1.087 ns | <= 2 ns (2 ns) | 0 |
+| row8 | transfer_time | ss | 125 | 40 | 1.167 ns | 0.00594 ns | 1.154 ns | 1.182 ns | 1.182 ns (33) | 1.185 ns | <= 2 ns (2 ns) | 0 |
+| row8 | transfer_time | tt | 27 | 40 | 0.9456 ns | 0.004771 ns | 0.9351 ns | 0.9572 ns | 0.9572 ns (33) | 0.9599 ns | <= 2 ns (2 ns) | 0 |
+| row8 | transfer_time_a2b | sf | 125 | 40 | 0.9905 ns | 0.006931 ns | 0.9759 ns | 1.006 ns | 1.006 ns (33) | 1.011 ns | - | 0 |
+| row8 | transfer_time_a2b | ss | -40 | 40 | 1.062 ns | 0.008369 ns | 1.046 ns | 1.083 ns | 1.083 ns (33) | 1.088 ns | - | 0 |
+| row8 | transfer_time_a2b | ss | 125 | 40 | 1.161 ns | 0.008705 ns | 1.141 ns | 1.182 ns | 1.182 ns (33) | 1.187 ns | - | 0 |
+| row8 | transfer_time_a2b | tt | 27 | 40 | 0.9408 ns | 0.006851 ns | 0.9262 ns | 0.9572 ns | 0.9572 ns (33) | 0.9614 ns | - | 0 |
+| row8 | transfer_time_b2a | sf | 125 | 40 | 0.9898 ns | 0.006711 ns | 0.9753 ns | 1.005 ns | 1.005 ns (20) | 1.01 ns | - | 0 |
+| row8 | transfer_time_b2a | ss | -40 | 40 | 1.064 ns | 0.00723 ns | 1.047 ns | 1.079 ns | 1.079 ns (20) | 1.086 ns | - | 0 |
+| row8 | transfer_time_b2a | ss | 125 | 40 | 1.161 ns | 0.008491 ns | 1.142 ns | 1.18 ns | 1.18 ns (20) | 1.187 ns | - | 0 |
+| row8 | transfer_time_b2a | tt | 27 | 40 | 0.9415 ns | 0.006361 ns | 0.9269 ns | 0.9551 ns | 0.9551 ns (20) | 0.9606 ns | - | 0 |
 | twin_a | half_select_snm | ff | -40 | 40 | 254.7 mV | 12.38 mV | 215.4 mV | 274.1 mV | 215.4 mV (39) | 217.5 mV | > 0 (cell keeps data) | 0 |
 | twin_a | half_select_snm | fs | 125 | 40 | 303 mV | 13.22 mV | 261.5 mV | 324.3 mV | 261.5 mV (39) | 263.3 mV | > 0 (cell keeps data) | 0 |
 | twin_a | half_select_snm | sf | -40 | 40 | 229.1 mV | 11.91 mV | 192.1 mV | 247.5 mV | 192.1 mV (39) | 193.4 mV | > 0 (cell keeps data) | 0 |
@@ -138,26 +138,26 @@ Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed
 | twin_a | hold_snm_q1 | ss | 125 | 40 | 710.2 mV | 11.99 mV | 684.3 mV | 747 mV | 684.3 mV (5) | 674.2 mV | - | 0 |
 | twin_a | hold_snm_q1 | tt | 27 | 40 | 722.3 mV | 12.68 mV | 700.6 mV | 761.9 mV | 700.6 mV (5) | 684.2 mV | - | 0 |
 | twin_a | retention_voltage | fs | 125 | 40 | 311.5 mV | 24.81 mV | 280 mV | 380 mV | 380 mV (5) | 385.9 mV | <= 600 mV (600 mV) | 0 |
-| twin_a | retention_voltage | sf | -40 | 40 | 245 mV | 25.29 mV | 205 mV | 315 mV | 315 mV (6) | 320.9 mV | <= 600 mV (600 mV) | 0 |
+| twin_a | retention_voltage | sf | -40 | 40 | 244.6 mV | 25.85 mV | 200 mV | 315 mV | 315 mV (6) | 322.2 mV | <= 600 mV (600 mV) | 0 |
 | twin_a | retention_voltage | tt | 27 | 40 | 88 mV | 20.78 mV | 60 mV | 140 mV | 140 mV (5) | 150.3 mV | <= 600 mV (600 mV) | 0 |
-| twin_a | write_trip | ff | -40 | 40 | 804.7 mV | 20.59 mV | 763.3 mV | 844.2 mV | 763.3 mV (25) | 742.9 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | fs | 125 | 40 | 654.2 mV | 21.58 mV | 612.2 mV | 695 mV | 612.2 mV (25) | 589.5 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | sf | -40 | 40 | 855 mV | 20.38 mV | 813.9 mV | 894.1 mV | 813.9 mV (25) | 793.9 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | sf | 125 | 40 | 840 mV | 21.27 mV | 797.5 mV | 880.3 mV | 797.5 mV (25) | 776.2 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | ss | 125 | 40 | 716.5 mV | 21.76 mV | 673.6 mV | 757.9 mV | 673.6 mV (25) | 651.3 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip | tt | 27 | 40 | 760.7 mV | 20.94 mV | 720.1 mV | 801.1 mV | 720.1 mV (25) | 697.8 mV | >= 300 mV (300 mV) | 0 |
-| twin_a | write_trip_q0to1 | ff | -40 | 40 | 815.1 mV | 21.27 mV | 769.2 mV | 858.6 mV | 769.2 mV (33) | 751.3 mV | - | 0 |
-| twin_a | write_trip_q0to1 | fs | 125 | 40 | 664.3 mV | 22.06 mV | 617.6 mV | 707.6 mV | 617.6 mV (33) | 598.1 mV | - | 0 |
-| twin_a | write_trip_q0to1 | sf | -40 | 40 | 865.5 mV | 21.21 mV | 820.8 mV | 908.3 mV | 820.8 mV (33) | 801.9 mV | - | 0 |
-| twin_a | write_trip_q0to1 | sf | 125 | 40 | 849.8 mV | 21.67 mV | 806.5 mV | 891.3 mV | 806.5 mV (33) | 784.8 mV | - | 0 |
-| twin_a | write_trip_q0to1 | ss | 125 | 40 | 726.6 mV | 22.07 mV | 680.6 mV | 769 mV | 680.6 mV (33) | 660.4 mV | - | 0 |
-| twin_a | write_trip_q0to1 | tt | 27 | 40 | 770.8 mV | 21.43 mV | 725.5 mV | 813.4 mV | 725.5 mV (33) | 706.5 mV | - | 0 |
-| twin_a | write_trip_q1to0 | ff | -40 | 40 | 813.8 mV | 23.62 mV | 763.3 mV | 867.6 mV | 763.3 mV (25) | 743 mV | - | 0 |
-| twin_a | write_trip_q1to0 | fs | 125 | 40 | 662.8 mV | 24.63 mV | 612.2 mV | 718.4 mV | 612.2 mV (25) | 588.9 mV | - | 0 |
-| twin_a | write_trip_q1to0 | sf | -40 | 40 | 864.1 mV | 23.44 mV | 813.9 mV | 917.4 mV | 813.9 mV (25) | 793.8 mV | - | 0 |
-| twin_a | write_trip_q1to0 | sf | 125 | 40 | 848 mV | 23.96 mV | 797.5 mV | 903.7 mV | 797.5 mV (25) | 776.1 mV | - | 0 |
-| twin_a | write_trip_q1to0 | ss | 125 | 40 | 724.9 mV | 24.53 mV | 673.6 mV | 781.3 mV | 673.6 mV (25) | 651.4 mV | - | 0 |
-| twin_a | write_trip_q1to0 | tt | 27 | 40 | 769.3 mV | 23.9 mV | 720.1 mV | 824.5 mV | 720.1 mV (25) | 697.6 mV | - | 0 |
+| twin_a | write_trip | ff | -40 | 40 | 804.9 mV | 20.47 mV | 765.1 mV | 843.7 mV | 765.1 mV (25) | 743.4 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | fs | 125 | 40 | 654.2 mV | 21.62 mV | 612.2 mV | 695 mV | 612.2 mV (25) | 589.3 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | sf | -40 | 40 | 855.1 mV | 20.36 mV | 815.4 mV | 894.1 mV | 815.4 mV (25) | 794 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | sf | 125 | 40 | 840 mV | 21.26 mV | 797.5 mV | 880 mV | 797.5 mV (25) | 776.3 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | ss | 125 | 40 | 716.4 mV | 21.5 mV | 673.6 mV | 757.9 mV | 673.6 mV (25) | 651.9 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip | tt | 27 | 40 | 760.6 mV | 20.9 mV | 720.1 mV | 801.1 mV | 720.1 mV (25) | 697.9 mV | >= 300 mV (300 mV) | 0 |
+| twin_a | write_trip_q0to1 | ff | -40 | 40 | 815.2 mV | 21.24 mV | 770.5 mV | 857.1 mV | 770.5 mV (33) | 751.5 mV | - | 0 |
+| twin_a | write_trip_q0to1 | fs | 125 | 40 | 664.3 mV | 21.95 mV | 617.6 mV | 706.5 mV | 617.6 mV (33) | 598.4 mV | - | 0 |
+| twin_a | write_trip_q0to1 | sf | -40 | 40 | 865.5 mV | 21.32 mV | 820.8 mV | 908.8 mV | 820.8 mV (33) | 801.6 mV | - | 0 |
+| twin_a | write_trip_q0to1 | sf | 125 | 40 | 850 mV | 21.69 mV | 806.5 mV | 892.9 mV | 806.5 mV (33) | 784.9 mV | - | 0 |
+| twin_a | write_trip_q0to1 | ss | 125 | 40 | 726.7 mV | 21.95 mV | 680.6 mV | 769 mV | 680.6 mV (33) | 660.9 mV | - | 0 |
+| twin_a | write_trip_q0to1 | tt | 27 | 40 | 770.8 mV | 21.59 mV | 725.5 mV | 813.1 mV | 725.5 mV (33) | 706 mV | - | 0 |
+| twin_a | write_trip_q1to0 | ff | -40 | 40 | 813.8 mV | 23.51 mV | 765.1 mV | 867.6 mV | 765.1 mV (25) | 743.2 mV | - | 0 |
+| twin_a | write_trip_q1to0 | fs | 125 | 40 | 662.7 mV | 24.62 mV | 612.2 mV | 718.4 mV | 612.2 mV (25) | 588.8 mV | - | 0 |
+| twin_a | write_trip_q1to0 | sf | -40 | 40 | 864.3 mV | 23.42 mV | 815.4 mV | 917.4 mV | 815.4 mV (25) | 794.1 mV | - | 0 |
+| twin_a | write_trip_q1to0 | sf | 125 | 40 | 847.9 mV | 24.12 mV | 797.5 mV | 903.7 mV | 797.5 mV (25) | 775.5 mV | - | 0 |
+| twin_a | write_trip_q1to0 | ss | 125 | 40 | 725 mV | 24.55 mV | 673.6 mV | 781.3 mV | 673.6 mV (25) | 651.3 mV | - | 0 |
+| twin_a | write_trip_q1to0 | tt | 27 | 40 | 769.4 mV | 23.86 mV | 720.1 mV | 822.9 mV | 720.1 mV (25) | 697.8 mV | - | 0 |
 | twin_b | half_select_snm | ff | -40 | 40 | 258.1 mV | 13.5 mV | 228.3 mV | 282.4 mV | 228.3 mV (1) | 217.6 mV | > 0 (cell keeps data) | 0 |
 | twin_b | half_select_snm | fs | 125 | 40 | 306.7 mV | 14.13 mV | 275.7 mV | 331.7 mV | 275.7 mV (1) | 264.2 mV | > 0 (cell keeps data) | 0 |
 | twin_b | half_select_snm | sf | -40 | 40 | 232.2 mV | 13.56 mV | 201.6 mV | 258.4 mV | 201.6 mV (1) | 191.5 mV | > 0 (cell keeps data) | 0 |
@@ -197,24 +197,24 @@ Mismatch from the combined library's *_mm sections, re-drawn per sample (setseed
 | twin_b | retention_voltage | fs | 125 | 40 | 318.5 mV | 25.04 mV | 270 mV | 365 mV | 365 mV (22) | 393.6 mV | <= 600 mV (600 mV) | 0 |
 | twin_b | retention_voltage | sf | -40 | 40 | 247.1 mV | 24.73 mV | 200 mV | 315 mV | 315 mV (6) | 321.3 mV | <= 600 mV (600 mV) | 0 |
 | twin_b | retention_voltage | tt | 27 | 40 | 95.5 mV | 16.52 mV | 60 mV | 135 mV | 135 mV (22) | 145.1 mV | <= 600 mV (600 mV) | 0 |
-| twin_b | write_trip | ff | -40 | 40 | 804.5 mV | 23.07 mV | 754 mV | 855.8 mV | 754 mV (25) | 735.3 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | fs | 125 | 40 | 653.8 mV | 24.28 mV | 601.4 mV | 707.8 mV | 601.4 mV (25) | 580.9 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | sf | -40 | 40 | 854.6 mV | 23.2 mV | 803.1 mV | 906.7 mV | 803.1 mV (25) | 785 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | sf | 125 | 40 | 839.1 mV | 24.19 mV | 786.4 mV | 894.9 mV | 786.4 mV (25) | 766.5 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | ss | 125 | 40 | 716.1 mV | 24.13 mV | 662.3 mV | 770.5 mV | 662.3 mV (25) | 643.8 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip | tt | 27 | 40 | 760.1 mV | 23.47 mV | 707.8 mV | 813.6 mV | 707.8 mV (25) | 689.7 mV | >= 300 mV (300 mV) | 0 |
-| twin_b | write_trip_q0to1 | ff | -40 | 40 | 811.2 mV | 23.96 mV | 756.7 mV | 855.8 mV | 756.7 mV (13) | 739.3 mV | - | 0 |
-| twin_b | write_trip_q0to1 | fs | 125 | 40 | 660.4 mV | 25.1 mV | 602.9 mV | 707.8 mV | 602.9 mV (13) | 585.1 mV | - | 0 |
-| twin_b | write_trip_q0to1 | sf | -40 | 40 | 861.5 mV | 24.01 mV | 806.3 mV | 906.7 mV | 806.3 mV (13) | 789.5 mV | - | 0 |
-| twin_b | write_trip_q0to1 | sf | 125 | 40 | 845.9 mV | 25.21 mV | 788.8 mV | 894.9 mV | 788.8 mV (13) | 770.3 mV | - | 0 |
-| twin_b | write_trip_q0to1 | ss | 125 | 40 | 722.8 mV | 24.84 mV | 666.2 mV | 770.5 mV | 666.2 mV (13) | 648.3 mV | - | 0 |
-| twin_b | write_trip_q0to1 | tt | 27 | 40 | 767 mV | 24.39 mV | 710.8 mV | 813.6 mV | 710.8 mV (13) | 693.8 mV | - | 0 |
-| twin_b | write_trip_q1to0 | ff | -40 | 40 | 818.2 mV | 23.11 mV | 754 mV | 881.5 mV | 754 mV (25) | 748.9 mV | - | 0 |
-| twin_b | write_trip_q1to0 | fs | 125 | 40 | 667.2 mV | 23.72 mV | 601.4 mV | 731.2 mV | 601.4 mV (25) | 596.1 mV | - | 0 |
-| twin_b | write_trip_q1to0 | sf | -40 | 40 | 868.5 mV | 23.27 mV | 803.1 mV | 931.7 mV | 803.1 mV (25) | 798.7 mV | - | 0 |
-| twin_b | write_trip_q1to0 | sf | 125 | 40 | 852.3 mV | 23.93 mV | 786.4 mV | 918 mV | 786.4 mV (25) | 780.5 mV | - | 0 |
-| twin_b | write_trip_q1to0 | ss | 125 | 40 | 729.4 mV | 24.09 mV | 662.3 mV | 794.2 mV | 662.3 mV (25) | 657.2 mV | - | 0 |
-| twin_b | write_trip_q1to0 | tt | 27 | 40 | 773.7 mV | 23.26 mV | 707.8 mV | 836.5 mV | 707.8 mV (25) | 703.9 mV | - | 0 |
+| twin_b | write_trip | ff | -40 | 40 | 804.4 mV | 23.09 mV | 754.3 mV | 856.8 mV | 754.3 mV (25) | 735.2 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | fs | 125 | 40 | 653.7 mV | 24.13 mV | 601.4 mV | 707.8 mV | 601.4 mV (25) | 581.3 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | sf | -40 | 40 | 854.5 mV | 23.18 mV | 803.1 mV | 906.7 mV | 803.1 mV (25) | 784.9 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | sf | 125 | 40 | 839.1 mV | 24.19 mV | 786.7 mV | 896.4 mV | 786.7 mV (25) | 766.5 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | ss | 125 | 40 | 716 mV | 24.33 mV | 662.3 mV | 770.5 mV | 662.3 mV (25) | 643 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip | tt | 27 | 40 | 760.1 mV | 23.54 mV | 709.3 mV | 813.6 mV | 709.3 mV (25) | 689.5 mV | >= 300 mV (300 mV) | 0 |
+| twin_b | write_trip_q0to1 | ff | -40 | 40 | 811.1 mV | 23.94 mV | 756.7 mV | 856.8 mV | 756.7 mV (13) | 739.3 mV | - | 0 |
+| twin_b | write_trip_q0to1 | fs | 125 | 40 | 660.3 mV | 25.07 mV | 603.2 mV | 707.8 mV | 603.2 mV (13) | 585.1 mV | - | 0 |
+| twin_b | write_trip_q0to1 | sf | -40 | 40 | 861.5 mV | 24.07 mV | 806.3 mV | 906.7 mV | 806.3 mV (13) | 789.3 mV | - | 0 |
+| twin_b | write_trip_q0to1 | sf | 125 | 40 | 845.9 mV | 25.16 mV | 788.8 mV | 896.4 mV | 788.8 mV (13) | 770.4 mV | - | 0 |
+| twin_b | write_trip_q0to1 | ss | 125 | 40 | 722.6 mV | 25.07 mV | 666.2 mV | 770.5 mV | 666.2 mV (13) | 647.4 mV | - | 0 |
+| twin_b | write_trip_q0to1 | tt | 27 | 40 | 766.7 mV | 24.4 mV | 710.8 mV | 813.6 mV | 710.8 mV (13) | 693.5 mV | - | 0 |
+| twin_b | write_trip_q1to0 | ff | -40 | 40 | 818.2 mV | 22.99 mV | 754.3 mV | 880.5 mV | 754.3 mV (25) | 749.2 mV | - | 0 |
+| twin_b | write_trip_q1to0 | fs | 125 | 40 | 667.2 mV | 23.87 mV | 601.4 mV | 732.7 mV | 601.4 mV (25) | 595.6 mV | - | 0 |
+| twin_b | write_trip_q1to0 | sf | -40 | 40 | 868.7 mV | 23.33 mV | 803.1 mV | 932.4 mV | 803.1 mV (25) | 798.7 mV | - | 0 |
+| twin_b | write_trip_q1to0 | sf | 125 | 40 | 852.4 mV | 23.96 mV | 786.7 mV | 918 mV | 786.7 mV (25) | 780.5 mV | - | 0 |
+| twin_b | write_trip_q1to0 | ss | 125 | 40 | 729.4 mV | 24.05 mV | 662.3 mV | 794.2 mV | 662.3 mV (25) | 657.2 mV | - | 0 |
+| twin_b | write_trip_q1to0 | tt | 27 | 40 | 773.8 mV | 23.34 mV | 709.3 mV | 836.5 mV | 709.3 mV (25) | 703.7 mV | - | 0 |
 
 Margin failures: 0 (limit 0, brief 0).
 
