@@ -1,4 +1,4 @@
-# Corner sweep: 15 points, 963 figures, 830 s
+# Corner sweep: 15 points, 963 figures, 261 s
 
 Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes, no mismatch.
 
@@ -266,11 +266,11 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1083 mV | 1054 mV | 1017 mV |
-| ss | 1102 mV | 1076 mV | 1044 mV |
-| ff | 1063 mV | 1033 mV | 1002 mV |
-| sf | 1104 mV | 1052 mV | **992.7 mV** |
-| fs | 1102 mV | 1078 mV | 1040 mV |
+| tt | 1085 mV | 1058 mV | 1025 mV |
+| ss | 1107 mV | 1080 mV | 1049 mV |
+| ff | 1066 mV | 1037 mV | 1011 mV |
+| sf | 1111 mV | 1049 mV | **996 mV** |
+| fs | 1105 mV | 1081 mV | 1043 mV |
 
 **row8 transfer_ok**
 
@@ -286,31 +286,31 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 3.296 ns | 2.498 ns | 2.041 ns |
-| ss | 4.528 ns | 3.201 ns | 2.504 ns |
-| ff | 2.518 ns | 2.002 ns | 1.693 ns |
-| sf | **5.536 ns** | 2.96 ns | 2.138 ns |
-| fs | 2.767 ns | 2.36 ns | 2.114 ns |
+| tt | 3.352 ns | 2.526 ns | 2.069 ns |
+| ss | 4.636 ns | 3.247 ns | 2.544 ns |
+| ff | 2.542 ns | 2.021 ns | 1.713 ns |
+| sf | **5.464 ns** | 2.987 ns | 2.158 ns |
+| fs | 2.823 ns | 2.411 ns | 2.162 ns |
 
 **row8 transfer_time_a2b**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 3.293 ns | 2.497 ns | 2.039 ns |
-| ss | 4.522 ns | 3.198 ns | 2.502 ns |
-| ff | 2.517 ns | 2.001 ns | **1.692 ns** |
-| sf | 5.536 ns | 2.959 ns | 2.137 ns |
-| fs | 2.763 ns | 2.35 ns | 2.101 ns |
+| tt | 3.347 ns | 2.523 ns | 2.066 ns |
+| ss | 4.63 ns | 3.243 ns | 2.537 ns |
+| ff | 2.54 ns | 2.019 ns | **1.712 ns** |
+| sf | 5.464 ns | 2.984 ns | 2.156 ns |
+| fs | 2.814 ns | 2.399 ns | 2.147 ns |
 
 **row8 transfer_time_b2a**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 3.296 ns | 2.498 ns | 2.041 ns |
-| ss | 4.528 ns | 3.201 ns | 2.504 ns |
-| ff | 2.518 ns | 2.002 ns | **1.693 ns** |
-| sf | 5.426 ns | 2.96 ns | 2.138 ns |
-| fs | 2.767 ns | 2.36 ns | 2.114 ns |
+| tt | 3.352 ns | 2.526 ns | 2.069 ns |
+| ss | 4.636 ns | 3.247 ns | 2.544 ns |
+| ff | 2.542 ns | 2.021 ns | **1.713 ns** |
+| sf | 4.965 ns | 2.987 ns | 2.158 ns |
+| fs | 2.823 ns | 2.411 ns | 2.162 ns |
 
 **twin_a half_select_snm**
 
@@ -406,31 +406,31 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 395.3 mV | 386.6 mV | 369.3 mV |
-| ss | 369 mV | 362.4 mV | 350.3 mV |
-| ff | 424.4 mV | 410.8 mV | 386.6 mV |
-| sf | 502.5 mV | 487.7 mV | 462.5 mV |
-| fs | 295.2 mV | 293.3 mV | **282.1 mV** |
+| tt | 395.3 mV | 386.6 mV | 368.9 mV |
+| ss | 369.1 mV | 362.4 mV | 350.5 mV |
+| ff | 424.5 mV | 410.8 mV | 386.6 mV |
+| sf | 502.6 mV | 487.8 mV | 462.5 mV |
+| fs | 295.3 mV | 293.2 mV | **281.4 mV** |
 
 **twin_a write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 396.4 mV | 386.6 mV | 369.3 mV |
-| ss | 370.4 mV | 362.7 mV | 351.1 mV |
-| ff | 425.5 mV | 410.9 mV | 387.7 mV |
-| sf | 505.6 mV | 488.9 mV | 462.7 mV |
-| fs | 295.4 mV | 293.3 mV | **282.1 mV** |
+| tt | 396.4 mV | 386.6 mV | 368.9 mV |
+| ss | 370.5 mV | 362.7 mV | 351.1 mV |
+| ff | 425.5 mV | 412 mV | 387.7 mV |
+| sf | 505.7 mV | 489 mV | 462.7 mV |
+| fs | 296.5 mV | 293.3 mV | **281.4 mV** |
 
 **twin_a write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 395.3 mV | 386.6 mV | 369.7 mV |
-| ss | 369 mV | 362.4 mV | 350.3 mV |
-| ff | 424.4 mV | 410.8 mV | 386.6 mV |
-| sf | 502.5 mV | 487.7 mV | 462.5 mV |
-| fs | 295.2 mV | 294 mV | **282.1 mV** |
+| tt | 395.3 mV | 386.6 mV | 369.4 mV |
+| ss | 369.1 mV | 362.4 mV | 350.5 mV |
+| ff | 424.5 mV | 410.8 mV | 386.6 mV |
+| sf | 502.6 mV | 487.8 mV | 462.5 mV |
+| fs | 295.3 mV | 293.2 mV | **282.1 mV** |
 
 **twin_a wti**
 
@@ -546,31 +546,31 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 395.3 mV | 386.6 mV | 368.8 mV |
-| ss | 369 mV | 362.4 mV | 349.9 mV |
-| ff | 424.4 mV | 410.8 mV | 387.7 mV |
-| sf | 502.4 mV | 487.7 mV | 461.8 mV |
-| fs | 295.2 mV | 293.2 mV | **282.1 mV** |
+| tt | 395.3 mV | 386.6 mV | 369.3 mV |
+| ss | 369.1 mV | 362.4 mV | 350.5 mV |
+| ff | 424.5 mV | 410.8 mV | 386.6 mV |
+| sf | 502.6 mV | 487.8 mV | 462.5 mV |
+| fs | 295.3 mV | 293.2 mV | **282.1 mV** |
 
 **twin_b write_trip_q0to1**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 396.4 mV | 386.6 mV | 368.8 mV |
-| ss | 370.4 mV | 363.6 mV | 351.1 mV |
-| ff | 425.5 mV | 410.9 mV | 387.7 mV |
-| sf | 505.5 mV | 488.9 mV | 461.8 mV |
-| fs | 295.4 mV | 293.3 mV | **282.1 mV** |
+| tt | 396.4 mV | 386.6 mV | 369.3 mV |
+| ss | 370.5 mV | 363.6 mV | 351.1 mV |
+| ff | 425.5 mV | 411 mV | 387.7 mV |
+| sf | 505.7 mV | 489 mV | 462.7 mV |
+| fs | 296.5 mV | 293.3 mV | **282.1 mV** |
 
 **twin_b write_trip_q1to0**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 395.3 mV | 386.6 mV | 369.2 mV |
-| ss | 369 mV | 362.4 mV | 349.9 mV |
-| ff | 424.4 mV | 410.8 mV | 387.7 mV |
-| sf | 502.4 mV | 487.7 mV | 463.2 mV |
-| fs | 295.2 mV | 293.2 mV | **282.1 mV** |
+| tt | 395.3 mV | 386.6 mV | 369.4 mV |
+| ss | 369.1 mV | 362.4 mV | 350.5 mV |
+| ff | 424.5 mV | 410.8 mV | 386.6 mV |
+| sf | 502.6 mV | 487.8 mV | 462.5 mV |
+| fs | 295.3 mV | 293.2 mV | **282.1 mV** |
 
 **twin_b wti**
 
@@ -596,58 +596,58 @@ Worst value of each figure in bold. VDD 1.2 V, schematic netlists, nominal sizes
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.01937 pA | 0.958 pA | 593.9 pA |
-| ss | 0.018 pA | 0.1975 pA | 236.3 pA |
-| ff | 0.03869 pA | 6.457 pA | 2012 pA |
-| sf | 0.03311 pA | 4.321 pA | 683.5 pA |
-| fs | 0.01968 pA | 3.902 pA | **2338 pA** |
+| tt | 0.01937 pA | 0.9592 pA | 607.5 pA |
+| ss | 0.018 pA | 0.1988 pA | 249.9 pA |
+| ff | 0.03868 pA | 6.458 pA | 2024 pA |
+| sf | 0.03311 pA | 4.322 pA | 695.2 pA |
+| fs | 0.01968 pA | 3.903 pA | **2352 pA** |
 
 **twin_cell leak_q00**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.01905 pA | 0.7701 pA | 570.1 pA |
-| ss | **0.018 pA** | 0.1671 pA | 232.3 pA |
-| ff | 0.03267 pA | 5.057 pA | 1872 pA |
-| sf | 0.02839 pA | 2.898 pA | 502.6 pA |
-| fs | 0.01968 pA | 3.872 pA | 2335 pA |
+| tt | 0.01905 pA | 0.7709 pA | 581.3 pA |
+| ss | **0.018 pA** | 0.1679 pA | 245 pA |
+| ff | 0.03267 pA | 5.058 pA | 1882 pA |
+| sf | 0.02839 pA | 2.898 pA | 512.5 pA |
+| fs | 0.01968 pA | 3.873 pA | 2348 pA |
 
 **twin_cell leak_q01**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.01925 pA | 0.9024 pA | 593.8 pA |
-| ss | **0.01794 pA** | 0.1829 pA | 234.9 pA |
-| ff | 0.03677 pA | 6.191 pA | 2012 pA |
-| sf | 0.03308 pA | 4.321 pA | 683.5 pA |
-| fs | 0.01964 pA | 3.889 pA | 2338 pA |
+| tt | 0.01925 pA | 0.9034 pA | 606.2 pA |
+| ss | **0.01794 pA** | 0.1839 pA | 248 pA |
+| ff | 0.03677 pA | 6.192 pA | 2024 pA |
+| sf | 0.03308 pA | 4.322 pA | 695.2 pA |
+| fs | 0.01964 pA | 3.89 pA | 2351 pA |
 
 **twin_cell leak_q10**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.01926 pA | 0.9023 pA | 593.8 pA |
-| ss | **0.01793 pA** | 0.1829 pA | 234.9 pA |
-| ff | 0.03674 pA | 6.191 pA | 2012 pA |
-| sf | 0.03311 pA | 4.321 pA | 683.5 pA |
-| fs | 0.01966 pA | 3.889 pA | 2338 pA |
+| tt | 0.01926 pA | 0.9033 pA | 606.2 pA |
+| ss | **0.01793 pA** | 0.1839 pA | 248 pA |
+| ff | 0.03673 pA | 6.192 pA | 2024 pA |
+| sf | 0.03311 pA | 4.322 pA | 695.2 pA |
+| fs | 0.01966 pA | 3.89 pA | 2351 pA |
 
 **twin_cell leak_q11**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.01937 pA | 0.958 pA | 593.9 pA |
-| ss | **0.01798 pA** | 0.1975 pA | 236.3 pA |
-| ff | 0.03869 pA | 6.457 pA | 1999 pA |
-| sf | 0.03264 pA | 4.045 pA | 620.2 pA |
-| fs | 0.01968 pA | 3.902 pA | 2338 pA |
+| tt | 0.01937 pA | 0.9592 pA | 607.5 pA |
+| ss | **0.01798 pA** | 0.1988 pA | 249.9 pA |
+| ff | 0.03868 pA | 6.458 pA | 2012 pA |
+| sf | 0.03264 pA | 4.047 pA | 633.8 pA |
+| fs | 0.01967 pA | 3.903 pA | 2352 pA |
 
 **twin_cell leak_vdd**
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 0.01529 pA | 0.7349 pA | 539.6 pA |
-| ss | **0.01436 pA** | 0.1554 pA | 211.6 pA |
-| ff | 0.02834 pA | 4.871 pA | 1895 pA |
-| sf | 0.02459 pA | 3.556 pA | 568.1 pA |
-| fs | 0.01604 pA | 3.861 pA | 2315 pA |
+| tt | 0.01529 pA | 0.7356 pA | 546.1 pA |
+| ss | **0.01436 pA** | 0.156 pA | 218 pA |
+| ff | 0.02834 pA | 4.872 pA | 1901 pA |
+| sf | 0.02459 pA | 2.983 pA | 574.6 pA |
+| fs | 0.01604 pA | 3.862 pA | 2321 pA |
