@@ -30,7 +30,7 @@ items:
     measured: [row8/source_margin, twin_a/hold_snm, twin_b/hold_snm, twin_a_copy/copy_hold_snm, twin_a_copy/copy_half_select_snm, twin_a_bwrite/hold_snm, twin_a_bwrite/half_select_snm]
   twin_cell_laid_out:
     text: "the twin cell (one transfer pair) drawn: DRC (both tools, alone and tiled with its straps), LVS, C and R+C extraction, its layout faults caught, every DC row of both halves and the copy on the extracted cell"
-    tests: [tests/test_ci_signoff.py::test_stage_passed, tests/test_ci_signoff.py::test_layout_clean_in_drc_and_lvs, tests/test_ci_signoff.py::test_every_planted_fault_caught, tests/test_layout_cells.py::test_3x3_tile_magic_drc_full_clean, tests/test_layout_cells.py::test_3x3_tile_klayout_feol_beol_clean]
+    tests: [tests/test_ci_signoff.py::test_stage_passed, tests/test_ci_signoff.py::test_layout_clean_in_drc_and_lvs, tests/test_ci_signoff.py::test_every_planted_fault_caught]
     rows: [twin_rf.yaml:area_twin]
   block_on_twin_cell:
     text: "the 16x8 block laid out on the twin cell"

@@ -1,11 +1,15 @@
-"""Cell layouts: each cell builds from the nominal sizes, has the schematic's pins and a positive pitch,
-is clean in Magic drc(full) alone and as a mirrored 3x3 tile (Magic and KLayout), and the DRC-visible faults show up."""
+"""Cell layouts: each cell builds from the nominal sizes, has the schematic's pins (numbered in order, the
+supplies with their use) and a positive pitch, a tapless bit cell alone fails exactly the tap rules, an
+unknown fault is an error, and internal nets keep their names through extraction. Each signed-off cell's
+DRC (Magic drc(full) and KLayout, alone and as a mirrored 3x3 tile) and its planted faults are checked by the
+CI layout and planted-fault stages (tests/test_ci_signoff.py: test_layout_clean_in_drc_and_lvs,
+test_every_planted_fault_caught), once."""
 import re
 
 import pytest
 
 from latchmargin import BUILD
-from latchmargin.layout import cell8t, drc, extract, magic, tiling
+from latchmargin.layout import cell8t, extract, magic
 
 
 from latchmargin.layout import twin6_cell, twin_cell  # noqa: E402
@@ -55,11 +59,6 @@ def test_power_ports_have_their_use(built):
         assert use in lines[i + 1], lines[i + 1]
 
 
-def test_cell_magic_drc_full_clean(built):
-    lay, _, d = built
-    assert magic.drc_count(d, lay.name) == {}
-
-
 @pytest.mark.parametrize("cell", ["cell8t", "twin_cell"])
 def test_tapless_bit_cell_alone_shows_the_tap_rules_its_strap_answers(cell):
     """The thin 8T and the thin twin have no taps: alone each fails exactly the latch-up and well-tap rules
@@ -69,35 +68,6 @@ def test_tapless_bit_cell_alone_shows_the_tap_rules_its_strap_answers(cell):
     counts = magic.drc_count(lay.bit.mag.parent, lay.bit.name)
     rules = {re.search(r"\(([^()]+)\)\s*$", why).group(1) for why in counts}
     assert rules == {"LU.2", "LU.3", "nwell.4"}, counts
-
-
-@pytest.fixture(scope="module")
-def tile3x3(built):
-    """3x3 mirrored tile: every seam kind appears (both mirrored edges in x, both in y)."""
-    lay, _, d = built
-    t = tiling.tile(lay, 3, 3, d)
-    strap = lay.strap.pitch_um[1] if lay.strap is not None else 0.0   # a tapless cell's strap row under row 0
-    assert t.pitch_um == pytest.approx((3 * lay.pitch_um[0], 3 * lay.pitch_um[1] + strap))
-    return t
-
-
-def test_3x3_tile_magic_drc_full_clean(tile3x3):
-    r = drc.magic_drc(tile3x3)
-    assert r.ok, r.evidence
-
-
-def test_3x3_tile_klayout_feol_beol_clean(tile3x3):
-    r = drc.klayout_drc(tile3x3)
-    assert r.ok, r.evidence
-
-
-@pytest.mark.parametrize("cell", sorted(CELLS))
-@pytest.mark.parametrize("fault, rule", [("poly_spacing", "poly.2"), ("no_well_tap", "nwell.4")])
-def test_drc_faults_caught_by_magic_full(cell, fault, rule):
-    d = out(cell, fault)
-    lay = CELLS[cell][0].build(d, fault=fault)
-    counts = magic.drc_count(d, lay.name)
-    assert any(rule in why for why in counts), counts
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
