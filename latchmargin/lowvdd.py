@@ -29,8 +29,9 @@ SENSE_INFO = {"half_select_snm": "min"}   # not a spec row, but a margin: smalle
 # CI's Monte Carlo at 1.2 V: each margin at the corner the full 1.2 V sweep found worst for it
 # (reports/vdd_1v2.md, montecarlo_1v2.md: make lowvdd picks them from its own sweep, worst_points); CI runs
 # no full sweep, so they are fixed here.
-CI_MC_PLAN = [("hold_snm", [("sf", -40)], {}), ("half_select", [("sf", -40)], {}),
-              ("write_trip", [("fs", 125)], {}), ("read_access", [("ss", -40)], {}),
+CI_MC_PLAN = [("hold_snm", [("sf", -40)], {"blocks": montecarlo.CI_BLOCKS}),
+              ("half_select", [("sf", -40)], {"blocks": montecarlo.CI_BLOCKS}),
+              ("write_trip", [("fs", 125)], {"blocks": montecarlo.CI_BLOCKS}), ("read_access", [("ss", -40)], {}),
               ("transfer", [("sf", -40)], {})]
 
 

@@ -25,10 +25,14 @@ from latchmargin.results import Figure, Measured
 # `make test` in 24 min on 2 cores; this plan's 2-core time is not yet measured on a quiet machine
 # (README, "CI time"): if over 60 min, trim retention fs 125, read access / transfer ss -40 first.
 DC_POINTS = [("tt", 27), ("ss", 125), ("ff", -40), ("sf", -40), ("fs", 125), ("sf", 125)]
+# the DC margins on the 8T and file A's half: file B's half is drawn as A's (tests/test_cellview.py::
+# test_the_twin_halves_are_drawn_alike) and draws its own mismatch from the same population, so in the
+# short run it adds samples of the same figure, not a new one (FULL_PLAN runs every block)
+CI_BLOCKS = ("cell8t", "twin_a")
 CI_PLAN = [
-    ("hold_snm", [("tt", 27), ("sf", -40), ("sf", 125)], {}),       # worst: sf -40, then sf 125
-    ("half_select", [("tt", 27), ("sf", 125), ("ff", 125)], {}),    # worst: sf 125, then ff 125
-    ("write_trip", [("tt", 27), ("fs", 125), ("fs", -40)], {}),     # worst: fs 125, then fs -40
+    ("hold_snm", [("tt", 27), ("sf", -40), ("sf", 125)], {"blocks": CI_BLOCKS}),      # worst: sf -40, sf 125
+    ("half_select", [("tt", 27), ("sf", 125), ("ff", 125)], {"blocks": CI_BLOCKS}),   # worst: sf 125, ff 125
+    ("write_trip", [("tt", 27), ("fs", 125), ("fs", -40)], {"blocks": CI_BLOCKS}),    # worst: fs 125, fs -40
     ("retention", [("tt", 27), ("sf", -40), ("fs", 125)], {"blocks": ("cell8t",), "top": 0.65}),   # sf -40, fs 125
     ("read_access", [("tt", 27), ("ss", 125), ("ss", -40)], {}),    # worst: ss 125 (the spec corner), ss -40
     # the copy: typical, its slowest (ss 125) and the least source margin (sf 125, the corner sweep)
