@@ -267,6 +267,17 @@ the other 6 nearly idle), 2026-12-16:
   on cores 2-7: 682 passed, pytest 76.5 min, every stage about 1.4x slower than the first (hand 52 s,
   corners 416, layout 130, Monte Carlo 1512 s): the host's load, not the code. At or past the 60-minute
   budget: issue 37 trims.
+- with the drawn twin cell (issue 20), 2026-12-17: a clean clone of 24fae9d (the twin cell signed off in the
+  layout stage, its extracted hold, write trip, leakage and copy in the extracted stage) on cores 0-1 beside
+  the sign-off steps on cores 2-7: 691 passed, pytest 61.5 min (short sign-off 45.3 min: hand 41 s,
+  corners 336, layout 141, extracted 138, Monte Carlo 1212, faults 174, 6T 79, 10T 85, 1.2 V benches 196,
+  1.2 V Monte Carlo 320 s): past the budget. Trimmed (each a second run of what another stage or test runs
+  in full): the short Monte Carlo's DC margins on the 8T and file A's half (B's is drawn as A's, a test holds
+  their devices equal), the corner stage's busy-half blocks cut to file A's, the per-cell layout DRC and fault
+  tests and view checks that the layout and planted-fault stages repeat. A clean clone of the trimmed code
+  (53f5d7e), alone on cores 0-1: 676 passed, pytest 47.0 min,
+  `.ci/run` 52 min; the short sign-off 33.9 min (hand 41 s, corners 271, layout 125, extracted 119, Monte
+  Carlo 825, faults 119, 6T 70, 10T 69, 1.2 V benches 149, 1.2 V Monte Carlo 245 s).
 If it grows past 60 minutes, trim `montecarlo.CI_PLAN` first at its costly points (retention at fs 125 C,
 read access and transfer at ss -40 C). The one OpenMP thread per ngspice process (`runner.SPICEINIT`) is
 what made 2 cores enough: before it, the Monte Carlo write trip cost ~17 s of CPU per sample instead of
