@@ -383,19 +383,23 @@ def plant(d: Drawing, fault: str | None) -> None:
         raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
 
 
+def write_tapless(name: str, bit: Drawing, strap: Drawing, W: float, H: float, Hs: float, pins: list,
+                  every: int, out_dir: Path) -> Layout:
+    """Write a tapless cell's bit cell (<name>_bit), its strap row (<name>_strap) and the signed-off unit
+    <name> (one bit cell over its strap, flat), with the strap every `every` rows."""
+    out_dir = Path(out_dir)
+    bmag, bgds = magic.write_cell(bit, f"{name}_bit", out_dir)
+    smag, sgds = magic.write_cell(strap, f"{name}_strap", out_dir)
+    mag, gds = magic.write_cell(unit(bit, strap, Hs), name, out_dir)
+    return Layout(name, mag, gds, (W, H), list(pins), bit=Layout(f"{name}_bit", bmag, bgds, (W, H), list(pins)),
+                  strap=Layout(f"{name}_strap", smag, sgds, (W, Hs), []), strap_every=every)
+
+
 def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) -> Layout:
     """Write the bit cell (cell8t_bit), its strap (cell8t_strap) and the signed-off unit cell8t (one bit
     cell over its strap, flat) to out_dir, `fault` planted in the bit cell or, the tap's, in the strap."""
-    out_dir = Path(out_dir)
     s = (sizes or cells.nominal())["cell8t"]
     bit, W, H = draw(s)
     strap, Hs = draw_strap(bit.meta)
     plant(strap if fault in STRAP_FAULTS else bit, fault)
-    bmag, bgds = magic.write_cell(bit, "cell8t_bit", out_dir)
-    smag, sgds = magic.write_cell(strap, "cell8t_strap", out_dir)
-    u = unit(bit, strap, Hs)
-    mag, gds = magic.write_cell(u, "cell8t", out_dir)
-    every = strap_every(H)
-    return Layout("cell8t", mag, gds, (W, H), list(PINS),
-                  bit=Layout("cell8t_bit", bmag, bgds, (W, H), list(PINS)),
-                  strap=Layout("cell8t_strap", smag, sgds, (W, Hs), []), strap_every=every)
+    return write_tapless("cell8t", bit, strap, W, H, Hs, PINS, strap_every(H), out_dir)

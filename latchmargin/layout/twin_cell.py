@@ -385,10 +385,6 @@ def draw_strap(p: dict) -> tuple[Drawing, float]:
     return d, Hs
 
 
-def unit(bit: Drawing, strap: Drawing, Hs: float) -> Drawing:
-    return cell8t.unit(bit, strap, Hs)
-
-
 def strap_every(H: float, Hs: float, y_t: float, tech_file: Path | None = None) -> int:
     """Twin rows between straps: the most, even (so a strap always meets A's edge), for which the farthest
     diffusion of a group, N rows plus its edge contact's overhang from the strap, is within the latch-up
@@ -432,16 +428,9 @@ def plant(d: Drawing, fault: str | None) -> None:
 def build(out_dir: Path, sizes: dict | None = None, fault: str | None = None) -> Layout:
     """Write the twin (twin_cell_bit), its strap (twin_cell_strap) and the signed-off unit twin_cell (one twin
     over its strap, flat) to out_dir, `fault` planted in file A's half or, the tap's, in the strap."""
-    out_dir = Path(out_dir)
     sz = sizes or cells.nominal()
     bit, W, H = draw(sz["cell8t"], sz["twin"])
     strap, Hs = draw_strap(bit.meta)
     plant(strap if fault in STRAP_FAULTS else bit, fault)
-    bmag, bgds = magic.write_cell(bit, "twin_cell_bit", out_dir)
-    smag, sgds = magic.write_cell(strap, "twin_cell_strap", out_dir)
-    u = unit(bit, strap, Hs)
-    mag, gds = magic.write_cell(u, "twin_cell", out_dir)
-    return Layout("twin_cell", mag, gds, (W, H), list(PINS),
-                  bit=Layout("twin_cell_bit", bmag, bgds, (W, H), list(PINS)),
-                  strap=Layout("twin_cell_strap", smag, sgds, (W, Hs), []),
-                  strap_every=strap_every(H, Hs, strap.meta["y_t"]))
+    return cell8t.write_tapless("twin_cell", bit, strap, W, H, Hs, PINS, strap_every(H, Hs, strap.meta["y_t"]),
+                                out_dir)
