@@ -28,13 +28,12 @@ TWIN_DC = {"hold_snm": TWIN + dc.TWIN_BUSY, "half_select": TWIN + dc.TWIN_BUSY, 
            "retention": TWIN, "leakage": ("twin_cell",)}
 
 
-def plan(points_8t=corners.ALL_POINTS, points=POINTS, points_twin=None) -> list:
-    """(bench, points, extra): the 8T's DC benches at points_8t; the twin cell's DC rows and its copy at
-    points_twin (default points_8t); the six-device twin's and the read and write transients at points."""
-    points_twin = points_8t if points_twin is None else points_twin
+def plan(points_8t=corners.ALL_POINTS, points=POINTS) -> list:
+    """(bench, points, extra): the 8T's DC benches, the twin cell's DC rows and its copy at points_8t; the
+    six-device twin's and the read and write transients at points."""
     out = [(b, points_8t, {"blocks": ("cell8t",)}) for b in sweep.DC]
-    out += [(b, points_twin, {"blocks": TWIN_DC[b]}) for b in sweep.DC if b in TWIN_DC]
-    out += [("transfer", points_twin, {})]
+    out += [(b, points_8t, {"blocks": TWIN_DC[b]}) for b in sweep.DC if b in TWIN_DC]
+    out += [("transfer", points_8t, {})]
     out += [(b, points, {"blocks": ("twin6_cell",) if b == "leakage" else TWIN6}) for b in sweep.DC
             if b in BENCHES]
     out += [(b, points, {}) for b in sweep.TRAN if b in BENCHES]
@@ -59,9 +58,9 @@ def short(points) -> bool:
     todo += [(b, points, {"blocks": SHORT_TWIN_DC[b]}) for b in sweep.DC if b in SHORT_TWIN_DC]
     todo += [("transfer", SHORT_COPY_POINTS, {})]
     ms = sweep.run_plan(todo, netlist="extracted")
-    results.write("extracted_short", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit,
-                                             netlist="extracted") for m in ms], spec.load())
     rows = spec.load()
+    results.write("extracted_short", [Figure(m.block, m.figure, m.corner, m.temp_c, m.value, m.unit,
+                                             netlist="extracted") for m in ms], rows)
     copy = [m for m in ms if m.block == "row8"]
     return (corners.verdict([m for m in ms if m.block != "row8"], rows, points=points)
             and corners.verdict(copy, rows, points=SHORT_COPY_POINTS))
